@@ -1,0 +1,28 @@
+PYTHON ?= python3
+BUILD ?= build
+
+.PHONY: check test characterize liberty signoff pending clean
+
+check: test characterize signoff
+
+test:
+	$(PYTHON) -m pytest -q
+
+characterize:
+	$(PYTHON) -m heskew.cli --build $(BUILD) characterize
+
+liberty:
+	$(PYTHON) -m heskew.cli --build $(BUILD) liberty
+
+# signoff exits 0 on SIGNOFF OPEN, so its last line is read as well
+signoff:
+	@mkdir -p $(BUILD)
+	signoff run signoff/heskew.toml > $(BUILD)/signoff.log 2>&1; status=$$?; cat $(BUILD)/signoff.log; \
+	last=$$(tail -n 1 $(BUILD)/signoff.log); \
+	case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit $$status ;; *) echo "signoff ended: $$last"; exit 1 ;; esac
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

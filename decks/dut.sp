@@ -1,0 +1,3 @@
+x{dut} {ports} {cell}
+v{dut} a{dut} vgnd pwl({source})
+{loads}

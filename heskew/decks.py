@@ -1,0 +1,184 @@
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+TEMPLATES = Path(__file__).resolve().parent.parent / "decks"
+LEAD = 0.1e-9
+LEAST_SETTLE = 1e-9
+SETTLE_FACTOR = 5
+GROUND_PORTS = ("VGND", "VNB")
+POWER_PORTS = ("VPWR", "VPB")
+
+
+class StimulusError(ValueError):
+    pass
+
+
+def template(name):
+    path = TEMPLATES / name
+    if not path.is_file():
+        raise FileNotFoundError(f"deck template {path} is missing")
+    return path.read_text()
+
+
+# Stimulus timing
+
+def ramp_time(slew, lower=0.2, upper=0.8, derate=1.0):
+    """Full 0 to 100% time of a straight ramp whose thresholds sit a table slew apart."""
+    if not slew > 0:
+        raise StimulusError(f"slew {slew!r} must be positive")
+    return slew * derate / (upper - lower)
+
+
+def settle_time(edges):
+    """Quiet time after a ramp, sized by the slower of the edges given as (delay, output slew) pairs."""
+    if not edges:
+        raise StimulusError("no edge to size the settling time from")
+    for delay, slew in edges:
+        if not (math.isfinite(delay) and math.isfinite(slew)) or slew < 0:
+            raise StimulusError(f"edge ({delay!r}, {slew!r}) can't size a window")
+    slower = max(edges, key=lambda edge: abs(edge[0]) + edge[1])
+    return max(LEAST_SETTLE, SETTLE_FACTOR * (abs(slower[0]) + slower[1]))
+
+
+@dataclass(frozen=True)
+class Stimulus:
+    slew: float
+    ramp: float
+    settle: float
+    first_level: int
+
+    @property
+    def first_start(self):
+        return LEAD
+
+    @property
+    def second_start(self):
+        return LEAD + self.ramp + self.settle
+
+    @property
+    def stop(self):
+        return self.second_start + self.ramp + self.settle
+
+    def points(self, vdd):
+        low, high = (0.0, vdd) if self.first_level == 0 else (vdd, 0.0)
+        times = [0.0, self.first_start, self.first_start + self.ramp, self.second_start, self.second_start + self.ramp]
+        levels = [low, low, high, high, low]
+        check_increasing(times)
+        return list(zip(times, levels))
+
+    def pwl(self, vdd):
+        return " ".join(f"{time:.6e} {level:.6g}" for time, level in self.points(vdd))
+
+
+def check_increasing(times):
+    for before, after in zip(times, times[1:]):
+        if not after > before:
+            raise StimulusError(f"source time points must increase: {before:.6e} then {after:.6e}")
+
+
+def stimulus(slew, settle, first_level=0, lower=0.2, upper=0.8, derate=1.0):
+    return Stimulus(slew, ramp_time(slew, lower, upper, derate), settle, first_level)
+
+
+# Deck assembly
+
+@dataclass(frozen=True)
+class Point:
+    """One DUT: an arc state at a table point, with its own stimulus."""
+    state: object
+    slew: float
+    load: float
+    settle: float
+    tag: str = ""
+
+
+def ports(cell_ports, state, dut, outputs):
+    mapping = {}
+    for port in cell_ports:
+        if port in GROUND_PORTS:
+            mapping[port] = "vgnd"
+        elif port in POWER_PORTS:
+            mapping[port] = "vpwr"
+        elif port == state.related_pin:
+            mapping[port] = f"a{dut}"
+        elif port in outputs:
+            mapping[port] = f"{port.lower()}{dut}"
+        elif port in dict(state.side):
+            mapping[port] = "vpwr" if dict(state.side)[port] else "vgnd"
+        else:
+            raise StimulusError(f"port {port} of {state.cell} is neither supply, input of the arc nor output")
+    return " ".join(mapping[port] for port in cell_ports)
+
+
+def first_level(state):
+    """The related input starts low, so the first edge rises."""
+    return 0
+
+
+def timing_measures(state, dut, header, vdd):
+    lines = []
+    output = f"{state.pin.lower()}{dut}"
+    for input_edge in ("rise", "fall"):
+        output_edge = state.output_edge(input_edge)
+        lower = header.threshold("slew_lower", output_edge) * vdd
+        upper = header.threshold("slew_upper", output_edge) * vdd
+        first, second = (lower, upper) if output_edge == "rise" else (upper, lower)
+        lines.append(template("timing.meas").format(
+            dut=dut, output=output, input_edge=input_edge, output_edge=output_edge,
+            input_level=f"{header.threshold('input', input_edge) * vdd:.6g}",
+            output_level=f"{header.threshold('output', output_edge) * vdd:.6g}",
+            first_level=f"{first:.6g}", second_level=f"{second:.6g}").strip())
+    return lines
+
+
+def capacitance_measures(dut, stim):
+    lines = []
+    for input_edge, start in (("rise", stim.first_start), ("fall", stim.second_start)):
+        lines.append(template("capacitance.meas").format(
+            dut=dut, input_edge=input_edge, start=f"{start:.6e}", stop=f"{start + stim.ramp + stim.settle:.6e}").strip())
+    return lines
+
+
+def instance(cell, cell_ports, outputs, point, dut, stim, vdd):
+    loads = "\n".join(f"c{dut}{pin.lower()} {pin.lower()}{dut} vgnd {point.load:.6e}" for pin in outputs)
+    return template("dut.sp").format(dut=dut, ports=ports(cell_ports, point.state, dut, outputs), cell=cell,
+                                     source=stim.pwl(vdd), loads=loads).strip()
+
+
+def time_step(stims):
+    """The print step, which ngspice also takes as its largest step. The tight trtol in the options resolves the edges."""
+    return max(stim.stop for stim in stims) / 200
+
+
+OPTIONS = ".options klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
+
+
+def deck_text(kit, corner, cell, outputs, points, purpose, part, models, options=OPTIONS):
+    header = kit.header
+    lower, upper = header.threshold("slew_lower", "rise"), header.threshold("slew_upper", "rise")
+    derate = float(header.conventions["slew_derate_from_library"])
+    cell_ports = kit.ports(cell)
+    instances, measures, stims = [], [], []
+    for dut, point in enumerate(points):
+        stim = stimulus(point.slew, point.settle, first_level(point.state), lower, upper, derate)
+        stims.append(stim)
+        instances.append(instance(cell, cell_ports, outputs, point, dut, stim, corner.vdd))
+        if purpose == "capacitance":
+            measures += capacitance_measures(dut, stim)
+        else:
+            measures += timing_measures(point.state, dut, header, corner.vdd)
+    stop = max(stim.stop for stim in stims)
+    step = time_step(stims)
+    return template("nominal.sp").format(
+        purpose=purpose, cell=cell, corner=corner.name, part=part, models=models, netlist=kit.netlist,
+        temp=f"{corner.temp:g}", options=options, vdd=f"{corner.vdd:g}", instances="\n".join(instances),
+        step=f"{step:.4e}", stop=f"{stop:.6e}", measures="\n".join(measures))
+
+
+def split(points, transistors_per_dut, cap):
+    """Consecutive groups of points, each within the transistor cap."""
+    if transistors_per_dut > cap:
+        raise StimulusError(f"one DUT of {transistors_per_dut} transistors is over the cap of {cap}")
+    size = cap // transistors_per_dut
+    return [points[start:start + size] for start in range(0, len(points), size)]

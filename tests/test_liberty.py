@@ -1,0 +1,364 @@
+import copy
+import math
+
+import pytest
+from liberty.parser import parse_liberty
+
+from heskew.liberty import Cell, Library, Pin, Table, Timing, read, render, write
+
+SLEWS = [0.01, 0.04, 0.16, 0.64]
+LOADS = [0.0005, 0.002, 0.008, 0.032, 0.128]
+SHORT_SLEWS = [0.02, 0.2]
+SHORT_LOADS = [0.001, 0.01, 0.1]
+
+HEADER = {
+    "delay_model": "table_lookup",
+    "time_unit": "1ns",
+    "voltage_unit": "1V",
+    "current_unit": "1mA",
+    "capacitive_load_unit": (1.0, "pf"),
+    "pulling_resistance_unit": "1kohm",
+    "leakage_power_unit": "1nW",
+    "input_threshold_pct_rise": 50.0,
+    "input_threshold_pct_fall": 50.0,
+    "output_threshold_pct_rise": 50.0,
+    "output_threshold_pct_fall": 50.0,
+    "slew_lower_threshold_pct_rise": 20.0,
+    "slew_lower_threshold_pct_fall": 20.0,
+    "slew_upper_threshold_pct_rise": 80.0,
+    "slew_upper_threshold_pct_fall": 80.0,
+    "slew_derate_from_library": 1.0,
+}
+
+CORNERS = [("tt_025C_1v80", 1.8), ("tt_025C_1v20", 1.2), ("tt_025C_0v90", 0.9)]
+
+
+def ten_digits(value):
+    return float(format(value, ".10g"))
+
+
+def made_up_table(offset, slope, rounding=lambda value: value, slews=SLEWS, loads=LOADS):
+    # Test data from a formula, with enough digits that the writer has to round
+    values = [[rounding(offset + slope * slew + 3.1 * load + math.sqrt(slew * load) / 7)
+               for load in loads] for slew in slews]
+    return Table(list(slews), list(loads), values)
+
+
+def made_up_arc(related_pin, sense, when, offset, rounding=lambda value: value, **grid):
+    return Timing(related_pin, sense, when,
+                  made_up_table(offset, 0.3, rounding, **grid),
+                  made_up_table(offset + 0.002, 0.25, rounding, **grid),
+                  made_up_table(offset / 2, 0.9, rounding, **grid),
+                  made_up_table(offset / 3, 0.8, rounding, **grid))
+
+
+def made_up_library(corner="tt_025C_1v80", voltage=1.8, rounding=lambda value: value):
+    test_inv = Cell("test_inv", 3.75, "test_inv", [
+        Pin("A", "input", capacitance=0.0021, rise_capacitance=0.0022, fall_capacitance=0.002),
+        Pin("Y", "output", function="(!A)", max_capacitance=0.128,
+            timing=[made_up_arc("A", "negative_unate", "", 0.011, rounding)]),
+    ])
+    test_xnor = Cell("test_xnor", 8.75, "test_xnor", [
+        Pin("A", "input", capacitance=0.0043, rise_capacitance=0.0044, fall_capacitance=0.0042),
+        Pin("B", "input", capacitance=0.0047, rise_capacitance=0.0048, fall_capacitance=0.0046),
+        Pin("Y", "output", function="!(A^B)", max_capacitance=0.1, timing=[
+            made_up_arc("A", "positive_unate", "B", 0.021, rounding),
+            made_up_arc("A", "negative_unate", "!B", 0.023, rounding),
+            made_up_arc("B", "positive_unate", "A", 0.025, rounding,
+                        slews=SHORT_SLEWS, loads=SHORT_LOADS),
+            made_up_arc("B", "negative_unate", "!A", 0.027, rounding,
+                        slews=SHORT_SLEWS, loads=SHORT_LOADS),
+        ]),
+    ])
+    return Library(f"heskew__{corner}", corner, voltage, 25.0, 1.0, dict(HEADER),
+                   [test_inv, test_xnor], "test generator")
+
+
+def output_pin(library, cell_name):
+    cell = next(cell for cell in library.cells if cell.name == cell_name)
+    return next(pin for pin in cell.pins if pin.direction == "output")
+
+
+# Round trip
+
+def test_round_trip_gives_the_same_library(tmp_path):
+    original = made_up_library()
+    expected = made_up_library(rounding=ten_digits)
+    assert original != expected
+
+    path = write(original, tmp_path / "heskew__tt_025C_1v80.lib")
+    assert read(path) == expected
+
+
+def test_reading_and_writing_again_gives_the_same_bytes(tmp_path):
+    first = write(made_up_library(), tmp_path / "first.lib")
+    second = write(read(first), tmp_path / "second.lib")
+    assert first.read_bytes() == second.read_bytes()
+
+
+def test_opposite_senses_under_different_conditions_both_survive(tmp_path):
+    back = read(write(made_up_library(), tmp_path / "lib.lib"))
+
+    arcs = [timing for timing in output_pin(back, "test_xnor").timing if timing.related_pin == "A"]
+    assert [(arc.when, arc.timing_sense) for arc in arcs] == [("B", "positive_unate"),
+                                                             ("!B", "negative_unate")]
+    assert arcs[0].cell_rise != arcs[1].cell_rise
+
+
+def test_input_capacitances_survive(tmp_path):
+    back = read(write(made_up_library(), tmp_path / "lib.lib"))
+
+    pins = {pin.name: pin for pin in back.cells[1].pins}
+    assert (pins["B"].capacitance, pins["B"].rise_capacitance, pins["B"].fall_capacitance) == (
+        0.0047, 0.0048, 0.0046)
+
+
+# Header
+
+@pytest.mark.parametrize("corner, voltage", CORNERS)
+def test_header_carries_conventions_and_corner(tmp_path, corner, voltage):
+    path = write(made_up_library(corner, voltage), tmp_path / f"heskew__{corner}.lib")
+    text = path.read_text()
+    library = parse_liberty(text)
+
+    assert text.splitlines()[0] == "/* Generated by test generator."
+    assert "generated" in text.splitlines()[0].lower()
+    for key, value in HEADER.items():
+        if isinstance(value, tuple):
+            found = library.get_attribute(key)
+            assert (found[0], found[1].value) == value
+        elif isinstance(value, str):
+            assert library.get_attribute(key).value == value
+        else:
+            assert library.get_attribute(key) == value
+    assert text.count("delay_model") == 1
+    assert library.get_attribute("nom_voltage") == voltage
+    assert library.get_attribute("nom_temperature") == 25.0
+    assert library.get_attribute("default_operating_conditions").value == corner
+
+    conditions = library.get_group("operating_conditions", corner)
+    assert (conditions.get_attribute("voltage"), conditions.get_attribute("process"),
+            conditions.get_attribute("temperature")) == (voltage, 1.0, 25.0)
+
+    supplies = {entry[0].value: entry[1] for entry in library.get_attributes("voltage_map")}
+    assert supplies == {"VPWR": voltage, "VPB": voltage, "VGND": 0.0, "VNB": 0.0}
+
+
+def test_header_without_delay_model_still_names_it(tmp_path):
+    library = made_up_library()
+    del library.header["delay_model"]
+    back = read(write(library, tmp_path / "lib.lib"))
+    assert back.header == HEADER
+
+
+def test_cells_carry_power_pins_as_the_kit_writes_them(tmp_path):
+    library = parse_liberty(write(made_up_library(), tmp_path / "lib.lib").read_text())
+
+    cell = library.get_group("cell", "test_inv")
+    kinds = {group.args[0].value: group.get_attribute("pg_type").value
+             for group in cell.get_groups("pg_pin")}
+    assert kinds == {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell",
+                     "VPWR": "primary_power"}
+    pin = cell.get_group("pin", "A")
+    assert pin.get_attribute("related_power_pin").value == "VPWR"
+    assert pin.get_attribute("related_ground_pin").value == "VGND"
+
+
+def test_one_template_per_grid_with_its_indices(tmp_path):
+    library = parse_liberty(write(made_up_library(), tmp_path / "lib.lib").read_text())
+
+    templates = {group.args[0].value: group for group in library.get_groups("lu_table_template")}
+    assert sorted(templates) == ["heskew_del_2x3_1", "heskew_del_4x5_0"]
+    long_grid = templates["heskew_del_4x5_0"]
+    assert long_grid.get_attribute("variable_1").value == "input_net_transition"
+    assert long_grid.get_attribute("variable_2").value == "total_output_net_capacitance"
+    assert long_grid.get_attribute("index_1")[0].value == "0.01, 0.04, 0.16, 0.64"
+
+    timing = library.get_group("cell", "test_xnor").get_group("pin", "Y").get_groups("timing")[2]
+    table = timing.get_group("cell_rise")
+    assert table.args[0].value == "heskew_del_2x3_1"
+    assert table.get_attribute("index_2")[0].value == "0.001, 0.01, 0.1"
+
+
+# Determinism
+
+def test_writing_twice_gives_identical_bytes(tmp_path):
+    first = write(made_up_library(), tmp_path / "first.lib")
+    second = write(made_up_library(), tmp_path / "second.lib")
+    assert first.read_bytes() == second.read_bytes()
+
+
+def test_header_order_does_not_depend_on_dictionary_order():
+    library = made_up_library()
+    reordered = copy.deepcopy(library)
+    reordered.header = dict(reversed(list(library.header.items())))
+    reordered.header["default_max_transition"] = 1.5
+    library.header["default_max_transition"] = 1.5
+    assert render(library) == render(reordered)
+
+
+# Validation
+
+def _table(library):
+    return output_pin(library, "test_inv").timing[0].cell_fall
+
+
+def _arc(library):
+    return output_pin(library, "test_inv").timing[0]
+
+
+def _drop_row(library):
+    _table(library).values.pop()
+
+
+def _short_row(library):
+    _table(library).values[1].pop()
+
+
+def _equal_slews(library):
+    _table(library).slews[2] = _table(library).slews[1]
+
+
+def _falling_loads(library):
+    loads = _table(library).loads
+    loads[3], loads[4] = loads[4], loads[3]
+
+
+def _zero_slew(library):
+    _table(library).slews[0] = 0.0
+
+
+def _nan_value(library):
+    _table(library).values[2][3] = math.nan
+
+
+def _infinite_value(library):
+    _table(library).values[0][0] = math.inf
+
+
+def _unknown_sense(library):
+    _arc(library).timing_sense = "negative"
+
+
+def _unknown_related_pin(library):
+    _arc(library).related_pin = "B"
+
+
+def _output_as_related_pin(library):
+    _arc(library).related_pin = "Y"
+
+
+def _missing_table(library):
+    _arc(library).fall_transition = None
+
+
+def _when_names_unknown_pin(library):
+    output_pin(library, "test_xnor").timing[0].when = "C"
+
+
+def _when_names_related_pin(library):
+    output_pin(library, "test_xnor").timing[0].when = "A&B"
+
+
+def _function_names_unknown_pin(library):
+    output_pin(library, "test_inv").function = "(!Q)"
+
+
+def _input_without_capacitance(library):
+    library.cells[0].pins[0].rise_capacitance = None
+
+
+def _reserved_header_key(library):
+    library.header["nom_voltage"] = 1.8
+
+
+def _other_delay_model(library):
+    library.header["delay_model"] = "polynomial"
+
+
+def _duplicate_arc(library):
+    pin = output_pin(library, "test_xnor")
+    pin.timing.append(copy.deepcopy(pin.timing[0]))
+
+
+@pytest.mark.parametrize("spoil, reason", [
+    (_drop_row, "needs 4 rows"),
+    (_short_row, "row 1 needs 5 values"),
+    (_equal_slews, "slews is not strictly increasing"),
+    (_falling_loads, "loads is not strictly increasing"),
+    (_zero_slew, "must be positive"),
+    (_nan_value, "must be a finite number"),
+    (_infinite_value, "must be a finite number"),
+    (_unknown_sense, "timing_sense 'negative'"),
+    (_unknown_related_pin, "related pin 'B' is not an input"),
+    (_output_as_related_pin, "related pin 'Y' is not an input"),
+    (_missing_table, "fall_transition is missing"),
+    (_when_names_unknown_pin, "names C, which is not an input"),
+    (_when_names_related_pin, "names the related pin A"),
+    (_function_names_unknown_pin, "names Q, which is not an input"),
+    (_input_without_capacitance, "rise_capacitance must be a finite number"),
+    (_reserved_header_key, "nom_voltage is written by the library writer"),
+    (_other_delay_model, "not table_lookup"),
+    (_duplicate_arc, "two timing groups for related pin A"),
+])
+def test_bad_library_is_refused(tmp_path, spoil, reason):
+    library = made_up_library()
+    spoil(library)
+    with pytest.raises(ValueError, match=reason):
+        write(library, tmp_path / "lib.lib")
+    assert not (tmp_path / "lib.lib").exists()
+
+
+def test_smallest_increase_in_an_index_is_accepted(tmp_path):
+    library = made_up_library()
+    _table(library).slews[1] = math.nextafter(_table(library).slews[0], math.inf)
+    write(library, tmp_path / "lib.lib")
+
+
+# Garbled files
+
+def _written_text(tmp_path):
+    return write(made_up_library(), tmp_path / "good.lib").read_text()
+
+
+def test_file_without_generator_comment_is_refused(tmp_path):
+    text = _written_text(tmp_path).split("\n", 2)[2]
+    (tmp_path / "bad.lib").write_text(text)
+    with pytest.raises(ValueError, match="generated-file comment"):
+        read(tmp_path / "bad.lib")
+
+
+def test_truncated_file_is_refused(tmp_path):
+    text = _written_text(tmp_path)
+    (tmp_path / "bad.lib").write_text(text[: len(text) // 2])
+    with pytest.raises(ValueError, match="not readable Liberty"):
+        read(tmp_path / "bad.lib")
+
+
+def test_values_row_with_a_missing_number_is_refused(tmp_path):
+    text = _written_text(tmp_path)
+    start = text.index("values (")
+    comma = text.index(", ", start)
+    (tmp_path / "bad.lib").write_text(text[:comma] + text[text.index(", ", comma + 1):])
+    with pytest.raises(ValueError, match="row 0 needs 5 values"):
+        read(tmp_path / "bad.lib")
+
+
+def test_values_with_a_word_are_refused(tmp_path):
+    text = _written_text(tmp_path)
+    start = text.index("values (") + len('values ("')
+    (tmp_path / "bad.lib").write_text(text[:start] + "fast, " + text[start:])
+    with pytest.raises(ValueError, match="not a number"):
+        read(tmp_path / "bad.lib")
+
+
+def test_wrong_supply_in_voltage_map_is_refused(tmp_path):
+    text = _written_text(tmp_path).replace('voltage_map ("VPB", 1.8)', 'voltage_map ("VPB", 1.2)')
+    (tmp_path / "bad.lib").write_text(text)
+    with pytest.raises(ValueError, match="voltage_map"):
+        read(tmp_path / "bad.lib")
+
+
+def test_missing_file_is_refused(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        read(tmp_path / "nokit.lib")
