@@ -90,12 +90,19 @@ class Simulator:
         self.decks_run = 0
 
     def decks(self, points, purpose):
-        ordered = sorted(points, key=lambda point: (point.slew, point.settle, point.load, point.state.key))
+        """Decks of one input slew each, with a common window, so that every DUT in a deck switches at the same two times."""
+        by_slew = {}
+        for point in sorted(points, key=lambda point: (point.slew, point.load, point.state.key)):
+            by_slew.setdefault(point.slew, []).append(point)
         built = []
-        for part, group in enumerate(decks.split(ordered, self.per_dut, self.transistor_cap)):
-            text = decks.deck_text(self.kit, self.corner, self.cell, self.outputs, group, purpose, f"part {part}", self.models)
-            name = f"{purpose}-{arcs_module.short_name(self.cell)}-{self.corner.name}-{part}"
-            built.append((Deck(name, text, self.per_dut * len(group)), group))
+        for group in by_slew.values():
+            for chunk in decks.split(group, self.per_dut, self.transistor_cap):
+                settle = max(point.settle for point in chunk)
+                chunk = [decks.Point(point.state, point.slew, point.load, settle, point.tag) for point in chunk]
+                part = len(built)
+                text = decks.deck_text(self.kit, self.corner, self.cell, self.outputs, chunk, purpose, f"part {part}", self.models)
+                name = f"{purpose}-{arcs_module.short_name(self.cell)}-{self.corner.name}-{part}"
+                built.append((Deck(name, text, self.per_dut * len(chunk)), chunk))
         return built
 
     def run(self, points, purpose="timing"):

@@ -1,0 +1,185 @@
+import numpy as np
+import pytest
+
+from heskew import decks, nominal
+from heskew.arcs import ArcState
+from heskew.nominal import CharacterisationError, Record
+
+STATE = ArcState("sky130_fd_sc_hd__inv_8", "A", "Y", "negative_unate")
+OTHER = ArcState("sky130_fd_sc_hd__nand3_2", "A", "Y", "negative_unate", (("B", 1), ("C", 1)))
+
+
+# Bilinear lookup
+
+SLEWS = [0.1, 0.3, 1.0]
+LOADS = [1.0, 4.0, 10.0, 20.0]
+
+
+def plane(slew, load):
+    return 2.0 + 3.0 * slew + 0.5 * load + 0.7 * slew * load
+
+
+TABLE = np.array([[plane(s, c) for c in LOADS] for s in SLEWS])
+
+
+@pytest.mark.parametrize("slew, load", [(0.2, 2.5), (0.65, 15.0), (0.95, 19.0), (0.3, 7.0), (0.12, 4.0)])
+def test_bilinear_off_grid_and_in_last_interval(slew, load):
+    assert len({TABLE[0, 0], TABLE[0, -1], TABLE[-1, 0], TABLE[-1, -1]}) == 4
+    assert nominal.bilinear(SLEWS, LOADS, TABLE, slew, load) == pytest.approx(plane(slew, load))
+
+
+def test_bilinear_extrapolates_from_end_intervals():
+    assert nominal.bilinear(SLEWS, LOADS, TABLE, 1.5, 30.0) == pytest.approx(plane(1.5, 30.0))
+    assert nominal.bilinear(SLEWS, LOADS, TABLE, 0.05, 0.5) == pytest.approx(plane(0.05, 0.5))
+
+
+def test_bilinear_on_grid_returns_entries():
+    for i, slew in enumerate(SLEWS):
+        for j, load in enumerate(LOADS):
+            assert nominal.bilinear(SLEWS, LOADS, TABLE, slew, load) == pytest.approx(TABLE[i, j])
+
+
+def test_bilinear_refuses_bad_tables():
+    with pytest.raises(CharacterisationError):
+        nominal.bilinear(SLEWS, LOADS, TABLE[:, :3], 0.2, 2.0)
+    with pytest.raises(CharacterisationError):
+        nominal.bilinear([0.1, 0.1, 1.0], LOADS, TABLE, 0.2, 2.0)
+    with pytest.raises(CharacterisationError):
+        nominal.bilinear(SLEWS, LOADS, TABLE, float("nan"), 2.0)
+
+
+# Refinement
+
+def tables_with(value):
+    values = {(kind, edge): np.full((2, 2), value) for kind in nominal.KINDS for edge in nominal.EDGES}
+    return nominal.ArcTables(STATE, [0.1e-9, 0.2e-9], [1e-15, 2e-15], values)
+
+
+def record(value):
+    return Record({edge: value for edge in nominal.EDGES}, {edge: value for edge in nominal.EDGES})
+
+
+def test_centre_miss_just_either_side_of_the_percentage():
+    tables = tables_with(100e-12)
+    past = 100e-12 / (1 - nominal.REFINE_PCT / 100 * 1.001)
+    short = 100e-12 / (1 - nominal.REFINE_PCT / 100 * 0.98)
+    assert nominal.misses(tables, record(past), "delay", "rise", 0, 0)[0]
+    assert not nominal.misses(tables, record(short), "delay", "rise", 0, 0)[0]
+
+
+def test_centre_miss_just_either_side_of_the_picoseconds():
+    tables = tables_with(10e-12)
+    assert nominal.misses(tables, record(10e-12 + nominal.REFINE_PS * 1.01e-12), "slew", "fall", 0, 0)[0]
+    assert not nominal.misses(tables, record(10e-12 + nominal.REFINE_PS * 0.99e-12), "slew", "fall", 0, 0)[0]
+
+
+def test_split_axes_follows_curvature():
+    slews, loads = [0.1, 0.2, 0.4, 0.8], [1.0, 2.0, 4.0, 8.0]
+    curved_in_slew = [[s * s + c for c in loads] for s in slews]
+    curved_in_load = [[s + c * c for c in loads] for s in slews]
+    curved_in_both = [[s * s + c * c / 100 for c in loads] for s in slews]
+    assert nominal.split_axes(curved_in_slew, slews, loads, 2, 2) == (True, False)
+    assert nominal.split_axes(curved_in_load, slews, loads, 2, 2) == (False, True)
+    assert nominal.split_axes(curved_in_both, slews, loads, 0, 0) == (True, True)
+
+
+def test_curvature_takes_the_larger_side_in_either_order():
+    index = [1.0, 2.0, 3.0, 4.0]
+    bent_left, bent_right = [0.0, 1.0, 1.0, 1.0], [0.0, 0.0, 0.0, 1.0]
+    assert nominal.curvature(index, bent_left, 1) == pytest.approx(1.0)
+    assert nominal.curvature(index, bent_right, 1) == pytest.approx(1.0)
+
+
+# Records
+
+def test_read_record_needs_every_measurement():
+    measures = {"delay_0_fall": 1e-11, "slew_0_fall": 2e-11, "delay_0_rise": 3e-11, "slew_0_rise": 4e-11}
+    found = nominal.read_record(STATE, 0, measures)
+    assert found.delay == {"fall": 1e-11, "rise": 3e-11} and found.complete()
+    with pytest.raises(CharacterisationError, match="missing"):
+        nominal.read_record(STATE, 0, {k: v for k, v in measures.items() if k != "slew_0_rise"})
+    with pytest.raises(CharacterisationError):
+        nominal.read_record(STATE, 0, measures | {"slew_0_rise": -1e-12})
+    assert not nominal.read_record(STATE, 0, measures | {"delay_0_rise": None}).complete()
+
+
+# Window growth
+
+class FakeSimulator:
+    """Answers each run from a script of records, one list a run, and remembers the windows it was given."""
+
+    def __init__(self, script):
+        self.script, self.windows = list(script), []
+
+    def run(self, points, purpose="timing"):
+        answers = self.script.pop(0)
+        self.windows.append([point.settle for point in points])
+        return {point: (answers[point.state.key], 0) for point in points}
+
+
+def measures(delay, slew):
+    return {f"{kind}_0_{edge}": value for edge in nominal.EDGES for kind, value in (("delay", delay), ("slew", slew))}
+
+
+def test_missing_crossing_reruns_once_with_four_times_the_window():
+    point = decks.Point(STATE, 1e-10, 1e-15, 1e-9)
+    fake = FakeSimulator([{STATE.key: measures(None, None)}, {STATE.key: measures(1e-11, 1e-11)}])
+    records, failed = nominal.Simulator.timing(fake, [point])
+    assert fake.windows == [[1e-9], [4e-9]]
+    assert (STATE.key, 1e-10, 1e-15) in records and not failed
+
+
+def test_second_missing_crossing_fails_the_point():
+    point = decks.Point(STATE, 1e-10, 1e-15, 1e-9)
+    fake = FakeSimulator([{STATE.key: measures(None, None)}] * 3)
+    records, failed = nominal.Simulator.timing(fake, [point])
+    assert len(fake.windows) == 1 + nominal.WINDOW_RETRIES
+    assert not records and failed[STATE.key, 1e-10, 1e-15] == "no crossing"
+
+
+def test_short_window_reruns_with_the_window_it_needs():
+    point = decks.Point(STATE, 1e-10, 1e-15, 1e-9)
+    fake = FakeSimulator([{STATE.key: measures(0.3e-9, 0.2e-9)}, {STATE.key: measures(0.3e-9, 0.2e-9)}])
+    records, failed = nominal.Simulator.timing(fake, [point])
+    assert fake.windows[1][0] >= 2.5e-9 * nominal.SETTLE_MARGIN
+    assert records and not failed
+
+
+def test_window_just_long_enough_is_kept():
+    point = decks.Point(STATE, 1e-10, 1e-15, 2.5e-9)
+    fake = FakeSimulator([{STATE.key: measures(0.3e-9, 0.2e-9)}])
+    records, failed = nominal.Simulator.timing(fake, [point])
+    assert len(fake.windows) == 1 and records
+
+
+# Load sizing
+
+class SizingSimulator:
+    cell = "test"
+
+    def __init__(self, slews):
+        self.slews = slews
+
+    def timing(self, points):
+        found = {}
+        for point in points:
+            light, heavy = self.slews[point.state.key]
+            slew = light if point.load == nominal.SIZING_LOADS[0] else heavy
+            found[point.state.key, point.slew, point.load] = Record({"rise": 1e-11, "fall": 1e-11}, {"rise": slew, "fall": slew})
+        return found, {}
+
+
+@pytest.mark.parametrize("order", [(STATE, OTHER), (OTHER, STATE)])
+def test_sizing_takes_the_least_load_in_either_order(order):
+    corner = nominal.kit_module.corner("tt_025C_1v80")
+    top = nominal.SLEW_RANGE[corner.name][1]
+    span = nominal.SIZING_LOADS[1] - nominal.SIZING_LOADS[0]
+    simulator = SizingSimulator({STATE.key: (0.01e-9, 0.01e-9 + 0.1e-9), OTHER.key: (0.01e-9, 0.01e-9 + 0.2e-9)})
+    largest, _ = nominal.size_loads(simulator, list(order), corner)
+    assert largest == pytest.approx(nominal.SIZING_LOADS[0] + (top - 0.01e-9) / (0.2e-9 / span))
+
+
+def test_sizing_refuses_a_slew_that_does_not_grow():
+    corner = nominal.kit_module.corner("tt_025C_1v80")
+    with pytest.raises(CharacterisationError, match="does not grow"):
+        nominal.size_loads(SizingSimulator({STATE.key: (0.1e-9, 0.1e-9)}), [STATE], corner)

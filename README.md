@@ -1,0 +1,44 @@
+# Heskew
+
+Heskew is a statistical stage-delay calculator for sky130_fd_sc_hd paths at reduced supply. It characterises six kit cells with ngspice at 1.8, 1.2 and 0.9 V, writes nominal NLDM tables and per-arc Monte Carlo moments, and propagates mean, sigma and skewness along a path. Its users are open-PDK maintainers who want to know where the Gaussian on-chip variation assumption stops holding on the open kit.
+
+```sh
+pip install -e '.[test]' && heskew characterize
+make check
+```
+
+The first line installs the package and characterises the default set (inv_8 and nand3_2 at tt_025C_1v80, tt_025C_1v20 and tt_025C_0v90) into `build/`, ending with `build/lib/heskew__CORNER.lib`. The second runs the unit tests, characterises again and runs the sign-off.
+
+## What it needs
+
+| Tool | Used for |
+|---|---|
+| sky130A under `$PDK_ROOT` | device models (`libs.tech/combined`), cell netlists, LEF areas, the header of the tt Liberty file |
+| ngspice 45 with libngspice | every simulation, through ctypes |
+| Python 3.11 | the package, with numpy, scipy, pandas, matplotlib and liberty-parser |
+| `signoff` | the project's sign-off; it reads the Liberty files with OpenSTA and Yosys and simulates them again |
+
+The sign-off command `signoff run signoff/heskew.toml` ends with one verdict line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, the list of open items, which also names every part of the design not yet built.
+
+## Commands
+
+| Command | Does |
+|---|---|
+| `heskew characterize [--cells ...] [--corners ...]` | nominal delay, slew and pin capacitance, then the Liberty files |
+| `heskew liberty` | the Liberty files again from `build/nominal/` |
+| `make check` | unit tests, characterisation and sign-off |
+| `make liberty`, then copy `build/lib/*.lib` to `lib/` | refreshes the committed samples that sign-off holds the build to |
+
+`--models full` runs the decks on the whole library section instead of the run-time model subset. `--workers N` caps the pool, which is otherwise sized by cores and free memory.
+
+## Layout
+
+| Path | Holds |
+|---|---|
+| `heskew/` | the Python package |
+| `decks/` | SPICE deck templates |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `lib/` | committed Liberty samples, written by `heskew liberty` |
+| `tests/` | pytest tests, with `tests/cases/` for inputs we write and `tests/fixtures/` for files from elsewhere |
+| `doc/` | method and design review |
+| `build/` | everything generated, ignored by git |
