@@ -15,17 +15,24 @@ def characterize(arguments):
     cells = cell_names(kit, arguments.cells or flow.DEFAULT_CELLS)
     corners = [kit_module.corner(name) for name in (arguments.corners or flow.DEFAULT_CORNERS)]
     build = Path(arguments.build)
+    listed = flow.left_out_arcs(arguments.pending)
+    results = []
     for corner in corners:
         for cell in cells:
             result = nominal.characterise(kit, corner, cell, models=arguments.models, run_root=build / "run",
                                           cache_root=build / "cache", model_folder=build / "models",
                                           transistor_cap=arguments.transistor_cap, workers=arguments.workers)
             path = flow.save(result, build)
+            results.append(result)
             left = f", left out {', '.join(result.left_out)}" if result.left_out else ""
             print(f"{cell} {corner.name}: {len(result.slews)} slews by {len(result.loads)} loads, {result.decks} decks, "
                   f"{len(result.between)} centres past the refinement target{left}; {path}")
     if not arguments.no_liberty:
         write_libraries(kit, cells, [corner.name for corner in corners], build, arguments.pending)
+    missing = flow.unlisted(results, listed)
+    if missing:
+        print("heskew: arc states left out but not on the pending list:\n" + "\n".join(missing), file=sys.stderr)
+        return 1
     return 0
 
 

@@ -59,13 +59,23 @@ def left_out_arcs(pending_path):
     """Arc states listed on the pending list as left out, by (cell, corner, arc key)."""
     path = Path(pending_path)
     if not path.is_file():
-        return set()
+        raise nominal.CharacterisationError(f"pending list {path} is missing")
     found = set()
-    for line in path.read_text().splitlines():
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.startswith("heskew-arc:"):
+            continue
         match = LEFT_OUT_KEY.match(line)
-        if match:
-            found.add((match["cell"], match["corner"], match["arc"]))
+        if not match or len(line[match.end():].split()) < 3:
+            raise nominal.CharacterisationError(f"{path}:{number}: a left-out row is heskew-arc:CELL/CORNER/ARC and a reason")
+        found.add((match["cell"], match["corner"], match["arc"]))
     return found
+
+
+def unlisted(results, listed):
+    """Arc states that the run left out but the pending list does not name."""
+    return sorted(f"heskew-arc:{arcs_module.short_name(result.cell)}/{result.corner}/{key}  {reason}"
+                  for result in results for key, reason in result.left_out.items()
+                  if (arcs_module.short_name(result.cell), result.corner, key) not in listed)
 
 
 # Liberty assembly

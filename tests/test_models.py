@@ -67,3 +67,17 @@ def test_nominal_section_differs_from_a_mismatch_draw(kit, tmp_path):
                         run_root=tmp_path / "run", cache_root=tmp_path / "cache")
     assert all(result.ok for result in results)
     assert results[0].measures != results[1].measures
+
+
+def test_many_subset_decks_in_one_worker_keep_memory_flat(kit, tmp_path):
+    corner = kit_module.corner("tt_025C_1v80")
+    models = kit_module.model_lines(kit, "tt", "subset", tmp_path / "models")
+    batch = [probe_deck(kit, corner, CELLS[0], models, None, f"many{k}") for k in range(8)]
+    batch = [type(deck)(deck.name, deck.text.replace("* heskew", f"* heskew run {k}", 1), deck.transistors) for k, deck in enumerate(batch)]
+    results = run_decks(batch, workers=1, run_root=tmp_path / "run", cache_root=tmp_path / "cache", recycle_after=8)
+    assert all(result.ok for result in results)
+    assert len({result.worker for result in results}) == 1
+    for result in results:
+        print(f"{result.name}: load {result.load_seconds:.3f} s, resident {result.rss_mb:.0f} MB")
+    assert results[-1].rss_mb <= results[0].rss_mb + 20
+    assert all(result.measures == results[0].measures for result in results)

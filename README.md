@@ -31,6 +31,10 @@ The sign-off command `signoff run signoff/heskew.toml` ends with one verdict lin
 
 `--models full` runs the decks on the whole library section instead of the run-time model subset. `--workers N` caps the pool, which is otherwise sized by cores and free memory.
 
+## Arcs that miss
+
+An arc state whose model misses is left out of the written library and listed on `signoff/pending` by name, with its measured error, as `heskew-arc:CELL/CORNER/ARC` followed by the reason, for example `heskew-arc:nand3_2/tt_025C_0v90/A-Y-B1C1`. `heskew liberty` leaves every listed state out. `heskew characterize` fails when its own run leaves a state out that the list does not name.
+
 ## Layout
 
 | Path | Holds |
