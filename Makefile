@@ -6,9 +6,11 @@ BUILD ?= build
 check: test characterize signoff
 
 test:
+	@echo "== tests at $$(date -u +%T) =="
 	$(PYTHON) -m pytest -q
 
 characterize:
+	@echo "== characterize at $$(date -u +%T) =="
 	$(PYTHON) -m heskew.cli --build $(BUILD) characterize
 
 liberty:
@@ -16,8 +18,9 @@ liberty:
 
 # signoff exits 0 on SIGNOFF OPEN, so its last line is read as well
 signoff:
+	@echo "== signoff at $$(date -u +%T) =="
 	@mkdir -p $(BUILD)
-	signoff run signoff/heskew.toml > $(BUILD)/signoff.log 2>&1; status=$$?; cat $(BUILD)/signoff.log; \
+	@signoff run signoff/heskew.toml > $(BUILD)/signoff.log 2>&1; status=$$?; cat $(BUILD)/signoff.log; \
 	last=$$(tail -n 1 $(BUILD)/signoff.log); \
 	case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit $$status ;; *) echo "signoff ended: $$last"; exit 1 ;; esac
 

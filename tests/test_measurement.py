@@ -77,3 +77,9 @@ def test_swapped_sense_reads_far_from_the_hand_calculation(header, tmp_path):
     (result,) = run_decks([Deck("rc-swapped", text, 0)], workers=1, run_root=tmp_path / "run", cache_root=tmp_path / "cache")
     assert result.ok, result.error
     assert abs(result.measures["delay_0_fall"] - delay) > stimulus.settle
+
+
+@pytest.mark.parametrize("text", ["", "* title only\n.end", "* garbled\nv0 a0 0 pwl(0 0 1n\nr0 a0 y0 1k\nq9 nonsense\n.tran 1p 1n\n.end"])
+def test_empty_and_garbled_decks_fail(tmp_path, text):
+    (result,) = run_decks([Deck("bad", text, 0)], workers=1, run_root=tmp_path / "run", cache_root=tmp_path / "cache")
+    assert not result.ok and result.error
