@@ -73,7 +73,7 @@ The table holds each finding of the design review of the plan (R1 to R12) and ea
      - Decks read the model subset, and workers are recycled after 40 decks, by count. The engine reports load time and resident memory for every deck.
      - ``tests/test_models.py`` (eight subset decks in one worker, with load time and resident memory printed and memory held within 20 MB), ``tests/test_runner.py`` (30 decks in one worker with recycling)
    * - S1
-     - Slew coupling reaches the path variance but not the third cumulant. Four 0.9 V stages of skewness 0.9 with slew weights 1.2, 1.2, 1.2 and 1 have a path skewness of 0.45, and adding stage third cumulants alone gives 0.29. The case holds by that arithmetic.
+     - Slew coupling reaches the path variance but not the third cumulant. Four 0.9 V stages of skewness 0.9 with slew weights 1.2, 1.2, 1.2 and 1 have a path skewness of 0.45, and adding stage third cumulants alone gives 0.29, so the skew-corrected quantile is 0.21 sigma low. ``doc/probes/slew_third_cumulant.py`` gives these figures, and 0.23 against 0.13 at 16 stages. The case holds.
      - high
      - Store the joint third central moments of delay and output slew, propagate them with the covariance slopes, and add them to the path's third cumulant.
      - not yet built; ``heskew-case:slew-third-cumulant`` on ``signoff/pending`` until the moments file and calculator carry it

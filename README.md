@@ -45,4 +45,5 @@ An arc state whose model misses is left out of the written library and listed on
 | `lib/` | committed Liberty samples, written by `heskew liberty` |
 | `tests/` | pytest tests, with `tests/cases/` for inputs we write and `tests/fixtures/` for files from elsewhere |
 | `doc/` | method and design review |
+| `doc/probes/` | short probe scripts whose figures the documents cite |
 | `build/` | everything generated, ignored by git |
