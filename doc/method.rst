@@ -223,3 +223,32 @@ These come from ``signoff run signoff/heskew.toml`` after ``heskew characterize`
      - 108 of 108
 
 The kit ships no tt tables at 1.2 or 0.9 V, so the sign-off compares only tt_025C_1v80 with the kit.
+
+CI time
+-------
+
+We timed ``.ci/run`` on a fresh clone under ``taskset -c 0,1`` (commit "CI stage stamps, empty and garbled deck tests"), with an empty build folder and cache. The stamps that ``.ci/run`` and the Makefile print give the stages.
+
+.. list-table:: ``.ci/run`` on two cores
+   :header-rows: 1
+
+   * - Stage
+     - Minutes
+     - Target
+   * - set-up (virtual environment and packages)
+     - 1.3
+     - 4, with the tests
+   * - unit tests (178)
+     - 1.8
+     -
+   * - nominal tables, two cells at three corners
+     - 12.6
+     - 15
+   * - sign-off
+     - 0.2
+     - 30
+   * - whole run
+     - 15.8
+     - 60
+
+The nominal stage grows with the number of arc states. The two cells here have 4 of the 37, so the other four cells need a cheaper grid method before they fit the same budget.
