@@ -56,26 +56,22 @@ class Function:
         self._at += 1
         return token
 
-    def _or(self):
-        node = self._and()
-        while self._peek() in ("|", "+"):
+    def _binary(self, kind, operators, operand):
+        node = operand()
+        while self._peek() in operators:
             self._take()
-            node = ("or", node, self._and())
+            node = (kind, node, operand())
         return node
+
+    # Precedence from loosest to tightest: or, and, xor, then negation
+    def _or(self):
+        return self._binary("or", ("|", "+"), self._and)
 
     def _and(self):
-        node = self._xor()
-        while self._peek() in ("&", "*"):
-            self._take()
-            node = ("and", node, self._xor())
-        return node
+        return self._binary("and", ("&", "*"), self._xor)
 
     def _xor(self):
-        node = self._unary()
-        while self._peek() == "^":
-            self._take()
-            node = ("xor", node, self._unary())
-        return node
+        return self._binary("xor", ("^",), self._unary)
 
     def _unary(self):
         token = self._take()

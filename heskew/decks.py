@@ -111,11 +111,6 @@ def ports(cell_ports, state, dut, outputs):
     return " ".join(mapping[port] for port in cell_ports)
 
 
-def first_level(state):
-    """The related input starts low, so the first edge rises."""
-    return 0
-
-
 def timing_measures(state, dut, header, vdd):
     lines = []
     output = f"{state.pin.lower()}{dut}"
@@ -161,7 +156,8 @@ def deck_text(kit, corner, cell, outputs, points, purpose, part, models, options
     cell_ports = kit.ports(cell)
     instances, measures, stims = [], [], []
     for dut, point in enumerate(points):
-        stim = stimulus(point.slew, point.settle, first_level(point.state), lower, upper, derate)
+        # The related input starts low, so the first edge rises
+        stim = stimulus(point.slew, point.settle, 0, lower, upper, derate)
         stims.append(stim)
         instances.append(instance(cell, cell_ports, outputs, point, dut, stim, corner.vdd))
         if purpose == "capacitance":

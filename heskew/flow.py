@@ -101,7 +101,7 @@ def liberty_cell(kit, result, skipped):
                               for kind, edge in TABLE_NAMES}
             timings.append(liberty.Timing(state.related_pin, state.timing_sense, state.when, **liberty_tables))
         pins.append(liberty.Pin(pin, "output", function=function, max_capacitance=result.loads[-1] * 1e12, timing=timings))
-    return liberty.Cell(cell, kit.area(cell), cell.split("__")[0] + "__" + re.sub(r"_\d+$", "", arcs_module.short_name(cell)), pins)
+    return liberty.Cell(cell, kit.area(cell), re.sub(r"_\d+$", "", cell), pins)
 
 
 def write_library(kit, corner_name, results, folder, skipped=()):

@@ -89,9 +89,6 @@ class Kit:
     def header_liberty(self):
         return self.root / f"libs.ref/{LIBRARY}/lib/{HEADER_LIBERTY}"
 
-    def liberty(self, corner_name):
-        return self.root / f"libs.ref/{LIBRARY}/lib/{LIBRARY}__{corner_name}.lib"
-
     def cell_name(self, short):
         name = short if short.startswith(LIBRARY + "__") else f"{LIBRARY}__{short}"
         if name not in self.subcircuits():
@@ -305,10 +302,6 @@ def model_subset(library, section, devices=DEVICES):
     if missing:
         raise KitError(f"section {section} of {library} defines no {', '.join(missing)}")
     return "\n".join(kept) + "\n"
-
-
-def model_files(library, section):
-    return sorted({str(path) for path, _ in section_files(library, section)})
 
 
 def write_model_subset(kit, section, folder):

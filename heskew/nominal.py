@@ -1,7 +1,5 @@
-import json
 import math
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import numpy as np
 
@@ -358,18 +356,3 @@ def pin_capacitance(simulator, states, slew, load, records, corner):
                 raise CharacterisationError(f"capacitance measurement {name} of {point.state.key} failed")
             capacitance.setdefault(point.state.related_pin, {}).setdefault(edge, []).append(abs(value) / corner.vdd)
     return {pin: {edge: float(np.mean(values)) for edge, values in by_edge.items()} for pin, by_edge in capacitance.items()}
-
-
-# Summary for reports
-
-def summary(result):
-    return {
-        "cell": result.cell, "corner": result.corner, "slews_ns": [s * 1e9 for s in result.slews],
-        "loads_ff": [c * 1e15 for c in result.loads], "decks": result.decks, "left_out": result.left_out,
-        "between_misses": len(result.between),
-    }
-
-
-def write_summary(results, path):
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text(json.dumps([summary(result) for result in results], indent=1) + "\n")
