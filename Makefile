@@ -1,13 +1,17 @@
 PYTHON ?= python3
 BUILD ?= build
 
-.PHONY: check test characterize liberty signoff pending clean
+.PHONY: check test gates characterize liberty signoff pending clean
 
-check: test characterize signoff
+check: test gates characterize signoff
 
 test:
 	@echo "== tests at $$(date -u +%T) =="
 	$(PYTHON) -m pytest -q
+
+gates:
+	@echo "== gates at $$(date -u +%T) =="
+	$(PYTHON) -m heskew.pending signoff/pending
 
 characterize:
 	@echo "== characterize at $$(date -u +%T) =="

@@ -10,6 +10,8 @@ CELLS = {
     "sky130_fd_sc_hd__xnor2_1": (("A", "B"), {"Y": "!(A^B)"}),
     "sky130_fd_sc_hd__mux2i_1": (("A0", "A1", "S"), {"Y": "!((A0&!S)|(A1&S))"}),
     "sky130_fd_sc_hd__fa_1": (("A", "B", "CIN"), {"COUT": "(A&B)|(A&CIN)|(B&CIN)", "SUM": "A^B^CIN"}),
+    "sky130_fd_sc_hd__nand2_1": (("A", "B"), {"Y": "!(A&B)"}),
+    "sky130_fd_sc_hd__buf_1": (("A",), {"X": "A"}),
 }
 
 

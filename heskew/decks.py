@@ -2,6 +2,8 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import waveform
+
 TEMPLATES = Path(__file__).resolve().parent.parent / "decks"
 LEAD = 0.1e-9
 LEAST_SETTLE = 1e-9
@@ -43,8 +45,9 @@ def settle_time(edges):
 
 @dataclass(frozen=True)
 class Stimulus:
+    """Two input edges, each scaled from a shape to the table slew, with a quiet time after each."""
     slew: float
-    ramp: float
+    edges: tuple
     settle: float
     first_level: int
 
@@ -52,20 +55,24 @@ class Stimulus:
     def first_start(self):
         return LEAD
 
+    def edge_time(self, index):
+        return self.edges[index][-1][0]
+
     @property
     def second_start(self):
-        return LEAD + self.ramp + self.settle
+        return LEAD + self.edge_time(0) + self.settle
 
     @property
     def stop(self):
-        return self.second_start + self.ramp + self.settle
+        return self.second_start + self.edge_time(1) + self.settle
 
     def points(self, vdd):
         low, high = (0.0, vdd) if self.first_level == 0 else (vdd, 0.0)
-        times = [0.0, self.first_start, self.first_start + self.ramp, self.second_start, self.second_start + self.ramp]
-        levels = [low, low, high, high, low]
-        check_increasing(times)
-        return list(zip(times, levels))
+        found = [(0.0, low)]
+        found += [(self.first_start + time, low + share * (high - low)) for time, share in self.edges[0]]
+        found += [(self.second_start + time, high + share * (low - high)) for time, share in self.edges[1]]
+        check_increasing([time for time, _ in found])
+        return found
 
     def pwl(self, vdd):
         return " ".join(f"{time:.6e} {level:.6g}" for time, level in self.points(vdd))
@@ -77,8 +84,17 @@ def check_increasing(times):
             raise StimulusError(f"source time points must increase: {before:.6e} then {after:.6e}")
 
 
-def stimulus(slew, settle, first_level=0, lower=0.2, upper=0.8, derate=1.0):
-    return Stimulus(slew, ramp_time(slew, lower, upper, derate), settle, first_level)
+def stimulus(slew, settle, first_level=0, lower=0.2, upper=0.8, derate=1.0, shapes=None):
+    """Edges from the driver waveform or from the shapes given. A shape or a slew may be one for both edges or a (first, second) pair."""
+    slews = tuple(slew) if isinstance(slew, (tuple, list)) else (slew, slew)
+    for one in slews:
+        if not (isinstance(one, (int, float)) and one > 0):
+            raise StimulusError(f"slew {one!r} must be positive")
+    shapes = shapes or waveform.driver()
+    if isinstance(shapes, waveform.Shape):
+        shapes = (shapes, shapes)
+    edges = tuple(shape.scaled(one, lower, upper, derate) for shape, one in zip(shapes, slews))
+    return Stimulus(slew, edges, settle, first_level)
 
 
 # Deck assembly
@@ -129,9 +145,10 @@ def timing_measures(state, dut, header, vdd):
 
 def capacitance_measures(dut, stim):
     lines = []
-    for input_edge, start in (("rise", stim.first_start), ("fall", stim.second_start)):
+    for index, (input_edge, start) in enumerate((("rise", stim.first_start), ("fall", stim.second_start))):
         lines.append(template("capacitance.meas").format(
-            dut=dut, input_edge=input_edge, start=f"{start:.6e}", stop=f"{start + stim.ramp + stim.settle:.6e}").strip())
+            dut=dut, input_edge=input_edge, start=f"{start:.6e}",
+            stop=f"{start + stim.edge_time(index) + stim.settle:.6e}").strip())
     return lines
 
 
@@ -149,7 +166,7 @@ def time_step(stims):
 OPTIONS = ".options klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 
 
-def deck_text(kit, corner, cell, outputs, points, purpose, part, models, options=OPTIONS):
+def deck_text(kit, corner, cell, outputs, points, purpose, part, models, options=OPTIONS, shape=None):
     header = kit.header
     lower, upper = header.threshold("slew_lower", "rise"), header.threshold("slew_upper", "rise")
     derate = float(header.conventions["slew_derate_from_library"])
@@ -157,7 +174,7 @@ def deck_text(kit, corner, cell, outputs, points, purpose, part, models, options
     instances, measures, stims = [], [], []
     for dut, point in enumerate(points):
         # The related input starts low, so the first edge rises
-        stim = stimulus(point.slew, point.settle, 0, lower, upper, derate)
+        stim = stimulus(point.slew, point.settle, 0, lower, upper, derate, shape)
         stims.append(stim)
         instances.append(instance(cell, cell_ports, outputs, point, dut, stim, corner.vdd))
         if purpose == "capacitance":

@@ -78,8 +78,9 @@ def read_record(state, dut, measures):
 
 class Simulator:
     def __init__(self, kit, corner, cell, models="subset", run_root="build/run", cache_root="build/cache",
-                 model_folder="build/models", transistor_cap=400, workers=None):
+                 model_folder="build/models", transistor_cap=400, workers=None, shape=None):
         self.kit, self.corner, self.cell = kit, corner, cell
+        self.shape = shape
         self.outputs = list(arcs_module.CELLS[cell][1])
         self.models = kit_module.model_lines(kit, corner.process, models, model_folder)
         self.run_root, self.cache_root = run_root, cache_root
@@ -98,7 +99,8 @@ class Simulator:
                 settle = max(point.settle for point in chunk)
                 chunk = [decks.Point(point.state, point.slew, point.load, settle, point.tag) for point in chunk]
                 part = len(built)
-                text = decks.deck_text(self.kit, self.corner, self.cell, self.outputs, chunk, purpose, f"part {part}", self.models)
+                text = decks.deck_text(self.kit, self.corner, self.cell, self.outputs, chunk, purpose, f"part {part}", self.models,
+                                       shape=self.shape)
                 name = f"{purpose}-{arcs_module.short_name(self.cell)}-{self.corner.name}-{part}"
                 built.append((Deck(name, text, self.per_dut * len(chunk)), chunk))
         return built

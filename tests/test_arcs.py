@@ -10,17 +10,20 @@ COUNTS = {
     "sky130_fd_sc_hd__mux2i_1": 6,
     "sky130_fd_sc_hd__fa_1": 18,
 }
+MAPPING = {"sky130_fd_sc_hd__nand2_1": 2, "sky130_fd_sc_hd__buf_1": 1}
 
 
-@pytest.mark.parametrize("cell", sorted(COUNTS))
+@pytest.mark.parametrize("cell", sorted(COUNTS | MAPPING))
 def test_arc_state_counts(cell):
-    assert len(cell_arcs(cell)) == COUNTS[cell]
+    assert len(cell_arcs(cell)) == (COUNTS | MAPPING)[cell]
 
 
 def test_totals():
     states = [state for cell in COUNTS for state in cell_arcs(cell)]
     assert len(states) == 37
     assert len(states) * 2 == 74
+    assert len(states) + sum(len(cell_arcs(cell)) for cell in MAPPING) == 40
+    assert sorted(CELLS) == sorted(COUNTS | MAPPING)
 
 
 def test_pairs_per_cell():

@@ -1,6 +1,6 @@
 import pytest
 
-from heskew import decks
+from heskew import decks, waveform
 from heskew.arcs import ArcState
 from heskew.decks import StimulusError
 
@@ -14,8 +14,8 @@ def test_ramp_spans_the_table_slew_between_thresholds():
 def test_top_slew_at_lightest_load_puts_second_edge_after_first_ramp():
     # nand3_2 at 1.8 V, 1.5 ns slew, 0.5 fF: the edges are fast against the 2.5 ns ramp
     settle = decks.settle_time([(0.27e-9, 0.16e-9), (0.01e-9, 0.15e-9)])
-    stimulus = decks.stimulus(1.5e-9, settle)
-    assert stimulus.ramp == pytest.approx(2.5e-9)
+    stimulus = decks.stimulus(1.5e-9, settle, shapes=waveform.RAMP)
+    assert stimulus.edge_time(0) == pytest.approx(2.5e-9)
     (_, _), (start, low), (top, high), (fall, held), (end, last) = stimulus.points(1.8)
     assert top == pytest.approx(start + 2.5e-9) and high == held == 1.8
     assert fall >= top + 1e-9
@@ -48,7 +48,7 @@ def test_source_times_must_increase():
     with pytest.raises(StimulusError, match="increase"):
         decks.check_increasing([0.0, 1e-10, 1e-10])
     with pytest.raises(StimulusError, match="increase"):
-        decks.Stimulus(1e-10, 1e-10, -5e-10, 0).pwl(1.8)
+        decks.Stimulus(1e-10, (waveform.RAMP.scaled(1e-10),) * 2, -5e-10, 0).pwl(1.8)
 
 
 def test_split_at_the_transistor_cap():

@@ -3,7 +3,7 @@ import math
 import pytest
 from scipy.optimize import brentq
 
-from heskew import decks, kit as kit_module
+from heskew import decks, kit as kit_module, waveform
 from heskew.arcs import ArcState
 from heskew.runner import Deck, run_decks
 
@@ -42,7 +42,7 @@ def test_ramp_into_rc_matches_the_hand_calculation(header, tmp_path):
     slew = 0.3e-9
     delay, output_slew = hand_figures(slew)
     settle = decks.settle_time([(delay, output_slew)])
-    stimulus = decks.stimulus(slew, settle)
+    stimulus = decks.stimulus(slew, settle, shapes=waveform.RAMP)
     state = ArcState("rc", "A", "Y", "positive_unate")
     body = [f"v0 a0 vgnd pwl({stimulus.pwl(VDD)})", f"r0 a0 y0 {R}", f"c0 y0 vgnd {C}"]
     text = plain_deck("rc", body, stimulus.stop, decks.timing_measures(state, 0, header, VDD))
@@ -58,7 +58,7 @@ def test_ramp_into_rc_matches_the_hand_calculation(header, tmp_path):
 
 def test_capacitor_reads_its_own_capacitance(tmp_path):
     farads = 10e-15
-    stimulus = decks.stimulus(0.1e-9, 1e-9)
+    stimulus = decks.stimulus(0.1e-9, 1e-9, shapes=waveform.RAMP)
     body = [f"v0 a0 vgnd pwl({stimulus.pwl(VDD)})", f"c0 a0 vgnd {farads}"]
     text = plain_deck("capacitor", body, stimulus.stop, decks.capacitance_measures(0, stimulus))
     (result,) = run_decks([Deck("capacitor", text, 0)], workers=1, run_root=tmp_path / "run", cache_root=tmp_path / "cache")
@@ -70,7 +70,7 @@ def test_capacitor_reads_its_own_capacitance(tmp_path):
 def test_swapped_sense_reads_far_from_the_hand_calculation(header, tmp_path):
     slew = 0.3e-9
     delay, output_slew = hand_figures(slew)
-    stimulus = decks.stimulus(slew, decks.settle_time([(delay, output_slew)]))
+    stimulus = decks.stimulus(slew, decks.settle_time([(delay, output_slew)]), shapes=waveform.RAMP)
     state = ArcState("rc", "A", "Y", "negative_unate")
     body = [f"v0 a0 vgnd pwl({stimulus.pwl(VDD)})", f"r0 a0 y0 {R}", f"c0 y0 vgnd {C}"]
     text = plain_deck("rc swapped", body, stimulus.stop, decks.timing_measures(state, 0, header, VDD))
