@@ -1,9 +1,9 @@
 PYTHON ?= python3
 BUILD ?= build
 
-.PHONY: check test gates characterize liberty signoff pending clean
+.PHONY: check test gates characterize paths liberty signoff pending clean
 
-check: test gates characterize signoff
+check: test gates characterize paths signoff
 
 test:
 	@echo "== tests at $$(date -u +%T) =="
@@ -16,6 +16,11 @@ gates:
 characterize:
 	@echo "== characterize at $$(date -u +%T) =="
 	$(PYTHON) -m heskew.cli --build $(BUILD) characterize
+
+# OpenSTA on the fresh Liberty against the transistor-level probe paths, 10% a timed path
+paths:
+	@echo "== paths at $$(date -u +%T) =="
+	$(PYTHON) -m heskew.cli --build $(BUILD) paths
 
 liberty:
 	$(PYTHON) -m heskew.cli --build $(BUILD) liberty

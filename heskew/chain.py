@@ -150,7 +150,30 @@ def read_charges(measures, run_index):
         start = values.pop("start")
         found[edge] = {name: (value - start) * CHARGE_NODE for name, value in values.items()}
         found[edge]["input_at_out"] = _value(measures, f"v_{run_index}_{edge}_out")
+        if found[edge]["input_at_out"] is None:
+            raise ChainError(f"input voltage of run {run_index} at the output crossing on the {edge} edge was not measured")
     return found
+
+
+def capacitances(charges, vdd):
+    """Input capacitance by each charge window of one input edge: the whole window, up to the input's 50% crossing,
+    between its 20 and 80% crossings, and up to the output's 50% crossing over the input's travel by then."""
+    travel = charges["input_at_out"]
+    if not (math.isfinite(travel) and travel > 0):
+        raise ChainError(f"input travel {travel!r} at the output crossing gives no capacitance")
+    return {
+        "full": abs(charges["end"]) / vdd,
+        "half": abs(charges["50"]) / (0.5 * vdd),
+        "span": abs(charges["80"] - charges["20"]) / (0.6 * vdd),
+        "output": abs(charges["out"]) / travel,
+    }
+
+
+def travelled(charges, edge, vdd):
+    """The charges of an input edge with the input voltage at the output crossing turned into the travel since the edge began."""
+    if edge == "rise":
+        return charges
+    return dict(charges, input_at_out=vdd - charges["input_at_out"])
 
 
 def deck_text(kit, corner, runs, settle, models, options=OPTIONS, title="chain"):
@@ -174,7 +197,8 @@ def deck_text(kit, corner, runs, settle, models, options=OPTIONS, title="chain")
         if run.charge:
             body += [line for line in _charge_lines(kit, corner, run_index, run, stim) if not line.startswith(".meas")]
             measures += [line for line in _charge_lines(kit, corner, run_index, run, stim) if line.startswith(".meas")]
-    stop = max(stim.stop for stim in stims)
+    # The charge window of the second edge ends at the stimulus stop, so the run goes a little past it
+    stop = max(stim.stop for stim in stims) + decks.LEAD
     return decks.template("nominal.sp").format(
         purpose=title, cell=" ".join(sorted({run.path.name for run in runs})), corner=corner.name, part="",
         models=models, netlist=kit.netlist, temp=f"{corner.temp:g}", options=options, vdd=f"{corner.vdd:g}",
@@ -217,7 +241,7 @@ def settle_needed(nets, path, stimulus):
     needed = decks.LEAST_SETTLE
     for index, start in enumerate((stimulus.first_start, stimulus.second_start)):
         end = start + stimulus.edge_time(index)
-        for position, net in enumerate(nets):
+        for position, net in enumerate(nets[1:], 1):
             edge = net_edge(path, position, EDGES[index])
             if net.time[edge] is not None and net.slew[edge] is not None:
                 needed = max(needed, net.time[edge] - end + decks.SETTLE_FACTOR * net.slew[edge])
@@ -268,12 +292,16 @@ def run(kit, corner, runs, settle, models, run_root, cache_root, workers=None, t
             if not outcome.ok:
                 raise ChainError(f"deck {deck.name} failed: {outcome.error}")
             results[number] = [read_run(outcome.measures, run_index, item) for run_index, item in enumerate(groups[number])]
+            grown = windows[number]
             for item, nets in zip(groups[number], results[number]):
                 stimulus = decks.stimulus(item.slew, windows[number], 0, lower, upper, derate, item.shapes)
-                if not complete(nets) or settle_needed(nets, item.path, stimulus) > windows[number]:
-                    again.append(number)
-                    windows[number] *= WINDOW_GROWTH
-                    break
+                if not complete(nets):
+                    grown = max(grown, windows[number] * WINDOW_GROWTH)
+                elif settle_needed(nets, item.path, stimulus) > windows[number]:
+                    grown = max(grown, windows[number] * WINDOW_GROWTH, settle_needed(nets, item.path, stimulus) * SETTLE_MARGIN)
+            if grown > windows[number]:
+                again.append(number)
+                windows[number] = grown
         todo = again
     if todo:
         names = ", ".join(item.path.name for number in todo for item in groups[number])

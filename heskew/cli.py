@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import flow, kit as kit_module, nominal
+from . import flow, kit as kit_module, nominal, pathcheck
 from .arcs import FunctionError
 
 
@@ -71,6 +71,10 @@ def parser():
     write.add_argument("--cells", nargs="*")
     write.add_argument("--corners", nargs="*")
     write.set_defaults(handler=liberty_command)
+
+    compare = steps.add_parser("paths", help="OpenSTA on the written Liberty against the transistor-level probe paths")
+    pathcheck.add_arguments(compare)
+    compare.set_defaults(handler=pathcheck.run)
     return top
 
 

@@ -88,7 +88,7 @@ def stimulus(slew, settle, first_level=0, lower=0.2, upper=0.8, derate=1.0, shap
     """Edges from the driver waveform or from the shapes given. A shape or a slew may be one for both edges or a (first, second) pair."""
     slews = tuple(slew) if isinstance(slew, (tuple, list)) else (slew, slew)
     for one in slews:
-        if not (isinstance(one, (int, float)) and one > 0):
+        if not (isinstance(one, (int, float)) and math.isfinite(one) and one > 0):
             raise StimulusError(f"slew {one!r} must be positive")
     shapes = shapes or waveform.driver()
     if isinstance(shapes, waveform.Shape):

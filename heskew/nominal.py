@@ -4,7 +4,8 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import arcs as arcs_module
-from . import decks, kit as kit_module
+from . import chain, decks, kit as kit_module
+from . import paths as paths_module
 from .runner import Deck, run_decks
 
 EDGES = ("rise", "fall")
@@ -317,7 +318,7 @@ def characterise(kit, corner, cell, simulator=None, **options):
         if state.key not in tables:
             reasons = sorted({reason for (key, _, _), reason in failures.items() if key == state.key})
             left_out[state.key] = "; ".join(reasons) or "grid point not measured"
-    capacitance = pin_capacitance(simulator, states, slews[0], loads[0], records, corner)
+    capacitance = pin_capacitance(simulator, states, slews, loads, records, corner)
     return CellResult(cell, corner.name, slews, loads, tables, capacitance, left_out, between, simulator.decks_run)
 
 
@@ -336,25 +337,51 @@ def build_tables(states, slews, loads, records):
 
 # Pin capacitance
 
-def pin_capacitance(simulator, states, slew, load, records, corner):
-    """Charge drawn from the input's source over a full swing, over each sensitising state of the pin."""
-    sides = {}
+# Chosen by the pin capacitance study against real receivers: the charge up to the input's 50% crossing over half
+# the swing, at the geometric middle of the grid
+CAPACITANCE_WINDOW = "half"
+CAPACITANCE_POINT = "middle"
+
+
+def capacitance_point(slews, loads, point):
+    if point == "light":
+        return slews[0], loads[0]
+    if point == "middle":
+        return math.sqrt(slews[0] * slews[-1]), math.sqrt(loads[0] * loads[-1])
+    raise CharacterisationError(f"capacitance point {point!r} is neither light nor middle")
+
+
+def window_record(records, state, slews, loads, slew, load):
+    """The timing record at the grid point just above a point, whose window covers the point too."""
+    above_slew = min(value for value in slews if value >= slew * (1 - 1e-9))
+    above_load = min(value for value in loads if value >= load * (1 - 1e-9))
+    return records.get((state.key, above_slew, above_load))
+
+
+def pin_capacitance(simulator, states, slews, loads, records, corner, window=None, point=None):
+    """Input charge by the chosen window at the chosen grid point, averaged over each pin's sensitising states."""
+    window, point = window or CAPACITANCE_WINDOW, point or CAPACITANCE_POINT
+    slew, load = capacitance_point(slews, loads, point)
+    runs, settle = [], decks.LEAST_SETTLE
     for state in states:
-        sides.setdefault(state.related_pin, {})[state.side] = state
-    points = []
-    for pin, by_side in sides.items():
-        for state in by_side.values():
-            record = records.get((state.key, slew, load))
-            if record is None:
-                raise CharacterisationError(f"no timing record of {state.key} at the lightest point to size the capacitance window")
-            points.append(decks.Point(state, slew, load, max(record.settle_needed(), decks.LEAST_SETTLE), "capacitance"))
-    found = simulator.run(points, "capacitance")
+        record = window_record(records, state, slews, loads, slew, load)
+        if record is None:
+            raise CharacterisationError(f"no timing record of {state.key} near the capacitance point to size its window")
+        settle = max(settle, record.settle_needed())
+        single = paths_module.Path("pin", slew, (paths_module.Stage(state.cell, state.related_pin, state.pin, state.side, load),))
+        runs.append(chain.Run(single, slew, simulator.shape, charge=True))
+    try:
+        results = chain.run(simulator.kit, corner, runs, settle, simulator.models, simulator.run_root, simulator.cache_root,
+                            simulator.workers, simulator.transistor_cap, title=f"capacitance-{arcs_module.short_name(simulator.cell)}")
+    except chain.ChainError as error:
+        raise CharacterisationError(f"capacitance of {simulator.cell} at {corner.name}: {error}") from None
+    simulator.decks_run += len(results)
     capacitance = {}
-    for point, (measures, dut) in found.items():
+    for state, nets in zip(states, results):
         for edge in EDGES:
-            name = f"charge_{dut}_{edge}"
-            value = measures.get(name)
-            if value is None or not math.isfinite(value):
-                raise CharacterisationError(f"capacitance measurement {name} of {point.state.key} failed")
-            capacitance.setdefault(point.state.related_pin, {}).setdefault(edge, []).append(abs(value) / corner.vdd)
+            try:
+                value = chain.capacitances(chain.travelled(nets[0].charges[edge], edge, corner.vdd), corner.vdd)[window]
+            except (chain.ChainError, KeyError) as error:
+                raise CharacterisationError(f"capacitance of {state.key} on the {edge} edge: {error}") from None
+            capacitance.setdefault(state.related_pin, {}).setdefault(edge, []).append(value)
     return {pin: {edge: float(np.mean(values)) for edge, values in by_edge.items()} for pin, by_edge in capacitance.items()}

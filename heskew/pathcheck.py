@@ -1,4 +1,5 @@
 import argparse
+import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -32,8 +33,9 @@ class Comparison:
 
 def misses(comparisons, limit_pct=LIMIT_PCT):
     for comparison in comparisons:
-        if not comparison.spice > 0:
-            raise chain.ChainError(f"{comparison.key}: transistor-level delay {comparison.spice!r} is not positive")
+        for name, value in (("transistor-level", comparison.spice), ("OpenSTA", comparison.opensta)):
+            if not (math.isfinite(value) and value > 0):
+                raise chain.ChainError(f"{comparison.key}: {name} delay {value!r} is not a positive number")
     return [comparison for comparison in comparisons if abs(comparison.error) * 100 > limit_pct]
 
 
@@ -71,17 +73,23 @@ def table(comparisons):
     return "\n".join(lines)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="heskew paths")
-    parser.add_argument("--build", default="build")
+def add_arguments(parser):
     parser.add_argument("--liberty", default=None, help="folder of heskew__CORNER.lib (default: BUILD/lib)")
     parser.add_argument("--cases", default=str(paths_module.PATH_FOLDER))
     parser.add_argument("--corners", nargs="*", default=[corner.name for corner in kit_module.CORNERS])
     parser.add_argument("--shape", default=None, help="driver waveform TOML for the path input, or 'ramp' (default: the decks' driver)")
     parser.add_argument("--workers", type=int, default=None)
     parser.add_argument("--report", default=None, help="CSV file of every comparison (default: BUILD/paths/compare.csv)")
-    arguments = parser.parse_args(argv)
 
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m heskew.pathcheck")
+    parser.add_argument("--build", default="build")
+    add_arguments(parser)
+    return run(parser.parse_args(argv))
+
+
+def run(arguments):
     kit = kit_module.find()
     build = Path(arguments.build)
     liberty_folder = Path(arguments.liberty) if arguments.liberty else build / "lib"

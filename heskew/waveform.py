@@ -53,8 +53,11 @@ class Shape:
 
     def scaled(self, slew, lower=0.2, upper=0.8, derate=1.0):
         """Points from time zero whose lower to upper threshold time is the table slew times the derate."""
-        if not slew > 0:
-            raise ShapeError(f"slew {slew!r} must be positive")
+        for name, value in (("slew", slew), ("derate", derate)):
+            if not (math.isfinite(value) and value > 0):
+                raise ShapeError(f"{name} {value!r} must be a finite positive number")
+        if not 0.0 <= lower < upper <= 1.0:
+            raise ShapeError(f"thresholds {lower} and {upper} must rise within the swing")
         factor = slew * derate / self.span(lower, upper)
         start = self.points[0][0]
         return tuple(((time - start) * factor, share) for time, share in self.points)
@@ -97,10 +100,12 @@ def from_levels(times, levels):
         raise ShapeError("a measured edge needs a time for each of three or more levels")
     if any(time is None or not math.isfinite(time) for time in times):
         raise ShapeError("a measured edge has a missing crossing")
+    if not (0.0 < levels[0] and levels[-1] < 1.0):
+        raise ShapeError("measured levels lie strictly inside the swing")
     first = times[0] - levels[0] * (times[1] - times[0]) / (levels[1] - levels[0])
     last = times[-1] + (1 - levels[-1]) * (times[-1] - times[-2]) / (levels[-1] - levels[-2])
     points = [(first, 0.0), *zip(times, levels), (last, 1.0)]
-    return Shape(tuple((time, share) for time, share in points if 0.0 < share < 1.0 or share in (0.0, 1.0)))
+    return Shape(tuple(points))
 
 
 def median_shape(shapes, shares, lower=0.2, upper=0.8):
@@ -116,3 +121,11 @@ def median_shape(shapes, shares, lower=0.2, upper=0.8):
         middle = len(times) // 2
         points.append((times[middle] if len(times) % 2 else (times[middle - 1] + times[middle]) / 2, share))
     return Shape(tuple(points)).normalised(lower, upper)
+
+
+def blend(first, second, weight, shares):
+    """A shape whose normalised time at each share lies a weight of the way from the first shape to the second."""
+    if not 0.0 <= weight <= 1.0:
+        raise ShapeError(f"blend weight {weight} lies outside 0 to 1")
+    first, second = first.normalised(), second.normalised()
+    return Shape(tuple(((1 - weight) * first.time_at(share) + weight * second.time_at(share), share) for share in shares))
