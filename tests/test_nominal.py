@@ -183,3 +183,22 @@ def test_sizing_refuses_a_slew_that_does_not_grow():
     corner = nominal.kit_module.corner("tt_025C_1v80")
     with pytest.raises(CharacterisationError, match="does not grow"):
         nominal.size_loads(SizingSimulator({STATE.key: (0.1e-9, 0.1e-9)}), [STATE], corner)
+
+
+# Capacitance point
+
+def test_capacitance_point_at_the_geometric_middle_of_the_grid():
+    slews, loads = [0.01e-9, 0.1e-9, 0.3e-9, 1.0e-9], [0.5e-15, 2e-15, 50e-15]
+    assert nominal.capacitance_point(slews, loads, "middle") == pytest.approx((0.1e-9, 5e-15))
+    assert nominal.capacitance_point(slews, loads, "light") == (0.01e-9, 0.5e-15)
+    with pytest.raises(CharacterisationError, match="neither"):
+        nominal.capacitance_point(slews, loads, "heavy")
+
+
+def test_window_record_is_the_grid_point_just_above():
+    slews, loads = [0.01e-9, 0.1e-9, 1.0e-9], [1e-15, 10e-15, 100e-15]
+    records = {(STATE.key, slew, load): (slew, load) for slew in slews for load in loads}
+    assert nominal.window_record(records, STATE, slews, loads, 0.05e-9, 20e-15) == (0.1e-9, 100e-15)
+    assert nominal.window_record(records, STATE, slews, loads, 0.1e-9, 10e-15) == (0.1e-9, 10e-15)
+    assert nominal.window_record(records, STATE, slews, loads, 0.5e-9, 2e-15) == (1.0e-9, 10e-15)
+    assert nominal.window_record(records, OTHER, slews, loads, 0.5e-9, 2e-15) is None

@@ -158,9 +158,13 @@ def test_failing_exit_fails(tmp_path):
         sta.run(two_stage(), LIBERTY, tmp_path, executable=str(failing))
 
 
-def test_log_reads_back(log_text):
+def test_log_reads_back(run_two, log_text):
     reports = sta.parse_log(log_text, two_stage())
-    assert reports["rise"].arrival == pytest.approx(0.247426) and reports["fall"].arrival == pytest.approx(0.238099)
+    assert reports == run_two.reports
+    # Each report prints the arrival once as a time and once, negated, under the slack
+    arrivals = [float(line.split()[0]) for line in log_text.splitlines()
+                if line.strip().endswith("data arrival time") and not line.split()[0].startswith("-")]
+    assert arrivals == [reports["rise"].arrival, reports["fall"].arrival]
 
 
 @pytest.mark.parametrize("word", ["Warning", "Error"])
