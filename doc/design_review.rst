@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table holds each finding of the design review of the plan (R1 to R12) and each case of the second review (S1 to S3), with the fix and the test or run that covers it. A part that is not built yet names the issue part that will build it and stands on ``signoff/pending``.
+The first table holds each finding of the design review of the plan (R1 to R12), each case of the second review (S1 to S3) and each finding of the review of the revised plan (D1 to D7), with the fix and the test or run that covers it. A part that is not built yet names the issue part that will build it and stands on ``signoff/pending``. The second table reviews the driver waveform and pin capacitance work, which changed the decks.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,88 @@ The table holds each finding of the design review of the plan (R1 to R12) and ea
      - high
      - Weight the grid points equally, or use errors smoothed over the arc, and test the fit on synthetic skewed samples with known moments.
      - not yet built; ``heskew-case:fit-weighting`` on ``signoff/pending``
+   * - D1
+     - The nominal runner reruns a short-window point alone, and a DUT alone gets another mismatch draw, so the slowest Monte Carlo samples would be replaced and sigma left 10 to 20% low at 0.9 V.
+     - high
+     - Monte Carlo windows at twice the nominal figure, and a deck that needs more is rerun whole with only its second edge and stop moved.
+     - not yet built; Monte Carlo issue
+   * - D2
+     - A quadratic in log slew through five Monte Carlo slews missed inv_8's rising sigma at 0.9 V by up to 28%.
+     - high
+     - At least 7 slews by 3 loads, a form chosen by its residuals on every arc state, and a residual test in CI.
+     - not yet built; Monte Carlo issue
+   * - D3
+     - The held-out sigma gate at 100 samples a point and 1,000 direct samples fails a correct fit in 2 to 9% of comparisons.
+     - high
+     - 200 samples a point, 4,000 direct samples and a computed false-failure probability of at most 5%.
+     - not yet built; Monte Carlo issue
+   * - D4
+     - A 0.2% rule for the engine study rejects the present settings, and a relative rule fails near zero delay.
+     - medium
+     - 1% or 0.1 ps against reltol=1e-5.
+     - not yet built; Monte Carlo issue
+   * - D5
+     - The joint bootstrap needs samples that only ``build/`` holds.
+     - medium
+     - Commit fit covariances or coefficient replicates and per-path bootstrap replicates.
+     - not yet built; Monte Carlo and path Monte Carlo issues
+   * - D6
+     - Path Monte Carlo at 1,000 samples at 1.2 and 1.8 V gives a degenerate tail interval.
+     - medium
+     - 2,000 samples at every corner.
+     - not yet built; path Monte Carlo issue
+   * - D7
+     - A straight-ramp driver and a full-swing pin capacitance put OpenSTA 7.0% under an 8-stage chain at 0.9 V and 6.1% over it at 1.8 V, with single stages off by up to 26%.
+     - high
+     - One driver waveform from the real edges of all eight cells in every deck and in signoff's runs, a pin capacitance definition chosen on real receivers and probe paths, and a 10% gate on every probe path in ``make check``. Our own probe paths went from -8.48% to +2.91% at worst at 0.9 V.
+     - ``make paths`` (``heskew/pathcheck.py``) at every corner, ``tests/test_waveform.py`` (the driver file equals signoff's waveform), waveform and capacitance studies in ``doc/method.rst``
+
+Review of the driver waveform and pin capacitance work
+------------------------------------------------------
+
+We went through the new decks, the two studies and the path gate for the cases they would get wrong, with probes on the probe paths and the tests that helped find them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - W1
+     - One shape serves both edges. At 0.9 V receivers of real rising edges come out a median 2.4% fast and those of falling edges 0.8% slow, and single stages of the probe paths miss by up to 28%, with the errors of a path mostly cancelling.
+     - medium
+     - None. signoff's ``[models] waveform`` takes one shape for both edges. The blend was chosen on the pooled delay error.
+     - waveform study tables in ``doc/method.rst``, ``make paths``
+   * - W2
+     - A single lumped capacitance can't give both the delay and the slew of a slow edge. With the half window, slews after nand3_2's rising edge into inv_8 at 0.9 V were 14 to 40% short.
+     - medium
+     - The output window, chosen on the probe paths, cuts the timed paths past 3% from 8 to 2 of 54. Liberty's CCS receiver model was not tried.
+     - capacitance study and window comparison in ``doc/method.rst``, ``make paths``
+   * - W3
+     - The shaped input shrank inv_8's load grid at 0.9 V from 708 to 247 fF, which left four probe nets past the grid and OpenSTA extrapolating.
+     - medium
+     - Probe nets carry at most 240 fF besides the next pin.
+     - ``tests/test_paths.py`` (every probe net within the committed grids at every corner)
+   * - W4
+     - Chain decks of xnor2_1 and fa_1 found no operating point in 100 Newton iterations, and ngspice's gmin-stepping warning failed them.
+     - medium
+     - ``.nodeset`` of every net at its logic level and ``itl1=300``.
+     - all 960 study pairs ran without a warning, ``tests/test_chain.py`` (the nodeset line)
+   * - W5
+     - The charge window of the second edge ended at the stimulus stop, past the last time point, so its measurement failed.
+     - medium
+     - Chain decks run 0.1 ns past the stimulus.
+     - ``tests/test_chain.py`` (the run stops after every charge window)
+   * - W6
+     - A NaN OpenSTA figure passed the path gate, since NaN is never past a limit.
+     - high
+     - The gate fails on any delay that is not a positive number.
+     - ``tests/test_pathcheck.py``
+   * - W7
+     - A pending row under a variant name such as ``heskew-VARIANT:reference`` would escape the accuracy-gate check.
+     - low
+     - None yet. ``signoff/heskew.toml`` has no variants.
+     - none

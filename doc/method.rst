@@ -1,7 +1,7 @@
 Nominal characterisation method
 ===============================
 
-Heskew builds nominal NLDM tables from its own ngspice runs on the kit's cell netlists. This page describes the chain as it stands, with the figures measured on it. Monte Carlo tables, the path calculator and the path references are not built yet and stand on ``signoff/pending``.
+Heskew builds nominal NLDM tables from its own ngspice runs on the kit's cell netlists and holds them to transistor-level paths through OpenSTA. This page describes the chain as it stands, with the figures measured on it. Monte Carlo tables, the path calculator and path Monte Carlo are not built yet and stand on ``signoff/pending``.
 
 Design
 ------
@@ -21,10 +21,14 @@ Design
      - cell functions
      - arc states with ``related_pin``, ``timing_sense`` and ``when``
      - ``heskew/arcs.py``
+   * - Driver waveform
+     - ``decks/driver.toml``
+     - the input edge of every deck, scaled to the table slew
+     - ``heskew/waveform.py``
    * - Decks
      - arc states, grid, corner
      - decks from the templates in ``decks/``
-     - ``heskew/decks.py``
+     - ``heskew/decks.py``, ``heskew/chain.py``
    * - Simulation
      - decks
      - measured delays, slews and charges, cached under ``build/cache``
@@ -37,6 +41,10 @@ Design
      - nominal tables
      - ``build/lib/heskew__CORNER.lib``
      - ``heskew/liberty.py``, ``heskew/flow.py``
+   * - Probe paths
+     - ``tests/cases/paths/*.path``, Liberty
+     - OpenSTA reports and transistor-level path delays under ``build/paths``
+     - ``heskew/paths.py``, ``heskew/sta.py``, ``sta/path.tcl``, ``heskew/pathcheck.py``
 
 The kit header gives 50% delay thresholds, 20% and 80% slew thresholds, ``slew_derate_from_library`` 1.0, time in ns and capacitance in pF. We read it with liberty-parser up to the first ``cell`` group and repeat it in our own headers, with voltage and ``nom_voltage`` set per corner.
 
@@ -62,17 +70,26 @@ Each input and output pair gets one arc state for every assignment of the side i
      - 6
    * - fa_1
      - 18
+   * - nand2_1 (mapping)
+     - 2
+   * - buf_1 (mapping)
+     - 1
 
 Decks and measurement
 ---------------------
 
-A deck holds one DUT a table point, each with its own straight-ramp source on the switching input, side inputs tied to the rails and every output loaded with the table load. The ramp runs 0 to 100% in slew / 0.6. The first edge rises and the second falls after the whole first ramp plus a settling time of max(1 ns, 5 (abs(delay) + output slew)) of the slower edge. The deck writer refuses source times that do not increase, and the engine fails any deck that prints a warning.
+A deck holds one DUT a table point, each with its own source on the switching input, side inputs tied to the rails and every output loaded with the table load. The source drives the driver waveform of ``decks/driver.toml``, scaled so that its 20 to 80% time is the table slew, and signoff gets the same points as ``[models] waveform``. The shape and how we chose it are in the driver waveform section below. The first edge rises and the second falls after the whole first edge plus a settling time of max(1 ns, 5 (abs(delay) + output slew)) of the slower edge. The deck writer refuses source times that do not increase, and the engine fails any deck that prints a warning.
 
 All DUTs of a deck share one input slew and one settling time, so every DUT switches at the same two instants. Our first decks gave each DUT its own window, and the many separate edges cost about ten times as much simulation. Decks stay within a cap of 400 transistors.
 
-Delay runs from the input crossing 50% of VDD to the output crossing 50%, and slew is the 20 to 80% output time. Both are ``.meas`` lines. Pin capacitance is the charge drawn from the input's source over a full swing divided by VDD, at the lightest table point, averaged over the pin's sensitising states. We run with ``.options klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`` and a print step of one two-hundredth of the run, which ngspice also takes as its largest step.
+Delay runs from the input crossing 50% of VDD to the output crossing 50%, and slew is the 20 to 80% output time. Both are ``.meas`` lines. Pin capacitance is the charge drawn from the input's source up to the cell output's 50% crossing, divided by the input's travel by then, at the geometric middle of the cell's grid, averaged over the pin's sensitising states. The pin capacitance section below gives the study behind that choice. We run with ``.options klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`` and a print step of one two-hundredth of the run, which ngspice also takes as its largest step.
 
 A record with no crossing is run once more with a window four times longer, and so is a record whose own edges need a longer window than it was given. A second miss leaves the arc state out of the written library and names it in the run's summary.
+
+Chains of cells
+~~~~~~~~~~~~~~~
+
+``heskew/chain.py`` writes decks of short paths of kit cells, each path with its own source, for the probe paths and the two studies below. Every net gets its 50% crossing and 20 to 80% slew for both edges, and a recorded net also gets its crossing times at 15 shares of the swing from 1 to 99%. A source can also carry a charge integrator, a current-controlled source into a 1 fF node, whose voltage we read at the start and end of each edge, at the input's 20, 50 and 80% crossings and at the first output's 50% crossing. Each net starts from its logic level through ``.nodeset``. Some xnor2_1 and fa_1 chains still fell back to gmin stepping from ngspice's default 100 operating-point iterations, which ngspice warns about, so chain decks allow 300 (``itl1``). The window is sized from a first guess and grown once, by count, when a crossing is missing or the last net needs more quiet time.
 
 Grids
 -----
@@ -95,48 +112,295 @@ Each corner has its own slew range, and each cell its own load range.
      - 0.02 to 15
      - 400
 
-A sizing pass runs every arc state at the top input slew into 2 fF and 50 fF with the first-pass window. The largest load of the cell is where the slower output edge of its slowest state reaches the top of the slew range, and the same pass sizes the windows of the grid. Both indices start as seven-point geometric series from 0.01 or 0.02 ns and 0.5 fF.
+A sizing pass runs every arc state at the top input slew into 2 fF and 50 fF with the first-pass window. The largest load of the cell is where the slower output edge of its slowest state reaches the top of the slew range, and the same pass sizes the windows of the grid. Both indices start as seven-point geometric series from 0.01 or 0.02 ns and 0.5 fF. The shaped input made the tables smoother than the straight ramp did, and the refined grids shrank by up to six points an axis.
 
 The sign-off compares each table halfway between grid points. We simulate the centre of every interval, and where bilinear interpolation misses the simulated centre by more than 3% or 1.5 ps we split that interval. The split goes along the axis whose curvature predicts the larger error, or along both when they are close. Up to three rounds run, by count. On the default set no centre was left past the target.
 
-.. list-table:: Final grids of ``heskew characterize`` on the default set
+.. list-table:: Final grids of ``heskew characterize`` on the default set, with the driver waveform
    :header-rows: 1
 
    * - Cell
      - Corner
      - Slews by loads
-     - Largest load (fF)
-     - Decks
    * - inv_8
      - tt_025C_1v80
      - 13 by 13
-     - 403.8
-     - 61
    * - inv_8
-     - tt_025C_1v20
-     - 14 by 13
-     - 683.0
-     - 63
-   * - inv_8
-     - tt_025C_0v90
-     - 16 by 15
-     - 708.4
-     - 67
-   * - nand3_2
-     - tt_025C_1v80
-     - 13 by 12
-     - 186.4
-     - 57
-   * - nand3_2
      - tt_025C_1v20
      - 11 by 11
-     - 256.2
-     - 36
+   * - inv_8
+     - tt_025C_0v90
+     - 11 by 10
+   * - nand3_2
+     - tt_025C_1v80
+     - 12 by 12
+   * - nand3_2
+     - tt_025C_1v20
+     - 9 by 10
    * - nand3_2
      - tt_025C_0v90
-     - 13 by 11
-     - 86.2
-     - 56
+     - 10 by 9
+
+Driver waveform
+---------------
+
+A straight ramp is a poor stand-in for the edge that a real cell delivers. Real edges follow a ramp near their middle, start more slowly, and tail off above 80% of the swing, where at 0.9 V the hvt pull-up of the next stage still does much of its work. So every deck drives one fixed shape, nine piecewise-linear points scaled so that the 20 to 80% time is the table slew.
+
+.. list-table:: The driver waveform of ``decks/driver.toml``, in units of its 20 to 80% time
+   :header-rows: 1
+
+   * - Share of swing
+     - 0
+     - 0.05
+     - 0.2
+     - 0.5
+     - 0.8
+     - 0.9
+     - 0.95
+     - 0.98
+     - 1
+   * - Time
+     - 0
+     - 0.103
+     - 0.354
+     - 0.829
+     - 1.354
+     - 1.611
+     - 1.805
+     - 2.012
+     - 2.327
+
+The study in ``heskew/study.py`` pairs every arc state of all eight cells, as a driver loaded with its own middle load, with one arc state of each of the eight cells as its receiver, which carries its own middle load. That gives 320 pairs a corner. The middle slew and load are the geometric middles of the corner's slew range and of the load range from the sizing pass. The driver input gets the middle slew. The net between the two cells is a real edge, recorded at 15 shares of the swing for both directions, and the receiver's delay on it is the reference. Each receiver then runs alone into the same load, driven at the same 20 to 80% time by a straight ramp, by a replay of the recorded edge, and by candidate shapes.
+
+The first pass drove the drivers with a straight ramp and gave 1,920 real edges. We normalised each to its 20 to 80% time and took the median time at each share. In a second pass, with the drivers driven by that median edge, receivers driven by it came out slow (median +1.8% at 1.8 V, tails to +21% at 0.9 V), because delay does not follow the edge linearly. So we chose among blends that move a given share of the way from the ramp to the median edge, by the mean absolute delay error at each corner. The table gives that pass, with the drivers driven by the median edge.
+
+.. list-table:: Mean absolute receiver delay error (%) by candidate, ``python -m heskew.study waveform`` with ``--candidate`` blends
+   :header-rows: 1
+
+   * - Corner
+     - Ramp
+     - 25%
+     - 50%
+     - 75%
+     - Median edge
+   * - tt_025C_1v80
+     - 2.24
+     - 1.69
+     - 1.67
+     - 1.90
+     - 2.40
+   * - tt_025C_1v20
+     - 4.98
+     - 3.34
+     - 2.69
+     - 2.53
+     - 2.85
+   * - tt_025C_0v90
+     - 6.48
+     - 4.77
+     - 3.81
+     - 3.51
+     - 3.90
+
+The 75% blend is best at 1.2 and 0.9 V and second at 1.8 V, and its pooled mean of 2.65% beats the 50% blend's 2.72%, so it became the driver waveform. ``python -m heskew.study choose`` writes it from the recorded edges. The final pass drove the drivers with the chosen shape as well.
+
+.. list-table:: Receiver delay error (%) against the real edge, ``python -m heskew.study waveform --shape decks/driver.toml``
+   :header-rows: 1
+
+   * - Corner
+     - Source
+     - Median
+     - Mean absolute
+     - 5th to 95th percentile
+     - Extremes
+   * - tt_025C_1v80
+     - straight ramp
+     - -1.50
+     - 2.24
+     - -6.7 to 1.1
+     - -10.4 to 2.7
+   * - tt_025C_1v80
+     - driver waveform
+     - 1.05
+     - 1.87
+     - -1.9 to 4.6
+     - -3.9 to 7.7
+   * - tt_025C_1v80
+     - replayed real edge
+     - 0.42
+     - 0.70
+     - -0.5 to 3.4
+     - -2.7 to 5.0
+   * - tt_025C_1v20
+     - straight ramp
+     - -3.99
+     - 5.05
+     - -11.8 to 1.2
+     - -18.9 to 2.2
+   * - tt_025C_1v20
+     - driver waveform
+     - -0.18
+     - 2.58
+     - -3.6 to 6.6
+     - -7.6 to 8.3
+   * - tt_025C_1v20
+     - replayed real edge
+     - 0.47
+     - 0.79
+     - -0.7 to 2.0
+     - -3.4 to 4.9
+   * - tt_025C_0v90
+     - straight ramp
+     - -5.90
+     - 6.53
+     - -14.2 to 0.2
+     - -22.3 to 3.2
+   * - tt_025C_0v90
+     - driver waveform
+     - -0.25
+     - 3.54
+     - -4.9 to 11.6
+     - -8.9 to 15.2
+   * - tt_025C_0v90
+     - replayed real edge
+     - 0.32
+     - 1.04
+     - -1.9 to 2.0
+     - -3.6 to 6.4
+
+Each row holds 640 figures, 320 pairs by two edges. The replayed edge comes within about 1% of the real driver, so the shape of the edge explains most of the ramp's error, and what is left is the driver's response to its load. One shape can't fit every driver. At 0.9 V the receivers of real rising edges come out a median 2.4% fast under the driver waveform, and those of falling edges 0.8% slow. fa_1, xnor2_1, mux2i_1 and a21oi_1 as drivers give the widest spread at 0.9 V, from about -9% to +7%, and +15% for fa_1. A shape for each edge would remove part of that bias, but signoff's ``[models] waveform`` takes one shape for both.
+
+These figures come from the study code of commit 1a17274, run on the working tree just before it. That commit also added 0.1 ns after the last charge window of chain decks, which these runs did not have.
+
+Pin capacitance
+---------------
+
+A lumped pin capacitance stands in for the receiver's real input, which draws more charge while its own output moves. We compared six definitions, each the source charge of a window divided by the input's travel in it. The full window runs to the end of the edge's settling time, the half window to the input's 50% crossing, the span window from the input's 20 to its 80% crossing, and the output window to the receiver output's 50% crossing. Each was taken at the grid's lightest point (smallest slew and 0.5 fF) or at its geometric middle, and averaged over the pin's sensitising states as the Liberty file stores it. ``tests/test_chain.py`` checks every window on a plain capacitor, where each must read the capacitor itself.
+
+The study reuses the 320 pairs of each corner, driven by the driver waveform. For each pair and each net edge the driver runs alone into its middle load plus the receiver pin's capacitance by each definition, and its delay and output slew are compared with the pair's.
+
+.. list-table:: Driver delay and slew error (%) with a lumped receiver, ``python -m heskew.study capacitance --shape decks/driver.toml``
+   :header-rows: 1
+
+   * - Definition
+     - 1.8 V delay, mean absolute (extremes)
+     - 1.8 V slew
+     - 1.2 V delay
+     - 1.2 V slew
+     - 0.9 V delay
+     - 0.9 V slew
+   * - full, lightest point
+     - 1.39 (-2.5 to 11.2)
+     - 1.71
+     - 1.62 (-1.1 to 10.0)
+     - 3.23
+     - 2.30 (-0.5 to 12.6)
+     - 4.42
+   * - full, middle point
+     - 1.39 (-2.5 to 11.2)
+     - 1.70
+     - 1.62 (-1.1 to 10.0)
+     - 3.23
+     - 2.30 (-0.4 to 12.6)
+     - 4.42
+   * - half, lightest point
+     - 1.77 (-16.6 to 0.7)
+     - 4.99
+     - 1.42 (-15.2 to 0.7)
+     - 3.09
+     - 1.20 (-13.6 to 0.5)
+     - 3.10
+   * - half, middle point
+     - 0.32 (-4.3 to 1.9)
+     - 2.57
+     - 0.17 (-2.1 to 2.0)
+     - 1.61
+     - 0.16 (-1.6 to 1.6)
+     - 2.51
+   * - span, middle point
+     - 1.18 (-1.9 to 6.8)
+     - 0.73
+     - 0.36 (-3.3 to 2.0)
+     - 1.38
+     - 0.89 (-5.1 to 0.3)
+     - 2.50
+   * - output, middle point
+     - 0.83 (-2.2 to 5.6)
+     - 1.32
+     - 0.84 (-1.1 to 4.6)
+     - 2.23
+     - 1.30 (-0.5 to 5.3)
+     - 3.44
+
+On a single driver the half window at the middle point does best for delay, within 0.2 to 0.3% on average at every corner, and the output window comes second. The half window leaves the slew short where the receiver's own output moves late in a slow edge, though. On chain8_a at 0.9 V, with the half window, OpenSTA's slew on the nets that nand3_2 drives into inv_8 was 14% short and on inv_8's falling outputs 20 to 40% short (``doc/probes/path_slews.py`` on that Liberty), since inv_8 draws its Miller charge in the upper half of a slow rising input. So we judged the middle-point windows on the probe paths below as well, recharacterising only the capacitance each time (``doc/probes/capacitance_windows.py``).
+
+.. list-table:: OpenSTA against the transistor-level probe paths (%) by capacitance window, at the middle point, from ``doc/probes/capacitance_windows.py``
+   :header-rows: 1
+
+   * - Window
+     - 1.8 V largest (mean absolute)
+     - 1.2 V largest (mean absolute)
+     - 0.9 V largest (mean absolute)
+     - Timed paths past 3%, of 54
+   * - full
+     - 4.97 (2.53)
+     - 4.33 (2.64)
+     - 4.89 (3.59)
+     - 26
+   * - half
+     - 3.59 (1.63)
+     - 3.81 (1.77)
+     - 4.11 (1.21)
+     - 8
+   * - span
+     - 5.51 (2.56)
+     - 4.11 (1.79)
+     - 5.47 (2.05)
+     - 11
+   * - output
+     - 4.57 (1.30)
+     - 3.25 (0.83)
+     - 2.91 (1.41)
+     - 2
+
+The output window brings the chained stages closest, so it is the definition, and ``heskew/nominal.py`` measures it at the geometric middle of each cell's grid. It lies between 14% under and 4% over the full-swing charge across all eight cells (the largest ratio is 1.22, mux2i_1 A1 falling at 1.8 V), inside the factor of 1.35 that signoff's rough capacitance comparison allows. The full-swing charge hardly depends on the point, while every window at the lightest point misses the receiver's Miller charge. A single capacitance can't give both the delay and the slew of a slow edge. Liberty's CCS receiver model splits it into two, and we have not tried it.
+
+Probe paths
+-----------
+
+Nine chains of inv_8 and nand3_2 in ``tests/cases/paths/``, three each of 4, 8 and 16 stages, hold the tables and capacitances to transistor-level paths. A description gives the input slew and, per stage, the cell, related pin, output pin, side-input levels and extra load on the output net. The nets carry 1 fF to 240 fF besides the next pin, up to the top of each cell's smallest load grid (inv_8 reaches 247 fF at 0.9 V), and the input slews run from 0.02 to 1 ns. ``heskew/sta.py`` writes the Verilog with tied side inputs, an SDC with a virtual clock, the input slew and the net loads, and the Tcl of ``sta/path.tcl``, and reads ``report_checks`` for a rising and a falling input. ``heskew/chain.py`` runs the same path in ngspice on the tt section, driven by the driver waveform at the same slew, with a window sized from OpenSTA's arrival.
+
+``make paths`` (``heskew paths``) compares the two at every corner and fails when any timed path misses by more than 10%, the specification's bound. The specification aims at 3%, so that the calculator's 5% bound on its path mean keeps room for its statistical terms.
+
+.. list-table:: OpenSTA against the transistor-level path (%), 18 timed paths a corner
+   :header-rows: 1
+
+   * - Corner
+     - Before, largest
+     - Before, mean absolute
+     - After, largest
+     - After, mean absolute
+     - After, median
+   * - tt_025C_1v80
+     - -2.74
+     - 1.45
+     - +4.57
+     - 1.30
+     - +0.88
+   * - tt_025C_1v20
+     - -7.46
+     - 3.29
+     - +3.25
+     - 0.83
+     - +0.44
+   * - tt_025C_0v90
+     - -8.48
+     - 4.69
+     - +2.91
+     - 1.41
+     - +1.37
+
+Before is the Liberty of commit 83e2e55 (straight ramp, full-swing charge at the lightest point) against paths driven by a straight ramp, from ``heskew paths --liberty build/before/lib --shape ramp``. After is the Liberty in ``lib/`` with the driver waveform and the output window, from ``heskew paths``. Every path is within the 10% gate at every corner. The 3% aim is met everywhere but on chain4_b with a rising input, +4.57% at 1.8 V and +3.25% at 1.2 V. chain4_b has the slowest input (1 ns) and the heaviest nand3_2 net. Single stages still miss by up to 28% at 1.8 and 0.9 V and 19% at 1.2 V, and their errors mostly cancel along a path. We have not split the stage errors into the waveform and capacitance parts. ``make check`` runs this comparison on every commit and prints each path.
 
 Simulation engine
 -----------------
@@ -206,7 +470,7 @@ Memory grows by about 0.63 MB a transistor. With the subset the load costs about
 Sign-off figures
 ----------------
 
-These come from ``signoff run signoff/heskew.toml`` after ``heskew characterize`` on the default set.
+These come from ``signoff run signoff/heskew.toml`` after the ``heskew characterize`` run that wrote the present ``lib/``, with the driver waveform in both our decks and signoff's and the output-window pin capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -214,15 +478,17 @@ These come from ``signoff run signoff/heskew.toml`` after ``heskew characterize`
    * - Figure
      - Value
    * - median error against the kit's tt_025C_1v80 tables
-     - 8.3% (limit 25% for plain netlists)
+     - 7.7% (limit 25% for plain netlists)
    * - largest error at a grid point, delay or slew
-     - 0.7%
+     - 0.45% (nand3_2 C falling slew at 1.2 V)
    * - largest error between grid points
-     - 2.4% (inv_8 fall delay at 1.8 V)
+     - 2.7% (inv_8 falling slew at 0.9 V)
    * - arcs items passed
      - 108 of 108
+   * - pin capacitance against signoff's charge over swing
+     - passed for all 12 pins and corners, inv_8 5 to 9% under signoff's charge over swing and nand3_2 within the range it prints
 
-The kit ships no tt tables at 1.2 or 0.9 V, so the sign-off compares only tt_025C_1v80 with the kit.
+The kit ships no tt tables at 1.2 or 0.9 V, so the sign-off compares only tt_025C_1v80 with the kit. Before the driver waveform the median was 8.3%.
 
 CI time
 -------

@@ -337,9 +337,9 @@ def build_tables(states, slews, loads, records):
 
 # Pin capacitance
 
-# Chosen by the pin capacitance study against real receivers: the charge up to the input's 50% crossing over half
-# the swing, at the geometric middle of the grid
-CAPACITANCE_WINDOW = "half"
+# Chosen by the probe paths among the windows of the pin capacitance study: the charge up to the output's 50%
+# crossing over the input's travel by then, at the geometric middle of the grid
+CAPACITANCE_WINDOW = "output"
 CAPACITANCE_POINT = "middle"
 
 

@@ -90,20 +90,21 @@ def main(argv=None):
 
 
 def run(arguments):
-    kit = kit_module.find()
     build = Path(arguments.build)
     liberty_folder = Path(arguments.liberty) if arguments.liberty else build / "lib"
-    shape = waveform.RAMP if arguments.shape == "ramp" else (waveform.read(arguments.shape) if arguments.shape else None)
-    descriptions = paths_module.read_all(arguments.cases)
     comparisons = []
     try:
+        kit = kit_module.find()
+        shape = waveform.RAMP if arguments.shape == "ramp" else (waveform.read(arguments.shape) if arguments.shape else None)
+        descriptions = paths_module.read_all(arguments.cases)
         for name in arguments.corners:
             corner = kit_module.corner(name)
             liberty = liberty_folder / f"heskew__{name}.lib"
             if not liberty.is_file():
                 raise sta.StaError(f"{liberty} is missing")
             comparisons += compare(kit, corner, descriptions, liberty, build, arguments.workers, shape)
-    except (sta.StaError, chain.ChainError, paths_module.PathError, waveform.ShapeError) as error:
+        missed = misses(comparisons)
+    except (kit_module.KitError, sta.StaError, chain.ChainError, paths_module.PathError, waveform.ShapeError) as error:
         print(f"heskew paths: {error}", file=sys.stderr)
         return 1
 
@@ -116,7 +117,6 @@ def run(arguments):
     for corner in arguments.corners:
         worst = max((item for item in comparisons if item.corner == corner), key=lambda item: abs(item.error))
         print(f"largest error at {corner}: {worst.error * 100:+.2f}% ({worst.path}, {worst.input_edge} input)")
-    missed = misses(comparisons)
     for item in missed:
         print(f"{item.key}  {item.error * 100:+.2f}% against the transistor-level path, past {LIMIT_PCT:g}%", file=sys.stderr)
     if missed:

@@ -319,3 +319,12 @@ def test_charge_windows_of_a_plain_capacitor_read_the_capacitor(kit, tmp_path):
     for edge in chain.EDGES:
         found = chain.capacitances(chain.travelled(charges[edge], edge, vdd), vdd)
         assert found == pytest.approx({"full": farads, "half": farads, "span": farads, "output": farads}, rel=5e-3), edge
+
+
+def test_deck_runs_past_every_charge_window(kit):
+    corner = kit_module.corner("tt_025C_0v90")
+    run = Run(paths.parse("input_slew_ns 0.2\nstage inv_8 A Y - 1\n", "pin"), 0.2e-9, charge=True)
+    text = chain.deck_text(kit, corner, [run], 3e-9, ".include /dev/null")
+    stop = float(next(line for line in text.splitlines() if line.startswith(".tran")).split()[2])
+    windows = [float(found) for found in re.findall(r" at=(\S+)", text)]
+    assert len(windows) == 4 and max(windows) < stop

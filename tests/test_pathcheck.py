@@ -67,3 +67,10 @@ def test_nan_opensta_delay_does_not_pass():
 def test_non_positive_opensta_delay_fails(value):
     with pytest.raises(ChainError):
         pathcheck.misses([compare(value)])
+
+
+def test_missing_liberty_or_cases_fail_with_a_message(tmp_path, capsys):
+    assert pathcheck.main(["--build", str(tmp_path), "--corners", "tt_025C_1v80"]) == 1
+    assert "missing" in capsys.readouterr().err
+    assert pathcheck.main(["--build", str(tmp_path), "--cases", str(tmp_path / "none")]) == 1
+    assert "no path descriptions" in capsys.readouterr().err

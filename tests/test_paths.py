@@ -1,6 +1,8 @@
+from pathlib import Path
+
 import pytest
 
-from heskew import paths
+from heskew import liberty, paths
 from heskew.paths import PathError
 
 INVERTING = """input_slew_ns 0.2
@@ -141,3 +143,20 @@ def test_output_edge_through_a_passing_stage():
 def test_net_names_along_a_path():
     assert [paths.net(index, 3) for index in range(4)] == ["in", "n1", "n2", "out"]
     assert [paths.net(index, 1) for index in range(2)] == ["in", "out"]
+
+
+# Probe loads within the committed grids
+
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "tt_025C_1v20", "tt_025C_0v90"])
+def test_probe_nets_stay_within_the_committed_load_grids(corner):
+    # OpenSTA extrapolates past the top of a grid, and the probe paths are meant to test the tables themselves
+    library = liberty.read(Path(__file__).resolve().parents[1] / "lib" / f"heskew__{corner}.lib")
+    cells = {cell.name: cell for cell in library.cells}
+    pins = {name: {pin.name: pin for pin in cell.pins} for name, cell in cells.items()}
+    for path in paths.read_all():
+        for index, stage in enumerate(path.stages):
+            following = path.stages[index + 1] if index + 1 < len(path.stages) else None
+            pin = pins[following.cell][following.related_pin] if following else None
+            total = stage.extra * 1e12 + (max(pin.rise_capacitance, pin.fall_capacitance) if pin else 0.0)
+            top = max(timing.cell_rise.loads[-1] for timing in pins[stage.cell][stage.pin].timing)
+            assert total <= top, f"{path.name} stage {index} carries {total * 1e3:.1f} fF, past the {top * 1e3:.1f} fF grid"
