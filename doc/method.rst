@@ -400,7 +400,7 @@ Nine chains of inv_8 and nand3_2 in ``tests/cases/paths/``, three each of 4, 8 a
      - 1.41
      - +1.37
 
-Before is the Liberty of commit 83e2e55 (straight ramp, full-swing charge at the lightest point) against paths driven by a straight ramp, from ``heskew paths --liberty build/before/lib --shape ramp``. After is the Liberty in ``lib/`` with the driver waveform and the output window, from ``heskew paths``. Every path is within the 10% gate at every corner. The 3% aim is met everywhere but on chain4_b with a rising input, +4.57% at 1.8 V and +3.25% at 1.2 V. chain4_b has the slowest input (1 ns) and the heaviest nand3_2 net. Single stages still miss by up to 28% at 1.8 and 0.9 V and 19% at 1.2 V, and their errors mostly cancel along a path. We have not split the stage errors into the waveform and capacitance parts. ``make check`` runs this comparison on every commit and prints each path.
+Before is the Liberty of commit 83e2e55 (straight ramp, full-swing charge at the lightest point), taken out of git into ``build/before/lib``, against paths driven by a straight ramp, from ``heskew paths --liberty build/before/lib --shape ramp`` on the present path descriptions. After is the Liberty in ``lib/`` with the driver waveform and the output window, from ``heskew paths``. Every path is within the 10% gate at every corner. The 3% aim is met everywhere but on chain4_b with a rising input, +4.57% at 1.8 V and +3.25% at 1.2 V. chain4_b has the slowest input (1 ns) and the heaviest nand3_2 net. Single stages still miss by up to 28% at 1.8 and 0.9 V and 19% at 1.2 V, and their errors mostly cancel along a path. We have not split the stage errors into the waveform and capacitance parts. ``make check`` runs this comparison on every commit and prints each path.
 
 Simulation engine
 -----------------
@@ -493,7 +493,7 @@ The kit ships no tt tables at 1.2 or 0.9 V, so the sign-off compares only tt_025
 CI time
 -------
 
-We timed ``.ci/run`` on a fresh clone under ``taskset -c 0,1`` (commit "CI stage stamps, empty and garbled deck tests"), with an empty build folder and cache. The stamps that ``.ci/run`` and the Makefile print give the stages.
+We timed ``.ci/run`` on a fresh clone of commit c3a21c2 under ``taskset -c 0,1``, with an empty build folder and cache and a copy of ``shared/`` beside it. The stamps that ``.ci/run`` and the Makefile print give the stages.
 
 .. list-table:: ``.ci/run`` on two cores
    :header-rows: 1
@@ -502,19 +502,25 @@ We timed ``.ci/run`` on a fresh clone under ``taskset -c 0,1`` (commit "CI stage
      - Minutes
      - Target
    * - set-up (virtual environment and packages)
-     - 1.3
+     - 0.9
      - 4, with the tests
-   * - unit tests (178)
-     - 1.8
+   * - unit tests (385)
+     - 1.3
+     -
+   * - pending-list gate check
+     - 0.0
      -
    * - nominal tables, two cells at three corners
-     - 12.6
+     - 4.4
      - 15
+   * - probe paths, nine paths at three corners
+     - 1.0
+     -
    * - sign-off
-     - 0.2
+     - 0.1
      - 30
    * - whole run
-     - 15.8
+     - 7.7
      - 60
 
-The nominal stage grows with the number of arc states. The two cells here have 4 of the 37, so the other four cells need a cheaper grid method before they fit the same budget.
+The nominal stage fell from 12.6 minutes with the straight ramp to 4.4, since the shaped input gives smoother tables and smaller refined grids. It still grows with the number of arc states, and the two cells here have 4 of the 37.

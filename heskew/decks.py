@@ -143,15 +143,6 @@ def timing_measures(state, dut, header, vdd):
     return lines
 
 
-def capacitance_measures(dut, stim):
-    lines = []
-    for index, (input_edge, start) in enumerate((("rise", stim.first_start), ("fall", stim.second_start))):
-        lines.append(template("capacitance.meas").format(
-            dut=dut, input_edge=input_edge, start=f"{start:.6e}",
-            stop=f"{start + stim.edge_time(index) + stim.settle:.6e}").strip())
-    return lines
-
-
 def instance(cell, cell_ports, outputs, point, dut, stim, vdd):
     loads = "\n".join(f"c{dut}{pin.lower()} {pin.lower()}{dut} vgnd {point.load:.6e}" for pin in outputs)
     return template("dut.sp").format(dut=dut, ports=ports(cell_ports, point.state, dut, outputs), cell=cell,
@@ -177,10 +168,7 @@ def deck_text(kit, corner, cell, outputs, points, purpose, part, models, options
         stim = stimulus(point.slew, point.settle, 0, lower, upper, derate, shape)
         stims.append(stim)
         instances.append(instance(cell, cell_ports, outputs, point, dut, stim, corner.vdd))
-        if purpose == "capacitance":
-            measures += capacitance_measures(dut, stim)
-        else:
-            measures += timing_measures(point.state, dut, header, corner.vdd)
+        measures += timing_measures(point.state, dut, header, corner.vdd)
     stop = max(stim.stop for stim in stims)
     step = time_step(stims)
     return template("nominal.sp").format(

@@ -16,6 +16,8 @@ class Shape:
     points: tuple
 
     def __post_init__(self):
+        if any(isinstance(value, bool) for point in self.points for value in point):
+            raise ShapeError("a shape point is a number, not true or false")
         points = tuple((float(time), float(share)) for time, share in self.points)
         if len(points) < 2:
             raise ShapeError("a shape needs two points or more")

@@ -56,17 +56,6 @@ def test_ramp_into_rc_matches_the_hand_calculation(header, tmp_path):
     assert 1.2 * TAU < output_slew < 1.45 * TAU
 
 
-def test_capacitor_reads_its_own_capacitance(tmp_path):
-    farads = 10e-15
-    stimulus = decks.stimulus(0.1e-9, 1e-9, shapes=waveform.RAMP)
-    body = [f"v0 a0 vgnd pwl({stimulus.pwl(VDD)})", f"c0 a0 vgnd {farads}"]
-    text = plain_deck("capacitor", body, stimulus.stop, decks.capacitance_measures(0, stimulus))
-    (result,) = run_decks([Deck("capacitor", text, 0)], workers=1, run_root=tmp_path / "run", cache_root=tmp_path / "cache")
-    assert result.ok, result.error
-    for edge in ("rise", "fall"):
-        assert abs(result.measures[f"charge_0_{edge}"]) / VDD == pytest.approx(farads, rel=2e-3)
-
-
 def test_swapped_sense_reads_far_from_the_hand_calculation(header, tmp_path):
     slew = 0.3e-9
     delay, output_slew = hand_figures(slew)

@@ -319,3 +319,8 @@ def test_shaped_source_into_rc_matches_the_hand_calculation(tmp_path):
     for edge in ("rise", "fall"):
         assert result.measures[f"delay_0_{edge}"] == pytest.approx(delay, rel=5e-3)
         assert result.measures[f"slew_0_{edge}"] == pytest.approx(output_slew, rel=5e-3)
+
+
+def test_true_and_false_are_no_shape_points():
+    with pytest.raises(ShapeError, match="true or false"):
+        Shape(((0, 0), (True, 1)))
