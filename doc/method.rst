@@ -89,7 +89,7 @@ A record with no crossing is run once more with a window four times longer, and 
 Chains of cells
 ~~~~~~~~~~~~~~~
 
-``heskew/chain.py`` writes decks of short paths of kit cells, each path with its own source, for the probe paths and the two studies below. Every net gets its 50% crossing and 20 to 80% slew for both edges, and a recorded net also gets its crossing times at 15 shares of the swing from 1 to 99%. A source can also carry a charge integrator, a current-controlled source into a 1 fF node, whose voltage we read at the start and end of each edge, at the input's 20, 50 and 80% crossings and at the first output's 50% crossing. Each net starts from its logic level through ``.nodeset``. Some xnor2_1 and fa_1 chains still fell back to gmin stepping from ngspice's default 100 operating-point iterations, which ngspice warns about, so chain decks allow 300 (``itl1``). The window is sized from a first guess and grown once, by count, when a crossing is missing or the last net needs more quiet time.
+``heskew/chain.py`` writes decks of short paths of kit cells, each path with its own source, for the probe paths and the two studies below. Every net gets its 50% crossing and 20 to 80% slew for both edges, and a recorded net also gets its crossing times at 15 shares of the swing from 1 to 99%. A source can also carry a charge integrator, a current-controlled source into a 1 fF node, whose voltage we read at the start and end of each edge, at the input's 20, 50 and 80% crossings and at the first output's 50% crossing. Some xnor2_1 and fa_1 chains fell back to gmin stepping for their operating point, which ngspice warns about, so each net starts from its logic level through ``.nodeset``. One chain, xnor2_1 from A with B high into buf_1, still needed more than ngspice's default 100 operating-point iterations, so chain decks allow 300 (``itl1``). The window is sized from a first guess and grown once, by count, when a crossing is missing or the last net needs more quiet time.
 
 Grids
 -----
@@ -400,7 +400,7 @@ Nine chains of inv_8 and nand3_2 in ``tests/cases/paths/``, three each of 4, 8 a
      - 1.41
      - +1.37
 
-Before is the Liberty of commit 83e2e55 (straight ramp, full-swing charge at the lightest point), taken out of git into ``build/before/lib``, against paths driven by a straight ramp, from ``heskew paths --liberty build/before/lib --shape ramp`` on the present path descriptions. After is the Liberty in ``lib/`` with the driver waveform and the output window, from ``heskew paths``. Every path is within the 10% gate at every corner. The 3% aim is met everywhere but on chain4_b with a rising input, +4.57% at 1.8 V and +3.25% at 1.2 V. chain4_b has the slowest input (1 ns) and the heaviest nand3_2 net. Single stages still miss by up to 28% at 1.8 and 0.9 V and 19% at 1.2 V, and their errors mostly cancel along a path. We have not split the stage errors into the waveform and capacitance parts. ``make check`` runs this comparison on every commit and prints each path.
+Before is the Liberty of commit 83e2e55 (straight ramp, full-swing charge at the lightest point), taken out of git into ``build/before/lib``, against paths driven by a straight ramp, from ``heskew paths --liberty build/before/lib --shape ramp`` on the present path descriptions. After is the Liberty in ``lib/`` with the driver waveform and the output window, from ``heskew paths``. Every path is within the 10% gate at every corner. The 3% aim is met everywhere but on chain4_b with a rising input, +4.57% at 1.8 V and +3.25% at 1.2 V. chain4_b has one of the two slowest inputs (1 ns) and a nand3_2 net near the top of its grid. Single stages still miss by up to 28% at 1.8 and 0.9 V and 19% at 1.2 V, and their errors mostly cancel along a path. We have not split the stage errors into the waveform and capacitance parts. ``make check`` runs this comparison on every commit and prints each path.
 
 Simulation engine
 -----------------

@@ -15,8 +15,8 @@ CHARGE_SHARES = (0.2, 0.5, 0.8)
 # Shares of the swing at which recorded edges are timed
 LEVELS = (0.01, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.98, 0.99)
 
-# Some xnor2_1 and fa_1 chains find no operating point in ngspice's default 100 Newton iterations and fall back
-# to gmin stepping, which warns, so chain decks allow 300. This changes how the operating point is found, not the answer.
+# xnor2_1 into buf_1 finds no operating point in ngspice's default 100 Newton iterations even from its logic
+# levels, and gmin stepping warns, so chain decks allow 300. This changes how the operating point is found, not the answer.
 OPTIONS = decks.OPTIONS + " itl1=300"
 
 # Limits by count
