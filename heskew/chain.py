@@ -50,10 +50,7 @@ class Net:
 
 
 def net_edge(path, index, input_edge):
-    edge = input_edge
-    for stage in path.stages[:index]:
-        edge = stage.state.output_edge(edge)
-    return edge
+    return path.net_edge(index, input_edge)
 
 
 def transistors(kit, path):
@@ -68,24 +65,11 @@ def _node(run_index, path, index):
 
 def _stage_line(kit, run_index, path, index):
     stage = path.stages[index]
-    side = dict(stage.side)
-    mapping = {}
-    for port in kit.ports(stage.cell):
-        if port in decks.GROUND_PORTS:
-            mapping[port] = "vgnd"
-        elif port in decks.POWER_PORTS:
-            mapping[port] = "vpwr"
-        elif port == stage.related_pin:
-            mapping[port] = _node(run_index, path, index)
-        elif port == stage.pin:
-            mapping[port] = _node(run_index, path, index + 1)
-        elif port in side:
-            mapping[port] = "vpwr" if side[port] else "vgnd"
-        elif port in arcs_module.CELLS[stage.cell][1]:
-            mapping[port] = f"p{run_index}_s{index}_{port.lower()}"
-        else:
-            raise ChainError(f"port {port} of {stage.cell} is neither supply, input of the stage nor output")
-    return f"x{run_index}_{index} {' '.join(mapping[port] for port in kit.ports(stage.cell))} {stage.cell}"
+    outputs = arcs_module.CELLS[stage.cell][1]
+    nodes = {stage.related_pin: _node(run_index, path, index)}
+    nodes |= {pin: _node(run_index, path, index + 1) if pin == stage.pin else f"p{run_index}_s{index}_{pin.lower()}"
+              for pin in outputs}
+    return f"x{run_index}_{index} {decks.ports(kit.ports(stage.cell), stage.state, index, outputs, nodes)} {stage.cell}"
 
 
 def initial_levels(path):
@@ -195,8 +179,9 @@ def deck_text(kit, corner, runs, settle, models, options=OPTIONS, title="chain")
                                            for index, level in enumerate(initial_levels(run.path)) if index))
         measures += _measures(kit, corner, run_index, run)
         if run.charge:
-            body += [line for line in _charge_lines(kit, corner, run_index, run, stim) if not line.startswith(".meas")]
-            measures += [line for line in _charge_lines(kit, corner, run_index, run, stim) if line.startswith(".meas")]
+            lines = _charge_lines(kit, corner, run_index, run, stim)
+            body += [line for line in lines if not line.startswith(".meas")]
+            measures += [line for line in lines if line.startswith(".meas")]
     # The charge window of the second edge ends at the stimulus stop, so the run goes a little past it
     stop = max(stim.stop for stim in stims) + decks.LEAD
     return decks.template("nominal.sp").format(
@@ -305,7 +290,7 @@ def run(kit, corner, runs, settle, models, run_root, cache_root, workers=None, t
         todo = again
     if todo:
         names = ", ".join(item.path.name for number in todo for item in groups[number])
-        raise ChainError(f"no complete crossing within {WINDOW_GROWTH}x the window for {names}")
+        raise ChainError(f"no complete crossing, or too short a window, after {WINDOW_RETRIES} longer rerun for {names}")
     return [nets for number in range(len(groups)) for nets in results[number]]
 
 

@@ -109,19 +109,21 @@ class Point:
     tag: str = ""
 
 
-def ports(cell_ports, state, dut, outputs):
+def ports(cell_ports, state, dut, outputs, nodes=None):
+    """Nodes of the cell's ports in order. The related input and the outputs take the nodes given, by default a{dut}
+    and the output's own name with {dut}."""
+    nodes = nodes or {state.related_pin: f"a{dut}", **{pin: f"{pin.lower()}{dut}" for pin in outputs}}
+    side = dict(state.side)
     mapping = {}
     for port in cell_ports:
         if port in GROUND_PORTS:
             mapping[port] = "vgnd"
         elif port in POWER_PORTS:
             mapping[port] = "vpwr"
-        elif port == state.related_pin:
-            mapping[port] = f"a{dut}"
-        elif port in outputs:
-            mapping[port] = f"{port.lower()}{dut}"
-        elif port in dict(state.side):
-            mapping[port] = "vpwr" if dict(state.side)[port] else "vgnd"
+        elif port in nodes:
+            mapping[port] = nodes[port]
+        elif port in side:
+            mapping[port] = "vpwr" if side[port] else "vgnd"
         else:
             raise StimulusError(f"port {port} of {state.cell} is neither supply, input of the arc nor output")
     return " ".join(mapping[port] for port in cell_ports)

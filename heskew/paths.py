@@ -40,11 +40,15 @@ class Path:
     input_slew: float  # seconds, 20 to 80% at the path input
     stages: tuple
 
-    def output_edge(self, input_edge):
+    def net_edge(self, index, input_edge):
+        """The edge on net index (0 is the path input) that an input edge makes."""
         edge = input_edge
-        for stage in self.stages:
+        for stage in self.stages[:index]:
             edge = stage.state.output_edge(edge)
         return edge
+
+    def output_edge(self, input_edge):
+        return self.net_edge(len(self.stages), input_edge)
 
 
 # Reading
