@@ -1,9 +1,9 @@
 PYTHON ?= python3
 BUILD ?= build
 
-.PHONY: check test gates characterize paths liberty signoff pending clean
+.PHONY: check test gates characterize characterize-full paths mapping liberty signoff pending clean
 
-check: test gates characterize paths signoff
+check: test gates characterize mapping paths signoff
 
 test:
 	@echo "== tests at $$(date -u +%T) =="
@@ -13,14 +13,24 @@ gates:
 	@echo "== gates at $$(date -u +%T) =="
 	$(PYTHON) -m heskew.pending signoff/pending
 
+# The fixed sample of decks/sample.toml afresh on the committed grids, the other states from lib/
 characterize:
 	@echo "== characterize at $$(date -u +%T) =="
+	$(PYTHON) -m heskew.cli --build $(BUILD) characterize --grids lib/grids.toml --sample decks/sample.toml
+
+# Sizing, refinement and every arc state, which writes $(BUILD)/grids.toml for lib/grids.toml
+characterize-full:
 	$(PYTHON) -m heskew.cli --build $(BUILD) characterize
 
 # OpenSTA on the fresh Liberty against the transistor-level probe paths, 10% a timed path
 paths:
 	@echo "== paths at $$(date -u +%T) =="
 	$(PYTHON) -m heskew.cli --build $(BUILD) paths
+
+# Yosys maps a small adder onto each fresh Liberty file and proves it equal to the RTL
+mapping:
+	@echo "== mapping at $$(date -u +%T) =="
+	$(PYTHON) -m heskew.mapping --build $(BUILD) $(BUILD)/lib/heskew__*.lib
 
 liberty:
 	$(PYTHON) -m heskew.cli --build $(BUILD) liberty

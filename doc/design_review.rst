@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds each finding of the design review of the plan (R1 to R12), each case of the second review (S1 to S3) and each finding of the review of the revised plan (D1 to D7), with the fix and the test or run that covers it. A part that is not built yet names the issue part that will build it and stands on ``signoff/pending``. The second table reviews the driver waveform and pin capacitance work, which changed the decks.
+The first table holds each finding of the design review of the plan (R1 to R12), each case of the second review (S1 to S3) and each finding of the review of the revised plan (D1 to D7), with the fix and the test or run that covers it. A part that is not built yet names the issue part that will build it and stands on ``signoff/pending``. The second table reviews the driver waveform and pin capacitance work, which changed the decks, and the third the eight-cell library with its committed grids and CI sample.
 
 .. list-table::
    :header-rows: 1
@@ -171,4 +171,54 @@ We went through the new decks, the two studies and the path gate for the cases t
      - A pending row under a variant name such as ``heskew-VARIANT:reference`` would escape the accuracy-gate check.
      - low
      - None yet. ``signoff/heskew.toml`` has no variants.
+     - none
+
+Review of the eight-cell library and the CI sample
+--------------------------------------------------
+
+We went through the six new cells, the committed grids and the fixed sample that CI re-characterises, the Yosys mapping and the mixed probe paths for the cases they would get wrong.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - M1
+     - ``abc -liberty`` stops with a bare "ABC failed" on a library without a buffer, and the six cells of the specification have none. ABC also needs three cell functions.
+     - high
+     - nand2_1 and buf_1 are characterised as mapping cells. The mapping check names a missing buffer before ABC runs, maps a 4-bit adder with a mux and an xnor stage, accepts only the library's own cells and proves the netlist equal to the RTL with a SAT miter. fa_1 is kept from ABC, which warns on any cell with two outputs.
+     - ``make mapping`` on every written Liberty file in ``make check``, ``tests/test_mapping.py`` (committed libraries, a copy without buf_1, a garbled and a missing file, a foreign cell, a wrong netlist)
+   * - M2
+     - A sample rerun on the committed grid departed from the committed tables by up to 3.0% (0.82 ps on nand3_2 A at 1.8 V), past signoff's 1% or 0.5 ps. Its decks held other arc states and windows sized another way, and ngspice's time steps follow both.
+     - high
+     - The full run ends with a pass over the final grid in decks of one arc state and one slew, with windows from the state's own tables rounded up to a quarter-octave rung. A state is run again, at most twice, while its fresh tables give other rungs. A committed-grid run sizes its windows from the committed tables the same way, so it repeats the very decks of the full run.
+     - ``make characterize`` prints each cell's largest departure from ``lib/`` (0.00 of the allowance on all 27 sampled states), signoff's ``[[rebuilt]]``, ``tests/test_nominal.py`` (reruns until the windows hold, decks by state), ``tests/test_decks.py`` (rungs)
+   * - M3
+     - OpenSTA's delay calculator merges the output slew of an arc whose ``when`` is false under tied side inputs. xnor2_1 B to Y with A tied high took the 4.31 ns slew of the arc with A low instead of 1.74 ns at 0.9 V, so the next nand3_2 came out 67% slow and mixed8_c 15.1% over ngspice.
+     - high
+     - ``sta/path.tcl`` disables as a constraint every edge that OpenSTA's constant propagation already disables, which its delay calculator honours. Designs that tie side inputs see the same pessimism in OpenSTA on any library with ``when`` arcs.
+     - ``tests/test_sta.py`` (an xnor2_1 net takes the slew of the arc whose ``when`` holds), ``make paths``
+   * - M4
+     - A deck whose transient never ends would run until CI's own time limit.
+     - medium
+     - The engine sets ``stop after 50000`` timepoints on every deck, 25 times the most that a project deck needs, fails a deck that meets it and clears ngspice's pause request before the next deck.
+     - ``tests/test_ngspice.py``, ``tests/test_runner.py`` (a runaway deck fails and the next deck in the worker measures as alone)
+   * - M5
+     - A pin whose every sensitising state misses stopped the whole run, and a sizing miss on one state stopped its cell.
+     - medium
+     - Those states are left out and must stand on the pending list. A pin with no timed state still gets its capacitance from all its states.
+     - ``tests/test_nominal.py`` (nand3_2 with every B state failing, a21oi_1 with one B1 state left out, a sizing miss)
+   * - M6
+     - With ``--models full`` a change inside a file that the library section includes did not reach the cache key.
+     - low
+     - The key follows every ``.include`` and ``.lib`` section reached from the deck, once a file.
+     - ``tests/test_runner.py`` (nested files, unused sections, a missing file, a cycle, the kit's tt section)
+   * - M7
+     - Chain decks leave the other output of fa_1 unloaded, and so does OpenSTA on the probe paths, while the nominal decks load both outputs with the table load.
+     - low
+     - None yet. The two outputs have their own output stages in the kit netlist. We have not measured the effect on the tables.
      - none

@@ -1,7 +1,7 @@
 Nominal characterisation method
 ===============================
 
-Heskew builds nominal NLDM tables from its own ngspice runs on the kit's cell netlists and holds them to transistor-level paths through OpenSTA. This page describes the chain as it stands, with the figures measured on it. Monte Carlo tables, the path calculator and path Monte Carlo are not built yet and stand on ``signoff/pending``.
+Heskew builds nominal NLDM tables from its own ngspice runs on the kit's cell netlists and holds them to transistor-level paths through OpenSTA. It characterises the six cells of the specification and two mapping cells, nand2_1 and buf_1, that Yosys needs. This page describes the chain as it stands, with the figures measured on it. Monte Carlo tables, the path calculator and path Monte Carlo are not built yet and stand on ``signoff/pending``.
 
 Design
 ------
@@ -37,10 +37,18 @@ Design
      - measurements
      - ``build/nominal/CELL__CORNER.json``
      - ``heskew/nominal.py``
+   * - Committed grids and sample
+     - ``lib/grids.toml``, ``decks/sample.toml``, ``lib/heskew__CORNER.lib``
+     - fresh tables of the sampled arc states on the committed grids, every pin capacitance
+     - ``heskew/flow.py``, ``heskew/nominal.py``
    * - Liberty
      - nominal tables
      - ``build/lib/heskew__CORNER.lib``
      - ``heskew/liberty.py``, ``heskew/flow.py``
+   * - Mapping
+     - Liberty, ``tests/cases/mapping/adder.v``
+     - mapped and proved netlists under ``build/mapping``
+     - ``heskew/mapping.py``
    * - Probe paths
      - ``tests/cases/paths/*.path``, Liberty
      - OpenSTA reports and transistor-level path delays under ``build/paths``
@@ -114,32 +122,178 @@ Each corner has its own slew range, and each cell its own load range.
 
 A sizing pass runs every arc state at the top input slew into 2 fF and 50 fF with the first-pass window. The largest load of the cell is where the slower output edge of its slowest state reaches the top of the slew range, and the same pass sizes the windows of the grid. Both indices start as seven-point geometric series from 0.01 or 0.02 ns and 0.5 fF. The shaped input made the tables smoother than the straight ramp did, and the refined grids shrank by up to six points an axis.
 
-The sign-off compares each table halfway between grid points. We simulate the centre of every interval, and where bilinear interpolation misses the simulated centre by more than 3% or 1.5 ps we split that interval. The split goes along the axis whose curvature predicts the larger error, or along both when they are close. Up to three rounds run, by count. On the default set no centre was left past the target.
+The sign-off compares each table halfway between grid points. We simulate the centre of every interval, and where bilinear interpolation misses the simulated centre by more than 3% or 1.5 ps we split that interval. The split goes along the axis whose curvature predicts the larger error, or along both when they are close. Up to three rounds run, by count. No centre of any cell was left past the target.
 
-.. list-table:: Final grids of ``heskew characterize`` on the default set, with the driver waveform
+.. list-table:: Grids and run time of ``heskew characterize`` from an empty cache on eight cores, the run that wrote ``lib/``
    :header-rows: 1
 
    * - Cell
      - Corner
      - Slews by loads
+     - Largest load (fF)
+     - Decks
+     - Time (s)
    * - inv_8
      - tt_025C_1v80
      - 13 by 13
+     - 393.0
+     - 74
+     - 29
    * - inv_8
      - tt_025C_1v20
      - 11 by 11
+     - 479.9
+     - 47
+     - 21
    * - inv_8
      - tt_025C_0v90
      - 11 by 10
+     - 247.2
+     - 47
+     - 19
    * - nand3_2
      - tt_025C_1v80
      - 12 by 12
+     - 180.0
+     - 92
+     - 45
    * - nand3_2
      - tt_025C_1v20
      - 9 by 10
+     - 169.2
+     - 70
+     - 28
    * - nand3_2
      - tt_025C_0v90
      - 10 by 9
+     - 78.6
+     - 66
+     - 26
+   * - a21oi_1
+     - tt_025C_1v80
+     - 13 by 13
+     - 64.0
+     - 143
+     - 50
+   * - a21oi_1
+     - tt_025C_1v20
+     - 9 by 10
+     - 46.1
+     - 81
+     - 24
+   * - a21oi_1
+     - tt_025C_0v90
+     - 9 by 8
+     - 15.3
+     - 82
+     - 24
+   * - xnor2_1
+     - tt_025C_1v80
+     - 12 by 12
+     - 63.9
+     - 111
+     - 50
+   * - xnor2_1
+     - tt_025C_1v20
+     - 8 by 8
+     - 46.0
+     - 65
+     - 23
+   * - xnor2_1
+     - tt_025C_0v90
+     - 8 by 8
+     - 15.3
+     - 66
+     - 27
+   * - mux2i_1
+     - tt_025C_1v80
+     - 12 by 12
+     - 63.7
+     - 168
+     - 66
+   * - mux2i_1
+     - tt_025C_1v20
+     - 9 by 10
+     - 45.5
+     - 113
+     - 45
+   * - mux2i_1
+     - tt_025C_0v90
+     - 8 by 8
+     - 14.8
+     - 110
+     - 37
+   * - fa_1
+     - tt_025C_1v80
+     - 8 by 7
+     - 143.3
+     - 317
+     - 163
+   * - fa_1
+     - tt_025C_1v20
+     - 7 by 7
+     - 111.5
+     - 293
+     - 147
+   * - fa_1
+     - tt_025C_0v90
+     - 8 by 8
+     - 41.5
+     - 364
+     - 113
+   * - nand2_1
+     - tt_025C_1v80
+     - 12 by 13
+     - 113.5
+     - 84
+     - 24
+   * - nand2_1
+     - tt_025C_1v20
+     - 9 by 10
+     - 100.3
+     - 51
+     - 17
+   * - nand2_1
+     - tt_025C_0v90
+     - 10 by 8
+     - 38.8
+     - 55
+     - 10
+   * - buf_1
+     - tt_025C_1v80
+     - 9 by 7
+     - 114.5
+     - 30
+     - 14
+   * - buf_1
+     - tt_025C_1v20
+     - 7 by 7
+     - 92.4
+     - 22
+     - 9
+   * - buf_1
+     - tt_025C_0v90
+     - 7 by 7
+     - 39.7
+     - 22
+     - 6
+   * - all eight
+     - all three
+     -
+     -
+     - 2573
+     - 1017
+
+The whole run took 16.9 minutes. fa_1, with 18 arc states and two outputs, took 7.0 of them. The cell times add up the sizing pass, the refinement rounds, the last pass over the final grid and the capacitance runs. The unit tests ran beside it for about a minute, while mux2i_1 and fa_1 ran at 1.8 V. An earlier run of the same code, whose refinement decks came from the cache of a run made before the last pass existed, wrote the same three Liberty files byte for byte.
+
+The committed tables come from one more pass over the final grid. Its decks hold one arc state at one input slew each, and every point's window comes from the state's refined tables, max(1 ns, 5 (abs(delay) + output slew)) of the slower edge with a margin of 1.25, rounded up to a rung of a quarter-octave ladder from 1 ns. A state runs again, at most twice, while its fresh tables give other rungs than it ran with. The pin capacitance window is rounded to the same ladder.
+
+Committed grids and the CI sample
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The full characterisation writes ``build/grids.toml``, which we commit as ``lib/grids.toml`` beside the Liberty files. With ``--grids`` a run simulates exactly those points with no sizing or refinement pass, and sizes each window from the committed tables by the rule above. So it builds the very decks of the full run's last pass, and ngspice gives the same figures to the last digit. ``make check`` re-characterises the arc states of ``decks/sample.toml``, 27 in all with at least one of every cell at every corner, takes the other states from ``lib/``, measures every pin capacitance again and writes the three Liberty files. They came out byte for byte equal to ``lib/``, and the run prints each cell's largest departure as a share of signoff's 1% or 0.5 ps allowance.
+
+Our first sample grouped the sampled states into decks by slew, as the refinement passes do, with windows from a fresh sizing guess. It departed from the committed tables by up to 3.0% (0.82 ps on nand3_2 A at 1.8 V, a 27 ps delay), past the allowance, since ngspice's time steps follow every DUT of a deck and the window. The per-state decks of the last pass cost the full run one more pass over each grid.
 
 Driver waveform
 ---------------
@@ -368,39 +522,49 @@ The output window brings the chained stages closest, so it is the definition, an
 Probe paths
 -----------
 
-Nine chains of inv_8 and nand3_2 in ``tests/cases/paths/``, three each of 4, 8 and 16 stages, hold the tables and capacitances to transistor-level paths. A description gives the input slew and, per stage, the cell, related pin, output pin, side-input levels and extra load on the output net. The nets carry 1 fF to 240 fF besides the next pin, up to the top of each cell's smallest load grid (inv_8 reaches 247 fF at 0.9 V), and the input slews run from 0.02 to 1 ns. ``heskew/sta.py`` writes the Verilog with tied side inputs, an SDC with a virtual clock, the input slew and the net loads, and the Tcl of ``sta/path.tcl``, and reads ``report_checks`` for a rising and a falling input. ``heskew/chain.py`` runs the same path in ngspice on the tt section, driven by the driver waveform at the same slew, with a window sized from OpenSTA's arrival.
+Eighteen paths in ``tests/cases/paths/`` hold the tables and capacitances to transistor-level paths. Nine are chains of inv_8 and nand3_2, three each of 4, 8 and 16 stages. The other nine mix all six cells of the specification, again three of each length. Every 8- and 16-stage mixed path holds all six cells, and the three 4-stage ones cover them between them. A description gives the input slew and, per stage, the cell, related pin, output pin, side-input levels and extra load on the output net. Side inputs sit at sensitising levels, so xnor2_1, mux2i_1 and fa_1 run in both senses along the paths, and fa_1 drives both from its carry and its sum. The nets carry 1 fF to 240 fF besides the next pin, up to the top of each cell's smallest load grid, which for a21oi_1, mux2i_1 and xnor2_1 at 0.9 V is 15 fF, and the input slews run from 0.02 to 1 ns. ``tests/test_paths.py`` holds every net within the committed grids at every corner.
+
+``heskew/sta.py`` writes the Verilog with tied side inputs, an SDC with a virtual clock, the input slew and the net loads, and the Tcl of ``sta/path.tcl``, and reads ``report_checks`` for a rising and a falling input. ``heskew/chain.py`` runs the same path in ngspice on the tt section, driven by the driver waveform at the same slew, with a window sized from OpenSTA's arrival. The other output of an fa_1 stage is left open in both.
+
+OpenSTA's delay calculator merges into a net the output slew of every arc into its driver, even of an arc whose ``when`` is false under the tied side inputs and which its constant propagation has disabled. On xnor2_1 from B with A tied high it took the 4.31 ns rising slew of the arc with A low, against 1.74 ns for the arc that holds, at 0.9 V. The nand3_2 after it came out 67% slow, and mixed8_c 15.1% over ngspice. So ``sta/path.tcl`` disables as a constraint every edge that constant propagation has already disabled, which the delay calculator honours. Designs that tie side inputs of cells with ``when`` arcs meet the same pessimism in OpenSTA, whatever the library.
 
 ``make paths`` (``heskew paths``) compares the two at every corner and fails when any timed path misses by more than 10%, the specification's bound. The specification aims at 3%, so that the calculator's 5% bound on its path mean keeps room for its statistical terms.
 
-.. list-table:: OpenSTA against the transistor-level path (%), 18 timed paths a corner
+.. list-table:: OpenSTA against the transistor-level path (%), 36 timed paths a corner, on ``lib/``
    :header-rows: 1
 
    * - Corner
-     - Before, largest
-     - Before, mean absolute
-     - After, largest
-     - After, mean absolute
-     - After, median
+     - Chains, largest
+     - Mixed, largest with merged slews
+     - Mixed, largest
+     - All, mean absolute
+     - All, median
+     - All, past 3%
    * - tt_025C_1v80
-     - -2.74
-     - 1.45
-     - +4.57
-     - 1.30
-     - +0.88
+     - +4.55
+     - +4.17
+     - +1.56
+     - 1.00
+     - +0.83
+     - 1
    * - tt_025C_1v20
-     - -7.46
-     - 3.29
-     - +3.25
-     - 0.83
-     - +0.44
+     - +3.26
+     - +8.05
+     - +1.87
+     - 0.79
+     - +0.60
+     - 1
    * - tt_025C_0v90
-     - -8.48
-     - 4.69
-     - +2.91
-     - 1.41
-     - +1.37
+     - +2.90
+     - +15.09
+     - +3.69
+     - 1.52
+     - +1.47
+     - 2
 
-Before is the Liberty of commit 83e2e55 (straight ramp, full-swing charge at the lightest point), taken out of git into ``build/before/lib``, against paths driven by a straight ramp, from ``heskew paths --liberty build/before/lib --shape ramp`` on the present path descriptions. After is the Liberty in ``lib/`` with the driver waveform and the output window, from ``heskew paths``. Every path is within the 10% gate at every corner. The 3% aim is met everywhere but on chain4_b with a rising input, +4.57% at 1.8 V and +3.25% at 1.2 V. chain4_b has one of the two slowest inputs (1 ns) and a nand3_2 net near the top of its grid. Single stages still miss by up to 28% at 1.8 and 0.9 V and 19% at 1.2 V, and their errors mostly cancel along a path. We have not split the stage errors into the waveform and capacitance parts. ``make check`` runs this comparison on every commit and prints each path.
+The figures come from ``heskew paths --liberty lib``. The column with merged slews is the mixed paths on the Liberty of the first full run, before the last pass over each grid, with ``sta/path.tcl`` as it was before the disabled edges. Every path is within the 10% gate at every corner. The 3% aim is missed on chain4_b with a rising input (+4.55% at 1.8 V and +3.26% at 1.2 V) and at 0.9 V on mixed16_c and mixed4_a with a falling input (+3.69% and +3.12%). chain4_b has one of the two slowest inputs (1 ns) and a nand3_2 net near the top of its grid. Single stages still miss by up to 29% (chain16_c rising at 0.9 V), and their errors mostly cancel along a path. We have not split the stage errors into the waveform and capacitance parts.
+
+Before the driver waveform and the output-window capacitance, with the Liberty of commit 83e2e55 and a straight-ramp input, the nine chains missed by up to -2.74%, -7.46% and -8.48% at 1.8, 1.2 and 0.9 V.
 
 Simulation engine
 -----------------
@@ -409,7 +573,9 @@ ngspice 45 runs as a shared library through ctypes, one library load a worker pr
 
 Decks read a model subset that ``heskew/kit.py`` derives at run time from the combined library's ``tt`` or ``tt_mm`` section. It keeps every top-level ``.param`` and ``.option`` and the subcircuits of sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt. The ``.option scale=1.0u`` lines must stay, since the cell netlists give sizes in that scale. ``tests/test_models.py`` runs inv_8 and nand3_2 at every corner on the subset and on the full section, nominal and under ``.options seed=5``, and requires identical figures.
 
-Results are cached under ``build/cache`` by the SHA-256 of the deck text, the ngspice version and the size and time of every included file.
+Results are cached under ``build/cache`` by the SHA-256 of the deck text, the ngspice version and the size and time of every file that the deck reaches. The key follows ``.include`` lines and, for ``.lib FILE SECTION``, only that section, so with ``--models full`` it covers the 119 files of the tt section.
+
+Every deck runs under ``stop after 50000``, a count of timepoints as ngspice counts its output rows. The most that a project deck needed was 2,014, so the limit is 25 times that. A deck that meets it fails with the count, and the engine runs a tiny deck after it to take the pause request that ngspice would otherwise carry into the next deck of the worker.
 
 Load time
 ~~~~~~~~~
@@ -467,10 +633,53 @@ Load time
 
 Memory grows by about 0.63 MB a transistor. With the subset the load costs about 0.2 s plus 3.5 ms a transistor up to 1,600 transistors and grows faster beyond. A cap of 800 would save about a tenth of the load time and double the memory of each worker, so we keep 400.
 
+Mapping
+-------
+
+``abc -liberty`` needs a buffer and at least three cell functions. On a copy of the kit's own tt library cut down to the six cells it stopped with "ABC failed", and it mapped once nand2_1 and buf_1 were added, so both are characterised like the others. ``heskew/mapping.py`` first names a missing buffer, since ABC's own message does not. Then Yosys synthesises the 4-bit adder with a mux and an xnor stage of ``tests/cases/mapping/adder.v``, maps it with ``abc -liberty`` on the written file, writes the netlist, and proves it equal to the RTL with a miter and ``sat -prove-asserts``, reading the cells' functions from the same file. The check fails on any Yosys warning or error, a cell outside the library, an empty netlist, a log that stops early or a proof that does not pass. Two departures from Yosys's defaults keep the log free of warnings. We run ABC's own mapping script without ``scorr`` and ``dretime``, which warn on a design without flops, and we keep fa_1 from ABC with ``-dont_use``, since ABC warns on any cell with two outputs. Yosys's shared library cache is turned off so that each run reads its own file.
+
+.. list-table:: Cells that ABC chose for ``adder.v`` on ``lib/``, from ``python -m heskew.mapping lib/heskew__*.lib``
+   :header-rows: 1
+
+   * - Corner
+     - a21oi_1
+     - inv_8
+     - mux2i_1
+     - nand2_1
+     - nand3_2
+     - xnor2_1
+     - Proof
+   * - tt_025C_1v80
+     - 7
+     - 13
+     - 4
+     - 6
+     - 1
+     - 6
+     - passed
+   * - tt_025C_1v20
+     - 7
+     - 13
+     - 4
+     - 6
+     - 1
+     - 6
+     - passed
+   * - tt_025C_0v90
+     - 7
+     - 13
+     - 4
+     - 6
+     - 1
+     - 6
+     - passed
+
+ABC chose no buf_1 and no fa_1, though it needed the buffer to run. ``tests/test_mapping.py`` maps the committed libraries and a hand-written library of our own numbers with an inverter, nand2_1 and buf_1. A copy of it without buf_1 fails with the message that names the buffer, and so do garbled and missing files, a netlist edited to use a cell outside the library and one with an inverter turned into a buffer, which fails the proof.
+
 Sign-off figures
 ----------------
 
-These come from ``signoff run signoff/heskew.toml`` after the ``heskew characterize`` run that wrote the present ``lib/``, with the driver waveform in both our decks and signoff's and the output-window pin capacitance.
+These come from ``signoff run signoff/heskew.toml`` on the Liberty files of ``lib/``, which ``make check`` writes again byte for byte, with the driver waveform in both our decks and signoff's and the output-window pin capacitance. Its verdict was SIGNOFF PASS, with all eight cells passing logic, liberty and arcs at all three corners.
 
 .. list-table::
    :header-rows: 1
@@ -478,17 +687,17 @@ These come from ``signoff run signoff/heskew.toml`` after the ``heskew character
    * - Figure
      - Value
    * - median error against the kit's tt_025C_1v80 tables
-     - 7.7% (limit 25% for plain netlists)
+     - 9.4% (limit 25% for plain netlists)
    * - largest error at a grid point, delay or slew
-     - 0.45% (nand3_2 C falling slew at 1.2 V)
+     - 2.9% (xnor2_1 B falling delay with A high at 0.9 V, 42 ps)
    * - largest error between grid points
-     - 2.7% (inv_8 falling slew at 0.9 V)
+     - 3.4% (nand2_1 A falling delay at 1.8 V, 0.85 ps)
    * - arcs items passed
-     - 108 of 108
+     - 1,014 of 1,014, 960 of them delay and slew tables at a grid point and between points
    * - pin capacitance against signoff's charge over swing
-     - passed for all 12 pins and corners, inv_8 5 to 9% under signoff's charge over swing and nand3_2 within the range it prints
+     - passed for all 54 pins and corners
 
-The kit ships no tt tables at 1.2 or 0.9 V, so the sign-off compares only tt_025C_1v80 with the kit. Before the driver waveform the median was 8.3%.
+The kit ships no tt tables at 1.2 or 0.9 V, so the sign-off compares only tt_025C_1v80 with the kit. With inv_8 and nand3_2 alone the median was 7.7%, and 8.3% before the driver waveform.
 
 CI time
 -------

@@ -1,8 +1,9 @@
 import argparse
 import sys
+import time
 from pathlib import Path
 
-from . import flow, kit as kit_module, nominal, pathcheck
+from . import arcs as arcs_module, flow, kit as kit_module, nominal, pathcheck
 from .arcs import FunctionError
 
 
@@ -16,30 +17,58 @@ def characterize(arguments):
     corners = [kit_module.corner(name) for name in (arguments.corners or flow.DEFAULT_CORNERS)]
     build = Path(arguments.build)
     listed = flow.left_out_arcs(arguments.pending)
-    results = []
+    absent_listed = flow.absent_cells(arguments.pending)
+    grids = flow.read_grids(arguments.grids) if arguments.grids else None
+    if arguments.sample and grids is None:
+        raise nominal.CharacterisationError("a sample is simulated on the committed grids, so --sample needs --grids")
+    sample = flow.read_sample(arguments.sample, cells, [corner.name for corner in corners]) if arguments.sample else None
+    options = dict(models=arguments.models, run_root=build / "run", cache_root=build / "cache", model_folder=build / "models",
+                   transistor_cap=arguments.transistor_cap, workers=arguments.workers)
+    results, absent = [], {}
     for corner in corners:
         for cell in cells:
-            result = nominal.characterise(kit, corner, cell, models=arguments.models, run_root=build / "run",
-                                          cache_root=build / "cache", model_folder=build / "models",
-                                          transistor_cap=arguments.transistor_cap, workers=arguments.workers)
+            start = time.perf_counter()
+            short = arcs_module.short_name(cell)
+            try:
+                if grids is None:
+                    result = nominal.characterise(kit, corner, cell, **options)
+                    note = f"{len(result.between)} centres past the refinement target"
+                else:
+                    if (corner.name, short) not in grids:
+                        raise nominal.CharacterisationError(f"{arguments.grids} has no grid for {short} at {corner.name}")
+                    grid = grids[corner.name, short]
+                    committed = flow.committed_result(Path(arguments.committed) / f"heskew__{corner.name}.lib", cell, corner.name, grid)
+                    keys = sample[corner.name, short] if sample else None
+                    result, (allowance, share, seconds) = flow.rerun(kit, corner, cell, grid, keys, committed, **options)
+                    note = (f"{'sample ' + ', '.join(keys) if keys else 'every state'} on the committed grid, largest departure "
+                            f"from {arguments.committed} {allowance:.2f} of the 1% or 0.5 ps allowance ({share * 100:.2f}%, {seconds * 1e12:.2f} ps)")
+            except nominal.CharacterisationError as error:
+                absent[cell, corner.name] = str(error)
+                print(f"{cell} {corner.name}: left out, {error}", flush=True)
+                continue
             path = flow.save(result, build)
             results.append(result)
             left = f", left out {', '.join(result.left_out)}" if result.left_out else ""
             print(f"{cell} {corner.name}: {len(result.slews)} slews by {len(result.loads)} loads, {result.decks} decks, "
-                  f"{len(result.between)} centres past the refinement target{left}; {path}")
+                  f"{note}{left}, {time.perf_counter() - start:.0f} s; {path}", flush=True)
+    if grids is None and results:
+        print(f"wrote {flow.write_grids(results, build / 'grids.toml')}")
     if not arguments.no_liberty:
-        write_libraries(kit, cells, [corner.name for corner in corners], build, arguments.pending)
-    missing = flow.unlisted(results, listed)
+        written = [(cell, corner.name) for corner in corners for cell in cells if (cell, corner.name) not in absent]
+        write_libraries(kit, written, build, arguments.pending)
+    missing = flow.unlisted(results, listed) + [f"heskew:liberty:{cell}/{corner}/present  {reason}"
+                                                for (cell, corner), reason in absent.items() if (cell, corner) not in absent_listed]
     if missing:
-        print("heskew: arc states left out but not on the pending list:\n" + "\n".join(missing), file=sys.stderr)
+        print("heskew: left out but not on the pending list:\n" + "\n".join(missing), file=sys.stderr)
         return 1
     return 0
 
 
-def write_libraries(kit, cells, corners, build, pending):
+def write_libraries(kit, written, build, pending):
+    """Liberty files of (cell, corner) pairs, a file a corner, from the nominal results in the build folder."""
     skipped = flow.left_out_arcs(pending)
-    for corner in corners:
-        results = [flow.load(build, cell, corner) for cell in cells]
+    for corner in dict.fromkeys(corner for _, corner in written):
+        results = [flow.load(build, cell, corner) for cell, at in written if at == corner]
         path = flow.write_library(kit, corner, results, Path(build) / "lib", skipped)
         print(f"wrote {path}")
 
@@ -47,7 +76,9 @@ def write_libraries(kit, cells, corners, build, pending):
 def liberty_command(arguments):
     kit = kit_module.find(arguments.kit)
     cells = cell_names(kit, arguments.cells or flow.DEFAULT_CELLS)
-    write_libraries(kit, cells, arguments.corners or flow.DEFAULT_CORNERS, Path(arguments.build), arguments.pending)
+    absent = flow.absent_cells(arguments.pending)
+    written = [(cell, corner) for corner in (arguments.corners or flow.DEFAULT_CORNERS) for cell in cells if (cell, corner) not in absent]
+    write_libraries(kit, written, Path(arguments.build), arguments.pending)
     return 0
 
 
@@ -65,6 +96,9 @@ def parser():
     run.add_argument("--workers", type=int, default=None)
     run.add_argument("--transistor-cap", type=int, default=400)
     run.add_argument("--no-liberty", action="store_true")
+    run.add_argument("--grids", help="simulate exactly these committed grids, with no sizing or refinement pass")
+    run.add_argument("--sample", help="only these arc states afresh, with --grids; the others come from --committed")
+    run.add_argument("--committed", default="lib", help="folder of the committed Liberty files (default: lib)")
     run.set_defaults(handler=characterize)
 
     write = steps.add_parser("liberty", help="Liberty files from the nominal tables in the build folder")

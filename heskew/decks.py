@@ -32,6 +32,18 @@ def ramp_time(slew, lower=0.2, upper=0.8, derate=1.0):
     return slew * derate / (upper - lower)
 
 
+# Windows of committed-grid runs are rounded up to one of four rungs an octave above 1 ns
+RUNGS_PER_OCTAVE = 4
+
+
+def rung(seconds):
+    """The least rung at or above a window."""
+    if not (math.isfinite(seconds) and seconds > 0):
+        raise StimulusError(f"window {seconds!r} has no rung")
+    steps = math.ceil(RUNGS_PER_OCTAVE * math.log2(seconds / LEAST_SETTLE) - 1e-9)
+    return LEAST_SETTLE * 2 ** (steps / RUNGS_PER_OCTAVE)
+
+
 def settle_time(edges):
     """Quiet time after a ramp, sized by the slower of the edges given as (delay, output slew) pairs."""
     if not edges:

@@ -44,6 +44,27 @@ FLAGGED = re.compile(r"warning|error", re.IGNORECASE)
 
 MEASUREMENT_HEADER = "Measurements for Transient Analysis"
 
+# Timepoints one deck may take before ngspice stops it, counted as ngspice
+# counts its output rows. The largest count on a normal deck was 2014, on the
+# sky130 inverter deck of tests/test_ngspice.py, and 1675 on project decks
+# (nominal grids of inv_8 and nand3_2, sizing passes of nand2_1, xnor2_1 and
+# fa_1, the 16-stage paths, the pin capacitance study). The limit is 25 times
+# the larger.
+TIMEPOINT_LIMIT = 50_000
+
+# ngspice 45 prints this on stderr when the limit is met.
+LIMIT_MET = re.compile(r"\d+\s*: condition met: stop\s+after (\d+)")
+
+# A limit met on the last timepoint of a run leaves ngspice's pause request
+# standing, and the next analysis would stop at its first timepoint. Running
+# this throwaway deck takes the request.
+PAUSE_SINK = """* pause sink
+v1 a 0 1
+r1 a 0 1k
+.tran 1n 10n
+.end
+"""
+
 # ngspice prints this before "failed!" when a trigger or target never crosses.
 NO_CROSSING = "out of interval"
 
@@ -215,6 +236,14 @@ def parse_measures(lines, names):
     return {name: found[name] for name in expected}
 
 
+def limit_met(lines):
+    for _, text in lines:
+        met = LIMIT_MET.fullmatch(text.strip())
+        if met:
+            return int(met.group(1))
+    return None
+
+
 def offending_lines(lines, measurements=False):
     offending = []
     in_results = False
@@ -317,9 +346,11 @@ class NgSpice:
         if status != 0:
             raise DeckError(f"ngSpice_Circ returned {status}")
 
-    def run(self, text):
+    def run(self, text, timepoint_limit=TIMEPOINT_LIMIT):
         if "\0" in text:
             raise DeckError("deck text holds a NUL character")
+        if isinstance(timepoint_limit, bool) or not isinstance(timepoint_limit, int) or timepoint_limit < 1:
+            raise ValueError(f"timepoint limit {timepoint_limit!r} is not a whole number above zero")
         names = measure_names(text)
         self.output.clear()
 
@@ -339,12 +370,26 @@ class NgSpice:
             self._clean()
             raise DeckError("ngspice flagged the deck on load: " + " | ".join(load_offending))
 
+        # ngspice 45 keeps breakpoints with the loaded circuit, so the limit is set after each load
+        self.output.clear()
+        try:
+            self.command(f"stop after {timepoint_limit}")
+            refused = [text.strip() for _, text in self.output if text.strip()]
+            if refused:
+                raise DeckError("ngspice refused the timepoint limit: " + " | ".join(refused))
+        except DeckError:
+            self._clean()
+            raise
+
         self.output.clear()
         start = time.perf_counter()
         try:
             self.command("run")
         except DeckError:
+            stopped = limit_met(self.output)
             self._clean()
+            if stopped:
+                self._release_pause()
             raise
         run_seconds = time.perf_counter() - start
         ran = list(self.output)
@@ -353,6 +398,12 @@ class NgSpice:
         self._clean()
         cleaned = list(self.output)
         rss_mb = resident_mb()
+
+        # A stopped run still prints measurements, taken on the partial waveforms
+        stopped = limit_met(ran)
+        if stopped:
+            self._release_pause()
+            raise DeckError(f"ngspice stopped the deck after {stopped} timepoints, the limit for one deck")
 
         run_offending = offending_lines(ran, measurements=True) + offending_lines(cleaned)
         if run_offending:
@@ -368,8 +419,16 @@ class NgSpice:
         )
 
     def _clean(self):
+        self.command("delete all")
         self.command("remcirc")
         self.command("destroy all")
+
+    def _release_pause(self):
+        self.output.clear()
+        self.load(PAUSE_SINK)
+        self.command("run")
+        self._clean()
+        self.output.clear()
 
 
 _engine = None

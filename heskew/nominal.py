@@ -26,6 +26,7 @@ SIZING_SETTLE = {"tt_025C_1v80": 20e-9, "tt_025C_1v20": 60e-9, "tt_025C_0v90": 4
 WINDOW_GROWTH = 4
 WINDOW_RETRIES = 1
 REFINE_ROUNDS = 3
+FINAL_ROUNDS = 2
 SETTLE_MARGIN = 1.25
 
 # Refinement target, tighter than sign-off's 5% or 2 ps so that its own ngspice setup has room
@@ -89,13 +90,14 @@ class Simulator:
         self.per_dut = kit.transistors(cell)
         self.decks_run = 0
 
-    def decks(self, points, purpose):
-        """Decks of one input slew each, with a common window, so that every DUT in a deck switches at the same two times."""
-        by_slew = {}
+    def decks(self, points, purpose, by_state=False):
+        """Decks of one input slew each, with a common window, so that every DUT in a deck switches at the same two times.
+        With by_state, a deck also holds one arc state only, so that its text does not depend on which other states run."""
+        groups = {}
         for point in sorted(points, key=lambda point: (point.slew, point.load, point.state.key)):
-            by_slew.setdefault(point.slew, []).append(point)
+            groups.setdefault((point.slew, point.state.key if by_state else ""), []).append(point)
         built = []
-        for group in by_slew.values():
+        for group in groups.values():
             for chunk in decks.split(group, self.per_dut, self.transistor_cap):
                 settle = max(point.settle for point in chunk)
                 chunk = [decks.Point(point.state, point.slew, point.load, settle, point.tag) for point in chunk]
@@ -106,8 +108,8 @@ class Simulator:
                 built.append((Deck(name, text, self.per_dut * len(chunk)), chunk))
         return built
 
-    def run(self, points, purpose="timing"):
-        built = self.decks(points, purpose)
+    def run(self, points, purpose="timing", by_state=False):
+        built = self.decks(points, purpose, by_state)
         results = run_decks([deck for deck, _ in built], workers=self.workers, run_root=self.run_root,
                             cache_root=self.cache_root, transistor_cap=self.transistor_cap)
         self.decks_run += len(built)
@@ -119,7 +121,7 @@ class Simulator:
                 found[point] = result.measures, dut
         return found
 
-    def timing(self, points):
+    def timing(self, points, by_state=False):
         """Records for the points, each rerun once with a longer window where a crossing is missing or the window was short."""
         records, failed = {}, {}
         todo = list(points)
@@ -127,7 +129,7 @@ class Simulator:
             if not todo:
                 break
             again = []
-            for point, (measures, dut) in self.run(todo).items():
+            for point, (measures, dut) in self.run(todo, by_state=by_state).items():
                 record = read_record(point.state, dut, measures)
                 if not record.complete():
                     again.append(decks.Point(point.state, point.slew, point.load, point.settle * WINDOW_GROWTH, point.tag))
@@ -232,21 +234,26 @@ class CellResult:
 
 
 def size_loads(simulator, states, corner):
-    """The largest load of the grid: where the slowest output slew at the top input slew reaches the top of the slew range."""
+    """The largest load of the grid: where the slowest output slew at the top input slew reaches the top of the slew range.
+    Arc states that the sizing pass can't time are returned with the reason, and the grid is sized by the others."""
     top = SLEW_RANGE[corner.name][1]
     points = [decks.Point(state, top, load, SIZING_SETTLE[corner.name], "size") for state in states for load in SIZING_LOADS]
     records, failed = simulator.timing(points)
-    if failed:
-        raise CharacterisationError(f"sizing pass of {simulator.cell} at {corner.name} failed: {failed}")
+    missed = {}
+    for (key, _, load), reason in failed.items():
+        missed.setdefault(key, set()).add(f"sizing pass at {load * 1e15:g} fF: {reason}")
+    sized = [state for state in states if state.key not in missed]
+    if not sized:
+        raise CharacterisationError(f"sizing pass of {simulator.cell} at {corner.name} failed on every arc state: {failed}")
     limits = []
-    for state in states:
+    for state in sized:
         for edge in EDGES:
             light, heavy = (records[state.key, top, load].slew[edge] for load in SIZING_LOADS)
             slope = (heavy - light) / (SIZING_LOADS[1] - SIZING_LOADS[0])
             if slope <= 0:
                 raise CharacterisationError(f"{simulator.cell} {state.key} {edge}: output slew does not grow with load")
             limits.append(SIZING_LOADS[0] + (top - light) / slope)
-    return min(limits), records
+    return min(limits), records, {key: "; ".join(sorted(reasons)) for key, reasons in missed.items()}
 
 
 def settle_guess(sizing, state, slew, load, corner):
@@ -263,8 +270,9 @@ def settle_guess(sizing, state, slew, load, corner):
 
 def characterise(kit, corner, cell, simulator=None, **options):
     simulator = simulator or Simulator(kit, corner, cell, **options)
-    states = arcs_module.cell_arcs(cell)
-    largest, sizing = size_loads(simulator, states, corner)
+    every_state = arcs_module.cell_arcs(cell)
+    largest, sizing, unsized = size_loads(simulator, every_state, corner)
+    states = [state for state in every_state if state.key not in unsized]
     if largest <= LEAST_LOAD * 4:
         raise CharacterisationError(f"{cell} at {corner.name} reaches the top slew below {LEAST_LOAD * 4:.3g} F")
     slews = geometric(*SLEW_RANGE[corner.name], GRID_POINTS)
@@ -312,14 +320,76 @@ def characterise(kit, corner, cell, simulator=None, **options):
         loads = sorted(set(loads) | new_loads)
         measure([(slew, load) for slew in slews for load in loads if any((state.key, slew, load) not in records for state in states)])
 
-    tables = build_tables(states, slews, loads, records)
+    # The committed tables come from a last pass in the decks that a committed-grid run repeats
+    refined = build_tables(states, slews, loads, records)
+    timed = [state for state in states if state.key in refined]
+    tables, final_records, missed, _ = on_grid(kit, corner, cell, timed, slews, loads, refined, FINAL_ROUNDS, simulator)
+    left_out = unsized | left_out_states(states, refined, failures) | missed
+    capacitance = pin_capacitance(simulator, every_state, slews, loads, final_records, corner, left_out)
+    return CellResult(cell, corner.name, slews, loads, tables, capacitance, left_out, between, simulator.decks_run)
+
+
+def left_out_states(states, tables, failures):
     left_out = {}
     for state in states:
         if state.key not in tables:
             reasons = sorted({reason for (key, _, _), reason in failures.items() if key == state.key})
             left_out[state.key] = "; ".join(reasons) or "grid point not measured"
-    capacitance = pin_capacitance(simulator, states, slews, loads, records, corner)
-    return CellResult(cell, corner.name, slews, loads, tables, capacitance, left_out, between, simulator.decks_run)
+    return left_out
+
+
+# Committed grids
+
+def table_window(tables, slew, load):
+    """A window for one point from tables of the same arc state, with the margin of the sizing guess, rounded up to a rung
+    so that tables a little apart give the same deck."""
+    edges = [(tables.at("delay", edge, slew, load), tables.at("slew", edge, slew, load)) for edge in EDGES]
+    return decks.rung(decks.settle_time(edges) * SETTLE_MARGIN)
+
+
+def on_grid(kit, corner, cell, states, slews, loads, windows, rounds=0, simulator=None, **options):
+    """Tables of some arc states on a committed grid, with no sizing or refinement pass, in decks of one state each.
+    Windows come from earlier tables of each state, by state key. With rounds, a state is run again while the windows that
+    its own fresh tables give differ from those it ran with, so that a later run sized from the result repeats its decks."""
+    simulator = simulator or Simulator(kit, corner, cell, **options)
+    unknown = [state.key for state in states if state.key not in windows]
+    if unknown:
+        raise CharacterisationError(f"{cell} has no earlier tables to size the windows of {', '.join(unknown)}")
+    records, failures, tables = {}, {}, {}
+    todo, sources = list(states), dict(windows)
+    for round_number in range(rounds + 1):
+        used = {(state.key, slew, load): table_window(sources[state.key], slew, load)
+                for state in todo for slew in slews for load in loads}
+        points = [decks.Point(state, slew, load, used[state.key, slew, load]) for state in todo for slew in slews for load in loads]
+        found, failed = simulator.timing(points, by_state=True)
+        for state in todo:
+            for key in [key for key in records if key[0] == state.key]:
+                del records[key]
+            for key in [key for key in failures if key[0] == state.key]:
+                del failures[key]
+        records.update(found)
+        failures.update(failed)
+        fresh = build_tables(todo, slews, loads, found)
+        tables.update(fresh)
+        for state in todo:
+            if state.key not in fresh:
+                tables.pop(state.key, None)
+        todo = [state for state in todo if state.key in fresh
+                and any(table_window(fresh[state.key], slew, load) != used[state.key, slew, load] for slew in slews for load in loads)]
+        if not todo:
+            break
+        sources.update(fresh)
+    return tables, records, left_out_states(states, tables, failures), simulator
+
+
+def grid_records(tables):
+    """Timing records at every grid point of some tables, by state key, slew and load."""
+    records = {}
+    for key, table in tables.items():
+        for i, slew in enumerate(table.slews):
+            for j, load in enumerate(table.loads):
+                records[key, slew, load] = Record(*({edge: float(table.values[kind, edge][i][j]) for edge in EDGES} for kind in KINDS))
+    return records
 
 
 def build_tables(states, slews, loads, records):
@@ -358,16 +428,20 @@ def window_record(records, state, slews, loads, slew, load):
     return records.get((state.key, above_slew, above_load))
 
 
-def pin_capacitance(simulator, states, slews, loads, records, corner, window=None, point=None):
-    """Input charge by the chosen window at the chosen grid point, averaged over each pin's sensitising states."""
+def pin_capacitance(simulator, states, slews, loads, records, corner, left_out=(), window=None, point=None):
+    """Input charge by the chosen window at the chosen grid point, averaged over each pin's sensitising states. States left
+    out are not averaged, except for a pin that has no other, whose arcs are left out but whose capacitance is still needed."""
     window, point = window or CAPACITANCE_WINDOW, point or CAPACITANCE_POINT
     slew, load = capacitance_point(slews, loads, point)
-    runs, settle = [], decks.LEAST_SETTLE
-    for state in states:
-        record = window_record(records, state, slews, loads, slew, load)
-        if record is None:
-            raise CharacterisationError(f"no timing record of {state.key} near the capacitance point to size its window")
-        settle = max(settle, record.settle_needed())
+    kept = [state for state in states if state.key not in left_out]
+    timed_pins = {state.related_pin for state in kept}
+    chosen = kept + [state for state in states if state.related_pin not in timed_pins]
+    found = [record for record in (window_record(records, state, slews, loads, slew, load) for state in chosen) if record is not None]
+    if not found:
+        raise CharacterisationError(f"no timing record of {simulator.cell} near the capacitance point to size its window")
+    settle = decks.rung(max(decks.LEAST_SETTLE, *(record.settle_needed() for record in found)))
+    runs = []
+    for state in chosen:
         single = paths_module.Path("pin", slew, (paths_module.Stage(state.cell, state.related_pin, state.pin, state.side, load),))
         runs.append(chain.Run(single, slew, simulator.shape, charge=True))
     try:
@@ -377,7 +451,7 @@ def pin_capacitance(simulator, states, slews, loads, records, corner, window=Non
         raise CharacterisationError(f"capacitance of {simulator.cell} at {corner.name}: {error}") from None
     simulator.decks_run += len(results)
     capacitance = {}
-    for state, nets in zip(states, results):
+    for state, nets in zip(chosen, results):
         for edge in EDGES:
             try:
                 value = chain.capacitances(chain.travelled(nets[0].charges[edge], edge, corner.vdd), corner.vdd)[window]

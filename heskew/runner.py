@@ -2,6 +2,7 @@ import hashlib
 import json
 import multiprocessing
 import os
+import re
 import signal
 import traceback
 from collections import deque
@@ -75,23 +76,103 @@ def available_mb(meminfo="/proc/meminfo"):
 
 # Cache
 
+REFERENCE = re.compile(r"""\s*(?P<keyword>\.\w+)\s+(?:"(?P<double>[^"]*)"|'(?P<single>[^']*)'|(?P<bare>\S+))(?P<rest>.*)""")
+INLINE_COMMENT = re.compile(r"\s(?:[$;]|//).*")
+
+_references = {}
+
+
+def reference(line):
+    """Path and library section named by an .include or .lib line, with no section for .include. None for any other line,
+    and for a .lib line that opens a section."""
+    words = line.split()
+    if not words or not words[0].lower().startswith((".inc", ".lib")):
+        return None
+    found = REFERENCE.match(INLINE_COMMENT.sub("", line))
+    if not found:
+        raise ValueError(f"{words[0]} without a path")
+    path = next(found[group] for group in ("double", "single", "bare") if found[group] is not None)
+    if not path:
+        raise ValueError(f"{words[0]} with an empty path")
+    if found["keyword"].lower().startswith(".inc"):
+        return path, None
+    section = found["rest"].split()
+    return (path, section[0]) if section else None
+
+
+def section_lines(lines, section):
+    inside, kept = False, []
+    for number, line in enumerate(lines, start=1):
+        words = INLINE_COMMENT.sub("", line).split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".lib" and len(words) == 2 and words[1].lower() == section.lower():
+            inside = True
+        elif keyword == ".endl":
+            inside = False
+        elif inside:
+            kept.append((number, line))
+    return kept
+
+
+def nested_references(path, section):
+    """Files named in a file, or in one library section of it, with relative names taken from the file's folder.
+    Each version of a file is read once."""
+    status = os.stat(path)
+    version = (path, section, status.st_size, status.st_mtime_ns)
+    if version in _references:
+        return _references[version]
+    with open(path, errors="replace") as handle:
+        lines = handle.read().splitlines()
+    # A section missing from the file leaves nothing to follow. ngspice stops on it at load, so nothing is cached.
+    numbered = list(enumerate(lines, start=1)) if section is None else section_lines(lines, section)
+    folder = os.path.dirname(path)
+    found = []
+    for number, line in numbered:
+        try:
+            named = reference(line)
+        except ValueError as error:
+            raise ValueError(f"{path} line {number}: {error}") from None
+        if named:
+            found.append((number, os.path.normpath(os.path.join(folder, named[0])), named[1]))
+    _references[version] = found
+    return found
+
+
 def included_files(text):
-    paths = []
+    """Every file that the deck reaches through .include and .lib lines, nested ones too, each once."""
+    paths, walked, reached = [], set(), set()
+
+    # ngspice 45 looks for a relative nested name in its current folder before the including file's folder. Workers run
+    # in their own run folders, which hold no model files, so the key takes the including file's folder.
+    def follow(path, section):
+        real = os.path.realpath(path)
+        if (real, section) in walked:
+            return
+        walked.add((real, section))
+        if real not in reached:
+            reached.add(real)
+            paths.append(path)
+        for number, inner, inner_section in nested_references(path, section):
+            if not os.path.isfile(inner):
+                raise ValueError(f"{path} line {number}: included file {inner} does not exist")
+            follow(inner, inner_section)
+
     for number, line in enumerate(text.splitlines(), start=1):
-        tokens = line.split()
-        if not tokens:
+        try:
+            named = reference(line)
+        except ValueError as error:
+            raise ValueError(f"line {number}: {error}") from None
+        if named is None:
+            words = line.split()
+            if words and words[0].lower().startswith(".lib"):
+                raise ValueError(f"line {number}: {words[0]} names no library section")
             continue
-        keyword = tokens[0].lower()
-        if not (keyword.startswith(".inc") or keyword.startswith(".lib")):
-            continue
-        if len(tokens) < 2:
-            raise ValueError(f"line {number}: {tokens[0]} without a path")
-        path = tokens[1].strip("'\"")
+        path, section = named
         if not os.path.isabs(path):
             raise ValueError(f"line {number}: included path {path} is not absolute")
         if not os.path.isfile(path):
             raise ValueError(f"line {number}: included file {path} does not exist")
-        paths.append(path)
+        follow(path, section)
     return paths
 
 

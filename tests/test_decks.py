@@ -72,3 +72,21 @@ def test_templates_set_temperature_and_are_present():
     assert ".temp {temp}" in decks.template("nominal.sp")
     with pytest.raises(FileNotFoundError):
         decks.template("missing.sp")
+
+
+# Window rungs
+
+@pytest.mark.parametrize("window, expected", [(1e-9, 1e-9), (1.0001e-9, 2 ** 0.25 * 1e-9), (2 ** 0.25 * 1e-9, 2 ** 0.25 * 1e-9),
+                                              (2 ** 0.25 * 1.0001e-9, 2 ** 0.5 * 1e-9), (3e-9, 2 ** 1.75 * 1e-9), (0.3e-9, 2 ** -1.5 * 1e-9)])
+def test_rung_is_the_least_rung_at_or_above(window, expected):
+    assert decks.rung(window) == pytest.approx(expected, rel=1e-12)
+
+
+def test_windows_a_little_apart_share_a_rung():
+    assert decks.rung(2.5e-9) == decks.rung(2.5e-9 * 1.001) == decks.rung(2.5e-9 * 0.999)
+
+
+@pytest.mark.parametrize("window", [0.0, -1e-9, float("nan"), float("inf")])
+def test_rung_refuses_bad_windows(window):
+    with pytest.raises(StimulusError):
+        decks.rung(window)

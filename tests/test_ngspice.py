@@ -187,6 +187,55 @@ def test_measurement_on_missing_node_fails():
         ngspice.run_deck(deck)
 
 
+# Timepoint limit
+
+RUNAWAY_DECK = RC_DECK.replace(".tran 10p 10n", ".tran 10p 10m")
+
+
+def data_rows(outcome):
+    rows = [text for _, text in outcome.lines if text.startswith("No. of Data Rows")]
+    assert len(rows) == 1, rows
+    return int(rows[0].split(":")[1])
+
+
+def test_runaway_deck_stops_at_the_default_limit():
+    with pytest.raises(DeckError, match=f"stopped the deck after {ngspice.TIMEPOINT_LIMIT} timepoints"):
+        ngspice.run_deck(RUNAWAY_DECK)
+
+
+def test_runaway_deck_stops_at_a_given_limit():
+    with pytest.raises(DeckError, match="stopped the deck after 2000 timepoints"):
+        ngspice.engine().run(RUNAWAY_DECK, timepoint_limit=2000)
+
+
+def test_limit_just_above_the_need_passes():
+    current = ngspice.engine()
+    reference = current.run(RC_DECK)
+    need = data_rows(reference)
+    with pytest.raises(DeckError, match=f"stopped the deck after {need} timepoints"):
+        current.run(RC_DECK, timepoint_limit=need)
+    assert current.run(RC_DECK, timepoint_limit=need + 1).measures == reference.measures
+
+
+# A limit met on the last timepoint leaves a pause request behind in ngspice
+@pytest.mark.parametrize("where", ["midway", "on the last timepoint"])
+def test_normal_deck_after_a_stopped_one(where):
+    current = ngspice.engine()
+    reference = current.run(RC_DECK)
+    limit = 500 if where == "midway" else data_rows(reference)
+    with pytest.raises(DeckError, match="stopped the deck"):
+        current.run(RC_DECK, timepoint_limit=limit)
+    again = current.run(RC_DECK)
+    assert again.measures == reference.measures
+    assert data_rows(again) == data_rows(reference)
+
+
+def test_bad_limit_refused():
+    for limit in (0, -5, 2.5, True):
+        with pytest.raises(ValueError, match="timepoint limit"):
+            ngspice.engine().run(RC_DECK, timepoint_limit=limit)
+
+
 def test_lost_compatibility_mode_fails():
     current = ngspice.engine()
     current.command("set ngbehavior=ps")

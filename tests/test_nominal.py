@@ -111,7 +111,7 @@ class FakeSimulator:
     def __init__(self, script):
         self.script, self.windows = list(script), []
 
-    def run(self, points, purpose="timing"):
+    def run(self, points, purpose="timing", by_state=False):
         answers = self.script.pop(0)
         self.windows.append([point.settle for point in points])
         return {point: (answers[point.state.key], 0) for point in points}
@@ -175,7 +175,8 @@ def test_sizing_takes_the_least_load_in_either_order(order):
     top = nominal.SLEW_RANGE[corner.name][1]
     span = nominal.SIZING_LOADS[1] - nominal.SIZING_LOADS[0]
     simulator = SizingSimulator({STATE.key: (0.01e-9, 0.01e-9 + 0.1e-9), OTHER.key: (0.01e-9, 0.01e-9 + 0.2e-9)})
-    largest, _ = nominal.size_loads(simulator, list(order), corner)
+    largest, _, missed = nominal.size_loads(simulator, list(order), corner)
+    assert not missed
     assert largest == pytest.approx(nominal.SIZING_LOADS[0] + (top - 0.01e-9) / (0.2e-9 / span))
 
 
@@ -202,3 +203,143 @@ def test_window_record_is_the_grid_point_just_above():
     assert nominal.window_record(records, STATE, slews, loads, 0.1e-9, 10e-15) == (0.1e-9, 10e-15)
     assert nominal.window_record(records, STATE, slews, loads, 0.5e-9, 2e-15) == (1.0e-9, 10e-15)
     assert nominal.window_record(records, OTHER, slews, loads, 0.5e-9, 2e-15) is None
+
+
+# A pin whose every state misses
+
+class GridSimulator:
+    """Answers every point with a smooth record, except the points of the states it is told to fail."""
+    cell = "sky130_fd_sc_hd__nand3_2"
+    shape = None
+    kit = models = run_root = cache_root = workers = None
+    transistor_cap = 400
+
+    def __init__(self, failing):
+        self.failing, self.decks_run, self.points = failing, 0, []
+
+    def timing(self, points, by_state=False):
+        self.points += points
+        found, failed = {}, {}
+        for point in points:
+            where = (point.state.key, point.slew, point.load)
+            if point.state.key in self.failing:
+                failed[where] = "no crossing"
+            else:
+                delay = 1e-11 + 0.4 * point.slew + 3e3 * point.load
+                found[where] = Record({"rise": delay, "fall": delay * 1.1}, {"rise": 2 * delay, "fall": 2.2 * delay})
+        return found, failed
+
+
+def charge_nets(count):
+    charges = {"out": 2e-15, "input_at_out": 1.0, "end": 2e-15, "50": 1e-15, "20": 0.4e-15, "80": 1.6e-15}
+    nets = nominal.chain.Net()
+    nets.charges = {"rise": dict(charges), "fall": dict(charges, input_at_out=0.8)}
+    return [[nets, nominal.chain.Net()] for _ in range(count)]
+
+
+def test_pin_whose_states_all_miss_is_left_out_and_keeps_its_capacitance(monkeypatch):
+    states = nominal.arcs_module.cell_arcs("sky130_fd_sc_hd__nand3_2")
+    failing = {state.key for state in states if state.related_pin == "B"}
+    assert failing
+    ran = []
+    monkeypatch.setattr(nominal.chain, "run", lambda kit, corner, runs, *rest, **options: ran.extend(runs) or charge_nets(len(runs)))
+    corner = nominal.kit_module.corner("tt_025C_1v80")
+    result = nominal.characterise(None, corner, "sky130_fd_sc_hd__nand3_2", simulator=GridSimulator(failing))
+    assert set(result.left_out) == failing and not failing & set(result.tables)
+    assert {state.related_pin for state in (nominal.arcs_module.cell_arcs(result.cell)) if state.key in result.tables} == {"A", "C"}
+    assert sorted(result.capacitance) == ["A", "B", "C"]
+    assert [run.path.stages[0].related_pin for run in ran].count("B") == len(failing)
+    assert result.capacitance["B"]["fall"] == pytest.approx(2e-15 / (1.8 - 0.8))
+
+
+def test_left_out_state_of_a_timed_pin_is_not_averaged(monkeypatch):
+    states = nominal.arcs_module.cell_arcs("sky130_fd_sc_hd__a21oi_1")
+    b1 = [state for state in states if state.related_pin == "B1"]
+    assert len(b1) > 1
+    ran = []
+    monkeypatch.setattr(nominal.chain, "run", lambda kit, corner, runs, *rest, **options: ran.extend(runs) or charge_nets(len(runs)))
+    simulator = GridSimulator(set())
+    simulator.cell = "sky130_fd_sc_hd__a21oi_1"
+    slews, loads = [1e-11, 1e-10], [1e-15, 1e-14]
+    records = {(state.key, slew, load): Record({"rise": 1e-11, "fall": 1e-11}, {"rise": 1e-11, "fall": 1e-11})
+               for state in states for slew in slews for load in loads}
+    capacitance = nominal.pin_capacitance(simulator, states, slews, loads, records, nominal.kit_module.corner("tt_025C_1v80"),
+                                          {b1[0].key: "no crossing"})
+    assert b1[0] not in [run.path.stages[0].state for run in ran] and sorted(capacitance) == ["A1", "A2", "B1"]
+    assert [run.path.stages[0].related_pin for run in ran].count("B1") == len(b1) - 1
+
+
+def test_sizing_leaves_out_the_states_it_cannot_time():
+    corner = nominal.kit_module.corner("tt_025C_1v80")
+    simulator = GridSimulator({OTHER.key})
+    largest, _, missed = nominal.size_loads(simulator, [STATE, OTHER], corner)
+    assert list(missed) == [OTHER.key] and "no crossing" in missed[OTHER.key] and largest > 0
+    with pytest.raises(CharacterisationError, match="every arc state"):
+        nominal.size_loads(GridSimulator({STATE.key, OTHER.key}), [STATE, OTHER], corner)
+
+
+# Committed grids
+
+def test_on_grid_simulates_exactly_the_grid_with_windows_from_earlier_tables():
+    slews, loads = [1e-11, 1e-10, 1e-9], [1e-15, 1e-14]
+    earlier = nominal.ArcTables(STATE, slews, loads, {(kind, edge): np.full((3, 2), 1e-10) for kind in nominal.KINDS for edge in nominal.EDGES})
+    simulator = GridSimulator(set())
+    tables, records, left_out, _ = nominal.on_grid(None, None, STATE.cell, [STATE], slews, loads, {STATE.key: earlier}, simulator=simulator)
+    assert sorted((point.slew, point.load) for point in simulator.points) == sorted((s, c) for s in slews for c in loads)
+    assert [point.settle for point in simulator.points] == [nominal.decks.rung(5 * 2e-10 * nominal.SETTLE_MARGIN)] * 6
+    assert not left_out and tables[STATE.key].values["delay", "fall"][2][1] == pytest.approx(1.1 * (1e-11 + 0.4e-9 + 3e-11))
+    with pytest.raises(CharacterisationError, match="no earlier tables"):
+        nominal.on_grid(None, None, STATE.cell, [STATE], slews, loads, {}, simulator=simulator)
+
+
+def test_grid_records_read_every_point_of_a_table():
+    slews, loads = [1e-11, 1e-10], [1e-15, 1e-14, 1e-13]
+    values = {(kind, edge): np.arange(6.0).reshape(2, 3) * (1 + (kind == "slew")) + (edge == "fall") for kind in nominal.KINDS for edge in nominal.EDGES}
+    records = nominal.grid_records({STATE.key: nominal.ArcTables(STATE, slews, loads, values)})
+    assert len(records) == 6
+    assert records[STATE.key, 1e-10, 1e-14].delay == {"rise": 4.0, "fall": 5.0}
+    assert records[STATE.key, 1e-10, 1e-14].slew == {"rise": 8.0, "fall": 9.0}
+
+
+class WindowSimulator(GridSimulator):
+    """Delay and slew of each state are fixed, plus a share of the window that a point ran in."""
+
+    def __init__(self, delays, grow=0.0):
+        super().__init__(set())
+        self.delays, self.grow = delays, grow
+
+    def timing(self, points, by_state=False):
+        assert by_state
+        self.points += points
+        found = {}
+        for point in points:
+            delay = self.delays[point.state.key] + self.grow * point.settle
+            found[point.state.key, point.slew, point.load] = Record({"rise": delay, "fall": delay}, {"rise": delay, "fall": delay})
+        return found, {}
+
+
+def test_on_grid_reruns_a_state_until_its_own_tables_give_its_windows():
+    slews, loads = [1e-11, 1e-10], [1e-15, 1e-14]
+    earlier = {key: nominal.ArcTables(None, slews, loads, {(kind, edge): np.full((2, 2), 1e-10) for kind in nominal.KINDS for edge in nominal.EDGES})
+               for key in (STATE.key, OTHER.key)}
+    simulator = WindowSimulator({STATE.key: 1e-10, OTHER.key: 4e-10})
+    tables, _, _, _ = nominal.on_grid(None, None, STATE.cell, [STATE, OTHER], slews, loads, earlier, 2, simulator)
+    assert [point.state.key for point in simulator.points[8:]] == [OTHER.key] * 4
+    assert {point.settle for point in simulator.points[8:]} == {nominal.decks.rung(5 * 8e-10 * nominal.SETTLE_MARGIN)}
+
+    simulator = WindowSimulator({STATE.key: 1e-10, OTHER.key: 1e-10}, grow=0.5)
+    tables, _, _, _ = nominal.on_grid(None, None, STATE.cell, [STATE, OTHER], slews, loads, earlier, 2, simulator)
+    assert len(simulator.points) == 8 + 8 + 8
+    assert tables[OTHER.key].values["delay", "rise"][0][0] == pytest.approx(1e-10 + 0.5 * simulator.points[-1].settle)
+
+
+def test_decks_by_state_hold_one_state_each(monkeypatch):
+    monkeypatch.setattr(nominal.decks, "deck_text", lambda kit, corner, cell, outputs, chunk, *rest, **options:
+                        " ".join(sorted({point.state.key for point in chunk})))
+    simulator = object.__new__(nominal.Simulator)
+    simulator.kit, simulator.corner, simulator.cell, simulator.outputs = None, nominal.kit_module.corner("tt_025C_1v80"), OTHER.cell, ["Y"]
+    simulator.models, simulator.shape, simulator.per_dut, simulator.transistor_cap = "", None, 12, 400
+    second = ArcState(OTHER.cell, "B", "Y", "negative_unate", (("A", 1), ("C", 1)))
+    points = [decks.Point(state, slew, 1e-15, 1e-9) for state in (OTHER, second) for slew in (1e-11, 1e-10)]
+    assert sorted(deck.text for deck, _ in simulator.decks(points, "timing")) == [f"{OTHER.key} {second.key}"] * 2
+    assert sorted(deck.text for deck, _ in simulator.decks(points, "timing", by_state=True)) == sorted([OTHER.key, second.key] * 2)

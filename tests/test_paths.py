@@ -21,13 +21,25 @@ stage inv_8    A Y -   0
 
 # Probe paths
 
+SPECIFIED = {"a21oi_1", "mux2i_1", "fa_1", "nand3_2", "xnor2_1", "inv_8"}
+
+
 def test_probe_paths_read():
     found = paths.read_all()
-    assert [path.name for path in found] == [f"chain{count}_{letter}" for count in (16, 4, 8) for letter in "abc"]
+    assert [path.name for path in found] == [f"{kind}{count}_{letter}" for kind in ("chain", "mixed")
+                                             for count in (16, 4, 8) for letter in "abc"]
     for path in found:
-        assert len(path.stages) == int(path.name[5:].split("_")[0])
+        assert len(path.stages) == int(path.name.lstrip("chainmxed").split("_")[0])
         assert path.input_slew > 0
         assert path.output_edge("rise") in ("rise", "fall")
+
+
+def test_mixed_paths_run_through_all_six_cells():
+    cells = {path.name: {stage.cell[len(paths.LIBRARY_PREFIX):] for stage in path.stages} for path in paths.read_all()}
+    assert set().union(*(cells[f"mixed4_{letter}"] for letter in "abc")) == SPECIFIED
+    for count in (8, 16):
+        for letter in "abc":
+            assert cells[f"mixed{count}_{letter}"] == SPECIFIED
 
 
 def test_probe_path_chain4_a_by_line():

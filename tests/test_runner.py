@@ -5,7 +5,7 @@ import os
 
 import pytest
 
-from heskew import ngspice, runner
+from heskew import kit as kit_module, ngspice, runner
 from heskew.runner import CapError, Deck, MemoryShortage, pool_size, run_decks
 
 
@@ -89,6 +89,16 @@ def test_pwl_warning_fails_without_retry(tmp_path):
     assert result.attempts == 1
     again, = run_decks([Deck("pwl", deck, 2)], workers=1, **folders(tmp_path))
     assert not again.ok and not again.cached
+
+
+def test_runaway_deck_fails_and_its_worker_goes_on(tmp_path):
+    decks = [Deck("runaway", rc_deck().replace(".tran 10p 10n", ".tran 10p 10m"), 2), Deck("rc", rc_deck(), 2)]
+    runaway, normal = run_decks(decks, workers=1, **folders(tmp_path))
+    assert not runaway.ok and runaway.attempts == 1
+    assert f"stopped the deck after {ngspice.TIMEPOINT_LIMIT} timepoints" in runaway.error
+    assert normal.ok and normal.worker == runaway.worker
+    alone, = run_decks(decks[1:], workers=1, **folders(tmp_path / "alone"))
+    assert normal.measures == alone.measures
 
 
 def test_measure_that_never_crosses(tmp_path):
@@ -210,6 +220,115 @@ def test_include_must_be_absolute_and_present(tmp_path):
     assert not relative.ok and "not absolute" in relative.error
     assert not missing.ok and "does not exist" in missing.error
     assert relative.attempts == missing.attempts == 0
+
+
+# Nested includes
+
+def later(path):
+    status = os.stat(path)
+    os.utime(path, ns=(status.st_atime_ns, status.st_mtime_ns + 1_000_000_000))
+
+
+def key(text):
+    return runner.cache_key(text, "engine")
+
+
+def nested_library(folder):
+    """Section a of models.lib reaches mid/inner/leaf.spice through mid/outer.spice, and section b reaches other.spice."""
+    (folder / "mid" / "inner").mkdir(parents=True)
+    (folder / "mid" / "inner" / "leaf.spice").write_text("* leaf\nr9 out 0 1meg\n")
+    (folder / "mid" / "outer.spice").write_text('* outer\n.include "inner/leaf.spice"\n')
+    (folder / "other.spice").write_text("* other\nr8 out 0 2meg\n")
+    library = folder / "models.lib"
+    library.write_text("* models\n.lib a\n.include mid/outer.spice\n.endl a\n\n.LIB b\n.inc other.spice $ unused\n.endl b\n")
+    return rc_deck(extra=f".lib {library} a\n")
+
+
+def test_key_follows_the_section_to_the_innermost_file(tmp_path):
+    deck = nested_library(tmp_path)
+    assert runner.included_files(deck) == [
+        str(tmp_path / "models.lib"), str(tmp_path / "mid" / "outer.spice"), str(tmp_path / "mid" / "inner" / "leaf.spice"),
+    ]
+    leaf = tmp_path / "mid" / "inner" / "leaf.spice"
+    first = key(deck)
+    later(leaf)
+    second = key(deck)
+    assert second != first
+
+    # size alone
+    status = os.stat(leaf)
+    with open(leaf, "a") as handle:
+        handle.write("* grown\n")
+    os.utime(leaf, ns=(status.st_atime_ns, status.st_mtime_ns))
+    assert key(deck) not in (first, second)
+
+
+def test_file_outside_the_section_leaves_the_key(tmp_path):
+    deck = nested_library(tmp_path)
+    first = key(deck)
+    later(tmp_path / "other.spice")
+    with open(tmp_path / "other.spice", "a") as handle:
+        handle.write("* grown\n")
+    assert key(deck) == first
+
+
+def test_nested_library_section(tmp_path):
+    (tmp_path / "lib").mkdir()
+    (tmp_path / "lib" / "corner.spice").write_text("* corner\n")
+    (tmp_path / "lib" / "unused.spice").write_text("* unused\n")
+    (tmp_path / "lib" / "inner.lib").write_text(
+        "* inner\n.lib slow\n.include unused.spice\n.endl\n.lib typical\n.include 'corner.spice'\n.endl\n")
+    (tmp_path / "outer.lib").write_text("* outer\n.lib tt\n.lib lib/inner.lib TYPICAL\n.endl tt\n")
+    deck = rc_deck(extra=f".lib {tmp_path / 'outer.lib'} tt\n")
+    assert runner.included_files(deck) == [
+        str(tmp_path / "outer.lib"), str(tmp_path / "lib" / "inner.lib"), str(tmp_path / "lib" / "corner.spice"),
+    ]
+
+
+def test_missing_nested_file_fails_the_key(tmp_path):
+    deck = nested_library(tmp_path)
+    (tmp_path / "mid" / "inner" / "leaf.spice").unlink()
+    with pytest.raises(ValueError, match="leaf.spice does not exist"):
+        key(deck)
+    result, = run_decks([Deck("nested", deck, 2)], workers=1, **folders(tmp_path))
+    assert not result.ok and "leaf.spice does not exist" in result.error
+    assert result.attempts == 0
+
+
+def test_include_cycle_ends(tmp_path):
+    (tmp_path / "a.spice").write_text("* a\n.include b.spice\n")
+    (tmp_path / "b.spice").write_text(f"* b\n.include {tmp_path / 'a.spice'}\n.lib self.lib s\n")
+    (tmp_path / "self.lib").write_text("* self\n.lib s\n.lib self.lib s\n.include a.spice\n.endl s\n")
+    deck = rc_deck(extra=f".include {tmp_path / 'a.spice'}\n")
+    assert runner.included_files(deck) == [str(tmp_path / name) for name in ("a.spice", "b.spice", "self.lib")]
+    assert key(deck) == key(deck)
+
+
+def test_library_line_needs_a_section(tmp_path):
+    (tmp_path / "models.lib").write_text("* models\n")
+    with pytest.raises(ValueError, match="names no library section"):
+        key(rc_deck(extra=f".lib {tmp_path / 'models.lib'}\n"))
+
+
+def test_touched_nested_file_reruns(tmp_path):
+    deck = Deck("nested", nested_library(tmp_path / "models"), 2)
+    first, = run_decks([deck], workers=1, **folders(tmp_path))
+    later(tmp_path / "models" / "mid" / "inner" / "leaf.spice")
+    second, = run_decks([deck], workers=1, **folders(tmp_path))
+    third, = run_decks([deck], workers=1, **folders(tmp_path))
+    assert first.ok and second.ok, (first.error, second.error)
+    assert not first.cached and not second.cached and third.cached
+    assert second.measures == first.measures
+
+
+def test_full_library_section_of_the_kit():
+    kit = kit_module.find()
+    reached = runner.included_files(rc_deck(extra=kit_module.model_lines(kit, "tt", "full") + "\n"))
+    assert reached[0] == str(kit.combined)
+    # the files that the model subset is cut from
+    read = {os.path.realpath(path) for path, _ in kit_module.section_files(kit.combined, "tt")}
+    assert len(read) > 1
+    assert read == {os.path.realpath(path) for path in reached}
 
 
 # Setup

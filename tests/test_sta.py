@@ -201,3 +201,18 @@ def test_wrong_edge_at_path_end_fails(log_text):
 def test_report_of_another_path_fails(log_text):
     with pytest.raises(sta.StaError, match="not along path two"):
         sta.parse_log(log_text, two_stage("A"))
+
+
+# Arcs disabled by their when
+
+def test_slew_comes_from_the_arc_whose_when_holds(tmp_path):
+    # At 0.9 V xnor2_1's B to Y arc with A low pulls up two and a half times slower than the one with A high, and
+    # OpenSTA's delay calculator merged its slew into the net until the script disabled it as a constraint too
+    low = LIBERTY.with_name("heskew__tt_025C_0v90.lib")
+    cells = {cell.name.split("__")[1]: {pin.name: pin for pin in cell.pins} for cell in liberty.read(low).cells}
+    path = paths.parse("input_slew_ns 0.2\nstage xnor2_1 B Y A=1 4\nstage inv_8 A Y - 20\n", "xnor")
+    report = sta.run(path, low, tmp_path).reports["rise"]
+    load = report.nets[1].load
+    arcs = {timing.when: timing for timing in cells["xnor2_1"]["Y"].timing if timing.related_pin == "B"}
+    held, false = (bilinear(arcs[when].rise_transition, 0.2, load) for when in ("A", "!A"))
+    assert report.nets[1].slew == pytest.approx(held, rel=CLOSE) and false / held > 2

@@ -1,0 +1,45 @@
+import pytest
+
+from heskew import cli, nominal
+from heskew.arcs import cell_arcs
+
+from test_flow import fake_result
+
+
+def fail_one(kit, corner, cell, **options):
+    if cell.endswith("inv_8"):
+        raise nominal.CharacterisationError("sizing pass of inv_8 failed on every arc state")
+    result = fake_result()
+    result.corner = corner.name
+    return result
+
+
+@pytest.mark.parametrize("listed", [False, True])
+def test_cell_that_cannot_be_characterised_is_left_out_and_must_be_listed(monkeypatch, tmp_path, capsys, listed):
+    monkeypatch.setattr(nominal, "characterise", fail_one)
+    pending = tmp_path / "pending"
+    pending.write_text("heskew:liberty:sky130_fd_sc_hd__inv_8/tt_025C_1v80/present  sizing fails\n" if listed else "")
+    status = cli.main(["--build", str(tmp_path / "build"), "--pending", str(pending), "characterize",
+                       "--cells", "inv_8", "nand3_2", "--corners", "tt_025C_1v80"])
+    output = capsys.readouterr()
+    assert "inv_8 tt_025C_1v80: left out, sizing pass" in output.out
+    assert status == (0 if listed else 1)
+    written = (tmp_path / "build" / "lib" / "heskew__tt_025C_1v80.lib").read_text()
+    assert "sky130_fd_sc_hd__nand3_2" in written and "sky130_fd_sc_hd__inv_8" not in written
+    if not listed:
+        assert "heskew:liberty:sky130_fd_sc_hd__inv_8/tt_025C_1v80/present" in output.err
+
+
+def test_left_out_arc_state_must_be_listed(monkeypatch, tmp_path, capsys):
+    key = cell_arcs("sky130_fd_sc_hd__nand3_2")[0].key
+    monkeypatch.setattr(nominal, "characterise", lambda kit, corner, cell, **options: fake_result({key: "no crossing"}))
+    pending = tmp_path / "pending"
+    pending.write_text("")
+    status = cli.main(["--build", str(tmp_path / "build"), "--pending", str(pending), "characterize",
+                       "--cells", "nand3_2", "--corners", "tt_025C_1v80", "--no-liberty"])
+    assert status == 1 and f"heskew-arc:nand3_2/tt_025C_1v80/{key}" in capsys.readouterr().err
+
+
+def test_sample_needs_grids(tmp_path, capsys):
+    status = cli.main(["--build", str(tmp_path), "characterize", "--sample", "decks/sample.toml"])
+    assert status == 1 and "needs --grids" in capsys.readouterr().err

@@ -1,13 +1,15 @@
 # Heskew
 
-Heskew is a statistical stage-delay calculator for sky130_fd_sc_hd paths at reduced supply. It characterises six kit cells with ngspice at 1.8, 1.2 and 0.9 V, writes nominal NLDM tables and per-arc Monte Carlo moments, and propagates mean, sigma and skewness along a path. Its users are open-PDK maintainers who want to know where the Gaussian on-chip variation assumption stops holding on the open kit.
+Heskew is a statistical stage-delay calculator for sky130_fd_sc_hd paths at reduced supply. It characterises six kit cells (a21oi_1, mux2i_1, fa_1, nand3_2, xnor2_1 and inv_8), and nand2_1 and buf_1 that Yosys needs for mapping, with ngspice at 1.8, 1.2 and 0.9 V, writes nominal NLDM tables and per-arc Monte Carlo moments, and propagates mean, sigma and skewness along a path. Its users are open-PDK maintainers who want to know where the Gaussian on-chip variation assumption stops holding on the open kit.
 
 ```sh
-pip install -e '.[test]' && heskew characterize
+pip install -e '.[test]'
 make check
 ```
 
-The first line installs the package and characterises the default set (inv_8 and nand3_2 at tt_025C_1v80, tt_025C_1v20 and tt_025C_0v90) into `build/`, ending with `build/lib/heskew__CORNER.lib`. The second runs the unit tests, checks the pending list, characterises again, holds OpenSTA on the fresh Liberty to the transistor-level probe paths and runs the sign-off.
+The first line installs the package. The second is the project's test command, which `.ci/run` calls. It runs the unit tests and checks the pending list. Then it characterises a fixed sample of arc states afresh on the committed grids and writes `build/lib/heskew__CORNER.lib` for tt_025C_1v80, tt_025C_1v20 and tt_025C_0v90 from those tables and the committed ones. It maps a small adder onto each file with Yosys, holds OpenSTA on the fresh Liberty to the transistor-level probe paths, and runs the sign-off.
+
+The full characterisation, `heskew characterize` (or `make characterize-full`), sizes and refines every grid of all eight cells. It takes about ten minutes on eight cores, too long for CI, so its grids are committed in `lib/grids.toml` and its Liberty files in `lib/`. Every later run simulates exactly those grids, and the decks of the sample are the very decks of the full run, so `make check` writes the committed files again byte for byte.
 
 Every deck drives its input with one driver waveform, `decks/driver.toml`, scaled so that its 20 to 80% time is the table slew, and `signoff/heskew.toml` gives signoff the same points. Pin capacitance is the input charge up to the output's 50% crossing over the input's travel by then, at the middle of the grid. `doc/method.rst` gives the studies behind both.
 
@@ -15,6 +17,7 @@ Every deck drives its input with one driver waveform, `decks/driver.toml`, scale
 
 | Tool | Used for |
 |---|---|
+| Yosys | the mapping check, with `abc -liberty` and a SAT proof |
 | sky130A under `$PDK_ROOT` | device models (`libs.tech/combined`), cell netlists, LEF areas, the header of the tt Liberty file |
 | ngspice 45 with libngspice | every simulation, through ctypes |
 | Python 3.11 | the package, with numpy, scipy, pandas, matplotlib and liberty-parser |
@@ -27,12 +30,14 @@ The sign-off command `signoff run signoff/heskew.toml` ends with one verdict lin
 
 | Command | Does |
 |---|---|
-| `heskew characterize [--cells ...] [--corners ...]` | nominal delay, slew and pin capacitance, then the Liberty files |
+| `heskew characterize [--cells ...] [--corners ...]` | nominal delay, slew and pin capacitance with sizing and refinement, then the Liberty files and `build/grids.toml` |
+| `heskew characterize --grids lib/grids.toml [--sample decks/sample.toml]` | the same on the committed grids, for every arc state or for the sample, with the other states read from `lib/` (`--committed`) |
 | `heskew liberty` | the Liberty files again from `build/nominal/` |
 | `heskew paths [--liberty FOLDER] [--shape FILE\|ramp]` | OpenSTA against the transistor-level probe paths of `tests/cases/paths/` at every corner; fails past 10% |
 | `python -m heskew.study waveform\|choose\|capacitance` | the driver waveform and pin capacitance studies, into `build/study/` |
-| `make check` | unit tests, the pending-list gate check, characterisation, probe paths and sign-off |
-| `make liberty`, then copy `build/lib/*.lib` to `lib/` | refreshes the committed samples that sign-off holds the build to |
+| `python -m heskew.mapping [LIB ...]` (`make mapping`) | maps `tests/cases/mapping/adder.v` onto each Liberty file with `abc -liberty` and proves it equal to the RTL |
+| `make check` | unit tests, the pending-list gate check, the sampled characterisation, mapping, probe paths and sign-off |
+| `make characterize-full`, then copy `build/lib/*.lib` to `lib/` and `build/grids.toml` to `lib/grids.toml` | refreshes the committed grids and Liberty files that sign-off holds the build to |
 
 `--models full` runs the decks on the whole library section instead of the run-time model subset. `--workers N` caps the pool, which is otherwise sized by cores and free memory.
 
@@ -40,18 +45,18 @@ An accuracy gate never stands on the pending list. `make gates` fails when a row
 
 ## Arcs that miss
 
-An arc state whose model misses is left out of the written library and listed on `signoff/pending` by name, with its measured error, as `heskew-arc:CELL/CORNER/ARC` followed by the reason, for example `heskew-arc:nand3_2/tt_025C_0v90/A-Y-B1C1`. `heskew liberty` leaves every listed state out. `heskew characterize` fails when its own run leaves a state out that the list does not name.
+An arc state whose model misses is left out of the written library and listed on `signoff/pending` by name, with its measured error, as `heskew-arc:CELL/CORNER/ARC` followed by the reason, for example `heskew-arc:nand3_2/tt_025C_0v90/A-Y-B1C1`. `heskew liberty` leaves every listed state out. `heskew characterize` fails when its own run leaves a state out that the list does not name. A pin whose every state misses keeps its capacitance and loses its arcs. A cell that can't be characterised at a corner at all is left out of that corner's file, and the run fails unless the list names it as `heskew:liberty:CELL/CORNER/present`.
 
 ## Layout
 
 | Path | Holds |
 |---|---|
 | `heskew/` | the Python package |
-| `decks/` | SPICE deck templates and the driver waveform |
+| `decks/` | SPICE deck templates, the driver waveform and the CI sample of arc states |
 | `sta/` | Tcl for OpenSTA |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `lib/` | committed Liberty samples, written by `heskew liberty` |
-| `tests/` | pytest tests, with `tests/cases/` for inputs we write (the probe paths in `tests/cases/paths/`) and `tests/fixtures/` for files from elsewhere |
+| `lib/` | committed Liberty files and grids, written by the full characterisation |
+| `tests/` | pytest tests, with `tests/cases/` for inputs we write (the probe paths in `tests/cases/paths/`, the mapping design and a small hand-written library in `tests/cases/mapping/`) and `tests/fixtures/` for files from elsewhere |
 | `doc/` | method and design review |
 | `doc/probes/` | short probe scripts whose figures the documents cite |
 | `build/` | everything generated, ignored by git |
