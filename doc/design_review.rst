@@ -218,7 +218,7 @@ We went through the six new cells, the committed grids and the fixed sample that
      - The key follows every ``.include`` and ``.lib`` section reached from the deck, once a file.
      - ``tests/test_runner.py`` (nested files, unused sections, a missing file, a cycle, the kit's tt section)
    * - M7
-     - Chain decks leave the other output of fa_1 unloaded, and so does OpenSTA on the probe paths, while the nominal decks load both outputs with the table load.
+     - Chain decks leave the other output of fa_1 unloaded, and so does OpenSTA on the probe paths, while the nominal decks load both outputs with the table load. A single fa_1 stage runs up to 3.5% faster with its other output loaded (CIN to SUM falling, A high and B low, 1.2 V), and its slews move by at most 0.7%.
      - low
-     - None yet. The two outputs have their own output stages in the kit netlist. We have not measured the effect on the tables.
-     - none
+     - None yet. Liberty can't express a delay that depends on another output's load, so the tables take the symmetric case. It stands on the pending list as a case.
+     - ``doc/probes/other_output.py``

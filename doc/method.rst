@@ -88,11 +88,13 @@ Decks and measurement
 
 A deck holds one DUT a table point, each with its own source on the switching input, side inputs tied to the rails and every output loaded with the table load. The source drives the driver waveform of ``decks/driver.toml``, scaled so that its 20 to 80% time is the table slew, and signoff gets the same points as ``[models] waveform``. The shape and how we chose it are in the driver waveform section below. The first edge rises and the second falls after the whole first edge plus a settling time of max(1 ns, 5 (abs(delay) + output slew)) of the slower edge. The deck writer refuses source times that do not increase, and the engine fails any deck that prints a warning.
 
-All DUTs of a deck share one input slew and one settling time, so every DUT switches at the same two instants. Our first decks gave each DUT its own window, and the many separate edges cost about ten times as much simulation. Decks stay within a cap of 400 transistors.
+All DUTs of a deck share one input slew and one settling time, so every DUT switches at the same two instants. Our first decks gave each DUT its own window, and the many separate edges cost about ten times as much simulation. Decks stay within a cap of 400 transistors. The sizing and refinement passes put every arc state of a cell into the decks of a slew, and the last pass, whose figures are committed, holds one arc state a deck, as the grids section below explains.
 
 Delay runs from the input crossing 50% of VDD to the output crossing 50%, and slew is the 20 to 80% output time. Both are ``.meas`` lines. Pin capacitance is the charge drawn from the input's source up to the cell output's 50% crossing, divided by the input's travel by then, at the geometric middle of the cell's grid, averaged over the pin's sensitising states. The pin capacitance section below gives the study behind that choice. We run with ``.options klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15`` and a print step of one two-hundredth of the run, which ngspice also takes as its largest step.
 
-A record with no crossing is run once more with a window four times longer, and so is a record whose own edges need a longer window than it was given. A second miss leaves the arc state out of the written library and names it in the run's summary.
+A record with no crossing is run once more with a window four times longer, and so is a record whose own edges need a longer window than it was given. A second miss leaves the arc state out of the written library and names it in the run's summary, and so does a miss in the sizing pass. A pin whose every state misses loses its arcs and keeps a capacitance measured on all its states. The run fails unless the pending list names every state it left out.
+
+fa_1 has two outputs, and its decks load both with the table load. ``doc/probes/other_output.py`` runs single fa_1 stages with the other output open and loaded. Loaded, SUM came out up to 3.5% faster (CIN falling with A high and B low at 1.2 V, 3.1% at 1.8 and 0.9 V), COUT moved by under 0.1%, and the slews by at most 0.7%. The probe paths and the capacitance runs leave the other output open.
 
 Chains of cells
 ~~~~~~~~~~~~~~~
@@ -124,7 +126,7 @@ A sizing pass runs every arc state at the top input slew into 2 fF and 50 fF wit
 
 The sign-off compares each table halfway between grid points. We simulate the centre of every interval, and where bilinear interpolation misses the simulated centre by more than 3% or 1.5 ps we split that interval. The split goes along the axis whose curvature predicts the larger error, or along both when they are close. Up to three rounds run, by count. No centre of any cell was left past the target.
 
-.. list-table:: Grids and run time of ``heskew characterize`` from an empty cache on eight cores, the run that wrote ``lib/``
+.. list-table:: Grids and run time of ``heskew characterize`` from an empty cache on eight cores, in ``build/cold``, whose Liberty files equal ``lib/`` byte for byte
    :header-rows: 1
 
    * - Cell
@@ -575,7 +577,7 @@ Decks read a model subset that ``heskew/kit.py`` derives at run time from the co
 
 Results are cached under ``build/cache`` by the SHA-256 of the deck text, the ngspice version and the size and time of every file that the deck reaches. The key follows ``.include`` lines and, for ``.lib FILE SECTION``, only that section, so with ``--models full`` it covers the 119 files of the tt section.
 
-Every deck runs under ``stop after 50000``, a count of timepoints as ngspice counts its output rows. The most that a project deck needed was 2,014, so the limit is 25 times that. A deck that meets it fails with the count, and the engine runs a tiny deck after it to take the pause request that ngspice would otherwise carry into the next deck of the worker.
+Every deck runs under ``stop after 50000``, a count of timepoints as ngspice counts its output rows. The most that any of our decks needed was 2,014, on a test deck of ``tests/test_ngspice.py``, and 1,675 among the nominal, sizing, path and study decks, so the limit is 25 times the larger. A deck that meets it fails with the count, and the engine runs a tiny deck after it to take the pause request that ngspice would otherwise carry into the next deck of the worker.
 
 Load time
 ~~~~~~~~~
@@ -702,7 +704,7 @@ The kit ships no tt tables at 1.2 or 0.9 V, so the sign-off compares only tt_025
 CI time
 -------
 
-We timed ``.ci/run`` on a fresh clone of commit c3a21c2 under ``taskset -c 0,1``, with an empty build folder and cache and a copy of ``shared/`` beside it. The stamps that ``.ci/run`` and the Makefile print give the stages.
+We timed ``.ci/run`` on a fresh clone of commit 47636a7 under ``taskset -c 0,1``, with an empty build folder and cache, an empty HOME and a copy of ``shared/`` beside it. The stamps that ``.ci/run`` and the Makefile print give the stages. The run exited 0 with SIGNOFF PASS.
 
 .. list-table:: ``.ci/run`` on two cores
    :header-rows: 1
@@ -711,25 +713,28 @@ We timed ``.ci/run`` on a fresh clone of commit c3a21c2 under ``taskset -c 0,1``
      - Minutes
      - Target
    * - set-up (virtual environment and packages)
-     - 0.9
+     - 0.5
      - 4, with the tests
-   * - unit tests (385)
-     - 1.3
+   * - unit tests (465)
+     - 0.8
      -
    * - pending-list gate check
      - 0.0
      -
-   * - nominal tables, two cells at three corners
-     - 4.4
+   * - nominal tables, 27 sampled arc states and every pin capacitance of eight cells at three corners
+     - 3.6
      - 15
-   * - probe paths, nine paths at three corners
-     - 1.0
+   * - Yosys mapping, three Liberty files
+     - 0.0
+     -
+   * - probe paths, 18 paths at three corners
+     - 2.4
      -
    * - sign-off
-     - 0.1
+     - 0.3
      - 30
    * - whole run
-     - 7.7
+     - 7.5
      - 60
 
-The nominal stage fell from 12.6 minutes with the straight ramp to 4.4, since the shaped input gives smoother tables and smaller refined grids. It still grows with the number of arc states, and the two cells here have 4 of the 37.
+We have not timed the full characterisation on two cores. At four times its 16.9 minutes on eight it would take over an hour, so CI runs the sample on the committed grids instead. The sample's cost grows with the number of sampled states and with the capacitance runs, which cover every arc state of every cell.
