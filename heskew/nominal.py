@@ -362,23 +362,17 @@ def on_grid(kit, corner, cell, states, slews, loads, windows, rounds=0, simulato
                 for state in todo for slew in slews for load in loads}
         points = [decks.Point(state, slew, load, used[state.key, slew, load]) for state in todo for slew in slews for load in loads]
         found, failed = simulator.timing(points, by_state=True)
-        for state in todo:
-            for key in [key for key in records if key[0] == state.key]:
-                del records[key]
-            for key in [key for key in failures if key[0] == state.key]:
-                del failures[key]
-        records.update(found)
-        failures.update(failed)
         fresh = build_tables(todo, slews, loads, found)
-        tables.update(fresh)
-        for state in todo:
-            if state.key not in fresh:
-                tables.pop(state.key, None)
+        ran = {state.key for state in todo}
+        records = {key: value for key, value in records.items() if key[0] not in ran} | found
+        failures = {key: value for key, value in failures.items() if key[0] not in ran} | failed
+        tables = {key: value for key, value in tables.items() if key not in ran} | fresh
         todo = [state for state in todo if state.key in fresh
                 and any(table_window(fresh[state.key], slew, load) != used[state.key, slew, load] for slew in slews for load in loads)]
         if not todo:
             break
         sources.update(fresh)
+    tables = {state.key: tables[state.key] for state in states if state.key in tables}
     return tables, records, left_out_states(states, tables, failures), simulator
 
 

@@ -343,3 +343,18 @@ def test_decks_by_state_hold_one_state_each(monkeypatch):
     points = [decks.Point(state, slew, 1e-15, 1e-9) for state in (OTHER, second) for slew in (1e-11, 1e-10)]
     assert sorted(deck.text for deck, _ in simulator.decks(points, "timing")) == [f"{OTHER.key} {second.key}"] * 2
     assert sorted(deck.text for deck, _ in simulator.decks(points, "timing", by_state=True)) == sorted([OTHER.key, second.key] * 2)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_capacitance_window_is_the_rung_of_the_longest_state_in_either_order(monkeypatch, order):
+    states = nominal.arcs_module.cell_arcs("sky130_fd_sc_hd__nand3_2")[:2]
+    states = states if order else states[::-1]
+    settles = []
+    monkeypatch.setattr(nominal.chain, "run", lambda kit, corner, runs, settle, *rest, **options: settles.append(settle) or charge_nets(len(runs)))
+    simulator = GridSimulator(set())
+    slews, loads = [1e-11, 1e-10], [1e-15, 1e-14]
+    spans = {states[0].key: 0.3e-9, states[1].key: 0.7e-9}
+    records = {(state.key, slew, load): Record({"rise": spans[state.key], "fall": 1e-11}, {"rise": 1e-11, "fall": 1e-11})
+               for state in states for slew in slews for load in loads}
+    nominal.pin_capacitance(simulator, states, slews, loads, records, nominal.kit_module.corner("tt_025C_1v80"))
+    assert settles == [nominal.decks.rung(5 * (0.7e-9 + 1e-11))]
