@@ -170,8 +170,8 @@ We went through the new decks, the two studies and the path gate for the cases t
    * - W7
      - A pending row under a variant name such as ``heskew-VARIANT:reference`` would escape the accuracy-gate check.
      - low
-     - None yet. ``signoff/heskew.toml`` has no variants.
-     - none
+     - The check takes the kit median as a gate under ``heskew`` and any ``heskew-NAME``, our own prefixes among them.
+     - ``tests/test_pending.py`` (a variant row and a ``heskew-build`` row fail, ``heskews:reference`` and ``heskew-dense:references`` pass)
 
 Review of the eight-cell library and the CI sample
 --------------------------------------------------

@@ -701,6 +701,50 @@ These come from ``signoff run signoff/heskew.toml`` on the Liberty files of ``li
 
 The kit ships no tt tables at 1.2 or 0.9 V, so the sign-off compares only tt_025C_1v80 with the kit. With inv_8 and nand3_2 alone the median was 7.7%, and 8.3% before the driver waveform.
 
+signoff writes every compared entry to ``models/reference.tt_025C_1v80.csv`` under ``build/signoff/heskew``. From that file of the same run, by cell:
+
+.. list-table:: Our tables against the kit's at tt_025C_1v80 (%), medians over every entry
+   :header-rows: 1
+
+   * - Cell
+     - Absolute error
+     - Delay, signed
+     - Slew, signed
+   * - inv_8
+     - 6.8
+     - -4.4
+     - -7.1
+   * - nand3_2
+     - 7.9
+     - -2.5
+     - -6.1
+   * - a21oi_1
+     - 6.7
+     - -4.1
+     - -4.9
+   * - xnor2_1
+     - 9.3
+     - -10.9
+     - -7.1
+   * - mux2i_1
+     - 7.5
+     - -7.2
+     - -2.7
+   * - fa_1
+     - 19.4
+     - -22.8
+     - -15.2
+   * - nand2_1
+     - 7.8
+     - +5.7
+     - +4.1
+   * - buf_1
+     - 11.4
+     - -5.4
+     - -5.6
+
+All cells but nand2_1 come out faster than the kit. We simulate the kit's schematic netlists without layout parasitics, which is signoff's plain case, so a cell with long internal wiring such as fa_1 should come out fastest. We have not checked that this accounts for fa_1's 23%.
+
 CI time
 -------
 

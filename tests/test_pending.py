@@ -24,6 +24,8 @@ def test_present_list_passes(capsys):
     ("heskew-gate:held-out-mean  not met yet", "our own gate"),
     ("heskew:reference:tt_025C_1v80  median 11% against the kit", "kit median"),
     ("heskew:reference  median over at every corner", "kit median"),
+    ("heskew-dense:reference:tt_025C_1v80  median 11% on a variant", "kit median"),
+    ("heskew-build:reference  median not met yet", "kit median"),
 ])
 def test_gate_rows_fail(tmp_path, capsys, row, gate):
     path = copy_with(tmp_path, row)
@@ -39,6 +41,8 @@ def test_gate_rows_fail(tmp_path, capsys, row, gate):
     "heskew-arc:nand3_2/tt_025C_0v90/A-Y-B1C1  delay 7.1% over ngspice between points",
     "heskew:references  not a check of signoff",
     "heskew-gateway:path-opensta  not one of our gates",
+    "heskew-dense:references  not a check of signoff",
+    "heskews:reference  another design's row",
 ])
 def test_other_rows_are_not_gates(tmp_path, row):
     assert pending.main([str(copy_with(tmp_path, row))]) == 0
