@@ -58,6 +58,17 @@ def test_missing_liberty_fails(tmp_path):
 
 # Our libraries
 
+def test_committed_library_without_buf_1_fails(tmp_path):
+    text = (ROOT / "lib" / "heskew__tt_025C_0v90.lib").read_text()
+    start = text.index(f'    cell ("{PREFIX}buf_1")')
+    following = text.find("\n    cell (", start + 1)
+    library = tmp_path / "heskew__tt_025C_0v90.lib"
+    library.write_text(text[:start] + (text[following + 1:] if following > 0 else "}\n"))
+    assert set(mapping.library_cells(library)) == EIGHT - {PREFIX + "buf_1"}
+    with pytest.raises(mapping.MappingError, match="no buffer cell such as sky130_fd_sc_hd__buf_1"):
+        mapping.map_design(library, tmp_path / "run")
+
+
 @pytest.mark.parametrize("corner", CORNERS)
 def test_committed_library_maps_and_proves(corner, tmp_path):
     library = ROOT / "lib" / f"heskew__{corner}.lib"

@@ -41,7 +41,7 @@ The sign-off command `signoff run signoff/heskew.toml` ends with one verdict lin
 
 `--models full` runs the decks on the whole library section instead of the run-time model subset. `--workers N` caps the pool, which is otherwise sized by cores and free memory.
 
-An accuracy gate never stands on the pending list. `make gates` fails when a row names one, either signoff's kit median (`heskew:reference`) or one of our own gates (`heskew-gate:...`, such as `heskew-gate:path-opensta` for the probe paths).
+An accuracy gate never stands on the pending list. `make gates` fails when a row names one, either signoff's kit median (`heskew:reference`, or `heskew-VARIANT:reference` for a variant) or one of our own gates (`heskew-gate:...`, such as `heskew-gate:path-opensta` for the probe paths).
 
 ## Arcs that miss
 
