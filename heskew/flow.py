@@ -59,10 +59,6 @@ def load(build, cell, corner):
 
 # Committed grids
 
-def grid_key(cell, corner):
-    return f"{corner}.{arcs_module.short_name(cell)}"
-
-
 def write_grids(results, path):
     """The grid of every result, over any grids already in the file, in seconds and farads at full precision."""
     path = Path(path)
@@ -116,9 +112,12 @@ def read_sample(path, cells, corners):
     for corner in corners:
         for cell in cells:
             short = arcs_module.short_name(cell)
-            keys = data.get(corner, {}).get(short)
+            cells_at = data.get(corner, {})
+            keys = cells_at.get(short) if isinstance(cells_at, dict) else None
             if not keys:
                 raise nominal.CharacterisationError(f"{path} names no arc state of {short} at {corner}")
+            if not isinstance(keys, list) or not all(isinstance(key, str) for key in keys):
+                raise nominal.CharacterisationError(f"{path}: {short} at {corner} is not a list of arc state names")
             known = {state.key for state in arcs_module.cell_arcs(cell)}
             unknown = [key for key in keys if key not in known]
             if unknown:
@@ -177,7 +176,7 @@ def rerun(kit, corner, cell, grid, keys, committed, **options):
     fresh, records, missed, simulator = nominal.on_grid(kit, corner, cell, chosen, *grid, committed.tables, **options)
     kept = {key: value for key, value in committed.tables.items() if keys is not None and key not in keys} | fresh
     tables = {state.key: kept[state.key] for state in states if state.key in kept}
-    left_out = {key: reason for key, reason in committed.left_out.items() if keys is not None and key not in keys} | missed
+    left_out = committed.left_out | missed
     every_record = nominal.grid_records({key: value for key, value in committed.tables.items() if key not in fresh}) | records
     capacitance = nominal.pin_capacitance(simulator, states, *grid, every_record, corner, left_out)
     result = nominal.CellResult(cell, corner.name, list(grid[0]), list(grid[1]), tables, capacitance, left_out, [], simulator.decks_run)
@@ -201,7 +200,7 @@ def departures(fresh, committed):
             difference = np.abs(values - committed[key].values[name])
             allowance = max(allowance, float((difference / np.maximum(REBUILT_SHARE * reference, REBUILT_SECONDS)).max()))
             seconds = max(seconds, float(difference.max()))
-            share = max(share, float((difference / reference).max()))
+            share = max(share, float((difference / np.maximum(reference, 1e-18)).max()))
     return allowance, share, seconds
 
 

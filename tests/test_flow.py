@@ -134,6 +134,12 @@ def test_sample_needs_every_cell_at_every_corner(tmp_path):
         flow.read_sample(path, cells, ["tt_025C_1v80"])
     with pytest.raises(nominal.CharacterisationError, match="can't be read"):
         flow.read_sample(tmp_path / "none.toml", cells, ["tt_025C_1v80"])
+    path.write_text('tt_025C_1v80 = 3\n')
+    with pytest.raises(nominal.CharacterisationError, match="names no arc state"):
+        flow.read_sample(path, cells, ["tt_025C_1v80"])
+    path.write_text('[tt_025C_1v80]\ninv_8 = "A-Y"\nnand3_2 = ["B-Y-A1C1"]\n')
+    with pytest.raises(nominal.CharacterisationError, match="not a list"):
+        flow.read_sample(path, cells, ["tt_025C_1v80"])
 
 
 def test_committed_tables_read_back_from_a_written_library(kit, tmp_path):
@@ -186,3 +192,23 @@ def test_absent_cells_are_read_from_the_pending_list(tmp_path):
     assert flow.absent_cells(pending) == {("sky130_fd_sc_hd__fa_1", "tt_025C_0v90")}
     with pytest.raises(nominal.CharacterisationError, match="missing"):
         flow.absent_cells(tmp_path / "none")
+
+
+@pytest.mark.parametrize("keys", [None, ["B-Y-A1C1"]])
+def test_rerun_keeps_states_missing_from_the_committed_library_left_out(monkeypatch, keys):
+    states = arcs.cell_arcs(CELL)
+    committed = fake_result({states[0].key: "not in the committed library"})
+    del committed.tables[states[0].key]
+    ran = []
+
+    def on_grid(kit, corner, cell, chosen, slews, loads, windows, **options):
+        ran.extend(state.key for state in chosen)
+        return {state.key: committed.tables[state.key] for state in chosen}, {}, {}, type("Simulator", (), {"decks_run": 0})()
+
+    monkeypatch.setattr(nominal, "on_grid", on_grid)
+    monkeypatch.setattr(nominal, "pin_capacitance", lambda *arguments, **options: committed.capacitance)
+    corner = kit_module.corner("tt_025C_1v80")
+    result, _ = flow.rerun(None, corner, CELL, (committed.slews, committed.loads), keys, committed)
+    assert states[0].key not in ran and list(result.left_out) == [states[0].key]
+    assert list(result.tables) == [state.key for state in states[1:]]
+    assert ran == (keys or [state.key for state in states[1:]])
