@@ -74,13 +74,17 @@ def write_grids(results, path):
     return path
 
 
+def read_toml(path, what):
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise nominal.CharacterisationError(f"{what} {path} can't be read: {error}") from None
+
+
 def read_grids(path):
     """Grids by (corner, short cell name), each a pair of strictly increasing positive lists."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise nominal.CharacterisationError(f"grids file {path} can't be read: {error}") from None
+    data = read_toml(path, "grids file")
     grids = {}
     for corner, cells in data.items():
         if not isinstance(cells, dict):
@@ -104,10 +108,7 @@ def read_grids(path):
 def read_sample(path, cells, corners):
     """Arc states by (corner, short cell name), at least one for every cell at every corner of the run."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise nominal.CharacterisationError(f"sample list {path} can't be read: {error}") from None
+    data = read_toml(path, "sample list")
     sample = {}
     for corner in corners:
         for cell in cells:

@@ -125,17 +125,17 @@ def test_missing_executable_fails(tmp_path):
         mapping.map_design(SMALL, tmp_path, executable="heskew-no-such-yosys")
 
 
-def test_failing_exit_fails(tmp_path):
-    failing = tmp_path / "failing-yosys"
-    failing.write_text("#!/bin/sh\nexit 3\n")
-    failing.chmod(0o755)
-    with pytest.raises(mapping.MappingError, match="status 3"):
-        mapping.map_design(SMALL, tmp_path / "run", executable=str(failing))
+def stand_in(folder, body):
+    program = folder / "stand-in-yosys"
+    program.write_text("#!/bin/sh\n" + body)
+    program.chmod(0o755)
+    return str(program)
 
 
-def test_silent_exit_without_outputs_fails(tmp_path):
-    silent = tmp_path / "silent-yosys"
-    silent.write_text("#!/bin/sh\necho 'Imported 3 cell types from liberty file.'\necho 'End of script. Logfile hash: 0'\n")
-    silent.chmod(0o755)
-    with pytest.raises(mapping.MappingError, match="wrote no"):
-        mapping.map_design(SMALL, tmp_path / "run", executable=str(silent))
+@pytest.mark.parametrize("body, message", [
+    ("exit 3\n", "status 3"),
+    ("echo 'Imported 3 cell types from liberty file.'\necho 'End of script. Logfile hash: 0'\n", "wrote no"),
+])
+def test_failing_or_silent_yosys_fails(tmp_path, body, message):
+    with pytest.raises(mapping.MappingError, match=message):
+        mapping.map_design(SMALL, tmp_path / "run", executable=stand_in(tmp_path, body))
