@@ -38,16 +38,21 @@ def plain_deck(title, body, stop, measures):
     return "\n".join([f"* {title}", "vgnd vgnd 0 0", *body, f".tran {stop / 2000:.4e} {stop:.6e}", *measures, ".end"])
 
 
+def simulate_rc(name, stimulus, state, header, tmp_path):
+    """One source into the RC low-pass, timed by the deck measurements of an arc state."""
+    body = [f"v0 a0 vgnd pwl({stimulus.pwl(VDD)})", f"r0 a0 y0 {R}", f"c0 y0 vgnd {C}"]
+    text = plain_deck(name, body, stimulus.stop, decks.timing_measures(state, 0, header, VDD))
+    (result,) = run_decks([Deck(name, text, 0)], workers=1, run_root=tmp_path / "run", cache_root=tmp_path / "cache")
+    assert result.ok, result.error
+    return result
+
+
 def test_ramp_into_rc_matches_the_hand_calculation(header, tmp_path):
     slew = 0.3e-9
     delay, output_slew = hand_figures(slew)
     settle = decks.settle_time([(delay, output_slew)])
     stimulus = decks.stimulus(slew, settle, shapes=waveform.RAMP)
-    state = ArcState("rc", "A", "Y", "positive_unate")
-    body = [f"v0 a0 vgnd pwl({stimulus.pwl(VDD)})", f"r0 a0 y0 {R}", f"c0 y0 vgnd {C}"]
-    text = plain_deck("rc", body, stimulus.stop, decks.timing_measures(state, 0, header, VDD))
-    (result,) = run_decks([Deck("rc", text, 0)], workers=1, run_root=tmp_path / "run", cache_root=tmp_path / "cache")
-    assert result.ok, result.error
+    result = simulate_rc("rc", stimulus, ArcState("rc", "A", "Y", "positive_unate"), header, tmp_path)
     for edge in ("rise", "fall"):
         assert result.measures[f"delay_0_{edge}"] == pytest.approx(delay, rel=5e-3)
         assert result.measures[f"slew_0_{edge}"] == pytest.approx(output_slew, rel=5e-3)
@@ -60,11 +65,7 @@ def test_swapped_sense_reads_far_from_the_hand_calculation(header, tmp_path):
     slew = 0.3e-9
     delay, output_slew = hand_figures(slew)
     stimulus = decks.stimulus(slew, decks.settle_time([(delay, output_slew)]), shapes=waveform.RAMP)
-    state = ArcState("rc", "A", "Y", "negative_unate")
-    body = [f"v0 a0 vgnd pwl({stimulus.pwl(VDD)})", f"r0 a0 y0 {R}", f"c0 y0 vgnd {C}"]
-    text = plain_deck("rc swapped", body, stimulus.stop, decks.timing_measures(state, 0, header, VDD))
-    (result,) = run_decks([Deck("rc-swapped", text, 0)], workers=1, run_root=tmp_path / "run", cache_root=tmp_path / "cache")
-    assert result.ok, result.error
+    result = simulate_rc("rc-swapped", stimulus, ArcState("rc", "A", "Y", "negative_unate"), header, tmp_path)
     assert abs(result.measures["delay_0_fall"] - delay) > stimulus.settle
 
 

@@ -7,8 +7,9 @@ from scipy.optimize import brentq
 
 from heskew import decks, kit as kit_module, waveform
 from heskew.arcs import ArcState
-from heskew.runner import Deck, run_decks
 from heskew.waveform import Shape, ShapeError
+
+from test_measurement import TAU, simulate_rc
 
 SIGNOFF = Path(__file__).resolve().parent.parent / "signoff" / "heskew.toml"
 
@@ -257,10 +258,6 @@ def test_median_shape_refuses_no_edges_or_open_shares():
 
 # Shaped source into an RC low-pass
 
-VDD = 1.8
-R, C = 1e3, 1e-12
-TAU = R * C
-
 # Fast start, long tail
 TAILED = Shape(((0.0, 0.0), (0.3, 0.6), (0.6, 0.85), (2.0, 1.0)))
 TAILED_SPAN = (0.3 + 0.3 * 0.2 / 0.25) - 0.2 * 0.3 / 0.6
@@ -282,10 +279,6 @@ def rc_figures(points):
         return brentq(lambda u: rc_output(u, points) - share, 0, 50 * TAU, xtol=1e-16)
 
     return crossing(0.5) - Shape(points).time_at(0.5), crossing(0.8) - crossing(0.2)
-
-
-def plain_deck(title, body, stop, measures):
-    return "\n".join([f"* {title}", "vgnd vgnd 0 0", *body, f".tran {stop / 2000:.4e} {stop:.6e}", *measures, ".end"])
 
 
 def test_stimulus_carries_the_shape_scaled_by_hand():
@@ -311,11 +304,7 @@ def test_shaped_source_into_rc_matches_the_hand_calculation(tmp_path):
     delay, output_slew = rc_figures([(time * slew / TAILED_SPAN, share) for time, share in TAILED.points])
     stimulus = decks.stimulus(slew, decks.settle_time([(delay, output_slew)]), 0, lower, upper,
                               float(header.conventions["slew_derate_from_library"]), TAILED)
-    state = ArcState("rc", "A", "Y", "positive_unate")
-    body = [f"v0 a0 vgnd pwl({stimulus.pwl(VDD)})", f"r0 a0 y0 {R}", f"c0 y0 vgnd {C}"]
-    text = plain_deck("shaped rc", body, stimulus.stop, decks.timing_measures(state, 0, header, VDD))
-    (result,) = run_decks([Deck("shaped-rc", text, 0)], workers=1, run_root=tmp_path / "run", cache_root=tmp_path / "cache")
-    assert result.ok, result.error
+    result = simulate_rc("shaped-rc", stimulus, ArcState("rc", "A", "Y", "positive_unate"), header, tmp_path)
     for edge in ("rise", "fall"):
         assert result.measures[f"delay_0_{edge}"] == pytest.approx(delay, rel=5e-3)
         assert result.measures[f"slew_0_{edge}"] == pytest.approx(output_slew, rel=5e-3)
