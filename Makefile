@@ -1,9 +1,9 @@
 PYTHON ?= python3
 BUILD ?= build
 
-.PHONY: check test gates characterize characterize-full paths mapping liberty signoff pending clean
+.PHONY: check test gates characterize characterize-full montecarlo montecarlo-full paths mapping liberty signoff pending clean
 
-check: test gates characterize mapping paths signoff
+check: test gates montecarlo characterize mapping paths signoff
 
 test:
 	@echo "== tests at $$(date -u +%T) =="
@@ -21,6 +21,15 @@ characterize:
 # Sizing, refinement and every arc state, which writes $(BUILD)/grids.toml for lib/grids.toml
 characterize-full:
 	$(PYTHON) -m heskew.cli --build $(BUILD) characterize
+
+# Residual and held-out gates on the committed moments, and the committed inv_8 decks at 0.9 V again
+montecarlo:
+	@echo "== montecarlo at $$(date -u +%T) =="
+	$(PYTHON) -m heskew.cli --build $(BUILD) montecarlo-check
+
+# Samples, moments and fits of every state not yet in moments/, and the held-out runs, named by RUN
+montecarlo-full:
+	$(PYTHON) -m heskew.cli --build $(BUILD) montecarlo --run $(RUN)
 
 # OpenSTA on the fresh Liberty against the transistor-level probe paths, 10% a timed path
 paths:

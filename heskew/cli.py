@@ -3,7 +3,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import arcs as arcs_module, flow, kit as kit_module, nominal, pathcheck
+from . import accuracy, arcs as arcs_module, flow, kit as kit_module, montecarlo, nominal, pathcheck
 from .arcs import FunctionError
 
 
@@ -82,6 +82,56 @@ def liberty_command(arguments):
     return 0
 
 
+def montecarlo_command(arguments):
+    kit = kit_module.find(arguments.kit)
+    cells = cell_names(kit, arguments.cells or MONTE_CARLO_CELLS)
+    corners = arguments.corners or list(flow.DEFAULT_CORNERS)
+    failures = montecarlo.campaign(kit, corners, cells, flow.read_grids(arguments.grids), arguments.committed, arguments.build,
+                                   arguments.moments, arguments.run, arguments.workers, not arguments.no_held_out)
+    for (corner, cell, state), reasons in failures.items():
+        print(f"heskew: {cell} {state} at {corner} failed: {'; '.join(reasons)}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+def montecarlo_check(arguments):
+    """The residual and held-out gates on the committed moments, then the committed decks run again."""
+    kit = kit_module.find(arguments.kit)
+    corners = arguments.corners or list(flow.DEFAULT_CORNERS)
+    cells = cell_names(kit, arguments.cells or MONTE_CARLO_CELLS)
+    lines, failed = accuracy.form_gate(arguments.moments, corners)
+    print("\n".join(lines))
+    lines, missed, fits_by_corner = accuracy.residual_gate(arguments.moments, corners, arguments.pending)
+    print("\n".join(lines))
+    failed += missed
+    results, missed = accuracy.held_out_gate(arguments.moments, corners, fits_by_corner, cells)
+    print("\n".join(result.line() for result in results))
+    print(accuracy.false_failure_note(results))
+    failed += missed
+    if not arguments.no_rerun:
+        share, where = montecarlo.rerun_check(kit, arguments.moments, flow.read_grids(arguments.grids), arguments.committed,
+                                              arguments.build, arguments.workers)
+        if share > 1:
+            failed.append(f"rerun departs {share:.2f} of the 1% or 0.5 ps allowance: {where}")
+    if failed:
+        print("heskew: Monte Carlo gates missed:\n" + "\n".join(failed), file=sys.stderr)
+        return 1
+    return 0
+
+
+def samples_command(arguments):
+    kit = kit_module.find(arguments.kit)
+    cell = kit.cell_name(arguments.cell)
+    grid = flow.read_grids(arguments.grids)[arguments.corner, arcs_module.short_name(cell)]
+    path = montecarlo.export_samples(arguments.build, arguments.corner, cell, arguments.state, arguments.slew_index,
+                                     arguments.load_index, grid, arguments.run, arguments.output)
+    print(f"wrote {path}")
+    return 0
+
+
+# Cells with committed Monte Carlo tables
+MONTE_CARLO_CELLS = ("inv_8", "nand3_2")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="heskew")
     top.add_argument("--kit", default=None, help="process kit under $PDK_ROOT (default: $PDK or sky130A)")
@@ -106,6 +156,38 @@ def parser():
     write.add_argument("--corners", nargs="*")
     write.set_defaults(handler=liberty_command)
 
+    sample = steps.add_parser("montecarlo", help="mismatch samples, moments and fits state by state, and the held-out runs")
+    sample.add_argument("--cells", nargs="*")
+    sample.add_argument("--corners", nargs="*")
+    sample.add_argument("--run", required=True, help="name of the run, written into every row it makes")
+    sample.add_argument("--workers", type=int, default=None)
+    sample.add_argument("--grids", default="lib/grids.toml")
+    sample.add_argument("--committed", default="lib")
+    sample.add_argument("--moments", default="moments")
+    sample.add_argument("--no-held-out", action="store_true")
+    sample.set_defaults(handler=montecarlo_command)
+
+    gates = steps.add_parser("montecarlo-check", help="residual and held-out gates, and the committed decks again")
+    gates.add_argument("--cells", nargs="*")
+    gates.add_argument("--corners", nargs="*")
+    gates.add_argument("--workers", type=int, default=None)
+    gates.add_argument("--grids", default="lib/grids.toml")
+    gates.add_argument("--committed", default="lib")
+    gates.add_argument("--moments", default="moments")
+    gates.add_argument("--no-rerun", action="store_true")
+    gates.set_defaults(handler=montecarlo_check)
+
+    export = steps.add_parser("montecarlo-samples", help="raw samples of one Monte Carlo point from the build folder")
+    export.add_argument("--corner", required=True)
+    export.add_argument("--cell", required=True)
+    export.add_argument("--state", required=True)
+    export.add_argument("--slew-index", type=int, required=True)
+    export.add_argument("--load-index", type=int, required=True)
+    export.add_argument("--run", required=True)
+    export.add_argument("--grids", default="lib/grids.toml")
+    export.add_argument("--output", required=True)
+    export.set_defaults(handler=samples_command)
+
     compare = steps.add_parser("paths", help="OpenSTA on the written Liberty against the transistor-level probe paths")
     pathcheck.add_arguments(compare)
     compare.set_defaults(handler=pathcheck.run)
@@ -116,7 +198,7 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
         return arguments.handler(arguments)
-    except (kit_module.KitError, nominal.CharacterisationError, FunctionError, ValueError) as error:
+    except (kit_module.KitError, nominal.CharacterisationError, montecarlo.MonteCarloError, FunctionError, ValueError) as error:
         print(f"heskew: {error}", file=sys.stderr)
         return 1
 

@@ -171,7 +171,7 @@ def time_step(stims):
 OPTIONS = ".options klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15"
 
 
-def deck_text(kit, corner, cell, outputs, points, purpose, part, models, options=OPTIONS, shape=None):
+def deck_text(kit, corner, cell, outputs, points, purpose, part, models, options=OPTIONS, shape=None, step=None):
     header = kit.header
     lower, upper = header.threshold("slew_lower", "rise"), header.threshold("slew_upper", "rise")
     derate = float(header.conventions["slew_derate_from_library"])
@@ -184,7 +184,7 @@ def deck_text(kit, corner, cell, outputs, points, purpose, part, models, options
         instances.append(instance(cell, cell_ports, outputs, point, dut, stim, corner.vdd))
         measures += timing_measures(point.state, dut, header, corner.vdd)
     stop = max(stim.stop for stim in stims)
-    step = time_step(stims)
+    step = step or time_step(stims)
     return template("nominal.sp").format(
         purpose=purpose, cell=cell, corner=corner.name, part=part, models=models, netlist=kit.netlist,
         temp=f"{corner.temp:g}", options=options, vdd=f"{corner.vdd:g}", instances="\n".join(instances),

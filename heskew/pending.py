@@ -5,14 +5,16 @@ from pathlib import Path
 
 KEY = re.compile(r"[\w-]+:[\w-]+(:[\w/*.-]+)?", re.ASCII)
 
-# Left-out arc states, as the README gives them, put the cell, corner and arc in the second field
-ARC_KEY = re.compile(r"heskew-arc:[\w-]+/[\w.-]+/[\w-]+", re.ASCII)
+# Left-out arc states and fits that miss their residual limit, as the README gives them, put the cell, corner and arc in
+# the second field
+ARC_KEY = re.compile(r"heskew-(arc|fit):[\w-]+/[\w.-]+/[\w-]+", re.ASCII)
 
 # Accuracy gates, first match wins. signoff narrows a row to a variant as heskew-VARIANT, so the kit median is a gate under
 # any name of that form, our own prefixes among them.
 GATES = (
     (re.compile(r"heskew(-[\w.]+)?:reference(:.*)?"), "kit median error against the kit's tables"),
     (re.compile(r"heskew-gate:path-opensta(:.*)?"), "10% per-path comparison of OpenSTA with the transistor-level path"),
+    (re.compile(r"heskew-gate:held-out(:.*)?"), "unseen-point bound on the fitted mean and sigma at the held-out points"),
     (re.compile(r"heskew-gate:.*"), "our own gate, not yet named here"),
 )
 

@@ -22,6 +22,7 @@ def test_present_list_passes(capsys):
 @pytest.mark.parametrize("row, gate", [
     ("heskew-gate:path-opensta:chain4_a/tt_025C_0v90/rise  12% over", "OpenSTA"),
     ("heskew-gate:held-out-mean  not met yet", "our own gate"),
+    ("heskew-gate:held-out:inv_8/tt_025C_1v80/rise  sigma 14% over", "held-out"),
     ("heskew:reference:tt_025C_1v80  median 11% against the kit", "kit median"),
     ("heskew:reference  median over at every corner", "kit median"),
     ("heskew-dense:reference:tt_025C_1v80  median 11% on a variant", "kit median"),
@@ -39,6 +40,7 @@ def test_gate_rows_fail(tmp_path, capsys, row, gate):
     "heskew:liberty:reference_cell/x/present  not characterised yet",
     "heskew-build:opensta-paths  not built",
     "heskew-arc:nand3_2/tt_025C_0v90/A-Y-B1C1  delay 7.1% over ngspice between points",
+    "heskew-fit:inv_8/tt_025C_0v90/A-Y  fall slew sigma past its residual limit",
     "heskew:references  not a check of signoff",
     "heskew-gateway:path-opensta  not one of our gates",
     "heskew-dense:references  not a check of signoff",

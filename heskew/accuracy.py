@@ -1,0 +1,181 @@
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import moments, montecarlo, tables
+
+# Unseen-point bounds of the specification
+MEAN_SHARE = 0.05
+MEAN_SECONDS = 2e-12
+SIGMA_SHARE = 0.10
+
+FIT_KEY = re.compile(r"^heskew-fit:(?P<cell>[^/\s]+)/(?P<corner>[^/\s]+)/(?P<state>\S+)\s")
+
+
+class GateError(ValueError):
+    pass
+
+
+@dataclass
+class HeldOut:
+    corner: str
+    cell: str
+    state: str
+    edge: str
+    slew: float
+    load: float
+    direct_mean: float
+    fitted_mean: float
+    direct_sigma: float
+    fitted_sigma: float
+    direct_skewness: float
+    skewness_interval: tuple
+    fitted_skewness: float
+
+    @property
+    def mean_allowance(self):
+        return max(MEAN_SHARE * abs(self.direct_mean), MEAN_SECONDS)
+
+    @property
+    def mean_share(self):
+        """Miss of the fitted mean as a share of its allowance."""
+        return abs(self.fitted_mean - self.direct_mean) / self.mean_allowance
+
+    @property
+    def sigma_share(self):
+        return abs(self.fitted_sigma - self.direct_sigma) / (SIGMA_SHARE * self.direct_sigma)
+
+    @property
+    def passed(self):
+        return self.mean_share <= 1 and self.sigma_share <= 1
+
+    def line(self):
+        low, high = self.skewness_interval
+        return (f"{self.cell} {self.state} {self.corner} {self.edge} at {self.slew * 1e9:.4g} ns, {self.load * 1e15:.4g} fF: "
+                f"mean {self.fitted_mean * 1e12:.2f} ps fitted, {self.direct_mean * 1e12:.2f} ps direct "
+                f"({(self.fitted_mean / self.direct_mean - 1) * 100:+.2f}%, {self.mean_share:.2f} of the allowance); "
+                f"sigma {self.fitted_sigma * 1e12:.2f} ps against {self.direct_sigma * 1e12:.2f} ps "
+                f"({(self.fitted_sigma / self.direct_sigma - 1) * 100:+.2f}%, {self.sigma_share:.2f} of the allowance); "
+                f"skewness {self.fitted_skewness:.3f} fitted, {self.direct_skewness:.3f} direct in [{low:.3f}, {high:.3f}]"
+                f"{'' if self.passed else '  MISSED'}")
+
+
+def held_out(row, state_fits):
+    """Fitted figures at a held-out point against the direct run. The fitted mean is the nominal figure of the direct run's
+    own deck less the fitted mean-shift, so that the gate holds the fits and not the nominal tables."""
+    edge, slew, load = row["edge"], row["input_slew"], row["load"]
+    try:
+        sigma = float(state_fits[edge, "delay", "sigma"].fit.at(slew, load))
+        skewness = float(state_fits[edge, "delay", "skewness"].fit.at(slew, load))
+        relative = float(state_fits[edge, "delay", "mean_shift"].fit.at(slew, load))
+    except KeyError as error:
+        raise GateError(f"{row['cell']} {row['state']} has no fit {error}") from None
+    shift = relative * (abs(row["nominal_delay"]) + row["nominal_slew"])
+    return HeldOut(row["corner"], row["cell"], row["state"], edge, slew, load, row["mean_delay"], row["nominal_delay"] - shift,
+                   row["sigma_delay"], sigma, row["skewness_delay"], (row["skewness_low_delay"], row["skewness_high_delay"]),
+                   skewness)
+
+
+def listed_fits(pending_path):
+    path = Path(pending_path)
+    if not path.is_file():
+        raise GateError(f"{path} is missing")
+    found = {}
+    for line in path.read_text().splitlines():
+        match = FIT_KEY.match(line)
+        if match:
+            found[match["cell"], match["corner"], match["state"]] = line
+    return found
+
+
+def state_fits_of(folder, corner):
+    """Fits of every finished state, refitted from the committed raw rows, checked against the committed coefficients."""
+    rows = montecarlo.raw_rows(moments.rows_of(moments.read(moments.path_for(folder, corner))))
+    committed = tables.read_fits(tables.path_for(folder, corner))
+    found = {}
+    for cell, state in sorted({(row["cell"], row["state"]) for row in rows}):
+        fitted = tables.fit_state(cell, state, [row for row in rows if row["cell"] == cell])
+        for (edge, quantity, figure), entry in fitted.items():
+            key = (cell, state, edge, quantity, figure)
+            if key not in committed:
+                raise GateError(f"{tables.path_for(folder, corner)} has no fit for {' '.join(key)}")
+            form, coefficients, _ = committed[key]
+            written = entry.fit.form.evaluate(entry.fit.dataset.slews, entry.fit.dataset.loads, coefficients)
+            if form != entry.fit.form.name or not tables.numbers_match(written, entry.fit.fitted, 1e-6):
+                raise GateError(f"{tables.path_for(folder, corner)}: {' '.join(key)} is not the fit of the committed moments; "
+                                "run heskew montecarlo again")
+        found[cell, state] = fitted
+    return found, rows
+
+
+def residual_gate(folder, corners, pending_path):
+    """Every fit passes its residual check, or its arc state is listed by name. A listed state that passes is stale."""
+    listed = listed_fits(pending_path)
+    lines, failed = [], []
+    fits_by_corner = {}
+    for corner in corners:
+        found, _ = state_fits_of(folder, corner)
+        fits_by_corner[corner] = found
+        for (cell, state), fitted in found.items():
+            misses = [f"{edge} {quantity} {figure} {entry.check.statistic:.1f} on {entry.check.degrees_of_freedom}"
+                      for (edge, quantity, figure), entry in fitted.items() if not entry.check.passed]
+            key = (cell, corner, state)
+            if misses and key not in listed:
+                failed.append(f"{cell} {state} {corner}: residuals past the limit ({'; '.join(misses)}) and not listed")
+            elif not misses and key in listed:
+                failed.append(f"{cell} {state} {corner}: listed in the pending list but every fit passes")
+            lines.append(f"{cell} {state} {corner}: {len(fitted) - len(misses)} of {len(fitted)} fits within their residual limit"
+                         + (f", past it: {'; '.join(misses)}" if misses else ""))
+    stale = [line for (cell, corner, state), line in listed.items()
+             if corner in corners and (cell, state) not in fits_by_corner.get(corner, {})]
+    failed += [f"listed but has no moments: {line}" for line in stale]
+    return lines, failed, fits_by_corner
+
+
+def held_out_gate(folder, corners, fits_by_corner, cells):
+    """Every cell with committed moments of its fixed state has a held-out run at every corner, within the unseen-point bounds."""
+    rows = montecarlo.read_table(Path(folder) / "held_out.csv", montecarlo.HELD_OUT_GENERATOR, montecarlo.HELD_OUT_COLUMNS,
+                                 montecarlo.HELD_OUT_NUMBERS)
+    results, failed = [], []
+    for corner in corners:
+        for cell in cells:
+            state = montecarlo.held_out_state(cell).key
+            short = cell.split("__", 1)[-1]
+            fitted = fits_by_corner[corner].get((short, state))
+            mine = [row for row in rows if row["corner"] == corner and row["cell"] == short and row["state"] == state]
+            if fitted is None:
+                if mine:
+                    failed.append(f"{short} {state} {corner}: a held-out run but no committed moments")
+                continue
+            if sorted(row["edge"] for row in mine) != sorted(montecarlo.EDGES):
+                failed.append(f"{short} {state} {corner}: no held-out run of both edges")
+                continue
+            for row in mine:
+                result = held_out(row, fitted)
+                results.append(result)
+                if not result.passed:
+                    failed.append(result.line())
+    return results, failed
+
+
+def false_failure_note(results):
+    worst_mean = max(results, key=lambda result: result.mean_share, default=None)
+    worst_sigma = max(results, key=lambda result: result.sigma_share, default=None)
+    if worst_mean is None:
+        return "no held-out comparison"
+    return (f"largest mean miss {worst_mean.mean_share:.2f} of its allowance ({worst_mean.cell} {worst_mean.corner} "
+            f"{worst_mean.edge}), largest sigma miss {worst_sigma.sigma_share:.2f} ({worst_sigma.cell} {worst_sigma.corner} "
+            f"{worst_sigma.edge})")
+
+
+def form_gate(folder, corners):
+    """The forms in heskew/tables.py are those that the study of the committed moments chooses."""
+    rows = {corner: montecarlo.raw_rows(moments.rows_of(moments.read(moments.path_for(folder, corner)))) for corner in corners}
+    lines, failed = [], []
+    for (quantity, figure), (chosen, found) in tables.study(rows).items():
+        for name, parameters, passed, total, median, worst, _ in found:
+            lines.append(f"{quantity} {figure} {name} ({parameters}): {passed} of {total} within the limit, "
+                         f"statistic over freedom median {median:.2f}, largest {worst:.2f}")
+        if chosen != tables.FORMS[quantity, figure]:
+            failed.append(f"{quantity} {figure}: the study chooses {chosen}, heskew/tables.py has {tables.FORMS[quantity, figure]}")
+    return lines, failed

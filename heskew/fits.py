@@ -1,0 +1,546 @@
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy import optimize, stats
+
+from .statistics import PointMoments
+
+FIGURES = ("sigma", "skewness", "mean_shift")
+QUANTITIES = ("delay", "slew")
+ALPHA = 0.01
+
+# Surfaces work in ns and fF, so x = ln(slew / 1 ns) and y = ln(load / 1 fF).
+SLEW_UNIT = 1e-9
+LOAD_UNIT = 1e-15
+
+# Quadrature fits
+EVALUATIONS = 2000
+STARTS = (0.1, 1.0, 10.0)
+LEAST_OFFSET = 1e-6
+
+# Ramp fits
+# Each slope start is the share of the offset that the slope adds at the slowest slew. We start some with the offset
+# crossing zero inside the grid (at the slowest slew and at a quarter of it), since a fit started flat seldom reaches
+# such a dip: the way there passes through dips in the wrong place, which cost much in ln sigma.
+SLOPE_STARTS = (0.0, -1.0, -4.0, 0.5)
+POWER_START = 1.0
+LEAST_POWER = 0.5
+GREATEST_POWER = 2.0
+
+# The tilt r turns the power with load, p + r ln(C / 1 fF), across the 0.5 to 500 fF of our grids
+GREATEST_TILT = 0.3
+
+# Residual check calibration, made by doc/probes/residual_calibration.py
+# At 200 samples a point the bootstrap errors run low on skewed samples, so a correct fit's statistic runs above
+# chi-square. We judge it against c chi2(nu) with c = inflation * dispersion and nu = freedom / dispersion, whose mean
+# and variance match correct fits on the 7 x 3 grid at sample skewness 1.5. Heavier tails than that are not covered,
+# and we have seen a slew point at 4.7. Most of the mean-shift inflation comes from equal-weight planes on errors that
+# spread tenfold over the probe's grid, so that constant holds only where the cells' errors spread alike.
+INFLATION = {"sigma": 1.345, "skewness": 2.384, "mean_shift": 1.536}
+DISPERSION = {"sigma": 1.282, "skewness": 1.514, "mean_shift": 2.211}
+
+# We refuse points outside the fitted span by more than this share rather than extrapolate.
+SPAN_TOLERANCE = 1e-9
+LEAST_CONDITION = 1e-12
+
+
+class FitError(ValueError):
+    pass
+
+
+def finite_row(values, name, length=None):
+    try:
+        values = np.array(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise FitError(f"{name}: not a list of numbers ({error})") from None
+    if values.ndim != 1 or len(values) == 0:
+        raise FitError(f"{name}: expected a non-empty row, got shape {values.shape}")
+    if length is not None and len(values) != length:
+        raise FitError(f"{name}: {len(values)} values against {length} points")
+    if not np.all(np.isfinite(values)):
+        raise FitError(f"{name}: {np.count_nonzero(~np.isfinite(values))} values are not finite")
+    return values
+
+
+def check_errors(errors, name):
+    if not np.all(np.isfinite(errors)) or np.any(errors <= 0):
+        raise FitError(f"{name}: standard errors must be finite and positive, got {errors[~(errors > 0)]!r}")
+
+
+@dataclass(frozen=True, eq=False)
+class Dataset:
+    name: str
+    figure: str
+    slews: np.ndarray  # seconds
+    loads: np.ndarray  # farads
+    values: np.ndarray
+    errors: np.ndarray  # standard error of each value
+
+    def __post_init__(self):
+        if self.figure not in FIGURES:
+            raise FitError(f"{self.name}: unknown figure {self.figure!r}")
+        slews = finite_row(self.slews, f"{self.name} slews")
+        for label in ("slews", "loads", "values", "errors"):
+            object.__setattr__(self, label, finite_row(getattr(self, label), f"{self.name} {label}", len(slews)))
+        if np.any(self.slews <= 0) or np.any(self.loads <= 0):
+            raise FitError(f"{self.name}: slews and loads must be positive")
+        check_errors(self.errors, self.name)
+        if self.figure == "sigma" and np.any(self.values <= 0):
+            raise FitError(f"{self.name}: sigma must be positive")
+
+    @property
+    def points(self):
+        return len(self.values)
+
+
+def reference(moments, quantity):
+    """Scale of the relative mean-shift: abs(nominal delay) + nominal slew stays clear of zero."""
+    if quantity == "delay":
+        return abs(moments.delay.nominal) + moments.slew.nominal
+    return moments.slew.nominal
+
+
+def dataset_of(name, figure, quantity, slews, loads, points):
+    """One figure of delay or slew over the Monte Carlo points of an arc state and edge."""
+    if quantity not in QUANTITIES:
+        raise FitError(f"{name}: unknown quantity {quantity!r}")
+    if len(points) == 0 or not all(isinstance(point, PointMoments) for point in points):
+        raise FitError(f"{name}: expected point moments, got {points!r}")
+
+    own = [getattr(point, quantity) for point in points]
+    if figure == "sigma":
+        values = [moments.sigma for moments in own]
+        errors = [moments.sigma_error for moments in own]
+    elif figure == "skewness":
+        values = [moments.skewness for moments in own]
+        errors = [moments.skewness_error for moments in own]
+    elif figure == "mean_shift":
+        scales = np.array([reference(point, quantity) for point in points])
+        values = np.array([moments.mean_shift for moments in own]) / scales
+        errors = np.array([moments.mean_error for moments in own]) / scales
+    else:
+        raise FitError(f"{name}: unknown figure {figure!r}")
+    return Dataset(name, figure, slews, loads, values, errors)
+
+
+def coordinates(slews, loads):
+    return np.log(slews / SLEW_UNIT), np.log(loads / LOAD_UNIT)
+
+
+def sandwich(jacobian, variances):
+    """(J^T J)^-1 J^T diag(variances) J (J^T J)^-1, with the columns scaled to unit length first."""
+    norms = np.linalg.norm(jacobian, axis=0)
+
+    # A coefficient held at its bound, such as k = 0 when the slew adds nothing, has a zero column.
+    # We give it no variance, since the bound fixes it rather than the points.
+    held = norms == 0
+    scaled = jacobian[:, ~held] / norms[~held]
+    normal = scaled.T @ scaled
+    if 1 / np.linalg.cond(normal) < LEAST_CONDITION:
+        raise FitError("the coefficients are not determined by the points")
+    inverse = np.linalg.inv(normal)
+    middle = scaled.T @ (scaled * variances[:, None])
+    inner = inverse @ middle @ inverse / np.outer(norms[~held], norms[~held])
+
+    covariance = np.zeros((len(norms), len(norms)))
+    covariance[np.ix_(~held, ~held)] = inner
+    return covariance
+
+
+@dataclass(frozen=True, eq=False)
+class Fit:
+    form: object
+    dataset: Dataset
+    coefficients: np.ndarray
+    covariance: np.ndarray = field(default=None)
+
+    @property
+    def fitted(self):
+        return self.form.evaluate(self.dataset.slews, self.dataset.loads, self.coefficients)
+
+    def span(self, slews, loads):
+        slews, loads = np.broadcast_arrays(np.asarray(slews, dtype=float), np.asarray(loads, dtype=float))
+        if not (np.all(np.isfinite(slews)) and np.all(np.isfinite(loads))):
+            raise FitError(f"{self.dataset.name}: slews and loads must be finite")
+        for label, asked, fitted in (("slew", slews, self.dataset.slews), ("load", loads, self.dataset.loads)):
+            low, high = fitted.min() * (1 - SPAN_TOLERANCE), fitted.max() * (1 + SPAN_TOLERANCE)
+            if np.any(asked < low) or np.any(asked > high):
+                raise FitError(f"{self.dataset.name}: {label} outside the fitted span {fitted.min():g} to {fitted.max():g}")
+        return slews, loads
+
+    def at(self, slews, loads):
+        slews, loads = self.span(slews, loads)
+        return self.form.evaluate(slews, loads, self.coefficients)
+
+    def error_at(self, slews, loads):
+        """Standard error of the fitted figure from the coefficient covariance."""
+        if self.covariance is None:
+            raise FitError(f"{self.dataset.name}: the fit carries no covariance")
+        slews, loads = self.span(slews, loads)
+        shape = slews.shape
+        gradient = self.form.gradient(slews.ravel(), loads.ravel(), self.coefficients)
+        spread = np.sqrt(np.einsum("ij,jk,ik->i", gradient, self.covariance, gradient))
+        return spread.reshape(shape)
+
+
+# Polynomial forms
+
+class Polynomial:
+    """Skewness or relative mean-shift as a polynomial in x and y, by ordinary least squares on the raw values."""
+    figures = ("skewness", "mean_shift")
+
+    def __init__(self, name, terms):
+        self.name = name
+        self.terms = tuple(terms)
+        self.parameters = len(self.terms)
+
+    def __repr__(self):
+        return f"<form {self.name}>"
+
+    def design(self, slews, loads):
+        x, y = coordinates(np.asarray(slews, dtype=float), np.asarray(loads, dtype=float))
+        return np.stack([x ** i * y ** j for i, j in self.terms], axis=-1)
+
+    def evaluate(self, slews, loads, coefficients):
+        return self.design(slews, loads) @ coefficients
+
+    def gradient(self, slews, loads, coefficients):
+        return self.design(slews, loads)
+
+    def target(self, dataset):
+        return dataset.values, dataset.errors ** 2
+
+    def solve(self, dataset, target):
+        design = self.design(dataset.slews, dataset.loads)
+        coefficients, _, rank, _ = np.linalg.lstsq(design, target, rcond=None)
+        if rank < self.parameters:
+            raise FitError(f"{dataset.name}: {self.name} is not determined by the points")
+        return coefficients, design
+
+    def fit(self, dataset):
+        admit(self, dataset)
+        target, variances = self.target(dataset)
+        coefficients, design = self.solve(dataset, target)
+        return Fit(self, dataset, coefficients, sandwich(design, variances))
+
+
+class LogPolynomial(Polynomial):
+    """Sigma as the exponential of a polynomial in x and y, by least squares on ln sigma."""
+    figures = ("sigma",)
+
+    def evaluate(self, slews, loads, coefficients):
+        return np.exp(self.design(slews, loads) @ coefficients)
+
+    def gradient(self, slews, loads, coefficients):
+        return self.design(slews, loads) * self.evaluate(slews, loads, coefficients)[..., None]
+
+    def target(self, dataset):
+        return np.log(dataset.values), (dataset.errors / dataset.values) ** 2
+
+
+# Quadrature forms
+
+class Quadrature:
+    """Sigma^2 = (a + b C)^2 + ((k + m C) s)^2, a threshold shift seen through the input ramp.
+
+    Without the cross term m it has three coefficients. The fit minimises the squared ln sigma residuals."""
+    figures = ("sigma",)
+
+    def __init__(self, name, cross):
+        self.name = name
+        self.cross = cross
+        self.parameters = 4 if cross else 3
+
+    def __repr__(self):
+        return f"<form {self.name}>"
+
+    def parts(self, slews, loads, coefficients):
+        a, b, k = coefficients[:3]
+        m = coefficients[3] if self.cross else 0.0
+        offset = a + b * loads
+        ramp = (k + m * loads) * slews
+        return offset, ramp, offset ** 2 + ramp ** 2
+
+    def evaluate(self, slews, loads, coefficients):
+        slews, loads = np.asarray(slews, dtype=float), np.asarray(loads, dtype=float)
+        return np.sqrt(self.parts(slews, loads, coefficients)[2])
+
+    def log_gradient(self, slews, loads, coefficients):
+        offset, ramp, square = self.parts(slews, loads, coefficients)
+        columns = [offset / square, offset * loads / square, ramp * slews / square]
+        if self.cross:
+            columns.append(ramp * slews * loads / square)
+        return np.stack(columns, axis=-1)
+
+    def gradient(self, slews, loads, coefficients):
+        slews, loads = np.asarray(slews, dtype=float), np.asarray(loads, dtype=float)
+        return self.log_gradient(slews, loads, coefficients) * self.evaluate(slews, loads, coefficients)[..., None]
+
+    def fit(self, dataset):
+        admit(self, dataset)
+
+        # Scaled units
+        unit = float(np.median(dataset.values))
+        slews, loads = dataset.slews / SLEW_UNIT, dataset.loads / LOAD_UNIT
+        target = np.log(dataset.values / unit)
+        scales = np.array([unit, unit / LOAD_UNIT, unit / SLEW_UNIT, unit / (SLEW_UNIT * LOAD_UNIT)])[:self.parameters]
+
+        def residuals(scaled):
+            return 0.5 * np.log(self.parts(slews, loads, scaled)[2]) - target
+
+        def jacobian(scaled):
+            return self.log_gradient(slews, loads, scaled)
+
+        # We hold a above a millionth of the median sigma so that ln sigma stays finite at every point.
+        low = [LEAST_OFFSET, 0.0, 0.0, -np.inf][:self.parameters]
+        high = [np.inf] * self.parameters
+        offset = max(float(np.min(dataset.values)) / unit, 10 * LEAST_OFFSET)
+
+        # Deterministic starts
+        starts = [[offset, offset / loads.max(), share * offset / slews.max(), 0.0][:self.parameters]
+                  for share in STARTS]
+        coefficients = descend(dataset, self, residuals, jacobian, starts, low, high) * scales
+        variances = (dataset.errors / dataset.values) ** 2
+        covariance = sandwich(self.log_gradient(dataset.slews, dataset.loads, coefficients), variances)
+        return Fit(self, dataset, coefficients, covariance)
+
+
+class Ramp:
+    """Sigma^2 = (a + b C + m s + n s C)^2 + ((k + q C) s^p)^2, where the slew shifts the offset as well as adding a ramp term.
+
+    The slopes m and n take either sign: at heavy load sigma can fall slightly with slew, and output-slew sigma dips
+    where the terms inside the first square cancel. Without the power, p is 1, without the cross, n is 0, and without
+    the load term, q is 0. With it the ramp term grows with load, as the delay sigma of slow inputs does at 1.8 V."""
+    figures = ("sigma",)
+
+    def __init__(self, name, power, cross, load=False, tilt=False):
+        self.name = name
+        self.power = power
+        self.cross = cross
+        self.names = (("a", "b", "m") + (("n",) if cross else ()) + ("k",) + (("q",) if load else ()) + (("p",) if power else ())
+                      + (("r",) if tilt else ()))
+        self.parameters = len(self.names)
+
+    def __repr__(self):
+        return f"<form {self.name}>"
+
+    def parts(self, slews, loads, coefficients, slew_unit=SLEW_UNIT, load_unit=LOAD_UNIT):
+        named = dict(zip(self.names, coefficients))
+        offset = named["a"] + named["b"] * loads + named["m"] * slews + named.get("n", 0.0) * slews * loads
+
+        # With the power, k is the ramp sigma at a slew of one slew_unit (1 ns), so p carries no unit and
+        # k has the unit of sigma. Without it, k s is the plain ramp of the quadrature form.
+        if self.power:
+            shape = (slews / slew_unit) ** (named["p"] + named.get("r", 0.0) * np.log(loads / load_unit))
+        else:
+            shape = slews
+        ramp = (named["k"] + named.get("q", 0.0) * loads) * shape
+        return offset, ramp, shape, offset ** 2 + ramp ** 2
+
+    def evaluate(self, slews, loads, coefficients):
+        slews, loads = np.asarray(slews, dtype=float), np.asarray(loads, dtype=float)
+        return np.sqrt(self.parts(slews, loads, coefficients)[3])
+
+    def log_gradient(self, slews, loads, coefficients, slew_unit=SLEW_UNIT, load_unit=LOAD_UNIT):
+        offset, ramp, shape, square = self.parts(slews, loads, coefficients, slew_unit, load_unit)
+        columns = {"a": offset / square, "b": offset * loads / square, "m": offset * slews / square,
+                   "n": offset * slews * loads / square, "k": ramp * shape / square, "q": ramp * shape * loads / square,
+                   "p": ramp ** 2 * np.log(slews / slew_unit) / square,
+                   "r": ramp ** 2 * np.log(slews / slew_unit) * np.log(loads / load_unit) / square}
+        return np.stack([columns[name] for name in self.names], axis=-1)
+
+    def gradient(self, slews, loads, coefficients):
+        slews, loads = np.asarray(slews, dtype=float), np.asarray(loads, dtype=float)
+        return self.log_gradient(slews, loads, coefficients) * self.evaluate(slews, loads, coefficients)[..., None]
+
+    def fit(self, dataset, starts=None):
+        """Least squares on ln sigma from our fixed starts, or from the given SI coefficients instead."""
+        admit(self, dataset)
+
+        # Scaled units
+        unit = float(np.median(dataset.values))
+        slews, loads = dataset.slews / SLEW_UNIT, dataset.loads / LOAD_UNIT
+        target = np.log(dataset.values / unit)
+        units = {"a": unit, "b": unit / LOAD_UNIT, "m": unit / SLEW_UNIT, "n": unit / (SLEW_UNIT * LOAD_UNIT),
+                 "k": unit if self.power else unit / SLEW_UNIT, "p": 1.0}
+        units["q"] = units["k"] / LOAD_UNIT
+        units["r"] = 1.0
+        scales = np.array([units[name] for name in self.names])
+
+        def residuals(scaled):
+            return 0.5 * np.log(self.parts(slews, loads, scaled, 1.0, 1.0)[3]) - target
+
+        def jacobian(scaled):
+            return self.log_gradient(slews, loads, scaled, 1.0, 1.0)
+
+        # Bounds
+        lows = {"a": LEAST_OFFSET, "b": 0.0, "m": -np.inf, "n": -np.inf, "k": 0.0, "q": 0.0, "p": LEAST_POWER,
+                "r": -GREATEST_TILT}
+        highs = {"p": GREATEST_POWER, "r": GREATEST_TILT}
+        low = [lows[name] for name in self.names]
+        high = [highs.get(name, np.inf) for name in self.names]
+
+        if starts is None:
+            starts = self.starts(dataset.values / unit, slews, loads)
+        else:
+            starts = [np.clip(np.asarray(start, dtype=float) / scales, low, high) for start in starts]
+        coefficients = descend(dataset, self, residuals, jacobian, starts, low, high) * scales
+        variances = (dataset.errors / dataset.values) ** 2
+        covariance = sandwich(self.log_gradient(dataset.slews, dataset.loads, coefficients), variances)
+        return Fit(self, dataset, coefficients, covariance)
+
+    def starts(self, values, slews, loads):
+        offset = max(float(np.min(values)), 10 * LEAST_OFFSET)
+        power = POWER_START if self.power else 1.0
+        crosses = SLOPE_STARTS if self.cross else (0.0,)
+        starts = []
+        for share in STARTS:
+            for slope in SLOPE_STARTS:
+                for cross in crosses:
+                    named = {"a": offset, "b": offset / loads.max(), "m": slope * offset / slews.max(),
+                             "n": cross * offset / (slews.max() * loads.max()),
+                             "k": share * offset / slews.max() ** power, "q": 0.0, "p": power, "r": 0.0}
+                    starts.append([named[name] for name in self.names])
+        return starts
+
+
+def descend(dataset, form, residuals, jacobian, starts, low, high):
+    """The least-cost converged result over the starts, in scaled coefficients."""
+    best = None
+    for start in starts:
+        result = optimize.least_squares(residuals, start, jac=jacobian, bounds=(low, high), method="trf",
+                                        x_scale="jac", ftol=1e-12, xtol=1e-12, gtol=1e-12, max_nfev=EVALUATIONS)
+        if result.status > 0 and (best is None or result.cost < best.cost):
+            best = result
+    if best is None:
+        raise FitError(f"{dataset.name}: {form.name} did not converge in {EVALUATIONS} evaluations from any start")
+    return best.x
+
+
+def admit(form, dataset):
+    if not isinstance(dataset, Dataset):
+        raise FitError(f"{form.name}: expected a dataset, got {dataset!r}")
+    if dataset.figure not in form.figures:
+        raise FitError(f"{dataset.name}: {form.name} does not fit {dataset.figure}")
+    if dataset.points <= form.parameters:
+        raise FitError(f"{dataset.name}: {dataset.points} points for {form.parameters} coefficients of {form.name}")
+
+
+QUADRATURE = Quadrature("quadrature", cross=False)
+QUADRATURE_CROSS = Quadrature("quadrature-cross", cross=True)
+QUADRATURE_RAMP = Ramp("quadrature-ramp", power=False, cross=False)
+QUADRATURE_POWER = Ramp("quadrature-power", power=True, cross=False)
+QUADRATURE_POWER_CROSS = Ramp("quadrature-power-cross", power=True, cross=True)
+QUADRATURE_POWER_LOAD = Ramp("quadrature-power-load", power=True, cross=False, load=True)
+QUADRATURE_POWER_TILT = Ramp("quadrature-power-tilt", power=True, cross=False, load=True, tilt=True)
+LOG_QUADRATIC = LogPolynomial("log-quadratic", [(0, 0), (1, 0), (0, 1), (2, 0), (1, 1), (0, 2)])
+CONSTANT = Polynomial("constant", [(0, 0)])
+PLANE = Polynomial("plane", [(0, 0), (1, 0), (0, 1)])
+PLANE_BEND = Polynomial("plane-bend", [(0, 0), (1, 0), (0, 1), (2, 0)])
+QUADRATIC = Polynomial("quadratic", [(0, 0), (1, 0), (0, 1), (2, 0), (1, 1), (0, 2)])
+
+FORMS = {
+    "sigma": (QUADRATURE, QUADRATURE_RAMP, QUADRATURE_CROSS, QUADRATURE_POWER, QUADRATURE_POWER_CROSS,
+              QUADRATURE_POWER_LOAD, QUADRATURE_POWER_TILT, LOG_QUADRATIC),
+    "skewness": (CONSTANT, PLANE, PLANE_BEND, QUADRATIC),
+    "mean_shift": (CONSTANT, PLANE, PLANE_BEND, QUADRATIC),
+}
+
+
+# Residual check
+
+@dataclass(frozen=True)
+class Check:
+    statistic: float
+    degrees_of_freedom: int
+    probability: float
+    level: float
+    passed: bool
+
+
+def residual_statistic(fit):
+    """Sum of squared residuals over the standard errors, in the figure's own terms, and its freedom."""
+    if not isinstance(fit, Fit) or not isinstance(fit.dataset, Dataset):
+        raise FitError(f"expected a fit of a dataset, got {fit!r}")
+    dataset = fit.dataset
+    check_errors(dataset.errors, dataset.name)
+    if dataset.points <= fit.form.parameters:
+        raise FitError(f"{dataset.name}: {dataset.points} points leave no freedom for {fit.form.parameters} coefficients")
+    fitted = fit.fitted
+    if not (np.all(np.isfinite(fitted)) and np.all(np.isfinite(dataset.values))):
+        raise FitError(f"{dataset.name}: fitted or raw values are not finite")
+
+    normalised = (fitted - dataset.values) / dataset.errors
+    return float(np.sum(normalised ** 2)), dataset.points - fit.form.parameters
+
+
+def calibrated(figure, freedom):
+    """Scale and degrees of freedom of the scaled chi-square that a correct fit's statistic follows."""
+    if figure not in FIGURES:
+        raise FitError(f"unknown figure {figure!r}")
+    inflation, dispersion = INFLATION[figure], DISPERSION[figure]
+    return inflation * dispersion, freedom / dispersion
+
+
+def residual_check(fit, tests, alpha=ALPHA):
+    if isinstance(tests, bool) or not isinstance(tests, (int, np.integer)) or tests < 1:
+        raise FitError(f"tests {tests!r} must be a whole number of at least 1")
+    if not 0 < alpha < 1:
+        raise FitError(f"alpha {alpha!r} must lie between 0 and 1")
+    statistic, freedom = residual_statistic(fit)
+    scale, shape = calibrated(fit.dataset.figure, freedom)
+    probability = float(stats.chi2.sf(statistic / scale, shape))
+    level = alpha / tests
+    return Check(statistic, freedom, probability, level, probability >= level)
+
+
+# Form choice
+
+@dataclass(frozen=True, eq=False)
+class Choice:
+    figure: str
+    form: object
+    fits: dict  # by dataset name
+    checks: dict  # by dataset name
+    misses: tuple  # dataset names that fail the chosen form
+
+    @property
+    def passed(self):
+        return not self.misses
+
+
+def choose_form(figure, datasets, tests, alpha=ALPHA, forms=None):
+    """The smallest form that passes on every dataset, or else the one that passes on most, with its misses."""
+    if figure not in FIGURES:
+        raise FitError(f"unknown figure {figure!r}")
+    datasets = list(datasets)
+    if not datasets:
+        raise FitError(f"{figure}: no datasets to choose a form on")
+    names = [dataset.name for dataset in datasets]
+    if len(set(names)) != len(names):
+        raise FitError(f"{figure}: dataset names repeat")
+    for dataset in datasets:
+        if not isinstance(dataset, Dataset) or dataset.figure != figure:
+            raise FitError(f"{figure}: {dataset!r} is not a {figure} dataset")
+    forms = list(FORMS[figure] if forms is None else forms)
+    if not forms:
+        raise FitError(f"{figure}: no forms to choose from")
+
+    candidates = []
+    for form in forms:
+        fits = {dataset.name: form.fit(dataset) for dataset in datasets}
+        checks = {name: residual_check(fit, tests, alpha) for name, fit in fits.items()}
+        misses = tuple(name for name in names if not checks[name].passed)
+        candidates.append((len(misses), information(figure, checks.values(), form.parameters), form.parameters, form.name,
+                           Choice(figure, form, fits, checks, misses)))
+
+    # Fewest misses, then the least information criterion
+    return min(candidates, key=lambda candidate: candidate[:4])[-1]
+
+
+def information(figure, checks, parameters):
+    """Akaike's criterion summed over the datasets, with each statistic scaled by the figure's inflation. The pass or fail
+    of the residual check is set for the whole library and passes a form that misses a few points by three or four
+    errors, so among forms that pass we weigh the residuals against the coefficients."""
+    checks = list(checks)
+    return sum(check.statistic / INFLATION[figure] for check in checks) + 2 * parameters * len(checks)

@@ -1,0 +1,224 @@
+import csv
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import fits, moments
+
+EDGES = ("rise", "fall")
+QUANTITIES = ("delay", "slew")
+FIGURES = tuple((quantity, figure) for quantity in QUANTITIES for figure in fits.FIGURES)
+
+# Chosen by the residual study in doc/method.rst
+FORMS = {
+    ("delay", "sigma"): "quadrature-power-tilt",
+    ("delay", "skewness"): "plane",
+    ("delay", "mean_shift"): "quadratic",
+    ("slew", "sigma"): "quadrature-power-tilt",
+    ("slew", "skewness"): "constant",
+    ("slew", "mean_shift"): "quadratic",
+}
+
+# Fits in the planned library: 40 arc states, two edges, six figures, three corners
+FAMILY = 40 * 2 * 6 * 3
+
+FIT_COLUMNS = ("cell", "state", "edge", "quantity", "figure", "form", "points", "statistic", "degrees_of_freedom",
+               "probability", "level", "passed", "coefficients", "covariance", "run")
+FIT_GENERATOR = "heskew montecarlo (heskew/tables.py)"
+
+
+class TableError(ValueError):
+    pass
+
+
+def form_named(figure, name):
+    for form in fits.FORMS[figure]:
+        if form.name == name:
+            return form
+    raise TableError(f"no {figure} form is called {name!r}")
+
+
+def reference(row, quantity, prefix="nominal"):
+    """Scale of the relative mean-shift, as in heskew.fits."""
+    if quantity == "delay":
+        return abs(row[f"{prefix}_delay"]) + row[f"{prefix}_slew"]
+    return row[f"{prefix}_slew"]
+
+
+def dataset(name, quantity, figure, rows):
+    slews = [row["input_slew"] for row in rows]
+    loads = [row["load"] for row in rows]
+    if figure == "mean_shift":
+        scales = np.array([reference(row, quantity) for row in rows])
+        values = np.array([row[f"mean_shift_{quantity}"] for row in rows]) / scales
+        errors = np.array([row[f"error_mean_{quantity}"] for row in rows]) / scales
+    else:
+        values = [row[f"{figure}_{quantity}"] for row in rows]
+        errors = [row[f"error_{figure}_{quantity}"] for row in rows]
+    return fits.Dataset(name, figure, np.array(slews), np.array(loads), np.array(values), np.array(errors))
+
+
+@dataclass
+class StateFit:
+    fit: object
+    check: object
+    run: str
+
+
+def fit_state(cell, state, rows, forms=None, family=FAMILY):
+    """Fits of every figure of one arc state by edge, from its raw rows."""
+    forms = forms or FORMS
+    found = {}
+    for edge in EDGES:
+        simulated = [row for row in rows if row["state"] == state and row["edge"] == edge and row.get("samples")]
+        if not simulated:
+            raise TableError(f"{cell} {state} has no raw {edge} rows")
+        runs = sorted({row["run"] for row in simulated})
+        for quantity, figure in FIGURES:
+            data = dataset(f"{cell} {state} {edge} {quantity} {figure}", quantity, figure, simulated)
+            fit = form_named(figure, forms[quantity, figure]).fit(data)
+            found[edge, quantity, figure] = StateFit(fit, fits.residual_check(fit, family), ", ".join(runs))
+    return found
+
+
+def fitted_columns(state_fits, edge, slew, load, table_delay, table_slew):
+    """Fitted figures at one grid point. The mean is the nominal table less the fitted mean-shift."""
+    row = {"table_delay": table_delay, "table_slew": table_slew}
+    scales = {"delay": abs(table_delay) + table_slew, "slew": table_slew}
+    for quantity in QUANTITIES:
+        sigma = state_fits[edge, quantity, "sigma"].fit.at(slew, load)
+        skewness = state_fits[edge, quantity, "skewness"].fit.at(slew, load)
+        shift = state_fits[edge, quantity, "mean_shift"].fit.at(slew, load) * scales[quantity]
+        table = row[f"table_{quantity}"]
+        row |= {f"fitted_sigma_{quantity}": float(sigma), f"fitted_skewness_{quantity}": float(skewness),
+                f"fitted_mean_shift_{quantity}": float(shift), f"fitted_mean_{quantity}": float(table - shift)}
+    return row
+
+
+def passed_quantities(state_fits):
+    """Delay or slew, where every fit of that quantity passes on both edges."""
+    return {quantity for quantity in QUANTITIES
+            if all(entry.check.passed for (_, kind, _), entry in state_fits.items() if kind == quantity)}
+
+
+def grid_rows(cell, state, grid, nominal_tables, raw_rows, state_fits):
+    """One row per edge and grid point: raw moments where simulated, and the fitted figures of delay and of slew everywhere,
+    each where every fit of that quantity passed."""
+    slews, loads = grid
+    raw = {(row["edge"], row["slew_index"], row["load_index"]): row for row in raw_rows if row["state"] == state}
+    kept = passed_quantities(state_fits) if state_fits is not None else set()
+    rows = []
+    for edge in EDGES:
+        for i, slew in enumerate(slews):
+            for j, load in enumerate(loads):
+                row = dict(raw.get((edge, i, j), {"cell": cell, "state": state, "edge": edge, "slew_index": i,
+                                                  "load_index": j, "input_slew": slew, "load": load}))
+                table_delay = float(nominal_tables.values["delay", edge][i][j])
+                table_slew = float(nominal_tables.values["slew", edge][i][j])
+                row |= {"table_delay": table_delay, "table_slew": table_slew}
+                if kept:
+                    fitted = fitted_columns(state_fits, edge, slew, load, table_delay, table_slew)
+                    row |= {name: value for name, value in fitted.items() if name.rsplit("_", 1)[-1] in kept}
+                rows.append(row)
+    return rows
+
+
+# Fit coefficients on disk
+
+def _numbers(values):
+    return " ".join(repr(float(value)) for value in np.ravel(values))
+
+
+def fit_rows(cell, state_fits_by_state):
+    rows = []
+    for state, state_fits in state_fits_by_state.items():
+        for (edge, quantity, figure), entry in state_fits.items():
+            check = entry.check
+            rows.append(dict(cell=cell, state=state, edge=edge, quantity=quantity, figure=figure, form=entry.fit.form.name,
+                             points=entry.fit.dataset.points, statistic=repr(check.statistic),
+                             degrees_of_freedom=check.degrees_of_freedom, probability=repr(check.probability),
+                             level=repr(check.level), passed="yes" if check.passed else "no",
+                             coefficients=_numbers(entry.fit.coefficients), covariance=_numbers(entry.fit.covariance),
+                             run=entry.run))
+    return rows
+
+
+def write_fits(path, corner, rows):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        handle.write(f"# {FIT_GENERATOR}, {corner}. Coefficients in SI units, covariance row by row.\n")
+        writer = csv.DictWriter(handle, fieldnames=FIT_COLUMNS, lineterminator="\n")
+        writer.writeheader()
+        writer.writerows(sorted(rows, key=lambda row: tuple(str(row[key]) for key in FIT_COLUMNS[:5])))
+    return path
+
+
+def read_fits(path):
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith(f"# {FIT_GENERATOR}"):
+        raise TableError(f"{path} does not begin with the line naming its generator")
+    reader = csv.DictReader(lines[1:])
+    if tuple(reader.fieldnames or ()) != FIT_COLUMNS:
+        raise TableError(f"{path} has columns {reader.fieldnames}, not those of a fits file")
+    found = {}
+    for number, row in enumerate(reader, start=3):
+        try:
+            coefficients = np.array([float(value) for value in row["coefficients"].split()])
+            covariance = np.array([float(value) for value in row["covariance"].split()])
+            if covariance.size != coefficients.size ** 2 or not coefficients.size:
+                raise ValueError("covariance does not match the coefficients")
+            if not (np.all(np.isfinite(coefficients)) and np.all(np.isfinite(covariance))):
+                raise ValueError("a coefficient is not finite")
+        except (ValueError, AttributeError) as error:
+            raise TableError(f"{path} line {number}: {error}") from None
+        key = (row["cell"], row["state"], row["edge"], row["quantity"], row["figure"])
+        if key in found:
+            raise TableError(f"{path} line {number}: {key} appears twice")
+        found[key] = (row["form"], coefficients, covariance.reshape(coefficients.size, coefficients.size))
+    return found
+
+
+def path_for(folder, corner):
+    return Path(folder) / f"fits__{corner}.csv"
+
+
+def numbers_match(first, second, share=1e-9):
+    return all(math.isclose(a, b, rel_tol=share, abs_tol=0.0) for a, b in zip(first, second)) and len(first) == len(second)
+
+
+# Form study
+
+def study_datasets(rows_by_corner):
+    """Every dataset of every finished state and edge, by quantity and figure."""
+    found = {key: [] for key in FIGURES}
+    for corner, rows in rows_by_corner.items():
+        for cell, state in sorted({(row["cell"], row["state"]) for row in rows}):
+            mine = [row for row in rows if row["cell"] == cell and row["state"] == state]
+            for edge in EDGES:
+                simulated = [row for row in mine if row["edge"] == edge]
+                for quantity, figure in FIGURES:
+                    found[quantity, figure].append(dataset(f"{corner} {cell} {state} {edge} {quantity} {figure}", quantity,
+                                                           figure, simulated))
+    return found
+
+
+def study(rows_by_corner, family=FAMILY):
+    """For every quantity and figure, each candidate form's misses, and the form that fits.choose_form takes."""
+    report = {}
+    for (quantity, figure), datasets in study_datasets(rows_by_corner).items():
+        lines = []
+        for form in fits.FORMS[figure]:
+            checks = {data.name: fits.residual_check(form.fit(data), family) for data in datasets}
+            misses = sorted(name for name, check in checks.items() if not check.passed)
+            ratios = sorted(check.statistic / check.degrees_of_freedom for check in checks.values())
+            lines.append((form.name, form.parameters, len(datasets) - len(misses), len(datasets), ratios[len(ratios) // 2],
+                          ratios[-1], misses))
+        choice = fits.choose_form(figure, datasets, family)
+        report[quantity, figure] = (choice.form.name, lines)
+    return report

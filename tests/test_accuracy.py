@@ -1,0 +1,186 @@
+import pytest
+
+from heskew import accuracy
+from heskew.accuracy import GateError
+
+
+class Fixed:
+    def __init__(self, value):
+        self.value = value
+
+    def at(self, slew, load):
+        return self.value
+
+
+class Entry:
+    def __init__(self, value):
+        self.fit = Fixed(value)
+
+
+def fits_of(sigma, skewness=0.3, relative=0.0):
+    found = {}
+    for edge in ("rise", "fall"):
+        found[edge, "delay", "sigma"] = Entry(sigma)
+        found[edge, "delay", "skewness"] = Entry(skewness)
+        found[edge, "delay", "mean_shift"] = Entry(relative)
+    return found
+
+
+def row(mean, sigma, nominal=1000e-12, nominal_slew=500e-12, edge="rise"):
+    return {"corner": "tt_025C_0v90", "cell": "inv_8", "state": "A-Y", "edge": edge, "input_slew": 3e-9, "load": 10e-15,
+            "nominal_delay": nominal, "nominal_slew": nominal_slew, "mean_delay": mean, "sigma_delay": sigma,
+            "skewness_delay": 0.3, "skewness_low_delay": 0.2, "skewness_high_delay": 0.4}
+
+
+# Mean against the direct run
+
+def test_fitted_mean_just_inside_and_just_past_five_percent():
+    # The fitted mean is the nominal 1000 ps less the fitted shift, 0 here
+    assert accuracy.held_out(row(952.5e-12, 50e-12), fits_of(50e-12)).passed
+    past = accuracy.held_out(row(952.0e-12, 50e-12), fits_of(50e-12))
+    assert past.mean_share == pytest.approx(48e-12 / (0.05 * 952e-12))
+    assert not past.passed
+
+
+def test_fitted_mean_takes_the_relative_shift_against_the_stage_time():
+    # A relative shift of 0.02 of 1000 + 500 ps moves the fitted mean 30 ps below nominal
+    result = accuracy.held_out(row(970e-12, 50e-12), fits_of(50e-12, relative=0.02))
+    assert result.fitted_mean == pytest.approx(970e-12)
+    assert result.passed
+
+
+def test_two_picosecond_floor_for_short_delays():
+    inside = accuracy.held_out(row(20e-12 - 1.99e-12, 1e-12, nominal=20e-12, nominal_slew=10e-12), fits_of(1e-12))
+    past = accuracy.held_out(row(20e-12 - 2.01e-12, 1e-12, nominal=20e-12, nominal_slew=10e-12), fits_of(1e-12))
+    assert inside.passed and not past.passed
+
+
+# Sigma against the direct run
+
+def test_fitted_sigma_just_inside_and_just_past_ten_percent_either_side():
+    assert accuracy.held_out(row(1000e-12, 50e-12), fits_of(54.99e-12)).passed
+    assert not accuracy.held_out(row(1000e-12, 50e-12), fits_of(55.01e-12)).passed
+    assert accuracy.held_out(row(1000e-12, 50e-12), fits_of(45.01e-12)).passed
+    assert not accuracy.held_out(row(1000e-12, 50e-12), fits_of(44.99e-12)).passed
+
+
+def test_a_factor_of_two_in_sigma_fails():
+    assert not accuracy.held_out(row(1000e-12, 50e-12), fits_of(100e-12)).passed
+
+
+def test_edges_are_not_swapped():
+    fitted = {("rise", "delay", "sigma"): Entry(50e-12), ("fall", "delay", "sigma"): Entry(80e-12)}
+    for edge in ("rise", "fall"):
+        fitted[edge, "delay", "skewness"] = Entry(0.3)
+        fitted[edge, "delay", "mean_shift"] = Entry(0.0)
+    assert accuracy.held_out(row(1000e-12, 50e-12, edge="rise"), fitted).passed
+    assert not accuracy.held_out(row(1000e-12, 50e-12, edge="fall"), fitted).passed
+
+
+def test_missing_fit_is_an_error():
+    with pytest.raises(GateError):
+        accuracy.held_out(row(1000e-12, 50e-12), {})
+
+
+def test_note_names_the_worst_in_either_order():
+    small = accuracy.held_out(row(1000e-12, 50e-12), fits_of(51e-12))
+    large = accuracy.held_out(row(1000e-12, 50e-12, edge="fall"), fits_of(53e-12))
+    for results in ([small, large], [large, small]):
+        assert "0.60 (inv_8 tt_025C_0v90 fall)" in accuracy.false_failure_note(results)
+
+
+# Pending list
+
+def test_listed_fits_read_only_their_own_rows(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("heskew-fit:inv_8/tt_025C_0v90/A-Y  rise slew sigma 79.7 on 18\nheskew-build:calculator  not built\n")
+    assert set(accuracy.listed_fits(path)) == {("inv_8", "tt_025C_0v90", "A-Y")}
+    with pytest.raises(GateError):
+        accuracy.listed_fits(tmp_path / "absent")
+
+
+# Gates on committed files
+
+from heskew import moments, montecarlo, tables  # noqa: E402
+from test_tables import raw_rows  # noqa: E402
+
+CORNER = "tt_025C_0v90"
+
+
+def committed(folder, rows):
+    moments.write(moments.path_for(folder, CORNER), CORNER, rows)
+    state_fits = tables.fit_state("inv_8", "A-Y", rows)
+    tables.write_fits(tables.path_for(folder, CORNER), CORNER, tables.fit_rows("inv_8", {"A-Y": state_fits}))
+
+
+def missing_fit_rows():
+    rows = raw_rows()
+    for one in rows:
+        if one["edge"] == "rise" and one["slew_index"] == 3:
+            one["sigma_slew"] *= 1.6
+    return rows
+
+
+def test_residual_gate_passes_clean_fits_and_refuses_an_unlisted_miss(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("# open items\n")
+    committed(tmp_path / "clean", raw_rows())
+    lines, failed, _ = accuracy.residual_gate(tmp_path / "clean", [CORNER], pending)
+    assert not failed and "12 of 12" in lines[0]
+    committed(tmp_path / "missed", missing_fit_rows())
+    _, failed, _ = accuracy.residual_gate(tmp_path / "missed", [CORNER], pending)
+    assert failed and "not listed" in failed[0]
+
+
+def test_residual_gate_takes_a_listed_miss_and_refuses_a_stale_listing(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text(f"heskew-fit:inv_8/{CORNER}/A-Y  rise slew sigma past its residual limit\n")
+    committed(tmp_path / "missed", missing_fit_rows())
+    assert not accuracy.residual_gate(tmp_path / "missed", [CORNER], pending)[1]
+    committed(tmp_path / "clean", raw_rows())
+    _, failed, _ = accuracy.residual_gate(tmp_path / "clean", [CORNER], pending)
+    assert failed and "every fit passes" in failed[0]
+
+
+def test_residual_gate_refuses_fits_that_are_not_those_of_the_moments(tmp_path):
+    committed(tmp_path, raw_rows())
+    path = tables.path_for(tmp_path, CORNER)
+    lines = path.read_text().splitlines()
+    fields = lines[2].split(",")
+    fields[12] = " ".join(repr(float(value) * 1.01) for value in fields[12].split())
+    path.write_text("\n".join(lines[:2] + [",".join(fields)] + lines[3:]) + "\n")
+    pending = tmp_path / "pending"
+    pending.write_text("")
+    with pytest.raises(GateError):
+        accuracy.residual_gate(tmp_path, [CORNER], pending)
+
+
+def held_out_file(folder, rows):
+    montecarlo.write_table(folder / "held_out.csv", montecarlo.HELD_OUT_GENERATOR, montecarlo.HELD_OUT_COLUMNS, rows,
+                           ("corner", "cell", "state", "edge"))
+
+
+def direct(edge, mean, sigma):
+    one = {name: 0.0 for name in montecarlo.HELD_OUT_COLUMNS}
+    one |= row(mean, sigma, edge=edge) | {"samples": 4000.0, "mean_slew": 1.0, "sigma_slew": 1.0, "skewness_slew": 0.0,
+                                          "skewness_low_slew": 0.0, "skewness_high_slew": 0.0, "run": "trial"}
+    return one
+
+
+def test_held_out_gate_needs_both_edges_of_a_cell_with_moments(tmp_path):
+    fitted = {CORNER: {("inv_8", "A-Y"): fits_of(50e-12)}}
+    held_out_file(tmp_path, [direct("rise", 1000e-12, 50e-12)])
+    _, failed = accuracy.held_out_gate(tmp_path, [CORNER], fitted, ["sky130_fd_sc_hd__inv_8"])
+    assert failed and "both edges" in failed[0]
+    held_out_file(tmp_path, [direct("rise", 1000e-12, 50e-12), direct("fall", 1000e-12, 50e-12)])
+    results, failed = accuracy.held_out_gate(tmp_path, [CORNER], fitted, ["sky130_fd_sc_hd__inv_8"])
+    assert not failed and len(results) == 2
+
+
+def test_held_out_gate_fails_a_miss_and_a_missing_file(tmp_path):
+    fitted = {CORNER: {("inv_8", "A-Y"): fits_of(60e-12)}}
+    held_out_file(tmp_path, [direct("rise", 1000e-12, 50e-12), direct("fall", 1000e-12, 50e-12)])
+    _, failed = accuracy.held_out_gate(tmp_path, [CORNER], fitted, ["sky130_fd_sc_hd__inv_8"])
+    assert len(failed) == 2 and all("MISSED" in line for line in failed)
+    with pytest.raises(montecarlo.MonteCarloError):
+        accuracy.held_out_gate(tmp_path / "absent", [CORNER], fitted, ["sky130_fd_sc_hd__inv_8"])

@@ -1,0 +1,676 @@
+import dataclasses
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy import stats
+
+from heskew import fits, moments, montecarlo, statistics
+from heskew.fits import Dataset, Fit, FitError, choose_form, residual_check
+
+SLEWS = np.geomspace(20e-12, 15e-9, 7)
+LOADS = np.geomspace(0.5e-15, 250e-15, 3)
+GRID_SLEWS, GRID_LOADS = [grid.ravel() for grid in np.meshgrid(SLEWS, LOADS, indexing="ij")]
+POINTS = len(GRID_SLEWS)
+
+# Synthetic truth
+OFFSET = 2e-12
+LOAD_SLOPE = 0.02e-12 / 1e-15
+RAMP = OFFSET / 1.5e-9
+SKEWNESS_SLOPES = (0.03, -0.02)
+REPETITIONS = 20
+RESAMPLES = 200
+
+PROBES = Path(__file__).resolve().parents[1] / "doc" / "probes"
+
+
+def true_sigma(slews=GRID_SLEWS, loads=GRID_LOADS, offset=OFFSET, load_slope=LOAD_SLOPE, ramp=RAMP):
+    return np.sqrt((offset + load_slope * loads) ** 2 + (ramp * slews) ** 2)
+
+
+def true_skewness(base, slews=GRID_SLEWS, loads=GRID_LOADS):
+    x, y = fits.coordinates(slews, loads)
+    return base + SKEWNESS_SLOPES[0] * x + SKEWNESS_SLOPES[1] * y
+
+
+def standard_gamma(generator, skewness, count):
+    shape = 4 / skewness ** 2
+    return (generator.gamma(shape, size=count) - shape) / math.sqrt(shape)
+
+
+def synthetic_points(seed, base, samples=200):
+    generator = np.random.default_rng(seed)
+    sigmas, skews = true_sigma(), true_skewness(base)
+    points = []
+    for slew, load, sigma, skewness in zip(GRID_SLEWS, GRID_LOADS, sigmas, skews):
+        nominal_delay = 30e-12 + 1e-12 * load / 1e-15 + 0.2 * slew
+        nominal_slew = 40e-12 + 3e-12 * load / 1e-15 + 0.3 * slew
+        delays = nominal_delay - 0.5 * sigma + sigma * standard_gamma(generator, skewness, samples)
+        slews = nominal_slew * (1 + 0.03 * standard_gamma(generator, 1.0, samples))
+        points.append(statistics.point_moments(delays, slews, nominal_delay, nominal_slew, resamples=RESAMPLES,
+                                               seed=seed))
+    return points
+
+
+def dataset(figure, points, name="inv_8/A/rise"):
+    return fits.dataset_of(name, figure, "delay", GRID_SLEWS, GRID_LOADS, points)
+
+
+def repeated_fits(base, first_seed):
+    found = {"sigma": [], "skewness": [], "sigma_error": [], "skewness_error": []}
+    for repetition in range(REPETITIONS):
+        points = synthetic_points(first_seed + repetition, base)
+        for figure, form in (("sigma", fits.QUADRATURE), ("skewness", fits.PLANE)):
+            fit = form.fit(dataset(figure, points))
+            found[figure].append(fit.fitted)
+            found[f"{figure}_error"].append(fit.error_at(GRID_SLEWS, GRID_LOADS))
+    return {name: np.array(rows) for name, rows in found.items()}
+
+
+def weighted_plane(data):
+    """The fit of the second review's case 3, each point weighted by its own bootstrap error."""
+    design = fits.PLANE.design(data.slews, data.loads) / data.errors[:, None]
+    coefficients, *_ = np.linalg.lstsq(design, data.values / data.errors, rcond=None)
+    return fits.PLANE.evaluate(data.slews, data.loads, coefficients)
+
+
+def flat_dataset(values, errors=None, figure="skewness", name="flat"):
+    values = np.asarray(values, dtype=float)
+    errors = np.ones_like(values) if errors is None else errors
+    count = len(values)
+    return Dataset(name, figure, np.geomspace(20e-12, 15e-9, count), np.full(count, 1e-15), values, errors)
+
+
+def load_probe(name="held_out_false_failure"):
+    spec = importlib.util.spec_from_file_location(name, PROBES / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# Recovery on synthetic skewed samples
+
+@pytest.mark.parametrize("base, first_seed", [(0.5, 100), (1.0, 200), (1.5, 300)])
+def test_equal_weight_fits_recover_known_sigma_and_skewness(base, first_seed):
+    found = repeated_fits(base, first_seed)
+    truth = {"sigma": true_sigma(), "skewness": true_skewness(base)}
+
+    # Within three sampling errors of the repeated draws
+    # Across 420 fits and points about one in 400 lands past 3 by chance, so we hold every one to 4 and the share past 3 to 1%.
+    for figure in ("sigma", "skewness"):
+        spread = np.std(found[figure], axis=0, ddof=1)
+        distance = np.abs(found[figure] - truth[figure]) / spread
+        assert distance.max() < 4, f"{figure} at skewness {base}: {distance.max():.2f} sampling errors off"
+        assert np.mean(distance > 3) <= 0.01, f"{figure} at skewness {base}: {np.mean(distance > 3):.3f} past 3"
+
+    # Unbiased on average
+    # Sample skewness itself runs 3 to 4% low on gamma samples at 200 a point, so its band reaches that far lower.
+    for figure, scale, low in (("sigma", truth["sigma"], 0.0), ("skewness", base, 0.04)):
+        biases = np.mean((found[figure] - truth[figure]) / scale, axis=1)
+        bias, error = biases.mean(), biases.std(ddof=1) / math.sqrt(REPETITIONS)
+        assert -low - 0.01 - 3 * error < bias < 3 * error, f"{figure} bias {bias:+.4f} (error {error:.4f}) at skewness {base}"
+
+    # Fit covariance against the spread of the repeated draws
+    # The bootstrap error of skewness runs low on skewed samples (about 0.8 of the true spread at 1.5), so its band reaches lower.
+    for figure, low in (("sigma", 0.75), ("skewness", 0.65)):
+        ratio = np.mean(found[f"{figure}_error"], axis=0) / np.std(found[figure], axis=0, ddof=1)
+        assert low < ratio.mean() < 1.33, f"{figure} covariance error {ratio.mean():.2f} of the spread at skewness {base}"
+
+
+def test_weighting_by_own_bootstrap_error_biases_skewness_low():
+    truth = true_skewness(0.9)
+    equal, weighted = [], []
+    for repetition in range(REPETITIONS):
+        data = dataset("skewness", synthetic_points(400 + repetition, 0.9))
+        equal.append(np.mean(fits.PLANE.fit(data).fitted - truth))
+        weighted.append(np.mean(weighted_plane(data) - truth))
+    equal_bias, weighted_bias = np.mean(equal), np.mean(weighted)
+    message = f"true skewness 0.9: equal-weight bias {equal_bias:+.3f}, own-error weighted bias {weighted_bias:+.3f}"
+    assert weighted_bias < equal_bias - 0.02, message
+    assert abs(equal_bias) < 0.045, message
+
+
+# A form that cannot bend
+
+def bending_sigma(seed):
+    # Sigma stays flat to about 1.25 ns, then climbs to 10x at 15 ns.
+    truth = true_sigma(load_slope=0.01e-12 / 1e-15)
+    noise = np.random.default_rng(seed).standard_normal(POINTS)
+    values = truth * (1 + 0.06 * noise)
+    return Dataset("bending", "sigma", GRID_SLEWS, GRID_LOADS, values, 0.06 * values)
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_forms_that_cannot_bend_fail_where_quadrature_passes(seed):
+    data = bending_sigma(seed)
+    truth = true_sigma(load_slope=0.01e-12 / 1e-15)
+    assert truth[-3] / truth[0] == pytest.approx(10, rel=0.01) and truth[9] / truth[0] < 1.1
+    plane = fits.LogPolynomial("log-plane", [(0, 0), (1, 0), (0, 1)])
+    bend = fits.LogPolynomial("log-quadratic-in-slew", [(0, 0), (1, 0), (0, 1), (2, 0)])
+    for form in (plane, bend):
+        assert not residual_check(form.fit(data), 222).passed, form.name
+    assert residual_check(fits.QUADRATURE.fit(data), 222).passed
+
+
+def test_quadrature_recovers_its_coefficients_and_evaluates_between_points():
+    truth = true_sigma()
+    data = Dataset("exact", "sigma", GRID_SLEWS, GRID_LOADS, truth, 0.05 * truth)
+    fit = fits.QUADRATURE.fit(data)
+    assert fit.coefficients == pytest.approx([OFFSET, LOAD_SLOPE, RAMP], rel=1e-6)
+    between = math.sqrt(SLEWS[4] * SLEWS[5]), math.sqrt(LOADS[0] * LOADS[1])
+    assert fit.at(*between) == pytest.approx(true_sigma(*between), rel=1e-6)
+    assert fit.covariance.shape == (3, 3) and np.all(np.diag(fit.covariance) > 0)
+
+
+def load_dependent_ramp(share):
+    cross = (share * RAMP) / 100e-15
+    truth = np.sqrt((OFFSET + LOAD_SLOPE * GRID_LOADS) ** 2 + ((RAMP + cross * GRID_LOADS) * GRID_SLEWS) ** 2)
+    return Dataset("cross", "sigma", GRID_SLEWS, GRID_LOADS, truth, 0.05 * truth)
+
+
+def test_quadrature_cross_recovers_a_load_dependent_ramp():
+    data = load_dependent_ramp(0.2)
+    fit = fits.QUADRATURE_CROSS.fit(data)
+    assert fit.fitted == pytest.approx(data.values, rel=1e-6)
+    assert residual_check(fit, 1).statistic < 1e-6
+
+
+@pytest.mark.parametrize("share", [
+    pytest.param(0.2, marks=pytest.mark.xfail(strict=True, reason="the calibrated sigma check passes quadrature "
+                                                                  "at 48.7 on 18 degrees of freedom, p 0.013 against "
+                                                                  "0.01")),
+    0.3,
+])
+def test_quadrature_misses_a_load_dependent_ramp(share):
+    assert not residual_check(fits.QUADRATURE.fit(load_dependent_ramp(share)), 1).passed
+
+
+# Ramp forms
+
+FALLING = -0.6e-3
+RAMP_TRUTHS = {
+    "quadrature-ramp": (fits.QUADRATURE_RAMP, [OFFSET, 0.05e-12 / 1e-15, FALLING, RAMP]),
+    "quadrature-ramp rising": (fits.QUADRATURE_RAMP, [OFFSET, 0.05e-12 / 1e-15, 0.3e-3, RAMP]),
+    "quadrature-power": (fits.QUADRATURE_POWER, [OFFSET, 0.05e-12 / 1e-15, FALLING, 1.5e-12, 0.85]),
+    "quadrature-power-cross": (fits.QUADRATURE_POWER_CROSS,
+                               [OFFSET, 0.05e-12 / 1e-15, 0.2e-3, -0.4e-3 / 100e-15, 1.5e-12, 0.85]),
+}
+
+
+def ramp_dataset(form, coefficients, noise=0.0, seed=0, name="ramp"):
+    truth = form.evaluate(GRID_SLEWS, GRID_LOADS, np.array(coefficients))
+    values = truth * (1 + noise * np.random.default_rng(seed).standard_normal(POINTS))
+    return Dataset(name, "sigma", GRID_SLEWS, GRID_LOADS, values, max(noise, 0.05) * values)
+
+
+def log_cost(fit):
+    return float(np.sum(np.log(fit.fitted / fit.dataset.values) ** 2))
+
+
+@pytest.mark.parametrize("case", sorted(RAMP_TRUTHS))
+def test_ramp_forms_recover_their_coefficients_and_evaluate_between_points(case):
+    form, coefficients = RAMP_TRUTHS[case]
+    fit = form.fit(ramp_dataset(form, coefficients))
+    assert fit.coefficients == pytest.approx(coefficients, rel=1e-6)
+    between = math.sqrt(SLEWS[4] * SLEWS[5]), math.sqrt(LOADS[1] * LOADS[2])
+    assert fit.at(*between) == pytest.approx(form.evaluate(*between, np.array(coefficients)), rel=1e-6)
+    assert fit.covariance.shape == (form.parameters,) * 2 and np.all(np.diag(fit.covariance) > 0)
+
+
+def test_ramp_forms_evaluate_as_written_in_seconds_and_farads():
+    slew, load = 3e-9, 40e-15
+    a, b, m, n, k, p = RAMP_TRUTHS["quadrature-power-cross"][1]
+    written = math.hypot(a + b * load + m * slew + n * slew * load, k * (slew / 1e-9) ** p)
+    assert fits.QUADRATURE_POWER_CROSS.evaluate(slew, load, np.array([a, b, m, n, k, p])) == pytest.approx(written)
+    assert fits.QUADRATURE_RAMP.evaluate(slew, load, np.array([a, b, m, k])) == pytest.approx(
+        math.hypot(a + b * load + m * slew, k * slew))
+
+
+@pytest.mark.parametrize("power, expected", [(0.45, 0.5), (0.55, 0.55), (1.95, 1.95), (2.05, 2.0)])
+def test_power_stays_within_its_bounds(power, expected):
+    coefficients = [OFFSET, 0.05e-12 / 1e-15, FALLING, 1.5e-12, power]
+    fit = fits.QUADRATURE_POWER.fit(ramp_dataset(fits.QUADRATURE_POWER, coefficients))
+    assert fit.coefficients[-1] == pytest.approx(expected, abs=1e-6)
+
+
+# A dip at heavy load, where the offset crosses zero near 8 ns
+DIP = (fits.QUADRATURE_POWER_CROSS, [2e-12, 0.05e-12 / 1e-15, 0.2e-3, -2e-3 / 100e-15, 1e-12, 0.85], 0.08, 11)
+
+
+@pytest.mark.parametrize("case", ["quadrature-ramp", "quadrature-power", "dip"])
+def test_fixed_starts_reach_at_least_the_minimum_next_to_the_truth(case):
+    form, coefficients, noise, seed = DIP if case == "dip" else (*RAMP_TRUTHS[case], 0.08, 11)
+    data = ramp_dataset(form, coefficients, noise, seed)
+    assert log_cost(form.fit(data)) <= log_cost(form.fit(data, starts=[coefficients])) * (1 + 1e-6)
+
+
+def test_a_flat_start_alone_misses_the_dip_and_the_better_start_wins_in_either_order():
+    form, coefficients, noise, seed = DIP
+    data = ramp_dataset(form, coefficients, noise, seed)
+    flat = list(coefficients)
+    flat[2:4] = [0.0, 0.0]
+    best = log_cost(form.fit(data))
+    assert log_cost(form.fit(data, starts=[flat])) > 2 * best
+    for starts in ([flat, coefficients], [coefficients, flat]):
+        assert log_cost(form.fit(data, starts=starts)) == pytest.approx(best, rel=1e-6)
+
+
+def test_ramp_forms_refuse_another_figure_and_too_few_points():
+    with pytest.raises(FitError):
+        fits.QUADRATURE_RAMP.fit(flat_dataset(np.linspace(0.5, 0.9, POINTS)))
+    form, coefficients = RAMP_TRUTHS["quadrature-power-cross"]
+    data = ramp_dataset(form, coefficients)
+    for count, raises in ((6, True), (7, False)):
+        keep = np.linspace(0, POINTS - 1, count).round().astype(int)
+        part = Dataset("part", "sigma", data.slews[keep], data.loads[keep], data.values[keep], data.errors[keep])
+        if raises:
+            with pytest.raises(FitError):
+                form.fit(part)
+        else:
+            assert form.fit(part).coefficients.shape == (6,)
+
+
+def test_sandwich_of_equal_errors_is_the_ordinary_covariance():
+    generator = np.random.default_rng(8)
+    values = 0.8 + 0.01 * generator.standard_normal(POINTS)
+    data = Dataset("plane", "skewness", GRID_SLEWS, GRID_LOADS, values, np.full(POINTS, 0.1))
+    design = fits.PLANE.design(GRID_SLEWS, GRID_LOADS)
+    assert fits.PLANE.fit(data).covariance == pytest.approx(0.01 * np.linalg.inv(design.T @ design), rel=1e-9)
+
+
+def test_relative_mean_shift_uses_the_reference_of_each_quantity():
+    delays = np.array([1.0, 2.0, 3.0, 4.0, 10.0]) * 1e-12
+    edges = np.array([2.0, 1.0, 4.0, 3.0, 5.0]) * 1e-12
+    point = statistics.point_moments(delays, edges, -2e-12, 4e-12, resamples=50, seed=3)
+    points = [point] * POINTS
+    delay = fits.dataset_of("state", "mean_shift", "delay", GRID_SLEWS, GRID_LOADS, points)
+    slew = fits.dataset_of("state", "mean_shift", "slew", GRID_SLEWS, GRID_LOADS, points)
+    assert delay.values[0] == pytest.approx((-2e-12 - 4e-12) / 6e-12)
+    assert delay.errors[0] == pytest.approx(point.delay.mean_error / 6e-12)
+    assert slew.values[0] == pytest.approx((4e-12 - 3e-12) / 4e-12)
+
+
+# Residual check limit
+
+def calibrated_limit(figure, freedom, level):
+    inflation, dispersion = fits.INFLATION[figure], fits.DISPERSION[figure]
+    return inflation * dispersion * stats.chi2.isf(level, freedom / dispersion)
+
+
+def residual_fit(figure, statistic):
+    """A constant fit of 10 whose statistic is the given one, spread unevenly over the points."""
+    direction = np.linspace(1.0, 2.0, POINTS)
+    direction /= np.linalg.norm(direction)
+    data = flat_dataset(10 + direction * math.sqrt(statistic), figure=figure)
+    return Fit(fits.CONSTANT, data, np.array([10.0]))
+
+
+@pytest.mark.parametrize("figure", fits.FIGURES)
+@pytest.mark.parametrize("tests", [1, 222])
+def test_residual_check_just_past_and_just_inside_its_calibrated_limit(figure, tests):
+    freedom = POINTS - 1
+    limit = calibrated_limit(figure, freedom, 0.01 / tests)
+    assert limit > stats.chi2.isf(0.01 / tests, freedom)
+    for share, passes in ((1 - 1e-6, True), (1 + 1e-6, False)):
+        check = residual_check(residual_fit(figure, limit * share), tests)
+        assert check.degrees_of_freedom == freedom and check.statistic == pytest.approx(limit * share)
+        assert check.passed is passes and check.level == pytest.approx(0.01 / tests)
+
+
+@pytest.mark.parametrize("pair", [(0, 1), (1, 2), (0, 2)])
+def test_residual_check_judges_each_figure_by_its_own_constants(pair):
+    # We order the figures by their limits, so each pair puts a statistic between a tighter and a looser one.
+    freedom = POINTS - 1
+    limits = {figure: calibrated_limit(figure, freedom, 0.01) for figure in fits.FIGURES}
+    ordered = sorted(fits.FIGURES, key=limits.get)
+    tight, loose = ordered[pair[0]], ordered[pair[1]]
+    assert limits[loose] > 1.05 * limits[tight], limits
+    between = math.sqrt(limits[tight] * limits[loose])
+    assert not residual_check(residual_fit(tight, between), 1).passed
+    assert residual_check(residual_fit(loose, between), 1).passed
+
+
+def test_calibration_constants_cover_every_figure():
+    assert set(fits.INFLATION) == set(fits.DISPERSION) == set(fits.FIGURES)
+    for figure in fits.FIGURES:
+        assert 1 <= fits.INFLATION[figure] < 4 and 0.5 < fits.DISPERSION[figure] < 4
+        scale, shape = fits.calibrated(figure, 18)
+        assert scale == pytest.approx(fits.INFLATION[figure] * fits.DISPERSION[figure])
+        assert scale * shape == pytest.approx(18 * fits.INFLATION[figure])
+    with pytest.raises(FitError):
+        fits.calibrated("kurtosis", 18)
+
+
+# The committed constants against a small rerun of doc/probes/residual_calibration.py
+CALIBRATION_TRIALS = 400
+CALIBRATION_SEED = 71
+CALIBRATION_BAND = 3
+CALIBRATION_CASES = [(trials, figure, constant) for trials in (200, 400) for figure in fits.FIGURES
+                     for constant in ("inflation", "dispersion")]
+
+
+@pytest.fixture(scope="module")
+def calibration_rerun():
+    probe = load_probe("residual_calibration")
+    simulated = probe.simulate(CALIBRATION_TRIALS, CALIBRATION_SEED)
+    return {trials: probe.calibrated_constants({figure: (values[:trials], passed[:trials])
+                                                for figure, (values, passed) in simulated.items()})
+            for trials in (200, CALIBRATION_TRIALS)}
+
+
+def calibration_case(case):
+    if case == (200, "mean_shift", "dispersion"):
+        # A dispersion is a variance, and 200 trials seldom hold the statistic's far tail, so it and its error run low.
+        return pytest.param(*case, marks=pytest.mark.xfail(strict=True, reason="200 trials give 1.502 +- 0.165 "
+                                                                             "against the committed 2.211"))
+    return case
+
+
+@pytest.mark.parametrize("trials, figure, constant", [calibration_case(case) for case in CALIBRATION_CASES])
+def test_committed_calibration_matches_a_small_rerun(calibration_rerun, trials, figure, constant):
+    inflation, inflation_error, dispersion, dispersion_error = calibration_rerun[trials][figure]
+    committed = {"inflation": fits.INFLATION, "dispersion": fits.DISPERSION}[constant][figure]
+    small, error = (inflation, inflation_error) if constant == "inflation" else (dispersion, dispersion_error)
+    band = CALIBRATION_BAND * error
+    message = f"{figure} {constant}: committed {committed}, {trials} trials give {small:.3f} +- {error:.3f}"
+    assert abs(committed - small) < band, message
+
+    # The band is narrow enough to catch a constant off by a factor of 2
+    assert abs(2 * committed - small) > band and abs(committed / 2 - small) > band, message
+
+
+def test_residual_check_compares_sigma_in_absolute_terms():
+    # Fitted 11 ps against raw 10 ps with a 1 ps error is one error a point, where ln space would give 0.95
+    values = np.full(POINTS, 10e-12)
+    data = Dataset("sigma", "sigma", GRID_SLEWS, GRID_LOADS, values, 0.1 * values)
+    fit = Fit(fits.LOG_QUADRATIC, data, np.array([math.log(11e-12), 0, 0, 0, 0, 0]))
+    assert residual_check(fit, 1).statistic == pytest.approx(POINTS, rel=1e-9)
+
+
+@pytest.mark.parametrize("points, raises", [(1, True), (2, False)])
+def test_residual_check_needs_more_points_than_coefficients(points, raises):
+    fit = Fit(fits.CONSTANT, flat_dataset(np.full(points, 0.5)), np.array([0.5]))
+    if raises:
+        with pytest.raises(FitError):
+            residual_check(fit, 1)
+    else:
+        assert residual_check(fit, 1).degrees_of_freedom == 1
+
+
+@pytest.mark.parametrize("error", [np.nan, 0.0, -0.1, np.inf])
+def test_residual_check_refuses_a_garbled_error(error):
+    fit = fits.PLANE.fit(curved_skewness("garbled", 0.0, 1))
+    fit.dataset.errors[3] = error
+    with pytest.raises(FitError):
+        residual_check(fit, 1)
+
+
+@pytest.mark.parametrize("tests, alpha", [(0, 0.01), (-1, 0.01), (2.5, 0.01), (True, 0.01), (1, 0.0), (1, 1.0),
+                                          (1, np.nan)])
+def test_residual_check_refuses_a_bad_family(tests, alpha):
+    fit = fits.PLANE.fit(curved_skewness("family", 0.0, 1))
+    with pytest.raises(FitError):
+        residual_check(fit, tests, alpha)
+
+
+def test_residual_check_refuses_a_fit_that_evaluates_to_nan():
+    fit = Fit(fits.CONSTANT, flat_dataset(np.full(POINTS, 0.5)), np.array([np.nan]))
+    with pytest.raises(FitError):
+        residual_check(fit, 1)
+
+
+@pytest.mark.parametrize("garbled", [None, "fit", flat_dataset(np.full(POINTS, 0.5)), (fits.CONSTANT, 0.5)])
+def test_residual_check_refuses_what_is_not_a_fit(garbled):
+    with pytest.raises(FitError):
+        residual_check(garbled, 1)
+
+
+# Form choice
+
+def curved_skewness(name, curvature, seed):
+    x, y = fits.coordinates(GRID_SLEWS, GRID_LOADS)
+    noise = np.random.default_rng(seed).standard_normal(POINTS)
+    values = 0.8 + 0.05 * x - 0.03 * y + curvature * x ** 2 + 0.05 * noise
+    return Dataset(name, "skewness", GRID_SLEWS, GRID_LOADS, values, np.full(POINTS, 0.05))
+
+
+@pytest.mark.parametrize("forms", [(fits.PLANE, fits.QUADRATIC), (fits.QUADRATIC, fits.PLANE)])
+def test_choose_form_picks_the_smaller_of_two_passing_forms_in_either_order(forms):
+    datasets = [curved_skewness("nand3_2/A/rise", 0.0, 1), curved_skewness("nand3_2/A/fall", 0.0, 2)]
+    choice = choose_form("skewness", datasets, tests=4, forms=forms)
+    assert choice.form is fits.PLANE and choice.passed and choice.misses == ()
+    assert set(choice.fits) == set(choice.checks) == {"nand3_2/A/rise", "nand3_2/A/fall"}
+
+
+@pytest.mark.parametrize("forms", [(fits.PLANE, fits.PLANE_BEND), (fits.PLANE_BEND, fits.PLANE)])
+def test_choose_form_takes_the_larger_form_when_the_smaller_misses(forms):
+    datasets = [curved_skewness("a21oi_1/B1/rise", 0.0, 3), curved_skewness("a21oi_1/B1/fall", 0.05, 4)]
+    choice = choose_form("skewness", datasets, tests=4, forms=forms)
+    assert choice.form is fits.PLANE_BEND and choice.passed
+
+
+def test_choose_form_reports_misses_by_name_when_no_form_passes_everywhere():
+    datasets = [curved_skewness("xnor2_1/A/rise", 0.0, 5), curved_skewness("xnor2_1/A/fall", 0.0, 6)]
+    broken = curved_skewness("xnor2_1/B/rise", 0.0, 7)
+    values = broken.values.copy()
+    values[::2] += 0.5
+    datasets.append(Dataset(broken.name, "skewness", GRID_SLEWS, GRID_LOADS, values, broken.errors))
+    choice = choose_form("skewness", datasets, tests=6)
+    assert not choice.passed and choice.misses == ("xnor2_1/B/rise",)
+    assert choice.form is fits.PLANE
+    assert not choice.checks["xnor2_1/B/rise"].passed
+
+
+def test_default_forms_of_each_figure():
+    assert [form.name for form in fits.FORMS["sigma"]] == ["quadrature", "quadrature-ramp", "quadrature-cross",
+                                                            "quadrature-power", "quadrature-power-cross",
+                                                            "quadrature-power-load", "quadrature-power-tilt",
+                                                            "log-quadratic"]
+    assert [form.parameters for form in fits.FORMS["sigma"]] == [3, 4, 4, 5, 6, 6, 7, 6]
+    assert [form.name for form in fits.FORMS["skewness"]] == ["constant", "plane", "plane-bend", "quadratic"]
+    assert [form.parameters for form in fits.FORMS["mean_shift"]] == [1, 3, 4, 6]
+
+
+# Akaike's criterion takes a larger form than the truth on both seeds, quadrature-ramp at 500 and quadrature-power at 600.
+# The extra coefficients cost the fitted sigma some spread, which the held-out false-failure probe counts.
+@pytest.mark.xfail(strict=True, reason="the information criterion takes a larger form than the quadrature truth")
+@pytest.mark.parametrize("first_seed", [500, 600])
+def test_choose_form_on_synthetic_sigma_takes_quadrature(first_seed):
+    # At 500 and 501 the plain chi-square failed the correct quadrature fit at 47.3 on 18 degrees of freedom.
+    datasets = [dataset("sigma", synthetic_points(first_seed + index, 1.0), f"inv_8/A/{edge}")
+                for index, edge in enumerate(("rise", "fall"))]
+    choice = choose_form("sigma", datasets, tests=2)
+    assert choice.form is fits.QUADRATURE
+    assert choice.passed, choice.checks
+
+
+def falling_sigma(seed, name):
+    """Quadrature-ramp truth whose sigma at 250 fF falls from 14.5 ps to 13.3 ps by 5 ns, with 3% noise."""
+    form, coefficients = RAMP_TRUTHS["quadrature-ramp"]
+    return ramp_dataset(form, coefficients, 0.03, seed, name)
+
+
+@pytest.mark.parametrize("forms", [(fits.QUADRATURE, fits.QUADRATURE_RAMP), (fits.QUADRATURE_RAMP, fits.QUADRATURE)])
+def test_choose_form_takes_quadrature_ramp_where_quadrature_misses_a_falling_sigma(forms):
+    datasets = [falling_sigma(21, "nand3_2/A/rise"), falling_sigma(22, "nand3_2/A/fall")]
+    choice = choose_form("sigma", datasets, tests=2, forms=forms)
+    assert choice.form is fits.QUADRATURE_RAMP and choice.passed, choice.checks
+    assert choose_form("sigma", datasets, tests=2, forms=[fits.QUADRATURE]).misses == ("nand3_2/A/rise",)
+
+
+@pytest.mark.parametrize("seed", [
+    21,
+    pytest.param(22, marks=pytest.mark.xfail(strict=True, reason="the calibrated sigma check passes quadrature "
+                                                                 "at 50.9 on 18 degrees of freedom, p 0.009 against "
+                                                                 "0.005")),
+])
+def test_quadrature_misses_a_falling_sigma(seed):
+    assert not residual_check(fits.QUADRATURE.fit(falling_sigma(seed, "falling")), 2).passed
+
+
+@pytest.mark.parametrize("forms", [(fits.QUADRATURE, fits.QUADRATURE_POWER), (fits.QUADRATURE_POWER, fits.QUADRATURE)])
+def test_choose_form_keeps_quadrature_over_a_passing_power_form(forms):
+    datasets = [bending_sigma(1), dataclasses.replace(bending_sigma(2), name="bending-2")]
+    choice = choose_form("sigma", datasets, tests=2, forms=forms)
+    assert choice.form is fits.QUADRATURE and choice.passed
+    assert all(residual_check(fits.QUADRATURE_POWER.fit(data), 2).passed for data in datasets)
+
+
+# Garbled inputs
+
+@pytest.mark.parametrize("change", [
+    {"values": np.r_[np.full(POINTS - 1, 0.5), np.nan]},
+    {"values": np.full(POINTS - 1, 0.5)},
+    {"errors": np.full(POINTS + 1, 0.1)},
+    {"errors": np.r_[np.full(POINTS - 1, 0.1), 0.0]},
+    {"errors": np.r_[np.full(POINTS - 1, 0.1), -0.1]},
+    {"slews": np.r_[GRID_SLEWS[:-1], np.inf]},
+    {"slews": np.r_[GRID_SLEWS[:-1], 0.0]},
+    {"loads": np.r_[GRID_LOADS[:-1], -1e-15]},
+    {"slews": [], "loads": [], "values": [], "errors": []},
+    {"figure": "kurtosis"},
+    {"values": ["a"] * POINTS},
+])
+def test_garbled_datasets_raise(change):
+    fields = {"name": "garbled", "figure": "skewness", "slews": GRID_SLEWS, "loads": GRID_LOADS,
+              "values": np.full(POINTS, 0.5), "errors": np.full(POINTS, 0.1)} | change
+    with pytest.raises(FitError):
+        Dataset(**fields)
+
+
+@pytest.mark.parametrize("value", [0.0, -1e-12])
+def test_sigma_dataset_refuses_a_sigma_that_is_not_positive(value):
+    values = np.r_[np.full(POINTS - 1, 1e-12), value]
+    with pytest.raises(FitError):
+        Dataset("sigma", "sigma", GRID_SLEWS, GRID_LOADS, values, np.full(POINTS, 1e-13))
+
+
+def test_form_refuses_another_figure_and_too_few_points():
+    skewness = flat_dataset(np.linspace(0.5, 0.9, POINTS))
+    with pytest.raises(FitError):
+        fits.QUADRATURE.fit(skewness)
+    with pytest.raises(FitError):
+        fits.QUADRATIC.fit(flat_dataset(np.linspace(0.5, 0.9, 6)))
+    assert fits.QUADRATIC.fit(curved_skewness("seven", 0.0, 9)).coefficients.shape == (6,)
+
+
+def test_evaluation_refuses_points_outside_the_fitted_span_or_not_finite():
+    fit = fits.QUADRATURE.fit(bending_sigma(1))
+    assert fit.at(SLEWS[-1], LOADS[0]) > 0 and fit.at(SLEWS[0], LOADS[-1]) > 0
+    for slew, load in ((SLEWS[-1] * 1.01, LOADS[0]), (SLEWS[0] * 0.99, LOADS[0]), (SLEWS[0], LOADS[-1] * 1.01),
+                       (np.nan, LOADS[0]), (SLEWS[0], np.inf)):
+        with pytest.raises(FitError):
+            fit.at(slew, load)
+
+
+@pytest.mark.parametrize("datasets, figure", [
+    ([], "skewness"),
+    ([curved_skewness("same", 0.0, 1), curved_skewness("same", 0.0, 2)], "skewness"),
+    ([curved_skewness("skewness", 0.0, 1)], "sigma"),
+    ([curved_skewness("skewness", 0.0, 1)], "spread"),
+])
+def test_choose_form_refuses_bad_datasets(datasets, figure):
+    with pytest.raises(FitError):
+        choose_form(figure, datasets, tests=1)
+
+
+def test_dataset_of_refuses_bad_points():
+    with pytest.raises(FitError):
+        fits.dataset_of("state", "skewness", "delay", GRID_SLEWS, GRID_LOADS, [])
+    with pytest.raises(FitError):
+        fits.dataset_of("state", "skewness", "power", GRID_SLEWS, GRID_LOADS, synthetic_points(1, 1.0)[:1])
+
+
+# Held-out probe
+
+HELD_OUT_CORNER = "tt_025C_1v80"
+HELD_OUT_TRIALS = 20
+
+
+def held_out_folder(folder, states=("A",)):
+    """Moments of inv_8 state A from the synthetic points, and a held-out row of each edge for each of the states."""
+    rows = []
+    for edge, seed in (("rise", 700), ("fall", 701)):
+        for number, point in enumerate(synthetic_points(seed, 1.0)):
+            rows.append(moments.raw_row("inv_8", "A", edge, number // len(LOADS), number % len(LOADS),
+                                        float(GRID_SLEWS[number]), float(GRID_LOADS[number]), point, "probe"))
+    moments.write(moments.path_for(folder, HELD_OUT_CORNER), HELD_OUT_CORNER, rows)
+
+    # Held-out point between the fifth and sixth slews
+    slew, load = math.sqrt(SLEWS[4] * SLEWS[5]), float(LOADS[1])
+    nominal_delay = 30e-12 + 1e-12 * load / 1e-15 + 0.2 * slew
+    nominal_slew = 40e-12 + 3e-12 * load / 1e-15 + 0.3 * slew
+    sigma = float(true_sigma(slew, load))
+    held = []
+    for state in states:
+        for edge in ("rise", "fall"):
+            row = dict(corner=HELD_OUT_CORNER, cell="inv_8", state=state, edge=edge, input_slew=slew, load=load, samples=4000,
+                       nominal_delay=nominal_delay, nominal_slew=nominal_slew, run="probe")
+            for quantity, mean in (("delay", nominal_delay), ("slew", nominal_slew)):
+                row |= {f"mean_{quantity}": mean, f"sigma_{quantity}": sigma, f"skewness_{quantity}": 1.0,
+                        f"skewness_low_{quantity}": 0.9, f"skewness_high_{quantity}": 1.1}
+            held.append(row)
+    montecarlo.write_table(Path(folder) / "held_out.csv", montecarlo.HELD_OUT_GENERATOR, montecarlo.HELD_OUT_COLUMNS, held,
+                           ("corner", "cell", "state", "edge"))
+
+
+def test_held_out_probe_gives_probabilities_and_catches_a_thin_design(tmp_path):
+    probe = load_probe()
+    held_out_folder(tmp_path)
+    found = probe.comparisons(tmp_path)
+    assert [(comparison.state, comparison.edge) for comparison in found] == [("A", "fall"), ("A", "rise")]
+
+    default = probe.false_failures(found, trials=HELD_OUT_TRIALS, seed=5)
+    thin = probe.false_failures(found, trials=HELD_OUT_TRIALS, samples=20, seed=5)
+    assert all(0 <= share <= 1 and 0 <= error <= 0.5 for share, error in default + thin)
+    whole, thin_whole = probe.whole_set(default)[0], probe.whole_set(thin)[0]
+    assert 0 <= whole <= 1 and 0 <= thin_whole <= 1
+
+    # At 20 trials the thin design's whole-set figure, about 0.45, carries an error of about 0.12.
+    assert thin_whole >= whole + 0.1, f"20 samples a point fail {thin_whole:.2f} of sets against {whole:.2f} at 200"
+    assert probe.whole_set([(0.01, 0.0)] * 12)[0] == pytest.approx(1 - 0.99 ** 12)
+
+
+def test_held_out_probe_refuses_a_missing_table_or_a_state_without_rows(tmp_path):
+    probe = load_probe()
+    with pytest.raises(montecarlo.MonteCarloError, match="missing"):
+        probe.comparisons(tmp_path)
+    held_out_folder(tmp_path, states=("A", "B"))
+    with pytest.raises(probe.ProbeError, match="no raw rows"):
+        probe.comparisons(tmp_path)
+    with pytest.raises(probe.ProbeError):
+        probe.false_failures([], trials=1)
+
+
+# Gradients of every sigma form against finite differences
+
+@pytest.mark.parametrize("form", [form for form in fits.FORMS["sigma"] if hasattr(form, "log_gradient")],
+                         ids=lambda form: form.name)
+def test_sigma_form_gradient_matches_finite_differences(form):
+    slews = np.array([0.02e-9, 0.5e-9, 3e-9, 15e-9])
+    loads = np.array([0.5e-15, 20e-15, 5e-15, 200e-15])
+    # With the power, k is the ramp sigma at 1 ns
+    named = {"a": 2e-12, "b": 0.05e-12 / 1e-15, "m": -0.2e-12 / 1e-9, "n": 0.001e-12 / 1e-24, "k": 3e-12,
+             "q": 0.01e-12 / 1e-15, "p": 0.8, "r": 0.1}
+    if not getattr(form, "power", False):
+        named["k"] = 3e-12 / 1e-9
+    names = getattr(form, "names", ("a", "b", "k", "m")[:form.parameters])
+    coefficients = np.array([named[name] for name in names])
+    analytic = form.gradient(slews, loads, coefficients)
+    for column in range(len(coefficients)):
+        step = np.zeros_like(coefficients)
+        step[column] = 1e-6 * abs(coefficients[column])
+        numeric = (form.evaluate(slews, loads, coefficients + step) - form.evaluate(slews, loads, coefficients - step)) / (2 * step[column])
+        assert analytic[:, column] == pytest.approx(numeric, rel=1e-5), names[column]
+
+
+def test_power_load_form_recovers_a_slew_term_that_grows_with_load():
+    slews, loads = [grid.ravel() for grid in np.meshgrid(np.geomspace(0.01e-9, 1.5e-9, 9), [0.5e-15, 14e-15, 390e-15], indexing="ij")]
+    truth = np.array([0.1e-12, 0.006e-12 / 1e-15, 0.0, 7.8e-12, 0.014e-12 / 1e-15, 0.85])
+    values = fits.QUADRATURE_POWER_LOAD.evaluate(slews, loads, truth)
+    data = fits.Dataset("exact", "sigma", slews, loads, values, 0.05 * values)
+    fit = fits.QUADRATURE_POWER_LOAD.fit(data)
+    assert fit.fitted == pytest.approx(values, rel=1e-4)
+    assert fits.QUADRATURE_POWER.fit(data).fitted != pytest.approx(values, rel=0.02)
