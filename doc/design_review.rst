@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds each finding of the design review of the plan (R1 to R12), each case of the second review (S1 to S3) and each finding of the review of the revised plan (D1 to D7), with the fix and the test or run that covers it. A part that is not built yet names the issue part that will build it and stands on ``signoff/pending``. The second table reviews the driver waveform and pin capacitance work, which changed the decks, and the third the eight-cell library with its committed grids and CI sample.
+The first table holds each finding of the design review of the plan (R1 to R12), each case of the second review (S1 to S3) and each finding of the review of the revised plan (D1 to D7), with the fix and the test or run that covers it. A part that is not built yet names the issue part that will build it and stands on ``signoff/pending``. The second table reviews the driver waveform and pin capacitance work, which changed the decks, the third the eight-cell library with its committed grids and CI sample, and the fourth the Monte Carlo tables.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The first table holds each finding of the design review of the plan (R1 to R12),
      - Path sigma was held to a bound from the path samples alone, while the table sigmas carry their own sampling noise.
      - high
      - Smooth per-arc fits and a joint bootstrap bound.
-     - not yet built; Monte Carlo tables and path Monte Carlo issues
+     - fits and their residual gate built, ``make montecarlo`` (``heskew montecarlo-check``); the joint bootstrap bound is not yet built, path Monte Carlo issue
    * - R3
      - The planted fault "nominal instead of mean slew" moves a 0.9 V path mean by only 1 to 2%.
      - high
@@ -36,7 +36,7 @@ The first table holds each finding of the design review of the plan (R1 to R12),
      - CI held a 50-sample rerun to the 100-sample committed moments, which share half their samples.
      - high
      - CI reruns exactly the committed decks and requires reproduction within 1% or 0.5 ps.
-     - not yet built; Monte Carlo tables issue
+     - ``make montecarlo`` runs the 33 committed first blocks of inv_8 at 0.9 V again, ``tests/test_montecarlo.py`` (departure just inside and past 1% and 0.5 ps, the larger in either order, missing and garbled figures)
    * - R6
      - Large decks need gigabytes and hours to load, and the full library read costs 6.7 s a deck.
      - high
@@ -76,7 +76,7 @@ The first table holds each finding of the design review of the plan (R1 to R12),
      - Slew coupling reaches the path variance but not the third cumulant. Four 0.9 V stages of skewness 0.9 with slew weights 1.2, 1.2, 1.2 and 1 have a path skewness of 0.45, and adding stage third cumulants alone gives 0.29, so the skew-corrected quantile is 0.21 sigma low. ``doc/probes/slew_third_cumulant.py`` gives these figures, and 0.23 against 0.13 at 16 stages. The case holds.
      - high
      - Store the joint third central moments of delay and output slew, propagate them with the covariance slopes, and add them to the path's third cumulant.
-     - not yet built; ``heskew-case:slew-third-cumulant`` on ``signoff/pending`` until the moments file and calculator carry it
+     - the moments file carries both joint moments, ``tests/test_hand_check.py`` recomputes them on one point; the calculator is not yet built, so ``heskew-case:slew-third-cumulant`` stays on ``signoff/pending``
    * - S2
      - ``make check`` reruns fixed decks but applies no timed-path gate, so a calculator change that moves path means by 8% would leave CI green. The case holds for the plan.
      - high
@@ -86,32 +86,32 @@ The first table holds each finding of the design review of the plan (R1 to R12),
      - Weighting the surface fits by each point's own bootstrap error biases skewness low, since a point that caught tail samples also gets a large error. In ``doc/probes/fit_weighting.py`` (49 points of 100 gamma samples of skewness 0.9, 40 arcs) the weighted mean was 0.73 and the equal-weight mean 0.84. The case holds.
      - high
      - Weight the grid points equally, or use errors smoothed over the arc, and test the fit on synthetic skewed samples with known moments.
-     - not yet built; ``heskew-case:fit-weighting`` on ``signoff/pending``
+     - every fit weights its points equally; ``tests/test_fits.py`` recovers gamma samples of known moments and finds a fit weighted by each point's error 0.10 low in skewness at a true 0.9, against 0.04 with equal weights
    * - D1
      - The nominal runner reruns a short-window point alone, and a DUT alone gets another mismatch draw, so the slowest Monte Carlo samples would be replaced and sigma left 10 to 20% low at 0.9 V.
      - high
      - Monte Carlo windows at twice the nominal figure, and a deck that needs more is rerun whole with only its second edge and stop moved.
-     - not yet built; Monte Carlo issue
+     - ``tests/test_montecarlo.py`` (a rerun with a window three times longer gave every first-edge delay bit for bit); run 2026-12-20-b needed no rerun in 3,840 blocks, the longest need 1.58 times the nominal
    * - D2
      - A quadratic in log slew through five Monte Carlo slews missed inv_8's rising sigma at 0.9 V by up to 28%.
      - high
      - At least 7 slews by 3 loads, a form chosen by its residuals on every arc state, and a residual test in CI.
-     - not yet built; Monte Carlo issue
+     - every grid slew by three loads; ``make montecarlo`` repeats the form study, applies the residual gate and the held-out gate at the point where each fit is weakest (table in ``doc/method.rst``)
    * - D3
      - The held-out sigma gate at 100 samples a point and 1,000 direct samples fails a correct fit in 2 to 9% of comparisons.
      - high
      - 200 samples a point, 4,000 direct samples and a computed false-failure probability of at most 5%.
-     - not yet built; Monte Carlo issue
+     - ``doc/probes/held_out_false_failure.py`` on the committed fits and held-out points (figure in ``doc/method.rst``), ``tests/test_fits.py``
    * - D4
      - A 0.2% rule for the engine study rejects the present settings, and a relative rule fails near zero delay.
      - medium
      - 1% or 0.1 ps against reltol=1e-5.
-     - not yet built; Monte Carlo issue
+     - ``python -m heskew.engine_study``, table in ``doc/method.rst``; only the present options meet the rule (0.98 of it at 0.9 V)
    * - D5
      - The joint bootstrap needs samples that only ``build/`` holds.
      - medium
      - Commit fit covariances or coefficient replicates and per-path bootstrap replicates.
-     - not yet built; Monte Carlo and path Monte Carlo issues
+     - ``moments/fits__CORNER.csv`` holds the covariance of every fit's coefficients; the path replicates and the bound recomputed in CI wait for path Monte Carlo
    * - D6
      - Path Monte Carlo at 1,000 samples at 1.2 and 1.8 V gives a degenerate tail interval.
      - medium
@@ -222,3 +222,50 @@ We went through the six new cells, the committed grids and the fixed sample that
      - low
      - None yet. Liberty can't express a delay that depends on another output's load, so the tables take the symmetric case. It stands on the pending list as a case.
      - ``doc/probes/other_output.py``
+
+
+Review of the Monte Carlo tables
+--------------------------------
+
+We went through the Monte Carlo engine, the fits and the gates for the cases they would get wrong, with the runs of inv_8 and nand3_2 and the synthetic tests that found them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - C1
+     - At 200 samples the bootstrap errors of skewed samples run low, so a plain chi-square of the residuals failed correct fits in 12% (sigma) to 66% (skewness) of synthetic trials at sample skewness 1.5.
+     - high
+     - The residual check uses a chi-square scaled to the simulated mean and variance of correct fits' statistics, per figure, at sample skewness 1.5. Heavier tails are not covered, and we saw a sample skewness of 4.7 on one slew point.
+     - ``doc/probes/residual_calibration.py``, ``tests/test_fits.py`` (a small rerun of the calibration, the limit just inside and past, each figure's own constants)
+   * - C2
+     - Seven Monte Carlo slews left the fits 13 to 21% off the held-out sigma at 1.8 V, where light-load sigma climbs by a factor of 70 to 90 over the slew range.
+     - high
+     - Every grid slew is a Monte Carlo slew, with three loads.
+     - held-out gate in ``make montecarlo``
+   * - C3
+     - The smallest form that passes the residual check, set for 1,440 fits, passed a delay sigma form that missed single points by three or four errors and a held-out sigma by 11%.
+     - high
+     - Among forms with the fewest misses we take the least Akaike criterion. It takes a larger form than the truth on exact-quadrature synthetic data.
+     - form study in ``make montecarlo``; ``tests/test_fits.py`` keeps the synthetic case as a listed miss
+   * - C4
+     - No form follows the output-slew sigma, which dips where load and slew terms cancel, and at 1.8 V light loads sits at 0.01 to 0.7 ps, at or under the 0.1 ps that our engine settings resolve.
+     - medium
+     - None found. Ten arc states stand on the pending list as ``heskew-fit`` rows, and the moments file leaves out their fitted slew figures.
+     - residual gate in ``make montecarlo``
+   * - C5
+     - A mean-shift relative to the nominal delay is undefined where the 1.8 V delay of slow inputs into light loads crosses zero.
+     - medium
+     - The relative mean-shift is taken against abs(nominal delay) + nominal output slew.
+     - ``tests/test_tables.py`` (fitted mean as the nominal less the fitted shift)
+   * - C6
+     - Two held-out points, nand3_2 at 1.8 V and inv_8 at 1.2 V, were seen before the last choice of form, and nand3_2 passes at 0.98 of its allowance.
+     - medium
+     - None. ``doc/method.rst`` says so beside the results, and the other four points were new to every choice.
+     - held-out table in ``doc/method.rst``
+

@@ -109,7 +109,8 @@ def state_fits_of(folder, corner):
 
 
 def residual_gate(folder, corners, pending_path):
-    """Every fit passes its residual check, or its arc state is listed by name. A listed state that passes is stale."""
+    """Every fit passes its residual check, or its arc state is listed by name. A listed state whose fits all pass is stale.
+    A listed state with no moments is one whose Monte Carlo run failed, which the run itself holds to the list."""
     listed = listed_fits(pending_path)
     lines, failed = [], []
     fits_by_corner = {}
@@ -126,9 +127,6 @@ def residual_gate(folder, corners, pending_path):
                 failed.append(f"{cell} {state} {corner}: listed in the pending list but every fit passes")
             lines.append(f"{cell} {state} {corner}: {len(fitted) - len(misses)} of {len(fitted)} fits within their residual limit"
                          + (f", past it: {'; '.join(misses)}" if misses else ""))
-    stale = [line for (cell, corner, state), line in listed.items()
-             if corner in corners and (cell, state) not in fits_by_corner.get(corner, {})]
-    failed += [f"listed but has no moments: {line}" for line in stale]
     return lines, failed, fits_by_corner
 
 

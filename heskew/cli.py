@@ -88,9 +88,13 @@ def montecarlo_command(arguments):
     corners = arguments.corners or list(flow.DEFAULT_CORNERS)
     failures = montecarlo.campaign(kit, corners, cells, flow.read_grids(arguments.grids), arguments.committed, arguments.build,
                                    arguments.moments, arguments.run, arguments.workers, not arguments.no_held_out)
-    for (corner, cell, state), reasons in failures.items():
-        print(f"heskew: {cell} {state} at {corner} failed: {'; '.join(reasons)}", file=sys.stderr)
-    return 1 if failures else 0
+    listed = accuracy.listed_fits(arguments.pending)
+    unlisted = [f"heskew-fit:{cell}/{corner}/{state}  no moments, {'; '.join(reasons)}"
+                for (corner, cell, state), reasons in failures.items() if (cell, corner, state) not in listed]
+    if unlisted:
+        print("heskew: Monte Carlo states left out but not on the pending list:\n" + "\n".join(unlisted), file=sys.stderr)
+        return 1
+    return 0
 
 
 def montecarlo_check(arguments):

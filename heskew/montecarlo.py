@@ -400,6 +400,11 @@ def rerun_rows(cell, points, run):
     return rows
 
 
+def describe(key):
+    state, slew, load, edge = key
+    return f"{state} at {slew * 1e9:.4g} ns, {load * 1e15:.4g} fF, {edge}"
+
+
 def rerun_departure(fresh, committed):
     """Largest departure of rerun figures from committed ones, as a share of the allowance of 1% or 0.5 ps, with the figure
     that gave it. A figure missing on either side is an error."""
@@ -413,7 +418,7 @@ def rerun_departure(fresh, committed):
                 raise MonteCarloError(f"{key} {name} is not a number")
             share = abs(found - expected) / max(RERUN_SHARE * abs(expected), RERUN_SECONDS)
             if share > worst[0] or not worst[1]:
-                worst = (share, f"{' '.join(map(str, key))} {name} {expected * 1e12:.3f} ps against {found * 1e12:.3f} ps")
+                worst = (share, f"{describe(key)} {name} {expected * 1e12:.3f} ps against {found * 1e12:.3f} ps")
     extra = set(fresh) - set(committed)
     if extra:
         raise MonteCarloError(f"the rerun has figures that were not committed: {sorted(extra)}")

@@ -43,3 +43,17 @@ def test_left_out_arc_state_must_be_listed(monkeypatch, tmp_path, capsys):
 def test_sample_needs_grids(tmp_path, capsys):
     status = cli.main(["--build", str(tmp_path), "characterize", "--sample", "decks/sample.toml"])
     assert status == 1 and "needs --grids" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("listed", [False, True])
+def test_monte_carlo_state_that_fails_must_be_listed(monkeypatch, tmp_path, capsys, listed):
+    from heskew import montecarlo
+
+    failures = {("tt_025C_0v90", "inv_8", "A-Y"): ["1.65 ns, 11.1 fF: 2 of 20 samples without a crossing after a rerun"]}
+    monkeypatch.setattr(montecarlo, "campaign", lambda *arguments, **options: failures)
+    pending = tmp_path / "pending"
+    pending.write_text("heskew-fit:inv_8/tt_025C_0v90/A-Y  no moments, samples without a crossing\n" if listed else "")
+    status = cli.main(["--pending", str(pending), "montecarlo", "--run", "trial", "--cells", "inv_8"])
+    assert status == (0 if listed else 1)
+    if not listed:
+        assert "heskew-fit:inv_8/tt_025C_0v90/A-Y  no moments" in capsys.readouterr().err

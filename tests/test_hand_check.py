@@ -1,0 +1,47 @@
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+import pytest
+from scipy import stats
+
+from heskew import moments
+
+ROOT = Path(__file__).resolve().parent.parent
+SAMPLES = ROOT / "tests" / "cases" / "montecarlo" / "inv_8_A-Y_tt_025C_0v90_samples.csv"
+
+
+@pytest.fixture(scope="module")
+def committed():
+    frame = moments.read(moments.path_for(ROOT / "moments", "tt_025C_0v90"))
+    return frame[(frame["cell"] == "inv_8") & (frame["state"] == "A-Y") & (frame["slew_index"] == 6) & (frame["load_index"] == 3)]
+
+
+@pytest.fixture(scope="module")
+def samples():
+    return pd.read_csv(SAMPLES, comment="#")
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_point_moments_agree_with_scipy_to_the_digits_written(committed, samples, edge):
+    row = committed[committed["edge"] == edge].iloc[0]
+    assert row["samples"] == len(samples) == 200
+    for quantity in ("delay", "slew"):
+        values = samples[f"{quantity}_{edge}"].to_numpy()
+        assert row[f"mean_{quantity}"] == pytest.approx(np.mean(values), rel=1e-8)
+        assert row[f"sigma_{quantity}"] == pytest.approx(stats.tstd(values), rel=1e-8)
+        assert row[f"skewness_{quantity}"] == pytest.approx(stats.skew(values, bias=False), rel=1e-7)
+        assert row[f"mean_shift_{quantity}"] == pytest.approx(row[f"nominal_{quantity}"] - np.mean(values), rel=1e-7)
+    delays, slews = samples[f"delay_{edge}"].to_numpy(), samples[f"slew_{edge}"].to_numpy()
+    assert row["covariance_delay_slew"] == pytest.approx(np.cov(delays, slews)[0, 1], rel=1e-8)
+    delay_deviations, slew_deviations = delays - delays.mean(), slews - slews.mean()
+    assert row["third_delay_delay_slew"] == pytest.approx(np.mean(delay_deviations ** 2 * slew_deviations), rel=1e-7)
+    assert row["third_delay_slew_slew"] == pytest.approx(np.mean(delay_deviations * slew_deviations ** 2), rel=1e-7)
+
+
+def test_the_other_edge_does_not_match(committed, samples):
+    """A swapped edge or a factor of two would show."""
+    rise = committed[committed["edge"] == "rise"].iloc[0]
+    assert abs(rise["mean_delay"] / samples["delay_fall"].mean() - 1) > 0.1
+    assert abs(rise["sigma_delay"] / stats.tstd(samples["delay_fall"]) - 1) > 0.01
+    assert rise["sigma_delay"] != pytest.approx(2 * stats.tstd(samples["delay_rise"]), rel=0.1)

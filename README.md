@@ -7,9 +7,11 @@ pip install -e '.[test]'
 make check
 ```
 
-The first line installs the package. The second is the project's test command, which `.ci/run` calls. It runs the unit tests and checks the pending list. Then it characterises a fixed sample of arc states afresh on the committed grids and writes `build/lib/heskew__CORNER.lib` for tt_025C_1v80, tt_025C_1v20 and tt_025C_0v90 from those tables and the committed ones. It maps a small adder onto each file with Yosys, holds OpenSTA on the fresh Liberty to the transistor-level probe paths, and runs the sign-off.
+The first line installs the package. The second is the project's test command, which `.ci/run` calls. It runs the unit tests and checks the pending list. It applies the Monte Carlo gates to the committed moments and runs a fixed set of committed Monte Carlo decks again. Then it characterises a fixed sample of arc states afresh on the committed grids and writes `build/lib/heskew__CORNER.lib` for tt_025C_1v80, tt_025C_1v20 and tt_025C_0v90 from those tables and the committed ones. It maps a small adder onto each file with Yosys, holds OpenSTA on the fresh Liberty to the transistor-level probe paths, and runs the sign-off.
 
 The full characterisation, `heskew characterize` (or `make characterize-full`), sizes and refines every grid of all eight cells. It took 16.9 minutes on eight cores from an empty cache, too long for CI, so its grids are committed in `lib/grids.toml` and its Liberty files in `lib/`. Every later run simulates exactly those grids, and the decks of the sample are the very decks of the full run, so `make check` writes the committed files again byte for byte.
+
+Monte Carlo tables come from 200 mismatch samples at every grid slew and three loads of each arc state, on the kit's `tt_mm` section, with each sample's deck seeded by a fixed function of cell, corner, point and sample. `heskew montecarlo` writes the moments of every point, fits of sigma, skewness and mean-shift over slew and load, and 4,000-sample held-out points, into `moments/`, and resumes from the states that folder holds. inv_8 and nand3_2 have them at all three corners. `doc/method.rst` gives the method and its figures.
 
 Every deck drives its input with one driver waveform, `decks/driver.toml`, scaled so that its 20 to 80% time is the table slew, and `signoff/heskew.toml` gives signoff the same points. Pin capacitance is the input charge up to the output's 50% crossing over the input's travel by then, at the middle of the grid. `doc/method.rst` gives the studies behind both.
 
@@ -33,19 +35,25 @@ The sign-off command `signoff run signoff/heskew.toml` ends with one verdict lin
 | `heskew characterize [--cells ...] [--corners ...]` | nominal delay, slew and pin capacitance with sizing and refinement, then the Liberty files and `build/grids.toml` |
 | `heskew characterize --grids lib/grids.toml [--sample decks/sample.toml]` | the same on the committed grids, for every arc state or for the sample, with the other states read from `lib/` (`--committed`) |
 | `heskew liberty` | the Liberty files again from `build/nominal/` |
+| `heskew montecarlo --run NAME [--cells ...] [--corners ...]` (`make montecarlo-full RUN=NAME`) | Monte Carlo samples of every arc state that `moments/` lacks, then the moments, fits and held-out files there |
+| `heskew montecarlo-check` (`make montecarlo`) | the form study, the residual and held-out gates on the committed moments, and the committed inv_8 decks at 0.9 V again |
+| `heskew montecarlo-samples ...` | raw samples of one Monte Carlo point as CSV, which made `tests/cases/montecarlo/` |
+| `python -m heskew.engine_study` | engine settings against a `reltol=1e-5` reference on every cell at both ends of its grid |
 | `heskew paths [--liberty FOLDER] [--shape FILE\|ramp]` | OpenSTA against the transistor-level probe paths of `tests/cases/paths/` at every corner; fails past 10% |
 | `python -m heskew.study waveform\|choose\|capacitance` | the driver waveform and pin capacitance studies, into `build/study/` |
 | `python -m heskew.mapping [LIB ...]` (`make mapping`) | maps `tests/cases/mapping/adder.v` onto each Liberty file with `abc -liberty` and proves it equal to the RTL |
-| `make check` | unit tests, the pending-list gate check, the sampled characterisation, mapping, probe paths and sign-off |
+| `make check` | unit tests, the pending-list gate check, the Monte Carlo gates and reruns, the sampled characterisation, mapping, probe paths and sign-off |
 | `make characterize-full`, then copy `build/lib/*.lib` to `lib/` and `build/grids.toml` to `lib/grids.toml` | refreshes the committed grids and Liberty files that sign-off holds the build to |
 
 `--models full` runs the decks on the whole library section instead of the run-time model subset. `--workers N` caps the pool, which is otherwise sized by cores and free memory.
 
-An accuracy gate never stands on the pending list. `make gates` fails when a row names one, either signoff's kit median (`heskew:reference`, or `heskew-VARIANT:reference` for a variant) or one of our own gates (`heskew-gate:...`, such as `heskew-gate:path-opensta` for the probe paths).
+An accuracy gate never stands on the pending list. `make gates` fails when a row names one, either signoff's kit median (`heskew:reference`, or `heskew-VARIANT:reference` for a variant) or one of our own gates (`heskew-gate:...`, such as `heskew-gate:path-opensta` for the probe paths and `heskew-gate:held-out` for the held-out points).
 
 ## Arcs that miss
 
 An arc state whose model misses is left out of the written library and listed on `signoff/pending` by name, with its measured error, as `heskew-arc:CELL/CORNER/ARC` followed by the reason, for example `heskew-arc:nand3_2/tt_025C_0v90/A-Y-B1C1`. `heskew liberty` leaves every listed state out. `heskew characterize` fails when its own run leaves a state out that the list does not name. A pin whose every state misses keeps its capacitance and loses its arcs. A cell that can't be characterised at a corner at all is left out of that corner's file, and the run fails unless the list names it as `heskew:liberty:CELL/CORNER/present`.
+
+A Monte Carlo arc state whose fits miss their residual limit stands on the list as `heskew-fit:CELL/CORNER/ARC` with the statistics that missed. The moments file leaves out its fitted delay or slew figures, whichever missed, and `make montecarlo` fails on a miss that the list does not name and on a listed state whose fits all pass.
 
 ## Layout
 
@@ -56,7 +64,8 @@ An arc state whose model misses is left out of the written library and listed on
 | `sta/` | Tcl for OpenSTA |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `lib/` | committed Liberty files and grids, written by the full characterisation |
-| `tests/` | pytest tests, with `tests/cases/` for inputs we write (the probe paths in `tests/cases/paths/`, the mapping design and a small hand-written library in `tests/cases/mapping/`) and `tests/fixtures/` for files from elsewhere |
+| `moments/` | committed moments, fits, held-out points and rerun figures, written by `heskew montecarlo` with the run's name |
+| `tests/` | pytest tests, with `tests/cases/` for inputs we write (the probe paths in `tests/cases/paths/`, the mapping design and a small hand-written library in `tests/cases/mapping/`, and the raw samples of one Monte Carlo point in `tests/cases/montecarlo/`) and `tests/fixtures/` for files from elsewhere |
 | `doc/` | method and design review |
 | `doc/probes/` | short probe scripts whose figures the documents cite |
 | `build/` | everything generated, ignored by git |
