@@ -1,7 +1,7 @@
-Nominal characterisation method
-===============================
+Characterisation method
+=======================
 
-Heskew builds nominal NLDM tables from its own ngspice runs on the kit's cell netlists and holds them to transistor-level paths through OpenSTA. It characterises the six cells of the specification and two mapping cells, nand2_1 and buf_1, that Yosys needs. This page describes the chain as it stands, with the figures measured on it. Monte Carlo tables, the path calculator and path Monte Carlo are not built yet and stand on ``signoff/pending``.
+Heskew builds nominal NLDM tables and Monte Carlo moments from its own ngspice runs on the kit's cell netlists and holds the nominal tables to transistor-level paths through OpenSTA. It characterises the six cells of the specification and two mapping cells, nand2_1 and buf_1, that Yosys needs. This page describes the chain as it stands, with the figures measured on it. Monte Carlo tables exist for inv_8 and nand3_2. The tables of the other cells, the LVF groups in Liberty, the path calculator and path Monte Carlo are not built yet and stand on ``signoff/pending``.
 
 Design
 ------
@@ -744,6 +744,249 @@ signoff writes every compared entry to ``models/reference.tt_025C_1v80.csv`` und
      - -5.6
 
 All cells but nand2_1 come out faster than the kit. We simulate the kit's schematic netlists without layout parasitics, which is signoff's plain case, so a cell with long internal wiring such as fa_1 should come out fastest. We have not checked that this accounts for fa_1's 23%.
+
+Monte Carlo tables
+------------------
+
+A sample is one draw of the kit's mismatch. Monte Carlo decks read the run-time subset of the ``tt_mm`` section, where ngspice draws every transistor's mismatch while it parses the deck, so each DUT instance carries its own draw. A deck holds a block of up to 20 samples of one arc state at one table point, each DUT with the driver waveform, side inputs and loads of the nominal decks. Its seed is the first eight bytes of the SHA-256 of the cell, the corner, the deck's part (its purpose, arc state, slew and load) and the index of its first sample, written into the deck as ``.options seed=N``. Any deck can therefore be run alone and gives the same figures. Held-out runs have a purpose of their own and so draw other seeds.
+
+``heskew montecarlo --run NAME`` runs 200 samples at every slew of the committed grid and at three of its loads, both ends and the one nearest the geometric middle. It goes arc state by arc state and writes the moments and fits files after each state, so a run that stops keeps what it finished and a later run takes up the states that ``moments/`` does not hold. Samples stay in ``build/montecarlo``.
+
+Our first run took seven slews, the ends and the five nearest a geometric spread. Its fits missed the held-out sigma at 1.8 V by up to 21% (inv_8 rising at 1.075 ns and 0.5 fF), where the sigma of light loads climbs by a factor of 70 over the slew range. Every grid slew gives the fits the points that they need there, and at 0.05 to 0.09 core-seconds a sample it costs little.
+
+Windows and reruns
+~~~~~~~~~~~~~~~~~~
+
+Each edge of a Monte Carlo deck is followed by twice the settling time that the committed nominal tables give at its point. The print step, which ngspice also takes as its largest step, stays that of this first window. A block where a sample needs more time, or where a sample did not cross, runs again whole with only its second edge and stop time moved, at 1.25 times the longest need, or four times the window when a crossing was missing. Every DUT keeps its place and so its draw. A second miss fails the point, keeps the arc state out of the tables and must stand on the pending list by name.
+
+In run 2026-12-20-b none of the 3,840 blocks of inv_8 and nand3_2 needed a rerun. The longest need of any sample was 1.58 times its nominal settling time (nand3_2 B falling at 0.9 V, 0.18 ns and 6.3 fF). ``tests/test_montecarlo.py`` reruns a 20-sample inv_8 deck at 0.9 V with a window three times longer. Every first-edge delay came out bit for bit the same and the second-edge delays moved by at most 0.019%.
+
+The nominal figures of a point come from its first block's final deck, run again with the kit's mismatch switch ``MC_MM_SWITCH`` at 0, so they share the settings and windows of the samples. A test runs such a deck and the same deck on the ``tt`` section, and requires every DUT to agree and both to agree within one part in a billion.
+
+Moments
+~~~~~~~
+
+For each arc state, output edge and point we keep the nominal delay and slew, the mean, standard deviation (n - 1) and adjusted Fisher-Pearson skewness of delay and of output slew, the mean-shift (nominal less mean, as the lead document defines it), the covariance of delay and output slew, the joint third central moments E[dD dD dS] and E[dD dS dS], the sample count and the count of failed samples, which is zero in every committed row. Bootstrap standard errors of mean, sigma and skewness come from 1,000 resamples with a fixed seed, and delay and slew share each resample. ``tests/test_hand_check.py`` recomputes one point of inv_8 at 0.9 V (1.65 ns, 11.1 fF) from its 200 committed samples with scipy and numpy, and agrees with the moments file to the nine digits that it keeps.
+
+Fits
+~~~~
+
+Per arc state, output edge and quantity (delay or output slew) we fit sigma, skewness and the relative mean-shift over slew and load, with every Monte Carlo point weighted equally. A fit weighted by each point's own bootstrap error took skewness 0.10 low at a true 0.9 in our synthetic test, against 0.04 low with equal weights. The mean-shift is taken relative to abs(nominal delay) + nominal output slew for delay and to the nominal slew for slew, because at 1.8 V the delay of slow inputs into light loads crosses zero (31 negative entries in the committed Liberty file). Sigma forms are fitted in ln sigma, the others by ordinary least squares. The fits are evaluated at every point of the nominal grid. The fitted mean is the nominal table less the fitted mean-shift.
+
+The sigma forms build a variance from a load term and a slew term. The richest, quadrature-power-tilt, is sigma^2 = (a + b C + m s)^2 + ((k + q C) (s / 1 ns)^(p + r ln(C / 1 fF)))^2. Its load term follows the drive through the load, and its slew term the threshold shift seen through a finite input ramp, growing with load and bending with it. The smaller forms drop q, r, p or m. Skewness and relative mean-shift take polynomials in x = ln(s / 1 ns) and y = ln(C / 1 fF), from a constant to a full quadratic.
+
+A fit passes its residual check when the sum of its squared residuals over the bootstrap errors is within a scaled chi-square at a level of 0.01 over the 1,440 fits of the planned library (40 arc states, two edges, six figures, three corners). The scaling matters. At 200 samples the bootstrap errors of skewed samples run low, so a correct fit's statistic runs 1.3 to 2.4 times its degrees of freedom. ``doc/probes/residual_calibration.py`` (seed 61, 4,000 trials at sample skewness 1.5) gives the inflation and dispersion of each figure, and we match the scaled chi-square to both. Samples with heavier tails than skewness 1.5 are not covered, and one slew point of nand3_2 at 0.9 V had a sample skewness of 4.7.
+
+Each figure takes the form with the fewest residual misses over every arc state, and among those the least Akaike criterion, the sum of the scaled statistics plus twice the coefficients of every fit. We first took the smallest form that passes. That passed quadrature-ramp for delay sigma, which missed the held-out sigma of nand3_2 at 1.8 V by 11%. Its residuals had shown the miss, three and four errors at single points, but the check, set for 1,440 fits, passes such a fit. Akaike's criterion weighs those residuals. On exact-quadrature synthetic data it took a larger form than the truth on both of our test seeds, which costs the fitted sigma some spread. ``make check`` runs the study below again on the committed moments and fails when ``heskew/tables.py`` holds other forms than it chooses.
+
+.. list-table:: Form study on run 2026-12-20-b, 24 datasets a figure (inv_8 and nand3_2, two edges, three corners)
+   :header-rows: 1
+
+   * - Figure
+     - Chosen form
+     - Coefficients
+     - Within the limit
+     - Statistic over freedom, median and largest
+   * - delay sigma
+     - quadrature-power-tilt
+     - 7
+     - 24
+     - 1.27, 2.58
+   * - delay skewness
+     - plane
+     - 3
+     - 24
+     - 1.34, 1.86
+   * - delay mean-shift
+     - quadratic
+     - 6
+     - 24
+     - 1.17, 4.56
+   * - slew sigma
+     - quadrature-power-tilt
+     - 7
+     - 11
+     - 5.91, 116.2
+   * - slew skewness
+     - constant
+     - 1
+     - 24
+     - 2.03, 6.39
+   * - slew mean-shift
+     - quadratic
+     - 6
+     - 19
+     - 3.00, 35.4
+
+Every delay fit passes. The output-slew sigma has structure that none of our forms follows. It dips where the input slew comes close to the output transition, as a load term and a slew term cancel, and at 1.8 V its light-load values are 0.01 to 0.7 ps, under our engine settings' resolution. Ten of the twelve arc states miss on a slew fit, which stand on the pending list as ``heskew-fit`` rows, and the moments file leaves out their fitted slew figures and keeps their fitted delay figures. ``make check`` fails a miss that the list does not name and a listed state whose fits all pass.
+
+Held-out points
+~~~~~~~~~~~~~~~
+
+The first arc state of each cell (inv_8 A, nand3_2 A with B and C high) gets one held-out point at every corner. The point lies in the slew interval between Monte Carlo slews and at the Monte Carlo load where the delay sigma fit misses its raw points by the most bootstrap errors, at the interval's geometric middle, since every grid slew is a Monte Carlo slew. It gets 4,000 samples with its own seeds and a nominal run of its own deck. The gate holds the fitted mean (that nominal less the fitted mean-shift) within 5% or 2 ps of the direct mean and the fitted sigma within 10% of the direct sigma, on both edges. ``make check`` applies it to the committed figures and fails on a miss.
+
+.. list-table:: Held-out points of run 2026-12-20-b, fitted against direct
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Point
+     - Edge
+     - Mean
+     - Sigma
+     - Skewness, fitted and direct with its 95% interval
+   * - inv_8
+     - 1.8 V
+     - 0.749 ns, 14.0 fF
+     - fall, rise
+     - +0.57%, +0.08%
+     - -5.7%, +6.4%
+     - -0.02 and 0.02 [-0.06, 0.09], 0.10 and 0.05 [-0.02, 0.12]
+   * - nand3_2
+     - 1.8 V
+     - 0.551 ns, 9.49 fF
+     - fall, rise
+     - +0.04%, +0.17%
+     - -9.8%, +5.1%
+     - 0.10 and 0.08 [0.00, 0.15], 0.08 and 0.01 [-0.07, 0.09]
+   * - inv_8
+     - 1.2 V
+     - 1.22 ns, 480 fF
+     - fall, rise
+     - +0.09%, -0.02%
+     - -3.7%, +0.3%
+     - 0.07 and 0.07 [-0.01, 0.14], 0.02 and 0.03 [-0.04, 0.10]
+   * - nand3_2
+     - 1.2 V
+     - 0.0447 ns, 169 fF
+     - fall, rise
+     - -0.07%, -0.18%
+     - +0.8%, +1.8%
+     - 0.38 and 0.29 [0.20, 0.40], 0.21 and 0.15 [0.07, 0.23]
+   * - inv_8
+     - 0.9 V
+     - 0.257 ns, 0.5 fF
+     - fall, rise
+     - -0.12%, -0.07%
+     - -3.7%, +0.7%
+     - 0.08 and 0.21 [0.13, 0.30], 0.16 and 0.18 [0.11, 0.26]
+   * - nand3_2
+     - 0.9 V
+     - 12.2 ns, 78.6 fF
+     - fall, rise
+     - -0.09%, +0.14%
+     - -0.9%, -3.0%
+     - 0.30 and 0.25 [0.17, 0.33], 0.39 and 0.52 [0.42, 0.62]
+
+All twelve comparisons pass. The fitted skewness lies outside the direct figure's interval on two of them (inv_8 falling and nand3_2 rising, both at 0.9 V).
+
+These points are not all unseen. The first run (seven slews, quadrature-ramp) missed the sigma at 1.8 V by 13 to 21% on both cells at 1.075 ns and 0.5 fF. The second run (every slew, quadrature-power-load) missed it by 11.2% on inv_8 falling at 0.0152 ns and 0.5 fF and by 11.0% on nand3_2 falling at 0.551 ns and 9.49 fF. We then added the tilt form and chose forms by Akaike's criterion. The rule then placed four of the six points elsewhere, and those got new runs that no choice saw. The points of nand3_2 at 1.8 V and inv_8 at 1.2 V stayed where they were, so their direct figures were seen before the last choice of form, and nand3_2 at 1.8 V passes at 0.98 of its allowance.
+
+A correct fit can fail the gate by chance, and with fixed seeds such a failure would stay. ``doc/probes/held_out_false_failure.py`` takes each state's fitted surfaces as the truth, draws 200 gamma samples with the fitted mean, sigma and skewness at every Monte Carlo point and 4,000 at the held-out point, fits with our forms and applies the gate. Over 800 trials a comparison (seed 31, 1,364 s on one core) the twelve comparisons fail together with a probability of 0.014 (binomial error 0.004), under the 5% that the design allows. nand3_2 at 0.9 V contributes most, 0.009 falling and 0.004 rising. The probe counts only sampling error, not a form that misses the truth.
+
+Cost
+~~~~
+
+We measured the cost with a second run of run 2026-12-20-b's decks from an empty cache (``heskew --build`` on a fresh folder, six workers beside other jobs on eight cores). It gave the same residual statistics. Times are the runner's load and run seconds summed over every deck, with the nominal decks of each point included.
+
+.. list-table:: Monte Carlo cost, 200 samples a point
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Points a state
+     - Arc states
+     - Core-seconds
+     - Core-seconds a sample
+   * - inv_8
+     - 1.8 V
+     - 39
+     - 1
+     - 676
+     - 0.087
+   * - inv_8
+     - 1.2 V
+     - 33
+     - 1
+     - 593
+     - 0.090
+   * - inv_8
+     - 0.9 V
+     - 33
+     - 1
+     - 500
+     - 0.076
+   * - nand3_2
+     - 1.8 V
+     - 36
+     - 3
+     - 1,509
+     - 0.070
+   * - nand3_2
+     - 1.2 V
+     - 27
+     - 3
+     - 1,015
+     - 0.063
+   * - nand3_2
+     - 0.9 V
+     - 30
+     - 3
+     - 1,132
+     - 0.063
+
+The tables took 5,425 core-seconds, 1.5 CPU-hours. A held-out point of 4,000 samples took 304 core-seconds on inv_8 at 1.8 V and 179 on nand3_2 at 1.2 V, so the twelve come to between 0.6 and 1.0 CPU-hours. A sample costs 5 to 6 ms a transistor, about a tenth of the 0.05 core-seconds that the plan budgeted, because a block of 20 DUTs loads once and steps together.
+
+Committed files
+~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Holds
+   * - ``moments/heskew__CORNER.csv``
+     - one row per cell, arc state, output edge and nominal grid point: grid indices, raw moments and bootstrap errors where simulated, and the nominal table, fitted sigma, skewness, mean-shift and mean everywhere, with the run in each raw row. A first line names the runs, so pandas reads it with ``comment="#"``
+   * - ``moments/fits__CORNER.csv``
+     - form, coefficients, coefficient covariance (a sandwich estimate from the bootstrap errors) and residual check of every fit
+   * - ``moments/held_out.csv``
+     - the direct figures of every held-out point, with the bootstrap interval of skewness
+   * - ``moments/rerun__tt_025C_0v90.csv``
+     - mean and sigma of delay and slew over the first block of every point of inv_8 at 0.9 V, with its final window
+
+``make check`` runs ``heskew montecarlo-check``. It repeats the form study, refits every state from the committed raw moments and holds the committed coefficients to the refit, applies the residual and held-out gates, and runs the 33 committed first blocks of inv_8 at 0.9 V again unchanged, 660 samples, which must reproduce their committed figures within 1% or 0.5 ps. A statistical bound would be wrong there, since the rerun shares its samples with the committed figures.
+
+Engine settings
+~~~~~~~~~~~~~~~
+
+Before the long runs we compared engine settings on every arc state of all eight cells at both ends of its grid (smallest slew and load, largest slew and load) at 0.9 and 1.8 V, four samples a point in Monte Carlo decks with their doubled windows, against a reference at ``reltol=1e-5``. A setting passes when every delay and slew of every sample lies within 1% or 0.1 ps of the reference, whichever is larger. ``python -m heskew.engine_study`` runs it.
+
+.. list-table:: Engine settings study, 320 samples a corner
+   :header-rows: 1
+
+   * - Setting
+     - Time against the present options, 0.9 V and 1.8 V
+     - Largest departure as a share of the rule, 0.9 V and 1.8 V
+   * - present, ``klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15``
+     - 1.00, 1.00 (39 and 33 core-seconds)
+     - 0.98, 0.63
+   * - gear with ``trtol=0.4``
+     - 0.83, 0.94
+     - 1.90, 1.26
+   * - gear with ``trtol=1``
+     - 0.78, 0.92
+     - 3.69, 2.56
+   * - gear with ``trtol=7``
+     - 0.70, 0.91
+     - 16.2, 9.8
+   * - ``klu`` alone (trapezoidal)
+     - 0.64, 0.92
+     - 143, 116
+   * - ngspice defaults
+     - 0.63, 1.04
+     - 143, 116
+
+The reference took 86 and 84 core-seconds. Only the present options meet the rule, so Monte Carlo keeps them. Their largest departure at 0.9 V was a21oi_1 B1 falling slew, 3,137.8 against 3,107.2 ps. The cheaper settings miss it on output slews, the trapezoidal ones on fa_1's SUM by a factor of two and more.
 
 CI time
 -------

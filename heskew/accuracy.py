@@ -132,7 +132,7 @@ def residual_gate(folder, corners, pending_path):
 
 def held_out_gate(folder, corners, fits_by_corner, cells):
     """Every cell with committed moments of its fixed state has a held-out run at every corner, within the unseen-point bounds."""
-    rows = montecarlo.read_table(Path(folder) / "held_out.csv", montecarlo.HELD_OUT_GENERATOR, montecarlo.HELD_OUT_COLUMNS,
+    rows = moments.read_table(Path(folder) / "held_out.csv", montecarlo.HELD_OUT_GENERATOR, montecarlo.HELD_OUT_COLUMNS,
                                  montecarlo.HELD_OUT_NUMBERS)
     results, failed = [], []
     for corner in corners:

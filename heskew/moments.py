@@ -120,3 +120,41 @@ def rows_of(frame):
             row[name] = int(value) if name in INTEGERS else value
         rows.append(row)
     return rows
+
+
+# Small tables beside the moments file
+
+def write_table(path, generator, columns, rows, sort_keys):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        handle.write(f"# {generator}. Times in seconds, loads in farads.\n")
+        writer = csv.DictWriter(handle, fieldnames=columns, lineterminator="\n")
+        writer.writeheader()
+        for row in sorted(rows, key=lambda row: tuple(str(row[key]) for key in sort_keys)):
+            writer.writerow({name: repr(value) if isinstance(value, float) else value for name, value in row.items()})
+    return path
+
+
+def read_table(path, generator, columns, numbers=()):
+    """Rows of a table whose first line names its generator, with the given columns read as finite numbers."""
+    path = Path(path)
+    if not path.is_file():
+        raise MomentsError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith(f"# {generator}"):
+        raise MomentsError(f"{path} does not begin with the line naming its generator")
+    reader = csv.DictReader(lines[1:])
+    if tuple(reader.fieldnames or ()) != tuple(columns):
+        raise MomentsError(f"{path} has columns {reader.fieldnames}, not {list(columns)}")
+    rows = []
+    for number, row in enumerate(reader, start=3):
+        try:
+            for name in numbers:
+                row[name] = float(row[name])
+                if not math.isfinite(row[name]):
+                    raise ValueError(f"{name} is {row[name]}")
+        except (TypeError, ValueError) as error:
+            raise MomentsError(f"{path} line {number}: {error}") from None
+        rows.append(row)
+    return rows

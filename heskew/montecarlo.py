@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import arcs as arcs_module, decks, kit as kit_module, nominal
+from . import arcs as arcs_module, decks, flow, kit as kit_module, moments, nominal, statistics, tables
 from .runner import Deck, run_decks
 
 EDGES = nominal.EDGES
@@ -311,8 +311,6 @@ def samples_path(build, corner, cell, key, purpose="montecarlo"):
 
 def simulate_states(kit, corner_names, cells, grids, committed, build, workers=None, fresh=False, report=print):
     """Samples of every arc state of the cells, state by state, skipping states whose samples the build folder holds."""
-    from . import flow
-
     build = Path(build)
     done = {}
     for corner_name in corner_names:
@@ -350,8 +348,6 @@ def grid_index(index, value):
 
 def point_rows(cell, grid, points, run):
     """Rows of raw moments for every point and output edge of one arc state, or the failures that keep it out."""
-    from . import moments, statistics
-
     failures = [f"{entry.slew * 1e9:.4g} ns, {entry.load * 1e15:.4g} fF: {entry.failure}"
                 for entry in points.values() if entry.failure]
     if failures:
@@ -461,8 +457,6 @@ def held_out_point(grid, rows, state_fits):
 
 
 def interval(values, resamples=1000, seed=None):
-    from . import statistics
-
     values = np.asarray(values, float)
     picks = np.random.default_rng(statistics.SEED if seed is None else seed).integers(0, len(values), size=(resamples, len(values)))
     _, _, skewness = statistics.moments(values[picks], "held-out bootstrap")
@@ -470,8 +464,6 @@ def interval(values, resamples=1000, seed=None):
 
 
 def held_out_rows(corner, cell, entry, run):
-    from . import statistics
-
     rows = []
     for edge in EDGES:
         point = statistics.point_moments(entry.delays[edge], entry.slews[edge], entry.nominal.delay[edge], entry.nominal.slew[edge])
@@ -482,45 +474,6 @@ def held_out_rows(corner, cell, entry, run):
             low, high = interval(values)
             row |= {f"mean_{quantity}": figures.mean, f"sigma_{quantity}": figures.sigma, f"skewness_{quantity}": figures.skewness,
                     f"skewness_low_{quantity}": low, f"skewness_high_{quantity}": high}
-        rows.append(row)
-    return rows
-
-
-def write_table(path, generator, columns, rows, sort_keys):
-    import csv
-
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
-        handle.write(f"# {generator}. Times in seconds, loads in farads.\n")
-        writer = csv.DictWriter(handle, fieldnames=columns, lineterminator="\n")
-        writer.writeheader()
-        for row in sorted(rows, key=lambda row: tuple(str(row[key]) for key in sort_keys)):
-            writer.writerow({name: repr(value) if isinstance(value, float) else value for name, value in row.items()})
-    return path
-
-
-def read_table(path, generator, columns, numbers):
-    import csv
-
-    path = Path(path)
-    if not path.is_file():
-        raise MonteCarloError(f"{path} is missing")
-    lines = path.read_text().splitlines()
-    if not lines or not lines[0].startswith(f"# {generator}"):
-        raise MonteCarloError(f"{path} does not begin with the line naming its generator")
-    reader = csv.DictReader(lines[1:])
-    if tuple(reader.fieldnames or ()) != tuple(columns):
-        raise MonteCarloError(f"{path} has columns {reader.fieldnames}, not {list(columns)}")
-    rows = []
-    for number, row in enumerate(reader, start=3):
-        try:
-            for name in numbers:
-                row[name] = float(row[name])
-                if not math.isfinite(row[name]):
-                    raise ValueError(f"{name} is {row[name]}")
-        except (TypeError, ValueError) as error:
-            raise MonteCarloError(f"{path} line {number}: {error}") from None
         rows.append(row)
     return rows
 
@@ -549,8 +502,6 @@ def state_samples(engine, build, cell, tables, grid, fresh=False):
 
 def raw_rows(frame_rows):
     """Rows with raw moments, without the fitted columns, which every write computes afresh."""
-    from . import moments
-
     return [{name: value for name, value in row.items() if name not in moments.FITTED} for row in frame_rows if row.get("samples")]
 
 
@@ -566,8 +517,6 @@ def finished_states(rows, cell, grid):
 
 def write_corner(folder, corner, cells, grids, committed, rows):
     """The moments file and fits file of a corner from raw rows, refitting every state."""
-    from . import flow, moments, tables
-
     # Every cell that has rows, so that a run over some cells keeps the others
     shorts = {row["cell"] for row in rows} | {arcs_module.short_name(cell) for cell in cells}
     every, fit_rows, misses = [], [], {}
@@ -593,8 +542,6 @@ def write_corner(folder, corner, cells, grids, committed, rows):
 
 
 def campaign(kit, corner_names, cells, grids, committed, build, folder, run, workers=None, held_out=True, report=print):
-    from . import flow, moments
-
     build, folder = Path(build), Path(folder)
     failures = {}
     for corner_name in corner_names:
@@ -619,7 +566,7 @@ def campaign(kit, corner_names, cells, grids, committed, build, folder, run, wor
                 rows = [row for row in rows if not (row["cell"] == short and row["state"] == key)] + found
                 misses = write_corner(folder, corner_name, cells, grids, committed, rows)
                 if (cell, corner_name) in RERUN:
-                    write_table(folder / f"rerun__{corner_name}.csv", RERUN_GENERATOR, RERUN_COLUMNS,
+                    moments.write_table(folder / f"rerun__{corner_name}.csv", RERUN_GENERATOR, RERUN_COLUMNS,
                                 rerun_rows(cell, points, run), ("state", "edge", "input_slew", "load"))
                 miss = f", residual misses {', '.join(misses[short, key])}" if (short, key) in misses else ""
                 report(f"{short} {key} {corner_name}: {'simulated' if simulated else 'from the build folder'}, "
@@ -632,12 +579,10 @@ def campaign(kit, corner_names, cells, grids, committed, build, folder, run, wor
 
 
 def run_held_out(engine, build, folder, cell, grid, result, rows, run, report=print):
-    from . import tables
-
     short = arcs_module.short_name(cell)
     state = held_out_state(cell)
     path = folder / "held_out.csv"
-    existing = read_table(path, HELD_OUT_GENERATOR, HELD_OUT_COLUMNS, HELD_OUT_NUMBERS) if path.is_file() else []
+    existing = moments.read_table(path, HELD_OUT_GENERATOR, HELD_OUT_COLUMNS, HELD_OUT_NUMBERS) if path.is_file() else []
     corner = engine.corner.name
     mine = [row for row in rows if row["cell"] == short and row["state"] == state.key]
     if state.key not in finished_states(rows, short, grid) or state.key not in result.tables:
@@ -658,7 +603,7 @@ def run_held_out(engine, build, folder, cell, grid, result, rows, run, report=pr
     if entry.failure:
         raise MonteCarloError(f"held-out point of {short} at {corner} failed: {entry.failure}")
     save_samples(samples_path(build, corner, cell, state.key, "held out"), points, outcomes)
-    write_table(path, HELD_OUT_GENERATOR, HELD_OUT_COLUMNS, existing + held_out_rows(corner, cell, entry, run),
+    moments.write_table(path, HELD_OUT_GENERATOR, HELD_OUT_COLUMNS, existing + held_out_rows(corner, cell, entry, run),
                 ("corner", "cell", "state", "edge"))
     report(f"{short} {state.key} {corner}: held out at {slew * 1e9:.4g} ns, {load * 1e15:.4g} fF, "
            f"{time.perf_counter() - started:.0f} s, {engine.core_seconds - spent:.0f} core-seconds", flush=True)
@@ -666,12 +611,10 @@ def run_held_out(engine, build, folder, cell, grid, result, rows, run, report=pr
 
 def rerun_check(kit, folder, grids, committed, build, workers=None, report=print):
     """The committed first blocks run again unchanged. Returns the largest departure as a share of the allowance."""
-    from . import flow
-
     build, worst = Path(build), (0.0, "")
     for cell, corner_name in RERUN:
         short = arcs_module.short_name(cell)
-        rows = read_table(Path(folder) / f"rerun__{corner_name}.csv", RERUN_GENERATOR, RERUN_COLUMNS, RERUN_NUMBERS)
+        rows = moments.read_table(Path(folder) / f"rerun__{corner_name}.csv", RERUN_GENERATOR, RERUN_COLUMNS, RERUN_NUMBERS)
         grid = grids[corner_name, short]
         result = flow.committed_result(Path(committed) / f"heskew__{corner_name}.lib", cell, corner_name, grid)
         corner = kit_module.corner(corner_name)

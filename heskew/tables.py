@@ -1,4 +1,3 @@
-import csv
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -146,28 +145,17 @@ def fit_rows(cell, state_fits_by_state):
 
 
 def write_fits(path, corner, rows):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with path.open("w", newline="") as handle:
-        handle.write(f"# {FIT_GENERATOR}, {corner}. Coefficients in SI units, covariance row by row.\n")
-        writer = csv.DictWriter(handle, fieldnames=FIT_COLUMNS, lineterminator="\n")
-        writer.writeheader()
-        writer.writerows(sorted(rows, key=lambda row: tuple(str(row[key]) for key in FIT_COLUMNS[:5])))
-    return path
+    return moments.write_table(path, f"{FIT_GENERATOR}, {corner}, coefficients in SI units and their covariance row by row",
+                               FIT_COLUMNS, rows, FIT_COLUMNS[:5])
 
 
 def read_fits(path):
-    path = Path(path)
-    if not path.is_file():
-        raise TableError(f"{path} is missing")
-    lines = path.read_text().splitlines()
-    if not lines or not lines[0].startswith(f"# {FIT_GENERATOR}"):
-        raise TableError(f"{path} does not begin with the line naming its generator")
-    reader = csv.DictReader(lines[1:])
-    if tuple(reader.fieldnames or ()) != FIT_COLUMNS:
-        raise TableError(f"{path} has columns {reader.fieldnames}, not those of a fits file")
+    try:
+        rows = moments.read_table(path, FIT_GENERATOR, FIT_COLUMNS)
+    except moments.MomentsError as error:
+        raise TableError(str(error)) from None
     found = {}
-    for number, row in enumerate(reader, start=3):
+    for number, row in enumerate(rows, start=3):
         try:
             coefficients = np.array([float(value) for value in row["coefficients"].split()])
             covariance = np.array([float(value) for value in row["covariance"].split()])

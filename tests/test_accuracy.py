@@ -156,7 +156,7 @@ def test_residual_gate_refuses_fits_that_are_not_those_of_the_moments(tmp_path):
 
 
 def held_out_file(folder, rows):
-    montecarlo.write_table(folder / "held_out.csv", montecarlo.HELD_OUT_GENERATOR, montecarlo.HELD_OUT_COLUMNS, rows,
+    moments.write_table(folder / "held_out.csv", montecarlo.HELD_OUT_GENERATOR, montecarlo.HELD_OUT_COLUMNS, rows,
                            ("corner", "cell", "state", "edge"))
 
 
@@ -182,5 +182,5 @@ def test_held_out_gate_fails_a_miss_and_a_missing_file(tmp_path):
     held_out_file(tmp_path, [direct("rise", 1000e-12, 50e-12), direct("fall", 1000e-12, 50e-12)])
     _, failed = accuracy.held_out_gate(tmp_path, [CORNER], fitted, ["sky130_fd_sc_hd__inv_8"])
     assert len(failed) == 2 and all("MISSED" in line for line in failed)
-    with pytest.raises(montecarlo.MonteCarloError):
+    with pytest.raises(moments.MomentsError):
         accuracy.held_out_gate(tmp_path / "absent", [CORNER], fitted, ["sky130_fd_sc_hd__inv_8"])

@@ -612,7 +612,7 @@ def held_out_folder(folder, states=("A",)):
                 row |= {f"mean_{quantity}": mean, f"sigma_{quantity}": sigma, f"skewness_{quantity}": 1.0,
                         f"skewness_low_{quantity}": 0.9, f"skewness_high_{quantity}": 1.1}
             held.append(row)
-    montecarlo.write_table(Path(folder) / "held_out.csv", montecarlo.HELD_OUT_GENERATOR, montecarlo.HELD_OUT_COLUMNS, held,
+    moments.write_table(Path(folder) / "held_out.csv", montecarlo.HELD_OUT_GENERATOR, montecarlo.HELD_OUT_COLUMNS, held,
                            ("corner", "cell", "state", "edge"))
 
 
@@ -635,7 +635,7 @@ def test_held_out_probe_gives_probabilities_and_catches_a_thin_design(tmp_path):
 
 def test_held_out_probe_refuses_a_missing_table_or_a_state_without_rows(tmp_path):
     probe = load_probe()
-    with pytest.raises(montecarlo.MonteCarloError, match="missing"):
+    with pytest.raises(moments.MomentsError, match="missing"):
         probe.comparisons(tmp_path)
     held_out_folder(tmp_path, states=("A", "B"))
     with pytest.raises(probe.ProbeError, match="no raw rows"):

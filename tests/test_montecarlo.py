@@ -8,6 +8,7 @@ import pytest
 from heskew import arcs, decks, flow, kit as kit_module, montecarlo, nominal
 from heskew.montecarlo import MonteCarloError
 from heskew.nominal import Record
+from test_accuracy import Entry
 
 INV = "sky130_fd_sc_hd__inv_8"
 STATE = arcs.cell_arcs(INV)[0]
@@ -159,19 +160,6 @@ def test_rerun_departure_refuses_missing_and_garbled_figures():
 
 
 # Held-out point
-
-class FlatFit:
-    def __init__(self, value):
-        self.value = value
-
-    def at(self, slew, load):
-        return self.value
-
-
-class Entry:
-    def __init__(self, value):
-        self.fit = FlatFit(value)
-
 
 def held_rows(bad_slew, bad_load):
     rows = []

@@ -56,7 +56,7 @@ def forms():
 def comparisons(folder=FOLDER):
     """Every held-out comparison in the folder, with the fits of its state's committed moments as truth."""
     folder = Path(folder)
-    held_rows = montecarlo.read_table(folder / "held_out.csv", montecarlo.HELD_OUT_GENERATOR, montecarlo.HELD_OUT_COLUMNS,
+    held_rows = moments.read_table(folder / "held_out.csv", montecarlo.HELD_OUT_GENERATOR, montecarlo.HELD_OUT_COLUMNS,
                                       montecarlo.HELD_OUT_NUMBERS)
     if not held_rows:
         raise ProbeError(f"{folder / 'held_out.csv'} has no rows")
