@@ -264,8 +264,13 @@ We went through the Monte Carlo engine, the fits and the gates for the cases the
      - The relative mean-shift is taken against abs(nominal delay) + nominal output slew.
      - ``tests/test_tables.py`` (fitted mean as the nominal less the fitted shift)
    * - C6
-     - Two held-out points, nand3_2 at 1.8 V and inv_8 at 1.2 V, were seen before the last choice of form, and nand3_2 passes at 0.98 of its allowance.
+     - Four of the six held-out points (nand3_2 at 1.8 and 0.9 V, inv_8 at 1.2 and 0.9 V) were seen before the last choice of form, and nand3_2 at 1.8 V passes at 0.98 of its allowance.
      - medium
-     - None. ``doc/method.rst`` says so beside the results, and the other four points were new to every choice.
-     - held-out table in ``doc/method.rst``
+     - A second held-out point for every cell and corner, in the next weakest slew interval away from the first, added after the last choice of form. ``doc/method.rst`` says which first points were seen.
+     - held-out gate in ``make montecarlo``, table in ``doc/method.rst``
+   * - C7
+     - At its unseen second point inv_8's fitted sigma at 1.8 V is 15.0% under the direct run (rising output, 1.27 ns, 0.5 fF), and nand3_2's is 9.97% under at its own. The sigma forms follow light loads with slow inputs at 1.8 V worst.
+     - high
+     - None found yet. inv_8's fitted figures at 1.8 V are left out of the moments file and listed as ``heskew-fit:inv_8/tt_025C_1v80/*``. The gate requires a listed cell to miss and its fitted figures to be absent.
+     - held-out gate in ``make montecarlo``, ``tests/test_accuracy.py`` (a left-out cell that passes, or keeps fitted figures, fails)
 

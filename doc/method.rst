@@ -818,69 +818,100 @@ Each figure takes the form with the fewest residual misses over every arc state,
      - 19
      - 3.00, 35.4
 
-Every delay fit passes. The output-slew sigma has structure that none of our forms follows. It dips where the input slew comes close to the output transition, as a load term and a slew term cancel, and at 1.8 V its light-load values are 0.01 to 0.7 ps, under our engine settings' resolution. Ten of the twelve arc states miss on a slew fit, which stand on the pending list as ``heskew-fit`` rows, and the moments file leaves out their fitted slew figures and keeps their fitted delay figures. ``make check`` fails a miss that the list does not name and a listed state whose fits all pass.
+Every delay fit passes. The output-slew sigma has structure that none of our forms follows. It dips where the input slew comes close to the output transition, as a load term and a slew term cancel, and at 1.8 V its light-load values are 0.01 to 0.7 ps, under our engine settings' resolution. Ten of the twelve arc states miss on a slew fit. They stand on the pending list as ``heskew-fit`` rows, inv_8 at 1.8 V within the row that leaves out the whole cell there, and the moments file leaves out their fitted slew figures and keeps their fitted delay figures. ``make check`` fails a miss that the list does not name and a listed state whose fits all pass.
 
 Held-out points
 ~~~~~~~~~~~~~~~
 
-The first arc state of each cell (inv_8 A, nand3_2 A with B and C high) gets one held-out point at every corner. The point lies in the slew interval between Monte Carlo slews and at the Monte Carlo load where the delay sigma fit misses its raw points by the most bootstrap errors, at the interval's geometric middle, since every grid slew is a Monte Carlo slew. It gets 4,000 samples with its own seeds and a nominal run of its own deck. The gate holds the fitted mean (that nominal less the fitted mean-shift) within 5% or 2 ps of the direct mean and the fitted sigma within 10% of the direct sigma, on both edges. ``make check`` applies it to the committed figures and fails on a miss.
+The first arc state of each cell (inv_8 A, nand3_2 A with B and C high) gets two held-out points at every corner. The first lies in the slew interval between Monte Carlo slews and at the Monte Carlo load where the delay sigma fit misses its raw points by the most bootstrap errors. The second lies where it misses most among the intervals that share no slew with the first. Each sits at its interval's geometric middle, since every grid slew is a Monte Carlo slew, and gets 4,000 samples with its own seeds and a nominal run of its own deck. The gate holds the fitted mean (that nominal less the fitted mean-shift) within 5% or 2 ps of the direct mean and the fitted sigma within 10% of the direct sigma, on both edges. ``make check`` applies it to the committed figures and fails on a miss.
 
-.. list-table:: Held-out points of run 2026-12-20-b, fitted against direct
+A cell whose held-out points miss at a corner has every fitted figure at that corner left out of the moments file and stands on the pending list as ``heskew-fit:CELL/CORNER/*`` with its measured error. The gate then requires it to miss and its fitted figures to be absent.
+
+.. list-table:: Held-out points of run 2026-12-20-b, fitted against direct, rising and falling output
    :header-rows: 1
 
    * - Cell
      - Corner
      - Point
-     - Edge
      - Mean
      - Sigma
      - Skewness, fitted and direct with its 95% interval
    * - inv_8
      - 1.8 V
-     - 0.749 ns, 14.0 fF
-     - fall, rise
-     - +0.57%, +0.08%
-     - -5.7%, +6.4%
-     - -0.02 and 0.02 [-0.06, 0.09], 0.10 and 0.05 [-0.02, 0.12]
+     - 1, 0.749 ns, 14 fF
+     - +0.08%, +0.57%
+     - +6.4%, -5.7%
+     - 0.10 and 0.04 [-0.02, 0.12], -0.01 and 0.02 [-0.06, 0.09]
+   * - inv_8
+     - 1.8 V
+     - 2, 1.27 ns, 0.5 fF
+     - +0.07%, +1.63%
+     - -15.0%, +7.4%
+     - 0.08 and 0.04 [-0.03, 0.11], 0.02 and -0.02 [-0.09, 0.06]
    * - nand3_2
      - 1.8 V
-     - 0.551 ns, 9.49 fF
-     - fall, rise
-     - +0.04%, +0.17%
-     - -9.8%, +5.1%
-     - 0.10 and 0.08 [0.00, 0.15], 0.08 and 0.01 [-0.07, 0.09]
+     - 1, 0.551 ns, 9.49 fF
+     - +0.17%, +0.04%
+     - +5.1%, -9.8%
+     - 0.08 and 0.01 [-0.07, 0.09], 0.10 and 0.07 [0.00, 0.15]
+   * - nand3_2
+     - 1.8 V
+     - 2, 1.18 ns, 0.5 fF
+     - -0.02%, +2.01%
+     - -10.0%, +8.1%
+     - 0.03 and 0.06 [-0.01, 0.14], 0.06 and 0.09 [0.00, 0.18]
    * - inv_8
      - 1.2 V
-     - 1.22 ns, 480 fF
-     - fall, rise
-     - +0.09%, -0.02%
-     - -3.7%, +0.3%
-     - 0.07 and 0.07 [-0.01, 0.14], 0.02 and 0.03 [-0.04, 0.10]
+     - 1, 1.22 ns, 480 fF
+     - -0.02%, +0.09%
+     - +0.3%, -3.7%
+     - 0.02 and 0.03 [-0.04, 0.10], 0.07 and 0.07 [-0.01, 0.14]
+   * - inv_8
+     - 1.2 V
+     - 2, 0.0165 ns, 15.5 fF
+     - -0.06%, -0.19%
+     - -1.3%, -3.5%
+     - 0.13 and 0.10 [0.02, 0.18], 0.20 and 0.14 [0.07, 0.22]
    * - nand3_2
      - 1.2 V
-     - 0.0447 ns, 169 fF
-     - fall, rise
-     - -0.07%, -0.18%
-     - +0.8%, +1.8%
-     - 0.38 and 0.29 [0.20, 0.40], 0.21 and 0.15 [0.07, 0.23]
+     - 1, 0.0447 ns, 169 fF
+     - -0.18%, -0.07%
+     - +1.8%, +0.8%
+     - 0.21 and 0.15 [0.07, 0.23], 0.38 and 0.29 [0.20, 0.40]
+   * - nand3_2
+     - 1.2 V
+     - 2, 0.74 ns, 169 fF
+     - -0.10%, 0.00%
+     - +2.9%, -1.0%
+     - 0.12 and 0.19 [0.11, 0.26], 0.16 and 0.31 [0.23, 0.40]
    * - inv_8
      - 0.9 V
-     - 0.257 ns, 0.5 fF
-     - fall, rise
-     - -0.12%, -0.07%
-     - -3.7%, +0.7%
-     - 0.08 and 0.21 [0.13, 0.30], 0.16 and 0.18 [0.11, 0.26]
+     - 1, 0.257 ns, 0.5 fF
+     - -0.07%, -0.12%
+     - +0.7%, -3.7%
+     - 0.16 and 0.18 [0.10, 0.26], 0.08 and 0.21 [0.13, 0.30]
+   * - inv_8
+     - 0.9 V
+     - 2, 0.776 ns, 11.1 fF
+     - -0.06%, -0.20%
+     - -0.1%, -4.0%
+     - 0.19 and 0.23 [0.15, 0.32], 0.13 and 0.04 [-0.02, 0.10]
    * - nand3_2
      - 0.9 V
-     - 12.2 ns, 78.6 fF
-     - fall, rise
-     - -0.09%, +0.14%
-     - -0.9%, -3.0%
-     - 0.30 and 0.25 [0.17, 0.33], 0.39 and 0.52 [0.42, 0.62]
+     - 1, 12.2 ns, 78.6 fF
+     - +0.14%, -0.09%
+     - -3.0%, -0.9%
+     - 0.39 and 0.52 [0.42, 0.62], 0.30 and 0.25 [0.17, 0.33]
+   * - nand3_2
+     - 0.9 V
+     - 2, 0.0347 ns, 6.27 fF
+     - -0.47%, -0.21%
+     - -1.1%, -5.5%
+     - 0.42 and 0.45 [0.36, 0.54], 0.58 and 0.62 [0.53, 0.72]
 
-All twelve comparisons pass. The fitted skewness lies outside the direct figure's interval on two of them (inv_8 falling and nand3_2 rising, both at 0.9 V).
+Twenty-three of the 24 comparisons pass. inv_8 at 1.8 V misses at its second point, where the fitted sigma of the rising output is 15.0% under the direct run (5.94 against 7.00 ps at 1.27 ns and 0.5 fF). So inv_8's fitted figures at 1.8 V are left out and listed. nand3_2 at 1.8 V passes at its second point with -9.97%, at the bound. Light loads with slow inputs at 1.8 V are where our sigma forms do worst, as their residuals there show (three and four errors at single points). The fitted skewness lies outside the direct figure's interval on four comparisons, all at 0.9 and 1.2 V.
 
-These points are not all unseen. The first run (seven slews, quadrature-ramp) missed the sigma at 1.8 V by 13 to 21% on both cells at 1.075 ns and 0.5 fF. The second run (every slew, quadrature-power-load) missed it by 11.2% on inv_8 falling at 0.0152 ns and 0.5 fF and by 11.0% on nand3_2 falling at 0.551 ns and 9.49 fF. We then added the tilt form and chose forms by Akaike's criterion. The rule then placed four of the six points elsewhere, and those got new runs that no choice saw. The points of nand3_2 at 1.8 V and inv_8 at 1.2 V stayed where they were, so their direct figures were seen before the last choice of form, and nand3_2 at 1.8 V passes at 0.98 of its allowance.
+The first points are not all unseen. The first run (seven slews, quadrature-ramp) missed the sigma at 1.8 V by 13 to 21% on both cells at 1.075 ns and 0.5 fF. The second run (every slew, quadrature-power-load) missed it by 11.2% on inv_8 falling at 0.0152 ns and 0.5 fF and by 11.0% on nand3_2 falling at 0.551 ns and 9.49 fF. We then added the tilt form and chose forms by Akaike's criterion. The rule then moved two of the six first points, inv_8 at 1.8 V and nand3_2 at 1.2 V, which got new runs. The other four stayed where the second run had put them, so their direct figures were seen before the last choice of form, and nand3_2 at 1.8 V, one of them, passes at 0.98 of its allowance. We added the second points after the last choice of form, and no choice saw them.
 
 A correct fit can fail the gate by chance, and with fixed seeds such a failure would stay. ``doc/probes/held_out_false_failure.py`` takes each state's fitted surfaces as the truth, draws 200 gamma samples with the fitted mean, sigma and skewness at every Monte Carlo point and 4,000 at the held-out point, fits with our forms and applies the gate. Over 800 trials a comparison (seed 31, 1,364 s on one core) the twelve comparisons fail together with a probability of 0.014 (binomial error 0.004), under the 5% that the design allows. nand3_2 at 0.9 V contributes most, 0.009 falling and 0.004 rising. The probe counts only sampling error, not a form that misses the truth.
 
@@ -935,7 +966,7 @@ We measured the cost with a second run of run 2026-12-20-b's decks from an empty
      - 1,132
      - 0.063
 
-The tables took 5,425 core-seconds, 1.5 CPU-hours. A held-out point of 4,000 samples took 304 core-seconds on inv_8 at 1.8 V and 179 on nand3_2 at 1.2 V, so the twelve come to between 0.6 and 1.0 CPU-hours. A sample costs 5 to 6 ms a transistor, about a tenth of the 0.05 core-seconds that the plan budgeted, because a block of 20 DUTs loads once and steps together.
+The tables took 5,425 core-seconds, 1.5 CPU-hours. A held-out point of 4,000 samples took 169 to 304 core-seconds on the eight where we logged it, about 1.4 CPU-hours for the 24 at their mean. A sample costs 5 to 6 ms a transistor, about a tenth of the 0.05 core-seconds that the plan budgeted, because a block of 20 DUTs loads once and steps together.
 
 Committed files
 ~~~~~~~~~~~~~~~

@@ -1,4 +1,3 @@
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -9,7 +8,6 @@ MEAN_SHARE = 0.05
 MEAN_SECONDS = 2e-12
 SIGMA_SHARE = 0.10
 
-FIT_KEY = re.compile(r"^heskew-fit:(?P<cell>[^/\s]+)/(?P<corner>[^/\s]+)/(?P<state>\S+)\s")
 
 
 class GateError(ValueError):
@@ -77,15 +75,10 @@ def held_out(row, state_fits):
 
 
 def listed_fits(pending_path):
-    path = Path(pending_path)
-    if not path.is_file():
-        raise GateError(f"{path} is missing")
-    found = {}
-    for line in path.read_text().splitlines():
-        match = FIT_KEY.match(line)
-        if match:
-            found[match["cell"], match["corner"], match["state"]] = line
-    return found
+    try:
+        return tables.listed_fits(pending_path)
+    except tables.TableError as error:
+        raise GateError(str(error)) from None
 
 
 def state_fits_of(folder, corner):
@@ -112,6 +105,7 @@ def residual_gate(folder, corners, pending_path):
     """Every fit passes its residual check, or its arc state is listed by name. A listed state whose fits all pass is stale.
     A listed state with no moments is one whose Monte Carlo run failed, which the run itself holds to the list."""
     listed = listed_fits(pending_path)
+    whole = {(cell, corner) for cell, corner, state in listed if state == tables.WHOLE}
     lines, failed = [], []
     fits_by_corner = {}
     for corner in corners:
@@ -121,6 +115,9 @@ def residual_gate(folder, corners, pending_path):
             misses = [f"{edge} {quantity} {figure} {entry.check.statistic:.1f} on {entry.check.degrees_of_freedom}"
                       for (edge, quantity, figure), entry in fitted.items() if not entry.check.passed]
             key = (cell, corner, state)
+            if (cell, corner) in whole:
+                lines.append(f"{cell} {state} {corner}: left out with every state of its cell at this corner")
+                continue
             if misses and key not in listed:
                 failed.append(f"{cell} {state} {corner}: residuals past the limit ({'; '.join(misses)}) and not listed")
             elif not misses and key in listed:
@@ -130,10 +127,12 @@ def residual_gate(folder, corners, pending_path):
     return lines, failed, fits_by_corner
 
 
-def held_out_gate(folder, corners, fits_by_corner, cells):
-    """Every cell with committed moments of its fixed state has a held-out run at every corner, within the unseen-point bounds."""
+def held_out_gate(folder, corners, fits_by_corner, cells, left_out=()):
+    """Every cell with committed moments of its fixed state has its held-out runs at every corner, within the unseen-point
+    bounds. A cell left out at a corner as a whole must miss there, and the moments file must hold none of its fitted
+    figures."""
     rows = moments.read_table(Path(folder) / "held_out.csv", montecarlo.HELD_OUT_GENERATOR, montecarlo.HELD_OUT_COLUMNS,
-                                 montecarlo.HELD_OUT_NUMBERS)
+                              montecarlo.HELD_OUT_NUMBERS)
     results, failed = [], []
     for corner in corners:
         for cell in cells:
@@ -145,14 +144,22 @@ def held_out_gate(folder, corners, fits_by_corner, cells):
                 if mine:
                     failed.append(f"{short} {state} {corner}: a held-out run but no committed moments")
                 continue
-            if sorted(row["edge"] for row in mine) != sorted(montecarlo.EDGES):
-                failed.append(f"{short} {state} {corner}: no held-out run of both edges")
+            wanted = sorted((str(point), edge) for point in range(1, montecarlo.HELD_OUT_POINTS + 1) for edge in montecarlo.EDGES)
+            if sorted((row["point"], row["edge"]) for row in mine) != wanted:
+                failed.append(f"{short} {state} {corner}: no held-out run of both edges at each of its "
+                              f"{montecarlo.HELD_OUT_POINTS} points")
                 continue
-            for row in mine:
-                result = held_out(row, fitted)
-                results.append(result)
-                if not result.passed:
-                    failed.append(result.line())
+            found = [held_out(row, fitted) for row in mine]
+            results += found
+            missed = [result.line() for result in found if not result.passed]
+            if (short, corner) not in left_out:
+                failed += missed
+                continue
+            if not missed:
+                failed.append(f"{short} {corner}: left out as a whole on the pending list, but its held-out points pass")
+            frame = moments.read(moments.path_for(folder, corner))
+            if frame.loc[frame["cell"] == short, list(moments.FITTED[2:])].notna().any().any():
+                failed.append(f"{short} {corner}: left out as a whole, but the moments file holds its fitted figures")
     return results, failed
 
 

@@ -3,7 +3,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import accuracy, arcs as arcs_module, flow, kit as kit_module, montecarlo, nominal, pathcheck
+from . import accuracy, arcs as arcs_module, flow, kit as kit_module, montecarlo, nominal, pathcheck, tables
 from .arcs import FunctionError
 
 
@@ -87,7 +87,8 @@ def montecarlo_command(arguments):
     cells = cell_names(kit, arguments.cells or MONTE_CARLO_CELLS)
     corners = arguments.corners or list(flow.DEFAULT_CORNERS)
     failures = montecarlo.campaign(kit, corners, cells, flow.read_grids(arguments.grids), arguments.committed, arguments.build,
-                                   arguments.moments, arguments.run, arguments.workers, not arguments.no_held_out)
+                                   arguments.moments, arguments.run, arguments.workers, not arguments.no_held_out,
+                                   left_out=tables.left_out_models(arguments.pending))
     listed = accuracy.listed_fits(arguments.pending)
     unlisted = [f"heskew-fit:{cell}/{corner}/{state}  no moments, {'; '.join(reasons)}"
                 for (corner, cell, state), reasons in failures.items() if (cell, corner, state) not in listed]
@@ -107,7 +108,10 @@ def montecarlo_check(arguments):
     lines, missed, fits_by_corner = accuracy.residual_gate(arguments.moments, corners, arguments.pending)
     print("\n".join(lines))
     failed += missed
-    results, missed = accuracy.held_out_gate(arguments.moments, corners, fits_by_corner, cells)
+    left_out = tables.left_out_models(arguments.pending)
+    results, missed = accuracy.held_out_gate(arguments.moments, corners, fits_by_corner, cells, left_out)
+    if left_out:
+        print("left out as a whole: " + ", ".join(f"{cell} at {corner}" for cell, corner in sorted(left_out)))
     print("\n".join(result.line() for result in results))
     print(accuracy.false_failure_note(results))
     failed += missed

@@ -14,6 +14,7 @@ EDGES = nominal.EDGES
 # Sample counts and subset sizes
 SAMPLES = 200
 HELD_OUT_SAMPLES = 4000
+HELD_OUT_POINTS = 2
 LEAST_SLEWS = 7
 LEAST_LOADS = 3
 BLOCK = 20
@@ -423,7 +424,7 @@ def rerun_departure(fresh, committed):
 
 # Held-out points
 
-HELD_OUT_COLUMNS = ("corner", "cell", "state", "edge", "input_slew", "load", "samples", "nominal_delay", "nominal_slew",
+HELD_OUT_COLUMNS = ("corner", "cell", "state", "point", "edge", "input_slew", "load", "samples", "nominal_delay", "nominal_slew",
                     "mean_delay", "sigma_delay", "skewness_delay", "skewness_low_delay", "skewness_high_delay",
                     "mean_slew", "sigma_slew", "skewness_slew", "skewness_low_slew", "skewness_high_slew", "run")
 HELD_OUT_GENERATOR = "heskew montecarlo held-out points (heskew/montecarlo.py)"
@@ -435,9 +436,10 @@ def held_out_state(cell):
     return arcs_module.cell_arcs(cell)[0]
 
 
-def held_out_point(grid, rows, state_fits):
-    """Between the two Monte Carlo slews where the delay sigma fit misses its points most, at the load where it misses most.
-    The slew is the grid slew nearest the middle of that interval, or the middle itself where the grid has none."""
+def held_out_point(grid, rows, state_fits, rank=1):
+    """Between the two Monte Carlo slews where the delay sigma fit misses its points most, at the load where it misses most,
+    or with rank 2 in the interval where it misses most among those that share no slew with the first. The slew is the
+    grid slew nearest the middle of the interval, or the middle itself where the grid has none."""
     slews = sorted({row["input_slew"] for row in rows})
     worst = {}
     for row in rows:
@@ -448,7 +450,14 @@ def held_out_point(grid, rows, state_fits):
     loads = sorted({load for _, load in worst})
     scored = [((max(worst[slews[k], load], worst[slews[k + 1], load]), -k, -load_number), k, load)
               for k in range(len(slews) - 1) for load_number, load in enumerate(loads)]
-    _, k, load = max(scored)
+    # Intervals that share a slew with one already taken are passed over, so that a second point looks elsewhere
+    ranked = []
+    for _, k, load in sorted(scored, reverse=True):
+        if all(abs(k - other) > 1 for other, _ in ranked):
+            ranked.append((k, load))
+    if not 1 <= rank <= len(ranked):
+        raise MonteCarloError(f"no held-out point of rank {rank} among {len(ranked)} slew intervals")
+    k, load = ranked[rank - 1]
     low, high = slews[k], slews[k + 1]
     middle = math.sqrt(low * high)
     inside = [slew for slew in grid[0] if low * (1 + 1e-9) < slew < high * (1 - 1e-9)]
@@ -463,11 +472,12 @@ def interval(values, resamples=1000, seed=None):
     return tuple(float(value) for value in np.percentile(skewness, INTERVAL))
 
 
-def held_out_rows(corner, cell, entry, run):
+def held_out_rows(corner, cell, entry, run, rank=1):
     rows = []
     for edge in EDGES:
         point = statistics.point_moments(entry.delays[edge], entry.slews[edge], entry.nominal.delay[edge], entry.nominal.slew[edge])
-        row = dict(corner=corner, cell=arcs_module.short_name(cell), state=entry.state.key, edge=edge, input_slew=entry.slew,
+        row = dict(corner=corner, cell=arcs_module.short_name(cell), state=entry.state.key, point=rank, edge=edge,
+                   input_slew=entry.slew,
                    load=entry.load, samples=point.samples, nominal_delay=point.delay.nominal, nominal_slew=point.slew.nominal, run=run)
         for quantity, values in (("delay", entry.delays[edge]), ("slew", entry.slews[edge])):
             figures = getattr(point, quantity)
@@ -480,7 +490,7 @@ def held_out_rows(corner, cell, entry, run):
 
 RERUN_COLUMNS = ("cell", "state", "edge", "input_slew", "load", "samples", "settle", "run") + RERUN_FIGURES
 RERUN_GENERATOR = "heskew montecarlo, decks that CI runs again (heskew/montecarlo.py)"
-HELD_OUT_NUMBERS = HELD_OUT_COLUMNS[4:-1]
+HELD_OUT_NUMBERS = HELD_OUT_COLUMNS[5:-1]
 RERUN_NUMBERS = ("input_slew", "load", "samples", "settle") + RERUN_FIGURES
 
 
@@ -515,8 +525,9 @@ def finished_states(rows, cell, grid):
     return {state for state, count in counts.items() if count == wanted}
 
 
-def write_corner(folder, corner, cells, grids, committed, rows):
-    """The moments file and fits file of a corner from raw rows, refitting every state."""
+def write_corner(folder, corner, cells, grids, committed, rows, left_out=()):
+    """The moments file and fits file of a corner from raw rows, refitting every state. A cell left out at the corner as a
+    whole keeps its fits in the fits file and has no fitted figures in the moments file."""
     # Every cell that has rows, so that a run over some cells keeps the others
     shorts = {row["cell"] for row in rows} | {arcs_module.short_name(cell) for cell in cells}
     every, fit_rows, misses = [], [], {}
@@ -530,7 +541,8 @@ def write_corner(folder, corner, cells, grids, committed, rows):
             if key not in result.tables:
                 raise MonteCarloError(f"{short} {key} has moments but no nominal tables in {committed}")
             by_state[key] = tables.fit_state(short, key, mine)
-            every += tables.grid_rows(short, key, grid, result.tables[key], mine, by_state[key])
+            kept = None if (short, corner) in left_out else by_state[key]
+            every += tables.grid_rows(short, key, grid, result.tables[key], mine, kept)
             failed = [f"{edge} {quantity} {figure} {entry.check.statistic / entry.check.degrees_of_freedom:.2f}"
                       for (edge, quantity, figure), entry in by_state[key].items() if not entry.check.passed]
             if failed:
@@ -541,7 +553,8 @@ def write_corner(folder, corner, cells, grids, committed, rows):
     return misses
 
 
-def campaign(kit, corner_names, cells, grids, committed, build, folder, run, workers=None, held_out=True, report=print):
+def campaign(kit, corner_names, cells, grids, committed, build, folder, run, workers=None, held_out=True, report=print,
+             left_out=()):
     build, folder = Path(build), Path(folder)
     failures = {}
     for corner_name in corner_names:
@@ -564,17 +577,17 @@ def campaign(kit, corner_names, cells, grids, committed, build, folder, run, wor
                     report(f"{short} {key} {corner_name}: left out, {'; '.join(failed)}", flush=True)
                     continue
                 rows = [row for row in rows if not (row["cell"] == short and row["state"] == key)] + found
-                misses = write_corner(folder, corner_name, cells, grids, committed, rows)
+                misses = write_corner(folder, corner_name, cells, grids, committed, rows, left_out)
                 if (cell, corner_name) in RERUN:
                     moments.write_table(folder / f"rerun__{corner_name}.csv", RERUN_GENERATOR, RERUN_COLUMNS,
-                                rerun_rows(cell, points, run), ("state", "edge", "input_slew", "load"))
+                                        rerun_rows(cell, points, run), ("state", "edge", "input_slew", "load"))
                 miss = f", residual misses {', '.join(misses[short, key])}" if (short, key) in misses else ""
                 report(f"{short} {key} {corner_name}: {'simulated' if simulated else 'from the build folder'}, "
                        f"{time.perf_counter() - started:.0f} s, {engine.core_seconds - spent:.0f} core-seconds{miss}", flush=True)
             if held_out:
                 run_held_out(engine, build, folder, cell, grid, result, rows, run, report)
         if rows:
-            write_corner(folder, corner_name, cells, grids, committed, rows)
+            write_corner(folder, corner_name, cells, grids, committed, rows, left_out)
     return failures
 
 
@@ -582,31 +595,33 @@ def run_held_out(engine, build, folder, cell, grid, result, rows, run, report=pr
     short = arcs_module.short_name(cell)
     state = held_out_state(cell)
     path = folder / "held_out.csv"
-    existing = moments.read_table(path, HELD_OUT_GENERATOR, HELD_OUT_COLUMNS, HELD_OUT_NUMBERS) if path.is_file() else []
     corner = engine.corner.name
     mine = [row for row in rows if row["cell"] == short and row["state"] == state.key]
     if state.key not in finished_states(rows, short, grid) or state.key not in result.tables:
         report(f"{short} {corner}: no held-out run, {state.key} has no finished moments", flush=True)
         return
     state_fits = tables.fit_state(short, state.key, mine)
-    slew, load = held_out_point(grid, mine, state_fits)
+    for rank in range(1, HELD_OUT_POINTS + 1):
+        slew, load = held_out_point(grid, mine, state_fits, rank)
+        existing = moments.read_table(path, HELD_OUT_GENERATOR, HELD_OUT_COLUMNS, HELD_OUT_NUMBERS) if path.is_file() else []
 
-    # A committed run at the point that the rule gives stands; one elsewhere is replaced
-    ours = [row for row in existing if row["corner"] == corner and row["cell"] == short and row["state"] == state.key]
-    if ours and all(math.isclose(row["input_slew"], slew, rel_tol=1e-9) and math.isclose(row["load"], load, rel_tol=1e-9)
-                    for row in ours):
-        return
-    existing = [row for row in existing if row not in ours]
-    started, spent = time.perf_counter(), engine.core_seconds
-    points, outcomes = run_points(engine, cell, result.tables[state.key], [(slew, load)], HELD_OUT_SAMPLES, "held out")
-    (entry,) = points.values()
-    if entry.failure:
-        raise MonteCarloError(f"held-out point of {short} at {corner} failed: {entry.failure}")
-    save_samples(samples_path(build, corner, cell, state.key, "held out"), points, outcomes)
-    moments.write_table(path, HELD_OUT_GENERATOR, HELD_OUT_COLUMNS, existing + held_out_rows(corner, cell, entry, run),
-                ("corner", "cell", "state", "edge"))
-    report(f"{short} {state.key} {corner}: held out at {slew * 1e9:.4g} ns, {load * 1e15:.4g} fF, "
-           f"{time.perf_counter() - started:.0f} s, {engine.core_seconds - spent:.0f} core-seconds", flush=True)
+        # A committed run at the point that the rule gives stands; one elsewhere is replaced
+        ours = [row for row in existing if row["corner"] == corner and row["cell"] == short and row["state"] == state.key
+                and row["point"] == str(rank)]
+        if ours and all(math.isclose(row["input_slew"], slew, rel_tol=1e-9) and math.isclose(row["load"], load, rel_tol=1e-9)
+                        for row in ours):
+            continue
+        existing = [row for row in existing if row not in ours]
+        started, spent = time.perf_counter(), engine.core_seconds
+        points, outcomes = run_points(engine, cell, result.tables[state.key], [(slew, load)], HELD_OUT_SAMPLES, "held out")
+        (entry,) = points.values()
+        if entry.failure:
+            raise MonteCarloError(f"held-out point of {short} at {corner} failed: {entry.failure}")
+        save_samples(samples_path(build, corner, cell, f"{state.key}-{rank}", "held out"), points, outcomes)
+        moments.write_table(path, HELD_OUT_GENERATOR, HELD_OUT_COLUMNS, existing + held_out_rows(corner, cell, entry, run, rank),
+                            ("corner", "cell", "state", "point", "edge"))
+        report(f"{short} {state.key} {corner}: held out point {rank} at {slew * 1e9:.4g} ns, {load * 1e15:.4g} fF, "
+               f"{time.perf_counter() - started:.0f} s, {engine.core_seconds - spent:.0f} core-seconds", flush=True)
 
 
 def rerun_check(kit, folder, grids, committed, build, workers=None, report=print):

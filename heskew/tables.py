@@ -1,4 +1,5 @@
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -28,8 +29,30 @@ FIT_COLUMNS = ("cell", "state", "edge", "quantity", "figure", "form", "points", 
 FIT_GENERATOR = "heskew montecarlo (heskew/tables.py)"
 
 
+# A listed state, or with * every state of a cell at a corner, whose fitted figures the moments file leaves out
+FIT_KEY = re.compile(r"^heskew-fit:(?P<cell>[^/\s]+)/(?P<corner>[^/\s]+)/(?P<state>\S+)\s")
+WHOLE = "*"
+
+
 class TableError(ValueError):
     pass
+
+
+def listed_fits(pending_path):
+    path = Path(pending_path)
+    if not path.is_file():
+        raise TableError(f"{path} is missing")
+    found = {}
+    for line in path.read_text().splitlines():
+        match = FIT_KEY.match(line)
+        if match:
+            found[match["cell"], match["corner"], match["state"]] = line
+    return found
+
+
+def left_out_models(pending_path):
+    """Cells whose fitted tables at a corner are left out as a whole, as (cell, corner)."""
+    return {(cell, corner) for cell, corner, state in listed_fits(pending_path) if state == WHOLE}
 
 
 def form_named(figure, name):

@@ -157,11 +157,11 @@ def test_residual_gate_refuses_fits_that_are_not_those_of_the_moments(tmp_path):
 
 def held_out_file(folder, rows):
     moments.write_table(folder / "held_out.csv", montecarlo.HELD_OUT_GENERATOR, montecarlo.HELD_OUT_COLUMNS, rows,
-                           ("corner", "cell", "state", "edge"))
+                        ("corner", "cell", "state", "point", "edge"))
 
 
-def direct(edge, mean, sigma):
-    one = {name: 0.0 for name in montecarlo.HELD_OUT_COLUMNS}
+def direct(edge, mean, sigma, point="1"):
+    one = {name: 0.0 for name in montecarlo.HELD_OUT_COLUMNS} | {"point": point}
     one |= row(mean, sigma, edge=edge) | {"samples": 4000.0, "mean_slew": 1.0, "sigma_slew": 1.0, "skewness_slew": 0.0,
                                           "skewness_low_slew": 0.0, "skewness_high_slew": 0.0, "run": "trial"}
     return one
@@ -169,18 +169,61 @@ def direct(edge, mean, sigma):
 
 def test_held_out_gate_needs_both_edges_of_a_cell_with_moments(tmp_path):
     fitted = {CORNER: {("inv_8", "A-Y"): fits_of(50e-12)}}
-    held_out_file(tmp_path, [direct("rise", 1000e-12, 50e-12)])
-    _, failed = accuracy.held_out_gate(tmp_path, [CORNER], fitted, ["sky130_fd_sc_hd__inv_8"])
-    assert failed and "both edges" in failed[0]
-    held_out_file(tmp_path, [direct("rise", 1000e-12, 50e-12), direct("fall", 1000e-12, 50e-12)])
+    first = [direct("rise", 1000e-12, 50e-12), direct("fall", 1000e-12, 50e-12)]
+    second = [direct("rise", 1000e-12, 50e-12, "2"), direct("fall", 1000e-12, 50e-12, "2")]
+    for rows in (first[:1] + second, first, first + second[1:]):
+        held_out_file(tmp_path, rows)
+        _, failed = accuracy.held_out_gate(tmp_path, [CORNER], fitted, ["sky130_fd_sc_hd__inv_8"])
+        assert failed and "both edges" in failed[0]
+    held_out_file(tmp_path, first + second)
     results, failed = accuracy.held_out_gate(tmp_path, [CORNER], fitted, ["sky130_fd_sc_hd__inv_8"])
-    assert not failed and len(results) == 2
+    assert not failed and len(results) == 4
 
 
 def test_held_out_gate_fails_a_miss_and_a_missing_file(tmp_path):
     fitted = {CORNER: {("inv_8", "A-Y"): fits_of(60e-12)}}
-    held_out_file(tmp_path, [direct("rise", 1000e-12, 50e-12), direct("fall", 1000e-12, 50e-12)])
+    held_out_file(tmp_path, [direct("rise", 1000e-12, 50e-12), direct("fall", 1000e-12, 50e-12),
+                             direct("rise", 1000e-12, 60e-12, "2"), direct("fall", 1000e-12, 60e-12, "2")])
     _, failed = accuracy.held_out_gate(tmp_path, [CORNER], fitted, ["sky130_fd_sc_hd__inv_8"])
     assert len(failed) == 2 and all("MISSED" in line for line in failed)
     with pytest.raises(moments.MomentsError):
         accuracy.held_out_gate(tmp_path / "absent", [CORNER], fitted, ["sky130_fd_sc_hd__inv_8"])
+
+
+# A cell left out at a corner as a whole
+
+def moments_without_fitted(folder, rows):
+    moments.write(moments.path_for(folder, CORNER), CORNER, rows)
+
+
+def test_held_out_miss_of_a_cell_left_out_as_a_whole_passes_the_gate(tmp_path):
+    fitted = {CORNER: {("inv_8", "A-Y"): fits_of(60e-12)}}
+    held_out_file(tmp_path, [direct("rise", 1000e-12, 50e-12), direct("fall", 1000e-12, 50e-12),
+                             direct("rise", 1000e-12, 60e-12, "2"), direct("fall", 1000e-12, 60e-12, "2")])
+    moments_without_fitted(tmp_path, raw_rows())
+    results, failed = accuracy.held_out_gate(tmp_path, [CORNER], fitted, ["sky130_fd_sc_hd__inv_8"], {("inv_8", CORNER)})
+    assert not failed and sum(not result.passed for result in results) == 2
+
+
+def test_cell_left_out_as_a_whole_must_miss_and_must_have_no_fitted_figures(tmp_path):
+    fitted = {CORNER: {("inv_8", "A-Y"): fits_of(50e-12)}}
+    held_out_file(tmp_path, [direct(edge, 1000e-12, 50e-12, point) for edge in ("rise", "fall") for point in ("1", "2")])
+    moments_without_fitted(tmp_path, raw_rows())
+    _, failed = accuracy.held_out_gate(tmp_path, [CORNER], fitted, ["sky130_fd_sc_hd__inv_8"], {("inv_8", CORNER)})
+    assert failed == [f"inv_8 {CORNER}: left out as a whole on the pending list, but its held-out points pass"]
+
+    fitted = {CORNER: {("inv_8", "A-Y"): fits_of(60e-12)}}
+    rows = raw_rows()
+    rows[0]["fitted_sigma_delay"] = 1e-12
+    moments_without_fitted(tmp_path, rows)
+    _, failed = accuracy.held_out_gate(tmp_path, [CORNER], fitted, ["sky130_fd_sc_hd__inv_8"], {("inv_8", CORNER)})
+    assert failed == [f"inv_8 {CORNER}: left out as a whole, but the moments file holds its fitted figures"]
+
+
+def test_residual_gate_passes_over_a_cell_left_out_as_a_whole(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text(f"heskew-fit:inv_8/{CORNER}/*  held-out sigma 15% under the direct run\n")
+    committed(tmp_path / "missed", missing_fit_rows())
+    lines, failed, _ = accuracy.residual_gate(tmp_path / "missed", [CORNER], pending)
+    assert not failed and "left out" in lines[0]
+    assert tables.left_out_models(pending) == {("inv_8", CORNER)}

@@ -606,14 +606,15 @@ def held_out_folder(folder, states=("A",)):
     held = []
     for state in states:
         for edge in ("rise", "fall"):
-            row = dict(corner=HELD_OUT_CORNER, cell="inv_8", state=state, edge=edge, input_slew=slew, load=load, samples=4000,
+            row = dict(corner=HELD_OUT_CORNER, cell="inv_8", state=state, point=1, edge=edge, input_slew=slew, load=load,
+                       samples=4000,
                        nominal_delay=nominal_delay, nominal_slew=nominal_slew, run="probe")
             for quantity, mean in (("delay", nominal_delay), ("slew", nominal_slew)):
                 row |= {f"mean_{quantity}": mean, f"sigma_{quantity}": sigma, f"skewness_{quantity}": 1.0,
                         f"skewness_low_{quantity}": 0.9, f"skewness_high_{quantity}": 1.1}
             held.append(row)
     moments.write_table(Path(folder) / "held_out.csv", montecarlo.HELD_OUT_GENERATOR, montecarlo.HELD_OUT_COLUMNS, held,
-                           ("corner", "cell", "state", "edge"))
+                        ("corner", "cell", "state", "edge"))
 
 
 def test_held_out_probe_gives_probabilities_and_catches_a_thin_design(tmp_path):

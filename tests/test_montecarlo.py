@@ -182,6 +182,20 @@ def test_held_out_point_sits_where_the_fit_misses_most():
     assert montecarlo.held_out_point(grid, held_rows(1e-9, 1e-15), FITS) == (1.5e-9, 1e-15)
 
 
+def test_second_held_out_point_sits_in_the_next_worst_interval_away_from_the_first():
+    slews = [1e-9, 2e-9, 4e-9, 8e-9, 16e-9, 32e-9]
+    misses = {(4e-9, 10e-15, "fall"): 5.0, (16e-9, 1e-15, "rise"): 3.0, (1e-9, 1e-15, "rise"): 4.0}
+    rows = [{"edge": edge, "input_slew": slew, "load": load, "error_sigma_delay": 1e-12,
+             "sigma_delay": 10e-12 + misses.get((slew, load, edge), 0.5) * 1e-12}
+            for slew in slews for load in (1e-15, 10e-15) for edge in ("rise", "fall")]
+    grid = ([1e-9, 1.5e-9, 2e-9, 3e-9, 4e-9, 8e-9, 12e-9, 16e-9, 32e-9], [1e-15, 10e-15])
+    for order in (rows, list(reversed(rows))):
+        assert montecarlo.held_out_point(grid, order, FITS, 1) == (3e-9, 10e-15)
+        assert montecarlo.held_out_point(grid, order, FITS, 2) == (12e-9, 1e-15)
+    with pytest.raises(MonteCarloError):
+        montecarlo.held_out_point(grid, rows, FITS, 3)
+
+
 def test_held_out_point_takes_the_middle_where_the_grid_has_no_slew_between():
     grid = ([1e-9, 2e-9, 4e-9, 8e-9], [1e-15, 10e-15])
     slew, load = montecarlo.held_out_point(grid, held_rows(8e-9, 1e-15), FITS)

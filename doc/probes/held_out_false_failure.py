@@ -46,7 +46,7 @@ class Comparison:
 
     @property
     def name(self):
-        return f"{self.cell} {self.state} {self.corner} {self.edge}"
+        return f"{self.cell} {self.state} {self.corner} point {self.held['point']} {self.edge}"
 
 
 def forms():
@@ -62,7 +62,7 @@ def comparisons(folder=FOLDER):
         raise ProbeError(f"{folder / 'held_out.csv'} has no rows")
 
     found, raw_by_corner = [], {}
-    for held in sorted(held_rows, key=lambda row: (row["corner"], row["cell"], row["state"], row["edge"])):
+    for held in sorted(held_rows, key=lambda row: (row["corner"], row["cell"], row["state"], row["point"], row["edge"])):
         corner, cell, state, edge = held["corner"], held["cell"], held["state"], held["edge"]
         if corner not in raw_by_corner:
             frame = moments.read(moments.path_for(folder, corner))

@@ -53,7 +53,7 @@ An accuracy gate never stands on the pending list. `make gates` fails when a row
 
 An arc state whose model misses is left out of the written library and listed on `signoff/pending` by name, with its measured error, as `heskew-arc:CELL/CORNER/ARC` followed by the reason, for example `heskew-arc:nand3_2/tt_025C_0v90/A-Y-B1C1`. `heskew liberty` leaves every listed state out. `heskew characterize` fails when its own run leaves a state out that the list does not name. A pin whose every state misses keeps its capacitance and loses its arcs. A cell that can't be characterised at a corner at all is left out of that corner's file, and the run fails unless the list names it as `heskew:liberty:CELL/CORNER/present`.
 
-A Monte Carlo arc state whose fits miss their residual limit stands on the list as `heskew-fit:CELL/CORNER/ARC` with the statistics that missed. The moments file leaves out its fitted delay or slew figures, whichever missed, and `make montecarlo` fails on a miss that the list does not name and on a listed state whose fits all pass.
+A Monte Carlo arc state whose fits miss their residual limit stands on the list as `heskew-fit:CELL/CORNER/ARC` with the statistics that missed. The moments file leaves out its fitted delay or slew figures, whichever missed, and `make montecarlo` fails on a miss that the list does not name and on a listed state whose fits all pass. A cell whose held-out points miss at a corner stands on the list as `heskew-fit:CELL/CORNER/*` with its measured error, and the moments file leaves out all its fitted figures there. `heskew montecarlo` writes the files from the list, so it runs again after a row is added.
 
 ## Layout
 
