@@ -913,7 +913,7 @@ Twenty-three of the 24 comparisons pass. inv_8 at 1.8 V misses at its second poi
 
 The first points are not all unseen. The first run (seven slews, quadrature-ramp) missed the sigma at 1.8 V by 13 to 21% on both cells at 1.075 ns and 0.5 fF. The second run (every slew, quadrature-power-load) missed it by 11.2% on inv_8 falling at 0.0152 ns and 0.5 fF and by 11.0% on nand3_2 falling at 0.551 ns and 9.49 fF. We then added the tilt form and chose forms by Akaike's criterion. The rule then moved two of the six first points, inv_8 at 1.8 V and nand3_2 at 1.2 V, which got new runs. The other four stayed where the second run had put them, so their direct figures were seen before the last choice of form, and nand3_2 at 1.8 V, one of them, passes at 0.98 of its allowance. We added the second points after the last choice of form, and no choice saw them.
 
-A correct fit can fail the gate by chance, and with fixed seeds such a failure would stay. ``doc/probes/held_out_false_failure.py`` takes each state's fitted surfaces as the truth, draws 200 gamma samples with the fitted mean, sigma and skewness at every Monte Carlo point and 4,000 at the held-out point, fits with our forms and applies the gate. Over 800 trials a comparison (seed 31, 1,364 s on one core) the twelve comparisons fail together with a probability of 0.014 (binomial error 0.004), under the 5% that the design allows. nand3_2 at 0.9 V contributes most, 0.009 falling and 0.004 rising. The probe counts only sampling error, not a form that misses the truth.
+A correct fit can fail the gate by chance, and with fixed seeds such a failure would stay. ``doc/probes/held_out_false_failure.py`` takes each state's fitted surfaces as the truth, draws 200 gamma samples with the fitted mean, sigma and skewness at every Monte Carlo point and 4,000 at each held-out point, fits with our forms and applies the gate. A refit that our fitting refuses counts as a failure, since it would stop the real run. Over 800 trials a comparison (seed 31, 2,687 s on one core) the 24 comparisons fail together with a probability of 0.020 (binomial error 0.005), under the 5% that the design allows. nand3_2's first point at 0.9 V contributes most, 0.009 on the falling output. One of the failures was a refit of inv_8's second point at 0.9 V whose seven coefficients the simulated points did not determine. The probe counts only sampling error, not a form that misses the truth.
 
 Cost
 ~~~~
@@ -1022,7 +1022,7 @@ The reference took 86 and 84 core-seconds. Only the present options meet the rul
 CI time
 -------
 
-We timed ``.ci/run`` on a fresh clone of commit 47636a7 under ``taskset -c 0,1``, with an empty build folder and cache, an empty HOME and a copy of ``shared/`` beside it. The stamps that ``.ci/run`` and the Makefile print give the stages. The run exited 0 with SIGNOFF PASS.
+We timed ``.ci/run`` on a fresh clone of commit 55ace72 under ``taskset -c 0,1``, with an empty build folder and cache, an empty HOME and a copy of ``shared/`` beside it. A probe ran on another core meanwhile. The stamps that ``.ci/run`` and the Makefile print give the stages. The run exited 0 with SIGNOFF PASS.
 
 .. list-table:: ``.ci/run`` on two cores
    :header-rows: 1
@@ -1031,28 +1031,33 @@ We timed ``.ci/run`` on a fresh clone of commit 47636a7 under ``taskset -c 0,1``
      - Minutes
      - Target
    * - set-up (virtual environment and packages)
-     - 0.5
+     - 0.4
      - 4, with the tests
-   * - unit tests (465)
-     - 0.8
+   * - unit tests (679, and 5 listed misses)
+     - 1.3
      -
    * - pending-list gate check
      - 0.0
      -
+   * - Monte Carlo form study, residual and held-out gates, 33 committed decks of inv_8 at 0.9 V again
+     - 2.3
+     - 6
    * - nominal tables, 27 sampled arc states and every pin capacitance of eight cells at three corners
-     - 3.6
+     - 5.9
      - 15
    * - Yosys mapping, three Liberty files
      - 0.0
      -
    * - probe paths, 18 paths at three corners
-     - 2.4
+     - 3.3
      -
    * - sign-off
      - 0.3
      - 30
    * - whole run
-     - 7.5
+     - 13.5
      - 60
+
+The nominal sample took 3.6 minutes and the probe paths 2.4 on commit 47636a7 with no other job on the machine.
 
 We have not timed the full characterisation on two cores. At four times its 16.9 minutes on eight it would take over an hour, so CI runs the sample on the committed grids instead. The sample's cost grows with the number of sampled states and with the capacitance runs, which cover every arc state of every cell.

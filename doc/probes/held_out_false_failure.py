@@ -111,6 +111,9 @@ def draw(generator, comparison, slews, loads, nominal_delays, nominal_slews, cou
     return delays, edges
 
 
+REFUSED = []
+
+
 def trial_fails(generator, comparison, samples, direct):
     # Monte Carlo points
     delays, edges = draw(generator, comparison, comparison.slews, comparison.loads, comparison.nominal_delays,
@@ -119,10 +122,15 @@ def trial_fails(generator, comparison, samples, direct):
               for values in zip(delays, edges, comparison.nominal_delays, comparison.nominal_slews)]
 
     # Refits
+    # A refit that our fitting refuses would stop the real run, so the gate could not pass. We count it as a failure.
     state_fits = {}
     for figure, form in forms().items():
         data = fits.dataset_of(f"{comparison.name} {figure}", figure, "delay", comparison.slews, comparison.loads, points)
-        state_fits[comparison.edge, "delay", figure] = tables.StateFit(form.fit(data), None, "probe")
+        try:
+            state_fits[comparison.edge, "delay", figure] = tables.StateFit(form.fit(data), None, "probe")
+        except fits.FitError:
+            REFUSED.append(comparison.name)
+            return True
 
     # Direct samples
     held = comparison.held
@@ -178,6 +186,7 @@ def main(folder=FOLDER, trials=TRIALS, seed=SEED):
     shares = false_failures(found, trials, seed=seed, report=report)
     probability, error = whole_set(shares)
     print(f"whole set of {len(found)}: {probability:.4f} +- {error:.4f}")
+    print(f"{len(REFUSED)} failures were refits that the fitting refused: {', '.join(sorted(set(REFUSED))) or 'none'}")
     print(f"{time.perf_counter() - started:.0f} s in all")
 
 
