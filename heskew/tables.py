@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import fits, moments
+from . import fits, moments, pending
 
 EDGES = ("rise", "fall")
 QUANTITIES = ("delay", "slew")
@@ -30,7 +30,7 @@ FIT_GENERATOR = "heskew montecarlo (heskew/tables.py)"
 
 
 # A listed state, or with * every state of a cell at a corner, whose fitted figures the moments file leaves out
-FIT_KEY = re.compile(r"^heskew-fit:(?P<cell>[^/\s]+)/(?P<corner>[^/\s]+)/(?P<state>\S+)\s")
+FIT_KEY = re.compile(r"heskew-fit:(?P<cell>[^/\s]+)/(?P<corner>[^/\s]+)/(?P<state>\S+)")
 WHOLE = "*"
 
 
@@ -39,14 +39,17 @@ class TableError(ValueError):
 
 
 def listed_fits(pending_path):
-    path = Path(pending_path)
-    if not path.is_file():
-        raise TableError(f"{path} is missing")
+    """heskew-fit rows of the pending list by (cell, corner, state), read by the pending list's own reader, which refuses a
+    garbled row."""
+    try:
+        rows = pending.read_rows(pending_path)
+    except pending.PendingError as error:
+        raise TableError(str(error)) from None
     found = {}
-    for line in path.read_text().splitlines():
-        match = FIT_KEY.match(line)
+    for _, key, reason in rows:
+        match = FIT_KEY.fullmatch(key)
         if match:
-            found[match["cell"], match["corner"], match["state"]] = line
+            found[match["cell"], match["corner"], match["state"]] = f"{key}  {reason}"
     return found
 
 

@@ -97,6 +97,9 @@ def test_listed_fits_read_only_their_own_rows(tmp_path):
     assert set(accuracy.listed_fits(path)) == {("inv_8", "tt_025C_0v90", "A-Y")}
     with pytest.raises(GateError):
         accuracy.listed_fits(tmp_path / "absent")
+    path.write_text("heskew-fit:inv_8/tt_025C_0v90/A-Y  rise slew sigma past its limit\nheskew-build  no check named\n")
+    with pytest.raises(GateError):
+        accuracy.listed_fits(path)
 
 
 # Gates on committed files
