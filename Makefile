@@ -1,9 +1,9 @@
 PYTHON ?= python3
 BUILD ?= build
 
-.PHONY: check test gates characterize characterize-full montecarlo montecarlo-full paths mapping liberty signoff pending clean
+.PHONY: check test gates characterize characterize-full montecarlo montecarlo-full pairs pairs-full paths mapping liberty signoff pending clean
 
-check: test gates montecarlo characterize mapping paths signoff
+check: test gates montecarlo pairs characterize mapping paths signoff
 
 test:
 	@echo "== tests at $$(date -u +%T) =="
@@ -30,6 +30,15 @@ montecarlo:
 # Samples, moments and fits of every state not yet in moments/, and the held-out runs, named by RUN
 montecarlo-full:
 	$(PYTHON) -m heskew.cli --build $(BUILD) montecarlo --run $(RUN)
+
+# The stage sigma study's committed pairs within 10% of the real edge's sigma, or listed
+pairs:
+	@echo "== pairs at $$(date -u +%T) =="
+	$(PYTHON) -m heskew.cli --build $(BUILD) pairs-check
+
+# The paired stage sigma study at every corner, named by RUN, into moments/pairs.csv
+pairs-full:
+	$(PYTHON) -m heskew.study sigma --build $(BUILD) --run $(RUN)
 
 # OpenSTA on the fresh Liberty against the transistor-level probe paths, 10% a timed path
 paths:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds each finding of the design review of the plan (R1 to R12), each case of the second review (S1 to S3) and each finding of the review of the revised plan (D1 to D7), with the fix and the test or run that covers it. A part that is not built yet names the issue part that will build it and stands on ``signoff/pending``. The second table reviews the driver waveform and pin capacitance work, which changed the decks, the third the eight-cell library with its committed grids and CI sample, and the fourth the Monte Carlo tables.
+The first table holds each finding of the design review of the plan (R1 to R12), each case of the second review (S1 to S3), each finding of the review of the revised plan (D1 to D7) and the findings of the review after the first Monte Carlo tables that have been worked on (E3), with the fix and the test or run that covers it. A part that is not built yet names the issue part that will build it and stands on ``signoff/pending``. The second table reviews the driver waveform and pin capacitance work, which changed the decks, the third the eight-cell library with its committed grids and CI sample, the fourth the Monte Carlo tables, and the fifth the stage sigma study.
 
 .. list-table::
    :header-rows: 1
@@ -122,6 +122,11 @@ The first table holds each finding of the design review of the plan (R1 to R12),
      - high
      - One driver waveform from the real edges of all eight cells in every deck and in signoff's runs, a pin capacitance definition chosen on real receivers and probe paths, and a 10% gate on every probe path in ``make check``. Our own probe paths went from -8.48% to +2.91% at worst at 0.9 V.
      - ``make paths`` (``heskew/pathcheck.py``) at every corner, ``tests/test_waveform.py`` (the driver file equals signoff's waveform), waveform and capacitance studies in ``doc/method.rst``
+   * - E3
+     - Table sigma comes from the driver waveform and path sigma from real edges. A paired probe put the waveform's sigma at 0.65 to 1.01 of the real edge's at 0.9 V, so the calculator's path sigma would come out low past the 10% class bound.
+     - high
+     - A paired study of 48 driver and receiver pairs at every corner, 200 samples of the receiver on each source with the same draws, held in ``make check``. On the driver waveform 42 of 288 input edges miss by more than 10% (worst 0.648 at 0.9 V, 0.689 at 1.2 V, 0.849 at 1.8 V). None of the candidate driver models that the study tried does much better over the three corners, so the tables stay on the driver waveform and the 29 pairs that miss stand on the pending list with their ratios, for the calculator to refuse.
+     - ``make pairs`` (``heskew pairs-check``) on ``moments/pairs.csv`` with the first blocks of one pair run again, ``tests/test_study.py``, ``doc/probes/sigma_candidates.py``, run 2026-12-20-d in ``doc/method.rst``
 
 Review of the driver waveform and pin capacitance work
 ------------------------------------------------------
@@ -274,3 +279,53 @@ We went through the Monte Carlo engine, the fits and the gates for the cases the
      - None found yet. inv_8's fitted figures at 1.8 V are left out of the moments file and listed as ``heskew-fit:inv_8/tt_025C_1v80/*``. The gate requires a listed cell to miss and its fitted figures to be absent.
      - held-out gate in ``make montecarlo``, ``tests/test_accuracy.py`` (a left-out cell that passes, or keeps fitted figures, fails)
 
+
+Review of the stage sigma study
+-------------------------------
+
+We went through the paired study, its gate and its candidates for the cases they would get wrong, with the runs of 2026-12-20-d and the tests that helped find them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - P1
+     - Some mismatch draws of fa_1 at 0.9 V find their operating point only by dynamic gmin stepping, and the engine failed 16 decks of one pair on its two notes.
+     - medium
+     - The engine knows the two note lines. A stepping that fails prints a warning, which still fails the deck.
+     - ``tests/test_ngspice.py`` (the notes pass, a failed stepping and true gmin stepping are flagged)
+   * - P2
+     - A bootstrap resample of the real edge with no spread gave a NaN interval, which every comparison with a limit passes.
+     - medium
+     - The paired ratio refuses such a resample, and samples of unequal length, too few or not finite.
+     - ``tests/test_study.py``
+   * - P3
+     - The first blocks that CI runs again came out 0.19 of the allowance off when only their own pair's nominal runs were repeated, because chain decks share their window and print step among the pairs they hold.
+     - medium
+     - The rerun repeats every pair's nominal runs of the corner and runs the committed blocks with the print step of all the pair's sources. They reproduce bit for bit.
+     - ``make pairs``
+   * - P4
+     - Candidates are judged by reading each pair's sigma off a ladder of driver waveform slews rather than by a run each.
+     - medium
+     - The lumped-band candidate also runs directly at every corner, and the ladder puts it within -0.021 to +0.009 of its direct ratio.
+     - ``doc/probes/sigma_candidates.py`` on run 2026-12-20-d
+   * - P5
+     - The study runs one arc state of each driver into one state of each receiver, so a path through other states meets pairs that nobody ran, and the calculator can refuse only listed ones.
+     - medium
+     - None yet. ``heskew-case:pair-coverage`` stands on the pending list.
+     - not yet covered; calculator issue
+   * - P6
+     - The replayed real edge keeps its nominal shape, so the receiver's gate-drain charge does not move with its draw and the driver's mismatch is absent.
+     - medium
+     - None within the study, which measures the tables against the replay as the review's probe did. ``heskew-case:replayed-edge`` stands on the pending list.
+     - per-stage records of path Monte Carlo, not yet built
+   * - P7
+     - The driver alone into four times the receiver's pin capacitance at 0.9 V (a21oi_1 A2) needed 241 ns of quiet time against the 240 ns that one longer rerun of the chain runner gives.
+     - low
+     - Those runs start from four times the study's window.
+     - the sigma study at every corner

@@ -1019,6 +1019,113 @@ Before the long runs we compared engine settings on every arc state of all eight
 
 The reference took 86 and 84 core-seconds. Only the present options meet the rule, so Monte Carlo keeps them. Their largest departure at 0.9 V was a21oi_1 B1 falling slew, 3,137.8 against 3,107.2 ps. The cheaper settings miss it on output slews, the trapezoidal ones on fa_1's SUM by a factor of two and more.
 
+Stage sigma under real input edges
+----------------------------------
+
+The tables are measured on the driver waveform, while a stage inside a path sees the edge that its driver delivers. The two can have the same 20 to 80% time and still cross the receiver's switching level at different rates, and sigma depends on that rate more than delay does. So we measure, pair by pair, how far table sigma lies from the sigma of a receiver driven by a real edge.
+
+Pairs and sources
+~~~~~~~~~~~~~~~~~
+
+``python -m heskew.study sigma --run NAME`` takes each of the eight cells as a driver and each of the six cells of the specification as a receiver, 48 pairs a corner. A driver runs the arc state whose output edges are slowest at the middle of its grid by the committed tables, and the receiver's state turns with the driver, so each cell's states are covered in turn. Each stage carries the geometric middle of its own grid's loads, and the driver's input gets the middle of its grid's slews on the driver waveform. A nominal run of the pair on the tt section records the net between the stages at 15 shares of the swing.
+
+Each receiver then runs alone into its own load, 200 Monte Carlo samples of it for every source below, with the same seeds for every source of a pair, so each source meets the same draws. A test runs one pair twice on the same input and gets the same delays bit for bit. The sources are the replayed real edge, the driver waveform at the real edge's 20 to 80% time, the driver waveform at 0.5, 0.71, 1.41, 2 and 2.83 times that slew (the ladder), and the candidates below. Every source of a pair shares one print step. The ratio of a source's delay sigma to the real edge's gets a 95% interval from 1,000 resamples that pick the same samples from both.
+
+A few mismatch draws of fa_1 at 0.9 V find their operating point only by ngspice's dynamic gmin stepping. Its two notes failed 16 decks of one pair, so the engine now knows those two lines. A stepping that fails prints a warning and still fails the deck.
+
+Results on the driver waveform
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run 2026-12-20-d gave these ratios of the driver waveform's sigma to the real edge's, over both input edges of the 48 pairs. The mean-delay error is the receiver's mean delay on the driver waveform against the real edge's.
+
+.. list-table:: Sigma on the driver waveform against the real edge, run 2026-12-20-d, 96 input edges a corner
+   :header-rows: 1
+
+   * - Corner
+     - Sigma ratio
+     - Median
+     - Past 10%
+     - Past 5%
+     - Pairs listed
+     - Worst pair
+     - Mean-delay error
+   * - tt_025C_0v90
+     - 0.648 to 1.052
+     - 1.000
+     - 17
+     - 27
+     - 11
+     - fa_1 CIN to COUT into inv_8, rising input
+     - -9.3 to +14.1%
+   * - tt_025C_1v20
+     - 0.689 to 1.036
+     - 0.955
+     - 17
+     - 43
+     - 11
+     - mux2i_1 A1 into inv_8, falling input
+     - -9.3 to +8.1%
+   * - tt_025C_1v80
+     - 0.849 to 1.055
+     - 0.979
+     - 8
+     - 28
+     - 7
+     - xnor2_1 A into inv_8, rising input
+     - -5.1 to +7.2%
+
+The paired intervals are narrow, half of them within 0.45% of the ratio and all within 3.8%, so the misses are not sampling noise. Of the 42 input edges past 10%, 35 have inv_8 as the receiver. Its input switches late in a rising edge (at 0.74 to 0.88 of the swing at 0.9 V) and, on a falling edge, only when the input has all but arrived. There its input draws 13 to 21 fF across the band about the switching level at 0.9 V, against a pin capacitance of 11.7 fF, so we take it that the receiver's own gate-drain charge slows the real edge just where it switches, which no lumped load shows. The other seven edges miss by 10 to 13% on nand3_2, a21oi_1 and xnor2_1 receivers. At 1.2 V the driver waveform's sigma runs low on most pairs, with a median ratio of 0.955.
+
+Candidates
+~~~~~~~~~~
+
+We judged each candidate by the slew of the driver waveform that it would look the receiver's sigma up at, and read that sigma off the pair's ladder, linear in log sigma against log slew. One candidate also ran directly at every corner, and the ladder put it within -0.021 to +0.009 of its direct ratio. ``doc/probes/sigma_candidates.py`` reads the study's folder and prints the table below.
+
+.. list-table:: Input edges past 10% out of 96 a corner, run 2026-12-20-d
+   :header-rows: 1
+
+   * - Candidate for the receiver's sigma lookup
+     - 0.9 V
+     - 1.2 V
+     - 1.8 V
+   * - driver waveform at the real 20 to 80% time, in use
+     - 17
+     - 17
+     - 8
+   * - median of the 288 real edges of the study as the waveform, run directly
+     - 17
+     - 15
+     - 6
+   * - 20 to 80% time of the driver alone into its load and the receiver's pin
+     - 16
+     - 16
+     - 13
+   * - the same with 1.5 times the pin
+     - 23
+     - 7
+     - 15
+   * - band of plus and minus 10% of the swing about the receiver's switching level, timed on the driver alone into its load and the pin, run directly
+     - 35
+     - 15
+     - 45
+   * - the same band timed on the driver into its load and the receiver's switching capacitance
+     - 10
+     - 19
+     - 50
+   * - the same band timed on the real edge at its own switching level
+     - 4
+     - 27
+     - 52
+
+The switching level is the receiver's input at its output's 50% crossing, and the switching capacitance is the charge that its input draws across the band over the band's voltage, both from nominal runs of the receiver on the driver waveform. The band model follows the slope where the receiver switches, and it does well at 0.9 V when it sees the real edge. At 1.8 V it overshoots, with median ratios of 1.10 and 1.14 on the switching capacitance and on the real edge. No candidate holds every pair at every corner, and none does much better than the driver waveform over the three corners together (42 input edges past 10%). The median real edge comes closest with 38, but its worst ratio at 0.9 V is 1.121 and its mean delays run from -8.0 to +18.8% there. So the tables stay on the driver waveform, and every pair past 10% stands on ``signoff/pending`` by name with its ratios, 29 pairs in all. The calculator is to refuse a stage through a listed pair.
+
+Gate and cost
+~~~~~~~~~~~~~
+
+``moments/pairs.csv`` holds each pair's ratio on the driver waveform with its interval, its mean-delay error and the run. ``make pairs`` (``heskew pairs-check``) fails when a pair misses by more than 10% on either input edge and the pending list does not name it, when a listed pair passes, when a listed pair is not in the study, and when a corner lacks a pair or an edge. It then runs the nominal decks of every 0.9 V pair and the first 20-sample blocks of nand3_2 into inv_8 on the real edge and on the driver waveform again, which must reproduce ``moments/pairs_rerun.csv`` within 1% or 0.5 ps.
+
+The study's cost comes from the sources that ran alone on eight workers with nothing else on the machine: one source of all 48 pairs took 1,120 to 1,524 core-seconds at 0.9 V, 716 to 933 at 1.2 V and 1,017 at 1.8 V. The two sources that the measurement needs, the real edge and the driver waveform, therefore cost about 1.7 CPU-hours over the three corners, and the nine sources of run 2026-12-20-d about 8. The nominal runs of the pairs take a few minutes a corner.
+
 CI time
 -------
 

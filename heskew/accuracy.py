@@ -184,3 +184,45 @@ def form_gate(folder, corners):
         if chosen != tables.FORMS[quantity, figure]:
             failed.append(f"{quantity} {figure}: the study chooses {chosen}, heskew/tables.py has {tables.FORMS[quantity, figure]}")
     return lines, failed
+
+
+# Paired stage sigma study
+
+def pair_gate(rows, corners, listed, limit=None):
+    """Each pair's sigma ratio of the driver model to the real edge within the limit on both input edges, or the pair listed
+    by name. A listed pair that passes, or that the study does not hold, is stale. Every corner holds both edges of the same
+    number of pairs, one receiver state of each cell of the specification for every driver."""
+    from . import study
+    limit = study.RATIO_LIMIT if limit is None else limit
+    lines, failed = [], []
+    by_pair = {}
+    for row in rows:
+        key = (row["corner"], f"{row['driver']}/{row['receiver']}")
+        if row["input_edge"] in by_pair.setdefault(key, {}):
+            failed.append(f"{key[0]} {key[1]}: {row['input_edge']} input edge twice")
+        by_pair[key][row["input_edge"]] = row
+    wanted = len(study.CELLS) * len(study.RECEIVERS)
+    for corner in corners:
+        pairs = [key for key in by_pair if key[0] == corner]
+        if len(pairs) != wanted:
+            failed.append(f"{corner}: {len(pairs)} pairs in the study, not {wanted}")
+    for key, edges in sorted(by_pair.items()):
+        corner, name = key
+        if corner not in corners:
+            failed.append(f"{corner} {name}: a corner outside the study")
+            continue
+        if sorted(edges) != sorted(study.EDGES):
+            failed.append(f"{corner} {name}: not both input edges")
+            continue
+        misses = [f"{edge} input {row['ratio']:.3f} ({row['low']:.3f} to {row['high']:.3f})"
+                  for edge, row in sorted(edges.items()) if abs(row["ratio"] - 1) > limit]
+        figures = ", ".join(f"{edge} input {row['ratio']:.3f} ({row['low']:.3f} to {row['high']:.3f}), mean delay "
+                            f"{row['delay_error'] * 100:+.1f}%" for edge, row in sorted(edges.items()))
+        lines.append(f"{corner} {name}: sigma ratio {figures}" + ("  MISSED" if misses else ""))
+        if misses and key not in listed:
+            failed.append(f"{corner} {name}: sigma ratio past {limit:.0%} ({'; '.join(misses)}) and not listed")
+        elif not misses and key in listed:
+            failed.append(f"{corner} {name}: listed in the pending list but within {limit:.0%} on both edges")
+    for key in sorted(set(listed) - set(by_pair)):
+        failed.append(f"{key[0]} {key[1]}: listed in the pending list but not in the study")
+    return lines, failed

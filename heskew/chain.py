@@ -38,6 +38,7 @@ class Run:
     record: tuple = ()
     charge: bool = False
     tag: str = ""
+    bands: tuple = ()  # (lower, upper) shares of the input swing by input edge, for the charge drawn across each band
 
 
 @dataclass
@@ -116,6 +117,10 @@ def _charge_lines(kit, corner, run_index, run, stim):
             level = share if edge == "rise" else 1 - share
             lines.append(f".meas tran q_{run_index}_{edge}_{round(share * 100)} find v({integral}) "
                          f"when v({node})={level * vdd:.6g} {edge}=1")
+        for number, share in enumerate(run.bands[index] if run.bands else ()):
+            level = share if edge == "rise" else 1 - share
+            lines.append(f".meas tran q_{run_index}_{edge}_band{number} find v({integral}) "
+                         f"when v({node})={level * vdd:.6g} {edge}=1")
         output_edge = path.stages[0].state.output_edge(edge)
         middle = kit.header.threshold("output", output_edge) * vdd
         lines.append(f".meas tran q_{run_index}_{edge}_out find v({integral}) when v({output})={middle:.6g} {output_edge}=1")
@@ -123,12 +128,13 @@ def _charge_lines(kit, corner, run_index, run, stim):
     return lines
 
 
-def read_charges(measures, run_index):
-    """Charges in coulombs and the input voltage at the output's crossing, by input edge."""
+def read_charges(measures, run_index, bands=False):
+    """Charges in coulombs and the input voltage at the output's crossing, by input edge. With bands, the charge at each
+    end of the input edge's band as well."""
     found = {}
     for edge in EDGES:
-        values = {name: _value(measures, f"q_{run_index}_{edge}_{name}")
-                  for name in ("start", "end", *(str(round(share * 100)) for share in CHARGE_SHARES), "out")}
+        names = ("start", "end", *(str(round(share * 100)) for share in CHARGE_SHARES), "out", *(("band0", "band1") if bands else ()))
+        values = {name: _value(measures, f"q_{run_index}_{edge}_{name}") for name in names}
         if any(value is None for value in values.values()):
             raise ChainError(f"charge of run {run_index} on the {edge} edge was not measured")
         start = values.pop("start")
@@ -203,7 +209,7 @@ def read_run(measures, run_index, run):
                 net.levels[edge] = [_value(measures, f"l_{run_index}_{index}_{edge}_{number}") for number in range(len(LEVELS))]
         nets.append(net)
     if run.charge:
-        nets[0].charges = read_charges(measures, run_index)
+        nets[0].charges = read_charges(measures, run_index, bool(run.bands))
     return nets
 
 

@@ -3,7 +3,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import accuracy, arcs as arcs_module, flow, kit as kit_module, montecarlo, nominal, pathcheck, tables
+from . import accuracy, arcs as arcs_module, chain, driver_model, flow, kit as kit_module, montecarlo, nominal, pathcheck, study, tables
 from .arcs import FunctionError
 
 
@@ -136,6 +136,31 @@ def samples_command(arguments):
     return 0
 
 
+def pairs_check(arguments):
+    """The paired stage sigma study's committed figures against the 10% limit, with misses on the pending list."""
+    corners = arguments.corners or list(flow.DEFAULT_CORNERS)
+    rows = study.read_pairs(Path(arguments.moments) / "pairs.csv")
+    listed = driver_model.listed_pairs(arguments.pending)
+    lines, failed = accuracy.pair_gate(rows, corners, listed)
+    print("\n".join(lines))
+    for corner in corners:
+        mine = [abs(row["ratio"] - 1) for row in rows if row["corner"] == corner]
+        print(f"{corner}: {sum(miss > study.RATIO_LIMIT for miss in mine)} of {len(mine)} input edges past "
+              f"{study.RATIO_LIMIT:.0%}, {sum(miss > study.RATIO_AIM for miss in mine)} past the {study.RATIO_AIM:.0%} aim")
+    if not arguments.no_rerun:
+        kit = kit_module.find(arguments.kit)
+        share, where = study.rerun_check(kit, arguments.moments, flow.read_grids(arguments.grids), arguments.committed,
+                                         arguments.build, arguments.workers)
+        print(f"{' into '.join(study.RERUN_PAIR)} at {study.RERUN_CORNER}: first blocks again, largest departure {share:.3f} "
+              f"of the 1% or 0.5 ps allowance ({where})")
+        if share > 1:
+            failed.append(f"rerun departs {share:.2f} of the 1% or 0.5 ps allowance: {where}")
+    if failed:
+        print("heskew: stage sigma pairs missed:\n" + "\n".join(failed), file=sys.stderr)
+        return 1
+    return 0
+
+
 # Cells with committed Monte Carlo tables
 MONTE_CARLO_CELLS = ("inv_8", "nand3_2")
 
@@ -196,6 +221,15 @@ def parser():
     export.add_argument("--output", required=True)
     export.set_defaults(handler=samples_command)
 
+    pairs = steps.add_parser("pairs-check", help="the stage sigma study's committed pairs within 10%% or listed")
+    pairs.add_argument("--corners", nargs="*")
+    pairs.add_argument("--moments", default="moments")
+    pairs.add_argument("--workers", type=int, default=None)
+    pairs.add_argument("--grids", default="lib/grids.toml")
+    pairs.add_argument("--committed", default="lib")
+    pairs.add_argument("--no-rerun", action="store_true")
+    pairs.set_defaults(handler=pairs_check)
+
     compare = steps.add_parser("paths", help="OpenSTA on the written Liberty against the transistor-level probe paths")
     pathcheck.add_arguments(compare)
     compare.set_defaults(handler=pathcheck.run)
@@ -206,7 +240,8 @@ def main(argv=None):
     arguments = parser().parse_args(argv)
     try:
         return arguments.handler(arguments)
-    except (kit_module.KitError, nominal.CharacterisationError, montecarlo.MonteCarloError, FunctionError, ValueError) as error:
+    except (kit_module.KitError, nominal.CharacterisationError, montecarlo.MonteCarloError, FunctionError, ValueError,
+            study.StudyError, chain.ChainError) as error:
         print(f"heskew: {error}", file=sys.stderr)
         return 1
 

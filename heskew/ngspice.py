@@ -37,6 +37,10 @@ KNOWN_LINES = tuple(
         r"\S+\s+[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?",
         r"Reference value :\s+[-+0-9.e]+",
         r"No\. of Data Rows : \d+",
+        # A few mismatch draws of fa_1 at 0.9 V find their operating point only by gmin stepping. A stepping that fails
+        # prints a warning, which still fails the deck.
+        r"Note: Starting dynamic gmin stepping",
+        r"Note: Dynamic gmin stepping completed",
     )
 )
 

@@ -156,6 +156,15 @@ def test_read_charges_fails_on_a_missing_or_unmeasured_charge():
         chain.read_charges(measures | {"q_0_rise_end": None}, 0)
 
 
+def test_read_charges_of_a_band_need_both_ends():
+    measures = charge_measures() | {f"q_0_{edge}_band{number}": 2.5 + number for edge in chain.EDGES for number in (0, 1)}
+    assert chain.read_charges(measures, 0, bands=True)["fall"]["band1"] == pytest.approx(1.5e-15)
+    with pytest.raises(ChainError, match="not measured"):
+        chain.read_charges(measures | {"q_0_rise_band1": None}, 0, bands=True)
+    with pytest.raises(ChainError, match="missing"):
+        chain.read_charges(charge_measures(), 0, bands=True)
+
+
 def test_read_charges_fails_on_an_unmeasured_input_voltage():
     with pytest.raises(ChainError):
         chain.read_charges(charge_measures() | {"v_0_rise_out": None}, 0)
@@ -305,7 +314,8 @@ def test_charge_windows_of_a_plain_capacitor_read_the_capacitor(kit, tmp_path):
     # own node and every window must read that capacitor, whatever share of the swing it covers
     farads, vdd = 20e-15, 1.8
     corner = kit_module.corner("tt_025C_1v80")
-    run = Run(paths.parse("input_slew_ns 0.2\nstage inv_8 A Y - 1\n", "plain"), 0.2e-9, waveform.RAMP, charge=True)
+    bands = ((0.3, 0.5), (0.6, 0.8))
+    run = Run(paths.parse("input_slew_ns 0.2\nstage inv_8 A Y - 1\n", "plain"), 0.2e-9, waveform.RAMP, charge=True, bands=bands)
     stimulus = decks.stimulus(0.2e-9, 2e-9, shapes=waveform.RAMP)
     lines = chain._charge_lines(kit, corner, 0, run, stimulus)
     body = [f"v0 p0_in 0 pwl({stimulus.pwl(vdd)})", f"c0 p0_in 0 {farads}", f"b0 p0_buffer 0 v={vdd}-v(p0_in)",
@@ -315,10 +325,12 @@ def test_charge_windows_of_a_plain_capacitor_read_the_capacitor(kit, tmp_path):
                       *[line for line in lines if line.startswith(".meas")], ".end"])
     (result,) = run_decks([Deck("plain", text, 0)], workers=1, run_root=tmp_path / "run", cache_root=tmp_path / "cache")
     assert result.ok, result.error
-    charges = chain.read_charges(result.measures, 0)
-    for edge in chain.EDGES:
+    charges = chain.read_charges(result.measures, 0, bands=True)
+    for (low, high), edge in zip(bands, chain.EDGES):
         found = chain.capacitances(chain.travelled(charges[edge], edge, vdd), vdd)
         assert found == pytest.approx({"full": farads, "half": farads, "span": farads, "output": farads}, rel=5e-3), edge
+        band = abs(charges[edge]["band1"] - charges[edge]["band0"]) / ((high - low) * vdd)
+        assert band == pytest.approx(farads, rel=5e-3), edge
 
 
 def test_deck_runs_past_every_charge_window(kit):

@@ -125,6 +125,8 @@ def test_known_lines_pass():
         ("stdout", "y                                          1.8"),
         ("", " Reference value :  0.00000e+00"),
         ("stdout", "No. of Data Rows : 2014"),
+        ("stdout", "Note: Starting dynamic gmin stepping"),
+        ("stdout", "Note: Dynamic gmin stepping completed"),
     ]
     assert offending_lines(lines) == []
 
@@ -135,6 +137,8 @@ def test_warnings_errors_and_strangers_flagged():
         ("stderr", "Error: unknown subckt: x1 in out nosuch"),
         ("stdout", "error_node                                 0"),
         ("stderr", "run simulation not started"),
+        ("stderr", "Warning: Dynamic gmin stepping failed"),
+        ("stdout", "Note: Starting true gmin stepping"),
     ]
     assert offending_lines(lines) == [text for _, text in lines]
 

@@ -44,3 +44,141 @@ def test_choose_writes_the_blend_of_the_median_edge(tmp_path):
 def test_choose_without_recorded_edges_fails(tmp_path):
     with pytest.raises(study.StudyError, match="missing"):
         study.choose(tmp_path, ["tt_025C_0v90"], study.SHAPE_SHARES, tmp_path / "driver.toml")
+
+
+# Paired stage sigma study
+
+import numpy as np
+
+from heskew import accuracy, flow, kit as kit_module, montecarlo
+
+
+def test_paired_ratio_by_hand():
+    real = np.array([1.0, 2.0, 4.0, 7.0, 3.0, 5.0, 6.0, 2.5] * 4)
+    ratio, low, high = study.paired_ratio(2 * real + 5, real)
+    assert ratio == pytest.approx(2.0)
+    assert low == pytest.approx(2.0) and high == pytest.approx(2.0)
+    assert study.paired_ratio(real, 2 * real + 5)[0] == pytest.approx(0.5)
+    noisy = real + np.resize([0.3, -0.2, 0.1, 0.0, 0.5], len(real))
+    ratio, low, high = study.paired_ratio(noisy, real)
+    assert low < ratio < high
+    assert ratio == pytest.approx(np.std(noisy, ddof=1) / np.std(real, ddof=1))
+
+
+@pytest.mark.parametrize("model, real, message", [
+    ([1.0, 2.0, 3.0], [1.0, 2.0], "equal runs"),
+    ([1.0, 2.0], [1.0, 2.0], "three or more"),
+    ([1.0, float("nan"), 3.0], [1.0, 2.0, 3.0], "finite"),
+    ([1.0, 2.0, 3.0], [2.0, 2.0, 2.0], "no spread"),
+    ([1.0, 2.0, 3.0], [2.0, 2.0, 2.5], "resample"),
+])
+def test_paired_ratio_refuses_garbled_samples(model, real, message):
+    with pytest.raises(study.StudyError, match=message):
+        study.paired_ratio(model, real)
+
+
+def committed_results(corner="tt_025C_0v90"):
+    grids = flow.read_grids(flow.Path("lib/grids.toml"))
+    return grids, {cell: flow.committed_result(flow.Path("lib") / f"heskew__{corner}.lib", cell, corner,
+                                               grids[corner, arcs.short_name(cell)]) for cell in study.CELLS}
+
+
+def test_every_cell_drives_one_state_of_each_receiver():
+    grids, results = committed_results()
+    found = study.sigma_pairs(results, grids, "tt_025C_0v90")
+    assert len(found) == 8 * 6
+    assert {receiver.cell for _, receiver, _ in found} == set(study.RECEIVERS)
+    assert all(len({driver for driver, _, _ in found if driver.cell == cell}) == 1 for cell in study.CELLS)
+    nand = [receiver for driver, receiver, _ in found if receiver.cell.endswith("nand3_2")]
+    assert len({receiver.key for receiver in nand}) == 3
+
+
+def test_driver_state_takes_the_slowest_edges_in_either_order():
+    grids, results = committed_results()
+    cell = "sky130_fd_sc_hd__nand3_2"
+    tables = dict(results[cell].tables)
+    grid = grids["tt_025C_0v90", "nand3_2"]
+    first, second = arcs.cell_arcs(cell)[:2]
+    for slow, fast in ((first, second), (second, first)):
+        changed = dict(tables)
+        for key, factor in ((slow.key, 10.0), (fast.key, 0.1)):
+            values = {name: value * (factor if name[0] == "slew" else 1.0) for name, value in tables[key].values.items()}
+            changed[key] = type(tables[key])(tables[key].state, tables[key].slews, tables[key].loads, values)
+        assert study.driver_state(cell, changed, grid) == slow
+
+
+def test_sources_of_a_pair_share_their_seeds():
+    kit = kit_module.find()
+    corner = kit_module.corner("tt_025C_0v90")
+    driver = arcs.cell_arcs("sky130_fd_sc_hd__nand3_2")[0]
+    receiver = arcs.cell_arcs("sky130_fd_sc_hd__inv_8")[0]
+    other = arcs.cell_arcs("sky130_fd_sc_hd__buf_1")[0]
+    shape = waveform.driver()
+    inputs = {"real": ((1e-9, 2e-9), (waveform.RAMP, waveform.RAMP)), "shape": ((1e-9, 2e-9), (shape, shape)),
+              "model": ((1.5e-9, 2.5e-9), (shape, shape))}
+    blocks = study.pair_blocks(kit, corner, driver, receiver, 5e-15, inputs, 10e-9, samples=40)
+    assert len(blocks) == 3 * 2
+    seeds = {(block.source, block.first): block.seed for block in blocks}
+    assert seeds["real", 0] == seeds["shape", 0] == seeds["model", 0] != seeds["real", 20]
+    assert len({block.step for block in blocks}) == 1
+    elsewhere = study.pair_blocks(kit, corner, other, receiver, 5e-15, inputs, 10e-9, samples=40)
+    assert elsewhere[0].seed != blocks[0].seed
+
+
+def test_same_seed_gives_the_same_draws_and_another_input_moves_them(tmp_path):
+    kit = kit_module.find()
+    corner = kit_module.corner("tt_025C_1v80")
+    driver = arcs.cell_arcs("sky130_fd_sc_hd__buf_1")[0]
+    receiver = arcs.cell_arcs("sky130_fd_sc_hd__inv_8")[0]
+    shape = waveform.driver()
+    inputs = {"real": ((0.1e-9, 0.1e-9), (shape, shape)), "shape": ((0.1e-9, 0.1e-9), (shape, shape)),
+              "model": ((0.3e-9, 0.3e-9), (shape, shape))}
+    blocks = study.pair_blocks(kit, corner, driver, receiver, 2e-15, inputs, 2e-9, samples=4)
+    engine = study.PairEngine.for_corner(kit, corner, tmp_path / "models", workers=1, run_root=tmp_path / "run",
+                                         cache_root=tmp_path / "cache")
+    outcomes = montecarlo.run_blocks(engine, blocks)
+    delays = {outcome.block.source: np.array([record.delay["fall"] for record in outcome.records]) for outcome in outcomes}
+    assert np.array_equal(delays["real"], delays["shape"])
+    assert not np.allclose(delays["model"], delays["shape"], rtol=1e-3, atol=0)
+    assert np.corrcoef(delays["model"], delays["shape"])[0, 1] > 0.9
+
+
+def pair_rows(ratios, corner="tt_025C_0v90"):
+    rows = []
+    for number, cell in enumerate(study.CELLS):
+        for receiver in study.RECEIVERS:
+            for edge in study.EDGES:
+                ratio = ratios.get((number, arcs.short_name(receiver), edge), 1.0)
+                rows.append({"corner": corner, "driver": f"{arcs.short_name(cell)}/X", "receiver": f"{arcs.short_name(receiver)}/Y",
+                             "input_edge": edge, "ratio": ratio, "low": ratio - 0.01, "high": ratio + 0.01,
+                             "delay_error": 0.02})
+    return rows
+
+
+def test_pair_gate_holds_ten_percent_both_ways():
+    lines, failed = accuracy.pair_gate(pair_rows({(0, "inv_8", "rise"): 1.0999, (1, "inv_8", "fall"): 0.9001}),
+                                       ["tt_025C_0v90"], {})
+    assert failed == [] and len(lines) == 48
+    for ratio in (1.1001, 0.8999):
+        _, failed = accuracy.pair_gate(pair_rows({(2, "fa_1", "fall"): ratio}), ["tt_025C_0v90"], {})
+        assert len(failed) == 1 and "nand2_1/X/fa_1/Y" not in failed[0] and "a21oi_1/X/fa_1/Y" in failed[0]
+
+
+def test_pair_gate_wants_misses_listed_and_listings_missed():
+    rows = pair_rows({(0, "inv_8", "rise"): 0.7})
+    _, failed = accuracy.pair_gate(rows, ["tt_025C_0v90"], {("tt_025C_0v90", "inv_8/X/inv_8/Y"): "0.70"})
+    assert failed == []
+    _, failed = accuracy.pair_gate(pair_rows({}), ["tt_025C_0v90"], {("tt_025C_0v90", "inv_8/X/inv_8/Y"): "0.70"})
+    assert "every" not in failed[0] and "within 10% on both edges" in failed[0]
+    _, failed = accuracy.pair_gate(pair_rows({}), ["tt_025C_0v90"], {("tt_025C_1v80", "inv_8/X/inv_8/Y"): "0.70"})
+    assert "not in the study" in failed[0]
+
+
+def test_pair_gate_fails_on_a_short_or_repeated_study():
+    rows = pair_rows({})
+    _, failed = accuracy.pair_gate(rows[:-1], ["tt_025C_0v90"], {})
+    assert any("not both input edges" in line for line in failed)
+    _, failed = accuracy.pair_gate(rows + rows[:1], ["tt_025C_0v90"], {})
+    assert any("twice" in line for line in failed)
+    _, failed = accuracy.pair_gate(rows, ["tt_025C_0v90", "tt_025C_1v80"], {})
+    assert any("0 pairs" in line for line in failed)

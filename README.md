@@ -7,7 +7,7 @@ pip install -e '.[test]'
 make check
 ```
 
-The first line installs the package. The second is the project's test command, which `.ci/run` calls. It runs the unit tests and checks the pending list. It applies the Monte Carlo gates to the committed moments and runs a fixed set of committed Monte Carlo decks again. Then it characterises a fixed sample of arc states afresh on the committed grids and writes `build/lib/heskew__CORNER.lib` for tt_025C_1v80, tt_025C_1v20 and tt_025C_0v90 from those tables and the committed ones. It maps a small adder onto each file with Yosys, holds OpenSTA on the fresh Liberty to the transistor-level probe paths, and runs the sign-off.
+The first line installs the package. The second is the project's test command, which `.ci/run` calls. It runs the unit tests and checks the pending list. It applies the Monte Carlo gates to the committed moments and runs a fixed set of committed Monte Carlo decks again. It holds the committed figures of the paired stage sigma study to 10% and runs the first blocks of one pair again. Then it characterises a fixed sample of arc states afresh on the committed grids and writes `build/lib/heskew__CORNER.lib` for tt_025C_1v80, tt_025C_1v20 and tt_025C_0v90 from those tables and the committed ones. It maps a small adder onto each file with Yosys, holds OpenSTA on the fresh Liberty to the transistor-level probe paths, and runs the sign-off.
 
 The full characterisation, `heskew characterize` (or `make characterize-full`), sizes and refines every grid of all eight cells. It took 16.9 minutes on eight cores from an empty cache, too long for CI, so its grids are committed in `lib/grids.toml` and its Liberty files in `lib/`. Every later run simulates exactly those grids, and the decks of the sample are the very decks of the full run, so `make check` writes the committed files again byte for byte.
 
@@ -41,8 +41,10 @@ The sign-off command `signoff run signoff/heskew.toml` ends with one verdict lin
 | `python -m heskew.engine_study` | engine settings against a `reltol=1e-5` reference on every cell at both ends of its grid |
 | `heskew paths [--liberty FOLDER] [--shape FILE\|ramp]` | OpenSTA against the transistor-level probe paths of `tests/cases/paths/` at every corner; fails past 10% |
 | `python -m heskew.study waveform\|choose\|capacitance` | the driver waveform and pin capacitance studies, into `build/study/` |
+| `python -m heskew.study sigma --run NAME` (`make pairs-full RUN=NAME`) | the paired stage sigma study of 48 driver and receiver pairs at every corner, into `moments/pairs.csv` and `build/study/` |
+| `heskew pairs-check` (`make pairs`) | each pair's sigma ratio within 10% or the pair listed, and the first blocks of one pair again |
 | `python -m heskew.mapping [LIB ...]` (`make mapping`) | maps `tests/cases/mapping/adder.v` onto each Liberty file with `abc -liberty` and proves it equal to the RTL |
-| `make check` | unit tests, the pending-list gate check, the Monte Carlo gates and reruns, the sampled characterisation, mapping, probe paths and sign-off |
+| `make check` | unit tests, the pending-list gate check, the Monte Carlo gates and reruns, the stage sigma pairs and their rerun, the sampled characterisation, mapping, probe paths and sign-off |
 | `make characterize-full`, then copy `build/lib/*.lib` to `lib/` and `build/grids.toml` to `lib/grids.toml` | refreshes the committed grids and Liberty files that sign-off holds the build to |
 
 `--models full` runs the decks on the whole library section instead of the run-time model subset. `--workers N` caps the pool, which is otherwise sized by cores and free memory.
@@ -55,6 +57,8 @@ An arc state whose model misses is left out of the written library and listed on
 
 A Monte Carlo arc state whose fits miss their residual limit stands on the list as `heskew-fit:CELL/CORNER/ARC` with the statistics that missed. The moments file leaves out its fitted delay or slew figures, whichever missed, and `make montecarlo` fails on a miss that the list does not name and on a listed state whose fits all pass. A cell whose held-out points miss at a corner stands on the list as `heskew-fit:CELL/CORNER/*` with its measured error, and the moments file leaves out all its fitted figures there. `heskew montecarlo` writes the files from the list, so it runs again after a row is added.
 
+A driver and receiver pair of the stage sigma study whose table sigma misses the real edge's by more than 10% on either input edge stands on the list as `heskew-pair:CORNER:DRIVER/STATE/RECEIVER/STATE` with its measured ratios, and `make pairs` fails on a miss that the list does not name and on a listed pair that passes. The calculator will refuse a stage through a listed pair.
+
 ## Layout
 
 | Path | Holds |
@@ -64,7 +68,7 @@ A Monte Carlo arc state whose fits miss their residual limit stands on the list 
 | `sta/` | Tcl for OpenSTA |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `lib/` | committed Liberty files and grids, written by the full characterisation |
-| `moments/` | committed moments, fits, held-out points and rerun figures, written by `heskew montecarlo` with the run's name |
+| `moments/` | committed moments, fits, held-out points and rerun figures, written by `heskew montecarlo` with the run's name, and the paired stage sigma study's figures, written by `python -m heskew.study sigma` |
 | `tests/` | pytest tests, with `tests/cases/` for inputs we write (the probe paths in `tests/cases/paths/`, the mapping design and a small hand-written library in `tests/cases/mapping/`, and the raw samples of one Monte Carlo point in `tests/cases/montecarlo/`) and `tests/fixtures/` for files from elsewhere |
 | `doc/` | method and design review |
 | `doc/probes/` | short probe scripts whose figures the documents cite |
