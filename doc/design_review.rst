@@ -307,7 +307,7 @@ We went through the paired study, its gate and its candidates for the cases they
    * - P3
      - The first blocks that CI runs again came out 0.19 of the allowance off when only their own pair's nominal runs were repeated, because chain decks share their window and print step among the pairs they hold.
      - medium
-     - The rerun repeats every pair's nominal runs of the corner and runs the committed blocks with the print step of all the pair's sources. They reproduce bit for bit.
+     - The rerun repeats the nominal run of every pair of the corner, and a pair's print step comes from the real edge and the driver waveform's slews alone, so a run of two sources makes the same decks as a run of all. Every deck of run 2026-12-20-d came out the same under that rule, and the committed blocks reproduce bit for bit from an empty cache.
      - ``make pairs``
    * - P4
      - Candidates are judged by reading each pair's sigma off a ladder of driver waveform slews rather than by a run each.

@@ -1117,19 +1117,19 @@ We judged each candidate by the slew of the driver waveform that it would look t
      - 27
      - 52
 
-The switching level is the receiver's input at its output's 50% crossing, and the switching capacitance is the charge that its input draws across the band over the band's voltage, both from nominal runs of the receiver on the driver waveform. The band model follows the slope where the receiver switches, and it does well at 0.9 V when it sees the real edge. At 1.8 V it overshoots, with median ratios of 1.10 and 1.14 on the switching capacitance and on the real edge. No candidate holds every pair at every corner, and none does much better than the driver waveform over the three corners together (42 input edges past 10%). The median real edge comes closest with 38, but its worst ratio at 0.9 V is 1.121 and its mean delays run from -8.0 to +18.8% there. So the tables stay on the driver waveform, and every pair past 10% stands on ``signoff/pending`` by name with its ratios, 29 pairs in all. The calculator is to refuse a stage through a listed pair.
+The switching level is the receiver's input at its output's 50% crossing, and the switching capacitance is the charge that its input draws across the band over the band's voltage, both from nominal runs of the receiver on the driver waveform. The band model follows the slope where the receiver switches, and it does well at 0.9 V when it sees the real edge. At 1.8 V it overshoots, with median ratios of 1.10 and 1.14 on the switching capacitance and on the real edge. No candidate holds every pair at every corner, and none does much better than the driver waveform over the three corners together (42 input edges past 10%). The median real edge comes closest with 38, but its worst ratio at 0.9 V is 1.121 and its mean delays run from -8.0 to +18.8% there. In delay it brings single stages closer to the real edge on 40, 51 and 43 of the 96 input edges at 0.9, 1.2 and 1.8 V, with median absolute errors of 1.56, 1.32 and 1.30% against 1.24, 1.48 and 1.29% on the driver waveform, so it gains nothing there either. So the tables stay on the driver waveform, and every pair past 10% stands on ``signoff/pending`` by name with its ratios, 29 pairs in all. The calculator is to refuse a stage through a listed pair.
 
 Gate and cost
 ~~~~~~~~~~~~~
 
-``moments/pairs.csv`` holds each pair's ratio on the driver waveform with its interval, its mean-delay error and the run. ``make pairs`` (``heskew pairs-check``) fails when a pair misses by more than 10% on either input edge and the pending list does not name it, when a listed pair passes, when a listed pair is not in the study, and when a corner lacks a pair or an edge. It then runs the nominal decks of every 0.9 V pair and the first 20-sample blocks of nand3_2 into inv_8 on the real edge and on the driver waveform again, which must reproduce ``moments/pairs_rerun.csv`` within 1% or 0.5 ps.
+``moments/pairs.csv`` holds each pair's ratio on the driver waveform with its interval, its mean-delay error and the run. ``make pairs`` (``heskew pairs-check``) fails when a pair misses by more than 10% on either input edge and the pending list does not name it, when a listed pair passes, when a listed pair is not in the study, and when a corner lacks a pair or an edge. It then runs the nominal pair decks of every 0.9 V pair and the first 20-sample blocks of nand3_2 into inv_8 on the real edge and on the driver waveform again, which must reproduce ``moments/pairs_rerun.csv`` within 1% or 0.5 ps. The nominal decks hold several pairs each and share a window and print step, so every pair runs again, and a pair's Monte Carlo decks take their print step from the real edge and the driver waveform's slews alone, so that the two sources make the same decks as in the study. From an empty cache this took 39 seconds on two cores and reproduced the committed figures bit for bit.
 
 The study's cost comes from the sources that ran alone on eight workers with nothing else on the machine: one source of all 48 pairs took 1,120 to 1,524 core-seconds at 0.9 V, 716 to 933 at 1.2 V and 1,017 at 1.8 V. The two sources that the measurement needs, the real edge and the driver waveform, therefore cost about 1.7 CPU-hours over the three corners, and the nine sources of run 2026-12-20-d about 8. The nominal runs of the pairs take a few minutes a corner.
 
 CI time
 -------
 
-We timed ``.ci/run`` on a fresh clone of commit 55ace72 under ``taskset -c 0,1``, with an empty build folder and cache, an empty HOME and a copy of ``shared/`` beside it. A probe ran on another core meanwhile. The stamps that ``.ci/run`` and the Makefile print give the stages. The run exited 0 with SIGNOFF PASS.
+We timed ``.ci/run`` on a fresh clone of commit 3608726 under ``taskset -c 0,1``, with an empty build folder and cache, an empty HOME and a copy of ``shared/`` beside it. Short test runs went on the other cores meanwhile. The stamps that ``.ci/run`` and the Makefile print give the stages. The run exited 0 with SIGNOFF PASS.
 
 .. list-table:: ``.ci/run`` on two cores
    :header-rows: 1
@@ -1138,33 +1138,36 @@ We timed ``.ci/run`` on a fresh clone of commit 55ace72 under ``taskset -c 0,1``
      - Minutes
      - Target
    * - set-up (virtual environment and packages)
-     - 0.4
+     - 0.9
      - 4, with the tests
-   * - unit tests (679, and 5 listed misses)
-     - 1.3
+   * - unit tests (704, and 5 listed misses)
+     - 2.5
      -
    * - pending-list gate check
      - 0.0
      -
    * - Monte Carlo form study, residual and held-out gates, 33 committed decks of inv_8 at 0.9 V again
-     - 2.3
+     - 4.1
      - 6
+   * - stage sigma pairs, nominal runs of the 48 pairs at 0.9 V and two committed decks again
+     - 2.9
+     - 4
    * - nominal tables, 27 sampled arc states and every pin capacitance of eight cells at three corners
-     - 5.9
+     - 8.1
      - 15
    * - Yosys mapping, three Liberty files
      - 0.0
      -
    * - probe paths, 18 paths at three corners
-     - 3.3
+     - 4.4
      -
    * - sign-off
-     - 0.3
+     - 0.5
      - 30
    * - whole run
-     - 13.5
+     - 23.2
      - 60
 
-The nominal sample took 3.6 minutes and the probe paths 2.4 on commit 47636a7 with no other job on the machine.
+The same stages took 2.3, 5.9 and 3.3 minutes for the Monte Carlo gates, the nominal sample and the probe paths on commit 55ace72. The nominal sample took 3.6 minutes and the probe paths 2.4 on commit 47636a7 with no other job on the machine.
 
 We have not timed the full characterisation on two cores. At four times its 16.9 minutes on eight it would take over an hour, so CI runs the sample on the committed grids instead. The sample's cost grows with the number of sampled states and with the capacitance runs, which cover every arc state of every cell.

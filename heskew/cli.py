@@ -116,12 +116,18 @@ def montecarlo_check(arguments):
     print(accuracy.false_failure_note(results))
     failed += missed
     if not arguments.no_rerun:
-        share, where = montecarlo.rerun_check(kit, arguments.moments, flow.read_grids(arguments.grids), arguments.committed,
-                                              arguments.build, arguments.workers)
-        if share > 1:
-            failed.append(f"rerun departs {share:.2f} of the 1% or 0.5 ps allowance: {where}")
+        failed += rerun_misses(*montecarlo.rerun_check(kit, arguments.moments, flow.read_grids(arguments.grids),
+                                                       arguments.committed, arguments.build, arguments.workers))
+    return verdict(failed, "Monte Carlo gates")
+
+
+def rerun_misses(share, where):
+    return [f"rerun departs {share:.2f} of the 1% or 0.5 ps allowance: {where}"] if share > 1 else []
+
+
+def verdict(failed, what):
     if failed:
-        print("heskew: Monte Carlo gates missed:\n" + "\n".join(failed), file=sys.stderr)
+        print(f"heskew: {what} missed:\n" + "\n".join(failed), file=sys.stderr)
         return 1
     return 0
 
@@ -153,16 +159,22 @@ def pairs_check(arguments):
                                          arguments.build, arguments.workers)
         print(f"{' into '.join(study.RERUN_PAIR)} at {study.RERUN_CORNER}: first blocks again, largest departure {share:.3f} "
               f"of the 1% or 0.5 ps allowance ({where})")
-        if share > 1:
-            failed.append(f"rerun departs {share:.2f} of the 1% or 0.5 ps allowance: {where}")
-    if failed:
-        print("heskew: stage sigma pairs missed:\n" + "\n".join(failed), file=sys.stderr)
-        return 1
-    return 0
+        failed += rerun_misses(share, where)
+    return verdict(failed, "stage sigma pairs")
 
 
 # Cells with committed Monte Carlo tables
 MONTE_CARLO_CELLS = ("inv_8", "nand3_2")
+
+
+def committed_gate_arguments(step):
+    """Options of a gate on committed figures that also runs some committed decks again."""
+    step.add_argument("--corners", nargs="*")
+    step.add_argument("--workers", type=int, default=None)
+    step.add_argument("--grids", default="lib/grids.toml")
+    step.add_argument("--committed", default="lib")
+    step.add_argument("--moments", default="moments")
+    step.add_argument("--no-rerun", action="store_true")
 
 
 def parser():
@@ -202,12 +214,7 @@ def parser():
 
     gates = steps.add_parser("montecarlo-check", help="residual and held-out gates, and the committed decks again")
     gates.add_argument("--cells", nargs="*")
-    gates.add_argument("--corners", nargs="*")
-    gates.add_argument("--workers", type=int, default=None)
-    gates.add_argument("--grids", default="lib/grids.toml")
-    gates.add_argument("--committed", default="lib")
-    gates.add_argument("--moments", default="moments")
-    gates.add_argument("--no-rerun", action="store_true")
+    committed_gate_arguments(gates)
     gates.set_defaults(handler=montecarlo_check)
 
     export = steps.add_parser("montecarlo-samples", help="raw samples of one Monte Carlo point from the build folder")
@@ -222,12 +229,7 @@ def parser():
     export.set_defaults(handler=samples_command)
 
     pairs = steps.add_parser("pairs-check", help="the stage sigma study's committed pairs within 10%% or listed")
-    pairs.add_argument("--corners", nargs="*")
-    pairs.add_argument("--moments", default="moments")
-    pairs.add_argument("--workers", type=int, default=None)
-    pairs.add_argument("--grids", default="lib/grids.toml")
-    pairs.add_argument("--committed", default="lib")
-    pairs.add_argument("--no-rerun", action="store_true")
+    committed_gate_arguments(pairs)
     pairs.set_defaults(handler=pairs_check)
 
     compare = steps.add_parser("paths", help="OpenSTA on the written Liberty against the transistor-level probe paths")

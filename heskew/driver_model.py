@@ -1,5 +1,7 @@
 import math
 
+from .arcs import short_name
+
 EDGES = ("rise", "fall")
 
 # Half width of the band of the input swing about the receiver's switching level, as a share of the swing
@@ -53,7 +55,7 @@ PAIR_PREFIX = "heskew-pair"
 
 def pair_key(driver, receiver):
     """A pair's name on the pending list, from driver and receiver arc states."""
-    return f"{driver.cell.split('__', 1)[-1]}/{driver.key}/{receiver.cell.split('__', 1)[-1]}/{receiver.key}"
+    return f"{short_name(driver.cell)}/{driver.key}/{short_name(receiver.cell)}/{receiver.key}"
 
 
 def listed_pairs(pending_path):

@@ -317,10 +317,17 @@ class PairEngine(montecarlo.Engine):
         return Deck(name, text, per_dut * block.count)
 
 
+def pair_step(inputs, settle):
+    """The print step of every deck of a pair: that of the slowest first window among the real edge and the driver
+    waveform's slews, the ladder's among them, so that a run of some sources makes the same decks as a run of all."""
+    return max(decks.time_step([decks.stimulus(slews, settle, shapes=shapes)]) for name, (slews, shapes) in inputs.items()
+               if name in ("real", "shape") or name.startswith("shape-x"))
+
+
 def pair_blocks(kit, corner, driver, receiver, load, inputs, settle, samples=PAIR_SAMPLES, cap=400):
-    """Blocks of every source of one pair, all with the print step of the slowest source's first window."""
+    """Blocks of every source of one pair, all with the pair's print step."""
     size = block_size(kit, receiver, cap)
-    step = max(decks.time_step([decks.stimulus(slews, settle, shapes=shapes)]) for slews, shapes in inputs.values())
+    step = pair_step(inputs, settle)
     label = pair_name(driver, receiver)
     return [PairBlock(receiver.cell, corner.name, receiver, slews, load, PAIR_PURPOSE, first, min(size, samples - first),
                       settle, step, source, shapes, label)
@@ -387,7 +394,9 @@ def lumped_runs(found, results, multiples=PIN_MULTIPLES):
     return runs
 
 
-def pair_settings(kit, corner, grids, committed, build, workers=None):
+def pair_settings(kit, corner, grids, committed, build, workers=None, candidates=True):
+    """Nominal figures of every pair at a corner. Without candidates, only the real edges and the windows, which are all
+    that the real edge and the driver waveform need."""
     build = Path(build)
     results = {cell: flow.committed_result(Path(committed) / f"heskew__{corner.name}.lib", cell, corner.name,
                                            grids[corner.name, arcs_module.short_name(cell)]) for cell in CELLS}
@@ -398,10 +407,17 @@ def pair_settings(kit, corner, grids, committed, build, workers=None):
     # Nominal edges between driver and receiver, and of each driver alone
     real = chain.run(kit, corner, [chain.Run(path, path.input_slew, waveform.driver(), record=(1,)) for _, _, path in found],
                      SETTLE[corner.name], models, run_root, cache_root, workers, title="pair")
+    edges = [{edge: waveform.from_levels(nets[1].levels[edge], chain.LEVELS) for edge in EDGES} for nets in real]
+    windows = [montecarlo.WINDOW_FACTOR * decks.settle_time([(receiver_delay(nets, receiver, 1, edge),
+                                                              nets[2].slew[receiver.output_edge(edge)]) for edge in EDGES])
+               for (_, receiver, _), nets in zip(found, real)]
+    if not candidates:
+        return [PairSetting(driver, receiver, path, dict(nets[1].slew), real_edges, {}, {}, {}, {}, {}, settle, corner.vdd, {}, {})
+                for (driver, receiver, path), nets, real_edges, settle in zip(found, real, edges, windows)]
+
     # The heaviest lumped loads hold the slowest edges of the study, so their first window is four times the others'
     lumped = chain.run(kit, corner, lumped_runs(found, results), 4 * SETTLE[corner.name], models, run_root, cache_root, workers,
                        title="driver")
-    edges = [{edge: waveform.from_levels(nets[1].levels[edge], chain.LEVELS) for edge in EDGES} for nets in real]
 
     # Input level at each receiver's output crossing, on the shape and on the real edge
     level_runs = []
@@ -439,11 +455,10 @@ def pair_settings(kit, corner, grids, committed, build, workers=None):
         alone = {edge: lumped[per_pair * number + k][1] for k, edge in enumerate(EDGES)}
         heavier = {(multiple, edge): waveform.from_levels(lumped[per_pair * number + 2 * m + k][1].levels[edge], chain.LEVELS)
                    for m, multiple in enumerate(PIN_MULTIPLES) for k, edge in enumerate(EDGES)}
-        figures = [(receiver_delay(nets, receiver, 1, edge), nets[2].slew[receiver.output_edge(edge)]) for edge in EDGES]
         settings.append(PairSetting(
             driver, receiver, path, dict(nets[1].slew), real_edges, {edge: alone[edge].slew[edge] for edge in EDGES},
             {edge: waveform.from_levels(alone[edge].levels[edge], chain.LEVELS) for edge in EDGES}, heavier,
-            levels[2 * number], levels[2 * number + 1], montecarlo.WINDOW_FACTOR * decks.settle_time(figures), corner.vdd,
+            levels[2 * number], levels[2 * number + 1], windows[number], corner.vdd,
             switching[number], {edge: waveform.from_levels(switched[2 * number + k][1].levels[edge], chain.LEVELS)
                                 for k, edge in enumerate(EDGES)}))
     return settings
@@ -470,7 +485,8 @@ def pair_sources(setting, ladder=LADDER, candidates=None):
     found = {"real": (real_slews, tuple(setting.real_edges[edge] for edge in EDGES)), "shape": (real_slews, (shape, shape))}
     for factor in ladder:
         found[f"shape-x{factor:g}"] = (tuple(factor * slew for slew in real_slews), (shape, shape))
-    found["lumped"] = (tuple(lumped_slew(setting, edge) for edge in EDGES), (shape, shape))
+    if setting.lumped_edges:
+        found["lumped"] = (tuple(lumped_slew(setting, edge) for edge in EDGES), (shape, shape))
     for name, candidate in (candidates or {}).items():
         found[name] = (real_slews, (candidate, candidate))
     return found
@@ -614,8 +630,8 @@ def rerun_check(kit, folder, grids, committed, build, workers=None, report=print
     committed_rows = moments_module.read_table(Path(folder) / "pairs_rerun.csv", RERUN_GENERATOR, RERUN_COLUMNS, RERUN_NUMBERS)
     corner = kit_module.corner(RERUN_CORNER)
 
-    # Every pair's nominal runs again, since the chain decks share their windows and print steps among the pairs they hold
-    setting = next(setting for setting in pair_settings(kit, corner, grids, committed, build, workers)
+    # Every pair's nominal run again, since the chain decks share their windows and print steps among the pairs they hold
+    setting = next(setting for setting in pair_settings(kit, corner, grids, committed, build, workers, candidates=False)
                    if (arcs_module.short_name(setting.driver.cell), arcs_module.short_name(setting.receiver.cell)) == RERUN_PAIR)
     size = block_size(kit, setting.receiver)
     samples, _ = pair_samples(kit, corner, [setting], {setting.label: pair_sources(setting)}, build, workers, samples=size,

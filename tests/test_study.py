@@ -182,3 +182,16 @@ def test_pair_gate_fails_on_a_short_or_repeated_study():
     assert any("twice" in line for line in failed)
     _, failed = accuracy.pair_gate(rows, ["tt_025C_0v90", "tt_025C_1v80"], {})
     assert any("0 pairs" in line for line in failed)
+
+
+def test_pairs_check_fails_on_an_unlisted_miss_and_passes_on_the_committed_list(tmp_path, capsys):
+    from heskew import cli
+    empty = tmp_path / "pending"
+    empty.write_text("# nothing listed\n")
+    assert cli.main(["--pending", str(empty), "pairs-check", "--no-rerun"]) == 1
+    assert "not listed" in capsys.readouterr().err
+    assert cli.main(["--pending", "signoff/pending", "pairs-check", "--no-rerun"]) == 0
+    garbled = tmp_path / "pairs"
+    garbled.mkdir()
+    (garbled / "pairs.csv").write_text("corner,driver\ntt_025C_0v90,inv_8\n")
+    assert cli.main(["--pending", "signoff/pending", "pairs-check", "--no-rerun", "--moments", str(garbled)]) == 1
