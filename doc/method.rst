@@ -1074,6 +1074,26 @@ Run 2026-12-20-d gave these ratios of the driver waveform's sigma to the real ed
      - xnor2_1 A into inv_8, rising input
      - -5.1 to +7.2%
 
+.. list-table:: Spread of the same figures over the 96 input edges of each corner
+   :header-rows: 1
+
+   * - Corner
+     - Sigma ratio at the 10th, 25th, 75th and 90th percentiles
+     - Mean-delay error at the 10th, 50th and 90th percentiles
+     - Median absolute mean-delay error
+   * - tt_025C_0v90
+     - 0.797, 0.930, 1.002, 1.010
+     - -4.4, +0.3, +2.9%
+     - 1.24%
+   * - tt_025C_1v20
+     - 0.838, 0.919, 0.990, 1.003
+     - -4.2, -0.3, +3.1%
+     - 1.48%
+   * - tt_025C_1v80
+     - 0.917, 0.944, 1.004, 1.027
+     - -1.4, +0.4, +3.4%
+     - 1.29%
+
 The paired intervals are narrow, half of them within 0.45% of the ratio and all within 3.8%, so the misses are not sampling noise. Of the 42 input edges past 10%, 35 have inv_8 as the receiver. Its input switches late in a rising edge (at 0.74 to 0.88 of the swing at 0.9 V) and, on a falling edge, only when the input has all but arrived. There its input draws 13 to 21 fF across the band about the switching level at 0.9 V, against a pin capacitance of 11.7 fF, so we take it that the receiver's own gate-drain charge slows the real edge just where it switches, which no lumped load shows. The other seven edges miss by 10 to 13% on nand3_2, a21oi_1 and xnor2_1 receivers. At 1.2 V the driver waveform's sigma runs low on most pairs, with a median ratio of 0.955.
 
 Candidates
