@@ -192,10 +192,15 @@ def pair_gate(rows, corners, listed, limit=None):
     """Each pair's sigma ratio of the driver model to the real edge within the limit on both input edges, or the pair listed
     by name. A listed pair that passes, or that the study does not hold, is stale. Every corner holds both edges of the same
     number of pairs, one receiver state of each cell of the specification for every driver."""
-    from . import study
+    from . import kit, study
     limit = study.RATIO_LIMIT if limit is None else limit
     lines, failed = [], []
     by_pair = {}
+    known = {corner.name for corner in kit.CORNERS}
+
+    # Rows and listings of a known corner that was not asked for are left to a run that asks for it
+    rows = [row for row in rows if row["corner"] in corners or row["corner"] not in known]
+    listed = {key: reason for key, reason in listed.items() if key[0] in corners or key[0] not in known}
     for row in rows:
         key = (row["corner"], f"{row['driver']}/{row['receiver']}")
         if row["input_edge"] in by_pair.setdefault(key, {}):

@@ -170,7 +170,7 @@ def test_pair_gate_wants_misses_listed_and_listings_missed():
     assert failed == []
     _, failed = accuracy.pair_gate(pair_rows({}), ["tt_025C_0v90"], {("tt_025C_0v90", "inv_8/X/inv_8/Y"): "0.70"})
     assert "every" not in failed[0] and "within 10% on both edges" in failed[0]
-    _, failed = accuracy.pair_gate(pair_rows({}), ["tt_025C_0v90"], {("tt_025C_1v80", "inv_8/X/inv_8/Y"): "0.70"})
+    _, failed = accuracy.pair_gate(pair_rows({}), ["tt_025C_0v90"], {("tt_025C_0v90", "inv_8/Z/inv_8/Y"): "0.70"})
     assert "not in the study" in failed[0]
 
 
@@ -195,3 +195,13 @@ def test_pairs_check_fails_on_an_unlisted_miss_and_passes_on_the_committed_list(
     garbled.mkdir()
     (garbled / "pairs.csv").write_text("corner,driver\ntt_025C_0v90,inv_8\n")
     assert cli.main(["--pending", "signoff/pending", "pairs-check", "--no-rerun", "--moments", str(garbled)]) == 1
+
+
+def test_pair_gate_takes_the_asked_corners_and_refuses_an_unknown_one():
+    rows = pair_rows({}) + pair_rows({(0, "inv_8", "rise"): 0.7}, corner="tt_025C_1v80")
+    listed = {("tt_025C_1v80", "inv_8/X/inv_8/Y"): "0.70"}
+    assert accuracy.pair_gate(rows, ["tt_025C_0v90"], listed)[1] == []
+    assert accuracy.pair_gate(rows, ["tt_025C_0v90", "tt_025C_1v80"], listed)[1] == []
+    assert accuracy.pair_gate(rows, ["tt_025C_0v90", "tt_025C_1v80"], {})[1] != []
+    _, failed = accuracy.pair_gate(rows + pair_rows({}, corner="nokit_corner"), ["tt_025C_0v90"], {})
+    assert any("a corner outside the study" in line for line in failed)
