@@ -1144,7 +1144,7 @@ Gate and cost
 
 ``moments/pairs.csv`` holds each pair's ratio on the driver waveform with its interval, its mean-delay error and the run. ``make pairs`` (``heskew pairs-check``) fails when a pair misses by more than 10% on either input edge and the pending list does not name it, when a listed pair passes, when a listed pair is not in the study, and when a corner lacks a pair or an edge. It then runs the nominal pair decks of every 0.9 V pair and the first 20-sample blocks of nand3_2 into inv_8 on the real edge and on the driver waveform again, which must reproduce ``moments/pairs_rerun.csv`` within 1% or 0.5 ps. The nominal decks hold several pairs each and share a window and print step, so every pair runs again, and a pair's Monte Carlo decks take their print step from the real edge and the driver waveform's slews alone, so that the two sources make the same decks as in the study. From an empty cache this took 39 seconds on two cores and reproduced the committed figures bit for bit.
 
-The study's cost comes from the sources that ran alone on eight workers with nothing else on the machine: one source of all 48 pairs took 1,120 to 1,524 core-seconds at 0.9 V, 716 to 933 at 1.2 V and 1,017 at 1.8 V. The two sources that the measurement needs, the real edge and the driver waveform, therefore cost about 1.7 CPU-hours over the three corners, and the nine sources of run 2026-12-20-d about 8. The nominal runs of the pairs take a few minutes a corner.
+The study's cost comes from the sources that ran alone on eight workers with nothing else on the machine: one source of all 48 pairs took 1,120 to 1,524 core-seconds at 0.9 V, 716 to 933 at 1.2 V and 1,017 at 1.8 V. The two sources that the measurement needs, the real edge and the driver waveform, therefore cost about 1.7 CPU-hours over the three corners, and the nine sources of run 2026-12-20-d about 8. The nominal runs of the 0.9 V pairs with every candidate's took 2.5 minutes on two cores from an empty cache.
 
 CI time
 -------
