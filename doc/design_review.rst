@@ -329,3 +329,8 @@ We went through the paired study, its gate and its candidates for the cases they
      - low
      - Those runs start from four times the study's window.
      - the sigma study at every corner
+   * - P8
+     - Under ``taskset -c 0,1`` the runner sized its pool by the machine's eight cores and ran eight workers on two, which slowed the sampled characterisation in CI to 9.8 minutes.
+     - low
+     - The pool counts the cores that the process may run on.
+     - ``tests/test_runner.py`` (two usable cores of eight give two workers), CI time in ``doc/method.rst``

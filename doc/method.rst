@@ -571,7 +571,7 @@ Before the driver waveform and the output-window capacitance, with the Liberty o
 Simulation engine
 -----------------
 
-ngspice 45 runs as a shared library through ctypes, one library load a worker process. Each worker has its own run folder under ``build/run``, runs with one thread, is recycled after 40 decks and is sized into the pool by cores and by free memory at 0.9 MB a transistor. A deck that crashes its worker runs once more in a fresh one, and a second crash fails it. The engine fails a deck on any warning or error line, on any line it does not know, and on any measurement line it cannot parse.
+ngspice 45 runs as a shared library through ctypes, one library load a worker process. Each worker has its own run folder under ``build/run``, runs with one thread, is recycled after 40 decks and is sized into the pool by the cores that the process may run on and by free memory at 0.9 MB a transistor. A deck that crashes its worker runs once more in a fresh one, and a second crash fails it. The engine fails a deck on any warning or error line, on any line it does not know, and on any measurement line it cannot parse.
 
 Decks read a model subset that ``heskew/kit.py`` derives at run time from the combined library's ``tt`` or ``tt_mm`` section. It keeps every top-level ``.param`` and ``.option`` and the subcircuits of sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8_hvt. The ``.option scale=1.0u`` lines must stay, since the cell netlists give sizes in that scale. ``tests/test_models.py`` runs inv_8 and nand3_2 at every corner on the subset and on the full section, nominal and under ``.options seed=5``, and requires identical figures.
 

@@ -62,8 +62,15 @@ def pool_size(available_mb, largest_transistors, workers=None, memory_per_transi
             f"one deck of {largest_transistors} transistors needs {needed:.0f} MB "
             f"and only {available_mb:.0f} MB is available"
         )
-    limit = workers if workers else (cores if cores else (os.cpu_count() or 1))
+    limit = workers if workers else (cores if cores else usable_cores())
     return max(1, min(limit, fitting))
+
+
+def usable_cores():
+    """Cores that this process may run on, which under taskset are fewer than the machine's."""
+    if hasattr(os, "sched_getaffinity"):
+        return len(os.sched_getaffinity(0)) or 1
+    return os.cpu_count() or 1
 
 
 def available_mb(meminfo="/proc/meminfo"):

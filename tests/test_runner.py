@@ -355,6 +355,12 @@ def test_pool_size_by_cores():
     assert pool_size(1.0e6, 100, cores=5) == 5
 
 
+def test_pool_size_follows_the_cores_this_process_may_use(monkeypatch):
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 1}, raising=False)
+    monkeypatch.setattr(os, "cpu_count", lambda: 8)
+    assert pool_size(1.0e6, 100) == 2
+
+
 def test_largest_deck_sets_memory_in_either_order(tmp_path):
     per_transistor = runner.available_mb() / 100
     small, large = Deck("small", rc_deck("1k"), 2), Deck("large", rc_deck("2k"), 400)
