@@ -1149,7 +1149,7 @@ The study's cost comes from the sources that ran alone on eight workers with not
 CI time
 -------
 
-We timed ``.ci/run`` on a fresh clone of commit 3608726 under ``taskset -c 0,1``, with an empty build folder and cache, an empty HOME and a copy of ``shared/`` beside it. Short test runs went on the other cores meanwhile. The stamps that ``.ci/run`` and the Makefile print give the stages. The run exited 0 with SIGNOFF PASS.
+We timed ``.ci/run`` on a fresh clone of commit c93584f under ``taskset -c 0,1``, with an empty build folder and cache, an empty HOME and a copy of ``shared/`` beside it. Nothing else ran on the machine. The stamps that ``.ci/run`` and the Makefile print give the stages. The run exited 0 with SIGNOFF PASS.
 
 .. list-table:: ``.ci/run`` on two cores
    :header-rows: 1
@@ -1158,36 +1158,36 @@ We timed ``.ci/run`` on a fresh clone of commit 3608726 under ``taskset -c 0,1``
      - Minutes
      - Target
    * - set-up (virtual environment and packages)
-     - 0.9
+     - 0.7
      - 4, with the tests
-   * - unit tests (704, and 5 listed misses)
-     - 2.5
+   * - unit tests (707, and 5 listed misses)
+     - 2.1
      -
    * - pending-list gate check
      - 0.0
      -
    * - Monte Carlo form study, residual and held-out gates, 33 committed decks of inv_8 at 0.9 V again
-     - 4.1
-     - 6
+     - 3.7
+     - 6, with the pairs
    * - stage sigma pairs, nominal runs of the 48 pairs at 0.9 V and two committed decks again
-     - 2.9
-     - 4
+     - 0.7
+     -
    * - nominal tables, 27 sampled arc states and every pin capacitance of eight cells at three corners
-     - 8.1
+     - 4.7
      - 15
    * - Yosys mapping, three Liberty files
      - 0.0
      -
    * - probe paths, 18 paths at three corners
-     - 4.4
+     - 4.2
      -
    * - sign-off
      - 0.5
      - 30
    * - whole run
-     - 23.2
+     - 16.6
      - 60
 
-The same stages took 2.3, 5.9 and 3.3 minutes for the Monte Carlo gates, the nominal sample and the probe paths on commit 55ace72. The nominal sample took 3.6 minutes and the probe paths 2.4 on commit 47636a7 with no other job on the machine.
+Before commit c93584f the runner sized its pool by all eight cores of the machine, so under ``taskset`` it ran eight workers on two cores. On commit 2255ba1 that made the nominal sample take 9.8 minutes and the whole run 22.2. The Monte Carlo gates and the pairs together take 4.4 minutes, within the 6-minute target. The same stages took 2.3, 5.9 and 3.3 minutes for the Monte Carlo gates, the nominal sample and the probe paths on commit 55ace72. The nominal sample took 3.6 minutes and the probe paths 2.4 on commit 47636a7 with no other job on the machine.
 
 We have not timed the full characterisation on two cores. At four times its 16.9 minutes on eight it would take over an hour, so CI runs the sample on the committed grids instead. The sample's cost grows with the number of sampled states and with the capacitance runs, which cover every arc state of every cell.
