@@ -1,7 +1,7 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import moments, montecarlo, tables
+from . import arcs, kit, moments, montecarlo, tables
 
 # Unseen-point bounds of the specification
 MEAN_SHARE = 0.05
@@ -101,6 +101,37 @@ def state_fits_of(folder, corner):
     return found, rows
 
 
+def tables_gate(folder, corners, grids, pending_path, cells):
+    """Every arc state of the cells has finished Monte Carlo tables at every corner, or stands on the pending list by name.
+    A row that names a finished state, or a cell, corner or state that does not exist, is stale."""
+    try:
+        unrun = tables.listed_unrun(pending_path)
+    except tables.TableError as error:
+        raise GateError(str(error)) from None
+    failed_runs = listed_fits(pending_path)
+    lines, failed = [], []
+    known = {(arcs.short_name(cell), state.key) for cell in arcs.CELLS for state in arcs.cell_arcs(cell)}
+    corner_names = {entry.name for entry in kit.CORNERS}
+    for cell, corner, state in sorted(unrun):
+        if (not any(short == cell and state in (key, tables.WHOLE) for short, key in known)
+                or corner not in corner_names | {tables.WHOLE}):
+            failed.append(f"heskew-tables:{cell}/{corner}/{state} names no arc state of the library")
+    for corner in corners:
+        rows = montecarlo.raw_rows(moments.rows_of(moments.read(moments.path_for(folder, corner))))
+        for cell in cells:
+            short = arcs.short_name(cell)
+            done = montecarlo.finished_states(rows, short, grids[corner, short])
+            keys = [state.key for state in arcs.cell_arcs(cell)]
+            for key in keys:
+                listed = tables.covers(unrun, short, corner, key)
+                if key in done and listed:
+                    failed.append(f"{short} {key} {corner}: listed as without Monte Carlo tables, but its tables are finished")
+                elif key not in done and not listed and (short, corner, key) not in failed_runs:
+                    failed.append(f"{short} {key} {corner}: no finished Monte Carlo tables and not on the pending list")
+            lines.append(f"{short} {corner}: {sum(key in done for key in keys)} of {len(keys)} arc states with Monte Carlo tables")
+    return lines, failed
+
+
 def residual_gate(folder, corners, pending_path):
     """Every fit passes its residual check, or its arc state is listed by name. A listed state whose fits all pass is stale.
     A listed state with no moments is one whose Monte Carlo run failed, which the run itself holds to the list."""
@@ -144,10 +175,11 @@ def held_out_gate(folder, corners, fits_by_corner, cells, left_out=()):
                 if mine:
                     failed.append(f"{short} {state} {corner}: a held-out run but no committed moments")
                 continue
-            wanted = sorted((str(point), edge) for point in range(1, montecarlo.HELD_OUT_POINTS + 1) for edge in montecarlo.EDGES)
+            count = montecarlo.held_out_points(cell)
+            wanted = sorted((str(point), edge) for point in range(1, count + 1) for edge in montecarlo.EDGES)
             if sorted((row["point"], row["edge"]) for row in mine) != wanted:
                 failed.append(f"{short} {state} {corner}: no held-out run of both edges at each of its "
-                              f"{montecarlo.HELD_OUT_POINTS} points")
+                              f"{count} points")
                 continue
             found = [held_out(row, fitted) for row in mine]
             results += found
@@ -192,7 +224,7 @@ def pair_gate(rows, corners, listed, limit=None):
     """Each pair's sigma ratio of the driver model to the real edge within the limit on both input edges, or the pair listed
     by name. A listed pair that passes, or that the study does not hold, is stale. Every corner holds both edges of the same
     number of pairs, one receiver state of each cell of the specification for every driver."""
-    from . import kit, study
+    from . import study
     limit = study.RATIO_LIMIT if limit is None else limit
     lines, failed = [], []
     by_pair = {}

@@ -526,16 +526,28 @@ def choose_form(figure, datasets, tests, alpha=ALPHA, forms=None):
     if not forms:
         raise FitError(f"{figure}: no forms to choose from")
 
-    candidates = []
-    for form in forms:
-        fits = {dataset.name: form.fit(dataset) for dataset in datasets}
-        checks = {name: residual_check(fit, tests, alpha) for name, fit in fits.items()}
-        misses = tuple(name for name in names if not checks[name].passed)
-        candidates.append((len(misses), information(figure, checks.values(), form.parameters), form.parameters, form.name,
-                           Choice(figure, form, fits, checks, misses)))
+    return min((candidate(figure, form, datasets, tests, alpha) for form in forms), key=ranking)
 
-    # Fewest misses, then the least information criterion
-    return min(candidates, key=lambda candidate: candidate[:4])[-1]
+
+def candidate(figure, form, datasets, tests, alpha=ALPHA):
+    """One form fitted to every dataset, with its residual checks. A form that our fitting refuses on a dataset misses
+    there with an infinite statistic, so that a study of the candidates goes on and never chooses it."""
+    fits, checks = {}, {}
+    for dataset in datasets:
+        try:
+            fits[dataset.name] = form.fit(dataset)
+        except FitError:
+            checks[dataset.name] = Check(np.inf, dataset.points - form.parameters, 0.0, alpha / tests, False)
+            continue
+        checks[dataset.name] = residual_check(fits[dataset.name], tests, alpha)
+    misses = tuple(dataset.name for dataset in datasets if not checks[dataset.name].passed)
+    return Choice(figure, form, fits, checks, misses)
+
+
+def ranking(choice):
+    """Fewest misses, then the least information criterion, then the fewest coefficients."""
+    return (len(choice.misses), information(choice.figure, choice.checks.values(), choice.form.parameters),
+            choice.form.parameters, choice.form.name)
 
 
 def information(figure, checks, parameters):

@@ -14,7 +14,7 @@ EDGES = nominal.EDGES
 # Sample counts and subset sizes
 SAMPLES = 200
 HELD_OUT_SAMPLES = 4000
-HELD_OUT_POINTS = 2
+HELD_OUT_POINTS = 1
 LEAST_SLEWS = 7
 LEAST_LOADS = 3
 BLOCK = 20
@@ -436,6 +436,15 @@ def held_out_state(cell):
     return arcs_module.cell_arcs(cell)[0]
 
 
+# inv_8 and nand3_2 got a second point before the held-out set was planned, and their committed runs stay
+EARLY_POINTS = {"inv_8": 2, "nand3_2": 2}
+
+
+def held_out_points(cell):
+    """Held-out points of a cell at every corner, one as the plan of run 2026-12-20-e gave."""
+    return EARLY_POINTS.get(arcs_module.short_name(cell), HELD_OUT_POINTS)
+
+
 def held_out_point(grid, rows, state_fits, rank=1):
     """Between the two Monte Carlo slews where the delay sigma fit misses its points most, at the load where it misses most,
     or with rank 2 in the interval where it misses most among those that share no slew with the first. The slew is the
@@ -601,17 +610,15 @@ def run_held_out(engine, build, folder, cell, grid, result, rows, run, report=pr
         report(f"{short} {corner}: no held-out run, {state.key} has no finished moments", flush=True)
         return
     state_fits = tables.fit_state(short, state.key, mine)
-    for rank in range(1, HELD_OUT_POINTS + 1):
-        slew, load = held_out_point(grid, mine, state_fits, rank)
+    for rank in range(1, held_out_points(cell) + 1):
         existing = moments.read_table(path, HELD_OUT_GENERATOR, HELD_OUT_COLUMNS, HELD_OUT_NUMBERS) if path.is_file() else []
 
-        # A committed run at the point that the rule gives stands; one elsewhere is replaced
-        ours = [row for row in existing if row["corner"] == corner and row["cell"] == short and row["state"] == state.key
-                and row["point"] == str(rank)]
-        if ours and all(math.isclose(row["input_slew"], slew, rel_tol=1e-9) and math.isclose(row["load"], load, rel_tol=1e-9)
-                        for row in ours):
+        # A committed run stands wherever the rule would put the point now, so that a later choice of form can't move a
+        # miss away
+        if any(row["corner"] == corner and row["cell"] == short and row["state"] == state.key and row["point"] == str(rank)
+               for row in existing):
             continue
-        existing = [row for row in existing if row not in ours]
+        slew, load = held_out_point(grid, mine, state_fits, rank)
         started, spent = time.perf_counter(), engine.core_seconds
         points, outcomes = run_points(engine, cell, result.tables[state.key], [(slew, load)], HELD_OUT_SAMPLES, "held out")
         (entry,) = points.values()

@@ -5,9 +5,10 @@ from pathlib import Path
 
 KEY = re.compile(r"[\w-]+:[\w-]+(:[\w/*.-]+)?", re.ASCII)
 
-# Left-out arc states and Monte Carlo fits, as the README gives them, put the cell, corner and arc in the second field,
-# and a fit row may name every arc of the cell with *
-ARC_KEY = re.compile(r"heskew-arc:[\w-]+/[\w.-]+/[\w-]+|heskew-fit:[\w-]+/[\w.-]+/([\w-]+|\*)", re.ASCII)
+# Left-out arc states, Monte Carlo fits and states without Monte Carlo tables, as the README gives them, put the cell, corner
+# and arc in the second field. A fit row may name every arc of the cell with *, and a tables row every corner as well.
+ARC_KEY = re.compile(r"heskew-arc:[\w-]+/[\w.-]+/[\w-]+|heskew-fit:[\w-]+/[\w.-]+/([\w-]+|\*)"
+                     r"|heskew-tables:[\w-]+/([\w.-]+|\*)/([\w-]+|\*)", re.ASCII)
 
 # Accuracy gates, first match wins. signoff narrows a row to a variant as heskew-VARIANT, so the kit median is a gate under
 # any name of that form, our own prefixes among them.

@@ -1,11 +1,12 @@
 import math
+import multiprocessing
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from . import fits, moments, pending
+from . import fits, moments, pending, runner
 
 EDGES = ("rise", "fall")
 QUANTITIES = ("delay", "slew")
@@ -13,7 +14,7 @@ FIGURES = tuple((quantity, figure) for quantity in QUANTITIES for figure in fits
 
 # Chosen by the residual study in doc/method.rst
 FORMS = {
-    ("delay", "sigma"): "quadrature-power-tilt",
+    ("delay", "sigma"): "quadrature-power-load",
     ("delay", "skewness"): "plane",
     ("delay", "mean_shift"): "quadratic",
     ("slew", "sigma"): "quadrature-power-tilt",
@@ -51,6 +52,24 @@ def listed_fits(pending_path):
         if match:
             found[match["cell"], match["corner"], match["state"]] = f"{key}  {reason}"
     return found
+
+
+# A state, or with * every state or every corner, that has no Monte Carlo tables yet
+TABLES_KEY = re.compile(r"heskew-tables:(?P<cell>[^/\s]+)/(?P<corner>[^/\s]+)/(?P<state>\S+)")
+
+
+def listed_unrun(pending_path):
+    """heskew-tables rows of the pending list by (cell, corner, state)."""
+    try:
+        rows = pending.read_rows(pending_path)
+    except pending.PendingError as error:
+        raise TableError(str(error)) from None
+    return {(match["cell"], match["corner"], match["state"]): f"{key}  {reason}"
+            for _, key, reason in rows for match in [TABLES_KEY.fullmatch(key)] if match}
+
+
+def covers(listed, cell, corner, state):
+    return any(entry == cell and at in (corner, WHOLE) and key in (state, WHOLE) for entry, at, key in listed)
 
 
 def left_out_models(pending_path):
@@ -222,17 +241,32 @@ def study_datasets(rows_by_corner):
     return found
 
 
-def study(rows_by_corner, family=FAMILY):
-    """For every quantity and figure, each candidate form's misses, and the form that fits.choose_form takes."""
-    report = {}
-    for (quantity, figure), datasets in study_datasets(rows_by_corner).items():
+def study(rows_by_corner, family=FAMILY, workers=None):
+    """For every quantity and figure, each candidate form's misses, and the form that fits.choose_form would take. The forms
+    are fitted in a pool, one task a figure and form."""
+    groups = study_datasets(rows_by_corner)
+    tasks = [(figure, form.name, groups[quantity, figure], family) for quantity, figure in groups for form in fits.FORMS[figure]]
+    workers = min(workers or runner.usable_cores(), len(tasks))
+    if workers > 1:
+        with multiprocessing.get_context("spawn").Pool(workers) as pool:
+            choices = pool.starmap(_candidate, tasks)
+    else:
+        choices = [_candidate(*task) for task in tasks]
+
+    report, position = {}, 0
+    for (quantity, figure), datasets in groups.items():
+        mine = choices[position:position + len(fits.FORMS[figure])]
+        position += len(mine)
         lines = []
-        for form in fits.FORMS[figure]:
-            checks = {data.name: fits.residual_check(form.fit(data), family) for data in datasets}
-            misses = sorted(name for name, check in checks.items() if not check.passed)
-            ratios = sorted(check.statistic / check.degrees_of_freedom for check in checks.values())
-            lines.append((form.name, form.parameters, len(datasets) - len(misses), len(datasets), ratios[len(ratios) // 2],
-                          ratios[-1], misses))
-        choice = fits.choose_form(figure, datasets, family)
-        report[quantity, figure] = (choice.form.name, lines)
+        for choice in mine:
+            ratios = sorted(check.statistic / check.degrees_of_freedom for check in choice.checks.values())
+            lines.append((choice.form.name, choice.form.parameters, len(datasets) - len(choice.misses), len(datasets),
+                          ratios[len(ratios) // 2], ratios[-1], sorted(choice.misses)))
+        report[quantity, figure] = (min(mine, key=fits.ranking).form.name, lines)
     return report
+
+
+def _candidate(figure, name, datasets, family):
+    """Checks of one form on every dataset, without the fits, which are large to send back."""
+    choice = fits.candidate(figure, form_named(figure, name), datasets, family)
+    return fits.Choice(figure, choice.form, {}, choice.checks, choice.misses)

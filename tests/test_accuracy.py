@@ -230,3 +230,66 @@ def test_residual_gate_passes_over_a_cell_left_out_as_a_whole(tmp_path):
     lines, failed, _ = accuracy.residual_gate(tmp_path / "missed", [CORNER], pending)
     assert not failed and "left out" in lines[0]
     assert tables.left_out_models(pending) == {("inv_8", CORNER)}
+
+
+# States without Monte Carlo tables
+
+from test_tables import LOADS, SLEWS  # noqa: E402
+
+INV = "sky130_fd_sc_hd__inv_8"
+NAND = "sky130_fd_sc_hd__nand2_1"
+GRIDS = {(CORNER, "inv_8"): (SLEWS, LOADS), (CORNER, "nand2_1"): (SLEWS, LOADS)}
+
+
+def tables_folder(folder, rows):
+    moments.write(moments.path_for(folder, CORNER), CORNER, rows)
+    return folder
+
+
+def listing(folder, text):
+    path = folder / "pending"
+    path.write_text(text)
+    return path
+
+
+def test_tables_gate_takes_finished_states_and_listed_ones(tmp_path):
+    folder = tables_folder(tmp_path, raw_rows())
+    pending = listing(tmp_path, "heskew-tables:nand2_1/*/*  no Monte Carlo tables yet\n")
+    lines, failed = accuracy.tables_gate(folder, [CORNER], GRIDS, pending, [INV, NAND])
+    assert not failed
+    assert lines == [f"inv_8 {CORNER}: 1 of 1 arc states with Monte Carlo tables",
+                     f"nand2_1 {CORNER}: 0 of 2 arc states with Monte Carlo tables"]
+
+
+def test_tables_gate_fails_an_unlisted_state_and_a_stale_row(tmp_path):
+    folder = tables_folder(tmp_path, raw_rows())
+    pending = listing(tmp_path, f"heskew-tables:nand2_1/{CORNER}/A-Y-B1  no Monte Carlo tables yet\n"
+                                f"heskew-tables:inv_8/{CORNER}/A-Y  no Monte Carlo tables yet\n")
+    _, failed = accuracy.tables_gate(folder, [CORNER], GRIDS, pending, [INV, NAND])
+    assert failed == [f"inv_8 A-Y {CORNER}: listed as without Monte Carlo tables, but its tables are finished",
+                      f"nand2_1 B-Y-A1 {CORNER}: no finished Monte Carlo tables and not on the pending list"]
+
+
+def test_tables_gate_counts_a_state_with_a_missing_point_as_unfinished(tmp_path):
+    folder = tables_folder(tmp_path, raw_rows()[:-1])
+    pending = listing(tmp_path, "heskew-tables:nand2_1/*/*  no Monte Carlo tables yet\n")
+    _, failed = accuracy.tables_gate(folder, [CORNER], GRIDS, pending, [INV, NAND])
+    assert failed == [f"inv_8 A-Y {CORNER}: no finished Monte Carlo tables and not on the pending list"]
+
+
+@pytest.mark.parametrize("key", ["heskew-tables:nokit_cell/*/*", "heskew-tables:nand2_1/*/A-Y-B9",
+                                 "heskew-tables:nand2_1/nokit_corner/*"])
+def test_tables_gate_fails_a_row_that_names_nothing(tmp_path, key):
+    folder = tables_folder(tmp_path, raw_rows())
+    pending = listing(tmp_path, f"heskew-tables:nand2_1/*/*  no Monte Carlo tables yet\n{key}  a row of nothing\n")
+    _, failed = accuracy.tables_gate(folder, [CORNER], GRIDS, pending, [INV, NAND])
+    assert failed == [f"{key} names no arc state of the library"]
+
+
+def test_tables_gate_fails_without_a_moments_file_or_with_a_garbled_list(tmp_path):
+    pending = listing(tmp_path, "heskew-tables:nand2_1/*/*  no Monte Carlo tables yet\n")
+    with pytest.raises(moments.MomentsError):
+        accuracy.tables_gate(tmp_path, [CORNER], GRIDS, pending, [INV, NAND])
+    tables_folder(tmp_path, raw_rows())
+    with pytest.raises(GateError):
+        accuracy.tables_gate(tmp_path, [CORNER], GRIDS, listing(tmp_path, "heskew-tables:nand2_1/*/*\n"), [INV, NAND])

@@ -1,13 +1,14 @@
 import dataclasses
 import importlib.util
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 from scipy import stats
 
-from heskew import fits, moments, montecarlo, statistics
+from heskew import fits, flow, moments, montecarlo, statistics, tables
 from heskew.fits import Dataset, Fit, FitError, choose_form, residual_check
 
 SLEWS = np.geomspace(20e-12, 15e-9, 7)
@@ -40,11 +41,11 @@ def standard_gamma(generator, skewness, count):
     return (generator.gamma(shape, size=count) - shape) / math.sqrt(shape)
 
 
-def synthetic_points(seed, base, samples=200):
+def synthetic_points(seed, base, samples=200, slews=GRID_SLEWS, loads=GRID_LOADS):
     generator = np.random.default_rng(seed)
-    sigmas, skews = true_sigma(), true_skewness(base)
+    sigmas, skews = true_sigma(slews, loads), true_skewness(base, slews, loads)
     points = []
-    for slew, load, sigma, skewness in zip(GRID_SLEWS, GRID_LOADS, sigmas, skews):
+    for slew, load, sigma, skewness in zip(slews, loads, sigmas, skews):
         nominal_delay = 30e-12 + 1e-12 * load / 1e-15 + 0.2 * slew
         nominal_slew = 40e-12 + 3e-12 * load / 1e-15 + 0.3 * slew
         delays = nominal_delay - 0.5 * sigma + sigma * standard_gamma(generator, skewness, samples)
@@ -86,6 +87,9 @@ def flat_dataset(values, errors=None, figure="skewness", name="flat"):
 def load_probe(name="held_out_false_failure"):
     spec = importlib.util.spec_from_file_location(name, PROBES / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
+
+    # The held-out probe's workers import it by this name
+    sys.modules[name] = module
     spec.loader.exec_module(module)
     return module
 
@@ -451,6 +455,32 @@ def test_choose_form_takes_the_larger_form_when_the_smaller_misses(forms):
     assert choice.form is fits.PLANE_BEND and choice.passed
 
 
+class Refusing:
+    """A plane that our fitting refuses on one named dataset, as a form that does not converge there."""
+    name = "refusing-plane"
+    parameters = fits.PLANE.parameters
+
+    def __init__(self, refused):
+        self.refused = refused
+
+    def fit(self, dataset):
+        if dataset.name == self.refused:
+            raise FitError(f"{dataset.name}: {self.name} did not converge")
+        return fits.PLANE.fit(dataset)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_a_form_refused_on_one_dataset_misses_there_and_is_passed_over(order):
+    datasets = [curved_skewness("a21oi_1/A1/rise", 0.0, 1), curved_skewness("a21oi_1/A1/fall", 0.0, 2)]
+    refusing = Refusing("a21oi_1/A1/fall")
+    forms = [refusing, fits.QUADRATIC][::1 if order == 0 else -1]
+    choice = choose_form("skewness", datasets, tests=4, forms=forms)
+    assert choice.form is fits.QUADRATIC and choice.passed
+    refused = fits.candidate("skewness", refusing, datasets, tests=4)
+    assert refused.misses == ("a21oi_1/A1/fall",) and "a21oi_1/A1/fall" not in refused.fits
+    assert refused.checks["a21oi_1/A1/fall"].statistic == np.inf and refused.checks["a21oi_1/A1/rise"].passed
+
+
 def test_choose_form_reports_misses_by_name_when_no_form_passes_everywhere():
     datasets = [curved_skewness("xnor2_1/A/rise", 0.0, 5), curved_skewness("xnor2_1/A/fall", 0.0, 6)]
     broken = curved_skewness("xnor2_1/B/rise", 0.0, 7)
@@ -587,6 +617,7 @@ def test_dataset_of_refuses_bad_points():
 
 HELD_OUT_CORNER = "tt_025C_1v80"
 HELD_OUT_TRIALS = 20
+PLANNED_TRIALS = 6
 
 
 def held_out_folder(folder, states=("A",)):
@@ -600,21 +631,21 @@ def held_out_folder(folder, states=("A",)):
 
     # Held-out point between the fifth and sixth slews
     slew, load = math.sqrt(SLEWS[4] * SLEWS[5]), float(LOADS[1])
+    held = [held_row("inv_8", state, 1, edge, slew, load) for state in states for edge in ("rise", "fall")]
+    moments.write_table(Path(folder) / "held_out.csv", montecarlo.HELD_OUT_GENERATOR, montecarlo.HELD_OUT_COLUMNS, held,
+                        ("corner", "cell", "state", "edge"))
+
+
+def held_row(cell, state, point, edge, slew, load):
     nominal_delay = 30e-12 + 1e-12 * load / 1e-15 + 0.2 * slew
     nominal_slew = 40e-12 + 3e-12 * load / 1e-15 + 0.3 * slew
     sigma = float(true_sigma(slew, load))
-    held = []
-    for state in states:
-        for edge in ("rise", "fall"):
-            row = dict(corner=HELD_OUT_CORNER, cell="inv_8", state=state, point=1, edge=edge, input_slew=slew, load=load,
-                       samples=4000,
-                       nominal_delay=nominal_delay, nominal_slew=nominal_slew, run="probe")
-            for quantity, mean in (("delay", nominal_delay), ("slew", nominal_slew)):
-                row |= {f"mean_{quantity}": mean, f"sigma_{quantity}": sigma, f"skewness_{quantity}": 1.0,
-                        f"skewness_low_{quantity}": 0.9, f"skewness_high_{quantity}": 1.1}
-            held.append(row)
-    moments.write_table(Path(folder) / "held_out.csv", montecarlo.HELD_OUT_GENERATOR, montecarlo.HELD_OUT_COLUMNS, held,
-                        ("corner", "cell", "state", "edge"))
+    row = dict(corner=HELD_OUT_CORNER, cell=cell, state=state, point=point, edge=edge, input_slew=slew, load=load, samples=4000,
+               nominal_delay=nominal_delay, nominal_slew=nominal_slew, run="probe")
+    for quantity, mean in (("delay", nominal_delay), ("slew", nominal_slew)):
+        row |= {f"mean_{quantity}": mean, f"sigma_{quantity}": sigma, f"skewness_{quantity}": 1.0,
+                f"skewness_low_{quantity}": 0.9, f"skewness_high_{quantity}": 1.1}
+    return row
 
 
 def test_held_out_probe_gives_probabilities_and_catches_a_thin_design(tmp_path):
@@ -643,6 +674,126 @@ def test_held_out_probe_refuses_a_missing_table_or_a_state_without_rows(tmp_path
         probe.comparisons(tmp_path)
     with pytest.raises(probe.ProbeError):
         probe.false_failures([], trials=1)
+
+
+# Planned held-out points
+
+PLANNED_STATES = {"inv_8": "A-Y", "nand3_2": "A-Y-B1C1"}
+
+
+def table_delay(slew, load):
+    return 31e-12 + 1.1e-12 * load / 1e-15 + 0.21 * slew
+
+
+def table_slew(slew, load):
+    return 41e-12 + 3.2e-12 * load / 1e-15 + 0.28 * slew
+
+
+def planning_folder(folder, grid_slews):
+    """Moments of the held-out states of inv_8 and nand3_2 at every point of a grid, raw where the run simulates, the grids
+    file, and committed held-out rows of nand3_2 alone."""
+    grid = ([float(slew) for slew in grid_slews], [float(load) for load in LOADS])
+    simulated_slews, simulated_loads = montecarlo.grid_subset(grid)
+    simulated = [(slew, load) for slew in simulated_slews for load in simulated_loads]
+    slews, loads = (np.array(values) for values in zip(*simulated))
+    rows = []
+    arcs = [(cell, state, edge) for cell, state in PLANNED_STATES.items() for edge in ("rise", "fall")]
+    for seed, (cell, state, edge) in enumerate(arcs, start=710):
+        raw = dict(zip(simulated, synthetic_points(seed, 1.0, slews=slews, loads=loads)))
+        for i, slew in enumerate(grid[0]):
+            for j, load in enumerate(grid[1]):
+                row = dict(cell=cell, state=state, edge=edge, slew_index=i, load_index=j, input_slew=slew, load=load)
+                if (slew, load) in raw:
+                    row = moments.raw_row(cell, state, edge, i, j, slew, load, raw[slew, load], "probe")
+                rows.append(row | {"table_delay": table_delay(slew, load), "table_slew": table_slew(slew, load)})
+    moments.write(moments.path_for(folder, HELD_OUT_CORNER), HELD_OUT_CORNER, rows)
+
+    lines = []
+    for cell in PLANNED_STATES:
+        lines += [f"[{HELD_OUT_CORNER}.{cell}]", f"slews = [{', '.join(map(repr, grid[0]))}]",
+                  f"loads = [{', '.join(map(repr, grid[1]))}]", ""]
+    (Path(folder) / "grids.toml").write_text("\n".join(lines))
+
+    held = [held_row("nand3_2", PLANNED_STATES["nand3_2"], point, edge, slew, float(LOADS[1]))
+            for point, slew in ((1, grid[0][1]), (2, grid[0][4])) for edge in ("rise", "fall")]
+    moments.write_table(Path(folder) / "held_out.csv", montecarlo.HELD_OUT_GENERATOR, montecarlo.HELD_OUT_COLUMNS, held,
+                        ("corner", "cell", "state", "point", "edge"))
+    return flow.read_grids(Path(folder) / "grids.toml")
+
+
+def state_rows_and_fits(folder, cell):
+    rows = montecarlo.raw_rows(moments.rows_of(moments.read(moments.path_for(folder, HELD_OUT_CORNER))))
+    mine = [row for row in rows if row["cell"] == cell and row["state"] == PLANNED_STATES[cell]]
+    return mine, tables.fit_state(cell, PLANNED_STATES[cell], mine)
+
+
+def test_held_out_plan_takes_the_points_of_the_run_with_the_nominal_figures_of_their_grid_rows(tmp_path, monkeypatch):
+    # The run simulates every grid slew today, so its held-out slews fall between grid slews. We simulate every other slew
+    # of a finer grid to reach the grid rows.
+    monkeypatch.setattr(montecarlo, "grid_subset",
+                        lambda grid: (montecarlo.subset(grid[0], 7), montecarlo.subset(grid[1], 3)))
+    probe = load_probe()
+    grids = planning_folder(tmp_path, np.geomspace(20e-12, 15e-9, 13))
+    found = probe.planned(tmp_path, grids)
+
+    # nand3_2 has both points committed
+    assert [(comparison.cell, comparison.held["point"], comparison.edge) for comparison in found] == [
+        ("inv_8", "1", "fall"), ("inv_8", "1", "rise"), ("inv_8", "2", "fall"), ("inv_8", "2", "rise")]
+    mine, state_fits = state_rows_and_fits(tmp_path, "inv_8")
+    for comparison in found:
+        held = comparison.held
+        slew, load = montecarlo.held_out_point(grids[HELD_OUT_CORNER, "inv_8"], mine, state_fits, int(held["point"]))
+        assert (held["input_slew"], held["load"]) == (slew, load)
+        assert slew in grids[HELD_OUT_CORNER, "inv_8"][0] and slew not in comparison.slews
+        assert held["nominal_delay"] == pytest.approx(table_delay(slew, load), rel=1e-8)
+        assert held["nominal_slew"] == pytest.approx(table_slew(slew, load), rel=1e-8)
+        assert comparison.planned and not comparison.interpolated
+    assert found[0].held["input_slew"] != found[2].held["input_slew"]
+
+
+def test_held_out_plan_refuses_a_point_off_the_grid_unless_told_to_interpolate(tmp_path):
+    probe = load_probe()
+    grids = planning_folder(tmp_path, SLEWS)
+    with pytest.raises(probe.ProbeError, match=r"inv_8 A-Y tt_025C_1v80 point 1 \w+: the slew .* is not a grid slew"):
+        probe.planned(tmp_path, grids)
+
+    # The tables are linear in slew, so the interpolated figures are exact.
+    found = probe.planned(tmp_path, grids, interpolate=True)
+    assert len(found) == 4
+    for comparison in found:
+        slew, load = comparison.held["input_slew"], comparison.held["load"]
+        assert comparison.interpolated and not any(math.isclose(slew, value, rel_tol=1e-6) for value in SLEWS)
+        assert comparison.held["nominal_delay"] == pytest.approx(table_delay(slew, load), rel=1e-8)
+        assert comparison.held["nominal_slew"] == pytest.approx(table_slew(slew, load), rel=1e-8)
+    ((share, error),) = probe.false_failures(found[:1], trials=1)
+    assert share in (0, 1) and error == 0
+
+
+def test_held_out_plan_refuses_a_missing_moments_file_or_a_named_cell_without_moments(tmp_path):
+    probe = load_probe()
+    with pytest.raises(probe.ProbeError, match="no moments file"):
+        probe.planned(tmp_path, {})
+    grids = planning_folder(tmp_path, SLEWS)
+    with pytest.raises(moments.MomentsError, match="missing"):
+        probe.planned(tmp_path, grids, corners=["tt_025C_0v90"])
+    with pytest.raises(probe.ProbeError, match="a21oi_1"):
+        probe.planned(tmp_path, grids, cells=["a21oi_1"])
+    with pytest.raises(probe.ProbeError, match="nor5_9"):
+        probe.planned(tmp_path, grids, cells=["nor5_9"])
+
+
+def test_held_out_probe_shares_depend_neither_on_workers_nor_on_the_other_comparisons(tmp_path):
+    probe = load_probe()
+    held_out_folder(tmp_path)
+    first, second = probe.comparisons(tmp_path)
+
+    # A thin design fails most trials but not all, so that a change of stream shows in the counts.
+    design = dict(trials=PLANNED_TRIALS, samples=20, direct=40, seed=5)
+    both = probe.false_failures([first, second], **design)
+    assert probe.false_failures([second, first], **design) == both[::-1]
+    assert probe.false_failures([second], **design) == both[1:]
+    assert probe.false_failures([first, second], workers=2, **design) == both
+    assert 0 < sum(share for share, _ in both) < 2
 
 
 # Gradients of every sigma form against finite differences

@@ -242,3 +242,51 @@ def test_mismatch_switch_is_set_once_in_the_model_subset():
     with pytest.raises(kit_module.KitError):
         kit_module.switch_mismatch_off(".param MC_MM_SWITCH=1\n.param MC_MM_SWITCH=1\n")
     assert kit_module.switch_mismatch_off("x\n.param MC_MM_SWITCH=1\ny\n") == "x\n.param MC_MM_SWITCH=0\ny\n"
+
+
+# Held-out points of a cell
+
+from types import SimpleNamespace  # noqa: E402
+
+from heskew import moments  # noqa: E402
+from test_tables import LOADS, SLEWS, raw_rows  # noqa: E402
+
+HELD_CORNER = "tt_025C_1v80"
+
+
+def test_the_early_cells_keep_two_held_out_points_and_the_others_get_one():
+    assert montecarlo.held_out_points("sky130_fd_sc_hd__inv_8") == 2
+    assert montecarlo.held_out_points("sky130_fd_sc_hd__nand3_2") == 2
+    assert montecarlo.held_out_points("sky130_fd_sc_hd__a21oi_1") == 1
+    assert montecarlo.held_out_points("sky130_fd_sc_hd__fa_1") == 1
+
+
+def committed_point(folder, rank, slew, load):
+    row = {name: 0.0 for name in montecarlo.HELD_OUT_COLUMNS}
+    row |= dict(corner=HELD_CORNER, cell="inv_8", state="A-Y", point=str(rank), input_slew=slew, load=load, run="early")
+    moments.write_table(folder / "held_out.csv", montecarlo.HELD_OUT_GENERATOR, montecarlo.HELD_OUT_COLUMNS,
+                        [row | {"edge": edge} for edge in ("rise", "fall")], ("corner", "cell", "state", "point", "edge"))
+
+
+def test_a_committed_held_out_run_stands_where_the_rule_would_now_put_another(tmp_path, monkeypatch):
+    # The committed points sit on a slew and load that the rule never gives, as after a change of form
+    committed_point(tmp_path, 1, SLEWS[0], LOADS[0])
+    rows = moments.rows_of(moments.read(moments.write(tmp_path / "m.csv", HELD_CORNER, raw_rows())))
+    engine = SimpleNamespace(corner=SimpleNamespace(name=HELD_CORNER), core_seconds=0.0)
+    result = SimpleNamespace(tables={"A-Y": None})
+    calls = []
+
+    def run_points(*arguments, **options):
+        calls.append(arguments)
+        raise RuntimeError("a held-out run started")
+
+    monkeypatch.setattr(montecarlo, "run_points", run_points)
+    monkeypatch.setattr(montecarlo, "held_out_points", lambda cell: 1)
+    montecarlo.run_held_out(engine, tmp_path, tmp_path, "sky130_fd_sc_hd__inv_8", (SLEWS, LOADS), result, rows, "trial")
+    assert not calls
+
+    # A rank without a committed run is run, at the rule's point
+    monkeypatch.setattr(montecarlo, "held_out_points", lambda cell: 2)
+    with pytest.raises(RuntimeError, match="held-out run started"):
+        montecarlo.run_held_out(engine, tmp_path, tmp_path, "sky130_fd_sc_hd__inv_8", (SLEWS, LOADS), result, rows, "trial")
+    assert len(calls) == 1 and calls[0][3][0] not in ((SLEWS[0], LOADS[0]),)

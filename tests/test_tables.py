@@ -148,3 +148,14 @@ def test_finished_states_need_every_point_and_edge():
     rows = raw_rows()
     assert montecarlo.finished_states(rows, "inv_8", grid) == {"A-Y"}
     assert montecarlo.finished_states(rows[1:], "inv_8", grid) == set()
+
+
+# Form study
+
+def test_form_study_chooses_as_choose_form_does_in_one_process_or_two():
+    rows = {"tt_025C_0v90": raw_rows()}
+    alone, pooled = tables.study(rows, workers=1), tables.study(rows, workers=2)
+    assert alone == pooled
+    for (quantity, figure), datasets in tables.study_datasets(rows).items():
+        assert alone[quantity, figure][0] == fits.choose_form(figure, datasets, tables.FAMILY).form.name
+        assert [line[0] for line in alone[quantity, figure][1]] == [form.name for form in fits.FORMS[figure]]

@@ -1,4 +1,7 @@
+import argparse
+import hashlib
 import math
+import multiprocessing
 import sys
 import time
 from dataclasses import dataclass
@@ -6,14 +9,17 @@ from pathlib import Path
 
 import numpy as np
 
-from heskew import accuracy, fits, moments, montecarlo, statistics, tables
+from heskew import accuracy, arcs, fits, flow, moments, montecarlo, statistics, tables
 
-FOLDER = Path(__file__).resolve().parents[2] / "moments"
+ROOT = Path(__file__).resolve().parents[2]
+FOLDER = ROOT / "moments"
+GRIDS = ROOT / "lib" / "grids.toml"
 
 SAMPLES = montecarlo.SAMPLES
 DIRECT = montecarlo.HELD_OUT_SAMPLES
 TRIALS = 800
 SEED = 31
+BUDGET = 0.05
 
 # The gate reads only the fitted surfaces, which don't use the bootstrap errors, so we keep the resamples few.
 RESAMPLES = 10
@@ -42,7 +48,9 @@ class Comparison:
     nominal_delays: np.ndarray
     nominal_slews: np.ndarray
     truth: dict  # figure -> fit of the committed moments
-    held: dict  # row of held_out.csv
+    held: dict  # row of held_out.csv, or the planned part of one
+    planned: bool = False
+    interpolated: bool = False
 
     @property
     def name(self):
@@ -53,15 +61,32 @@ def forms():
     return {figure: tables.form_named(figure, tables.FORMS["delay", figure]) for figure in FIGURES}
 
 
+def committed_rows(folder):
+    return moments.read_table(Path(folder) / "held_out.csv", montecarlo.HELD_OUT_GENERATOR, montecarlo.HELD_OUT_COLUMNS,
+                              montecarlo.HELD_OUT_NUMBERS)
+
+
+def comparison_of(held, points, state_fits, planned=False, interpolated=False):
+    truth = {figure: state_fits[held["edge"], "delay", figure].fit for figure in FIGURES}
+    return Comparison(held["corner"], held["cell"], held["state"], held["edge"],
+                      *(np.array([row[name] for row in points], dtype=float)
+                        for name in ("input_slew", "load", "nominal_delay", "nominal_slew")),
+                      truth, held, planned, interpolated)
+
+
+def order(comparison):
+    held = comparison.held
+    return held["corner"], held["cell"], held["state"], held["point"], held["edge"]
+
+
 def comparisons(folder=FOLDER):
     """Every held-out comparison in the folder, with the fits of its state's committed moments as truth."""
     folder = Path(folder)
-    held_rows = moments.read_table(folder / "held_out.csv", montecarlo.HELD_OUT_GENERATOR, montecarlo.HELD_OUT_COLUMNS,
-                                      montecarlo.HELD_OUT_NUMBERS)
+    held_rows = committed_rows(folder)
     if not held_rows:
         raise ProbeError(f"{folder / 'held_out.csv'} has no rows")
 
-    found, raw_by_corner = [], {}
+    found, raw_by_corner, fits_by_state = [], {}, {}
     for held in sorted(held_rows, key=lambda row: (row["corner"], row["cell"], row["state"], row["point"], row["edge"])):
         corner, cell, state, edge = held["corner"], held["cell"], held["state"], held["edge"]
         if corner not in raw_by_corner:
@@ -73,15 +98,115 @@ def comparisons(folder=FOLDER):
             raise ProbeError(f"{cell} {state} {corner} {edge} is held out but has no raw rows")
 
         # Truth
-        state_fits = tables.fit_state(cell, state, mine)
-        truth = {figure: state_fits[edge, "delay", figure].fit for figure in FIGURES}
-
-        found.append(Comparison(corner, cell, state, edge,
-                                *(np.array([row[name] for row in points], dtype=float)
-                                  for name in ("input_slew", "load", "nominal_delay", "nominal_slew")),
-                                truth, held))
+        if (corner, cell, state) not in fits_by_state:
+            fits_by_state[corner, cell, state] = tables.fit_state(cell, state, mine)
+        found.append(comparison_of(held, points, fits_by_state[corner, cell, state]))
     return found
 
+
+# Planned points
+
+def moment_corners(folder):
+    found = sorted(path.stem.split("__", 1)[1] for path in Path(folder).glob("heskew__*.csv"))
+    if not found:
+        raise ProbeError(f"{folder} holds no moments file")
+    return found
+
+
+def chosen_cells(cells):
+    by_short = {arcs.short_name(cell): cell for cell in arcs.CELLS}
+    if cells is None:
+        return list(arcs.CELLS)
+    unknown = [cell for cell in cells if arcs.short_name(cell) not in by_short]
+    if unknown:
+        raise ProbeError(f"{', '.join(unknown)} is not a cell that Heskew characterises")
+    return [by_short[arcs.short_name(cell)] for cell in cells]
+
+
+def table_figures(row, name):
+    if "table_delay" not in row or "table_slew" not in row:
+        raise ProbeError(f"{name}: the moments file has no nominal table figures at {row['input_slew'] * 1e9:.4g} ns, "
+                         f"{row['load'] * 1e15:.4g} fF")
+    return row["table_delay"], row["table_slew"]
+
+
+def nominal_figures(rows, name, edge, slew, load, interpolate=False):
+    """Nominal delay and slew of the grid row at a point of one state, and whether we interpolated them."""
+    same_load = [row for row in rows if row["edge"] == edge and math.isclose(row["load"], load, rel_tol=1e-9)]
+    if not same_load:
+        raise ProbeError(f"{name}: the load {load!r} F is not on the grid")
+    at = [row for row in same_load if math.isclose(row["input_slew"], slew, rel_tol=1e-9)]
+    if at:
+        return (*table_figures(at[0], name), False)
+
+    below = [row for row in same_load if row["input_slew"] < slew]
+    above = [row for row in same_load if row["input_slew"] > slew]
+    if not (below and above):
+        raise ProbeError(f"{name}: the slew {slew!r} s is outside the grid")
+    low = max(below, key=lambda row: row["input_slew"])
+    high = min(above, key=lambda row: row["input_slew"])
+    if not interpolate:
+        raise ProbeError(f"{name}: the slew {slew!r} s is not a grid slew, it lies between {low['input_slew']!r} and "
+                         f"{high['input_slew']!r} s; interpolate=True (--interpolate) takes its nominal figures linearly "
+                         "between them")
+
+    # Linear in slew, as a timing tool reads the table between its indices
+    share = (slew - low["input_slew"]) / (high["input_slew"] - low["input_slew"])
+    (low_delay, low_slew), (high_delay, high_slew) = table_figures(low, name), table_figures(high, name)
+    return low_delay + share * (high_delay - low_delay), low_slew + share * (high_slew - low_slew), True
+
+
+def planned(folder, grids, cells=None, corners=None, interpolate=False, report=None):
+    """Held-out comparisons that the run will add: the points that montecarlo.run_held_out takes for every cell whose
+    held-out state has finished moments and whose point of that rank is not yet in held_out.csv. Named cells must all have
+    finished moments. Without names we pass over a cell still in its run, and tell report about it."""
+    folder = Path(folder)
+    wanted = chosen_cells(cells)
+    corners = moment_corners(folder) if corners is None else list(corners)
+    committed = {(row["corner"], row["cell"], row["state"], row["point"]) for row in committed_rows(folder)}
+
+    found = []
+    for corner in corners:
+        every = moments.rows_of(moments.read(moments.path_for(folder, corner)))
+        raw = montecarlo.raw_rows(every)
+        present = {row["cell"] for row in raw}
+        for cell in wanted:
+            short, state = arcs.short_name(cell), montecarlo.held_out_state(cell).key
+            ranks = [rank for rank in range(1, montecarlo.held_out_points(cell) + 1)
+                     if (corner, short, state, str(rank)) not in committed]
+            if not ranks or (cells is None and short not in present):
+                continue
+            if (corner, short) not in grids:
+                raise ProbeError(f"the grids have no grid of {short} at {corner}")
+            grid = grids[corner, short]
+            if state not in montecarlo.finished_states(raw, short, grid):
+                message = f"{short} {state} {corner} has no finished moments, so its held-out points can't be planned yet"
+                if cells is not None:
+                    raise ProbeError(message)
+                if report:
+                    report(message)
+                continue
+
+            mine = [row for row in raw if row["cell"] == short and row["state"] == state]
+            state_fits = tables.fit_state(short, state, mine)
+            grid_rows = [row for row in every if row["cell"] == short and row["state"] == state]
+            for rank in ranks:
+                slew, load = montecarlo.held_out_point(grid, mine, state_fits, rank)
+                for edge in montecarlo.EDGES:
+                    name = f"{short} {state} {corner} point {rank} {edge}"
+                    nominal_delay, nominal_slew, interpolated = nominal_figures(grid_rows, name, edge, slew, load,
+                                                                                interpolate)
+                    # trial_fails writes the direct figures. The gate carries a skewness interval without judging it, so
+                    # zeros stand in.
+                    held = dict(corner=corner, cell=short, state=state, point=str(rank), edge=edge, input_slew=slew,
+                                load=load, samples=float(DIRECT), nominal_delay=nominal_delay, nominal_slew=nominal_slew,
+                                skewness_low_delay=0.0, skewness_high_delay=0.0)
+                    points = [row for row in mine if row["edge"] == edge]
+                    found.append(comparison_of(held, points, state_fits, planned=True, interpolated=interpolated))
+    return sorted(found, key=order)
+
+
+# Trials
 
 def standard(generator, skewness, count):
     """Zero mean, unit sigma and the given skewness, one row of count draws for each skewness."""
@@ -111,10 +236,11 @@ def draw(generator, comparison, slews, loads, nominal_delays, nominal_slews, cou
     return delays, edges
 
 
+# Names of comparisons whose refit our fitting refused, once a trial, gathered in the parent process
 REFUSED = []
 
 
-def trial_fails(generator, comparison, samples, direct):
+def trial_fails(generator, comparison, samples, direct, refused=None):
     # Monte Carlo points
     delays, edges = draw(generator, comparison, comparison.slews, comparison.loads, comparison.nominal_delays,
                          comparison.nominal_slews, samples)
@@ -129,7 +255,8 @@ def trial_fails(generator, comparison, samples, direct):
         try:
             state_fits[comparison.edge, "delay", figure] = tables.StateFit(form.fit(data), None, "probe")
         except fits.FitError:
-            REFUSED.append(comparison.name)
+            if refused is not None:
+                refused.append(comparison.name)
             return True
 
     # Direct samples
@@ -138,26 +265,71 @@ def trial_fails(generator, comparison, samples, direct):
                      direct)
     mean, sigma, skewness = statistics.moments(delays[0], "direct delays")
 
-    # The gate doesn't read the skewness interval, so we leave the committed one in the row.
+    # The gate doesn't read the skewness interval, so we leave the committed one, or a planned zero, in the row.
     row = held | {"mean_delay": float(mean), "sigma_delay": float(sigma), "skewness_delay": float(skewness)}
     return not accuracy.held_out(row, state_fits).passed
 
 
-def false_failures(found, trials=TRIALS, samples=SAMPLES, direct=DIRECT, seed=SEED, report=None):
+def stream(seed, name):
+    """A comparison's own generator, from the seed and its name alone, so that its figure doesn't depend on the set."""
+    return np.random.default_rng([seed, int.from_bytes(hashlib.sha256(name.encode()).digest()[:8], "big")])
+
+
+def comparison_failures(task):
+    """Failures of one comparison over its trials, the names of its refused refits, and the seconds it took."""
+    comparison, trials, samples, direct, seed = task
+    started = time.perf_counter()
+    generator = stream(seed, comparison.name)
+    refused = []
+    failures = sum(trial_fails(generator, comparison, samples, direct, refused) for _ in range(trials))
+    return failures, refused, time.perf_counter() - started
+
+
+def pool(workers):
+    """Spawned workers, which import this file by its module name."""
+    if getattr(sys.modules.get(__name__), "comparison_failures", None) is not comparison_failures:
+        raise ProbeError(f"workers can't import the probe, since {__name__} is not in sys.modules")
+
+    # A spawned worker takes the parent's path as it was at the start, so we lend it our folder only while the pool starts.
+    folder = str(Path(__file__).resolve().parent)
+    lent = folder not in sys.path
+    if lent:
+        sys.path.append(folder)
+    try:
+        return multiprocessing.get_context("spawn").Pool(workers)
+    finally:
+        if lent:
+            sys.path.remove(folder)
+
+
+def false_failures(found, trials=TRIALS, samples=SAMPLES, direct=DIRECT, seed=SEED, report=None, workers=1):
     """Share of trials in which correct fits fail the held-out gate, by comparison, with its binomial error."""
     if isinstance(trials, bool) or not isinstance(trials, int) or trials < 1:
         raise ProbeError(f"trials {trials!r} must be a whole number of at least 1")
+    if isinstance(workers, bool) or not isinstance(workers, int) or workers < 1:
+        raise ProbeError(f"workers {workers!r} must be a whole number of at least 1")
     if not found:
         raise ProbeError("no comparisons")
+    names = [comparison.name for comparison in found]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise ProbeError(f"comparisons with the same name draw the same samples: {', '.join(twice)}")
+
+    tasks = [(comparison, trials, samples, direct, seed) for comparison in found]
+    if workers == 1:
+        return tally(found, map(comparison_failures, tasks), trials, report)
+    with pool(min(workers, len(tasks))) as running:
+        return tally(found, running.imap(comparison_failures, tasks), trials, report)
+
+
+def tally(found, results, trials, report):
     shares = []
-    for number, comparison in enumerate(found):
-        started = time.perf_counter()
-        generator = np.random.default_rng([seed, number])
-        failures = sum(trial_fails(generator, comparison, samples, direct) for _ in range(trials))
+    for comparison, (failures, refused, seconds) in zip(found, results):
+        REFUSED.extend(refused)
         share = failures / trials
         shares.append((share, math.sqrt(share * (1 - share) / trials)))
         if report:
-            report(comparison, failures, trials, time.perf_counter() - started)
+            report(comparison, failures, trials, seconds)
     return shares
 
 
@@ -169,26 +341,79 @@ def whole_set(shares):
     return 1 - float(np.prod(passes)), float(np.sqrt(np.sum((others * errors) ** 2)))
 
 
-def main(folder=FOLDER, trials=TRIALS, seed=SEED):
+# Command line
+
+def arguments(argv=None):
+    parser = argparse.ArgumentParser(description="Chance that correct fits fail the held-out gate, by simulation on the "
+                                                 "fitted surfaces.")
+    parser.add_argument("--folder", type=Path, default=FOLDER, help="folder of the moments files and held_out.csv")
+    parser.add_argument("--grids", type=Path, default=GRIDS, help="committed grids, for --plan")
+    parser.add_argument("--plan", action="store_true",
+                        help="add the held-out points that the run will take and held_out.csv doesn't hold yet")
+    parser.add_argument("--cells", nargs="+", help="short cell names to plan, each with finished moments")
+    parser.add_argument("--corners", nargs="+", help="corners to plan; every corner with a moments file by default")
+    parser.add_argument("--interpolate", action="store_true",
+                        help="take the nominal figures of a planned point between grid slews linearly in slew")
+    parser.add_argument("--planned-only", action="store_true",
+                        help="run the planned comparisons alone, since each comparison's figure stands by itself")
+    parser.add_argument("--trials", type=int, default=TRIALS)
+    parser.add_argument("--seed", type=int, default=SEED)
+    parser.add_argument("--workers", type=int, default=1)
+    options = parser.parse_args(argv)
+    if not options.plan and (options.cells or options.corners or options.interpolate or options.planned_only):
+        parser.error("--cells, --corners, --interpolate and --planned-only need --plan")
+    if options.trials < 1 or options.workers < 1:
+        parser.error("--trials and --workers must be at least 1")
+    return options
+
+
+def line(comparison, failures, count, seconds):
+    share = failures / count
+    error = math.sqrt(share * (1 - share) / count)
+    bound = f", below {3 / count:.4f} at 95%" if not failures else ""
+    where = ""
+    if comparison.planned:
+        held = comparison.held
+        where = (f" planned at {held['input_slew'] * 1e9:.4g} ns, {held['load'] * 1e15:.4g} fF"
+                 + (", nominal interpolated" if comparison.interpolated else ""))
+    return f"{comparison.name}{where}: {failures} of {count} fail, {share:.4f} +- {error:.4f}{bound}  ({seconds:.0f} s)"
+
+
+def main(argv=None):
+    options = arguments(argv)
     started = time.perf_counter()
-    found = comparisons(folder)
-    print(f"{len(found)} comparisons from {folder}, {trials} trials each, seed {seed}, {SAMPLES} samples at each "
-          f"Monte Carlo point, {DIRECT} direct; delay sigma {forms()['sigma'].name}, skewness {forms()['skewness'].name}, "
-          f"mean-shift {forms()['mean_shift'].name}", flush=True)
+    found = [] if options.planned_only else comparisons(options.folder)
+    extra = []
+    if options.plan:
+        grids = flow.read_grids(options.grids)
+        extra = planned(options.folder, grids, options.cells, options.corners, options.interpolate,
+                        report=lambda message: print(message, flush=True))
+    print(f"{len(found)} committed comparisons from {options.folder}"
+          + (f" and {len(extra)} planned" if options.plan else "")
+          + f", {options.trials} trials each, seed {options.seed}, {SAMPLES} samples at each Monte Carlo point, {DIRECT} "
+            f"direct; delay sigma {forms()['sigma'].name}, skewness {forms()['skewness'].name}, "
+            f"mean-shift {forms()['mean_shift'].name}", flush=True)
 
-    def report(comparison, failures, count, seconds):
-        share = failures / count
-        error = math.sqrt(share * (1 - share) / count)
-        bound = f", below {3 / count:.4f} at 95%" if not failures else ""
-        print(f"{comparison.name}: {failures} of {count} fail, {share:.4f} +- {error:.4f}{bound}  ({seconds:.0f} s)",
-              flush=True)
-
-    shares = false_failures(found, trials, seed=seed, report=report)
+    every = found + extra
+    shares = false_failures(every, options.trials, seed=options.seed, workers=options.workers,
+                            report=lambda *figures: print(line(*figures), flush=True))
     probability, error = whole_set(shares)
-    print(f"whole set of {len(found)}: {probability:.4f} +- {error:.4f}")
+    print(f"whole set of {len(every)}: {probability:.4f} +- {error:.4f}, "
+          f"{'under' if probability < BUDGET else 'not under'} the {BUDGET:.0%} that the design allows")
+    if options.plan:
+        for part, kind in (("committed", False), ("planned", True)):
+            mine = [share for comparison, share in zip(every, shares) if comparison.planned == kind]
+            if not mine:
+                print(f"{part} part: none")
+                continue
+            probability, error = whole_set(mine)
+            print(f"{part} part of {len(mine)}: {probability:.4f} +- {error:.4f}")
     print(f"{len(REFUSED)} failures were refits that the fitting refused: {', '.join(sorted(set(REFUSED))) or 'none'}")
     print(f"{time.perf_counter() - started:.0f} s in all")
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:2])
+    try:
+        main()
+    except (ProbeError, moments.MomentsError, tables.TableError) as error:
+        sys.exit(f"held_out_false_failure: {error}")
