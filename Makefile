@@ -1,9 +1,9 @@
 PYTHON ?= python3
 BUILD ?= build
 
-.PHONY: check test gates characterize characterize-full montecarlo montecarlo-full pairs pairs-full paths mapping liberty signoff pending clean
+.PHONY: check test gates characterize characterize-full montecarlo montecarlo-full pairs pairs-full pocv paths mapping liberty signoff pending clean
 
-check: test gates montecarlo pairs characterize mapping paths signoff
+check: test gates montecarlo pairs characterize pocv mapping paths signoff
 
 test:
 	@echo "== tests at $$(date -u +%T) =="
@@ -39,6 +39,11 @@ pairs:
 # The paired stage sigma study at every corner, named by RUN, into moments/pairs.csv
 pairs-full:
 	$(PYTHON) -m heskew.study sigma --build $(BUILD) --run $(RUN)
+
+# OpenSTA in skew_normal mode on the fresh Liberty against a hand calculation from the moments file
+pocv:
+	@echo "== pocv at $$(date -u +%T) =="
+	$(PYTHON) -m heskew.cli --build $(BUILD) pocv
 
 # OpenSTA on the fresh Liberty against the transistor-level probe paths, 10% a timed path
 paths:

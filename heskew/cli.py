@@ -3,7 +3,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import accuracy, arcs as arcs_module, chain, driver_model, flow, kit as kit_module, montecarlo, nominal, pathcheck, study, tables
+from . import (accuracy, arcs as arcs_module, chain, driver_model, flow, kit as kit_module, liberty, lvf, montecarlo, nominal,
+               pathcheck, pocv, study, tables)
 from .arcs import FunctionError
 
 
@@ -55,7 +56,7 @@ def characterize(arguments):
         print(f"wrote {flow.write_grids(results, build / 'grids.toml')}")
     if not arguments.no_liberty:
         written = [(cell, corner.name) for corner in corners for cell in cells if (cell, corner.name) not in absent]
-        write_libraries(kit, written, build, arguments.pending)
+        write_libraries(kit, written, build, arguments.pending, arguments.moments)
     missing = flow.unlisted(results, listed) + [f"heskew:liberty:{cell}/{corner}/present  {reason}"
                                                 for (cell, corner), reason in absent.items() if (cell, corner) not in absent_listed]
     if missing:
@@ -64,13 +65,21 @@ def characterize(arguments):
     return 0
 
 
-def write_libraries(kit, written, build, pending):
-    """Liberty files of (cell, corner) pairs, a file a corner, from the nominal results in the build folder."""
+def write_libraries(kit, written, build, pending, moments_folder, committed=None, grids=None):
+    """Liberty files of (cell, corner) pairs, a file a corner, from the nominal results in the build folder or, given a
+    committed folder, from its Liberty files, with the LVF groups of the fitted moments."""
     skipped = flow.left_out_arcs(pending)
     for corner in dict.fromkeys(corner for _, corner in written):
-        results = [flow.load(build, cell, corner) for cell, at in written if at == corner]
-        path = flow.write_library(kit, corner, results, Path(build) / "lib", skipped)
-        print(f"wrote {path}")
+        if committed is None:
+            results = [flow.load(build, cell, corner) for cell, at in written if at == corner]
+        else:
+            results = [flow.committed_result(Path(committed) / f"heskew__{corner}.lib", cell, corner,
+                                             grids[corner, arcs_module.short_name(cell)])
+                       for cell, at in written if at == corner]
+        fitted = lvf.fitted_states(moments_folder, corner)
+        path = flow.write_library(kit, corner, results, Path(build) / "lib", skipped, fitted)
+        with_groups = sum(bool(timing.ocv) for cell in liberty.read(path).cells for pin in cell.pins for timing in pin.timing)
+        print(f"wrote {path}, {with_groups} timing groups with LVF groups")
 
 
 def liberty_command(arguments):
@@ -78,13 +87,14 @@ def liberty_command(arguments):
     cells = cell_names(kit, arguments.cells or flow.DEFAULT_CELLS)
     absent = flow.absent_cells(arguments.pending)
     written = [(cell, corner) for corner in (arguments.corners or flow.DEFAULT_CORNERS) for cell in cells if (cell, corner) not in absent]
-    write_libraries(kit, written, Path(arguments.build), arguments.pending)
+    grids = flow.read_grids(arguments.grids) if arguments.committed else None
+    write_libraries(kit, written, Path(arguments.build), arguments.pending, arguments.moments, arguments.committed, grids)
     return 0
 
 
 def montecarlo_command(arguments):
     kit = kit_module.find(arguments.kit)
-    cells = cell_names(kit, arguments.cells or MONTE_CARLO_CELLS)
+    cells = cell_names(kit, arguments.cells or flow.DEFAULT_CELLS)
     corners = arguments.corners or list(flow.DEFAULT_CORNERS)
     failures = montecarlo.campaign(kit, corners, cells, flow.read_grids(arguments.grids), arguments.committed, arguments.build,
                                    arguments.moments, arguments.run, arguments.workers, not arguments.no_held_out,
@@ -102,8 +112,12 @@ def montecarlo_check(arguments):
     """The residual and held-out gates on the committed moments, then the committed decks run again."""
     kit = kit_module.find(arguments.kit)
     corners = arguments.corners or list(flow.DEFAULT_CORNERS)
-    cells = cell_names(kit, arguments.cells or MONTE_CARLO_CELLS)
-    lines, failed = accuracy.form_gate(arguments.moments, corners)
+    cells = cell_names(kit, arguments.cells or flow.DEFAULT_CELLS)
+    grids = flow.read_grids(arguments.grids)
+    lines, failed = accuracy.tables_gate(arguments.moments, corners, grids, arguments.pending, cells)
+    print("\n".join(lines))
+    lines, missed = accuracy.form_gate(arguments.moments, corners)
+    failed += missed
     print("\n".join(lines))
     lines, missed, fits_by_corner = accuracy.residual_gate(arguments.moments, corners, arguments.pending)
     print("\n".join(lines))
@@ -116,8 +130,8 @@ def montecarlo_check(arguments):
     print(accuracy.false_failure_note(results))
     failed += missed
     if not arguments.no_rerun:
-        failed += rerun_misses(*montecarlo.rerun_check(kit, arguments.moments, flow.read_grids(arguments.grids),
-                                                       arguments.committed, arguments.build, arguments.workers))
+        failed += rerun_misses(*montecarlo.rerun_check(kit, arguments.moments, grids, arguments.committed, arguments.build,
+                                                       arguments.workers))
     return verdict(failed, "Monte Carlo gates")
 
 
@@ -163,8 +177,15 @@ def pairs_check(arguments):
     return verdict(failed, "stage sigma pairs")
 
 
-# Cells with committed Monte Carlo tables
-MONTE_CARLO_CELLS = ("inv_8", "nand3_2")
+def pocv_command(arguments):
+    """OpenSTA in skew_normal mode on the two-stage path of sta/ against the hand calculation from the moments file."""
+    failed = []
+    for corner in arguments.corners or flow.DEFAULT_CORNERS:
+        lines, misses = pocv.check(corner, Path(arguments.build) / "lib" / f"heskew__{corner}.lib", arguments.moments,
+                                   arguments.build, write_expected=arguments.expected)
+        print("\n".join(lines))
+        failed += misses
+    return verdict(failed, "skew_normal path against the hand calculation")
 
 
 def committed_gate_arguments(step):
@@ -194,11 +215,15 @@ def parser():
     run.add_argument("--grids", help="simulate exactly these committed grids, with no sizing or refinement pass")
     run.add_argument("--sample", help="only these arc states afresh, with --grids; the others come from --committed")
     run.add_argument("--committed", default="lib", help="folder of the committed Liberty files (default: lib)")
+    run.add_argument("--moments", default="moments", help="folder of the moments files whose fitted figures give the LVF groups")
     run.set_defaults(handler=characterize)
 
     write = steps.add_parser("liberty", help="Liberty files from the nominal tables in the build folder")
     write.add_argument("--cells", nargs="*")
     write.add_argument("--corners", nargs="*")
+    write.add_argument("--moments", default="moments")
+    write.add_argument("--committed", help="nominal tables from the Liberty files of this folder instead of the build folder")
+    write.add_argument("--grids", default="lib/grids.toml")
     write.set_defaults(handler=liberty_command)
 
     sample = steps.add_parser("montecarlo", help="mismatch samples, moments and fits state by state, and the held-out runs")
@@ -232,6 +257,12 @@ def parser():
     committed_gate_arguments(pairs)
     pairs.set_defaults(handler=pairs_check)
 
+    skew = steps.add_parser("pocv", help="OpenSTA's skew_normal arrival and sigma on a two-stage path against a hand calculation")
+    skew.add_argument("--corners", nargs="*")
+    skew.add_argument("--moments", default="moments")
+    skew.add_argument("--expected", action="store_true", help="write the expected reports in sta/ instead of comparing them")
+    skew.set_defaults(handler=pocv_command)
+
     compare = steps.add_parser("paths", help="OpenSTA on the written Liberty against the transistor-level probe paths")
     pathcheck.add_arguments(compare)
     compare.set_defaults(handler=pathcheck.run)
@@ -243,7 +274,7 @@ def main(argv=None):
     try:
         return arguments.handler(arguments)
     except (kit_module.KitError, nominal.CharacterisationError, montecarlo.MonteCarloError, FunctionError, ValueError,
-            study.StudyError, chain.ChainError) as error:
+            study.StudyError, chain.ChainError, pocv.PocvError) as error:
         print(f"heskew: {error}", file=sys.stderr)
         return 1
 

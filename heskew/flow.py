@@ -8,11 +8,12 @@ import numpy as np
 
 from . import arcs as arcs_module
 from . import kit as kit_module
-from . import liberty, nominal
+from . import liberty, lvf, nominal
 
 DEFAULT_CELLS = tuple(arcs_module.CELLS)
 DEFAULT_CORNERS = tuple(corner.name for corner in kit_module.CORNERS)
-GENERATOR = "heskew liberty (heskew/liberty.py, from the nominal tables of heskew characterize)"
+GENERATOR = ("heskew liberty (heskew/liberty.py, from the nominal tables of heskew characterize and the fitted moments of "
+             "heskew montecarlo)")
 TABLE_NAMES = {("delay", "rise"): "cell_rise", ("delay", "fall"): "cell_fall",
                ("slew", "rise"): "rise_transition", ("slew", "fall"): "fall_transition"}
 GRIDS_GENERATOR = "heskew characterize (heskew/flow.py), from the sized and refined grids of a full run"
@@ -245,7 +246,8 @@ def unlisted(results, listed):
 
 # Liberty assembly
 
-def liberty_cell(kit, result, skipped):
+def liberty_cell(kit, result, skipped, fitted=None):
+    """A Liberty cell from nominal results, with the LVF groups of every state that has fitted moments."""
     cell = result.cell
     inputs, outputs = arcs_module.CELLS[cell]
     pins = []
@@ -264,15 +266,17 @@ def liberty_cell(kit, result, skipped):
             liberty_tables = {TABLE_NAMES[kind, edge]: liberty.Table([s * 1e9 for s in tables.slews], [c * 1e12 for c in tables.loads],
                                                                      (tables.values[kind, edge] * 1e9).tolist())
                               for kind, edge in TABLE_NAMES}
-            timings.append(liberty.Timing(state.related_pin, state.timing_sense, state.when, **liberty_tables))
+            ocv = lvf.liberty_groups((fitted or {}).get((arcs_module.short_name(cell), key)), liberty_tables,
+                                     f"{arcs_module.short_name(cell)} {key} at {result.corner}")
+            timings.append(liberty.Timing(state.related_pin, state.timing_sense, state.when, ocv=ocv, **liberty_tables))
         pins.append(liberty.Pin(pin, "output", function=function, max_capacitance=result.loads[-1] * 1e12, timing=timings))
     return liberty.Cell(cell, kit.area(cell), re.sub(r"_\d+$", "", cell), pins)
 
 
-def write_library(kit, corner_name, results, folder, skipped=()):
+def write_library(kit, corner_name, results, folder, skipped=(), fitted=None):
     corner = kit_module.corner(corner_name)
     header = {key: value for key, value in kit.header.conventions.items() if key != "delay_model"}
-    cells = [liberty_cell(kit, result, set(skipped)) for result in results]
+    cells = [liberty_cell(kit, result, set(skipped), fitted) for result in results]
     library = liberty.Library(f"heskew__{corner_name}", corner_name, corner.vdd, corner.temp, kit.header.process,
                               header, cells, GENERATOR)
     path = Path(folder) / f"heskew__{corner_name}.lib"

@@ -12,6 +12,9 @@ from liberty.types import EscapedString, WithUnit
 
 SENSES = ("positive_unate", "negative_unate", "non_unate")
 TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+# LVF moment groups of a table kind, in file order
+OCV_FIGURES = ("mean_shift", "std_dev", "skewness")
 DIRECTIONS = ("input", "output")
 
 # Header keys in file order, other keys follow sorted by name
@@ -74,6 +77,14 @@ class Timing:
     cell_fall: Table | None = None
     rise_transition: Table | None = None
     fall_transition: Table | None = None
+    ocv: dict = field(default_factory=dict)
+
+
+def ocv_name(figure: str, kind: str) -> str:
+    return f"ocv_{figure}_{kind}"
+
+
+OCV_NAMES = {ocv_name(figure, kind): (figure, kind) for kind in TABLE_KINDS for figure in OCV_FIGURES}
 
 
 @dataclass
@@ -200,6 +211,30 @@ def _check_timing(timing, inputs: set[str], what: str) -> None:
             raise ValueError(f"{what} when {timing.when!r} names the related pin {timing.related_pin}")
     for kind in TABLE_KINDS:
         _check_table(getattr(timing, kind), f"{what} {kind}")
+    _check_ocv(timing, what)
+
+
+def _check_ocv(timing, what: str) -> None:
+    """LVF groups come as the three moments of a table kind, on that table's own indices."""
+    if not isinstance(timing.ocv, dict):
+        raise ValueError(f"{what} ocv must be a dict of LVF tables by group name")
+    unknown = sorted(set(timing.ocv) - set(OCV_NAMES))
+    if unknown:
+        raise ValueError(f"{what} has unknown LVF groups {unknown}")
+    for kind in TABLE_KINDS:
+        present = [figure for figure in OCV_FIGURES if ocv_name(figure, kind) in timing.ocv]
+        if present and len(present) != len(OCV_FIGURES):
+            raise ValueError(f"{what} has {', '.join(ocv_name(figure, kind) for figure in present)} without the other "
+                             f"moments of {kind}")
+        nominal = getattr(timing, kind)
+        for figure in present:
+            name = ocv_name(figure, kind)
+            table = timing.ocv[name]
+            _check_table(table, f"{what} {name}")
+            if table.slews != nominal.slews or table.loads != nominal.loads:
+                raise ValueError(f"{what} {name} is not on the indices of {kind}")
+            if figure == "std_dev" and any(value < 0 for row in table.values for value in row):
+                raise ValueError(f"{what} {name} has a negative standard deviation")
 
 
 def _check_pin(pin, inputs: set[str], what: str) -> None:
@@ -399,6 +434,12 @@ def _cell_lines(cell: Cell, templates: dict[tuple[str, str], str]) -> list[str]:
                 table = getattr(timing, kind)
                 template = templates[(_numbers(table.slews), _numbers(table.loads))]
                 lines += _table_lines(kind, table, template, " " * 16)
+            for kind in TABLE_KINDS:
+                for figure in OCV_FIGURES:
+                    table = timing.ocv.get(ocv_name(figure, kind))
+                    if table is not None:
+                        template = templates[(_numbers(table.slews), _numbers(table.loads))]
+                        lines += _table_lines(ocv_name(figure, kind), table, template, " " * 16)
             lines.append("            }")
         lines.append("        }")
 
@@ -566,10 +607,12 @@ def _read_timing(group, what: str) -> Timing:
     if timing_type != "combinational":
         raise ValueError(f"{what} timing_type {timing_type!r} is not combinational")
     tables = {kind: _read_table(group, kind, what) for kind in TABLE_KINDS}
+    ocv = {name: _read_table(group, name, what) for name in OCV_NAMES if group.get_groups(name)}
     return Timing(
         related_pin=_one_attribute(group, "related_pin", what),
         timing_sense=_one_attribute(group, "timing_sense", what),
         when=_optional_attribute(group, "when", what) or "",
+        ocv=ocv,
         **tables,
     )
 

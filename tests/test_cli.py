@@ -1,6 +1,6 @@
 import pytest
 
-from heskew import cli, nominal
+from heskew import cli, moments, nominal
 from heskew.arcs import cell_arcs
 
 from test_flow import fake_result
@@ -19,8 +19,14 @@ def test_cell_that_cannot_be_characterised_is_left_out_and_must_be_listed(monkey
     monkeypatch.setattr(nominal, "characterise", fail_one)
     pending = tmp_path / "pending"
     pending.write_text("heskew:liberty:sky130_fd_sc_hd__inv_8/tt_025C_1v80/present  sizing fails\n" if listed else "")
+
+    # The made-up tables are on a grid of their own, so the moments file holds only a point of another cell, unfitted
+    point = dict(cell="buf_1", state="A-X", slew_index=0, load_index=0, input_slew=1e-11, load=1e-15, samples=200, failed=0,
+                 run="trial")
+    moments.write(moments.path_for(tmp_path / "moments", "tt_025C_1v80"), "tt_025C_1v80",
+                  [point | {"edge": edge} for edge in ("rise", "fall")])
     status = cli.main(["--build", str(tmp_path / "build"), "--pending", str(pending), "characterize",
-                       "--cells", "inv_8", "nand3_2", "--corners", "tt_025C_1v80"])
+                       "--cells", "inv_8", "nand3_2", "--corners", "tt_025C_1v80", "--moments", str(tmp_path / "moments")])
     output = capsys.readouterr()
     assert "inv_8 tt_025C_1v80: left out, sizing pass" in output.out
     assert status == (0 if listed else 1)

@@ -7,11 +7,11 @@ pip install -e '.[test]'
 make check
 ```
 
-The first line installs the package. The second is the project's test command, which `.ci/run` calls. It runs the unit tests and checks the pending list. It applies the Monte Carlo gates to the committed moments and runs a fixed set of committed Monte Carlo decks again. It holds the committed figures of the paired stage sigma study to 10% and runs the first blocks of one pair again. Then it characterises a fixed sample of arc states afresh on the committed grids and writes `build/lib/heskew__CORNER.lib` for tt_025C_1v80, tt_025C_1v20 and tt_025C_0v90 from those tables and the committed ones. It maps a small adder onto each file with Yosys, holds OpenSTA on the fresh Liberty to the transistor-level probe paths, and runs the sign-off.
+The first line installs the package. The second is the project's test command, which `.ci/run` calls. It runs the unit tests and checks the pending list. It applies the Monte Carlo gates to the committed moments and runs a fixed set of committed Monte Carlo decks again. It holds the committed figures of the paired stage sigma study to 10% and runs the first blocks of one pair again. Then it characterises a fixed sample of arc states afresh on the committed grids and writes `build/lib/heskew__CORNER.lib` for tt_025C_1v80, tt_025C_1v20 and tt_025C_0v90 from those tables, the committed ones and the committed moments. It holds OpenSTA's skew_normal arrival on a two-stage path of each file to a hand calculation from the moments file, maps a small adder onto each file with Yosys, holds OpenSTA on the fresh Liberty to the transistor-level probe paths, and runs the sign-off.
 
 The full characterisation, `heskew characterize` (or `make characterize-full`), sizes and refines every grid of all eight cells. It took 16.9 minutes on eight cores from an empty cache, too long for CI, so its grids are committed in `lib/grids.toml` and its Liberty files in `lib/`. Every later run simulates exactly those grids, and the decks of the sample are the very decks of the full run, so `make check` writes the committed files again byte for byte.
 
-Monte Carlo tables come from 200 mismatch samples at every grid slew and three loads of each arc state, on the kit's `tt_mm` section, with each sample's deck seeded by a fixed function of cell, corner, point and sample. `heskew montecarlo` writes the moments of every point, fits of sigma, skewness and mean-shift over slew and load, and 4,000-sample held-out points, into `moments/`, and resumes from the states that folder holds. inv_8 and nand3_2 have them at all three corners. `doc/method.rst` gives the method and its figures.
+Monte Carlo tables come from 200 mismatch samples at every grid slew and three loads of each arc state, on the kit's `tt_mm` section, with each sample's deck seeded by a fixed function of cell, corner, point and sample. `heskew montecarlo` writes the moments of every point, fits of sigma, skewness and mean-shift over slew and load, and 4,000-sample held-out points, into `moments/`, and resumes from the states that folder holds. The arc states that have them are those that `make montecarlo` counts, and the others stand on `signoff/pending`. Every timing group whose state has fitted figures carries the LVF groups `ocv_mean_shift`, `ocv_std_dev` and `ocv_skewness` of its delay tables, and of its transition tables where the slew figures are fitted too. Liberty's mean-shift is the mean less the nominal, while the moments file keeps the lead document's nominal less the mean. `doc/method.rst` gives the method and its figures.
 
 Every deck drives its input with one driver waveform, `decks/driver.toml`, scaled so that its 20 to 80% time is the table slew, and `signoff/heskew.toml` gives signoff the same points. Pin capacitance is the input charge up to the output's 50% crossing over the input's travel by then, at the middle of the grid. `doc/method.rst` gives the studies behind both.
 
@@ -23,7 +23,7 @@ Every deck drives its input with one driver waveform, `decks/driver.toml`, scale
 | sky130A under `$PDK_ROOT` | device models (`libs.tech/combined`), cell netlists, LEF areas, the header of the tt Liberty file |
 | ngspice 45 with libngspice | every simulation, through ctypes |
 | Python 3.11 | the package, with numpy, scipy, pandas, matplotlib and liberty-parser |
-| OpenSTA (`sta`) | the probe path comparison |
+| OpenSTA (`sta`) | the probe path comparison and the skew_normal check of the LVF groups |
 | `signoff` | the project's sign-off; it reads the Liberty files with OpenSTA and Yosys and simulates them again |
 
 The sign-off command `signoff run signoff/heskew.toml` ends with one verdict line. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on `signoff/pending`, the list of open items, which also names every part of the design not yet built.
@@ -34,18 +34,20 @@ The sign-off command `signoff run signoff/heskew.toml` ends with one verdict lin
 |---|---|
 | `heskew characterize [--cells ...] [--corners ...]` | nominal delay, slew and pin capacitance with sizing and refinement, then the Liberty files and `build/grids.toml` |
 | `heskew characterize --grids lib/grids.toml [--sample decks/sample.toml]` | the same on the committed grids, for every arc state or for the sample, with the other states read from `lib/` (`--committed`) |
-| `heskew liberty` | the Liberty files again from `build/nominal/` |
+| `heskew liberty [--committed lib]` | the Liberty files again from `build/nominal/`, or from the nominal tables of the committed files, with the LVF groups of `moments/` |
 | `heskew montecarlo --run NAME [--cells ...] [--corners ...]` (`make montecarlo-full RUN=NAME`) | Monte Carlo samples of every arc state that `moments/` lacks, then the moments, fits and held-out files there |
 | `heskew montecarlo-check` (`make montecarlo`) | the form study, the residual and held-out gates on the committed moments, and the committed inv_8 decks at 0.9 V again |
 | `heskew montecarlo-samples ...` | raw samples of one Monte Carlo point as CSV, which made `tests/cases/montecarlo/` |
 | `python -m heskew.engine_study` | engine settings against a `reltol=1e-5` reference on every cell at both ends of its grid |
+| `heskew pocv [--expected]` (`make pocv`) | OpenSTA in `sta_pocv_mode skew_normal` on the two-stage path of `sta/pocv_path.path` at every corner, against a hand calculation from the moments file and the expected reports in `sta/`; `--expected` writes those reports |
 | `heskew paths [--liberty FOLDER] [--shape FILE\|ramp]` | OpenSTA against the transistor-level probe paths of `tests/cases/paths/` at every corner; fails past 10% |
 | `python -m heskew.study waveform\|choose\|capacitance` | the driver waveform and pin capacitance studies, into `build/study/` |
 | `python -m heskew.study sigma --run NAME` (`make pairs-full RUN=NAME`) | the paired stage sigma study of 48 driver and receiver pairs at every corner, into `moments/pairs.csv` and `build/study/` |
 | `heskew pairs-check` (`make pairs`) | each pair's sigma ratio within 10% or the pair listed, and the first blocks of one pair again |
 | `python -m heskew.mapping [LIB ...]` (`make mapping`) | maps `tests/cases/mapping/adder.v` onto each Liberty file with `abc -liberty` and proves it equal to the RTL |
-| `make check` | unit tests, the pending-list gate check, the Monte Carlo gates and reruns, the stage sigma pairs and their rerun, the sampled characterisation, mapping, probe paths and sign-off |
+| `make check` | unit tests, the pending-list gate check, the Monte Carlo gates and reruns, the stage sigma pairs and their rerun, the sampled characterisation, the skew_normal path, mapping, probe paths and sign-off |
 | `make characterize-full`, then copy `build/lib/*.lib` to `lib/` and `build/grids.toml` to `lib/grids.toml` | refreshes the committed grids and Liberty files that sign-off holds the build to |
+| `make characterize`, then copy `build/lib/*.lib` to `lib/` | refreshes the LVF groups of the committed Liberty files after a Monte Carlo run |
 
 `--models full` runs the decks on the whole library section instead of the run-time model subset. `--workers N` caps the pool, which is otherwise sized by cores and free memory.
 
@@ -54,6 +56,8 @@ An accuracy gate never stands on the pending list. `make gates` fails when a row
 ## Arcs that miss
 
 An arc state whose model misses is left out of the written library and listed on `signoff/pending` by name, with its measured error, as `heskew-arc:CELL/CORNER/ARC` followed by the reason, for example `heskew-arc:nand3_2/tt_025C_0v90/A-Y-B1C1`. `heskew liberty` leaves every listed state out. `heskew characterize` fails when its own run leaves a state out that the list does not name. A pin whose every state misses keeps its capacitance and loses its arcs. A cell that can't be characterised at a corner at all is left out of that corner's file, and the run fails unless the list names it as `heskew:liberty:CELL/CORNER/present`.
+
+An arc state without finished Monte Carlo tables at a corner stands on the list as `heskew-tables:CELL/CORNER/ARC`, where `*` names every corner or every arc, and `make montecarlo` fails on an unfinished state that the list does not name and on a row that names a finished one.
 
 A Monte Carlo arc state whose fits miss their residual limit stands on the list as `heskew-fit:CELL/CORNER/ARC` with the statistics that missed. The moments file leaves out its fitted delay or slew figures, whichever missed, and `make montecarlo` fails on a miss that the list does not name and on a listed state whose fits all pass. A cell whose held-out points miss at a corner stands on the list as `heskew-fit:CELL/CORNER/*` with its measured error, and the moments file leaves out all its fitted figures there. `heskew montecarlo` writes the files from the list, so it runs again after a row is added.
 
@@ -65,7 +69,7 @@ A driver and receiver pair of the stage sigma study whose table sigma misses the
 |---|---|
 | `heskew/` | the Python package |
 | `decks/` | SPICE deck templates, the driver waveform and the CI sample of arc states |
-| `sta/` | Tcl for OpenSTA |
+| `sta/` | Tcl for OpenSTA, and the two-stage skew_normal path with its Verilog, SDC and expected reports |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `lib/` | committed Liberty files and grids, written by the full characterisation |
 | `moments/` | committed moments, fits, held-out points and rerun figures, written by `heskew montecarlo` with the run's name, and the paired stage sigma study's figures, written by `python -m heskew.study sigma` |
