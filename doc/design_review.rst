@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds each finding of the design review of the plan (R1 to R12), each case of the second review (S1 to S3), each finding of the review of the revised plan (D1 to D7) and the findings of the review after the first Monte Carlo tables that have been worked on (E3), with the fix and the test or run that covers it. A part that is not built yet names the issue part that will build it and stands on ``signoff/pending``. The second table reviews the driver waveform and pin capacitance work, which changed the decks, the third the eight-cell library with its committed grids and CI sample, the fourth the Monte Carlo tables, and the fifth the stage sigma study.
+The first table holds each finding of the design review of the plan (R1 to R12), each case of the second review (S1 to S3), each finding of the review of the revised plan (D1 to D7) and the findings of the review after the first Monte Carlo tables that have been worked on (E2 and E3), with the fix and the test or run that covers it. A part that is not built yet names the issue part that will build it and stands on ``signoff/pending``. The second table reviews the driver waveform and pin capacitance work, which changed the decks, the third the eight-cell library with its committed grids and CI sample, the fourth the Monte Carlo tables, the fifth the stage sigma study, and the sixth the tables of three more cells with the LVF groups.
 
 .. list-table::
    :header-rows: 1
@@ -122,6 +122,11 @@ The first table holds each finding of the design review of the plan (R1 to R12),
      - high
      - One driver waveform from the real edges of all eight cells in every deck and in signoff's runs, a pin capacitance definition chosen on real receivers and probe paths, and a 10% gate on every probe path in ``make check``. Our own probe paths went from -8.48% to +2.91% at worst at 0.9 V.
      - ``make paths`` (``heskew/pathcheck.py``) at every corner, ``tests/test_waveform.py`` (the driver file equals signoff's waveform), waveform and capacitance studies in ``doc/method.rst``
+   * - E2
+     - The held-out set's false-failure probability grows with its size. The first 24 comparisons came to 0.020 under the forms of run 2026-12-20-b, and six cells at three corners with two points each would pass 5%. With fixed seeds a false miss drops a cell at a corner for good.
+     - high
+     - Before any held-out run of a21oi_1, xnor2_1 and mux2i_1 we computed the set's probability for the points that the rule would give. Two points a new cell came to 0.090, one point to 0.033 over 42 comparisons, so the new cells get one point, as the architecture names. Committed runs stand wherever the rule would now put their points, so a change of form can't move a miss away.
+     - ``doc/probes/held_out_false_failure.py --plan`` on run 2026-12-20-e in ``doc/method.rst``, ``tests/test_fits.py`` (planned points), ``tests/test_montecarlo.py`` (a committed point stands)
    * - E3
      - Table sigma comes from the driver waveform and path sigma from real edges. A paired probe put the waveform's sigma at 0.65 to 1.01 of the real edge's at 0.9 V, so the calculator's path sigma would come out low past the 10% class bound.
      - high
@@ -334,3 +339,58 @@ We went through the paired study, its gate and its candidates for the cases they
      - low
      - The pool counts the cores that the process may run on.
      - ``tests/test_runner.py`` (two usable cores of eight give two workers), CI time in ``doc/method.rst``
+
+Review of the three new cells' tables and the LVF groups
+--------------------------------------------------------
+
+We went through the Monte Carlo run of a21oi_1, xnor2_1 and mux2i_1, the LVF groups and the skew_normal check for the cases they would get wrong, with OpenSTA runs on small libraries and the tests that helped find them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - L1
+     - OpenSTA adds ``ocv_mean_shift`` to the nominal table, while the moments file keeps the lead document's nominal less the mean. A writer that copied the column would move every mean the wrong way by twice the shift.
+     - high
+     - The writer negates the fitted mean-shift, and the skew_normal check compares the printed mean-shift with the hand calculation's.
+     - ``tests/test_lvf.py`` (a hand-set point, and nand3_2's mean at every grid point from both committed files), ``tests/test_pocv.py`` (the lead document's sign fails)
+   * - L2
+     - OpenSTA prints zero moments, with no warning, for an arc without LVF groups, so a check that only reads warnings passes a library that lost its groups.
+     - high
+     - The check compares every stage's standard deviation with the fitted one, and a test holds each committed timing group to exactly the groups of its state's fitted figures.
+     - ``tests/test_pocv.py`` (a stage stripped of its groups fails), ``tests/test_lvf.py``
+   * - L3
+     - A factor of 2 in one stage's standard deviation, or rise and fall groups swapped, must fail the check, while rounding to OpenSTA's six printed decimals must not.
+     - high
+     - Every figure is held within 0.2% or 5 fs of the hand calculation, against differences of the order of the figures themselves.
+     - ``tests/test_pocv.py`` (a doubled standard deviation and swapped groups fail on the stage and the path sigma, at both input edges)
+   * - L4
+     - OpenSTA looks the next stage up at the nominal output slew, without the transition mean-shift or the slew's spread, so its path figures are not those that our calculator will give, which looks stages up at the mean slew.
+     - medium
+     - None in OpenSTA. The hand calculation follows OpenSTA, and ``doc/method.rst`` says so, so that the calculator issue compares the two knowing it.
+     - the skew_normal check at every corner
+   * - L5
+     - OpenSTA 3.1's JSON report gives arrivals without the mean-shift and the sigma term (4.000 ns where the full report gives 4.8667 on four planning stages).
+     - medium
+     - We read the full text report with the ``variation`` field, and refuse a log with a warning, an unread line, a missing report or an arc without its four moments.
+     - ``tests/test_pocv.py`` (spoiled logs)
+   * - L6
+     - A Liberty table with one moment of a kind and not the others would leave OpenSTA to fill the rest with zeros.
+     - medium
+     - The writer refuses a group without its two companions, a negative standard deviation and a table off its nominal indices, and the reader of the moments file refuses fitted figures at part of a grid.
+     - ``tests/test_lvf.py``
+   * - L7
+     - An arc state whose Monte Carlo run never finished was simply absent from the moments file, with nothing to say so.
+     - medium
+     - ``make montecarlo`` holds every arc state of every cell to finished tables or a ``heskew-tables`` row, and fails on a row that names a finished state or nothing at all.
+     - ``tests/test_accuracy.py`` (tables gate)
+   * - L8
+     - The form study refits every candidate form on every state twice, once to list it and once to choose, and with five cells it would have taken most of CI's Monte Carlo time.
+     - low
+     - The study fits each form once, in a pool, and chooses from those fits by the same ranking as ``choose_form``.
+     - ``make montecarlo``, CI time in ``doc/method.rst``

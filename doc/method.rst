@@ -818,102 +818,251 @@ Each figure takes the form with the fewest residual misses over every arc state,
      - 19
      - 3.00, 35.4
 
-Every delay fit passes. The output-slew sigma has structure that none of our forms follows. It dips where the input slew comes close to the output transition, as a load term and a slew term cancel, and at 1.8 V its light-load values are 0.01 to 0.7 ps, under our engine settings' resolution. Ten of the twelve arc states miss on a slew fit. They stand on the pending list as ``heskew-fit`` rows, inv_8 at 1.8 V within the row that leaves out the whole cell there, and the moments file leaves out their fitted slew figures and keeps their fitted delay figures. ``make check`` fails a miss that the list does not name and a listed state whose fits all pass.
+With the three cells of run 2026-12-20-e the study holds 114 datasets a figure, and it chooses two other delay forms. Quadrature-power-load, tilt and power-cross all pass every delay sigma dataset, and Akaike's criterion now takes power-load, one coefficient fewer than tilt. A constant skewness passed the 54 datasets of the first corner but misses two fall datasets at 0.9 V (a21oi_1 B1 with A1 low and A2 high, and mux2i_1 S with A0 low and A1 high), so the plane comes back. We refitted every state of both runs with these forms. The choice is made on the residuals alone and never saw a held-out run, and it costs nand3_2 its fitted figures at 1.8 V, below.
+
+.. list-table:: Form study on runs 2026-12-20-b and 2026-12-20-e, 114 datasets a figure (five cells, two edges, three corners)
+   :header-rows: 1
+
+   * - Figure
+     - Chosen form
+     - Coefficients
+     - Within the limit
+     - Statistic over freedom, median and largest
+   * - delay sigma
+     - quadrature-power-load
+     - 6
+     - 114
+     - 1.25, 3.02
+   * - delay skewness
+     - plane
+     - 3
+     - 114
+     - 1.34, 6.99
+   * - delay mean-shift
+     - quadratic
+     - 6
+     - 114
+     - 1.11, 4.56
+   * - slew sigma
+     - quadrature-power-tilt
+     - 7
+     - 65
+     - 3.86, 116.2
+   * - slew skewness
+     - constant
+     - 1
+     - 102
+     - 2.36, 17.5
+   * - slew mean-shift
+     - quadratic
+     - 6
+     - 99
+     - 1.93, 35.4
+
+A form that our fitting can't converge on a dataset now misses there with an infinite statistic. Quadrature-cross did not converge on the rising slew sigma of a21oi_1 A1 at 0.9 V, and before this change that stopped the whole study.
+
+Every delay fit passes. The output-slew sigma has structure that none of our forms follows. It dips where the input slew comes close to the output transition, as a load term and a slew term cancel, and at 1.8 V its light-load values are 0.01 to 0.7 ps, under our engine settings' resolution. Ten of the twelve arc states of run 2026-12-20-b and 35 of the 45 of run 2026-12-20-e miss on a slew fit. They stand on the pending list as ``heskew-fit`` rows, inv_8 and nand3_2 at 1.8 V within the rows that leave out the whole cell there, and the moments file leaves out their fitted slew figures and keeps their fitted delay figures. ``make check`` fails a miss that the list does not name and a listed state whose fits all pass.
 
 Held-out points
 ~~~~~~~~~~~~~~~
 
-The first arc state of each cell (inv_8 A, nand3_2 A with B and C high) gets two held-out points at every corner. The first lies in the slew interval between Monte Carlo slews and at the Monte Carlo load where the delay sigma fit misses its raw points by the most bootstrap errors. The second lies where it misses most among the intervals that share no slew with the first. Each sits at its interval's geometric middle, since every grid slew is a Monte Carlo slew, and gets 4,000 samples with its own seeds and a nominal run of its own deck. The gate holds the fitted mean (that nominal less the fitted mean-shift) within 5% or 2 ps of the direct mean and the fitted sigma within 10% of the direct sigma, on both edges. ``make check`` applies it to the committed figures and fails on a miss.
+The first arc state of each cell (inv_8 A, nand3_2 A with B and C high, a21oi_1 A1 with A2 high and B1 low, xnor2_1 A with B low, mux2i_1 A0 with A1 low and S low) gets held-out points at every corner, two for inv_8 and nand3_2 and one for the others, as the plan below gives. The first lies in the slew interval between Monte Carlo slews and at the Monte Carlo load where the delay sigma fit misses its raw points by the most bootstrap errors. The second lies where it misses most among the intervals that share no slew with the first. Each sits at its interval's geometric middle, since every grid slew is a Monte Carlo slew, and gets 4,000 samples with its own seeds and a nominal run of its own deck. The gate holds the fitted mean (that nominal less the fitted mean-shift) within 5% or 2 ps of the direct mean and the fitted sigma within 10% of the direct sigma, on both edges. ``make check`` applies it to the committed figures and fails on a miss.
 
 A cell whose held-out points miss at a corner has every fitted figure at that corner left out of the moments file and stands on the pending list as ``heskew-fit:CELL/CORNER/*`` with its measured error. The gate then requires it to miss and its fitted figures to be absent.
 
-.. list-table:: Held-out points of run 2026-12-20-b, fitted against direct, rising and falling output
+A committed run stands wherever the rule would put its point now. The rule places points by the delay sigma fit, so a later choice of form would otherwise move a point and replace its run, and a miss could leave the record that way. Under the forms chosen on run 2026-12-20-e the rule would move six of the twelve committed points, inv_8's second point at 1.8 V, its miss, among them. They keep their runs.
+
+.. list-table:: Held-out points, fitted against direct, rising and falling output, on the forms chosen on run 2026-12-20-e
    :header-rows: 1
 
    * - Cell
      - Corner
      - Point
+     - Run
      - Mean
      - Sigma
      - Skewness, fitted and direct with its 95% interval
    * - inv_8
      - 1.8 V
      - 1, 0.749 ns, 14 fF
+     - 2026-12-20-b
      - +0.08%, +0.57%
-     - +6.4%, -5.7%
-     - 0.10 and 0.04 [-0.02, 0.12], -0.01 and 0.02 [-0.06, 0.09]
+     - +6.5%, -5.9%
+     - 0.10 and 0.04 [-0.02, 0.12], -0.02 and 0.02 [-0.06, 0.09]
    * - inv_8
      - 1.8 V
      - 2, 1.27 ns, 0.5 fF
+     - 2026-12-20-b
      - +0.07%, +1.63%
-     - -15.0%, +7.4%
+     - -15.0%, +7.5% (missed)
      - 0.08 and 0.04 [-0.03, 0.11], 0.02 and -0.02 [-0.09, 0.06]
    * - nand3_2
      - 1.8 V
      - 1, 0.551 ns, 9.49 fF
+     - 2026-12-20-b
      - +0.17%, +0.04%
-     - +5.1%, -9.8%
+     - +4.0%, -11.0% (missed)
      - 0.08 and 0.01 [-0.07, 0.09], 0.10 and 0.07 [0.00, 0.15]
    * - nand3_2
      - 1.8 V
      - 2, 1.18 ns, 0.5 fF
+     - 2026-12-20-b
      - -0.02%, +2.01%
-     - -10.0%, +8.1%
-     - 0.03 and 0.06 [-0.01, 0.14], 0.06 and 0.09 [0.00, 0.18]
+     - -10.2%, +8.1% (missed)
+     - 0.03 and 0.06 [-0.01, 0.13], 0.06 and 0.09 [-0.00, 0.19]
+   * - a21oi_1
+     - 1.8 V
+     - 1, 0.0683 ns, 0.5 fF
+     - 2026-12-20-e
+     - +0.02%, +0.05%
+     - -0.4%, +2.4%
+     - 0.15 and 0.11 [0.02, 0.19], 0.14 and 0.14 [0.06, 0.20]
+   * - xnor2_1
+     - 1.8 V
+     - 1, 0.363 ns, 5.65 fF
+     - 2026-12-20-e
+     - -0.05%, +0.01%
+     - -0.9%, -5.3%
+     - 0.09 and 0.01 [-0.07, 0.07], 0.08 and 0.01 [-0.07, 0.08]
+   * - mux2i_1
+     - 1.8 V
+     - 1, 0.963 ns, 5.64 fF
+     - 2026-12-20-e
+     - -0.06%, +0.25%
+     - +8.3%, -4.1%
+     - 0.05 and -0.08 [-0.14, -0.01], 0.13 and 0.05 [-0.01, 0.12]
    * - inv_8
      - 1.2 V
      - 1, 1.22 ns, 480 fF
+     - 2026-12-20-b
      - -0.02%, +0.09%
-     - +0.3%, -3.7%
-     - 0.02 and 0.03 [-0.04, 0.10], 0.07 and 0.07 [-0.01, 0.14]
+     - +0.6%, -4.0%
+     - 0.02 and 0.03 [-0.04, 0.10], 0.07 and 0.07 [-0.00, 0.14]
    * - inv_8
      - 1.2 V
      - 2, 0.0165 ns, 15.5 fF
+     - 2026-12-20-b
      - -0.06%, -0.19%
-     - -1.3%, -3.5%
-     - 0.13 and 0.10 [0.02, 0.18], 0.20 and 0.14 [0.07, 0.22]
+     - -1.5%, -3.8%
+     - 0.13 and 0.10 [0.02, 0.18], 0.20 and 0.14 [0.06, 0.22]
    * - nand3_2
      - 1.2 V
      - 1, 0.0447 ns, 169 fF
+     - 2026-12-20-b
      - -0.18%, -0.07%
-     - +1.8%, +0.8%
+     - +1.9%, +1.2%
      - 0.21 and 0.15 [0.07, 0.23], 0.38 and 0.29 [0.20, 0.40]
    * - nand3_2
      - 1.2 V
      - 2, 0.74 ns, 169 fF
-     - -0.10%, 0.00%
+     - 2026-12-20-b
+     - -0.10%, -0.00%
      - +2.9%, -1.0%
      - 0.12 and 0.19 [0.11, 0.26], 0.16 and 0.31 [0.23, 0.40]
+   * - a21oi_1
+     - 1.2 V
+     - 1, 3.31 ns, 0.5 fF
+     - 2026-12-20-e
+     - -0.02%, +0.10%
+     - +7.0%, -0.8%
+     - 0.17 and 0.12 [0.05, 0.20], -0.05 and 0.01 [-0.07, 0.08]
+   * - xnor2_1
+     - 1.2 V
+     - 1, 3.31 ns, 4.79 fF
+     - 2026-12-20-e
+     - +0.11%, +0.36%
+     - +0.9%, -1.3%
+     - 0.16 and 0.12 [0.04, 0.19], 0.05 and -0.03 [-0.11, 0.04]
+   * - mux2i_1
+     - 1.2 V
+     - 1, 3.31 ns, 45.5 fF
+     - 2026-12-20-e
+     - +0.13%, -0.26%
+     - +8.0%, +0.4%
+     - 0.16 and 0.30 [0.22, 0.37], 0.20 and 0.15 [0.07, 0.23]
    * - inv_8
      - 0.9 V
      - 1, 0.257 ns, 0.5 fF
+     - 2026-12-20-b
      - -0.07%, -0.12%
-     - +0.7%, -3.7%
-     - 0.16 and 0.18 [0.10, 0.26], 0.08 and 0.21 [0.13, 0.30]
+     - +1.1%, -2.3%
+     - 0.16 and 0.18 [0.11, 0.26], 0.08 and 0.21 [0.13, 0.30]
    * - inv_8
      - 0.9 V
      - 2, 0.776 ns, 11.1 fF
+     - 2026-12-20-b
      - -0.06%, -0.20%
-     - -0.1%, -4.0%
+     - +1.9%, -4.5%
      - 0.19 and 0.23 [0.15, 0.32], 0.13 and 0.04 [-0.02, 0.10]
    * - nand3_2
      - 0.9 V
      - 1, 12.2 ns, 78.6 fF
+     - 2026-12-20-b
      - +0.14%, -0.09%
-     - -3.0%, -0.9%
+     - -0.8%, -0.5%
      - 0.39 and 0.52 [0.42, 0.62], 0.30 and 0.25 [0.17, 0.33]
    * - nand3_2
      - 0.9 V
      - 2, 0.0347 ns, 6.27 fF
+     - 2026-12-20-b
      - -0.47%, -0.21%
-     - -1.1%, -5.5%
+     - -2.3%, -5.6%
      - 0.42 and 0.45 [0.36, 0.54], 0.58 and 0.62 [0.53, 0.72]
+   * - a21oi_1
+     - 0.9 V
+     - 1, 7.05 ns, 0.5 fF
+     - 2026-12-20-e
+     - -0.10%, +0.51%
+     - -5.8%, +2.2%
+     - 0.20 and 0.24 [0.16, 0.32], 0.04 and 0.15 [0.07, 0.24]
+   * - xnor2_1
+     - 0.9 V
+     - 1, 0.0347 ns, 2.77 fF
+     - 2026-12-20-e
+     - +0.95%, +0.57%
+     - -0.4%, +5.4%
+     - 0.56 and 0.63 [0.51, 0.74], 1.41 and 1.02 [0.89, 1.16]
+   * - mux2i_1
+     - 0.9 V
+     - 1, 0.105 ns, 14.8 fF
+     - 2026-12-20-e
+     - -0.29%, -0.78%
+     - -2.0%, +5.0%
+     - 0.65 and 0.42 [0.35, 0.51], 1.32 and 1.12 [0.89, 1.36]
 
-Twenty-three of the 24 comparisons pass. inv_8 at 1.8 V misses at its second point, where the fitted sigma of the rising output is 15.0% under the direct run (5.94 against 7.00 ps at 1.27 ns and 0.5 fF). So inv_8's fitted figures at 1.8 V are left out and listed. nand3_2 at 1.8 V passes at its second point with -9.97%, at the bound. Light loads with slow inputs at 1.8 V are where our sigma forms do worst, as their residuals there show (three and four errors at single points). The fitted skewness lies outside the direct figure's interval on four comparisons, all at 0.9 and 1.2 V.
+Thirty-nine of the 42 comparisons pass, and the nine new points all pass, the farthest mux2i_1 rising at 1.8 V with a fitted sigma 8.3% over the direct run. inv_8 at 1.8 V misses at its second point, where the fitted sigma of the rising output is 15.0% under the direct run (5.95 against 7.00 ps at 1.27 ns and 0.5 fF). nand3_2 at 1.8 V now misses at both of its points, 11.0% under on the falling output at the first and 10.2% under on the rising output at the second, on the power-load form that the study takes. Under the tilt form it had passed at 0.998 of its allowance. So the fitted figures of both cells at 1.8 V are left out and listed, and no path through them can take fitted figures at that corner. Light loads with slow inputs at 1.8 V are where our sigma forms do worst, as their residuals there show (three and four errors at single points).
 
-The first points are not all unseen. The first run (seven slews, quadrature-ramp) missed the sigma at 1.8 V by 13 to 21% on both cells at 1.075 ns and 0.5 fF. The second run (every slew, quadrature-power-load) missed it by 11.2% on inv_8 falling at 0.0152 ns and 0.5 fF and by 11.0% on nand3_2 falling at 0.551 ns and 9.49 fF. We then added the tilt form and chose forms by Akaike's criterion. The rule then moved two of the six first points, inv_8 at 1.8 V and nand3_2 at 1.2 V, which got new runs. The other four stayed where the second run had put them, so their direct figures were seen before the last choice of form, and nand3_2 at 1.8 V, one of them, passes at 0.98 of its allowance. We added the second points after the last choice of form, and no choice saw them.
+The fitted skewness lies outside the direct figure's 95% interval on 13 of the 42 comparisons, where the interval alone would leave about two. The interval holds only the direct run's sampling error, but the farthest misses are larger than a fit's spread would explain, 1.41 against 1.02 [0.89, 1.16] on xnor2_1 falling at 0.9 V and 0.65 against 0.42 [0.35, 0.51] on mux2i_1 rising there. The gate does not hold skewness, and the miss stands on the pending list as ``heskew-case:skewness-fits``.
 
-A correct fit can fail the gate by chance, and with fixed seeds such a failure would stay. ``doc/probes/held_out_false_failure.py`` takes each state's fitted surfaces as the truth, draws 200 gamma samples with the fitted mean, sigma and skewness at every Monte Carlo point and 4,000 at each held-out point, fits with our forms and applies the gate. A refit that our fitting refuses counts as a failure, since it would stop the real run. Over 800 trials a comparison (seed 31, 2,687 s on one core) the 24 comparisons fail together with a probability of 0.020 (binomial error 0.005), under the 5% that the design allows. nand3_2's first point at 0.9 V contributes most, 0.009 on the falling output. One of the failures was a refit of inv_8's second point at 0.9 V whose seven coefficients the simulated points did not determine. The probe counts only sampling error, not a form that misses the truth.
+The first points are not all unseen. The first run (seven slews, quadrature-ramp) missed the sigma at 1.8 V by 13 to 21% on both cells at 1.075 ns and 0.5 fF. The second run (every slew, quadrature-power-load) missed it by 11.2% on inv_8 falling at 0.0152 ns and 0.5 fF and by 11.0% on nand3_2 falling at 0.551 ns and 9.49 fF. We then added the tilt form and chose forms by Akaike's criterion. The rule then moved two of the six first points, inv_8 at 1.8 V and nand3_2 at 1.2 V, which got new runs. The other four stayed where the second run had put them, so their direct figures were seen before the last choice of form, and nand3_2 at 1.8 V, one of them, passed at 0.98 of its allowance. We added the second points after that choice of form. On the forms chosen on run 2026-12-20-e, whose choice no held-out figure entered, nand3_2's first point at 1.8 V misses by 11.0% again, as the second run's power-load fits did.
+
+A correct fit can fail the gate by chance, and with fixed seeds such a failure would stay. ``doc/probes/held_out_false_failure.py`` takes each state's fitted surfaces as the truth, draws 200 gamma samples with the fitted mean, sigma and skewness at every Monte Carlo point and 4,000 at each held-out point, fits with our forms and applies the gate. A refit that our fitting refuses counts as a failure, since it would stop the real run. Over 800 trials a comparison (seed 31, 2,687 s on one core) the 24 comparisons of run 2026-12-20-b, on its forms, fail together with a probability of 0.020 (binomial error 0.005), under the 5% that the design allows. nand3_2's first point at 0.9 V contributes most, 0.009 on the falling output. One of the failures was a refit of inv_8's second point at 0.9 V whose seven coefficients the simulated points did not determine. The probe counts only sampling error, not a form that misses the truth.
+
+The set was planned before any held-out run of the three new cells. ``doc/probes/held_out_false_failure.py --plan --interpolate`` takes the points that the rule will give from the fits of the committed moments, with their nominal figures linear in slew between the grid rows on either side (at the 24 committed points within 0.64% of abs(delay) plus slew and 1.0% of the slew that the runs' own nominal decks gave), and runs the probe's trials on them beside the committed comparisons. Each comparison now draws from a stream of its own, seeded by the seed and its name, so its figure does not change when the set grows. With the forms chosen on run 2026-12-20-e, 800 trials a comparison, seed 31:
+
+.. list-table:: False-failure probability of the held-out set, planned before the runs
+   :header-rows: 1
+
+   * - Set
+     - Comparisons
+     - Probability
+   * - committed, inv_8 and nand3_2 with two points
+     - 24
+     - 0.009 +- 0.003
+   * - planned, the three new cells with one point
+     - 18
+     - 0.025 +- 0.005
+   * - planned, the three new cells with their second points too
+     - 36
+     - 0.082 +- 0.010
+   * - committed and one point a new cell
+     - 42
+     - 0.033 +- 0.006
+   * - committed and two points a new cell
+     - 60
+     - 0.090 +- 0.010
+
+Two points a new cell would put the set past the 5% that the design allows, so the new cells get one, the point that the architecture names, and the set stands at 0.033. The second points that would have cost most lie at 0.5 fF with slow inputs, where our sigma forms are weakest: mux2i_1 falling at 1.39 ns and 1.8 V fails 1.4% of trials alone, a21oi_1 falling at 0.035 ns and 0.9 V 1.8%. The probe ran on 6 cores for 1,283 s. Under the tilt form, before the last form study, the 24 planned comparisons of 0.9 and 1.2 V alone had come to 0.068. The probe counts sampling error only, not a form that misses the truth.
 
 Cost
 ~~~~
@@ -968,6 +1117,74 @@ We measured the cost with a second run of run 2026-12-20-b's decks from an empty
 
 The tables took 5,425 core-seconds, 1.5 CPU-hours. A held-out point of 4,000 samples took 169 to 304 core-seconds on the eight where we logged it, about 1.4 CPU-hours for the 24 at their mean. A sample costs 5 to 6 ms a transistor, about a tenth of the 0.05 core-seconds that the plan budgeted, because a block of 20 DUTs loads once and steps together.
 
+Run 2026-12-20-e ran the tables of a21oi_1, xnor2_1 and mux2i_1 on six workers pinned to six of the eight cores, with the held-out probe on the other two for part of the time. Its figures are those that ``heskew montecarlo`` logs for each state.
+
+.. list-table:: Monte Carlo cost of run 2026-12-20-e, 200 samples a point
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Points a state
+     - Arc states
+     - Core-seconds
+     - Core-seconds a sample
+   * - a21oi_1
+     - 1.8 V
+     - 39
+     - 5
+     - 1,879
+     - 0.048
+   * - a21oi_1
+     - 1.2 V
+     - 27
+     - 5
+     - 1,516
+     - 0.056
+   * - a21oi_1
+     - 0.9 V
+     - 27
+     - 5
+     - 1,201
+     - 0.044
+   * - xnor2_1
+     - 1.8 V
+     - 36
+     - 4
+     - 2,584
+     - 0.090
+   * - xnor2_1
+     - 1.2 V
+     - 24
+     - 4
+     - 1,534
+     - 0.080
+   * - xnor2_1
+     - 0.9 V
+     - 24
+     - 4
+     - 1,746
+     - 0.091
+   * - mux2i_1
+     - 1.8 V
+     - 36
+     - 6
+     - 3,947
+     - 0.091
+   * - mux2i_1
+     - 1.2 V
+     - 27
+     - 6
+     - 2,655
+     - 0.082
+   * - mux2i_1
+     - 0.9 V
+     - 24
+     - 6
+     - 2,502
+     - 0.087
+
+The 45 arc states took 19,564 core-seconds, 5.4 CPU-hours, and 76 minutes on the six workers. The nine held-out points of 4,000 samples took 126 to 384 core-seconds each, 2,383 in all, on eight workers. The plan's probe took 1,283 seconds on six cores.
+
 Committed files
 ~~~~~~~~~~~~~~~
 
@@ -985,7 +1202,7 @@ Committed files
    * - ``moments/rerun__tt_025C_0v90.csv``
      - mean and sigma of delay and slew over the first block of every point of inv_8 at 0.9 V, with its final window
 
-``make check`` runs ``heskew montecarlo-check``. It repeats the form study, refits every state from the committed raw moments and holds the committed coefficients to the refit, applies the residual and held-out gates, and runs the 33 committed first blocks of inv_8 at 0.9 V again unchanged, 660 samples, which must reproduce their committed figures within 1% or 0.5 ps. A statistical bound would be wrong there, since the rerun shares its samples with the committed figures.
+``make check`` runs ``heskew montecarlo-check``. It first counts the arc states of every cell with finished tables at each corner, and fails on an unfinished state that the pending list does not name as ``heskew-tables:CELL/CORNER/STATE`` and on a row that names a finished state. It repeats the form study, refits every state from the committed raw moments and holds the committed coefficients to the refit, applies the residual and held-out gates, and runs the 33 committed first blocks of inv_8 at 0.9 V again unchanged, 660 samples, which must reproduce their committed figures within 1% or 0.5 ps. A statistical bound would be wrong there, since the rerun shares its samples with the committed figures.
 
 Engine settings
 ~~~~~~~~~~~~~~~
@@ -1145,6 +1362,72 @@ Gate and cost
 ``moments/pairs.csv`` holds each pair's ratio on the driver waveform with its interval, its mean-delay error and the run. ``make pairs`` (``heskew pairs-check``) fails when a pair misses by more than 10% on either input edge and the pending list does not name it, when a listed pair passes, when a listed pair is not in the study, and when a corner lacks a pair or an edge. It then runs the nominal pair decks of every 0.9 V pair and the first 20-sample blocks of nand3_2 into inv_8 on the real edge and on the driver waveform again, which must reproduce ``moments/pairs_rerun.csv`` within 1% or 0.5 ps. The nominal decks hold several pairs each and share a window and print step, so every pair runs again, and a pair's Monte Carlo decks take their print step from the real edge and the driver waveform's slews alone, so that the two sources make the same decks as in the study. From an empty cache this took 39 seconds on two cores and reproduced the committed figures bit for bit.
 
 The study's cost comes from the sources that ran alone on eight workers with nothing else on the machine: one source of all 48 pairs took 1,120 to 1,524 core-seconds at 0.9 V, 716 to 933 at 1.2 V and 1,017 at 1.8 V. The two sources that the measurement needs, the real edge and the driver waveform, therefore cost about 1.7 CPU-hours over the three corners, and the nine sources of run 2026-12-20-d about 8. The nominal runs of the 0.9 V pairs with every candidate's took 2.5 minutes on two cores from an empty cache.
+
+LVF groups
+----------
+
+Every timing group whose arc state has fitted delay figures in the moments file of its corner carries ``ocv_mean_shift_cell_rise``, ``ocv_std_dev_cell_rise``, ``ocv_skewness_cell_rise`` and their ``cell_fall`` counterparts. Where the state's slew figures are fitted as well, the group also carries the three moments of ``rise_transition`` and ``fall_transition``. Each table sits on the indices of its nominal table and uses its template. ``heskew/lvf.py`` reads the fitted columns at every grid point, refuses a state whose fitted figures cover only part of its grid or sit on another grid than the nominal tables, and converts to nanoseconds. The writer refuses a group without its two companions, a negative standard deviation and a table off its nominal indices. A state without fitted figures gets no groups, and stands on the pending list by name, under ``heskew-tables`` when it has no tables and under ``heskew-fit`` when its fits miss.
+
+Liberty's mean-shift is the mean less the nominal, because OpenSTA adds ``ocv_mean_shift`` to the nominal table. The moments file keeps the lead document's sign, the nominal less the mean. So the writer negates the fitted mean-shift, and a test reads nand3_2's rising delay back from both files at every grid point and finds the same mean.
+
+The committed Liberty files in ``lib/`` carry the groups of the committed moments, so ``make check`` writes them again as they are, and signoff's rebuilt check compares them as it compares the nominal tables. A test writes the groups afresh from ``lib/`` and ``moments/`` and holds the committed groups to them.
+
+OpenSTA in skew_normal mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make pocv`` (``heskew pocv``) runs OpenSTA 3.1 with ``sta_pocv_mode skew_normal`` on each written Liberty file. The path in ``sta/pocv_path.path`` has two stages, xnor2_1 from A with B low into a21oi_1 from A1 with A2 high and B1 low, with 2 and 5 fF of extra load and a 0.2 ns input slew. Both states have fitted delay figures at every corner, which inv_8 and nand3_2 lack at 1.8 V. ``sta/pocv_path.v`` and ``sta/pocv_path.sdc`` are what ``heskew/sta.py`` writes for that description, and ``sta/pocv.tcl`` reports both input edges at quantiles 1 and 3 with the ``variation`` field, which prints each arc's nominal delay, mean-shift, standard deviation and skewness.
+
+At quantile 1 the Cornish-Fisher term vanishes, so OpenSTA's arrival there is the path mean plus one sigma, and the reported sigma is that arrival less the sum of the printed nominal delays and mean-shifts. The hand calculation in ``heskew/pocv.py`` walks the path as OpenSTA does. It takes each stage's load from the next pin's rise or fall capacitance in the Liberty file plus the extra load, looks the nominal delay and output slew up in the Liberty tables, and looks the fitted mean-shift, sigma and skewness up in the moments file, each by bilinear interpolation at the stage's input slew and load. It adds the means, the variances and the third cumulants, and puts the arrival at quantile q at the mean plus sigma times q + (q^2 - 1) skewness / 6. Every stage figure and the path's mean, sigma and arrival at both quantiles must agree within 0.2% or 5 fs (skewness 0.2% or 1e-4). A factor of 2 in one stage's standard deviation, swapped rise and fall groups and the lead document's sign of mean-shift each fail the check in a test. The Liberty's nominal delay must also lie within 1% or 0.5 ps of the moments file's nominal table, the rebuilt allowance, since CI's sampled states are simulated again. The fresh log must also match the expected report of its corner in ``sta/``, line for line with numbers within that allowance. ``heskew pocv --expected`` writes those reports.
+
+.. list-table:: OpenSTA in skew_normal mode against the hand calculation, on the Liberty files of runs 2026-12-20-b and 2026-12-20-e
+   :header-rows: 1
+
+   * - Corner
+     - Input edge
+     - Mean (ns), reported and by hand
+     - Sigma (ps), reported and by hand
+     - Skewness
+     - Arrival at quantile 3 (ns), reported and by hand
+   * - 1.8 V
+     - rise
+     - 0.240244, 0.240245
+     - 7.013, 7.012
+     - 0.081
+     - 0.262035, 0.262035
+   * - 1.8 V
+     - fall
+     - 0.292328, 0.292329
+     - 5.762, 5.762
+     - 0.108
+     - 0.310444, 0.310444
+   * - 1.2 V
+     - rise
+     - 0.740492, 0.740492
+     - 25.268, 25.268
+     - 0.156
+     - 0.821543, 0.821543
+   * - 1.2 V
+     - fall
+     - 0.890320, 0.890320
+     - 32.356, 32.356
+     - 0.122
+     - 0.992666, 0.992666
+   * - 0.9 V
+     - rise
+     - 5.430146, 5.430146
+     - 557.574, 557.574
+     - 0.492
+     - 7.468479, 7.468479
+   * - 0.9 V
+     - fall
+     - 7.013538, 7.013538
+     - 581.720, 581.720
+     - 0.363
+     - 9.039912, 9.039912
+
+At 0.9 V the path's skewness reaches 0.49, and the arrival at quantile 3 lies 0.37 ns past the Gaussian mean plus three sigma on the rising input. a21oi_1's rising output from A1 takes 4.8 ns into 5 fF there, through its two series pull-up devices.
+
+OpenSTA looks the second stage up at the first stage's nominal output slew. It adds neither the transition mean-shift nor the slew's spread to the next stage's lookup, and prints the driver pin's slew as the slew quantile. So the hand calculation follows the nominal slew, while our calculator is to look stages up at the mean output slew. OpenSTA also prints zero moments, with no warning, for an arc without LVF groups, which the check catches as a standard deviation of zero against the fitted one. Its JSON report gives arrivals without the mean-shift and the sigma term, so we read the full text report.
 
 CI time
 -------
