@@ -394,3 +394,13 @@ We went through the Monte Carlo run of a21oi_1, xnor2_1 and mux2i_1, the LVF gro
      - low
      - The study fits each form once, in a pool, and chooses from those fits by the same ranking as ``choose_form``.
      - ``make montecarlo``, CI time in ``doc/method.rst``
+   * - L9
+     - The form that the study chooses moves with the data. With the three new cells Akaike's criterion takes quadrature-power-load over tilt for delay sigma, and on it nand3_2 at 1.8 V misses both held-out points (11.0% and 10.2% under), where tilt had passed at 0.998 of its allowance. A rule that then moved held-out points would have replaced six of the twelve committed runs, inv_8's miss at 1.8 V among them.
+     - medium
+     - The choice stays on the residuals alone, and nand3_2 at 1.8 V is left out and listed with its measured errors. Committed held-out runs stand wherever the rule would now put their points.
+     - ``make montecarlo`` (form study and held-out gate), ``tests/test_montecarlo.py`` (a committed point stands)
+   * - L10
+     - The fitted delay skewness lies outside the direct run's 95% interval on 13 of 42 held-out comparisons, where the interval alone would leave about two, and no gate holds skewness.
+     - medium
+     - None yet. ``heskew-case:skewness-fits`` stands on the pending list.
+     - the held-out table in ``doc/method.rst``

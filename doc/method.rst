@@ -1377,7 +1377,7 @@ OpenSTA in skew_normal mode
 
 ``make pocv`` (``heskew pocv``) runs OpenSTA 3.1 with ``sta_pocv_mode skew_normal`` on each written Liberty file. The path in ``sta/pocv_path.path`` has two stages, xnor2_1 from A with B low into a21oi_1 from A1 with A2 high and B1 low, with 2 and 5 fF of extra load and a 0.2 ns input slew. Both states have fitted delay figures at every corner, which inv_8 and nand3_2 lack at 1.8 V. ``sta/pocv_path.v`` and ``sta/pocv_path.sdc`` are what ``heskew/sta.py`` writes for that description, and ``sta/pocv.tcl`` reports both input edges at quantiles 1 and 3 with the ``variation`` field, which prints each arc's nominal delay, mean-shift, standard deviation and skewness.
 
-At quantile 1 the Cornish-Fisher term vanishes, so OpenSTA's arrival there is the path mean plus one sigma, and the reported sigma is that arrival less the sum of the printed nominal delays and mean-shifts. The hand calculation in ``heskew/pocv.py`` walks the path as OpenSTA does. It takes each stage's load from the next pin's rise or fall capacitance in the Liberty file plus the extra load, looks the nominal delay and output slew up in the Liberty tables, and looks the fitted mean-shift, sigma and skewness up in the moments file, each by bilinear interpolation at the stage's input slew and load. It adds the means, the variances and the third cumulants, and puts the arrival at quantile q at the mean plus sigma times q + (q^2 - 1) skewness / 6. Every stage figure and the path's mean, sigma and arrival at both quantiles must agree within 0.2% or 5 fs (skewness 0.2% or 1e-4). A factor of 2 in one stage's standard deviation, swapped rise and fall groups and the lead document's sign of mean-shift each fail the check in a test. The Liberty's nominal delay must also lie within 1% or 0.5 ps of the moments file's nominal table, the rebuilt allowance, since CI's sampled states are simulated again. The fresh log must also match the expected report of its corner in ``sta/``, line for line with numbers within that allowance. ``heskew pocv --expected`` writes those reports.
+At quantile 1 the Cornish-Fisher term vanishes, so OpenSTA's arrival there is the path mean plus one sigma, and the reported sigma is that arrival less the sum of the printed nominal delays and mean-shifts. The hand calculation in ``heskew/pocv.py`` walks the path as OpenSTA does. It takes each stage's load from the next pin's rise or fall capacitance in the Liberty file plus the extra load, looks the nominal delay and output slew up in the Liberty tables, and looks the fitted mean-shift, sigma and skewness up in the moments file, each by bilinear interpolation at the stage's input slew and load. It adds the means, the variances and the third cumulants, and puts the arrival at quantile q at the mean plus sigma times q + (q^2 - 1) skewness / 6. Every stage figure and the path's mean, sigma and arrival at both quantiles must agree within 0.2% or 5 fs (skewness 0.2% or 1e-4). OpenSTA prints a driver's slew as the slew's own quantile where its state has transition groups, so the check holds each printed slew to the nominal slew plus the transition mean-shift and that quantile, which is the nominal slew alone on today's path, whose states' slew fits miss. A factor of 2 in one stage's standard deviation, swapped rise and fall groups, the lead document's sign of mean-shift and transition groups that the moments file lacks each fail the check in a test. The Liberty's nominal delay must also lie within 1% or 0.5 ps of the moments file's nominal table, the rebuilt allowance, since CI's sampled states are simulated again. The fresh log must also match the expected report of its corner in ``sta/``, line for line with numbers within that allowance. ``heskew pocv --expected`` writes those reports.
 
 .. list-table:: OpenSTA in skew_normal mode against the hand calculation, on the Liberty files of runs 2026-12-20-b and 2026-12-20-e
    :header-rows: 1

@@ -1,8 +1,6 @@
 import bisect
 import math
 import re
-import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path as FilePath
 
@@ -76,6 +74,13 @@ class Stage:
     std_dev: float  # ns
     skewness: float
     output_slew: float  # ns, nominal
+    slew_shift: float = 0.0  # ns, Liberty's sign, zero without fitted slew figures
+    slew_sigma: float = 0.0  # ns
+    slew_skewness: float = 0.0
+
+    def printed_slew(self, quantile):
+        """The driver's slew as OpenSTA prints it, the slew's own quantile where the transition groups stand."""
+        return self.output_slew + self.slew_shift + self.slew_sigma * (quantile + (quantile ** 2 - 1) * self.slew_skewness / 6)
 
 
 @dataclass(frozen=True)
@@ -157,13 +162,17 @@ def moment_grid(frame, cell, state, edge):
     loads = sorted(set(rows["load"]))
     if len(rows) != len(slews) * len(loads):
         raise PocvError(f"the {edge} rows of {cell} {state} are not a full grid")
-    columns = ("table_delay", "fitted_mean_shift_delay", "fitted_sigma_delay", "fitted_skewness_delay")
     tables = {}
-    for column in columns:
+    for column in ("table_delay", "fitted_mean_shift_delay", "fitted_sigma_delay", "fitted_skewness_delay"):
         values = rows[column].to_numpy(float)
         if np.isnan(values).any():
             raise PocvError(f"{cell} {state} has no fitted delay figures in the moments file, so it has no LVF groups")
         tables[column] = values.reshape(len(slews), len(loads))
+
+    # Slew figures stand where every point has them, as the transition groups do
+    slew_columns = ("fitted_mean_shift_slew", "fitted_sigma_slew", "fitted_skewness_slew")
+    if rows[list(slew_columns)].notna().all().all():
+        tables |= {column: rows[column].to_numpy(float).reshape(len(slews), len(loads)) for column in slew_columns}
     return slews, loads, tables
 
 
@@ -187,9 +196,13 @@ def hand(path, library, frame, input_edge):
 
         slews, loads, tables = moment_grid(frame, arcs_module.short_name(stage.cell), state.key, output_edge)
         figures = {column: bilinear(slews, loads, values, slew * 1e-9, load * 1e-12) for column, values in tables.items()}
+        slew_figures = {}
+        if "fitted_sigma_slew" in figures:
+            slew_figures = dict(slew_shift=-figures["fitted_mean_shift_slew"] * 1e9, slew_sigma=figures["fitted_sigma_slew"] * 1e9,
+                                slew_skewness=figures["fitted_skewness_slew"])
         stages.append(Stage(state, output_edge, slew, load, nominal, figures["table_delay"] * 1e9,
                             -figures["fitted_mean_shift_delay"] * 1e9, figures["fitted_sigma_delay"] * 1e9,
-                            figures["fitted_skewness_delay"], output_slew))
+                            figures["fitted_skewness_delay"], output_slew, **slew_figures))
         slew, edge = output_slew, output_edge
     return Hand(input_edge, tuple(stages))
 
@@ -201,19 +214,8 @@ def parse_log(text, path):
     for number, line in enumerate(text.splitlines(), 1):
         if "Warning" in line or "Error" in line:
             raise PocvError(f"line {number}: {line.strip()}")
-    sections, key = {}, None
-    for number, line in enumerate(text.splitlines(), 1):
-        marker = MARKER.fullmatch(line.strip())
-        if marker:
-            key = (marker[1], int(marker[2]))
-            if key in sections:
-                raise PocvError(f"line {number}: a second {key[0]} report at quantile {key[1]}")
-            sections[key] = []
-        elif key is None:
-            if line.strip():
-                raise PocvError(f"line {number}: {line.strip()!r} comes before any report")
-        else:
-            sections[key].append((number, line))
+    sections = {(edge, int(quantile)): lines
+                for (edge, quantile), lines in sta.split_sections(text, MARKER, PocvError).items()}
     wanted = [(edge, quantile) for quantile in QUANTILES for edge in EDGES]
     missing = [f"{edge} at quantile {quantile}" for edge, quantile in wanted if (edge, quantile) not in sections]
     if missing:
@@ -299,6 +301,10 @@ def compare(reports, hands, corner):
             misses.append(f"{corner} {input_edge} input: path sigma {sigma:.6f} ns reported, {figures.sigma:.6f} by hand")
         for quantile in QUANTILES:
             report = reports[input_edge, quantile]
+            for arc, stage in zip(report.arcs, figures.stages):
+                if not _within(arc.output_slew, stage.printed_slew(quantile)):
+                    misses.append(f"{corner} {input_edge} input, {arc.instance} {stage.output_edge}: slew at quantile "
+                                  f"{quantile} {arc.output_slew:.6f} reported, {stage.printed_slew(quantile):.6f} by hand")
             wanted = figures.arrival(quantile)
             lines.append(f"{corner} {input_edge} input: arrival at quantile {quantile} {report.arrival:.6f} ns reported, "
                          f"{wanted:.6f} by hand")
@@ -363,23 +369,15 @@ def committed_inputs(path, folder=FOLDER):
 
 
 def run(path, liberty_path, folder, inputs_folder=FOLDER, executable="sta"):
-    program = shutil.which(executable)
-    if program is None:
-        raise PocvError(f"OpenSTA executable {executable!r} is not on PATH")
     netlist_path, constraints_path = committed_inputs(path, inputs_folder)
     folder = FilePath(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     tcl = folder / f"{path.name}.tcl"
     tcl.write_text(script(path, FilePath(liberty_path).resolve(), netlist_path.resolve(), constraints_path.resolve()))
-    log = tcl.with_suffix(".log")
-    with open(log, "w") as stream:
-        status = subprocess.run([program, "-no_init", "-no_splash", "-exit", str(tcl)], cwd=folder, stdin=subprocess.DEVNULL,
-                                stdout=stream, stderr=subprocess.STDOUT).returncode
-    text = log.read_text()
-    if status != 0:
-        tail = " | ".join(text.strip().splitlines()[-3:])
-        raise PocvError(f"OpenSTA exited with status {status} on {tcl}, see {log}: {tail}")
-    return text
+    try:
+        return sta.run_script(tcl, executable)[1]
+    except sta.StaError as error:
+        raise PocvError(str(error)) from None
 
 
 def check(corner, liberty_path, moments_folder, build, inputs_folder=FOLDER, write_expected=False):

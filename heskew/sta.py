@@ -143,19 +143,28 @@ def write_inputs(path, liberty_path, folder):
 
 # Running
 
-def run(path, liberty_path, folder, executable="sta"):
+def run_script(script_path, executable="sta"):
+    """OpenSTA on one Tcl script in its own folder, with the log beside it. Returns the log's path and text."""
     program = shutil.which(executable)
     if program is None:
         raise StaError(f"OpenSTA executable {executable!r} is not on PATH")
-    files = write_inputs(path, liberty_path, folder)
-    log = files.script.with_suffix(".log")
+    script_path = FilePath(script_path)
+    log = script_path.with_suffix(".log")
     with open(log, "w") as stream:
-        status = subprocess.run([program, "-no_init", "-no_splash", "-exit", str(files.script)], cwd=files.script.parent,
+        status = subprocess.run([program, "-no_init", "-no_splash", "-exit", str(script_path)], cwd=script_path.parent,
                                 stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT).returncode
     text = log.read_text()
     if status != 0:
         tail = " | ".join(text.strip().splitlines()[-3:])
-        raise StaError(f"OpenSTA exited with status {status} on {files.script}, see {log}: {tail}")
+        raise StaError(f"OpenSTA exited with status {status} on {script_path}, see {log}: {tail}")
+    return log, text
+
+
+def run(path, liberty_path, folder, executable="sta"):
+    if shutil.which(executable) is None:
+        raise StaError(f"OpenSTA executable {executable!r} is not on PATH")
+    files = write_inputs(path, liberty_path, folder)
+    log, text = run_script(files.script, executable)
     try:
         reports = parse_log(text, path)
     except StaError as error:
@@ -174,20 +183,27 @@ def parse_log(text, path):
     return {edge: _report(sections[edge], path, edge) for edge in EDGES}
 
 
-def _sections(text):
-    sections, edge = {}, None
+def split_sections(text, marker, error=StaError):
+    """Numbered lines of a log by the groups of the marker line that opens each section, refusing a repeated marker and
+    text before the first."""
+    sections, key = {}, None
     for number, line in enumerate(text.splitlines(), 1):
-        marker = MARKER.fullmatch(line.strip())
-        if marker:
-            edge = marker[1]
-            if edge in sections:
-                raise StaError(f"line {number}: a second {edge} report")
-            sections[edge] = []
-        elif edge is None:
+        found = marker.fullmatch(line.strip())
+        if found:
+            key = found.groups()
+            if key in sections:
+                raise error(f"line {number}: a second report of {' '.join(key)}")
+            sections[key] = []
+        elif key is None:
             if line.strip():
-                raise StaError(f"line {number}: {line.strip()!r} comes before any report")
+                raise error(f"line {number}: {line.strip()!r} comes before any report")
         else:
-            sections[edge].append((number, line))
+            sections[key].append((number, line))
+    return sections
+
+
+def _sections(text):
+    sections = {key[0]: lines for key, lines in split_sections(text, MARKER).items()}
     missing = [edge for edge in EDGES if edge not in sections]
     if missing:
         raise StaError(f"no {' or '.join(missing)} report in the log")

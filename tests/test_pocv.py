@@ -158,6 +158,18 @@ def test_a_stage_without_groups_fails(written, tmp_path):
     assert any("std_dev 0.000000 reported" in miss for miss in misses)
 
 
+def test_transition_groups_that_the_moments_file_lacks_fail(written, tmp_path):
+    def add(timing):
+        for kind in ("rise_transition", "fall_transition"):
+            nominal = getattr(timing, kind)
+            for figure, value in zip(liberty.OCV_FIGURES, (0.001, 0.004, 0.3)):
+                timing.ocv[liberty.ocv_name(figure, kind)] = liberty.Table(nominal.slews, nominal.loads,
+                                                                           [[value] * len(nominal.loads)] * len(nominal.slews))
+
+    _, misses = run_and_compare(spoiled(written, tmp_path, add), tmp_path)
+    assert any("stage0/Y" in miss and "slew at quantile 3" in miss for miss in misses)
+
+
 # Reading the log
 
 @pytest.fixture(scope="module")
@@ -235,6 +247,14 @@ def test_committed_expected_reports_name_their_generator():
         lines = pocv.expected_path(corner).read_text().splitlines()
         assert lines[0] == pocv.expected_header(corner)
         assert any("data arrival time" in line for line in lines)
+
+
+def test_the_printed_slew_is_the_slews_own_quantile_with_transition_groups():
+    # As OpenSTA printed on a test inverter: nominal 0.1 ns, shift 0.02, std_dev 0.03 and skewness 0.4 give 0.2260 at 3
+    stage = pocv.Stage(None, "rise", 0.1, 0.001, 1.0, 1.0, 0.05, 0.1, 0.5, 0.1, 0.02, 0.03, 0.4)
+    assert stage.printed_slew(3) == pytest.approx(0.226, abs=1e-4)
+    assert stage.printed_slew(1) == pytest.approx(0.15)
+    assert pocv.Stage(None, "rise", 0.1, 0.001, 1.0, 1.0, 0.05, 0.1, 0.5, 0.1).printed_slew(3) == pytest.approx(0.1)
 
 
 def test_a_path_of_one_stage_sums_to_its_own_figures():
