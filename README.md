@@ -36,7 +36,7 @@ The sign-off command `signoff run signoff/heskew.toml` ends with one verdict lin
 | `heskew characterize --grids lib/grids.toml [--sample decks/sample.toml]` | the same on the committed grids, for every arc state or for the sample, with the other states read from `lib/` (`--committed`) |
 | `heskew liberty [--committed lib]` | the Liberty files again from `build/nominal/`, or from the nominal tables of the committed files, with the LVF groups of `moments/` |
 | `heskew montecarlo --run NAME [--cells ...] [--corners ...]` (`make montecarlo-full RUN=NAME`) | Monte Carlo samples of every arc state that `moments/` lacks, then the moments, fits and held-out files there |
-| `heskew montecarlo-check` (`make montecarlo`) | the form study, the residual and held-out gates on the committed moments, and the committed inv_8 decks at 0.9 V again |
+| `heskew montecarlo-check` (`make montecarlo`) | every arc state with finished tables or listed, the form study, the residual and held-out gates on the committed moments, and the committed inv_8 decks at 0.9 V again |
 | `heskew montecarlo-samples ...` | raw samples of one Monte Carlo point as CSV, which made `tests/cases/montecarlo/` |
 | `python -m heskew.engine_study` | engine settings against a `reltol=1e-5` reference on every cell at both ends of its grid |
 | `heskew pocv [--expected]` (`make pocv`) | OpenSTA in `sta_pocv_mode skew_normal` on the two-stage path of `sta/pocv_path.path` at every corner, against a hand calculation from the moments file and the expected reports in `sta/`; `--expected` writes those reports |
