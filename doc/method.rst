@@ -1432,7 +1432,7 @@ OpenSTA looks the second stage up at the first stage's nominal output slew. It a
 CI time
 -------
 
-We timed ``.ci/run`` on a fresh clone of commit c93584f under ``taskset -c 0,1``, with an empty build folder and cache, an empty HOME and a copy of ``shared/`` beside it. Nothing else ran on the machine. The stamps that ``.ci/run`` and the Makefile print give the stages. The run exited 0 with SIGNOFF PASS.
+We timed ``.ci/run`` on a fresh clone of commit 9eeb32b under ``taskset -c 0,1``, with an empty build folder and cache, an empty HOME and a copy of ``shared/`` beside it. Short test runs and edits went on on the other six cores. The stamps that ``.ci/run`` and the Makefile print give the stages. The run exited 0 with SIGNOFF PASS.
 
 .. list-table:: ``.ci/run`` on two cores
    :header-rows: 1
@@ -1441,36 +1441,41 @@ We timed ``.ci/run`` on a fresh clone of commit c93584f under ``taskset -c 0,1``
      - Minutes
      - Target
    * - set-up (virtual environment and packages)
-     - 0.7
+     - 0.9
      - 4, with the tests
-   * - unit tests (707, and 5 listed misses)
-     - 2.1
+   * - unit tests (767, and 5 listed misses)
+     - 2.9
      -
    * - pending-list gate check
      - 0.0
      -
-   * - Monte Carlo form study, residual and held-out gates, 33 committed decks of inv_8 at 0.9 V again
-     - 3.7
+   * - Monte Carlo tables count, form study over 114 datasets a figure, residual and held-out gates, 33 committed decks of inv_8 at 0.9 V again
+     - 5.4
      - 6, with the pairs
    * - stage sigma pairs, nominal runs of the 48 pairs at 0.9 V and two committed decks again
-     - 0.7
+     - 0.6
      -
-   * - nominal tables, 27 sampled arc states and every pin capacitance of eight cells at three corners
-     - 4.7
+   * - nominal tables, 27 sampled arc states and every pin capacitance of eight cells at three corners, and the Liberty files with their LVF groups
+     - 6.1
      - 15
+   * - OpenSTA in skew_normal mode on the two-stage path, three Liberty files
+     - 0.1
+     -
    * - Yosys mapping, three Liberty files
      - 0.0
      -
    * - probe paths, 18 paths at three corners
-     - 4.2
+     - 4.7
      -
    * - sign-off
      - 0.5
      - 30
    * - whole run
-     - 16.6
+     - 21.2
      - 60
 
-Before commit c93584f the runner sized its pool by all eight cores of the machine, so under ``taskset`` it ran eight workers on two cores. On commit 2255ba1 that made the nominal sample take 9.8 minutes and the whole run 22.2. The Monte Carlo gates and the pairs together take 4.4 minutes, within the 6-minute target. The same stages took 2.3, 5.9 and 3.3 minutes for the Monte Carlo gates, the nominal sample and the probe paths on commit 55ace72. The nominal sample took 3.6 minutes and the probe paths 2.4 on commit 47636a7 with no other job on the machine.
+The form study fits every candidate form on every dataset, and with five cells it is most of the Monte Carlo stage. It now fits each form once, in a pool of the usable cores. On the 36 datasets a figure of the first 18 arc states at their corners, on two cores beside other jobs, the study took 4.2 minutes in one process before that change and 1.7 in a pool of two after it. The run before, on commit c93584f, took 16.6 minutes, with the Monte Carlo gates at 3.7 and the nominal sample at 4.7.
+
+Before commit c93584f the runner sized its pool by all eight cores of the machine, so under ``taskset`` it ran eight workers on two cores. On commit 2255ba1 that made the nominal sample take 9.8 minutes and the whole run 22.2. The Monte Carlo gates and the pairs together take 6.0 minutes, at the 6-minute target, and the form study grows with each state that the next tables add. The same stages took 2.3, 5.9 and 3.3 minutes for the Monte Carlo gates, the nominal sample and the probe paths on commit 55ace72. The nominal sample took 3.6 minutes and the probe paths 2.4 on commit 47636a7 with no other job on the machine.
 
 We have not timed the full characterisation on two cores. At four times its 16.9 minutes on eight it would take over an hour, so CI runs the sample on the committed grids instead. The sample's cost grows with the number of sampled states and with the capacitance runs, which cover every arc state of every cell.
