@@ -1384,10 +1384,10 @@ At quantile 1 the Cornish-Fisher term vanishes, so OpenSTA's arrival there is th
 
    * - Corner
      - Input edge
-     - Mean (ns), reported and by hand
-     - Sigma (ps), reported and by hand
+     - Mean (ns), reported and calculated
+     - Sigma (ps), reported and calculated
      - Skewness
-     - Arrival at quantile 3 (ns), reported and by hand
+     - Arrival at quantile 3 (ns), reported and calculated
    * - 1.8 V
      - rise
      - 0.240244, 0.240245

@@ -291,26 +291,26 @@ def compare(reports, hands, corner):
             ]
             for name, value, wanted, share, floor in checks:
                 if not _within(value, wanted, share, floor):
-                    misses.append(f"{where}: {name} {value:.6f} reported, {wanted:.6f} by hand")
+                    misses.append(f"{where}: {name} {value:.6f} reported, {wanted:.6f} calculated")
         sigma = first.arrival - first.mean
-        lines.append(f"{corner} {input_edge} input: mean {first.mean:.6f} ns reported, {figures.mean:.6f} by hand; sigma "
-                     f"{sigma * 1e3:.3f} ps reported, {figures.sigma * 1e3:.3f} ps by hand; skewness {figures.skewness:.4f}")
+        lines.append(f"{corner} {input_edge} input: mean {first.mean:.6f} ns reported, {figures.mean:.6f} calculated; sigma "
+                     f"{sigma * 1e3:.3f} ps reported, {figures.sigma * 1e3:.3f} ps calculated; skewness {figures.skewness:.4f}")
         if not _within(first.mean, figures.mean):
-            misses.append(f"{corner} {input_edge} input: path mean {first.mean:.6f} ns reported, {figures.mean:.6f} by hand")
+            misses.append(f"{corner} {input_edge} input: path mean {first.mean:.6f} ns reported, {figures.mean:.6f} calculated")
         if not _within(sigma, figures.sigma):
-            misses.append(f"{corner} {input_edge} input: path sigma {sigma:.6f} ns reported, {figures.sigma:.6f} by hand")
+            misses.append(f"{corner} {input_edge} input: path sigma {sigma:.6f} ns reported, {figures.sigma:.6f} calculated")
         for quantile in QUANTILES:
             report = reports[input_edge, quantile]
             for arc, stage in zip(report.arcs, figures.stages):
                 if not _within(arc.output_slew, stage.printed_slew(quantile)):
                     misses.append(f"{corner} {input_edge} input, {arc.instance} {stage.output_edge}: slew at quantile "
-                                  f"{quantile} {arc.output_slew:.6f} reported, {stage.printed_slew(quantile):.6f} by hand")
+                                  f"{quantile} {arc.output_slew:.6f} reported, {stage.printed_slew(quantile):.6f} calculated")
             wanted = figures.arrival(quantile)
             lines.append(f"{corner} {input_edge} input: arrival at quantile {quantile} {report.arrival:.6f} ns reported, "
-                         f"{wanted:.6f} by hand")
+                         f"{wanted:.6f} calculated")
             if not _within(report.arrival, wanted):
                 misses.append(f"{corner} {input_edge} input: arrival at quantile {quantile} {report.arrival:.6f} ns reported, "
-                              f"{wanted:.6f} by hand")
+                              f"{wanted:.6f} calculated")
     return lines, misses
 
 

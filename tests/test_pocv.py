@@ -21,7 +21,7 @@ VALUES = [[1.0, 2.0, 4.0, 7.0],
 
 
 def test_bilinear_off_the_grid_in_both_axes():
-    # Slew 0.2 is halfway in the first interval and load 0.0325 is halfway in the second, by hand
+    # Slew 0.2 lies halfway in the first interval and load 0.03 halfway in the second, so each neighbour weighs a quarter
     assert pocv.bilinear(SLEWS, LOADS, VALUES, 0.2, 0.03) == pytest.approx(
         0.5 * (1 - 0.5) * 2.0 + 0.5 * (1 - 0.5) * 3.1 + 0.5 * 0.5 * 4.0 + 0.5 * 0.5 * 6.2)
 
