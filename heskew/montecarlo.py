@@ -249,16 +249,21 @@ def grid_subset(grid):
     return subset(slews, max(LEAST_SLEWS, len(slews))), subset(loads, LEAST_LOADS)
 
 
-def state_blocks(cell, corner, tables, points, samples, purpose="montecarlo"):
+def block_size(engine, cell):
+    """Twenty samples a deck, or fewer where twenty would pass the transistor cap (fa_1 takes 14)."""
+    return min(BLOCK, engine.transistor_cap // engine.kit.transistors(cell))
+
+
+def state_blocks(cell, corner, tables, points, samples, purpose="montecarlo", size=BLOCK):
     found = []
     for slew, load in points:
-        found += blocks(cell, corner, tables.state, slew, load, nominal_window(tables, slew, load), samples, purpose)
+        found += blocks(cell, corner, tables.state, slew, load, nominal_window(tables, slew, load), samples, purpose, size)
     return found
 
 
 def run_points(engine, cell, tables, points, samples, purpose="montecarlo"):
     """Samples at each point of one arc state, with the nominal figures of the same decks, and the block outcomes."""
-    block_list = state_blocks(cell, engine.corner.name, tables, points, samples, purpose)
+    block_list = state_blocks(cell, engine.corner.name, tables, points, samples, purpose, block_size(engine, cell))
     outcomes = run_blocks(engine, block_list)
     nominals = nominal_records(engine, [outcome for outcome in outcomes if not outcome.failure])
     return gather(outcomes, nominals), outcomes
