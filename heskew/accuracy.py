@@ -8,6 +8,10 @@ MEAN_SHARE = 0.05
 MEAN_SECONDS = 2e-12
 SIGMA_SHARE = 0.10
 
+# Columns of the load model, which a cell whose load point misses on the slew leaves out
+SLEW_COLUMNS = ["fitted_sigma_slew", "fitted_skewness_slew", "fitted_mean_shift_slew", "fitted_mean_slew",
+                "fitted_correlation_delay_slew", "fitted_coskewness_delay_delay_slew", "fitted_coskewness_delay_slew_slew"]
+
 
 
 class GateError(ValueError):
@@ -29,10 +33,31 @@ class HeldOut:
     direct_skewness: float
     skewness_interval: tuple
     fitted_skewness: float
+    point: str = "1"
+    direct_mean_slew: float = None
+    fitted_mean_slew: float = None
+    direct_sigma_slew: float = None
+    fitted_sigma_slew: float = None
 
     @property
     def mean_allowance(self):
         return max(MEAN_SHARE * abs(self.direct_mean), MEAN_SECONDS)
+
+    @property
+    def holds_slew(self):
+        return self.direct_sigma_slew is not None
+
+    @property
+    def slew_mean_share(self):
+        if not self.holds_slew:
+            return 0.0
+        return abs(self.fitted_mean_slew - self.direct_mean_slew) / max(MEAN_SHARE * self.direct_mean_slew, MEAN_SECONDS)
+
+    @property
+    def slew_sigma_share(self):
+        if not self.holds_slew:
+            return 0.0
+        return abs(self.fitted_sigma_slew - self.direct_sigma_slew) / (SIGMA_SHARE * self.direct_sigma_slew)
 
     @property
     def mean_share(self):
@@ -45,7 +70,7 @@ class HeldOut:
 
     @property
     def passed(self):
-        return self.mean_share <= 1 and self.sigma_share <= 1
+        return max(self.mean_share, self.sigma_share, self.slew_mean_share, self.slew_sigma_share) <= 1
 
     def line(self):
         low, high = self.skewness_interval
@@ -55,12 +80,17 @@ class HeldOut:
                 f"sigma {self.fitted_sigma * 1e12:.2f} ps against {self.direct_sigma * 1e12:.2f} ps "
                 f"({(self.fitted_sigma / self.direct_sigma - 1) * 100:+.2f}%, {self.sigma_share:.2f} of the allowance); "
                 f"skewness {self.fitted_skewness:.3f} fitted, {self.direct_skewness:.3f} direct in [{low:.3f}, {high:.3f}]"
-                f"{'' if self.passed else '  MISSED'}")
+                + (f"; mean slew {self.fitted_mean_slew * 1e12:.2f} ps against {self.direct_mean_slew * 1e12:.2f} ps "
+                   f"({self.slew_mean_share:.2f} of the allowance); slew sigma {self.fitted_sigma_slew * 1e12:.3f} ps against "
+                   f"{self.direct_sigma_slew * 1e12:.3f} ps ({(self.fitted_sigma_slew / self.direct_sigma_slew - 1) * 100:+.2f}%, "
+                   f"{self.slew_sigma_share:.2f} of the allowance)" if self.holds_slew else "")
+                + f"{'' if self.passed else '  MISSED'}")
 
 
-def held_out(row, state_fits):
+def held_out(row, state_fits, raw_rows=None):
     """Fitted figures at a held-out point against the direct run. The fitted mean is the nominal figure of the direct run's
-    own deck less the fitted mean-shift, so that the gate holds the fits and not the nominal tables."""
+    own deck less the fitted mean-shift, so that the gate holds the fits and not the nominal tables. At the load point the
+    output-slew figures of the load model are held too, as shares of the direct run's nominal slew."""
     edge, slew, load = row["edge"], row["input_slew"], row["load"]
     try:
         sigma = float(state_fits[edge, "delay", "sigma"].fit.at(slew, load))
@@ -69,9 +99,22 @@ def held_out(row, state_fits):
     except KeyError as error:
         raise GateError(f"{row['cell']} {row['state']} has no fit {error}") from None
     shift = relative * (abs(row["nominal_delay"]) + row["nominal_slew"])
-    return HeldOut(row["corner"], row["cell"], row["state"], edge, slew, load, row["mean_delay"], row["nominal_delay"] - shift,
-                   row["sigma_delay"], sigma, row["skewness_delay"], (row["skewness_low_delay"], row["skewness_high_delay"]),
-                   skewness)
+    found = HeldOut(row["corner"], row["cell"], row["state"], edge, slew, load, row["mean_delay"], row["nominal_delay"] - shift,
+                    row["sigma_delay"], sigma, row["skewness_delay"], (row["skewness_low_delay"], row["skewness_high_delay"]),
+                    skewness, str(row["point"]))
+    if str(row["point"]) != montecarlo.LOAD_POINT:
+        return found
+    if raw_rows is None:
+        raise GateError(f"{row['cell']} {row['state']} {row['corner']}: the load point needs the raw rows of its state")
+    try:
+        shares = tables.slew_model([entry for entry in raw_rows if entry["state"] == row["state"]], edge, slew, load)
+    except tables.TableError as error:
+        raise GateError(f"{row['cell']} {row['state']} {row['corner']} load point: {error}") from None
+    nominal = row["nominal_slew"]
+    found.direct_mean_slew, found.direct_sigma_slew = row["mean_slew"], row["sigma_slew"]
+    found.fitted_mean_slew = nominal - shares["mean_shift_slew"] * nominal
+    found.fitted_sigma_slew = shares["sigma_slew"] * nominal
+    return found
 
 
 def listed_fits(pending_path):
@@ -158,12 +201,21 @@ def residual_gate(folder, corners, pending_path):
     return lines, failed, fits_by_corner
 
 
-def held_out_gate(folder, corners, fits_by_corner, cells, left_out=()):
+def held_out_gate(folder, corners, fits_by_corner, cells, left_out=(), slew_left_out=()):
     """Every cell with committed moments of its fixed state has its held-out runs at every corner, within the unseen-point
     bounds. A cell left out at a corner as a whole must miss there, and the moments file must hold none of its fitted
-    figures."""
+    figures. A cell whose output-slew figures are left out at a corner must miss on the slew at its load point, and the
+    moments file must hold none of its slew figures there, while its delay figures stay held."""
     rows = moments.read_table(Path(folder) / "held_out.csv", montecarlo.HELD_OUT_GENERATOR, montecarlo.HELD_OUT_COLUMNS,
                               montecarlo.HELD_OUT_NUMBERS)
+    raw_by_corner = {}
+
+    def raw_of(corner):
+        if corner not in raw_by_corner:
+            frame = moments.read(moments.path_for(folder, corner))
+            raw_by_corner[corner] = montecarlo.raw_rows(moments.rows_of(frame))
+        return raw_by_corner[corner]
+
     results, failed = [], []
     for corner in corners:
         for cell in cells:
@@ -175,14 +227,19 @@ def held_out_gate(folder, corners, fits_by_corner, cells, left_out=()):
                 if mine:
                     failed.append(f"{short} {state} {corner}: a held-out run but no committed moments")
                 continue
-            count = montecarlo.held_out_points(cell)
-            wanted = sorted((str(point), edge) for point in range(1, count + 1) for edge in montecarlo.EDGES)
-            if sorted((row["point"], row["edge"]) for row in mine) != wanted:
-                failed.append(f"{short} {state} {corner}: no held-out run of both edges at each of its "
-                              f"{count} points")
+            labels = montecarlo.held_out_labels(cell)
+            wanted = sorted((label, edge) for label in labels for edge in montecarlo.EDGES)
+            if sorted((str(row["point"]), row["edge"]) for row in mine) != wanted:
+                failed.append(f"{short} {state} {corner}: no held-out run of both edges at each of its points "
+                              f"({', '.join(labels)})")
                 continue
-            found = [held_out(row, fitted) for row in mine]
+            raw = [row for row in raw_of(corner) if row["cell"] == short] if any(
+                str(row["point"]) == montecarlo.LOAD_POINT for row in mine) else None
+            found = [held_out(row, fitted, raw) for row in mine]
             results += found
+            if (short, corner) in slew_left_out and (short, corner) not in left_out:
+                failed += slew_left_out_misses(folder, corner, short, found)
+                continue
             missed = [result.line() for result in found if not result.passed]
             if (short, corner) not in left_out:
                 failed += missed
@@ -195,14 +252,34 @@ def held_out_gate(folder, corners, fits_by_corner, cells, left_out=()):
     return results, failed
 
 
+def slew_left_out_misses(folder, corner, short, found):
+    """A cell whose slew figures are left out still holds its delay figures at every point, misses on the slew at its load
+    point, and has no slew figures in the moments file."""
+    failed = [result.line() for result in found if result.mean_share > 1 or result.sigma_share > 1]
+    if not any(max(result.slew_mean_share, result.slew_sigma_share) > 1 for result in found):
+        failed.append(f"{short} {corner}: its output-slew figures are left out on the pending list, but its load point passes")
+    frame = moments.read(moments.path_for(folder, corner))
+    if frame.loc[frame["cell"] == short, SLEW_COLUMNS].notna().any().any():
+        failed.append(f"{short} {corner}: output-slew figures left out, but the moments file holds them")
+    return failed
+
+
 def false_failure_note(results):
     worst_mean = max(results, key=lambda result: result.mean_share, default=None)
     worst_sigma = max(results, key=lambda result: result.sigma_share, default=None)
     if worst_mean is None:
         return "no held-out comparison"
-    return (f"largest mean miss {worst_mean.mean_share:.2f} of its allowance ({worst_mean.cell} {worst_mean.corner} "
+    note = (f"largest mean miss {worst_mean.mean_share:.2f} of its allowance ({worst_mean.cell} {worst_mean.corner} "
             f"{worst_mean.edge}), largest sigma miss {worst_sigma.sigma_share:.2f} ({worst_sigma.cell} {worst_sigma.corner} "
             f"{worst_sigma.edge})")
+    with_slew = [result for result in results if result.holds_slew]
+    if not with_slew:
+        return note
+    mean_slew = max(with_slew, key=lambda result: result.slew_mean_share)
+    sigma_slew = max(with_slew, key=lambda result: result.slew_sigma_share)
+    return (f"{note}, largest mean slew miss {mean_slew.slew_mean_share:.2f} ({mean_slew.cell} {mean_slew.corner} "
+            f"{mean_slew.edge}), largest slew sigma miss {sigma_slew.slew_sigma_share:.2f} ({sigma_slew.cell} "
+            f"{sigma_slew.corner} {sigma_slew.edge})")
 
 
 def form_gate(folder, corners):

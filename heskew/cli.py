@@ -98,13 +98,24 @@ def montecarlo_command(arguments):
     corners = arguments.corners or list(flow.DEFAULT_CORNERS)
     failures = montecarlo.campaign(kit, corners, cells, flow.read_grids(arguments.grids), arguments.committed, arguments.build,
                                    arguments.moments, arguments.run, arguments.workers, not arguments.no_held_out,
-                                   left_out=tables.left_out_models(arguments.pending))
+                                   left_out=tables.left_out_models(arguments.pending),
+                                   tables_too=not arguments.held_out_only,
+                                   slew_left_out=set(tables.listed_slew(arguments.pending)))
     listed = accuracy.listed_fits(arguments.pending)
     unlisted = [f"heskew-fit:{cell}/{corner}/{state}  no moments, {'; '.join(reasons)}"
                 for (corner, cell, state), reasons in failures.items() if (cell, corner, state) not in listed]
     if unlisted:
         print("heskew: Monte Carlo states left out but not on the pending list:\n" + "\n".join(unlisted), file=sys.stderr)
         return 1
+    return 0
+
+
+def rederive_command(arguments):
+    kit = kit_module.find(arguments.kit)
+    montecarlo.rederive(kit, arguments.corners or list(flow.DEFAULT_CORNERS), flow.read_grids(arguments.grids),
+                        arguments.committed, arguments.build, arguments.moments, arguments.workers,
+                        left_out=tables.left_out_models(arguments.pending),
+                        slew_left_out=set(tables.listed_slew(arguments.pending)))
     return 0
 
 
@@ -123,9 +134,12 @@ def montecarlo_check(arguments):
     print("\n".join(lines))
     failed += missed
     left_out = tables.left_out_models(arguments.pending)
-    results, missed = accuracy.held_out_gate(arguments.moments, corners, fits_by_corner, cells, left_out)
+    slew_left_out = set(tables.listed_slew(arguments.pending))
+    results, missed = accuracy.held_out_gate(arguments.moments, corners, fits_by_corner, cells, left_out, slew_left_out)
     if left_out:
         print("left out as a whole: " + ", ".join(f"{cell} at {corner}" for cell, corner in sorted(left_out)))
+    if slew_left_out:
+        print("output-slew figures left out: " + ", ".join(f"{cell} at {corner}" for cell, corner in sorted(slew_left_out)))
     print("\n".join(result.line() for result in results))
     print(accuracy.false_failure_note(results))
     failed += missed
@@ -235,7 +249,17 @@ def parser():
     sample.add_argument("--committed", default="lib")
     sample.add_argument("--moments", default="moments")
     sample.add_argument("--no-held-out", action="store_true")
+    sample.add_argument("--held-out-only", action="store_true", help="the held-out runs of finished states, no new tables")
     sample.set_defaults(handler=montecarlo_command)
+
+    again = steps.add_parser("montecarlo-rederive", help="raw rows of every committed state again from its samples, and the "
+                                                         "corner's files anew")
+    again.add_argument("--corners", nargs="*")
+    again.add_argument("--workers", type=int, default=None)
+    again.add_argument("--grids", default="lib/grids.toml")
+    again.add_argument("--committed", default="lib")
+    again.add_argument("--moments", default="moments")
+    again.set_defaults(handler=rederive_command)
 
     gates = steps.add_parser("montecarlo-check", help="residual and held-out gates, and the committed decks again")
     gates.add_argument("--cells", nargs="*")

@@ -9,12 +9,21 @@ RAW = ("samples", "failed", "nominal_delay", "nominal_slew",
        "mean_delay", "sigma_delay", "skewness_delay", "mean_shift_delay",
        "mean_slew", "sigma_slew", "skewness_slew", "mean_shift_slew",
        "covariance_delay_slew", "third_delay_delay_slew", "third_delay_slew_slew",
+       "correlation_delay_slew", "coskewness_delay_delay_slew", "coskewness_delay_slew_slew",
        "error_mean_delay", "error_sigma_delay", "error_skewness_delay",
-       "error_mean_slew", "error_sigma_slew", "error_skewness_slew", "run")
+       "error_mean_slew", "error_sigma_slew", "error_skewness_slew",
+       "error_correlation_delay_slew", "error_coskewness_delay_delay_slew", "error_coskewness_delay_slew_slew", "run")
 FITTED = ("table_delay", "table_slew",
           "fitted_sigma_delay", "fitted_skewness_delay", "fitted_mean_shift_delay", "fitted_mean_delay",
-          "fitted_sigma_slew", "fitted_skewness_slew", "fitted_mean_shift_slew", "fitted_mean_slew")
+          "fitted_sigma_slew", "fitted_skewness_slew", "fitted_mean_shift_slew", "fitted_mean_slew",
+          "fitted_correlation_delay_slew", "fitted_coskewness_delay_delay_slew", "fitted_coskewness_delay_slew_slew")
 COLUMNS = KEYS + RAW + FITTED
+
+# Files written before the standardised joint figures lack their columns until they are rederived from the samples
+STANDARDISED = ("correlation_delay_slew", "coskewness_delay_delay_slew", "coskewness_delay_slew_slew",
+                "error_correlation_delay_slew", "error_coskewness_delay_delay_slew", "error_coskewness_delay_slew_slew")
+EARLIER_COLUMNS = tuple(name for name in COLUMNS if name not in STANDARDISED and name not in FITTED[-3:])
+
 INTEGERS = ("slew_index", "load_index", "samples", "failed")
 TEXT = ("cell", "state", "edge", "run")
 
@@ -49,6 +58,12 @@ def raw_row(cell, state, edge, slew_index, load_index, slew, load, point, run):
                 f"skewness_{quantity}": figures.skewness, f"mean_shift_{quantity}": figures.mean_shift,
                 f"error_mean_{quantity}": figures.mean_error, f"error_sigma_{quantity}": figures.sigma_error,
                 f"error_skewness_{quantity}": figures.skewness_error}
+    joint = point.standardised
+    if joint is not None:
+        row |= {"correlation_delay_slew": joint.correlation, "coskewness_delay_delay_slew": joint.delay_delay_slew,
+                "coskewness_delay_slew_slew": joint.delay_slew_slew, "error_correlation_delay_slew": joint.correlation_error,
+                "error_coskewness_delay_delay_slew": joint.delay_delay_slew_error,
+                "error_coskewness_delay_slew_slew": joint.delay_slew_slew_error}
     return {name: rounded(value) if isinstance(value, float) and name not in KEYS else value for name, value in row.items()}
 
 
@@ -90,7 +105,8 @@ def write(path, corner, rows):
 
 
 def read(path):
-    """The rows of a moments file as a DataFrame, refusing a file without its header line or with columns missing."""
+    """The rows of a moments file as a DataFrame, refusing a file without its header line or with columns missing. A file
+    of the earlier layout reads with its standardised joint columns empty, as rows without those figures write them."""
     path = Path(path)
     if not path.is_file():
         raise MomentsError(f"{path} is missing")
@@ -102,6 +118,8 @@ def read(path):
         frame = pd.read_csv(path, comment="#", dtype={name: str for name in TEXT}, keep_default_na=False, na_values=[""])
     except (ValueError, pd.errors.ParserError) as error:
         raise MomentsError(f"{path} is garbled: {error}") from None
+    if tuple(frame.columns) == EARLIER_COLUMNS:
+        frame = frame.reindex(columns=list(COLUMNS))
     if tuple(frame.columns) != COLUMNS:
         raise MomentsError(f"{path} has columns {list(frame.columns)}, not those of a moments file")
     for name in KEYS[3:] + RAW[:-1] + FITTED:

@@ -373,6 +373,66 @@ def point_rows(cell, grid, points, run):
     return rows, []
 
 
+def rederive_state(build, corner, cell, key, grid, run_rows):
+    """Raw rows of one committed arc state again from its saved samples, with every column that the committed rows hold
+    reproduced to the digits the file keeps and their run names kept. The new rows add the standardised joint figures."""
+    short = arcs_module.short_name(cell)
+    name = f"{short} {key} at {corner}"
+    state = next((state for state in arcs_module.cell_arcs(cell) if state.key == key), None)
+    if state is None:
+        raise MonteCarloError(f"{name}: {cell} has no arc state {key}")
+
+    # Committed rows of the state
+    committed = {}
+    for row in run_rows:
+        if row.get("cell") == short and row.get("state") == key and row.get("samples"):
+            committed[row["edge"], row["slew_index"], row["load_index"]] = row
+    if not committed:
+        raise MonteCarloError(f"{name}: no committed rows with samples")
+
+    # Saved samples
+    try:
+        points = read_samples(samples_path(Path(build), corner, cell, key), state)
+    except (MonteCarloError, OSError, ValueError, KeyError, EOFError) as error:
+        raise MonteCarloError(f"{name}: saved samples unreadable, {error}") from None
+
+    rows = []
+    for where, entry in points.items():
+        point = f"{name}, {entry.slew * 1e9:.4g} ns, {entry.load * 1e15:.4g} fF"
+        try:
+            fresh, failures = point_rows(cell, grid, {where: entry}, "")
+        except MonteCarloError as error:
+            raise MonteCarloError(f"{point}: {error}") from None
+        if failures:
+            raise MonteCarloError(f"{point}: the saved samples failed, {entry.failure}")
+
+        for row in fresh:
+            old = committed.pop((row["edge"], row["slew_index"], row["load_index"]), None)
+            if old is None:
+                raise MonteCarloError(f"{point}, {row['edge']}: the samples have a point that the committed rows lack")
+            missing = [column for column in moments.RAW if column not in moments.STANDARDISED and column not in old]
+            if missing:
+                raise MonteCarloError(f"{point}, {row['edge']}: the committed row lacks {', '.join(missing)}")
+
+            # Every figure the committed row holds, the standardised ones too once a file has them
+            for column in ("input_slew", "load") + moments.RAW[:-1]:
+                if column not in old:
+                    continue
+                if column in moments.INTEGERS:
+                    expected = int(old[column])
+                elif column in moments.KEYS:
+                    expected = float(old[column])
+                else:
+                    expected = moments.rounded(float(old[column]))
+                if row[column] != expected:
+                    raise MonteCarloError(f"{point}, {row['edge']}: {column} is {row[column]!r} from the samples against "
+                                          f"{expected!r} committed")
+            rows.append(row | {"run": old["run"]})
+    if committed:
+        raise MonteCarloError(f"{name}: committed rows without samples at {sorted(committed)}")
+    return rows
+
+
 # Decks that CI reruns
 
 RERUN = (("sky130_fd_sc_hd__inv_8", "tt_025C_0v90"),)
@@ -441,13 +501,32 @@ def held_out_state(cell):
     return arcs_module.cell_arcs(cell)[0]
 
 
-# inv_8 and nand3_2 got a second point before the held-out set was planned, and their committed runs stay
-EARLY_POINTS = {"inv_8": 2, "nand3_2": 2}
+# Points between Monte Carlo slews at a Monte Carlo load. inv_8 and nand3_2 got a second one before the held-out set was
+# planned, and the plan of run 2026-12-20-e gave a21oi_1, xnor2_1 and mux2i_1 one each. Their committed runs stay. The
+# later cells have only the load point, which lies between slews as well.
+SLEW_POINTS = {"inv_8": 2, "nand3_2": 2, "a21oi_1": HELD_OUT_POINTS, "xnor2_1": HELD_OUT_POINTS, "mux2i_1": HELD_OUT_POINTS}
+
+# The point between Monte Carlo loads, whose output-slew figures the gate holds as well
+LOAD_POINT = "load"
 
 
 def held_out_points(cell):
-    """Held-out points of a cell at every corner, one as the plan of run 2026-12-20-e gave."""
-    return EARLY_POINTS.get(arcs_module.short_name(cell), HELD_OUT_POINTS)
+    """Held-out points between Monte Carlo slews of a cell at every corner."""
+    return SLEW_POINTS.get(arcs_module.short_name(cell), 0)
+
+
+def held_out_labels(cell):
+    return [str(rank) for rank in range(1, held_out_points(cell) + 1)] + [LOAD_POINT]
+
+
+def load_point(grid):
+    """Halfway between the first two Monte Carlo loads in ln C, and halfway in slew across the grid interval that holds the
+    middle of the slew range in ln s. Every grid slew is a Monte Carlo slew, so the point lies off them, and the load
+    model and the slew interpolation there weigh their four raw points alike. The rule reads only the grid."""
+    slews, loads = grid_subset(grid)
+    middle = math.sqrt(slews[0] * slews[-1])
+    k = min(max(position for position in range(len(slews)) if slews[position] <= middle), len(slews) - 2)
+    return (slews[k] + slews[k + 1]) / 2, math.sqrt(loads[0] * loads[1])
 
 
 def held_out_point(grid, rows, state_fits, rank=1):
@@ -486,11 +565,11 @@ def interval(values, resamples=1000, seed=None):
     return tuple(float(value) for value in np.percentile(skewness, INTERVAL))
 
 
-def held_out_rows(corner, cell, entry, run, rank=1):
+def held_out_rows(corner, cell, entry, run, label="1"):
     rows = []
     for edge in EDGES:
         point = statistics.point_moments(entry.delays[edge], entry.slews[edge], entry.nominal.delay[edge], entry.nominal.slew[edge])
-        row = dict(corner=corner, cell=arcs_module.short_name(cell), state=entry.state.key, point=rank, edge=edge,
+        row = dict(corner=corner, cell=arcs_module.short_name(cell), state=entry.state.key, point=str(label), edge=edge,
                    input_slew=entry.slew,
                    load=entry.load, samples=point.samples, nominal_delay=point.delay.nominal, nominal_slew=point.slew.nominal, run=run)
         for quantity, values in (("delay", entry.delays[edge]), ("slew", entry.slews[edge])):
@@ -539,7 +618,7 @@ def finished_states(rows, cell, grid):
     return {state for state, count in counts.items() if count == wanted}
 
 
-def write_corner(folder, corner, cells, grids, committed, rows, left_out=()):
+def write_corner(folder, corner, cells, grids, committed, rows, left_out=(), slew_left_out=()):
     """The moments file and fits file of a corner from raw rows, refitting every state. A cell left out at the corner as a
     whole keeps its fits in the fits file and has no fitted figures in the moments file."""
     # Every cell that has rows, so that a run over some cells keeps the others
@@ -556,7 +635,7 @@ def write_corner(folder, corner, cells, grids, committed, rows, left_out=()):
                 raise MonteCarloError(f"{short} {key} has moments but no nominal tables in {committed}")
             by_state[key] = tables.fit_state(short, key, mine)
             kept = None if (short, corner) in left_out else by_state[key]
-            every += tables.grid_rows(short, key, grid, result.tables[key], mine, kept)
+            every += tables.grid_rows(short, key, grid, result.tables[key], mine, kept, (short, corner) not in slew_left_out)
             failed = [f"{edge} {quantity} {figure} {entry.check.statistic / entry.check.degrees_of_freedom:.2f}"
                       for (edge, quantity, figure), entry in by_state[key].items() if not entry.check.passed]
             if failed:
@@ -567,8 +646,34 @@ def write_corner(folder, corner, cells, grids, committed, rows, left_out=()):
     return misses
 
 
+def rederive(kit, corner_names, grids, committed, build, folder, workers=None, report=print, left_out=(), slew_left_out=()):
+    """Every committed state's raw rows again from its samples, which the build folder or its cache gives or a run of the
+    same decks makes, and the corner's files written anew with the current representation."""
+    build, folder = Path(build), Path(folder)
+    for corner_name in corner_names:
+        corner = kit_module.corner(corner_name)
+        engine = Engine.for_corner(kit, corner, build / "models", workers=workers, run_root=build / "run", cache_root=build / "cache")
+        path = moments.path_for(folder, corner_name)
+        rows = raw_rows(moments.rows_of(moments.read(path)))
+        fresh, shorts = [], sorted({row["cell"] for row in rows})
+        for short in shorts:
+            cell = kit.cell_name(short)
+            grid = grids[corner_name, short]
+            result = flow.committed_result(Path(committed) / f"heskew__{corner_name}.lib", cell, corner_name, grid)
+            for key in sorted(finished_states(rows, short, grid)):
+                spent = engine.core_seconds
+                _, simulated = state_samples(engine, build, cell, result.tables[key], grid)
+                fresh += rederive_state(build, corner_name, cell, key, grid, rows)
+                report(f"{short} {key} {corner_name}: rederived, samples {'simulated again' if simulated else 'saved'}, "
+                       f"{engine.core_seconds - spent:.0f} core-seconds", flush=True)
+        done = {(row["cell"], row["state"]) for row in fresh}
+        kept = [row for row in rows if (row["cell"], row["state"]) not in done]
+        write_corner(folder, corner_name, [kit.cell_name(short) for short in shorts], grids, committed, kept + fresh, left_out,
+                     slew_left_out)
+
+
 def campaign(kit, corner_names, cells, grids, committed, build, folder, run, workers=None, held_out=True, report=print,
-             left_out=()):
+             left_out=(), tables_too=True, slew_left_out=()):
     build, folder = Path(build), Path(folder)
     failures = {}
     for corner_name in corner_names:
@@ -581,7 +686,7 @@ def campaign(kit, corner_names, cells, grids, committed, build, folder, run, wor
             grid = grids[corner_name, short]
             result = flow.committed_result(Path(committed) / f"heskew__{corner_name}.lib", cell, corner_name, grid)
             for key, state_tables in result.tables.items():
-                if key in finished_states(rows, short, grid):
+                if key in finished_states(rows, short, grid) or not tables_too:
                     continue
                 started, spent = time.perf_counter(), engine.core_seconds
                 points, simulated = state_samples(engine, build, cell, state_tables, grid)
@@ -591,7 +696,7 @@ def campaign(kit, corner_names, cells, grids, committed, build, folder, run, wor
                     report(f"{short} {key} {corner_name}: left out, {'; '.join(failed)}", flush=True)
                     continue
                 rows = [row for row in rows if not (row["cell"] == short and row["state"] == key)] + found
-                misses = write_corner(folder, corner_name, cells, grids, committed, rows, left_out)
+                misses = write_corner(folder, corner_name, cells, grids, committed, rows, left_out, slew_left_out)
                 if (cell, corner_name) in RERUN:
                     moments.write_table(folder / f"rerun__{corner_name}.csv", RERUN_GENERATOR, RERUN_COLUMNS,
                                         rerun_rows(cell, points, run), ("state", "edge", "input_slew", "load"))
@@ -601,7 +706,7 @@ def campaign(kit, corner_names, cells, grids, committed, build, folder, run, wor
             if held_out:
                 run_held_out(engine, build, folder, cell, grid, result, rows, run, report)
         if rows:
-            write_corner(folder, corner_name, cells, grids, committed, rows, left_out)
+            write_corner(folder, corner_name, cells, grids, committed, rows, left_out, slew_left_out)
     return failures
 
 
@@ -615,24 +720,24 @@ def run_held_out(engine, build, folder, cell, grid, result, rows, run, report=pr
         report(f"{short} {corner}: no held-out run, {state.key} has no finished moments", flush=True)
         return
     state_fits = tables.fit_state(short, state.key, mine)
-    for rank in range(1, held_out_points(cell) + 1):
+    for label in held_out_labels(cell):
         existing = moments.read_table(path, HELD_OUT_GENERATOR, HELD_OUT_COLUMNS, HELD_OUT_NUMBERS) if path.is_file() else []
 
         # A committed run stands wherever the rule would put the point now, so that a later choice of form can't move a
         # miss away
-        if any(row["corner"] == corner and row["cell"] == short and row["state"] == state.key and row["point"] == str(rank)
+        if any(row["corner"] == corner and row["cell"] == short and row["state"] == state.key and row["point"] == label
                for row in existing):
             continue
-        slew, load = held_out_point(grid, mine, state_fits, rank)
+        slew, load = load_point(grid) if label == LOAD_POINT else held_out_point(grid, mine, state_fits, int(label))
         started, spent = time.perf_counter(), engine.core_seconds
         points, outcomes = run_points(engine, cell, result.tables[state.key], [(slew, load)], HELD_OUT_SAMPLES, "held out")
         (entry,) = points.values()
         if entry.failure:
             raise MonteCarloError(f"held-out point of {short} at {corner} failed: {entry.failure}")
-        save_samples(samples_path(build, corner, cell, f"{state.key}-{rank}", "held out"), points, outcomes)
-        moments.write_table(path, HELD_OUT_GENERATOR, HELD_OUT_COLUMNS, existing + held_out_rows(corner, cell, entry, run, rank),
+        save_samples(samples_path(build, corner, cell, f"{state.key}-{label}", "held out"), points, outcomes)
+        moments.write_table(path, HELD_OUT_GENERATOR, HELD_OUT_COLUMNS, existing + held_out_rows(corner, cell, entry, run, label),
                             ("corner", "cell", "state", "point", "edge"))
-        report(f"{short} {state.key} {corner}: held out point {rank} at {slew * 1e9:.4g} ns, {load * 1e15:.4g} fF, "
+        report(f"{short} {state.key} {corner}: held out point {label} at {slew * 1e9:.4g} ns, {load * 1e15:.4g} fF, "
                f"{time.perf_counter() - started:.0f} s, {engine.core_seconds - spent:.0f} core-seconds", flush=True)
 
 

@@ -6,9 +6,10 @@ from pathlib import Path
 KEY = re.compile(r"[\w-]+:[\w-]+(:[\w/*.-]+)?", re.ASCII)
 
 # Left-out arc states, Monte Carlo fits and states without Monte Carlo tables, as the README gives them, put the cell, corner
-# and arc in the second field. A fit row may name every arc of the cell with *, and a tables row every corner as well.
+# and arc in the second field. A fit row may name every arc of the cell with *, and a tables row every corner as well. A
+# slew row names a cell and corner whose output-slew figures are left out.
 ARC_KEY = re.compile(r"heskew-arc:[\w-]+/[\w.-]+/[\w-]+|heskew-fit:[\w-]+/[\w.-]+/([\w-]+|\*)"
-                     r"|heskew-tables:[\w-]+/([\w.-]+|\*)/([\w-]+|\*)", re.ASCII)
+                     r"|heskew-tables:[\w-]+/([\w.-]+|\*)/([\w-]+|\*)|heskew-slew:[\w-]+/[\w.-]+", re.ASCII)
 
 # Accuracy gates, first match wins. signoff narrows a row to a variant as heskew-VARIANT, so the kit median is a gate under
 # any name of that form, our own prefixes among them.

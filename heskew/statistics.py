@@ -27,6 +27,16 @@ class Moments:
 
 
 @dataclass(frozen=True)
+class Standardised:
+    correlation: float
+    delay_delay_slew: float  # E[dD dD dS] / (s_D^2 s_S)
+    delay_slew_slew: float  # E[dD dS dS] / (s_D s_S^2)
+    correlation_error: float
+    delay_delay_slew_error: float
+    delay_slew_slew_error: float
+
+
+@dataclass(frozen=True)
 class PointMoments:
     delay: Moments
     slew: Moments
@@ -34,6 +44,9 @@ class PointMoments:
     delay_delay_slew: float  # E[dD dD dS]
     delay_slew_slew: float  # E[dD dS dS]
     samples: int
+
+    # Points built by hand without the standardised figures leave them None, and their rows leave the columns blank
+    standardised: Standardised | None = None
 
 
 def samples_of(values, name):
@@ -89,6 +102,40 @@ def figure_moments(values, nominal, picks, name):
                    skewness_error=float(errors[2]))
 
 
+def joint_moments(delays, slews, name):
+    """Correlation and the two co-skewness figures of delay with slew along the last axis."""
+    count = delays.shape[-1]
+    delay_deviations = delays - delays.mean(axis=-1)[..., None]
+    slew_deviations = slews - slews.mean(axis=-1)[..., None]
+    delay_sigma = np.sqrt(np.sum(delay_deviations * delay_deviations, axis=-1) / (count - 1))
+    slew_sigma = np.sqrt(np.sum(slew_deviations * slew_deviations, axis=-1) / (count - 1))
+
+    # No spread
+    for sigma, values, quantity in ((delay_sigma, delays, "delay"), (slew_sigma, slews, "slew")):
+        flat = sigma <= LEAST_SPREAD * np.max(np.abs(values), axis=-1)
+        if np.any(flat):
+            raise StatisticsError(f"{name}: {np.count_nonzero(flat)} of {flat.size} sample sets have no {quantity} spread, "
+                                  f"so their correlation and co-skewness are undefined")
+
+    covariance = np.sum(delay_deviations * slew_deviations, axis=-1) / (count - 1)
+    correlation = covariance / (delay_sigma * slew_sigma)
+
+    # Co-skewness: plain mean of the products of deviations over n-1 sigmas
+    delay_delay_slew = np.mean(delay_deviations * delay_deviations * slew_deviations, axis=-1)
+    delay_slew_slew = np.mean(delay_deviations * slew_deviations * slew_deviations, axis=-1)
+    return (correlation, delay_delay_slew / (delay_sigma ** 2 * slew_sigma),
+            delay_slew_slew / (delay_sigma * slew_sigma ** 2))
+
+
+def standardised_moments(delays, slews, picks):
+    figures = joint_moments(delays, slews, "delays and slews")
+    resampled = joint_moments(delays[picks], slews[picks], "delays and slews bootstrap")
+    errors = [np.std(replicates, ddof=1) for replicates in resampled]
+    return Standardised(correlation=float(figures[0]), delay_delay_slew=float(figures[1]), delay_slew_slew=float(figures[2]),
+                        correlation_error=float(errors[0]), delay_delay_slew_error=float(errors[1]),
+                        delay_slew_slew_error=float(errors[2]))
+
+
 def point_moments(delays, slews, nominal_delay, nominal_slew, resamples=RESAMPLES, seed=SEED):
     # Inputs
     delays = samples_of(delays, "delays")
@@ -119,4 +166,4 @@ def point_moments(delays, slews, nominal_delay, nominal_slew, resamples=RESAMPLE
     return PointMoments(delay=delay, slew=slew, covariance=float(covariance),
                         delay_delay_slew=float(np.mean(delay_deviations * delay_deviations * slew_deviations)),
                         delay_slew_slew=float(np.mean(delay_deviations * slew_deviations * slew_deviations)),
-                        samples=count)
+                        samples=count, standardised=standardised_moments(delays, slews, picks))

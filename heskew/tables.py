@@ -10,19 +10,24 @@ from . import fits, moments, pending, runner
 
 EDGES = ("rise", "fall")
 QUANTITIES = ("delay", "slew")
-FIGURES = tuple((quantity, figure) for quantity in QUANTITIES for figure in fits.FIGURES)
 
-# Chosen by the residual study in doc/method.rst
+# Delay figures are fitted along slew and load, with forms chosen by the residual study in doc/method.rst
 FORMS = {
     ("delay", "sigma"): "quadrature-power-load",
     ("delay", "skewness"): "plane",
     ("delay", "mean_shift"): "quadratic",
-    ("slew", "sigma"): "quadrature-power-tilt",
-    ("slew", "skewness"): "constant",
-    ("slew", "mean_shift"): "quadratic",
 }
+FIGURES = tuple(FORMS)
 
-# Fits in the planned library: 40 arc states, two edges, six figures, three corners
+# The output-slew figures and the joint figures of delay and slew stand raw at every Monte Carlo slew, which is every
+# grid slew, with a load model between the Monte Carlo loads (slew study in doc/method.rst). Sigma and mean-shift of the
+# slew go into the model as shares of the point's nominal slew, since the nominal table carries most of their load shape.
+SLEW_FIGURES = ("sigma_slew", "skewness_slew", "mean_shift_slew", "correlation_delay_slew", "coskewness_delay_delay_slew",
+                "coskewness_delay_slew_slew")
+RELATIVE = ("sigma_slew", "mean_shift_slew")
+
+# The family of the first plan, 40 arc states, two edges, six figures and three corners. We keep it now that the slew
+# figures are no longer fitted, so that the level of each delay fit stays where it was.
 FAMILY = 40 * 2 * 6 * 3
 
 FIT_COLUMNS = ("cell", "state", "edge", "quantity", "figure", "form", "points", "statistic", "degrees_of_freedom",
@@ -66,6 +71,27 @@ def listed_unrun(pending_path):
         raise TableError(str(error)) from None
     return {(match["cell"], match["corner"], match["state"]): f"{key}  {reason}"
             for _, key, reason in rows for match in [TABLES_KEY.fullmatch(key)] if match}
+
+
+# A cell and corner whose output-slew figures the moments file leaves out, since its load point missed
+SLEW_KEY = re.compile(r"heskew-slew:(?P<cell>[^/\s]+)/(?P<corner>[^/\s]+)")
+
+
+def listed_slew(pending_path):
+    """heskew-slew rows of the pending list by (cell, corner)."""
+    try:
+        rows = pending.read_rows(pending_path)
+    except pending.PendingError as error:
+        raise TableError(str(error)) from None
+    found = {}
+    for number, key, reason in rows:
+        if not key.startswith("heskew-slew:"):
+            continue
+        match = SLEW_KEY.fullmatch(key)
+        if not match:
+            raise TableError(f"{pending_path}:{number}: {key} does not name a cell and a corner as heskew-slew:CELL/CORNER")
+        found[match["cell"], match["corner"]] = f"{key}  {reason}"
+    return found
 
 
 def covers(listed, cell, corner, state):
@@ -128,30 +154,85 @@ def fit_state(cell, state, rows, forms=None, family=FAMILY):
 
 
 def fitted_columns(state_fits, edge, slew, load, table_delay, table_slew):
-    """Fitted figures at one grid point. The mean is the nominal table less the fitted mean-shift."""
-    row = {"table_delay": table_delay, "table_slew": table_slew}
-    scales = {"delay": abs(table_delay) + table_slew, "slew": table_slew}
-    for quantity in QUANTITIES:
-        sigma = state_fits[edge, quantity, "sigma"].fit.at(slew, load)
-        skewness = state_fits[edge, quantity, "skewness"].fit.at(slew, load)
-        shift = state_fits[edge, quantity, "mean_shift"].fit.at(slew, load) * scales[quantity]
-        table = row[f"table_{quantity}"]
-        row |= {f"fitted_sigma_{quantity}": float(sigma), f"fitted_skewness_{quantity}": float(skewness),
-                f"fitted_mean_shift_{quantity}": float(shift), f"fitted_mean_{quantity}": float(table - shift)}
-    return row
+    """Fitted delay figures at one grid point. The mean is the nominal table less the fitted mean-shift."""
+    scale = abs(table_delay) + table_slew
+    sigma = state_fits[edge, "delay", "sigma"].fit.at(slew, load)
+    skewness = state_fits[edge, "delay", "skewness"].fit.at(slew, load)
+    shift = state_fits[edge, "delay", "mean_shift"].fit.at(slew, load) * scale
+    return {"fitted_sigma_delay": float(sigma), "fitted_skewness_delay": float(skewness),
+            "fitted_mean_shift_delay": float(shift), "fitted_mean_delay": float(table_delay - shift)}
 
 
 def passed_quantities(state_fits):
-    """Delay or slew, where every fit of that quantity passes on both edges."""
-    return {quantity for quantity in QUANTITIES
-            if all(entry.check.passed for (_, kind, _), entry in state_fits.items() if kind == quantity)}
+    """Delay where every delay fit passes on both edges, and slew, whose figures are not fitted."""
+    passed = all(entry.check.passed for (_, kind, _), entry in state_fits.items() if kind == "delay")
+    return {"delay", "slew"} if passed else {"slew"}
 
 
-def grid_rows(cell, state, grid, nominal_tables, raw_rows, state_fits):
-    """One row per edge and grid point: raw moments where simulated, and the fitted figures of delay and of slew everywhere,
-    each where every fit of that quantity passed."""
+# Output-slew figures
+
+def _share(row, name):
+    try:
+        value = row[name]
+    except KeyError:
+        raise TableError(f"{row['cell']} {row['state']} {row['edge']} at {row['input_slew']:.4g} s, {row['load']:.4g} F "
+                         f"has no {name}") from None
+    return value / row["nominal_slew"] if name in RELATIVE else value
+
+
+def load_model(rows, edge, slew, load):
+    """Output-slew figures at one Monte Carlo slew and a load between the Monte Carlo loads, interpolated in ln C between
+    the raw figures of the two loads around it. Sigma and mean-shift come back as shares of the nominal slew."""
+    at = sorted((row for row in rows if row["edge"] == edge and math.isclose(row["input_slew"], slew, rel_tol=1e-9)),
+                key=lambda row: row["load"])
+    if len(at) < 2:
+        raise TableError(f"{len(at)} Monte Carlo loads at {slew:.4g} s on the {edge} edge, where the load model needs two")
+    loads = [row["load"] for row in at]
+    if not loads[0] * (1 - 1e-9) <= load <= loads[-1] * (1 + 1e-9):
+        raise TableError(f"load {load:.4g} F is outside the Monte Carlo loads {loads[0]:.4g} to {loads[-1]:.4g} F")
+    position = min(max(k for k in range(len(loads) - 1) if loads[k] <= load * (1 + 1e-9)), len(loads) - 2)
+    low, high = at[position], at[position + 1]
+    share = min(max(math.log(load / low["load"]) / math.log(high["load"] / low["load"]), 0.0), 1.0)
+    return {name: (1 - share) * _share(low, name) + share * _share(high, name) for name in SLEW_FIGURES}
+
+
+def slew_model(rows, edge, slew, load):
+    """Output-slew figures at any point of the Monte Carlo span: the load model at the two Monte Carlo slews around the
+    point, linear in slew between them, as the calculator and OpenSTA interpolate."""
+    slews = sorted({row["input_slew"] for row in rows if row["edge"] == edge})
+    if not slews:
+        raise TableError(f"no raw {edge} rows")
+    if not slews[0] * (1 - 1e-9) <= slew <= slews[-1] * (1 + 1e-9):
+        raise TableError(f"slew {slew:.4g} s is outside the Monte Carlo slews {slews[0]:.4g} to {slews[-1]:.4g} s")
+    if len(slews) == 1:
+        return load_model(rows, edge, slews[0], load)
+    position = min(max(k for k in range(len(slews) - 1) if slews[k] <= slew * (1 + 1e-9)), len(slews) - 2)
+    low, high = slews[position], slews[position + 1]
+    share = min(max((slew - low) / (high - low), 0.0), 1.0)
+    first, second = load_model(rows, edge, low, load), load_model(rows, edge, high, load)
+    return {name: (1 - share) * first[name] + share * second[name] for name in SLEW_FIGURES}
+
+
+def slew_columns(rows, edge, slew, load, table_slew):
+    """Output-slew and joint figures at one grid point, whose slew is a Monte Carlo slew."""
+    if not any(row["edge"] == edge and math.isclose(row["input_slew"], slew, rel_tol=1e-9) for row in rows):
+        raise TableError(f"grid slew {slew:.4g} s is not a Monte Carlo slew of the {edge} edge")
+    shares = load_model(rows, edge, slew, load)
+    shift = shares["mean_shift_slew"] * table_slew
+    return {"fitted_sigma_slew": shares["sigma_slew"] * table_slew, "fitted_skewness_slew": shares["skewness_slew"],
+            "fitted_mean_shift_slew": shift, "fitted_mean_slew": table_slew - shift,
+            "fitted_correlation_delay_slew": shares["correlation_delay_slew"],
+            "fitted_coskewness_delay_delay_slew": shares["coskewness_delay_delay_slew"],
+            "fitted_coskewness_delay_slew_slew": shares["coskewness_delay_slew_slew"]}
+
+
+def grid_rows(cell, state, grid, nominal_tables, raw_rows, state_fits, with_slew=True):
+    """One row per edge and grid point: raw moments where simulated, the fitted delay figures where every delay fit passed,
+    and, unless with_slew is false, the output-slew figures of the load model. A state left out as a whole (state_fits None)
+    gets neither."""
     slews, loads = grid
-    raw = {(row["edge"], row["slew_index"], row["load_index"]): row for row in raw_rows if row["state"] == state}
+    mine = [row for row in raw_rows if row["state"] == state]
+    raw = {(row["edge"], row["slew_index"], row["load_index"]): row for row in mine}
     kept = passed_quantities(state_fits) if state_fits is not None else set()
     rows = []
     for edge in EDGES:
@@ -162,9 +243,10 @@ def grid_rows(cell, state, grid, nominal_tables, raw_rows, state_fits):
                 table_delay = float(nominal_tables.values["delay", edge][i][j])
                 table_slew = float(nominal_tables.values["slew", edge][i][j])
                 row |= {"table_delay": table_delay, "table_slew": table_slew}
-                if kept:
-                    fitted = fitted_columns(state_fits, edge, slew, load, table_delay, table_slew)
-                    row |= {name: value for name, value in fitted.items() if name.rsplit("_", 1)[-1] in kept}
+                if "delay" in kept:
+                    row |= fitted_columns(state_fits, edge, slew, load, table_delay, table_slew)
+                if "slew" in kept and with_slew:
+                    row |= slew_columns([entry for entry in mine if entry["edge"] == edge], edge, slew, load, table_slew)
                 rows.append(row)
     return rows
 

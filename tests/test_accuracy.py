@@ -27,7 +27,8 @@ def fits_of(sigma, skewness=0.3, relative=0.0):
 
 
 def row(mean, sigma, nominal=1000e-12, nominal_slew=500e-12, edge="rise"):
-    return {"corner": "tt_025C_0v90", "cell": "inv_8", "state": "A-Y", "edge": edge, "input_slew": 3e-9, "load": 10e-15,
+    return {"corner": "tt_025C_0v90", "cell": "inv_8", "state": "A-Y", "point": "1", "edge": edge, "input_slew": 3e-9,
+            "load": 10e-15,
             "nominal_delay": nominal, "nominal_slew": nominal_slew, "mean_delay": mean, "sigma_delay": sigma,
             "skewness_delay": 0.3, "skewness_low_delay": 0.2, "skewness_high_delay": 0.4}
 
@@ -89,6 +90,82 @@ def test_note_names_the_worst_in_either_order():
         assert "0.60 (inv_8 tt_025C_0v90 fall)" in accuracy.false_failure_note(results)
 
 
+# Output-slew figures at the load point
+
+def raw_slew_rows(rise_share=0.01, fall_share=0.02):
+    """Raw rows at two slews and two loads, whose sigma shares of the nominal slew all differ."""
+    rows = []
+    for edge, base in (("rise", rise_share), ("fall", fall_share)):
+        for i, slew in enumerate((2e-9, 4e-9)):
+            for j, load in enumerate((5e-15, 20e-15)):
+                rows.append({"cell": "inv_8", "state": "A-Y", "edge": edge, "input_slew": slew, "load": load,
+                             "nominal_slew": 400e-12, "sigma_slew": 400e-12 * base * (1 + 0.2 * i + 0.1 * j),
+                             "mean_shift_slew": 400e-12 * 0.001 * (1 + i + j), "skewness_slew": 0.1,
+                             "correlation_delay_slew": 0.9, "coskewness_delay_delay_slew": 0.1,
+                             "coskewness_delay_slew_slew": 0.1})
+    return rows
+
+
+def load_row(mean_slew, sigma_slew, edge="rise"):
+    return row(1000e-12, 50e-12, edge=edge) | {"point": "load", "mean_slew": mean_slew, "sigma_slew": sigma_slew}
+
+
+def test_load_point_holds_the_slew_figures_by_a_hand_calculation():
+    # At 3 ns and 10 fF the shares weigh 2 and 4 ns alike and 5 and 20 fF alike in ln C, so the sigma share is
+    # 0.01 (1 + 0.1 + 0.05) of the direct run's 500 ps nominal slew, and the mean-shift share 0.001 (1 + 0.5 + 0.5).
+    result = accuracy.held_out(load_row(490e-12, 5.75e-12), fits_of(50e-12), raw_slew_rows())
+    assert result.holds_slew and result.passed
+    assert result.fitted_sigma_slew == pytest.approx(0.01 * 1.15 * 500e-12, rel=1e-12)
+    assert result.fitted_mean_slew == pytest.approx(500e-12 * (1 - 0.002), rel=1e-12)
+    assert "slew sigma 5.750 ps against 5.750 ps" in result.line()
+
+
+def test_load_point_slew_sigma_just_inside_and_past_ten_percent_and_the_edges_not_swapped():
+    fitted = 0.01 * 1.15 * 500e-12
+    assert accuracy.held_out(load_row(499e-12, fitted / 1.0999), fits_of(50e-12), raw_slew_rows()).passed
+    assert not accuracy.held_out(load_row(499e-12, fitted / 1.1001), fits_of(50e-12), raw_slew_rows()).passed
+    assert accuracy.held_out(load_row(499e-12, fitted / 0.9001), fits_of(50e-12), raw_slew_rows()).passed
+    assert not accuracy.held_out(load_row(499e-12, fitted / 0.8999), fits_of(50e-12), raw_slew_rows()).passed
+
+    # The fall shares are twice the rise ones, so a swapped edge misses
+    assert not accuracy.held_out(load_row(499e-12, fitted, edge="fall"), fits_of(50e-12), raw_slew_rows()).passed
+    assert accuracy.held_out(load_row(499e-12, 2 * fitted, edge="fall"), fits_of(50e-12), raw_slew_rows()).passed
+
+
+def test_load_point_mean_slew_just_inside_and_past_five_percent_and_the_two_picosecond_floor():
+    fitted = 500e-12 * (1 - 0.002)
+    assert accuracy.held_out(load_row(fitted / 1.0499, 5.75e-12), fits_of(50e-12), raw_slew_rows()).passed
+    assert not accuracy.held_out(load_row(fitted / 1.0501, 5.75e-12), fits_of(50e-12), raw_slew_rows()).passed
+    rows = [entry | {"nominal_slew": 20e-12, "sigma_slew": entry["sigma_slew"] / 20, "mean_shift_slew": 0.0}
+            for entry in raw_slew_rows()]
+    short = row(1000e-12, 50e-12, nominal_slew=20e-12) | {"point": "load", "sigma_slew": 0.01 * 1.15 * 20e-12}
+    assert accuracy.held_out(short | {"mean_slew": 21.99e-12}, fits_of(50e-12), rows).passed
+    assert not accuracy.held_out(short | {"mean_slew": 22.01e-12}, fits_of(50e-12), rows).passed
+
+
+def test_load_point_needs_raw_rows_that_cover_it():
+    with pytest.raises(GateError, match="raw rows"):
+        accuracy.held_out(load_row(499e-12, 5.75e-12), fits_of(50e-12))
+    with pytest.raises(GateError, match="outside"):
+        accuracy.held_out(load_row(499e-12, 5.75e-12) | {"load": 30e-15}, fits_of(50e-12), raw_slew_rows())
+    rows = raw_slew_rows()
+    del rows[0]["sigma_slew"]
+    with pytest.raises(GateError, match="sigma_slew"):
+        accuracy.held_out(load_row(499e-12, 5.75e-12), fits_of(50e-12), rows)
+
+
+def test_a_slew_point_between_monte_carlo_slews_holds_the_delay_alone():
+    result = accuracy.held_out(row(1000e-12, 50e-12) | {"point": "1", "mean_slew": 1.0, "sigma_slew": 1.0}, fits_of(50e-12))
+    assert not result.holds_slew and result.passed
+
+
+def test_note_names_the_worst_slew_sigma_in_either_order():
+    small = accuracy.held_out(load_row(499e-12, 5.75e-12 / 1.03), fits_of(50e-12), raw_slew_rows())
+    large = accuracy.held_out(load_row(499e-12, 11.5e-12 / 1.06, edge="fall"), fits_of(50e-12), raw_slew_rows())
+    for results in ([small, large], [large, small]):
+        assert "largest slew sigma miss 0.60 (inv_8 tt_025C_0v90 fall)" in accuracy.false_failure_note(results)
+
+
 # Pending list
 
 def test_listed_fits_read_only_their_own_rows(tmp_path):
@@ -120,7 +197,7 @@ def missing_fit_rows():
     rows = raw_rows()
     for one in rows:
         if one["edge"] == "rise" and one["slew_index"] == 3:
-            one["sigma_slew"] *= 1.6
+            one["sigma_delay"] *= 1.6
     return rows
 
 
@@ -129,7 +206,7 @@ def test_residual_gate_passes_clean_fits_and_refuses_an_unlisted_miss(tmp_path):
     pending.write_text("# open items\n")
     committed(tmp_path / "clean", raw_rows())
     lines, failed, _ = accuracy.residual_gate(tmp_path / "clean", [CORNER], pending)
-    assert not failed and "12 of 12" in lines[0]
+    assert not failed and "6 of 6" in lines[0]
     committed(tmp_path / "missed", missing_fit_rows())
     _, failed, _ = accuracy.residual_gate(tmp_path / "missed", [CORNER], pending)
     assert failed and "not listed" in failed[0]
@@ -137,7 +214,7 @@ def test_residual_gate_passes_clean_fits_and_refuses_an_unlisted_miss(tmp_path):
 
 def test_residual_gate_takes_a_listed_miss_and_refuses_a_stale_listing(tmp_path):
     pending = tmp_path / "pending"
-    pending.write_text(f"heskew-fit:inv_8/{CORNER}/A-Y  rise slew sigma past its residual limit\n")
+    pending.write_text(f"heskew-fit:inv_8/{CORNER}/A-Y  rise delay sigma past its residual limit\n")
     committed(tmp_path / "missed", missing_fit_rows())
     assert not accuracy.residual_gate(tmp_path / "missed", [CORNER], pending)[1]
     committed(tmp_path / "clean", raw_rows())
@@ -164,31 +241,58 @@ def held_out_file(folder, rows):
 
 
 def direct(edge, mean, sigma, point="1"):
-    one = {name: 0.0 for name in montecarlo.HELD_OUT_COLUMNS} | {"point": point}
+    one = {name: 0.0 for name in montecarlo.HELD_OUT_COLUMNS}
     one |= row(mean, sigma, edge=edge) | {"samples": 4000.0, "mean_slew": 1.0, "sigma_slew": 1.0, "skewness_slew": 0.0,
                                           "skewness_low_slew": 0.0, "skewness_high_slew": 0.0, "run": "trial"}
-    return one
+    return one | {"point": point}
+
+
+def load_points(folder, sigma_share=1.0):
+    """Moments of inv_8 A-Y in the folder and direct rows at the load point whose slew figures are the load model's, the
+    sigma times sigma_share."""
+    rows = raw_rows()
+    moments_without_fitted(folder, rows)
+    found = []
+    for edge in ("rise", "fall"):
+        one = direct(edge, 1000e-12, 50e-12, "load")
+        shares = tables.slew_model([entry for entry in rows if entry["state"] == "A-Y"], edge, one["input_slew"], one["load"])
+        nominal = one["nominal_slew"]
+        found.append(one | {"mean_slew": nominal * (1 - shares["mean_shift_slew"]),
+                            "sigma_slew": sigma_share * shares["sigma_slew"] * nominal})
+    return found
 
 
 def test_held_out_gate_needs_both_edges_of_a_cell_with_moments(tmp_path):
     fitted = {CORNER: {("inv_8", "A-Y"): fits_of(50e-12)}}
     first = [direct("rise", 1000e-12, 50e-12), direct("fall", 1000e-12, 50e-12)]
     second = [direct("rise", 1000e-12, 50e-12, "2"), direct("fall", 1000e-12, 50e-12, "2")]
-    for rows in (first[:1] + second, first, first + second[1:]):
+    load = load_points(tmp_path)
+    for rows in (first[:1] + second + load, first + load, first + second[1:] + load, first + second + load[:1]):
         held_out_file(tmp_path, rows)
         _, failed = accuracy.held_out_gate(tmp_path, [CORNER], fitted, ["sky130_fd_sc_hd__inv_8"])
         assert failed and "both edges" in failed[0]
-    held_out_file(tmp_path, first + second)
+    held_out_file(tmp_path, first + second + load)
     results, failed = accuracy.held_out_gate(tmp_path, [CORNER], fitted, ["sky130_fd_sc_hd__inv_8"])
-    assert not failed and len(results) == 4
+    assert not failed and len(results) == 6 and sum(result.holds_slew for result in results) == 2
+
+
+def test_held_out_gate_holds_the_slew_sigma_of_the_load_point_from_the_moments_file(tmp_path):
+    fitted = {CORNER: {("inv_8", "A-Y"): fits_of(50e-12)}}
+    slew_points = [direct(edge, 1000e-12, 50e-12, point) for edge in ("rise", "fall") for point in ("1", "2")]
+    held_out_file(tmp_path, slew_points + load_points(tmp_path, 1 / 1.12))
+    _, failed = accuracy.held_out_gate(tmp_path, [CORNER], fitted, ["sky130_fd_sc_hd__inv_8"])
+    assert len(failed) == 2 and all("slew sigma" in line and "MISSED" in line for line in failed)
+    held_out_file(tmp_path, slew_points + load_points(tmp_path, 1 / 1.08))
+    assert not accuracy.held_out_gate(tmp_path, [CORNER], fitted, ["sky130_fd_sc_hd__inv_8"])[1]
 
 
 def test_held_out_gate_fails_a_miss_and_a_missing_file(tmp_path):
     fitted = {CORNER: {("inv_8", "A-Y"): fits_of(60e-12)}}
     held_out_file(tmp_path, [direct("rise", 1000e-12, 50e-12), direct("fall", 1000e-12, 50e-12),
-                             direct("rise", 1000e-12, 60e-12, "2"), direct("fall", 1000e-12, 60e-12, "2")])
+                             direct("rise", 1000e-12, 60e-12, "2"), direct("fall", 1000e-12, 60e-12, "2")]
+                  + load_points(tmp_path))
     _, failed = accuracy.held_out_gate(tmp_path, [CORNER], fitted, ["sky130_fd_sc_hd__inv_8"])
-    assert len(failed) == 2 and all("MISSED" in line for line in failed)
+    assert len(failed) == 4 and all("MISSED" in line for line in failed)
     with pytest.raises(moments.MomentsError):
         accuracy.held_out_gate(tmp_path / "absent", [CORNER], fitted, ["sky130_fd_sc_hd__inv_8"])
 
@@ -201,17 +305,17 @@ def moments_without_fitted(folder, rows):
 
 def test_held_out_miss_of_a_cell_left_out_as_a_whole_passes_the_gate(tmp_path):
     fitted = {CORNER: {("inv_8", "A-Y"): fits_of(60e-12)}}
+    load = load_points(tmp_path)
     held_out_file(tmp_path, [direct("rise", 1000e-12, 50e-12), direct("fall", 1000e-12, 50e-12),
-                             direct("rise", 1000e-12, 60e-12, "2"), direct("fall", 1000e-12, 60e-12, "2")])
-    moments_without_fitted(tmp_path, raw_rows())
+                             direct("rise", 1000e-12, 60e-12, "2"), direct("fall", 1000e-12, 60e-12, "2")] + load)
     results, failed = accuracy.held_out_gate(tmp_path, [CORNER], fitted, ["sky130_fd_sc_hd__inv_8"], {("inv_8", CORNER)})
-    assert not failed and sum(not result.passed for result in results) == 2
+    assert not failed and sum(not result.passed for result in results) == 4
 
 
 def test_cell_left_out_as_a_whole_must_miss_and_must_have_no_fitted_figures(tmp_path):
     fitted = {CORNER: {("inv_8", "A-Y"): fits_of(50e-12)}}
-    held_out_file(tmp_path, [direct(edge, 1000e-12, 50e-12, point) for edge in ("rise", "fall") for point in ("1", "2")])
-    moments_without_fitted(tmp_path, raw_rows())
+    load = load_points(tmp_path)
+    held_out_file(tmp_path, [direct(edge, 1000e-12, 50e-12, point) for edge in ("rise", "fall") for point in ("1", "2")] + load)
     _, failed = accuracy.held_out_gate(tmp_path, [CORNER], fitted, ["sky130_fd_sc_hd__inv_8"], {("inv_8", CORNER)})
     assert failed == [f"inv_8 {CORNER}: left out as a whole on the pending list, but its held-out points pass"]
 
@@ -293,3 +397,34 @@ def test_tables_gate_fails_without_a_moments_file_or_with_a_garbled_list(tmp_pat
     tables_folder(tmp_path, raw_rows())
     with pytest.raises(GateError):
         accuracy.tables_gate(tmp_path, [CORNER], GRIDS, listing(tmp_path, "heskew-tables:nand2_1/*/*\n"), [INV, NAND])
+
+
+# A cell whose output-slew figures are left out at a corner
+
+def test_a_cell_with_its_slew_figures_left_out_must_miss_on_the_slew_and_keep_its_delay_held(tmp_path):
+    fitted = {CORNER: {("inv_8", "A-Y"): fits_of(50e-12)}}
+    slew_points = [direct(edge, 1000e-12, 50e-12, point) for edge in ("rise", "fall") for point in ("1", "2")]
+    listed = {("inv_8", CORNER)}
+
+    # The load point misses on the slew sigma, and the moments file has no slew figures: the gate passes
+    held_out_file(tmp_path, slew_points + load_points(tmp_path, 1 / 1.3))
+    _, failed = accuracy.held_out_gate(tmp_path, [CORNER], fitted, ["sky130_fd_sc_hd__inv_8"], (), listed)
+    assert not failed
+
+    # A load point that passes is a stale listing
+    held_out_file(tmp_path, slew_points + load_points(tmp_path))
+    _, failed = accuracy.held_out_gate(tmp_path, [CORNER], fitted, ["sky130_fd_sc_hd__inv_8"], (), listed)
+    assert failed == [f"inv_8 {CORNER}: its output-slew figures are left out on the pending list, but its load point passes"]
+
+    # A delay miss still fails
+    held_out_file(tmp_path, slew_points + load_points(tmp_path, 1 / 1.3))
+    _, failed = accuracy.held_out_gate(tmp_path, [CORNER], {CORNER: {("inv_8", "A-Y"): fits_of(60e-12)}},
+                                       ["sky130_fd_sc_hd__inv_8"], (), listed)
+    assert failed and all("MISSED" in line for line in failed)
+
+    # Slew figures in the moments file fail
+    rows = raw_rows()
+    rows[0]["fitted_sigma_slew"] = 1e-12
+    moments_without_fitted(tmp_path, rows)
+    _, failed = accuracy.held_out_gate(tmp_path, [CORNER], fitted, ["sky130_fd_sc_hd__inv_8"], (), listed)
+    assert failed == [f"inv_8 {CORNER}: output-slew figures left out, but the moments file holds them"]

@@ -734,32 +734,50 @@ def test_held_out_plan_takes_the_points_of_the_run_with_the_nominal_figures_of_t
                         lambda grid: (montecarlo.subset(grid[0], 7), montecarlo.subset(grid[1], 3)))
     probe = load_probe()
     grids = planning_folder(tmp_path, np.geomspace(20e-12, 15e-9, 13))
-    found = probe.planned(tmp_path, grids)
+    found = probe.planned(tmp_path, grids, interpolate=True)
 
-    # nand3_2 has both points committed
+    # nand3_2 has both slew points committed, so only its load point is planned
     assert [(comparison.cell, comparison.held["point"], comparison.edge) for comparison in found] == [
-        ("inv_8", "1", "fall"), ("inv_8", "1", "rise"), ("inv_8", "2", "fall"), ("inv_8", "2", "rise")]
+        ("inv_8", "1", "fall"), ("inv_8", "1", "rise"), ("inv_8", "2", "fall"), ("inv_8", "2", "rise"),
+        ("inv_8", "load", "fall"), ("inv_8", "load", "rise"), ("nand3_2", "load", "fall"), ("nand3_2", "load", "rise")]
     mine, state_fits = state_rows_and_fits(tmp_path, "inv_8")
     for comparison in found:
         held = comparison.held
-        slew, load = montecarlo.held_out_point(grids[HELD_OUT_CORNER, "inv_8"], mine, state_fits, int(held["point"]))
+        grid = grids[HELD_OUT_CORNER, comparison.cell]
+        if held["point"] == montecarlo.LOAD_POINT:
+            slew, load = montecarlo.load_point(grid)
+            assert comparison.holds_slew and comparison.interpolated
+        else:
+            slew, load = montecarlo.held_out_point(grid, mine, state_fits, int(held["point"]))
+            assert slew in grid[0] and not comparison.holds_slew and not comparison.interpolated
         assert (held["input_slew"], held["load"]) == (slew, load)
-        assert slew in grids[HELD_OUT_CORNER, "inv_8"][0] and slew not in comparison.slews
+        assert slew not in comparison.slews
         assert held["nominal_delay"] == pytest.approx(table_delay(slew, load), rel=1e-8)
         assert held["nominal_slew"] == pytest.approx(table_slew(slew, load), rel=1e-8)
-        assert comparison.planned and not comparison.interpolated
+        assert comparison.planned
     assert found[0].held["input_slew"] != found[2].held["input_slew"]
+
+
+def test_load_point_lies_halfway_between_the_first_two_monte_carlo_loads_and_between_slews():
+    grid = ([10e-12, 40e-12, 90e-12, 300e-12, 1.5e-9], [0.5e-15, 2e-15, 8e-15, 32e-15, 128e-15])
+    slew, load = montecarlo.load_point(grid)
+    simulated_slews, simulated_loads = montecarlo.grid_subset(grid)
+    assert simulated_loads == [0.5e-15, 8e-15, 128e-15]
+    assert load == pytest.approx(2e-15) and simulated_loads[0] < load < simulated_loads[1]
+
+    # The middle of 10 ps to 1.5 ns in ln s is 122 ps, inside the fourth interval
+    assert slew == pytest.approx((90e-12 + 300e-12) / 2) and slew not in simulated_slews
 
 
 def test_held_out_plan_refuses_a_point_off_the_grid_unless_told_to_interpolate(tmp_path):
     probe = load_probe()
     grids = planning_folder(tmp_path, SLEWS)
-    with pytest.raises(probe.ProbeError, match=r"inv_8 A-Y tt_025C_1v80 point 1 \w+: the slew .* is not a grid slew"):
+    with pytest.raises(probe.ProbeError, match=r"inv_8 A-Y tt_025C_1v80 point 1 \w+: .* is not a grid point"):
         probe.planned(tmp_path, grids)
 
-    # The tables are linear in slew, so the interpolated figures are exact.
+    # The tables are linear in slew and load, so the interpolated figures are exact.
     found = probe.planned(tmp_path, grids, interpolate=True)
-    assert len(found) == 4
+    assert len(found) == 8
     for comparison in found:
         slew, load = comparison.held["input_slew"], comparison.held["load"]
         assert comparison.interpolated and not any(math.isclose(slew, value, rel_tol=1e-6) for value in SLEWS)
@@ -767,6 +785,19 @@ def test_held_out_plan_refuses_a_point_off_the_grid_unless_told_to_interpolate(t
         assert comparison.held["nominal_slew"] == pytest.approx(table_slew(slew, load), rel=1e-8)
     ((share, error),) = probe.false_failures(found[:1], trials=1)
     assert share in (0, 1) and error == 0
+
+
+def test_held_out_plan_reads_the_nominal_table_between_loads_on_a_table_whose_corners_all_differ():
+    probe = load_probe()
+    rows = [{"edge": "rise", "input_slew": slew, "load": load, "table_delay": 1e-12 * (1 + i + 4 * j + 3 * i * j),
+             "table_slew": 2e-12 * (2 + 3 * i + j)}
+            for i, slew in enumerate((1e-10, 3e-10)) for j, load in enumerate((1e-15, 5e-15))]
+    delay, slew, interpolated = probe.nominal_figures(rows, "case", "rise", 2.5e-10, 2e-15, interpolate=True)
+    t, u = 0.75, 0.25
+    assert interpolated
+    assert delay == pytest.approx(1e-12 * ((1 - t) * ((1 - u) * 1 + u * 5) + t * ((1 - u) * 2 + u * 9)), rel=1e-12)
+    with pytest.raises(probe.ProbeError, match="outside"):
+        probe.nominal_figures(rows, "case", "rise", 2.5e-10, 6e-15, interpolate=True)
 
 
 def test_held_out_plan_refuses_a_missing_moments_file_or_a_named_cell_without_moments(tmp_path):
@@ -826,3 +857,48 @@ def test_power_load_form_recovers_a_slew_term_that_grows_with_load():
     fit = fits.QUADRATURE_POWER_LOAD.fit(data)
     assert fit.fitted == pytest.approx(values, rel=1e-4)
     assert fits.QUADRATURE_POWER.fit(data).fitted != pytest.approx(values, rel=0.02)
+
+
+# Forms on the standardised joint figures
+
+def joint_rows(correlation, coskewness):
+    rows = []
+    for slew in (0.05e-9, 0.3e-9, 2e-9):
+        for load in (1e-15, 8e-15):
+            x, y = math.log(slew / 1e-9), math.log(load / 1e-15)
+            rows.append({"input_slew": slew, "load": load, "correlation_delay_slew": correlation(x, y),
+                         "coskewness_delay_delay_slew": coskewness(x, y), "coskewness_delay_slew_slew": -coskewness(x, y),
+                         "error_correlation_delay_slew": 0.01, "error_coskewness_delay_delay_slew": 0.1,
+                         "error_coskewness_delay_slew_slew": 0.1})
+    return rows
+
+
+def test_joint_forms_probe_follows_a_plane_and_misses_a_bend_that_a_plane_cannot_take():
+    probe = load_probe("joint_forms")
+    rows = joint_rows(lambda x, y: math.tanh(0.5 + 0.1 * x - 0.05 * y), lambda x, y: 0.2 + 0.3 * x + 0.2 * y)
+    for figure in probe.FIGURES:
+        assert probe.statistic(rows, figure, probe.TERMS["plane"]) < 1e-12
+
+    # The constant form by hand: the squared spread about the mean over the errors, over five degrees of freedom
+    values = np.array([row["coskewness_delay_delay_slew"] for row in rows])
+    expected = float(np.sum(((values - values.mean()) / 0.1) ** 2)) / 5
+    assert probe.statistic(rows, "coskewness_delay_delay_slew", probe.TERMS["constant"]) == pytest.approx(expected, rel=1e-12)
+    assert expected > 10
+
+    # A correlation that turns sign along slew, as inv_8's does at 0.9 V, misses the plane by far
+    bent = joint_rows(lambda x, y: 0.9 if x < 0 else -0.6, lambda x, y: 0.2)
+    assert probe.statistic(bent, "correlation_delay_slew", probe.TERMS["plane"]) > 100
+
+
+def test_joint_forms_probe_refuses_a_zero_error_and_a_file_without_the_figures(tmp_path):
+    probe = load_probe("joint_forms")
+    rows = joint_rows(lambda x, y: 0.5, lambda x, y: 0.2)
+    rows[2]["error_coskewness_delay_slew_slew"] = 0.0
+    with pytest.raises(probe.ProbeError, match="errors positive"):
+        probe.statistic(rows, "coskewness_delay_slew_slew", probe.TERMS["plane"])
+    with pytest.raises(probe.ProbeError, match="no moments file"):
+        probe.datasets(tmp_path)
+    earlier = Path(__file__).parent / "cases" / "moments" / "heskew__earlier.csv"
+    (tmp_path / "heskew__tt_025C_0v90.csv").write_text(earlier.read_text())
+    with pytest.raises(probe.ProbeError, match="lacks"):
+        probe.datasets(tmp_path)

@@ -6,6 +6,7 @@ import pytest
 from scipy import stats
 
 from heskew import moments
+from heskew.statistics import point_moments
 
 ROOT = Path(__file__).resolve().parent.parent
 SAMPLES = ROOT / "tests" / "cases" / "montecarlo" / "inv_8_A-Y_tt_025C_0v90_samples.csv"
@@ -45,3 +46,52 @@ def test_the_other_edge_does_not_match(committed, samples):
     assert abs(rise["mean_delay"] / samples["delay_fall"].mean() - 1) > 0.1
     assert abs(rise["sigma_delay"] / stats.tstd(samples["delay_fall"]) - 1) > 0.01
     assert rise["sigma_delay"] != pytest.approx(2 * stats.tstd(samples["delay_rise"]), rel=0.1)
+
+
+# Standardised joint figures
+
+def independent_figures(delays, slews):
+    """Correlation and co-skewness by scipy and numpy, apart from heskew's own route."""
+    delay_sigma, slew_sigma = stats.tstd(delays), stats.tstd(slews)
+    delay_deviations, slew_deviations = delays - np.mean(delays), slews - np.mean(slews)
+    return {"correlation_delay_slew": stats.pearsonr(delays, slews)[0],
+            "coskewness_delay_delay_slew": np.mean(delay_deviations ** 2 * slew_deviations) / delay_sigma ** 2 / slew_sigma,
+            "coskewness_delay_slew_slew": np.mean(delay_deviations * slew_deviations ** 2) / delay_sigma / slew_sigma ** 2}
+
+
+def fresh_row(committed, samples, edge):
+    old = moments.rows_of(committed[committed["edge"] == edge])[0]
+    point = point_moments(samples[f"delay_{edge}"], samples[f"slew_{edge}"], old["nominal_delay"], old["nominal_slew"])
+    return old, point, moments.raw_row("inv_8", "A-Y", edge, 6, 3, old["input_slew"], old["load"], point, old["run"])
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_standardised_figures_agree_with_scipy_to_nine_digits(committed, samples, edge):
+    _, point, row = fresh_row(committed, samples, edge)
+    delays, slews = samples[f"delay_{edge}"].to_numpy(), samples[f"slew_{edge}"].to_numpy()
+    expected = independent_figures(delays, slews)
+    figures = {"correlation_delay_slew": point.standardised.correlation,
+               "coskewness_delay_delay_slew": point.standardised.delay_delay_slew,
+               "coskewness_delay_slew_slew": point.standardised.delay_slew_slew}
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, rel=1e-9)
+        assert row[name] == moments.rounded(value)
+
+    # A factor of two or delay and slew swapped would show
+    swapped = independent_figures(slews, delays)
+    for name, value in expected.items():
+        assert row[name] != pytest.approx(2 * value, rel=1e-9)
+    assert row["coskewness_delay_delay_slew"] != pytest.approx(swapped["coskewness_delay_delay_slew"], rel=1e-9)
+    assert row["coskewness_delay_slew_slew"] != pytest.approx(swapped["coskewness_delay_slew_slew"], rel=1e-9)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_committed_columns_reproduce_with_the_standardised_figures_added(committed, samples, edge):
+    old, _, row = fresh_row(committed, samples, edge)
+    held = [name for name in moments.RAW if name in old]
+    assert set(moments.RAW) - set(held) <= set(moments.STANDARDISED) and "sigma_delay" in held
+    assert {name: row[name] for name in held} == {name: old[name] for name in held}
+    for name in moments.STANDARDISED:
+        assert np.isfinite(row[name])
+    for name in moments.STANDARDISED[3:]:
+        assert row[name] > 0

@@ -254,11 +254,18 @@ from test_tables import LOADS, SLEWS, raw_rows  # noqa: E402
 HELD_CORNER = "tt_025C_1v80"
 
 
-def test_the_early_cells_keep_two_held_out_points_and_the_others_get_one():
-    assert montecarlo.held_out_points("sky130_fd_sc_hd__inv_8") == 2
-    assert montecarlo.held_out_points("sky130_fd_sc_hd__nand3_2") == 2
-    assert montecarlo.held_out_points("sky130_fd_sc_hd__a21oi_1") == 1
-    assert montecarlo.held_out_points("sky130_fd_sc_hd__fa_1") == 1
+def test_the_early_cells_keep_their_slew_points_and_every_cell_gets_the_load_point():
+    assert montecarlo.held_out_labels("sky130_fd_sc_hd__inv_8") == ["1", "2", "load"]
+    assert montecarlo.held_out_labels("sky130_fd_sc_hd__nand3_2") == ["1", "2", "load"]
+    assert montecarlo.held_out_labels("sky130_fd_sc_hd__a21oi_1") == ["1", "load"]
+    assert montecarlo.held_out_labels("sky130_fd_sc_hd__fa_1") == ["load"]
+    assert montecarlo.held_out_labels("sky130_fd_sc_hd__buf_1") == ["load"]
+
+
+def test_monte_carlo_decks_of_fa_1_take_fourteen_samples_under_the_transistor_cap():
+    engine = SimpleNamespace(transistor_cap=400, kit=SimpleNamespace(transistors=lambda cell: {"fa_1": 28, "inv_8": 16}[cell]))
+    assert montecarlo.block_size(engine, "fa_1") == 14 and 14 * 28 <= 400 < 15 * 28
+    assert montecarlo.block_size(engine, "inv_8") == montecarlo.BLOCK
 
 
 def committed_point(folder, rank, slew, load):
@@ -281,12 +288,92 @@ def test_a_committed_held_out_run_stands_where_the_rule_would_now_put_another(tm
         raise RuntimeError("a held-out run started")
 
     monkeypatch.setattr(montecarlo, "run_points", run_points)
-    monkeypatch.setattr(montecarlo, "held_out_points", lambda cell: 1)
+    monkeypatch.setattr(montecarlo, "held_out_labels", lambda cell: ["1"])
     montecarlo.run_held_out(engine, tmp_path, tmp_path, "sky130_fd_sc_hd__inv_8", (SLEWS, LOADS), result, rows, "trial")
     assert not calls
 
     # A rank without a committed run is run, at the rule's point
-    monkeypatch.setattr(montecarlo, "held_out_points", lambda cell: 2)
+    monkeypatch.setattr(montecarlo, "held_out_labels", lambda cell: ["1", "2"])
     with pytest.raises(RuntimeError, match="held-out run started"):
         montecarlo.run_held_out(engine, tmp_path, tmp_path, "sky130_fd_sc_hd__inv_8", (SLEWS, LOADS), result, rows, "trial")
     assert len(calls) == 1 and calls[0][3][0] not in ((SLEWS[0], LOADS[0]),)
+
+
+# Raw rows again from saved samples
+
+REDERIVE_CORNER = "tt_025C_0v90"
+REDERIVE_GRID = ([0.1e-9, 1e-9], [1e-15, 10e-15])
+
+
+def saved_state(build):
+    """Twenty samples at two points of inv_8's first state, saved as a run saves them, and their committed rows without the
+    standardised figures."""
+    generator = np.random.default_rng(30)
+    points, outcomes = {}, []
+    for slew, load in zip(*REDERIVE_GRID):
+        delays = {edge: list(50e-12 + 5e-12 * generator.gamma(3.0, size=20)) for edge in ("rise", "fall")}
+        slews = {edge: list(0.4 * np.array(delays[edge]) + 1e-12 * generator.gamma(4.0, size=20))
+                 for edge in ("rise", "fall")}
+        points[STATE.key, slew, load] = montecarlo.PointSamples(STATE, slew, load, record(60e-12, 30e-12), delays, slews)
+        block_list = montecarlo.blocks(INV, REDERIVE_CORNER, STATE, slew, load, 5e-9, 20)
+        outcomes += [montecarlo.BlockOutcome(block) for block in block_list]
+    montecarlo.save_samples(montecarlo.samples_path(build, REDERIVE_CORNER, INV, STATE.key), points, outcomes)
+    rows, failures = montecarlo.point_rows(INV, REDERIVE_GRID, points, "2026-12-20-b")
+    assert not failures
+    written = moments.rows_of(moments.read(moments.write(build / "m.csv", REDERIVE_CORNER, rows)))
+    return [{name: value for name, value in row.items() if name not in moments.STANDARDISED} for row in written]
+
+
+def test_rederived_state_reproduces_the_committed_rows_and_adds_the_standardised_figures(tmp_path):
+    committed = saved_state(tmp_path)
+    found = montecarlo.rederive_state(tmp_path, REDERIVE_CORNER, INV, STATE.key, REDERIVE_GRID, committed)
+    assert len(found) == len(committed) == 4
+    by_point = {(row["edge"], row["slew_index"], row["load_index"]): row for row in found}
+    for old in committed:
+        new = by_point[old["edge"], old["slew_index"], old["load_index"]]
+        assert {name: new[name] for name in old} == old and new["run"] == "2026-12-20-b"
+        assert all(math.isfinite(new[name]) for name in moments.STANDARDISED)
+
+    # Rows that already hold the standardised figures reproduce too
+    assert montecarlo.rederive_state(tmp_path, REDERIVE_CORNER, INV, STATE.key, REDERIVE_GRID, found) == found
+
+
+def test_rederived_state_refuses_an_altered_figure_and_missing_samples(tmp_path):
+    committed = saved_state(tmp_path)
+    altered = [dict(row) for row in committed]
+    altered[1]["third_delay_slew_slew"] = moments.rounded(altered[1]["third_delay_slew_slew"] * (1 + 1e-6))
+    with pytest.raises(MonteCarloError, match=f"inv_8 {STATE.key} at {REDERIVE_CORNER}, .* fF, {altered[1]['edge']}: "
+                                              "third_delay_slew_slew"):
+        montecarlo.rederive_state(tmp_path, REDERIVE_CORNER, INV, STATE.key, REDERIVE_GRID, altered)
+
+    with pytest.raises(MonteCarloError, match=f"inv_8 {STATE.key} at tt_025C_1v80: saved samples unreadable"):
+        montecarlo.rederive_state(tmp_path, "tt_025C_1v80", INV, STATE.key, REDERIVE_GRID, committed)
+
+
+def test_the_load_point_runs_at_the_rule_point_and_a_committed_one_stands(tmp_path, monkeypatch):
+    committed_point(tmp_path, 1, SLEWS[0], LOADS[0])
+    rows = moments.rows_of(moments.read(moments.write(tmp_path / "m.csv", HELD_CORNER, raw_rows())))
+    engine = SimpleNamespace(corner=SimpleNamespace(name=HELD_CORNER), core_seconds=0.0)
+    result = SimpleNamespace(tables={"A-Y": None})
+    calls = []
+
+    def run_points(*arguments, **options):
+        calls.append(arguments)
+        raise RuntimeError("a held-out run started")
+
+    monkeypatch.setattr(montecarlo, "run_points", run_points)
+    monkeypatch.setattr(montecarlo, "held_out_labels", lambda cell: ["1", "load"])
+    with pytest.raises(RuntimeError, match="held-out run started"):
+        montecarlo.run_held_out(engine, tmp_path, tmp_path, "sky130_fd_sc_hd__inv_8", (SLEWS, LOADS), result, rows, "trial")
+    assert calls[0][3] == [montecarlo.load_point((SLEWS, LOADS))]
+
+    existing = moments.read_table(tmp_path / "held_out.csv", montecarlo.HELD_OUT_GENERATOR, montecarlo.HELD_OUT_COLUMNS,
+                                  montecarlo.HELD_OUT_NUMBERS)
+    committed_point(tmp_path, "load", 1e-9, 2e-15)
+    added = moments.read_table(tmp_path / "held_out.csv", montecarlo.HELD_OUT_GENERATOR, montecarlo.HELD_OUT_COLUMNS,
+                               montecarlo.HELD_OUT_NUMBERS)
+    moments.write_table(tmp_path / "held_out.csv", montecarlo.HELD_OUT_GENERATOR, montecarlo.HELD_OUT_COLUMNS,
+                        existing + added, ("corner", "cell", "state", "point", "edge"))
+    calls.clear()
+    montecarlo.run_held_out(engine, tmp_path, tmp_path, "sky130_fd_sc_hd__inv_8", (SLEWS, LOADS), result, rows, "trial")
+    assert not calls

@@ -42,6 +42,7 @@ def test_gate_rows_fail(tmp_path, capsys, row, gate):
     "heskew-arc:nand3_2/tt_025C_0v90/A-Y-B1C1  delay 7.1% over ngspice between points",
     "heskew-fit:inv_8/tt_025C_0v90/A-Y  fall slew sigma past its residual limit",
     "heskew-fit:inv_8/tt_025C_1v80/*  held-out sigma past its bound",
+    "heskew-slew:inv_8/tt_025C_1v80  load point slew sigma past its bound",
     "heskew:references  not a check of signoff",
     "heskew-gateway:path-opensta  not one of our gates",
     "heskew-dense:references  not a check of signoff",
@@ -62,6 +63,7 @@ def test_missing_list_fails(tmp_path):
     "heskew-build  no check named",
     "heskew:reference/tt_025C_1v80  median over",
     "heskew-arc:inv_8/tt_025C_1v80/*  every arc",
+    "heskew-slew:inv_8/tt_025C_1v80/A-Y  an arc where the row names a cell and corner",
 ])
 def test_garbled_rows_fail(tmp_path, row):
     path = copy_with(tmp_path, row)

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 from scipy import stats
 
-from heskew.statistics import StatisticsError, point_moments
+from heskew.statistics import StatisticsError, figure_moments, joint_moments, point_moments
 
 DELAYS = [1.0, 2.0, 3.0, 4.0, 10.0]
 SLEWS = [2.0, 1.0, 4.0, 3.0, 5.0]
@@ -34,6 +34,14 @@ def test_five_values_by_hand():
     assert found.covariance == pytest.approx(18 / 4, rel=1e-14)
     assert found.delay_delay_slew == pytest.approx(56 / 5, rel=1e-14)
     assert found.delay_slew_slew == pytest.approx(12 / 5, rel=1e-14)
+
+
+def test_standardised_figures_of_five_values_by_hand():
+    found = point_moments(DELAYS, SLEWS, 5.0, 3.5, resamples=50, seed=3).standardised
+    delay_sigma, slew_sigma = math.sqrt(50 / 4), math.sqrt(10 / 4)
+    assert found.correlation == pytest.approx((18 / 4) / (delay_sigma * slew_sigma), rel=1e-14)
+    assert found.delay_delay_slew == pytest.approx((56 / 5) / (delay_sigma ** 2 * slew_sigma), rel=1e-14)
+    assert found.delay_slew_slew == pytest.approx((12 / 5) / (delay_sigma * slew_sigma ** 2), rel=1e-14)
 
 
 def test_mean_shift_is_nominal_minus_mean_in_both_directions():
@@ -97,7 +105,55 @@ def test_fixed_seed_reproduces_exactly_and_another_seed_does_not():
     assert other.delay.skewness == first.delay.skewness
 
 
+def test_standardised_errors_come_from_the_picks_that_delay_and_slew_share():
+    delays, slews = gamma_samples(8)
+    found = point_moments(delays, slews, 27e-12, 45e-12, resamples=200, seed=11).standardised
+    errors = (found.correlation_error, found.delay_delay_slew_error, found.delay_slew_slew_error)
+    assert all(math.isfinite(error) and error > 0 for error in errors)
+
+    # Replicates one by one from the same draw
+    picks = np.random.default_rng(11).integers(0, len(delays), size=(200, len(delays)))
+    correlations, coskewness = [], []
+    for pick in picks:
+        delay, slew = delays[pick], slews[pick]
+        correlations.append(stats.pearsonr(delay, slew)[0])
+        delay_deviations, slew_deviations = delay - delay.mean(), slew - slew.mean()
+        coskewness.append(np.mean(delay_deviations ** 2 * slew_deviations) / (stats.tstd(delay) ** 2 * stats.tstd(slew)))
+    assert found.correlation_error == pytest.approx(np.std(correlations, ddof=1), rel=1e-9)
+    assert found.delay_delay_slew_error == pytest.approx(np.std(coskewness, ddof=1), rel=1e-9)
+
+    other = point_moments(delays, slews, 27e-12, 45e-12, resamples=200, seed=12).standardised
+    assert other.correlation_error != pytest.approx(found.correlation_error, rel=1e-6)
+
+
+def test_earlier_figures_stay_bit_identical():
+    # The path before the standardised figures, step by step
+    delays, slews = gamma_samples(9)
+    picks = np.random.default_rng(5).integers(0, len(delays), size=(300, len(delays)))
+    delay_deviations, slew_deviations = delays - delays.mean(), slews - slews.mean()
+    found = point_moments(delays, slews, 27e-12, 45e-12, resamples=300, seed=5)
+    assert found.delay == figure_moments(delays, 27e-12, picks, "delays")
+    assert found.slew == figure_moments(slews, 45e-12, picks, "slews")
+    assert found.covariance == float(np.sum(delay_deviations * slew_deviations) / (len(delays) - 1))
+    assert found.delay_delay_slew == float(np.mean(delay_deviations * delay_deviations * slew_deviations))
+    assert found.delay_slew_slew == float(np.mean(delay_deviations * slew_deviations * slew_deviations))
+
+
 # Bad inputs
+
+def test_point_without_slew_spread_has_no_standardised_figures():
+    with pytest.raises(StatisticsError):
+        point_moments(DELAYS, [3.0] * 5, 5.0, 3.0, resamples=50, seed=3)
+    with pytest.raises(StatisticsError, match="no slew spread"):
+        joint_moments(np.array(DELAYS), np.array([3.0] * 5), "flat slews")
+    with pytest.raises(StatisticsError, match="no delay spread"):
+        joint_moments(np.array([2.0] * 5), np.array(SLEWS), "flat delays")
+
+
+def test_garbled_slew_sample_raises():
+    with pytest.raises(StatisticsError, match="not a list of numbers"):
+        point_moments(DELAYS, [2.0, 1.0, "4.0.1", 3.0, 5.0], 5.0, 3.5, resamples=50, seed=3)
+
 
 @pytest.mark.parametrize("delays, slews", [
     ([1.0, np.nan, 3.0, 4.0], [1.0, 2.0, 3.0, 4.0]),

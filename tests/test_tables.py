@@ -1,12 +1,13 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pandas as pd
 import pytest
 
-from heskew import fits, moments, montecarlo, tables
+from heskew import fits, moments, montecarlo, statistics, tables
 from heskew.moments import MomentsError
-from heskew.statistics import Moments, PointMoments
+from heskew.statistics import Moments, PointMoments, Standardised
 from heskew.tables import TableError
 
 SLEWS = [0.02e-9, 0.06e-9, 0.18e-9, 0.55e-9, 1.65e-9, 5e-9, 15e-9]
@@ -31,7 +32,16 @@ def point(slew, load, edge):
     for nominal, scale in ((nominal_delay, abs(nominal_delay) + nominal_slew), (nominal_slew, nominal_slew)):
         shift = relative * scale
         figures.append(Moments(nominal, nominal - shift, sigma, skewness, shift, 0.05 * sigma, 0.05 * sigma, 0.15))
-    return PointMoments(figures[0], figures[1], 0.5 * sigma ** 2, 1e-36, 2e-36, 200)
+    joint = Standardised(0.9 - 0.01 * x_of(slew), 0.2, 0.1 + 0.01 * y_of(load), 0.01, 0.1, 0.1)
+    return PointMoments(figures[0], figures[1], 0.5 * sigma ** 2, 1e-36, 2e-36, 200, joint)
+
+
+def x_of(slew):
+    return math.log(slew / 1e-9)
+
+
+def y_of(load):
+    return math.log(load / 1e-15)
 
 
 def raw_rows(state="A-Y", run="trial"):
@@ -77,6 +87,48 @@ def test_moments_file_refuses_a_missing_header_line_and_garbled_columns(tmp_path
         moments.read(tmp_path / "absent.csv")
 
 
+EARLIER = Path(__file__).resolve().parent / "cases" / "moments" / "heskew__earlier.csv"
+
+
+def test_moments_file_keeps_the_standardised_figures_after_the_joint_moments_and_the_errors():
+    assert moments.RAW.index("correlation_delay_slew") == moments.RAW.index("third_delay_slew_slew") + 1
+    assert moments.RAW.index("error_correlation_delay_slew") == moments.RAW.index("error_skewness_slew") + 1
+    assert moments.RAW[-1] == "run" and set(moments.STANDARDISED) <= set(moments.RAW)
+
+
+def test_moments_file_writes_and_reads_back_the_standardised_figures(tmp_path):
+    generator = np.random.default_rng(1)
+    delays = 20e-12 + 2e-12 * generator.gamma(3.0, size=50)
+    slews = 40e-12 + 0.5 * delays + 1e-12 * generator.gamma(6.0, size=50)
+    point = statistics.point_moments(delays, slews, 27e-12, 55e-12, resamples=100)
+    row = moments.raw_row("inv_8", "A-Y", "rise", 0, 0, SLEWS[0], LOADS[0], point, "trial")
+    assert row["correlation_delay_slew"] == moments.rounded(point.standardised.correlation)
+    assert row["error_coskewness_delay_slew_slew"] == moments.rounded(point.standardised.delay_slew_slew_error)
+    (back,) = moments.rows_of(moments.read(moments.write(tmp_path / "m.csv", "tt_025C_0v90", [row])))
+    assert {name: back[name] for name in moments.STANDARDISED} == {name: row[name] for name in moments.STANDARDISED}
+
+
+def test_moments_file_of_the_earlier_layout_reads_with_the_standardised_figures_absent(tmp_path):
+    frame = moments.read(EARLIER)
+    plain = pd.read_csv(EARLIER, comment="#")
+    assert tuple(frame.columns) == moments.COLUMNS and len(frame) == len(plain) == 2
+    assert frame[list(moments.STANDARDISED)].isna().all().all()
+    pd.testing.assert_frame_equal(frame[list(plain.columns)], plain)
+    rows = moments.rows_of(frame)
+    assert all(not set(moments.STANDARDISED) & set(row) and row["sigma_delay"] > 0 for row in rows)
+
+    # Written back, the rows keep their figures and leave the new columns blank
+    again = moments.read(moments.write(tmp_path / "m.csv", "tt_025C_0v90", rows))
+    pd.testing.assert_frame_equal(again.sort_values("edge", ignore_index=True), frame.sort_values("edge", ignore_index=True))
+
+    # Part of the new columns is a garbled file, not the earlier layout
+    lines = EARLIER.read_text().splitlines()
+    lines = lines[:1] + [lines[1] + ",correlation_delay_slew"] + [line + ",0.5" for line in lines[2:]]
+    (tmp_path / "part.csv").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MomentsError):
+        moments.read(tmp_path / "part.csv")
+
+
 def test_moments_file_refuses_two_rows_for_one_point(tmp_path):
     rows = raw_rows()
     with pytest.raises(MomentsError):
@@ -100,17 +152,97 @@ def test_fits_of_exact_surfaces_pass_and_give_the_mean_as_nominal_less_shift():
     assert row["fitted_mean_delay"] == pytest.approx(nominal_delay - shift, rel=1e-9)
 
 
-def test_a_slew_fit_past_its_limit_leaves_out_the_fitted_slew_figures_only():
+def test_a_delay_fit_past_its_limit_leaves_out_the_delay_figures_and_the_slew_figures_stay():
     rows = raw_rows()
     for row in rows:
         if row["edge"] == "rise" and row["slew_index"] == 3:
-            row["sigma_slew"] *= 1.6
+            row["sigma_delay"] *= 1.6
     state_fits = tables.fit_state("inv_8", "A-Y", rows, forms={key: ("quadrature" if key[1] == "sigma" else "plane")
                                                                for key in tables.FORMS})
-    assert not state_fits["rise", "slew", "sigma"].check.passed
+    assert not state_fits["rise", "delay", "sigma"].check.passed
     grid_rows = tables.grid_rows("inv_8", "A-Y", (SLEWS, LOADS), Nominal(), rows, state_fits)
-    assert all("fitted_sigma_slew" not in row and "fitted_mean_slew" not in row for row in grid_rows)
-    assert all("fitted_sigma_delay" in row and "table_slew" in row for row in grid_rows)
+    assert all("fitted_sigma_delay" not in row and "fitted_mean_delay" not in row for row in grid_rows)
+    assert all("fitted_sigma_slew" in row and "fitted_correlation_delay_slew" in row for row in grid_rows)
+
+
+def test_slew_figures_stand_raw_at_the_monte_carlo_points_even_with_a_spike_along_slew():
+    rows = raw_rows()
+    spiked = next(row for row in rows if row["edge"] == "fall" and row["slew_index"] == 3 and row["load_index"] == 1)
+    spiked["sigma_slew"] *= 1.6
+    state_fits = tables.fit_state("inv_8", "A-Y", rows, forms={key: ("quadrature" if key[1] == "sigma" else "plane")
+                                                               for key in tables.FORMS})
+    grid_rows = tables.grid_rows("inv_8", "A-Y", (SLEWS, LOADS), Nominal(), rows, state_fits)
+    row = next(row for row in grid_rows if row["edge"] == "fall" and row["slew_index"] == 3 and row["load_index"] == 1)
+    table_slew = truth(SLEWS[3], LOADS[1], "fall")[1]
+    assert row["fitted_sigma_slew"] == pytest.approx(spiked["sigma_slew"] / spiked["nominal_slew"] * table_slew, rel=1e-12)
+    assert row["fitted_mean_slew"] == pytest.approx(table_slew - spiked["mean_shift_slew"] / spiked["nominal_slew"] * table_slew)
+    assert row["fitted_correlation_delay_slew"] == spiked["correlation_delay_slew"]
+
+
+# Load model: a table whose corners all differ, read between indices in both axes and in the last interval
+
+MODEL_SLEWS = [0.1e-9, 0.4e-9, 1.0e-9]
+MODEL_LOADS = [1e-15, 4e-15, 32e-15]
+
+
+def model_rows():
+    rows = []
+    for i, slew in enumerate(MODEL_SLEWS):
+        for j, load in enumerate(MODEL_LOADS):
+            rows.append({"cell": "inv_8", "state": "A-Y", "edge": "rise", "input_slew": slew, "load": load,
+                         "nominal_slew": 10e-12 * (1 + i + 3 * j), "sigma_slew": 1e-12 * (1 + 2 * i + 7 * j + i * j),
+                         "mean_shift_slew": 0.1e-12 * (1 + i - j), "skewness_slew": 0.1 * (1 + i + 5 * j + 2 * i * j),
+                         "correlation_delay_slew": 0.5 + 0.1 * i - 0.05 * j, "coskewness_delay_delay_slew": 0.01 * (i + 2 * j),
+                         "coskewness_delay_slew_slew": -0.02 * (2 * i + j)})
+    return rows
+
+
+def test_load_model_is_linear_in_ln_load_between_the_loads_around_it_in_the_last_interval():
+    rows = model_rows()
+    load = math.sqrt(MODEL_LOADS[1] * MODEL_LOADS[2]) * 1.5
+    share = math.log(load / MODEL_LOADS[1]) / math.log(MODEL_LOADS[2] / MODEL_LOADS[1])
+    low, high = (next(row for row in rows if row["input_slew"] == MODEL_SLEWS[2] and row["load"] == MODEL_LOADS[j])
+                 for j in (1, 2))
+    found = tables.load_model(rows, "rise", MODEL_SLEWS[2], load)
+    expected = (1 - share) * low["sigma_slew"] / low["nominal_slew"] + share * high["sigma_slew"] / high["nominal_slew"]
+    assert found["sigma_slew"] == pytest.approx(expected, rel=1e-12)
+    assert found["skewness_slew"] == pytest.approx((1 - share) * low["skewness_slew"] + share * high["skewness_slew"])
+    assert found["sigma_slew"] != pytest.approx((1 - share) * low["sigma_slew"] + share * high["sigma_slew"], rel=1e-3)
+
+
+def test_slew_model_is_linear_in_slew_off_the_grid_in_both_axes_and_matches_a_hand_calculation():
+    rows = model_rows()
+    slew, load = 0.85e-9, 20e-15
+    t = (slew - 0.4e-9) / (1.0e-9 - 0.4e-9)
+    u = math.log(20 / 4) / math.log(32 / 4)
+
+    def share(i, j):
+        row = next(row for row in rows if row["input_slew"] == MODEL_SLEWS[i] and row["load"] == MODEL_LOADS[j])
+        return row["sigma_slew"] / row["nominal_slew"]
+
+    expected = (1 - t) * ((1 - u) * share(1, 1) + u * share(1, 2)) + t * ((1 - u) * share(2, 1) + u * share(2, 2))
+    assert tables.slew_model(rows, "rise", slew, load)["sigma_slew"] == pytest.approx(expected, rel=1e-12)
+
+    # Swapping the slew axis would take the other interval, so the figures must differ
+    assert tables.slew_model(rows, "rise", 0.25e-9, load)["sigma_slew"] != pytest.approx(expected, rel=1e-3)
+
+
+def test_load_and_slew_models_refuse_points_outside_the_span_and_rows_that_lack_a_figure():
+    rows = model_rows()
+    with pytest.raises(TableError, match="outside"):
+        tables.load_model(rows, "rise", MODEL_SLEWS[0], 40e-15)
+    with pytest.raises(TableError, match="outside"):
+        tables.slew_model(rows, "rise", 1.2e-9, 4e-15)
+    with pytest.raises(TableError, match="two"):
+        tables.load_model(rows, "fall", MODEL_SLEWS[0], 4e-15)
+    del rows[4]["correlation_delay_slew"]
+    with pytest.raises(TableError, match="correlation"):
+        tables.load_model(rows, "rise", MODEL_SLEWS[1], 5e-15)
+
+
+def test_slew_columns_refuse_a_grid_slew_that_is_not_a_monte_carlo_slew():
+    with pytest.raises(TableError, match="not a Monte Carlo slew"):
+        tables.slew_columns(model_rows(), "rise", 0.2e-9, 4e-15, 20e-12)
 
 
 def test_fits_file_round_trip_and_garbled_entries(tmp_path):
@@ -159,3 +291,23 @@ def test_form_study_chooses_as_choose_form_does_in_one_process_or_two():
     for (quantity, figure), datasets in tables.study_datasets(rows).items():
         assert alone[quantity, figure][0] == fits.choose_form(figure, datasets, tables.FAMILY).form.name
         assert [line[0] for line in alone[quantity, figure][1]] == [form.name for form in fits.FORMS[figure]]
+
+
+def test_listed_slew_reads_its_own_rows_and_refuses_one_without_a_corner(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("heskew-slew:inv_8/tt_025C_1v80  load point slew sigma +51.5%\nheskew-fit:inv_8/tt_025C_0v90/*  miss\n")
+    assert set(tables.listed_slew(path)) == {("inv_8", "tt_025C_1v80")}
+    path.write_text("heskew-slew:inv_8  load point missed\n")
+    with pytest.raises(TableError, match="heskew-slew:CELL/CORNER"):
+        tables.listed_slew(path)
+    with pytest.raises(TableError):
+        tables.listed_slew(tmp_path / "absent")
+
+
+def test_grid_rows_leave_out_the_slew_figures_of_a_listed_cell_and_keep_its_delay_figures():
+    rows = raw_rows()
+    state_fits = tables.fit_state("inv_8", "A-Y", rows, forms={key: ("quadrature" if key[1] == "sigma" else "plane")
+                                                               for key in tables.FORMS})
+    grid_rows = tables.grid_rows("inv_8", "A-Y", (SLEWS, LOADS), Nominal(), rows, state_fits, with_slew=False)
+    assert all("fitted_sigma_delay" in row for row in grid_rows)
+    assert not any(name.endswith("_slew") and name.startswith("fitted") for row in grid_rows for name in row)

@@ -51,6 +51,11 @@ class Comparison:
     held: dict  # row of held_out.csv, or the planned part of one
     planned: bool = False
     interpolated: bool = False
+    raw: list = None  # raw rows of the edge, whose slew figures are the truth of the load model
+
+    @property
+    def holds_slew(self):
+        return str(self.held["point"]) == montecarlo.LOAD_POINT
 
     @property
     def name(self):
@@ -71,7 +76,7 @@ def comparison_of(held, points, state_fits, planned=False, interpolated=False):
     return Comparison(held["corner"], held["cell"], held["state"], held["edge"],
                       *(np.array([row[name] for row in points], dtype=float)
                         for name in ("input_slew", "load", "nominal_delay", "nominal_slew")),
-                      truth, held, planned, interpolated)
+                      truth, held, planned, interpolated, list(points))
 
 
 def order(comparison):
@@ -131,29 +136,44 @@ def table_figures(row, name):
 
 
 def nominal_figures(rows, name, edge, slew, load, interpolate=False):
-    """Nominal delay and slew of the grid row at a point of one state, and whether we interpolated them."""
-    same_load = [row for row in rows if row["edge"] == edge and math.isclose(row["load"], load, rel_tol=1e-9)]
-    if not same_load:
-        raise ProbeError(f"{name}: the load {load!r} F is not on the grid")
-    at = [row for row in same_load if math.isclose(row["input_slew"], slew, rel_tol=1e-9)]
-    if at:
-        return (*table_figures(at[0], name), False)
+    """Nominal delay and slew of the grid rows at a point of one state, and whether we interpolated them. Between grid
+    indices we interpolate linearly in slew and in load, as a timing tool reads the table."""
+    mine = [row for row in rows if row["edge"] == edge]
+    slews = sorted({row["input_slew"] for row in mine})
+    loads = sorted({row["load"] for row in mine})
+    if not mine:
+        raise ProbeError(f"{name}: no grid rows")
+    low_slew, high_slew, slew_share = bracket(slews, slew, name, "slew")
+    low_load, high_load, load_share = bracket(loads, load, name, "load")
+    if (slew_share, load_share) != (0.0, 0.0) and not interpolate:
+        raise ProbeError(f"{name}: {slew!r} s, {load!r} F is not a grid point; interpolate=True (--interpolate) takes its "
+                         "nominal figures linearly between the grid rows around it")
+    corners = {}
+    for a in (low_slew, high_slew):
+        for b in (low_load, high_load):
+            at = [row for row in mine if row["input_slew"] == a and row["load"] == b]
+            if len(at) != 1:
+                raise ProbeError(f"{name}: the grid has {len(at)} rows at {a!r} s, {b!r} F")
+            corners[a, b] = table_figures(at[0], name)
+    figures = []
+    for k in range(2):
+        below = (1 - load_share) * corners[low_slew, low_load][k] + load_share * corners[low_slew, high_load][k]
+        above = (1 - load_share) * corners[high_slew, low_load][k] + load_share * corners[high_slew, high_load][k]
+        figures.append((1 - slew_share) * below + slew_share * above)
+    return figures[0], figures[1], (slew_share, load_share) != (0.0, 0.0)
 
-    below = [row for row in same_load if row["input_slew"] < slew]
-    above = [row for row in same_load if row["input_slew"] > slew]
+
+def bracket(index, value, name, what):
+    """The two index values around a value and its share of the way between them; an index value gives a share of 0."""
+    for entry in index:
+        if math.isclose(entry, value, rel_tol=1e-9):
+            return entry, entry, 0.0
+    below = [entry for entry in index if entry < value]
+    above = [entry for entry in index if entry > value]
     if not (below and above):
-        raise ProbeError(f"{name}: the slew {slew!r} s is outside the grid")
-    low = max(below, key=lambda row: row["input_slew"])
-    high = min(above, key=lambda row: row["input_slew"])
-    if not interpolate:
-        raise ProbeError(f"{name}: the slew {slew!r} s is not a grid slew, it lies between {low['input_slew']!r} and "
-                         f"{high['input_slew']!r} s; interpolate=True (--interpolate) takes its nominal figures linearly "
-                         "between them")
-
-    # Linear in slew, as a timing tool reads the table between its indices
-    share = (slew - low["input_slew"]) / (high["input_slew"] - low["input_slew"])
-    (low_delay, low_slew), (high_delay, high_slew) = table_figures(low, name), table_figures(high, name)
-    return low_delay + share * (high_delay - low_delay), low_slew + share * (high_slew - low_slew), True
+        raise ProbeError(f"{name}: the {what} {value!r} is outside the grid")
+    low, high = max(below), min(above)
+    return low, high, (value - low) / (high - low)
 
 
 def planned(folder, grids, cells=None, corners=None, interpolate=False, report=None):
@@ -172,9 +192,8 @@ def planned(folder, grids, cells=None, corners=None, interpolate=False, report=N
         present = {row["cell"] for row in raw}
         for cell in wanted:
             short, state = arcs.short_name(cell), montecarlo.held_out_state(cell).key
-            ranks = [rank for rank in range(1, montecarlo.held_out_points(cell) + 1)
-                     if (corner, short, state, str(rank)) not in committed]
-            if not ranks or (cells is None and short not in present):
+            labels = [label for label in montecarlo.held_out_labels(cell) if (corner, short, state, label) not in committed]
+            if not labels or (cells is None and short not in present):
                 continue
             if (corner, short) not in grids:
                 raise ProbeError(f"the grids have no grid of {short} at {corner}")
@@ -190,15 +209,18 @@ def planned(folder, grids, cells=None, corners=None, interpolate=False, report=N
             mine = [row for row in raw if row["cell"] == short and row["state"] == state]
             state_fits = tables.fit_state(short, state, mine)
             grid_rows = [row for row in every if row["cell"] == short and row["state"] == state]
-            for rank in ranks:
-                slew, load = montecarlo.held_out_point(grid, mine, state_fits, rank)
+            for label in labels:
+                if label == montecarlo.LOAD_POINT:
+                    slew, load = montecarlo.load_point(grid)
+                else:
+                    slew, load = montecarlo.held_out_point(grid, mine, state_fits, int(label))
                 for edge in montecarlo.EDGES:
-                    name = f"{short} {state} {corner} point {rank} {edge}"
+                    name = f"{short} {state} {corner} point {label} {edge}"
                     nominal_delay, nominal_slew, interpolated = nominal_figures(grid_rows, name, edge, slew, load,
                                                                                 interpolate)
                     # trial_fails writes the direct figures. The gate carries a skewness interval without judging it, so
                     # zeros stand in.
-                    held = dict(corner=corner, cell=short, state=state, point=str(rank), edge=edge, input_slew=slew,
+                    held = dict(corner=corner, cell=short, state=state, point=label, edge=edge, input_slew=slew,
                                 load=load, samples=float(DIRECT), nominal_delay=nominal_delay, nominal_slew=nominal_slew,
                                 skewness_low_delay=0.0, skewness_high_delay=0.0)
                     points = [row for row in mine if row["edge"] == edge]
@@ -229,11 +251,31 @@ def true_figures(comparison, slews, loads, nominal_delays, nominal_slews):
     return nominal_delays - shift, sigma, skewness
 
 
-def draw(generator, comparison, slews, loads, nominal_delays, nominal_slews, count):
+def draw(generator, comparison, slews, loads, nominal_delays, nominal_slews, count, slew_truth=None):
     mean, sigma, skewness = true_figures(comparison, slews, loads, nominal_delays, nominal_slews)
     delays = np.atleast_1d(mean)[:, None] + np.atleast_1d(sigma)[:, None] * standard(generator, skewness, count)
-    edges = np.atleast_1d(nominal_slews)[:, None] * np.exp(SLEW_SPREAD * generator.standard_normal(delays.shape))
+    if slew_truth is None:
+        edges = np.atleast_1d(nominal_slews)[:, None] * np.exp(SLEW_SPREAD * generator.standard_normal(delays.shape))
+        return delays, edges
+
+    # The load point holds the slew figures, so its slews follow their truth, drawn apart from the delays
+    slew_mean, slew_sigma, slew_skewness = (np.atleast_1d(np.asarray(value, dtype=float)) for value in slew_truth)
+    edges = slew_mean[:, None] + slew_sigma[:, None] * standard(generator, slew_skewness, count)
     return delays, edges
+
+
+def raw_slew_truth(rows):
+    """Mean, sigma and skewness of the slew at each raw row."""
+    return (np.array([row["nominal_slew"] - row["mean_shift_slew"] for row in rows]),
+            np.array([row["sigma_slew"] for row in rows]), np.array([row["skewness_slew"] for row in rows]))
+
+
+def point_slew_truth(comparison):
+    """Slew figures of the load model at the held point, on the committed raw rows, as shares of its nominal slew."""
+    held = comparison.held
+    shares = tables.slew_model(comparison.raw, comparison.edge, held["input_slew"], held["load"])
+    nominal = held["nominal_slew"]
+    return nominal * (1 - shares["mean_shift_slew"]), shares["sigma_slew"] * nominal, shares["skewness_slew"]
 
 
 # Names of comparisons whose refit our fitting refused, once a trial, gathered in the parent process
@@ -242,8 +284,9 @@ REFUSED = []
 
 def trial_fails(generator, comparison, samples, direct, refused=None):
     # Monte Carlo points
+    slew_truth = raw_slew_truth(comparison.raw) if comparison.holds_slew else None
     delays, edges = draw(generator, comparison, comparison.slews, comparison.loads, comparison.nominal_delays,
-                         comparison.nominal_slews, samples)
+                         comparison.nominal_slews, samples, slew_truth)
     points = [statistics.point_moments(*values, resamples=RESAMPLES)
               for values in zip(delays, edges, comparison.nominal_delays, comparison.nominal_slews)]
 
@@ -261,13 +304,27 @@ def trial_fails(generator, comparison, samples, direct, refused=None):
 
     # Direct samples
     held = comparison.held
-    delays, _ = draw(generator, comparison, held["input_slew"], held["load"], held["nominal_delay"], held["nominal_slew"],
-                     direct)
+    point_truth = [[value] for value in point_slew_truth(comparison)] if comparison.holds_slew else None
+    delays, edges = draw(generator, comparison, held["input_slew"], held["load"], held["nominal_delay"],
+                         held["nominal_slew"], direct, point_truth)
     mean, sigma, skewness = statistics.moments(delays[0], "direct delays")
 
     # The gate doesn't read the skewness interval, so we leave the committed one, or a planned zero, in the row.
     row = held | {"mean_delay": float(mean), "sigma_delay": float(sigma), "skewness_delay": float(skewness)}
-    return not accuracy.held_out(row, state_fits).passed
+    if not comparison.holds_slew:
+        return not accuracy.held_out(row, state_fits).passed
+
+    # The load model on the drawn Monte Carlo points
+    slew_mean, slew_sigma, _ = statistics.moments(edges[0], "direct slews")
+    row |= {"mean_slew": float(slew_mean), "sigma_slew": float(slew_sigma)}
+    drawn = [{"cell": comparison.cell, "state": comparison.state, "edge": comparison.edge, "input_slew": entry["input_slew"],
+              "load": entry["load"], "nominal_slew": entry["nominal_slew"], "sigma_slew": point.slew.sigma,
+              "skewness_slew": point.slew.skewness, "mean_shift_slew": point.slew.mean_shift,
+              "correlation_delay_slew": point.standardised.correlation,
+              "coskewness_delay_delay_slew": point.standardised.delay_delay_slew,
+              "coskewness_delay_slew_slew": point.standardised.delay_slew_slew}
+             for entry, point in zip(comparison.raw, points)]
+    return not accuracy.held_out(row, state_fits, drawn).passed
 
 
 def stream(seed, name):

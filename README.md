@@ -11,7 +11,7 @@ The first line installs the package. The second is the project's test command, w
 
 The full characterisation, `heskew characterize` (or `make characterize-full`), sizes and refines every grid of all eight cells. It took 16.9 minutes on eight cores from an empty cache, too long for CI, so its grids are committed in `lib/grids.toml` and its Liberty files in `lib/`. Every later run simulates exactly those grids, and the decks of the sample are the very decks of the full run, so `make check` writes the committed files again byte for byte.
 
-Monte Carlo tables come from 200 mismatch samples at every grid slew and three loads of each arc state, on the kit's `tt_mm` section, with each sample's deck seeded by a fixed function of cell, corner, point and sample. `heskew montecarlo` writes the moments of every point, fits of sigma, skewness and mean-shift over slew and load, and 4,000-sample held-out points, into `moments/`, and resumes from the states that folder holds. The arc states that have them are those that `make montecarlo` counts, and the others stand on `signoff/pending`. Every timing group whose state has fitted figures carries the LVF groups `ocv_mean_shift`, `ocv_std_dev` and `ocv_skewness` of its delay tables, and of its transition tables where the slew figures are fitted too. Liberty's mean-shift is the mean less the nominal, while the moments file keeps the lead document's nominal less the mean. `doc/method.rst` gives the method and its figures.
+Monte Carlo tables come from 200 mismatch samples at every grid slew and three loads of each arc state, on the kit's `tt_mm` section, with each sample's deck seeded by a fixed function of cell, corner, point and sample. `heskew montecarlo` writes the moments of every point, fits of delay sigma, skewness and mean-shift over slew and load, and 4,000-sample held-out points, into `moments/`, and resumes from the states that folder holds. The output-slew figures, the correlation of delay and slew and the co-skewness figures are not fitted along slew. They stand raw at every grid slew, which is a Monte Carlo slew, with a load model between the three Monte Carlo loads, and a held-out point between loads holds them. The arc states that have tables are those that `make montecarlo` counts, and the others stand on `signoff/pending`. Every timing group whose state has fitted delay figures carries the LVF groups `ocv_mean_shift`, `ocv_std_dev` and `ocv_skewness` of its delay tables, and every timing group with tables carries those of its transition tables. Liberty's mean-shift is the mean less the nominal, while the moments file keeps the lead document's nominal less the mean. `doc/method.rst` gives the method and its figures.
 
 Every deck drives its input with one driver waveform, `decks/driver.toml`, scaled so that its 20 to 80% time is the table slew, and `signoff/heskew.toml` gives signoff the same points. Pin capacitance is the input charge up to the output's 50% crossing over the input's travel by then, at the middle of the grid. `doc/method.rst` gives the studies behind both.
 
@@ -35,13 +35,15 @@ The sign-off command `signoff run signoff/heskew.toml` ends with one verdict lin
 | `heskew characterize [--cells ...] [--corners ...]` | nominal delay, slew and pin capacitance with sizing and refinement, then the Liberty files and `build/grids.toml` |
 | `heskew characterize --grids lib/grids.toml [--sample decks/sample.toml]` | the same on the committed grids, for every arc state or for the sample, with the other states read from `lib/` (`--committed`) |
 | `heskew liberty [--committed lib]` | the Liberty files again from `build/nominal/`, or from the nominal tables of the committed files, with the LVF groups of `moments/` |
-| `heskew montecarlo --run NAME [--cells ...] [--corners ...]` (`make montecarlo-full RUN=NAME`) | Monte Carlo samples of every arc state that `moments/` lacks, then the moments, fits and held-out files there |
+| `heskew montecarlo --run NAME [--cells ...] [--corners ...] [--held-out-only]` (`make montecarlo-full RUN=NAME`) | Monte Carlo samples of every arc state that `moments/` lacks, then the moments, fits and held-out files there; with `--held-out-only` the held-out runs of finished states alone |
+| `heskew montecarlo-rederive [--corners ...]` | every committed state's raw rows again from its samples, running its decks again where `build/` lacks them, each committed figure required to come back the same |
 | `heskew montecarlo-check` (`make montecarlo`) | every arc state with finished tables or listed, the form study, the residual and held-out gates on the committed moments, and the committed inv_8 decks at 0.9 V again |
 | `heskew montecarlo-samples ...` | raw samples of one Monte Carlo point as CSV, which made `tests/cases/montecarlo/` |
 | `python -m heskew.engine_study` | engine settings against a `reltol=1e-5` reference on every cell at both ends of its grid |
 | `heskew pocv [--expected]` (`make pocv`) | OpenSTA in `sta_pocv_mode skew_normal` on the two-stage path of `sta/pocv_path.path` at every corner, against a hand calculation from the moments file and the expected reports in `sta/`; `--expected` writes those reports |
 | `heskew paths [--liberty FOLDER] [--shape FILE\|ramp]` | OpenSTA against the transistor-level probe paths of `tests/cases/paths/` at every corner; fails past 10% |
 | `python -m heskew.study waveform\|choose\|capacitance` | the driver waveform and pin capacitance studies, into `build/study/` |
+| `python -m heskew.slew_study` | the worst slew points of the committed fits again with the same seeds at reltol=1e-5, into `moments/slew_study.csv` |
 | `python -m heskew.study sigma --run NAME` (`make pairs-full RUN=NAME`) | the paired stage sigma study of 48 driver and receiver pairs at every corner, into `moments/pairs.csv` and `build/study/` |
 | `heskew pairs-check` (`make pairs`) | each pair's sigma ratio within 10% or the pair listed, and the first blocks of one pair again |
 | `python -m heskew.mapping [LIB ...]` (`make mapping`) | maps `tests/cases/mapping/adder.v` onto each Liberty file with `abc -liberty` and proves it equal to the RTL |
@@ -59,7 +61,7 @@ An arc state whose model misses is left out of the written library and listed on
 
 An arc state without finished Monte Carlo tables at a corner stands on the list as `heskew-tables:CELL/CORNER/ARC`, where `*` names every corner or every arc, and `make montecarlo` fails on an unfinished state that the list does not name and on a row that names a finished one.
 
-A Monte Carlo arc state whose fits miss their residual limit stands on the list as `heskew-fit:CELL/CORNER/ARC` with the statistics that missed. The moments file leaves out its fitted delay or slew figures, whichever missed, and `make montecarlo` fails on a miss that the list does not name and on a listed state whose fits all pass. A cell whose held-out points miss at a corner stands on the list as `heskew-fit:CELL/CORNER/*` with its measured error, and the moments file leaves out all its fitted figures there. `heskew montecarlo` writes the files from the list, so it runs again after a row is added.
+A Monte Carlo arc state whose delay fits miss their residual limit stands on the list as `heskew-fit:CELL/CORNER/ARC` with the statistics that missed. The moments file leaves out its fitted delay figures and keeps its slew figures, and `make montecarlo` fails on a miss that the list does not name and on a listed state whose fits all pass. A cell whose held-out points miss at a corner stands on the list as `heskew-fit:CELL/CORNER/*` with its measured error, and the moments file leaves out all its fitted figures there. `heskew montecarlo` writes the files from the list, so it runs again after a row is added.
 
 A driver and receiver pair of the stage sigma study whose table sigma misses the real edge's by more than 10% on either input edge stands on the list as `heskew-pair:CORNER:DRIVER/STATE/RECEIVER/STATE` with its measured ratios, and `make pairs` fails on a miss that the list does not name and on a listed pair that passes. The calculator will refuse a stage through a listed pair.
 
