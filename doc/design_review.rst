@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds each finding of the design review of the plan (R1 to R12), each case of the second review (S1 to S3), each finding of the review of the revised plan (D1 to D7) and the findings of the review after the first Monte Carlo tables that have been worked on (E2 and E3), with the fix and the test or run that covers it. A part that is not built yet names the issue part that will build it and stands on ``signoff/pending``. The second table reviews the driver waveform and pin capacitance work, which changed the decks, the third the eight-cell library with its committed grids and CI sample, the fourth the Monte Carlo tables, the fifth the stage sigma study, and the sixth the tables of three more cells with the LVF groups.
+The first table holds each finding of the design review of the plan (R1 to R12), each case of the second review (S1 to S3), each finding of the review of the revised plan (D1 to D7) and the findings of the review after the first Monte Carlo tables that have been worked on (E1 to E3), with the fix and the test or run that covers it. A part that is not built yet names the issue part that will build it and stands on ``signoff/pending``. The second table reviews the driver waveform and pin capacitance work, which changed the decks, the third the eight-cell library with its committed grids and CI sample, the fourth the Monte Carlo tables, the fifth the stage sigma study, the sixth the tables of three more cells with the LVF groups, and the seventh the output-slew figures, the load points and the tables of fa_1, nand2_1 and buf_1.
 
 .. list-table::
    :header-rows: 1
@@ -122,10 +122,15 @@ The first table holds each finding of the design review of the plan (R1 to R12),
      - high
      - One driver waveform from the real edges of all eight cells in every deck and in signoff's runs, a pin capacitance definition chosen on real receivers and probe paths, and a 10% gate on every probe path in ``make check``. Our own probe paths went from -8.48% to +2.91% at worst at 0.9 V.
      - ``make paths`` (``heskew/pathcheck.py``) at every corner, ``tests/test_waveform.py`` (the driver file equals signoff's waveform), waveform and capacitance studies in ``doc/method.rst``
+   * - E1
+     - The output-slew fits are held to their own sampling error, which reaches 0.0004 ps, while inv_8's slew sigma at 1.8 V runs 0.007 to 1.3 ps with dips along slew. 10 of 12 states missed, their slew figures were left out, and the calculator would have refused every path through inv_8.
+     - high
+     - The slew study of run 2026-12-21-a found the dips to be physics, with the engine making part of the slew mean-shift and of the smallest sigmas. The slew and joint figures now stand raw at every Monte Carlo slew with a load model between the Monte Carlo loads, so no slew figure is left out, and the residual check keeps its limit for the delay fits (N1, N2 below).
+     - slew study in ``doc/method.rst``, ``tests/test_tables.py``, load points in ``make montecarlo``
    * - E2
      - The held-out set's false-failure probability grows with its size. The first 24 comparisons came to 0.020 under the forms of run 2026-12-20-b, and six cells at three corners with two points each would pass 5%. With fixed seeds a false miss drops a cell at a corner for good.
      - high
-     - Before any held-out run of a21oi_1, xnor2_1 and mux2i_1 we computed the set's probability for the points that the rule would give. Two points a new cell came to 0.090, one point to 0.033 over 42 comparisons, so the new cells get one point, as the architecture names. Committed runs stand wherever the rule would now put their points, so a change of form can't move a miss away.
+     - Before any held-out run of a21oi_1, xnor2_1 and mux2i_1 we computed the set's probability for the points that the rule would give. Two points a new cell came to 0.090, one point to 0.033 over 42 comparisons, so the new cells get one point, as the architecture names. Committed runs stand wherever the rule would now put their points, so a change of form can't move a miss away. The load points of run 2026-12-21-b, planned the same way, come to 0.156 and put the whole set at 0.184, past 5% (N4 below).
      - ``doc/probes/held_out_false_failure.py --plan`` on run 2026-12-20-e in ``doc/method.rst``, ``tests/test_fits.py`` (planned points), ``tests/test_montecarlo.py`` (a committed point stands)
    * - E3
      - Table sigma comes from the driver waveform and path sigma from real edges. A paired probe put the waveform's sigma at 0.65 to 1.01 of the real edge's at 0.9 V, so the calculator's path sigma would come out low past the 10% class bound.
@@ -404,3 +409,55 @@ We went through the Monte Carlo run of a21oi_1, xnor2_1 and mux2i_1, the LVF gro
      - medium
      - None yet. ``heskew-case:skewness-fits`` stands on the pending list.
      - the held-out table in ``doc/method.rst``
+
+
+Review of the output-slew figures and the load points
+-----------------------------------------------------
+
+We went through the slew study, the load model, the load points and their plan, and the run of fa_1, nand2_1 and buf_1 for the cases they would get wrong, with the reruns at reltol=1e-5, the probe and the tests that helped find them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - N1
+     - The output-slew sigma dips and climbs along slew, and at 0.9 V has a dip and a hump at every load, so none of eight forms passes on more than 65 of 114 datasets, and the correlation of delay and slew turns sign inside one slew interval. With the slew figures left out, the calculator would refuse every path (design review E1).
+     - high
+     - The slew study shows the structure to be physics. The slew and joint figures stand raw at every Monte Carlo slew, which is every grid slew, with a load model in ln C between the Monte Carlo loads, sigma and mean-shift as shares of the nominal slew. Nothing is fitted there, so no residual check applies, and the check on the delay fits keeps its limit and family.
+     - ``moments/slew_study.csv`` in ``doc/method.rst``, ``tests/test_tables.py`` (load model against a hand calculation, off the grid in both axes and in the last interval, out of span and missing figures refused), load points in ``make montecarlo``
+   * - N2
+     - At the slowest input slews and for sigmas of 0.1 ps and less the engine moves the slew sigma by up to 26%, and it moves the slew mean-shift by more than twice its error at 14 of 18 points, up to 22 ps at 0.9 V, about 1% of the nominal slew.
+     - medium
+     - None yet. Settings that resolve it mean every state again at reltol=1e-5 for two to three times the cost. The moves lie inside the engine rule and the held-out bound on the mean slew. ``heskew-case:slew-engine`` stands on the pending list.
+     - the slew study
+   * - N3
+     - The held-out points all lay at a Monte Carlo load, so nothing held the tables between the three loads, where most grid points are, and nothing held the slew figures.
+     - high
+     - Every cell and corner gets a 4,000-sample load point, halfway between the first two Monte Carlo loads and off the Monte Carlo slews, placed from the grid alone. The gate holds the mean slew within 5% or 2 ps and the slew sigma within 10% there as well as the delay.
+     - ``tests/test_accuracy.py`` (a load point against a hand calculation, each bound just inside and past, swapped edges, missing rows), ``tests/test_montecarlo.py`` (the rule and a committed load point standing), ``make montecarlo``
+   * - N4
+     - The planned load points fail by chance with a probability of 0.156, and the whole set with 0.184, past the 5% of design review E2. Raw slew sigmas carry 5 to 14% of sampling error at 200 samples, and buf_1 falling at 0.9 V alone fails 5.0% of trials.
+     - high
+     - None within the levers. The points sit where the raw figures spread least and there is one a cell and corner, and a fourth Monte Carlo load lowers no raw figure's spread. A pooled load model over more Monte Carlo loads is the route. ``heskew-case:held-out-false-failure`` stands on the pending list, and we ran the points so that the load model is held at all.
+     - the plan in ``doc/method.rst``, ``doc/probes/held_out_false_failure.py``
+   * - N5
+     - A Monte Carlo deck of 20 fa_1 samples has 560 transistors, over the cap of 400, and the engine refused it.
+     - medium
+     - A deck takes as many samples as the cap allows, up to 20, so fa_1 takes 14. Only fa_1's seeds follow from it, and it had no committed samples.
+     - ``tests/test_montecarlo.py``
+   * - N6
+     - The standardised joint figures need bootstrap errors, which only the samples give, and the samples of run 2026-12-20-b were gone.
+     - medium
+     - ``heskew montecarlo-rederive`` runs a state's decks again where its samples are missing and requires every committed figure to come back to the file's nine digits before it adds the new columns.
+     - ``tests/test_montecarlo.py`` (a rederived state, and an altered figure that must fail), the rederive of every committed state
+   * - N7
+     - With the standardised figures in the file, correlation and co-skewness could still have been fitted, as the issue asked. No polynomial form comes near the correlation's residual limit, and the residual check has no calibration for co-skewness.
+     - medium
+     - They stand raw with the slew figures. ``heskew-case:joint-fits`` stands on the pending list.
+     - ``doc/probes/joint_forms.py``, ``tests/test_fits.py``
+

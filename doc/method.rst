@@ -1,7 +1,7 @@
 Characterisation method
 =======================
 
-Heskew builds nominal NLDM tables and Monte Carlo moments from its own ngspice runs on the kit's cell netlists and holds the nominal tables to transistor-level paths through OpenSTA. It characterises the six cells of the specification and two mapping cells, nand2_1 and buf_1, that Yosys needs. This page describes the chain as it stands, with the figures measured on it. Monte Carlo tables exist for inv_8 and nand3_2. The tables of the other cells, the LVF groups in Liberty, the path calculator and path Monte Carlo are not built yet and stand on ``signoff/pending``.
+Heskew builds nominal NLDM tables and Monte Carlo moments from its own ngspice runs on the kit's cell netlists and holds the nominal tables to transistor-level paths through OpenSTA. It characterises the six cells of the specification and two mapping cells, nand2_1 and buf_1, that Yosys needs. This page describes the chain as it stands, with the figures measured on it. Monte Carlo tables exist for every arc state of seven cells at all three corners and for some states of fa_1, and the written Liberty files carry LVF groups from them. The other states of fa_1, the path calculator and path Monte Carlo are not built yet and stand on ``signoff/pending``.
 
 Design
 ------
@@ -766,16 +766,18 @@ The nominal figures of a point come from its first block's final deck, run again
 Moments
 ~~~~~~~
 
-For each arc state, output edge and point we keep the nominal delay and slew, the mean, standard deviation (n - 1) and adjusted Fisher-Pearson skewness of delay and of output slew, the mean-shift (nominal less mean, as the lead document defines it), the covariance of delay and output slew, the joint third central moments E[dD dD dS] and E[dD dS dS], the sample count and the count of failed samples, which is zero in every committed row. Bootstrap standard errors of mean, sigma and skewness come from 1,000 resamples with a fixed seed, and delay and slew share each resample. ``tests/test_hand_check.py`` recomputes one point of inv_8 at 0.9 V (1.65 ns, 11.1 fF) from its 200 committed samples with scipy and numpy, and agrees with the moments file to the nine digits that it keeps.
+For each arc state, output edge and point we keep the nominal delay and slew, the mean, standard deviation (n - 1) and adjusted Fisher-Pearson skewness of delay and of output slew, the mean-shift (nominal less mean, as the lead document defines it), the covariance of delay and output slew, the joint third central moments E[dD dD dS] and E[dD dS dS], the sample count and the count of failed samples, which is zero in every committed row. We also keep their standardised forms, which span far less than the raw joint moments over a grid: the correlation of delay and output slew, and the co-skewness figures E[dD dD dS] / (s_D^2 s_S) and E[dD dS dS] / (s_D s_S^2), with s the n - 1 standard deviation. Bootstrap standard errors of mean, sigma, skewness, correlation and co-skewness come from 1,000 resamples with a fixed seed, and delay and slew share each resample. ``tests/test_hand_check.py`` recomputes one point of inv_8 at 0.9 V (1.65 ns, 11.1 fF) from its 200 committed samples with scipy and numpy, and agrees with the moments file to the nine digits that it keeps.
+
+``heskew montecarlo-rederive`` computes every committed state's raw rows again from its samples and requires each figure already in the file to come out the same. The samples of inv_8 and nand3_2 were no longer in ``build/`` after run 2026-12-20-b, so it ran their decks again, and every figure of the twelve states agreed to the nine digits of the file. That gave the standardised figures to the states of runs 2026-12-20-b and 2026-12-20-e.
 
 Fits
 ~~~~
 
-Per arc state, output edge and quantity (delay or output slew) we fit sigma, skewness and the relative mean-shift over slew and load, with every Monte Carlo point weighted equally. A fit weighted by each point's own bootstrap error took skewness 0.10 low at a true 0.9 in our synthetic test, against 0.04 low with equal weights. The mean-shift is taken relative to abs(nominal delay) + nominal output slew for delay and to the nominal slew for slew, because at 1.8 V the delay of slow inputs into light loads crosses zero (31 negative entries in the committed Liberty file). Sigma forms are fitted in ln sigma, the others by ordinary least squares. The fits are evaluated at every point of the nominal grid. The fitted mean is the nominal table less the fitted mean-shift.
+Per arc state and output edge we fit the delay's sigma, skewness and relative mean-shift over slew and load, with every Monte Carlo point weighted equally. Runs before 2026-12-21-a fitted the output slew's figures the same way, and the next section tells why they no longer are. A fit weighted by each point's own bootstrap error took skewness 0.10 low at a true 0.9 in our synthetic test, against 0.04 low with equal weights. The mean-shift is taken relative to abs(nominal delay) + nominal output slew for delay and to the nominal slew for slew, because at 1.8 V the delay of slow inputs into light loads crosses zero (31 negative entries in the committed Liberty file). Sigma forms are fitted in ln sigma, the others by ordinary least squares. The fits are evaluated at every point of the nominal grid. The fitted mean is the nominal table less the fitted mean-shift.
 
 The sigma forms build a variance from a load term and a slew term. The richest, quadrature-power-tilt, is sigma^2 = (a + b C + m s)^2 + ((k + q C) (s / 1 ns)^(p + r ln(C / 1 fF)))^2. Its load term follows the drive through the load, and its slew term the threshold shift seen through a finite input ramp, growing with load and bending with it. The smaller forms drop q, r, p or m. Skewness and relative mean-shift take polynomials in x = ln(s / 1 ns) and y = ln(C / 1 fF), from a constant to a full quadratic.
 
-A fit passes its residual check when the sum of its squared residuals over the bootstrap errors is within a scaled chi-square at a level of 0.01 over the 1,440 fits of the planned library (40 arc states, two edges, six figures, three corners). The scaling matters. At 200 samples the bootstrap errors of skewed samples run low, so a correct fit's statistic runs 1.3 to 2.4 times its degrees of freedom. ``doc/probes/residual_calibration.py`` (seed 61, 4,000 trials at sample skewness 1.5) gives the inflation and dispersion of each figure, and we match the scaled chi-square to both. Samples with heavier tails than skewness 1.5 are not covered, and one slew point of nand3_2 at 0.9 V had a sample skewness of 4.7.
+A fit passes its residual check when the sum of its squared residuals over the bootstrap errors is within a scaled chi-square at a level of 0.01 over the 1,440 fits of the planned library (40 arc states, two edges, six figures, three corners). Only the three delay figures are fitted now, and we keep that family, so that no delay fit's level eases. The scaling matters. At 200 samples the bootstrap errors of skewed samples run low, so a correct fit's statistic runs 1.3 to 2.4 times its degrees of freedom. ``doc/probes/residual_calibration.py`` (seed 61, 4,000 trials at sample skewness 1.5) gives the inflation and dispersion of each figure, and we match the scaled chi-square to both. Samples with heavier tails than skewness 1.5 are not covered, and one slew point of nand3_2 at 0.9 V had a sample skewness of 4.7.
 
 Each figure takes the form with the fewest residual misses over every arc state, and among those the least Akaike criterion, the sum of the scaled statistics plus twice the coefficients of every fit. We first took the smallest form that passes. That passed quadrature-ramp for delay sigma, which missed the held-out sigma of nand3_2 at 1.8 V by 11%. Its residuals had shown the miss, three and four errors at single points, but the check, set for 1,440 fits, passes such a fit. Akaike's criterion weighs those residuals. On exact-quadrature synthetic data it took a larger form than the truth on both of our test seeds, which costs the fitted sigma some spread. ``make check`` runs the study below again on the committed moments and fails when ``heskew/tables.py`` holds other forms than it chooses.
 
@@ -859,9 +861,167 @@ With the three cells of run 2026-12-20-e the study holds 114 datasets a figure, 
      - 99
      - 1.93, 35.4
 
+With the states of run 2026-12-21-a the study holds 148 delay datasets a figure (seven cells, and seven fa_1 states at 0.9 V and one at 1.8 V). Quadrature-power-load stays for delay sigma, passing all 148 at a median of 1.34 times its freedom, and the quadratic stays for the mean-shift. Five fa_1 states miss the plane on their rising delay skewness at 0.9 V, where the skewness bends across the grid, and the quadratic misses four of them (statistic 185 to 377 on 18 degrees of freedom) against the plane's five. The quadratic therefore takes the skewness. Those four states stand as ``heskew-fit`` rows and leave out their fitted delay figures, and their slew figures stay. The held-out probe's trials fitted the plane, which the gate does not read.
+
 A form that our fitting can't converge on a dataset now misses there with an infinite statistic. Quadrature-cross did not converge on the rising slew sigma of a21oi_1 A1 at 0.9 V, and before this change that stopped the whole study.
 
-Every delay fit passes. The output-slew sigma has structure that none of our forms follows. It dips where the input slew comes close to the output transition, as a load term and a slew term cancel, and at 1.8 V its light-load values are 0.01 to 0.7 ps, under our engine settings' resolution. Ten of the twelve arc states of run 2026-12-20-b and 35 of the 45 of run 2026-12-20-e miss on a slew fit. They stand on the pending list as ``heskew-fit`` rows, inv_8 and nand3_2 at 1.8 V within the rows that leave out the whole cell there, and the moments file leaves out their fitted slew figures and keeps their fitted delay figures. ``make check`` fails a miss that the list does not name and a listed state whose fits all pass.
+Every delay fit passes. Since run 2026-12-21-a only the delay figures are fitted, and the figures of the output slew stand as the next section describes.
+
+Output-slew figures
+~~~~~~~~~~~~~~~~~~~
+
+The calculator looks each stage up at the previous stage's mean output slew and carries the slew's variance, its correlation with the delay and the joint third moments, so every arc state needs these at every grid point. Our forms did not follow the output slew. With quadrature-power-tilt, the best of eight sigma forms, 65 of the 114 slew sigma datasets of runs 2026-12-20-b and 2026-12-20-e passed their residual check, and inv_8 falling at 1.8 V missed by 116 times its freedom. Light-load slew sigma dips and climbs again along slew, and at 0.9 V it has a dip and a hump at every load. For a21oi_1 A1 falling at 0.9 V and 0.5 fF it runs 30, 31, 33, 26, 23, 38, 41, 33 and 28 ps over the nine slews, with errors of 5 to 14%. The correlation of delay and slew does the same. For inv_8 falling at 0.9 V and 0.5 fF it goes from 0.87 at 1.65 ns to -0.62 at 3.31 ns.
+
+Slew study
+^^^^^^^^^^
+
+To find what makes the misses, ``python -m heskew.slew_study`` takes at each corner the three points of largest standardised residual of the slew sigma fit and the three of the slew mean-shift fit, over every committed state, and runs their 200 samples again with the same seeds and windows at reltol=1e-5. The mean-shift takes a nominal run at the same settings. It writes ``moments/slew_study.csv``. Of 18 points, 16 came from the build folder's samples or their cache, and the reference runs took about 900 core-seconds where the cache held nothing. The paired spread is the standard deviation, over the 200 samples, of each sample's slew at reltol=1e-5 less its committed slew.
+
+.. list-table:: Slew study, the worst slew points again at reltol=1e-5 (moments/slew_study.csv, runs 2026-12-20-b and 2026-12-20-e)
+   :header-rows: 1
+
+   * - Corner
+     - Cell, state, edge
+     - Slew, load
+     - Residual
+     - Sigma, ps, committed and reference
+     - Mean-shift, ps, committed and reference
+     - Paired spread, ps
+   * - 1.8 V
+     - inv_8 A-Y fall
+     - 1.5 ns, 0.5 fF
+     - sigma +34.4
+     - 0.4014 +- 0.024, 0.4008
+     - -0.827 +- 0.029, -0.878
+     - 0.0412
+   * - 1.8 V
+     - inv_8 A-Y fall
+     - 1.08 ns, 0.5 fF
+     - sigma +30.0
+     - 0.348 +- 0.018, 0.3497
+     - -0.594 +- 0.024, -0.69
+     - 0.0339
+   * - 1.8 V
+     - inv_8 A-Y fall
+     - 863 ps, 0.5 fF
+     - sigma +25.0
+     - 0.2893 +- 0.016, 0.2915
+     - -0.472 +- 0.022, -0.527
+     - 0.0294
+   * - 1.8 V
+     - inv_8 A-Y rise
+     - 122 ps, 14 fF
+     - mean-shift +17.8
+     - 0.1003 +- 0.0046, 0.09679
+     - -0.0271 +- 0.0069, 0.0123
+     - 0.034
+   * - 1.8 V
+     - inv_8 A-Y rise
+     - 87.8 ps, 0.5 fF
+     - mean-shift +9.4
+     - 0.03528 +- 0.0017, 0.03029
+     - -0.0083 +- 0.0026, 0.00103
+     - 0.0159
+   * - 1.8 V
+     - inv_8 A-Y fall
+     - 1.5 ns, 393 fF
+     - mean-shift -9.1
+     - 1.26 +- 0.073, 1.339
+     - 0.114 +- 0.087, -0.917
+     - 0.32
+   * - 1.2 V
+     - a21oi_1 B1-Y-A10A20 fall
+     - 2.74 ns, 0.5 fF
+     - sigma +15.0
+     - 1.211 +- 0.1, 1.211
+     - 3.27 +- 0.085, 0.882
+     - 0.243
+   * - 1.2 V
+     - a21oi_1 B1-Y-A11A20 fall
+     - 543 ps, 0.5 fF
+     - sigma -11.9
+     - 5.097 +- 0.24, 5.114
+     - 1.04 +- 0.36, 0.803
+     - 0.0708
+   * - 1.2 V
+     - inv_8 A-Y rise
+     - 4 ns, 0.5 fF
+     - sigma +10.5
+     - 0.8979 +- 0.047, 0.7134
+     - -0.648 +- 0.065, -1.64
+     - 0.512
+   * - 1.2 V
+     - a21oi_1 A2-Y-A11B10 fall
+     - 4 ns, 4.8 fF
+     - mean-shift -18.7
+     - 1.609 +- 0.14, 1.634
+     - 1.22 +- 0.11, -0.226
+     - 0.125
+   * - 1.2 V
+     - xnor2_1 A-Y-B0 fall
+     - 4 ns, 4.79 fF
+     - mean-shift -16.0
+     - 1.508 +- 0.12, 1.522
+     - 0.944 +- 0.11, -0.313
+     - 0.105
+   * - 1.2 V
+     - mux2i_1 A0-Y-A11S0 fall
+     - 4 ns, 4.77 fF
+     - mean-shift +12.7
+     - 6.327 +- 0.39, 6.393
+     - 2.71 +- 0.44, 0.0381
+     - 0.609
+   * - 0.9 V
+     - a21oi_1 B1-Y-A10A20 fall
+     - 15 ns, 0.5 fF
+     - sigma +14.0
+     - 17.06 +- 0.78, 15.7
+     - 18 +- 1.2, 0.338
+     - 2.02
+   * - 0.9 V
+     - a21oi_1 B1-Y-A10A21 fall
+     - 548 ps, 0.5 fF
+     - sigma +8.7
+     - 11.64 +- 0.72, 11.72
+     - -1.44 +- 0.82, -2.04
+     - 0.0886
+   * - 0.9 V
+     - mux2i_1 A1-Y-A00S1 fall
+     - 1.65 ns, 0.5 fF
+     - sigma +8.4
+     - 24.53 +- 1.3, 24.72
+     - -1.62 +- 1.7, -3.23
+     - 0.296
+   * - 0.9 V
+     - a21oi_1 B1-Y-A10A21 fall
+     - 15 ns, 0.5 fF
+     - mean-shift +16.2
+     - 19.09 +- 1.6, 18.12
+     - 17.4 +- 1.3, -2.09
+     - 1.89
+   * - 0.9 V
+     - inv_8 A-Y fall
+     - 9.99 ns, 11.1 fF
+     - mean-shift +11.2
+     - 17.62 +- 1.6, 17.46
+     - -24.2 +- 1.2, -27.5
+     - 1.8
+   * - 0.9 V
+     - a21oi_1 B1-Y-A10A21 fall
+     - 15 ns, 2.77 fF
+     - mean-shift +8.2
+     - 95.15 +- 12, 96.28
+     - -24.8 +- 6.7, -46.9
+     - 2.46
+
+The dips and humps are physics. At the seven points where the input slew is not the corner's slowest and the slew sigma is over 0.2 ps, the committed sigma lies within 0.9% of the reference, well inside its bootstrap error of 5 to 9%. The engine does make part of two things. At the slowest input slews its per-sample slew error, a paired spread of 0.3 to 2.0 ps, moves the sigma: the committed figure is 26% over the reference for inv_8 rising at 1.2 V and 4 ns, 9% and 5% over it for a21oi_1 falling at 0.9 V and 15 ns, and 6% under it for inv_8 falling at 1.8 V, 1.5 ns and 393 fF. Light-load sigmas of 0.1 ps and less come out 4 and 17% high. The engine also makes most of the slew mean-shift's misses. At 14 of the 18 points the reference moves the mean-shift by more than twice its error, by up to 22.1 ps for a21oi_1 B1 falling at 0.9 V, 15 ns and 2.8 fF, and every nominal slew moves by 0.3 to 1.2%. Those moves are about 1% of the nominal slew and so within the engine rule of 1% or 0.1 ps, which was set for delay and slew, not for their spread. Settings that resolve them mean running every state again at reltol=1e-5, at two to three times the cost, and we have not done that. It stands on the pending list as ``heskew-case:slew-engine``.
+
+Load model
+^^^^^^^^^^
+
+So the output-slew figures are not fitted along slew at all. Every grid slew is a Monte Carlo slew, and at each one the moments file takes the raw figures of the three Monte Carlo loads with a load model between them. Each figure goes linearly in ln C between the two Monte Carlo loads around the grid load, sigma and mean-shift as shares of each point's own nominal slew, and those shares are then multiplied by the nominal table's slew at the grid point. The nominal table carries most of the load shape that way. For inv_8 falling at 1.8 V and 0.47 ns the sigma is 0.29, 0.55 and 2.18 ps at 0.5, 14 and 393 fF, and those are 0.73, 0.80 and 0.78% of the nominal slew. The mean output slew is the table's slew less the mean-shift. Skewness, correlation and both co-skewness figures go linearly in ln C as they are. Between grid slews a reader interpolates linearly in slew, as OpenSTA and the calculator do, and the held-out gate does the same.
+
+Nothing in this is fitted, so no residual check applies to it, and none has been eased. Each raw figure carries its sampling error into the tables, 5 to 15% on a slew sigma at 200 samples, and the calculator's sigma bound counts the tables' sampling error. ``doc/probes/joint_forms.py`` tries polynomial forms on the correlation, in Fisher's z, and on both co-skewness figures over every committed dataset. No correlation form comes near its residual limit, while the co-skewness figures would take a plane. The residual check has calibration constants for sigma, skewness and mean-shift only, though, so the co-skewness figures stand raw with the rest. The held-out points between Monte Carlo loads, below, hold the load model.
 
 Held-out points
 ~~~~~~~~~~~~~~~
@@ -1064,6 +1224,210 @@ The set was planned before any held-out run of the three new cells. ``doc/probes
 
 Two points a new cell would put the set past the 5% that the design allows, so the new cells get one, the point that the architecture names, and the set stands at 0.033. The second points that would have cost most lie at 0.5 fF with slow inputs, where our sigma forms are weakest: mux2i_1 falling at 1.39 ns and 1.8 V fails 1.4% of trials alone, a21oi_1 falling at 0.035 ns and 0.9 V 1.8%. The probe ran on 6 cores for 1,283 s. Under the tilt form, before the last form study, the 24 planned comparisons of 0.9 and 1.2 V alone had come to 0.068. The probe counts sampling error only, not a form that misses the truth.
 
+Points between Monte Carlo loads
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The points above all lie at a Monte Carlo load, so they hold nothing between the three loads, where most grid points are. Since run 2026-12-21-b every cell at every corner where its first arc state has tables also gets a load point. It lies halfway in ln C between the first two Monte Carlo loads, and halfway in slew across the grid interval that holds the middle of the slew range in ln s. The rule reads only the grid, so a later form or fit can't move it. Every grid slew is a Monte Carlo slew, so the point lies off them, and the load model and the slew interpolation there weigh their four raw points alike, which gives the raw figures the least spread that they can have at a point off the Monte Carlo points. fa_1, nand2_1 and buf_1 have the load point alone, which lies between Monte Carlo slews as well. At the load point the gate also holds the mean output slew within 5% or 2 ps and the slew sigma within 10% of the direct run, both from the load model's shares times the direct run's own nominal slew.
+
+We planned the load points before any of their runs, with the probe as above. For the load point it draws the slews at each Monte Carlo point from that point's raw mean, sigma and skewness and at the held point from the load model of the raw figures, and applies the whole gate. The probe ran on 2 and 4 cores for 2,125 and 648 s.
+
+.. list-table:: False-failure probability of the load points, planned before their runs, 800 trials a comparison, seed 31
+   :header-rows: 1
+
+   * - Set
+     - Comparisons
+     - Probability
+   * - load points at 1.8 and 1.2 V
+     - 30
+     - 0.044 +- 0.007
+   * - load points at 0.9 V
+     - 16
+     - 0.117 +- 0.011
+   * - every load point
+     - 46
+     - 0.156
+   * - committed points and every load point
+     - 88
+     - 0.184
+
+This is past the 5% that the design allows. The slew sigma check fails most of the trials that fail, because a raw slew sigma at 200 samples carries 5 to 14% of sampling error and the four raw points around the load point halve that at best. At 0.9 V the slew samples are skewed (up to 2.3 at buf_1's points around its load point), and buf_1 falling fails 5.0% of trials alone, xnor2_1 falling 1.9%, fa_1 rising 1.6% and a21oi_1 falling 1.4%. The levers that the design allows are spent. The load points sit where the raw figures spread least, there is one a cell and corner, and the raw figures have no fit whose variance a fourth Monte Carlo load could lower. A pooled load model over four or five Monte Carlo loads is the route we see, and it stands on the pending list as ``heskew-case:held-out-false-failure``. We ran the load points all the same, because without them nothing holds the load model at all. A miss among them leaves the figures that missed out at that corner with its measured error, and stays.
+
+.. list-table:: Load points of run 2026-12-21-b, fitted or modelled against direct, rising and falling output
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Point
+     - Mean delay
+     - Delay sigma
+     - Mean slew
+     - Slew sigma
+   * - inv_8
+     - 1.8 V
+     - 0.105 ns, 2.65 fF
+     - -0.0%, -0.1%
+     - -3.7%, -2.0%
+     - -0.0%, -0.0%
+     - +51.5% (missed), -7.1%
+   * - nand3_2
+     - 1.8 V
+     - 0.0878 ns, 2.18 fF
+     - -0.0%, +0.2%
+     - -3.1%, +2.9%
+     - +0.0%, -0.2%
+     - +39.4% (missed), +30.1% (missed)
+   * - a21oi_1
+     - 1.8 V
+     - 0.105 ns, 1.68 fF
+     - -0.1%, -0.2%
+     - -1.3%, +0.3%
+     - -0.1%, -0.0%
+     - +4.3%, +17.9% (missed)
+   * - xnor2_1
+     - 1.8 V
+     - 0.0878 ns, 1.68 fF
+     - -0.0%, +0.2%
+     - +2.8%, +2.0%
+     - -0.0%, +0.2%
+     - +8.4%, +15.6% (missed)
+   * - mux2i_1
+     - 1.8 V
+     - 0.0878 ns, 1.68 fF
+     - +0.0%, -0.3%
+     - -6.8%, -0.7%
+     - -0.1%, -0.1%
+     - +8.7%, +16.3% (missed)
+   * - fa_1
+     - 1.8 V
+     - 0.0878 ns, 2.06 fF
+     - +0.1%, +0.0%
+     - +4.0%, -1.3%
+     - -0.1%, -0.2%
+     - +25.1% (missed), +10.3% (missed)
+   * - nand2_1
+     - 1.8 V
+     - 0.105 ns, 1.94 fF
+     - +0.1%, -0.4%
+     - -5.2%, -3.0%
+     - +0.1%, -0.0%
+     - +19.0% (missed), +37.3% (missed)
+   * - buf_1
+     - 1.8 V
+     - 0.0878 ns, 1.94 fF
+     - -0.1%, -0.0%
+     - -2.2%, -4.7%
+     - +0.0%, +0.0%
+     - -10.3% (missed), +2.0%
+   * - inv_8
+     - 1.2 V
+     - 0.168 ns, 2.78 fF
+     - +0.0%, -0.1%
+     - +0.1%, +3.9%
+     - -0.1%, -0.1%
+     - +15.1% (missed), +37.3% (missed)
+   * - nand3_2
+     - 1.2 V
+     - 0.137 ns, 2.14 fF
+     - +0.0%, -0.1%
+     - +4.2%, +1.9%
+     - +0.1%, -0.2%
+     - +12.1% (missed), +14.3% (missed)
+   * - a21oi_1
+     - 1.2 V
+     - 0.137 ns, 1.55 fF
+     - +0.0%, +0.1%
+     - +2.0%, +2.2%
+     - +0.1%, -0.1%
+     - -3.1%, +14.3% (missed)
+   * - xnor2_1
+     - 1.2 V
+     - 0.137 ns, 1.55 fF
+     - -0.1%, +0.1%
+     - +1.8%, +1.6%
+     - -0.1%, +0.1%
+     - +5.6%, +4.6%
+   * - mux2i_1
+     - 1.2 V
+     - 0.137 ns, 1.54 fF
+     - -0.1%, +0.3%
+     - +4.6%, +0.2%
+     - -0.2%, +0.3%
+     - -0.7%, +12.9% (missed)
+   * - nand2_1
+     - 1.2 V
+     - 0.137 ns, 1.88 fF
+     - +0.0%, +0.4%
+     - +5.1%, +2.3%
+     - -0.1%, +0.4%
+     - +5.6%, +21.6% (missed)
+   * - buf_1
+     - 1.2 V
+     - 0.137 ns, 1.84 fF
+     - +0.1%, -0.2%
+     - +2.8%, +1.3%
+     - -0.1%, -0.0%
+     - -2.3%, +1.6%
+   * - inv_8
+     - 0.9 V
+     - 0.456 ns, 2.36 fF
+     - -0.1%, -0.0%
+     - +6.3%, -0.8%
+     - -0.1%, -0.1%
+     - +4.0%, +24.5% (missed)
+   * - nand3_2
+     - 0.9 V
+     - 0.365 ns, 1.77 fF
+     - -0.2%, -0.1%
+     - -5.0%, -1.3%
+     - -0.5%, +0.0%
+     - -6.4%, -1.2%
+   * - a21oi_1
+     - 0.9 V
+     - 0.365 ns, 1.18 fF
+     - +0.2%, +0.0%
+     - +0.7%, +0.0%
+     - +0.1%, -0.3%
+     - -2.0%, -0.5%
+   * - xnor2_1
+     - 0.9 V
+     - 0.365 ns, 1.18 fF
+     - +0.4%, +0.4%
+     - +0.6%, -3.1%
+     - +0.2%, -0.5%
+     - -0.2%, -3.4%
+   * - mux2i_1
+     - 0.9 V
+     - 0.365 ns, 1.17 fF
+     - -0.4%, +0.5%
+     - -0.8%, -2.2%
+     - -0.1%, +0.7%
+     - -3.7%, -1.3%
+   * - fa_1
+     - 0.9 V
+     - 0.365 ns, 1.51 fF
+     - -0.8%, +0.1%
+     - +0.6%, +3.2%
+     - +0.7%, -0.7%
+     - -0.0%, -0.4%
+   * - nand2_1
+     - 0.9 V
+     - 0.365 ns, 1.48 fF
+     - -0.1%, +0.7%
+     - -3.4%, -0.5%
+     - +0.1%, +1.2%
+     - -6.2%, +4.0%
+   * - buf_1
+     - 0.9 V
+     - 0.365 ns, 1.49 fF
+     - -0.3%, -0.5%
+     - -2.0%, -2.9%
+     - +0.1%, -0.9%
+     - -2.5%, +16.2% (missed)
+
+The delay figures hold at every load point, the means within 0.8% and the sigmas within 6.8%, and so does the mean slew, within 1.2%. The slew sigma of the load model misses at 15 of the 23 cells and corners, all eight at 1.8 V, five of seven at 1.2 V and two of eight at 0.9 V, and all but one of the misses lie high, by up to 52%. The misses are larger than the probe's chance failures by far, so the model is wrong there rather than unlucky. inv_8 rising at 1.8 V shows why. Its light-load slew sigma dips where the input slew is about four times the output slew, and that valley runs diagonally across the slew and load plane, at 23 ps of input slew at 0.5 fF and at 88 ps at 14 fF. Around the load point the sigma is 0.28% of the nominal slew at both Monte Carlo loads on either side, while the direct run gives 0.18% in the valley between them, which no interpolation between the two loads can reach. A load model taken at a fixed ratio of input slew to nominal output slew would follow the valley. We have not built it, and these load points are no longer unseen for it.
+
+A cell and corner whose load point misses on the slew has every output-slew figure left out of the moments file, and with them its transition LVF groups, and stands on the pending list as ``heskew-slew:CELL/CORNER`` with its measured errors. Its delay figures stay and are still held at every point. The gate requires such a cell to miss on the slew there and the moments file to hold none of its slew figures. inv_8 and nand3_2 at 1.8 V, already left out as a whole, miss on the slew sigma too, and their rows say so.
+
 Cost
 ~~~~
 
@@ -1184,6 +1548,68 @@ Run 2026-12-20-e ran the tables of a21oi_1, xnor2_1 and mux2i_1 on six workers p
      - 0.087
 
 The 45 arc states took 19,564 core-seconds, 5.4 CPU-hours, and 76 minutes on the six workers. The nine held-out points of 4,000 samples took 126 to 384 core-seconds each, 2,383 in all, on eight workers. The plan's probe took 1,283 seconds on six cores.
+
+Run 2026-12-21-a ran beside the rederive, the slew study and the probe on the same eight cores, and the figures of its later fa_1 states include the time that ngspice lost to them.
+
+.. list-table:: Monte Carlo cost of run 2026-12-21-a, 200 samples a point
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Points a state
+     - Arc states
+     - Core-seconds
+     - Core-seconds a sample
+   * - nand2_1
+     - 1.8 V
+     - 36
+     - 2
+     - 642
+     - 0.045
+   * - nand2_1
+     - 1.2 V
+     - 27
+     - 2
+     - 328
+     - 0.030
+   * - nand2_1
+     - 0.9 V
+     - 30
+     - 2
+     - 454
+     - 0.038
+   * - buf_1
+     - 1.8 V
+     - 27
+     - 1
+     - 276
+     - 0.051
+   * - buf_1
+     - 1.2 V
+     - 21
+     - 1
+     - 197
+     - 0.047
+   * - buf_1
+     - 0.9 V
+     - 21
+     - 1
+     - 221
+     - 0.053
+   * - fa_1
+     - 1.8 V
+     - 24
+     - 1
+     - 1,805
+     - 0.376
+   * - fa_1
+     - 0.9 V
+     - 24
+     - 7
+     - 17,125
+     - 0.51
+
+fa_1 costs 0.38 core-seconds a sample at 1.8 V, four to five times inv_8, where the plan had twice, and its 0.9 V states came to 0.51 with other jobs on the cores. The run took 21,048 core-seconds, 5.8 CPU-hours. Its 18 states at three corners would take 27 to 33 CPU-hours at these rates, so the session finished seven of them at 0.9 V and one at 1.8 V, and the rest stand on the pending list by state. The 0.9 V states come first because the probe paths at that corner take 15 of fa_1's 18 states. The rederive ran the decks of the twelve states of inv_8 and nand3_2 again in 5,359 core-seconds, beside about 2,400 that the slew study spent on two of them. The load points of run 2026-12-21-b took 8,261 core-seconds for 23 points, and their plan's probe about 6,800 core-seconds.
 
 Committed files
 ~~~~~~~~~~~~~~~
@@ -1366,7 +1792,7 @@ The study's cost comes from the sources that ran alone on eight workers with not
 LVF groups
 ----------
 
-Every timing group whose arc state has fitted delay figures in the moments file of its corner carries ``ocv_mean_shift_cell_rise``, ``ocv_std_dev_cell_rise``, ``ocv_skewness_cell_rise`` and their ``cell_fall`` counterparts. Where the state's slew figures are fitted as well, the group also carries the three moments of ``rise_transition`` and ``fall_transition``. Each table sits on the indices of its nominal table and uses its template. ``heskew/lvf.py`` reads the fitted columns at every grid point, refuses a state whose fitted figures cover only part of its grid or sit on another grid than the nominal tables, and converts to nanoseconds. The writer refuses a group without its two companions, a negative standard deviation and a table off its nominal indices. A state without fitted figures gets no groups, and stands on the pending list by name, under ``heskew-tables`` when it has no tables and under ``heskew-fit`` when its fits miss.
+Every timing group whose arc state has fitted delay figures in the moments file of its corner carries ``ocv_mean_shift_cell_rise``, ``ocv_std_dev_cell_rise``, ``ocv_skewness_cell_rise`` and their ``cell_fall`` counterparts. Where the state has output-slew figures from the load model, which is every state with tables except at the cells and corners listed under ``heskew-slew``, the group also carries the three moments of ``rise_transition`` and ``fall_transition``. Each table sits on the indices of its nominal table and uses its template. ``heskew/lvf.py`` reads the fitted columns at every grid point, refuses a state whose fitted figures cover only part of its grid or sit on another grid than the nominal tables, and converts to nanoseconds. The writer refuses a group without its two companions, a negative standard deviation and a table off its nominal indices. A state without those figures gets no groups of that kind, and stands on the pending list by name, under ``heskew-tables`` when it has no tables, under ``heskew-fit`` when its delay fits miss and under ``heskew-slew`` when its cell's load point misses on the slew.
 
 Liberty's mean-shift is the mean less the nominal, because OpenSTA adds ``ocv_mean_shift`` to the nominal table. The moments file keeps the lead document's sign, the nominal less the mean. So the writer negates the fitted mean-shift, and a test reads nand3_2's rising delay back from both files at every grid point and finds the same mean.
 
@@ -1377,9 +1803,9 @@ OpenSTA in skew_normal mode
 
 ``make pocv`` (``heskew pocv``) runs OpenSTA 3.1 with ``sta_pocv_mode skew_normal`` on each written Liberty file. The path in ``sta/pocv_path.path`` has two stages, xnor2_1 from A with B low into a21oi_1 from A1 with A2 high and B1 low, with 2 and 5 fF of extra load and a 0.2 ns input slew. Both states have fitted delay figures at every corner, which inv_8 and nand3_2 lack at 1.8 V. ``sta/pocv_path.v`` and ``sta/pocv_path.sdc`` are what ``heskew/sta.py`` writes for that description, and ``sta/pocv.tcl`` reports both input edges at quantiles 1 and 3 with the ``variation`` field, which prints each arc's nominal delay, mean-shift, standard deviation and skewness.
 
-At quantile 1 the Cornish-Fisher term vanishes, so OpenSTA's arrival there is the path mean plus one sigma, and the reported sigma is that arrival less the sum of the printed nominal delays and mean-shifts. The hand calculation in ``heskew/pocv.py`` walks the path as OpenSTA does. It takes each stage's load from the next pin's rise or fall capacitance in the Liberty file plus the extra load, looks the nominal delay and output slew up in the Liberty tables, and looks the fitted mean-shift, sigma and skewness up in the moments file, each by bilinear interpolation at the stage's input slew and load. It adds the means, the variances and the third cumulants, and puts the arrival at quantile q at the mean plus sigma times q + (q^2 - 1) skewness / 6. Every stage figure and the path's mean, sigma and arrival at both quantiles must agree within 0.2% or 5 fs (skewness 0.2% or 1e-4). OpenSTA prints a driver's slew as the slew's own quantile where its state has transition groups, so the check holds each printed slew to the nominal slew plus the transition mean-shift and that quantile, which is the nominal slew alone on today's path, whose states' slew fits miss. A factor of 2 in one stage's standard deviation, swapped rise and fall groups, the lead document's sign of mean-shift and transition groups that the moments file lacks each fail the check in a test. The Liberty's nominal delay must also lie within 1% or 0.5 ps of the moments file's nominal table, the rebuilt allowance, since CI's sampled states are simulated again. The fresh log must also match the expected report of its corner in ``sta/``, line for line with numbers within that allowance. ``heskew pocv --expected`` writes those reports.
+At quantile 1 the Cornish-Fisher term vanishes, so OpenSTA's arrival there is the path mean plus one sigma, and the reported sigma is that arrival less the sum of the printed nominal delays and mean-shifts. The hand calculation in ``heskew/pocv.py`` walks the path as OpenSTA does. It takes each stage's load from the next pin's rise or fall capacitance in the Liberty file plus the extra load, looks the nominal delay and output slew up in the Liberty tables, and looks the fitted mean-shift, sigma and skewness up in the moments file, each by bilinear interpolation at the stage's input slew and load. It adds the means, the variances and the third cumulants, and puts the arrival at quantile q at the mean plus sigma times q + (q^2 - 1) skewness / 6. Every stage figure and the path's mean, sigma and arrival at both quantiles must agree within 0.2% or 5 fs (skewness 0.2% or 1e-4). OpenSTA prints a driver's slew as the slew's own quantile where its state has transition groups, so the check holds each printed slew to the nominal slew plus the transition mean-shift and that quantile, which on today's path holds xnor2_1's transition groups at 1.2 and 0.9 V and a21oi_1's at 0.9 V. The other stages' slew figures are left out under ``heskew-slew``, and their printed slew is the nominal one. A factor of 2 in one stage's standard deviation, swapped rise and fall groups, the lead document's sign of mean-shift and transition groups that the moments file lacks each fail the check in a test. The Liberty's nominal delay must also lie within 1% or 0.5 ps of the moments file's nominal table, the rebuilt allowance, since CI's sampled states are simulated again. The fresh log must also match the expected report of its corner in ``sta/``, line for line with numbers within that allowance. ``heskew pocv --expected`` writes those reports.
 
-.. list-table:: OpenSTA in skew_normal mode against the hand calculation, on the Liberty files of runs 2026-12-20-b and 2026-12-20-e
+.. list-table:: OpenSTA in skew_normal mode against the hand calculation, on the Liberty files of runs 2026-12-20-b, 2026-12-20-e and 2026-12-21-a
    :header-rows: 1
 
    * - Corner
@@ -1392,40 +1818,40 @@ At quantile 1 the Cornish-Fisher term vanishes, so OpenSTA's arrival there is th
      - rise
      - 0.240244, 0.240245
      - 7.013, 7.012
-     - 0.081
-     - 0.262035, 0.262035
+     - 0.053
+     - 0.261780, 0.261780
    * - 1.8 V
      - fall
      - 0.292328, 0.292329
      - 5.762, 5.762
-     - 0.108
-     - 0.310444, 0.310444
+     - 0.090
+     - 0.310308, 0.310308
    * - 1.2 V
      - rise
      - 0.740492, 0.740492
      - 25.268, 25.268
-     - 0.156
-     - 0.821543, 0.821543
+     - 0.224
+     - 0.823825, 0.823825
    * - 1.2 V
      - fall
      - 0.890320, 0.890320
      - 32.356, 32.356
-     - 0.122
-     - 0.992666, 0.992666
+     - 0.103
+     - 0.991848, 0.991848
    * - 0.9 V
      - rise
      - 5.430146, 5.430146
      - 557.574, 557.574
-     - 0.492
-     - 7.468479, 7.468479
+     - 0.430
+     - 7.422731, 7.422732
    * - 0.9 V
      - fall
      - 7.013538, 7.013538
      - 581.720, 581.720
-     - 0.363
-     - 9.039912, 9.039912
+     - 0.346
+     - 9.027087, 9.027087
 
-At 0.9 V the path's skewness reaches 0.49, and the arrival at quantile 3 lies 0.37 ns past the Gaussian mean plus three sigma on the rising input. a21oi_1's rising output from A1 takes 4.8 ns into 5 fF there, through its two series pull-up devices.
+At 0.9 V the path's skewness reaches 0.43, and the arrival at quantile 3 lies 0.32 ns past the Gaussian mean plus three sigma on the rising input. The skewness figures moved with the quadratic delay skewness form of run 2026-12-21-a, and the means and sigmas did not. a21oi_1's rising output from A1 takes 4.8 ns into 5 fF there, through its two series pull-up devices.
 
 OpenSTA looks the second stage up at the first stage's nominal output slew. It adds neither the transition mean-shift nor the slew's spread to the next stage's lookup, and prints the driver pin's slew as the slew quantile. So the hand calculation follows the nominal slew, while our calculator is to look stages up at the mean output slew. OpenSTA also prints zero moments, with no warning, for an arc without LVF groups, which the check catches as a standard deviation of zero against the fitted one. Its JSON report gives arrivals without the mean-shift and the sigma term, so we read the full text report.
 

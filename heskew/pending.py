@@ -11,6 +11,8 @@ KEY = re.compile(r"[\w-]+:[\w-]+(:[\w/*.-]+)?", re.ASCII)
 ARC_KEY = re.compile(r"heskew-arc:[\w-]+/[\w.-]+/[\w-]+|heskew-fit:[\w-]+/[\w.-]+/([\w-]+|\*)"
                      r"|heskew-tables:[\w-]+/([\w.-]+|\*)/([\w-]+|\*)|heskew-slew:[\w-]+/[\w.-]+", re.ASCII)
 
+ARC_PREFIXES = ("heskew-arc:", "heskew-fit:", "heskew-tables:", "heskew-slew:")
+
 # Accuracy gates, first match wins. signoff narrows a row to a variant as heskew-VARIANT, so the kit median is a gate under
 # any name of that form, our own prefixes among them.
 GATES = (
@@ -41,6 +43,8 @@ def read_rows(pending_path):
         key, reason = fields
         if not (KEY.fullmatch(key) or ARC_KEY.fullmatch(key)):
             raise PendingError(f"{path}:{number}: key {key} is not NAME:CHECK or NAME:CHECK:ITEM")
+        if key.startswith(ARC_PREFIXES) and not ARC_KEY.fullmatch(key):
+            raise PendingError(f"{path}:{number}: key {key} does not name a cell, a corner and an arc as its prefix needs")
         rows.append((number, key, reason))
     return rows
 

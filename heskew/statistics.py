@@ -45,7 +45,7 @@ class PointMoments:
     delay_slew_slew: float  # E[dD dS dS]
     samples: int
 
-    # Points built by hand without the standardised figures leave them None, and their rows leave the columns blank
+    # Points that tests build without the standardised figures leave them None, and their rows leave the columns blank
     standardised: Standardised | None = None
 
 

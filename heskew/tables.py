@@ -14,7 +14,7 @@ QUANTITIES = ("delay", "slew")
 # Delay figures are fitted along slew and load, with forms chosen by the residual study in doc/method.rst
 FORMS = {
     ("delay", "sigma"): "quadrature-power-load",
-    ("delay", "skewness"): "plane",
+    ("delay", "skewness"): "quadratic",
     ("delay", "mean_shift"): "quadratic",
 }
 FIGURES = tuple(FORMS)
@@ -44,19 +44,20 @@ class TableError(ValueError):
     pass
 
 
-def listed_fits(pending_path):
-    """heskew-fit rows of the pending list by (cell, corner, state), read by the pending list's own reader, which refuses a
-    garbled row."""
+def listed_rows(pending_path, pattern, fields):
+    """Rows of the pending list that the pattern matches, by the named fields, read by the pending list's own reader, which
+    refuses a garbled row."""
     try:
         rows = pending.read_rows(pending_path)
     except pending.PendingError as error:
         raise TableError(str(error)) from None
-    found = {}
-    for _, key, reason in rows:
-        match = FIT_KEY.fullmatch(key)
-        if match:
-            found[match["cell"], match["corner"], match["state"]] = f"{key}  {reason}"
-    return found
+    return {tuple(match[name] for name in fields): f"{key}  {reason}"
+            for _, key, reason in rows for match in [pattern.fullmatch(key)] if match}
+
+
+def listed_fits(pending_path):
+    """heskew-fit rows of the pending list by (cell, corner, state)."""
+    return listed_rows(pending_path, FIT_KEY, ("cell", "corner", "state"))
 
 
 # A state, or with * every state or every corner, that has no Monte Carlo tables yet
@@ -65,33 +66,17 @@ TABLES_KEY = re.compile(r"heskew-tables:(?P<cell>[^/\s]+)/(?P<corner>[^/\s]+)/(?
 
 def listed_unrun(pending_path):
     """heskew-tables rows of the pending list by (cell, corner, state)."""
-    try:
-        rows = pending.read_rows(pending_path)
-    except pending.PendingError as error:
-        raise TableError(str(error)) from None
-    return {(match["cell"], match["corner"], match["state"]): f"{key}  {reason}"
-            for _, key, reason in rows for match in [TABLES_KEY.fullmatch(key)] if match}
+    return listed_rows(pending_path, TABLES_KEY, ("cell", "corner", "state"))
 
 
-# A cell and corner whose output-slew figures the moments file leaves out, since its load point missed
+# A cell and corner whose output-slew figures the moments file leaves out, since its load point missed. The pending
+# list's reader refuses a heskew-slew row that names anything else.
 SLEW_KEY = re.compile(r"heskew-slew:(?P<cell>[^/\s]+)/(?P<corner>[^/\s]+)")
 
 
 def listed_slew(pending_path):
     """heskew-slew rows of the pending list by (cell, corner)."""
-    try:
-        rows = pending.read_rows(pending_path)
-    except pending.PendingError as error:
-        raise TableError(str(error)) from None
-    found = {}
-    for number, key, reason in rows:
-        if not key.startswith("heskew-slew:"):
-            continue
-        match = SLEW_KEY.fullmatch(key)
-        if not match:
-            raise TableError(f"{pending_path}:{number}: {key} does not name a cell and a corner as heskew-slew:CELL/CORNER")
-        found[match["cell"], match["corner"]] = f"{key}  {reason}"
-    return found
+    return listed_rows(pending_path, SLEW_KEY, ("cell", "corner"))
 
 
 def covers(listed, cell, corner, state):

@@ -879,7 +879,7 @@ def test_joint_forms_probe_follows_a_plane_and_misses_a_bend_that_a_plane_cannot
     for figure in probe.FIGURES:
         assert probe.statistic(rows, figure, probe.TERMS["plane"]) < 1e-12
 
-    # The constant form by hand: the squared spread about the mean over the errors, over five degrees of freedom
+    # The constant form worked out: the squared spread about the mean over the errors, over five degrees of freedom
     values = np.array([row["coskewness_delay_delay_slew"] for row in rows])
     expected = float(np.sum(((values - values.mean()) / 0.1) ** 2)) / 5
     assert probe.statistic(rows, "coskewness_delay_delay_slew", probe.TERMS["constant"]) == pytest.approx(expected, rel=1e-12)

@@ -275,9 +275,8 @@ def committed_point(folder, rank, slew, load):
                         [row | {"edge": edge} for edge in ("rise", "fall")], ("corner", "cell", "state", "point", "edge"))
 
 
-def test_a_committed_held_out_run_stands_where_the_rule_would_now_put_another(tmp_path, monkeypatch):
-    # The committed points sit on a slew and load that the rule never gives, as after a change of form
-    committed_point(tmp_path, 1, SLEWS[0], LOADS[0])
+def held_out_scene(tmp_path, monkeypatch):
+    """Raw rows, a stand-in engine and result, and the list of runs that run_held_out starts, each of which stops it."""
     rows = moments.rows_of(moments.read(moments.write(tmp_path / "m.csv", HELD_CORNER, raw_rows())))
     engine = SimpleNamespace(corner=SimpleNamespace(name=HELD_CORNER), core_seconds=0.0)
     result = SimpleNamespace(tables={"A-Y": None})
@@ -288,6 +287,13 @@ def test_a_committed_held_out_run_stands_where_the_rule_would_now_put_another(tm
         raise RuntimeError("a held-out run started")
 
     monkeypatch.setattr(montecarlo, "run_points", run_points)
+    return rows, engine, result, calls
+
+
+def test_a_committed_held_out_run_stands_where_the_rule_would_now_put_another(tmp_path, monkeypatch):
+    # The committed points sit on a slew and load that the rule never gives, as after a change of form
+    committed_point(tmp_path, 1, SLEWS[0], LOADS[0])
+    rows, engine, result, calls = held_out_scene(tmp_path, monkeypatch)
     monkeypatch.setattr(montecarlo, "held_out_labels", lambda cell: ["1"])
     montecarlo.run_held_out(engine, tmp_path, tmp_path, "sky130_fd_sc_hd__inv_8", (SLEWS, LOADS), result, rows, "trial")
     assert not calls
@@ -352,16 +358,7 @@ def test_rederived_state_refuses_an_altered_figure_and_missing_samples(tmp_path)
 
 def test_the_load_point_runs_at_the_rule_point_and_a_committed_one_stands(tmp_path, monkeypatch):
     committed_point(tmp_path, 1, SLEWS[0], LOADS[0])
-    rows = moments.rows_of(moments.read(moments.write(tmp_path / "m.csv", HELD_CORNER, raw_rows())))
-    engine = SimpleNamespace(corner=SimpleNamespace(name=HELD_CORNER), core_seconds=0.0)
-    result = SimpleNamespace(tables={"A-Y": None})
-    calls = []
-
-    def run_points(*arguments, **options):
-        calls.append(arguments)
-        raise RuntimeError("a held-out run started")
-
-    monkeypatch.setattr(montecarlo, "run_points", run_points)
+    rows, engine, result, calls = held_out_scene(tmp_path, monkeypatch)
     monkeypatch.setattr(montecarlo, "held_out_labels", lambda cell: ["1", "load"])
     with pytest.raises(RuntimeError, match="held-out run started"):
         montecarlo.run_held_out(engine, tmp_path, tmp_path, "sky130_fd_sc_hd__inv_8", (SLEWS, LOADS), result, rows, "trial")

@@ -64,6 +64,8 @@ def test_missing_list_fails(tmp_path):
     "heskew:reference/tt_025C_1v80  median over",
     "heskew-arc:inv_8/tt_025C_1v80/*  every arc",
     "heskew-slew:inv_8/tt_025C_1v80/A-Y  an arc where the row names a cell and corner",
+    "heskew-slew:inv_8  no corner",
+    "heskew-fit:inv_8  no corner or arc",
 ])
 def test_garbled_rows_fail(tmp_path, row):
     path = copy_with(tmp_path, row)

@@ -65,7 +65,7 @@ def study_point():
     return committed, fresh, noise
 
 
-def test_compare_gives_the_paired_spread_and_the_reference_figures_by_hand():
+def test_compare_gives_the_paired_spread_and_the_reference_figures_of_a_worked_example():
     committed, fresh, noise = study_point()
     row = {"sigma_slew": float(f"{np.std(committed.slews['rise'], ddof=1):.9g}")}
     found = slew_study.compare(entry("sigma", 4.0), committed, fresh, Record(100e-12, 80.3e-12), 12.0, row)

@@ -36,7 +36,7 @@ def test_five_values_by_hand():
     assert found.delay_slew_slew == pytest.approx(12 / 5, rel=1e-14)
 
 
-def test_standardised_figures_of_five_values_by_hand():
+def test_standardised_figures_of_five_values_worked_out():
     found = point_moments(DELAYS, SLEWS, 5.0, 3.5, resamples=50, seed=3).standardised
     delay_sigma, slew_sigma = math.sqrt(50 / 4), math.sqrt(10 / 4)
     assert found.correlation == pytest.approx((18 / 4) / (delay_sigma * slew_sigma), rel=1e-14)
