@@ -125,7 +125,7 @@ The first table holds each finding of the design review of the plan (R1 to R12),
    * - E1
      - The output-slew fits are held to their own sampling error, which reaches 0.0004 ps, while inv_8's slew sigma at 1.8 V runs 0.007 to 1.3 ps with dips along slew. 10 of 12 states missed, their slew figures were left out, and the calculator would have refused every path through inv_8.
      - high
-     - The slew study of run 2026-12-21-a found the dips to be physics, with the engine making part of the slew mean-shift and of the smallest sigmas. The slew and joint figures now stand raw at every Monte Carlo slew with a load model between the Monte Carlo loads, so no slew figure is left out, and the residual check keeps its limit for the delay fits (N1, N2 below).
+     - The slew study (``moments/slew_study.csv``) found the dips to be physics, with the engine making part of the slew mean-shift and of the smallest sigmas. The slew and joint figures now stand raw at every Monte Carlo slew with a load model between the Monte Carlo loads, so no slew figure is left out for its residuals, and the residual check keeps its limit for the delay fits. The load points then left out the slew figures of 13 cells and corners where the load model misses (N1 to N3 below).
      - slew study in ``doc/method.rst``, ``tests/test_tables.py``, load points in ``make montecarlo``
    * - E2
      - The held-out set's false-failure probability grows with its size. The first 24 comparisons came to 0.020 under the forms of run 2026-12-20-b, and six cells at three corners with two points each would pass 5%. With fixed seeds a false miss drops a cell at a corner for good.
@@ -438,7 +438,7 @@ We went through the slew study, the load model, the load points and their plan, 
    * - N3
      - The held-out points all lay at a Monte Carlo load, so nothing held the tables between the three loads, where most grid points are, and nothing held the slew figures.
      - high
-     - Every cell and corner gets a 4,000-sample load point, halfway between the first two Monte Carlo loads and off the Monte Carlo slews, placed from the grid alone. The gate holds the mean slew within 5% or 2 ps and the slew sigma within 10% there as well as the delay.
+     - Every cell and corner gets a 4,000-sample load point, halfway between the first two Monte Carlo loads and off the Monte Carlo slews, placed from the grid alone. The gate holds the mean slew within 5% or 2 ps and the slew sigma within 10% there as well as the delay. The load model's slew sigma misses at 15 of the 23 cells and corners, high by up to 52% where a valley of slew sigma runs diagonally across the slew and load plane, so those cells lose their slew figures there and stand as ``heskew-slew`` rows with their errors. The delay figures pass at every load point.
      - ``tests/test_accuracy.py`` (a load point against a hand calculation, each bound just inside and past, swapped edges, missing rows), ``tests/test_montecarlo.py`` (the rule and a committed load point standing), ``make montecarlo``
    * - N4
      - The planned load points fail by chance with a probability of 0.156, and the whole set with 0.184, past the 5% of design review E2. Raw slew sigmas carry 5 to 14% of sampling error at 200 samples, and buf_1 falling at 0.9 V alone fails 5.0% of trials.

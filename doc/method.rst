@@ -1014,7 +1014,7 @@ To find what makes the misses, ``python -m heskew.slew_study`` takes at each cor
      - -24.8 +- 6.7, -46.9
      - 2.46
 
-The dips and humps are physics. At the seven points where the input slew is not the corner's slowest and the slew sigma is over 0.2 ps, the committed sigma lies within 0.9% of the reference, well inside its bootstrap error of 5 to 9%. The engine does make part of two things. At the slowest input slews its per-sample slew error, a paired spread of 0.3 to 2.0 ps, moves the sigma: the committed figure is 26% over the reference for inv_8 rising at 1.2 V and 4 ns, 9% and 5% over it for a21oi_1 falling at 0.9 V and 15 ns, and 6% under it for inv_8 falling at 1.8 V, 1.5 ns and 393 fF. Light-load sigmas of 0.1 ps and less come out 4 and 17% high. The engine also makes most of the slew mean-shift's misses. At 14 of the 18 points the reference moves the mean-shift by more than twice its error, by up to 22.1 ps for a21oi_1 B1 falling at 0.9 V, 15 ns and 2.8 fF, and every nominal slew moves by 0.3 to 1.2%. Those moves are about 1% of the nominal slew and so within the engine rule of 1% or 0.1 ps, which was set for delay and slew, not for their spread. Settings that resolve them mean running every state again at reltol=1e-5, at two to three times the cost, and we have not done that. It stands on the pending list as ``heskew-case:slew-engine``.
+The dips and humps are physics. At the seven points where the input slew is not the corner's slowest and the slew sigma is over 0.2 ps, the committed sigma lies within 0.9% of the reference, well inside its bootstrap error of 4.7 to 9.3%. The engine does make part of two things. At the slowest input slews its per-sample slew error, a paired spread of 0.3 to 2.0 ps, moves the sigma: the committed figure is 26% over the reference for inv_8 rising at 1.2 V and 4 ns, 9% and 5% over it for a21oi_1 falling at 0.9 V and 15 ns, and 6% under it for inv_8 falling at 1.8 V, 1.5 ns and 393 fF. Light-load sigmas of 0.1 ps and less come out 4 and 17% high. The engine also makes most of the slew mean-shift's misses. At 14 of the 18 points the reference moves the mean-shift by more than twice its error, by up to 22.1 ps for a21oi_1 B1 falling at 0.9 V, 15 ns and 2.8 fF, and every nominal slew moves by 0.3 to 1.2%. Those moves are about 1% of the nominal slew and so within the engine rule of 1% or 0.1 ps, which was set for delay and slew, not for their spread. Settings that resolve them mean running every state again at reltol=1e-5, at two to three times the cost, and we have not done that. It stands on the pending list as ``heskew-case:slew-engine``.
 
 Load model
 ^^^^^^^^^^
@@ -1858,7 +1858,7 @@ OpenSTA looks the second stage up at the first stage's nominal output slew. It a
 CI time
 -------
 
-We timed ``.ci/run`` on a fresh clone of commit 9eeb32b under ``taskset -c 0,1``, with an empty build folder and cache, an empty HOME and a copy of ``shared/`` beside it. Short test runs and edits went on on the other six cores. The stamps that ``.ci/run`` and the Makefile print give the stages. The run exited 0 with SIGNOFF PASS.
+We timed ``.ci/run`` on a fresh clone of commit 28a2b48 under ``taskset -c 0,1``, with an empty build folder and cache, an empty HOME and a copy of ``shared/`` beside it. Nothing else ran on the machine. The stamps that ``.ci/run`` and the Makefile print give the stages. The run exited 0 with SIGNOFF PASS.
 
 .. list-table:: ``.ci/run`` on two cores
    :header-rows: 1
@@ -1867,22 +1867,22 @@ We timed ``.ci/run`` on a fresh clone of commit 9eeb32b under ``taskset -c 0,1``
      - Minutes
      - Target
    * - set-up (virtual environment and packages)
-     - 0.9
+     - 0.7
      - 4, with the tests
-   * - unit tests (767, and 5 listed misses)
-     - 2.9
+   * - unit tests (all of them, with 5 listed misses)
+     - 3.3
      -
    * - pending-list gate check
      - 0.0
      -
-   * - Monte Carlo tables count, form study over 114 datasets a figure, residual and held-out gates, 33 committed decks of inv_8 at 0.9 V again
-     - 5.4
+   * - Monte Carlo tables count, form study over 148 delay datasets a figure, residual and held-out gates with the load points, 33 committed decks of inv_8 at 0.9 V again
+     - 2.7
      - 6, with the pairs
    * - stage sigma pairs, nominal runs of the 48 pairs at 0.9 V and two committed decks again
-     - 0.6
+     - 0.7
      -
    * - nominal tables, 27 sampled arc states and every pin capacitance of eight cells at three corners, and the Liberty files with their LVF groups
-     - 6.1
+     - 5.3
      - 15
    * - OpenSTA in skew_normal mode on the two-stage path, three Liberty files
      - 0.1
@@ -1891,17 +1891,19 @@ We timed ``.ci/run`` on a fresh clone of commit 9eeb32b under ``taskset -c 0,1``
      - 0.0
      -
    * - probe paths, 18 paths at three corners
-     - 4.7
+     - 4.4
      -
    * - sign-off
-     - 0.5
+     - 0.4
      - 30
    * - whole run
-     - 21.2
+     - 17.6
      - 60
 
-The form study fits every candidate form on every dataset, and with five cells it is most of the Monte Carlo stage. It now fits each form once, in a pool of the usable cores. On the 36 datasets a figure of the first 18 arc states at their corners, on two cores beside other jobs, the study took 4.2 minutes in one process before that change and 1.7 in a pool of two after it. The run before, on commit c93584f, took 16.6 minutes, with the Monte Carlo gates at 3.7 and the nominal sample at 4.7.
+The Monte Carlo stage fell from 5.4 to 2.7 minutes, since the form study now fits the three delay figures only, though over more datasets. The run before, on commit 9eeb32b with other jobs on the machine, took 21.2 minutes.
 
-Before commit c93584f the runner sized its pool by all eight cores of the machine, so under ``taskset`` it ran eight workers on two cores. On commit 2255ba1 that made the nominal sample take 9.8 minutes and the whole run 22.2. The Monte Carlo gates and the pairs together take 6.0 minutes, at the 6-minute target, and the form study grows with each state that the next tables add. The same stages took 2.3, 5.9 and 3.3 minutes for the Monte Carlo gates, the nominal sample and the probe paths on commit 55ace72. The nominal sample took 3.6 minutes and the probe paths 2.4 on commit 47636a7 with no other job on the machine.
+The form study fits every candidate form on every dataset, and with five cells it was most of the Monte Carlo stage. It now fits each form once, in a pool of the usable cores. On the 36 datasets a figure of the first 18 arc states at their corners, on two cores beside other jobs, the study took 4.2 minutes in one process before that change and 1.7 in a pool of two after it. The run before, on commit c93584f, took 16.6 minutes, with the Monte Carlo gates at 3.7 and the nominal sample at 4.7.
+
+Before commit c93584f the runner sized its pool by all eight cores of the machine, so under ``taskset`` it ran eight workers on two cores. On commit 2255ba1 that made the nominal sample take 9.8 minutes and the whole run 22.2. The Monte Carlo gates and the pairs together took 6.0 minutes on commit 9eeb32b, at the 6-minute target, and 3.4 on commit 28a2b48. The form study grows with each state that the next tables add. The same stages took 2.3, 5.9 and 3.3 minutes for the Monte Carlo gates, the nominal sample and the probe paths on commit 55ace72. The nominal sample took 3.6 minutes and the probe paths 2.4 on commit 47636a7 with no other job on the machine.
 
 We have not timed the full characterisation on two cores. At four times its 16.9 minutes on eight it would take over an hour, so CI runs the sample on the committed grids instead. The sample's cost grows with the number of sampled states and with the capacitance runs, which cover every arc state of every cell.
