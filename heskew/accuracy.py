@@ -216,7 +216,7 @@ def held_out_gate(folder, corners, fits_by_corner, cells, left_out=(), slew_left
             raw_by_corner[corner] = montecarlo.raw_rows(moments.rows_of(frame))
         return raw_by_corner[corner]
 
-    results, failed = [], []
+    results, failed, held = [], [], set()
     for corner in corners:
         for cell in cells:
             state = montecarlo.held_out_state(cell).key
@@ -237,6 +237,7 @@ def held_out_gate(folder, corners, fits_by_corner, cells, left_out=(), slew_left
                 str(row["point"]) == montecarlo.LOAD_POINT for row in mine) else None
             found = [held_out(row, fitted, raw) for row in mine]
             results += found
+            held.add((short, corner))
             if (short, corner) in slew_left_out and (short, corner) not in left_out:
                 failed += slew_left_out_misses(folder, corner, short, found)
                 continue
@@ -249,7 +250,25 @@ def held_out_gate(folder, corners, fits_by_corner, cells, left_out=(), slew_left
             frame = moments.read(moments.path_for(folder, corner))
             if frame.loc[frame["cell"] == short, list(moments.FITTED[2:])].notna().any().any():
                 failed.append(f"{short} {corner}: left out as a whole, but the moments file holds its fitted figures")
-    return results, failed
+    return results, failed + stale_slew_rows(slew_left_out, corners, cells, left_out, held)
+
+
+def stale_slew_rows(slew_left_out, corners, cells, left_out, held):
+    """A heskew-slew row must name a cell and corner of the library that the gate held at a load point, and not one that is
+    left out as a whole already."""
+    failed = []
+    shorts = {arcs.short_name(cell) for cell in cells}
+    for cell, corner in sorted(slew_left_out):
+        name = f"heskew-slew:{cell}/{corner}"
+        if corner not in {entry.name for entry in kit.CORNERS} or cell not in {arcs.short_name(c) for c in arcs.CELLS}:
+            failed.append(f"{name} names no cell and corner of the library")
+        elif corner not in corners or cell not in shorts:
+            continue
+        elif (cell, corner) in left_out:
+            failed.append(f"{name}: the cell is left out as a whole at that corner already")
+        elif (cell, corner) not in held:
+            failed.append(f"{name}: the cell has no load point at that corner to miss")
+    return failed
 
 
 def slew_left_out_misses(folder, corner, short, found):

@@ -44,7 +44,8 @@ def read_rows(pending_path):
         if not (KEY.fullmatch(key) or ARC_KEY.fullmatch(key)):
             raise PendingError(f"{path}:{number}: key {key} is not NAME:CHECK or NAME:CHECK:ITEM")
         if key.startswith(ARC_PREFIXES) and not ARC_KEY.fullmatch(key):
-            raise PendingError(f"{path}:{number}: key {key} does not name a cell, a corner and an arc as its prefix needs")
+            raise PendingError(f"{path}:{number}: key {key} does not name the cell and corner, and the arc where it needs one, "
+                               "that its prefix asks for")
         rows.append((number, key, reason))
     return rows
 

@@ -9,7 +9,6 @@ import numpy as np
 from . import fits, moments, pending, runner
 
 EDGES = ("rise", "fall")
-QUANTITIES = ("delay", "slew")
 
 # Delay figures are fitted along slew and load, with forms chosen by the residual study in doc/method.rst
 FORMS = {

@@ -428,3 +428,25 @@ def test_a_cell_with_its_slew_figures_left_out_must_miss_on_the_slew_and_keep_it
     moments_without_fitted(tmp_path, rows)
     _, failed = accuracy.held_out_gate(tmp_path, [CORNER], fitted, ["sky130_fd_sc_hd__inv_8"], (), listed)
     assert failed == [f"inv_8 {CORNER}: output-slew figures left out, but the moments file holds them"]
+
+
+def test_a_stale_or_garbled_slew_row_fails_the_gate(tmp_path):
+    fitted = {CORNER: {("inv_8", "A-Y"): fits_of(50e-12)}}
+    slew_points = [direct(edge, 1000e-12, 50e-12, point) for edge in ("rise", "fall") for point in ("1", "2")]
+    held_out_file(tmp_path, slew_points + load_points(tmp_path))
+    cells = ["sky130_fd_sc_hd__inv_8"]
+    cases = [({("nor5_9", CORNER)}, (), "names no cell and corner"),
+             ({("inv_8", "nokit_corner")}, (), "names no cell and corner"),
+             ({("inv_8", CORNER)}, {("inv_8", CORNER)}, "left out as a whole"),
+             ({("nand3_2", CORNER)}, (), None)]
+    for listed, whole, message in cases:
+        _, failed = accuracy.held_out_gate(tmp_path, [CORNER], fitted, cells, whole, listed)
+        if message is None:
+            # nand3_2 is not among the cells held here, so its row waits for a run that holds it
+            assert not failed
+        else:
+            assert any(message in line for line in failed), failed
+
+    # A cell held here but without moments of its state at the corner has no load point to miss
+    _, failed = accuracy.held_out_gate(tmp_path, [CORNER], {CORNER: {}}, cells, (), {("inv_8", CORNER)})
+    assert any("no load point" in line for line in failed)

@@ -298,7 +298,7 @@ def test_listed_slew_reads_its_own_rows_and_refuses_one_without_a_corner(tmp_pat
     path.write_text("heskew-slew:inv_8/tt_025C_1v80  load point slew sigma +51.5%\nheskew-fit:inv_8/tt_025C_0v90/*  miss\n")
     assert set(tables.listed_slew(path)) == {("inv_8", "tt_025C_1v80")}
     path.write_text("heskew-slew:inv_8  load point missed\n")
-    with pytest.raises(TableError, match="does not name a cell"):
+    with pytest.raises(TableError, match="does not name the cell and corner"):
         tables.listed_slew(path)
     with pytest.raises(TableError):
         tables.listed_slew(tmp_path / "absent")
