@@ -31,14 +31,14 @@ montecarlo:
 montecarlo-full:
 	$(PYTHON) -m heskew.cli --build $(BUILD) montecarlo --run $(RUN)
 
-# The stage sigma study's committed pairs within 10% of the real edge's sigma, or listed
+# The stage sigma study's committed points within 10% of the coupled pair's sigma, or their receiver states listed
 pairs:
 	@echo "== pairs at $$(date -u +%T) =="
 	$(PYTHON) -m heskew.cli --build $(BUILD) pairs-check
 
-# The paired stage sigma study at every corner, named by RUN, into moments/pairs.csv
+# The stage sigma study against the coupled pair at every corner, named by RUN, into moments/coupled.csv
 pairs-full:
-	$(PYTHON) -m heskew.study sigma --build $(BUILD) --run $(RUN)
+	$(PYTHON) -m heskew.coupled --build $(BUILD) --run $(RUN)
 
 # OpenSTA in skew_normal mode on the fresh Liberty against a hand calculation from the moments file
 pocv:

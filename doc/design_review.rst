@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds each finding of the design review of the plan (R1 to R12), each case of the second review (S1 to S3), each finding of the review of the revised plan (D1 to D7) and the findings of the review after the first Monte Carlo tables that have been worked on (E1 to E3), with the fix and the test or run that covers it. A part that is not built yet names the issue part that will build it and stands on ``signoff/pending``. The second table reviews the driver waveform and pin capacitance work, which changed the decks, the third the eight-cell library with its committed grids and CI sample, the fourth the Monte Carlo tables, the fifth the stage sigma study, the sixth the tables of three more cells with the LVF groups, and the seventh the output-slew figures, the load points and the tables of fa_1, nand2_1 and buf_1.
+The first table holds each finding of the design review of the plan (R1 to R12), each case of the second review (S1 to S3), each finding of the review of the revised plan (D1 to D7) and the findings of the review after the first Monte Carlo tables that have been worked on (E1 to E3), the findings of the review of the stage sigma study (F1 to F5), with the fix and the test or run that covers it. A part that is not built yet names the issue part that will build it and stands on ``signoff/pending``. The second table reviews the driver waveform and pin capacitance work, which changed the decks, the third the eight-cell library with its committed grids and CI sample, the fourth the Monte Carlo tables, the fifth the stage sigma study, the sixth the tables of three more cells with the LVF groups, the seventh the output-slew figures, the load points and the tables of fa_1, nand2_1 and buf_1, and the eighth the study against the coupled pair.
 
 .. list-table::
    :header-rows: 1
@@ -136,7 +136,32 @@ The first table holds each finding of the design review of the plan (R1 to R12),
      - Table sigma comes from the driver waveform and path sigma from real edges. A paired probe put the waveform's sigma at 0.65 to 1.01 of the real edge's at 0.9 V, so the calculator's path sigma would come out low past the 10% class bound.
      - high
      - A paired study of 48 driver and receiver pairs at every corner, 200 samples of the receiver on each source with the same draws, held in ``make check``. On the driver waveform 42 of 288 input edges miss by more than 10% (worst 0.648 at 0.9 V, 0.689 at 1.2 V, 0.849 at 1.8 V). None of the candidate driver models that the study tried does much better over the three corners, so the tables stay on the driver waveform and the 29 pairs that miss stand on the pending list with their ratios, for the calculator to refuse.
-     - ``make pairs`` (``heskew pairs-check``) on ``moments/pairs.csv`` with the first blocks of one pair run again, ``tests/test_study.py``, ``doc/probes/sigma_candidates.py``, run 2026-12-20-d in ``doc/method.rst``
+     - run 2026-12-20-d in ``doc/method.rst``. The study against the coupled pair (F1 to F5) replaced it as the reference, and its pairs came off the pending list
+   * - F1
+     - The study ran each pair once, at the middle load of each grid, and compared sigma at the real edge's 20 to 80% time, while a nominal walk of chain16_a hands inv_8 6.9 to 14.0 ns edges on 40 to 65 fF nets, and the calculator looks inv_8 up at the driver table's slew into a lumped pin.
+     - high
+     - Each pair runs at four points on the driver's grid, from the receiver's pin alone to the grid's last load and the heaviest probe-path net, and every candidate runs at the calculator's own lookup slew, the driver table's into the net and the pin.
+     - run 2026-12-21-c in ``moments/coupled.csv``, ``make pairs``, ``tests/test_coupled.py`` (points on the grid, path nets, lookup slew)
+   * - F2
+     - No kit cell hands on the fastest grid edges, so an active driver cannot fill the first rows of any receiver, and fits along slew would cross a change of source.
+     - high
+     - The active candidate runs only above its floor at each pin and is the waveform below it. ``moments/floors.csv`` holds the floor of every receiver pin, edge and corner. Tables on an active driver keep waveform rows below the floor and run both sources with the same draws at the first reachable slew, held to the pair limit, with the residual check across the join.
+     - ``python -m heskew.coupled --floors``, ``heskew/active.py`` and ``tests/test_active.py`` (join points, figures timed from the driver's input); no tables run on an active driver yet, since the driver model is not chosen
+   * - F3
+     - A stage through a listed pair was still computed, while a small slew sigma miss refused every path through inv_8.
+     - high
+     - A miss is a miss of the receiver state's sigma at that corner and output edge over the slew interval that holds it, listed as ``heskew-stage``. Its delay LVF groups of that edge leave the written library, the mean-shift with the sigma and skewness since a table's groups stand together, and ``driver_model.refuse_stage`` stops a stage in the interval for the calculator.
+     - ``make pairs``, ``tests/test_coupled.py`` (listing, refusal by interval, groups left out); the calculator that calls the refusal is not built yet
+   * - F4
+     - An active driver before each receiver would shift every later receiver's draws, and unpaired 200-sample sigmas differ by 7 to 11% from noise.
+     - medium
+     - The quiet driver keeps its place before each receiver in every source, and parts that only one source needs come after the last receiver. ``check_pairing`` refuses a deck whose instances before its last receiver differ.
+     - ``tests/test_coupled.py``: every source's receivers on one common ideal edge give identical delays, and a deck with two instances swapped or a source part moved forward is refused
+   * - F5
+     - Tables time a DUT from its pin, while the receiver's draw also moves the net's crossing through its Miller charge.
+     - medium
+     - The reference is the receiver's output timed from the quiet driver's input. The active candidate is timed from its own input, with the mean and slew index referred to the pin.
+     - ``pin_sigma`` beside ``coupled_sigma`` in ``moments/coupled.csv``, ``tests/test_active.py``
 
 Review of the driver waveform and pin capacitance work
 ------------------------------------------------------
@@ -461,3 +486,43 @@ We went through the slew study, the load model, the load points and their plan, 
      - They stand raw with the slew figures. ``heskew-case:joint-fits`` stands on the pending list.
      - ``doc/probes/joint_forms.py``, ``tests/test_fits.py``
 
+
+Review of the study against the coupled pair
+--------------------------------------------
+
+We went through the coupled decks, the candidates' sizing, the pairing of draws, the gate and the cost of the study for the cases they would get wrong, with the runs of 2026-12-21-c and the tests that helped find them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - C1
+     - At 200 samples a point the study came to 14,450 decks at 0.9 V alone, about 9 seconds each on six busy workers, past what a session can run over three corners.
+     - high
+     - The candidates' arrivals correlate with the coupled pair's at 0.99 and more, so 100 samples keep every paired interval narrow. On nand2_1 B into inv_8 at 0.9 V the first 100 of 200 samples moved no ratio by more than 0.02. A path point whose net reaches past the driver's grid is the heavy point and repeats its figures, which drops 33 of 48 path points at 0.9 V. The study runs a driver cell at a time and commits its rows, so a session that stops part way leaves the rest to the next.
+     - ``same_as`` in ``moments/coupled.csv``, ``heskew-study`` rows on the pending list, ``tests/test_coupled.py`` (a partial corner)
+   * - C2
+     - The first version of the common-edge test left each source's own edges switching, and the receivers' delays then differed by up to 0.1% across sources, so the test could not tell a shifted draw from a moved time step.
+     - medium
+     - Under the common edge each source's own edges stay at their first level, and the delays come out identical.
+     - ``tests/test_coupled.py``
+   * - C3
+     - The active driver's sizing repeated its first two tries at zero load where the table guess gave none, and stopped 2% short of a target just above the floor (nand2_1 B into a21oi_1 at 0.9 V, 196.9 against 201.2 ps), which ended the corner's run.
+     - medium
+     - The secant takes two distinct loads and runs linear in the slew, which grows about linearly with the load.
+     - ``tests/test_coupled.py`` (targets near and far from the floor)
+   * - C4
+     - buf_1 as the active driver is weak against inv_8's pin. Its rising floor there is 5.46 ns at 0.9 V, so most of inv_8's rising rows stay on the waveform, and just above the floor the pin's edge is all Miller load. At 0.9 V nand3_2 C into inv_8 at 5.96 ns read 0.787 of the coupled sigma.
+     - medium
+     - None in this study. A stronger active cell would lower the floor and stiffen the net at once, so the choice between cells is itself a study.
+     - ``moments/floors.csv``, run 2026-12-21-c
+   * - C5
+     - A quiet driver that drives nothing still costs its transistors in every source's deck.
+     - low
+     - Kept, since it holds the draws of every source in the same order, as the plan asks.
+     - ``tests/test_coupled.py`` (instance order)

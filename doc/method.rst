@@ -1665,10 +1665,102 @@ The reference took 86 and 84 core-seconds. Only the present options meet the rul
 Stage sigma under real input edges
 ----------------------------------
 
-The tables are measured on the driver waveform, while a stage inside a path sees the edge that its driver delivers. The two can have the same 20 to 80% time and still cross the receiver's switching level at different rates, and sigma depends on that rate more than delay does. So we measure, pair by pair, how far table sigma lies from the sigma of a receiver driven by a real edge.
+The tables are measured on the driver waveform, while a stage inside a path sees the edge that its driver delivers. The two can have the same 20 to 80% time and still cross the receiver's switching level at different rates, and sigma depends on that rate more than delay does. So we measure, pair by pair, how far table sigma lies from the sigma that a receiver shows behind a real driver.
+
+Our first study (run 2026-12-20-d, below) took a replayed real edge as its reference, the nominal net waveform played into the receiver from an ideal source. That holds the receiver's own Miller kink at its nominal place, while in a path the kink moves with the receiver's draw. So the study now runs against the coupled pair.
+
+The coupled pair
+~~~~~~~~~~~~~~~~
+
+``python -m heskew.coupled --run NAME`` puts driver and receiver in one deck. Every device of the driver carries mult=1e12 in a quiet copy of its subcircuit, since the kit's device subcircuits divide the mismatch term by sqrt(l*w*mult) and use mult nowhere else, so the driver keeps its nominal figures. The receiver's figure is the spread of its output's 50% crossing timed from the quiet driver's input. That is the receiver's whole contribution to a path, with the way its draw moves the net's crossing through its Miller charge. A test runs the pair with both cells quiet and finds the arrival's sigma under 0.01 ps, against over 0.3 ps with the receiver drawn.
+
+The study keeps the 48 pairs of the first one. Each of the eight cells drives one arc state of each of the six cells of the specification, the driver in the state with the slowest output edges at the middle of its grid and its input on the driver waveform at its grid's middle slew, and the receiver carrying its own grid's middle load. Each pair runs at four points, each a load on the driver's grid as the calculator looks it up, the net plus the receiver's pin capacitance.
+
+.. list-table:: Points of a pair
+   :header-rows: 1
+
+   * - Point
+     - Load that the calculator looks the driver up at
+   * - light
+     - the receiver's pin alone, or the grid's first load where that is heavier
+   * - middle
+     - the geometric middle of light and heavy
+   * - heavy
+     - the grid's last load
+   * - path
+     - the heaviest net that any probe path puts before the receiver's cell, plus its pin, or the grid's last load where that is lighter
+
+Where the probe-path net reaches past the driver's grid, the path point is the heavy point, and its row repeats the heavy point's figures. At each point the candidates run at the slew that the calculator would look the receiver up at, the driver table's output slew into the net and the pin, bilinear as OpenSTA takes it.
+
+Candidates and pairing
+~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table:: Sources of a pair
+   :header-rows: 1
+
+   * - Source
+     - Receiver's input
+     - Timed from
+   * - coupled
+     - the quiet driver, on the net with its extra capacitance
+     - the driver's input
+   * - waveform
+     - the driver waveform at the calculator's slew, as the tables are run today
+     - the pin
+   * - active
+     - a quiet buf_1 whose own input takes the driver waveform at the calculator's slew, with a capacitance on the net sized so that the pin's 20 to 80% time is that slew, one deck an edge
+     - buf_1's input
+   * - resistance
+     - the driver waveform through a resistance that puts 0.3 of the faster edge's slew into the RC with the receiver's pin, its own edges sized so that the pin's 20 to 80% time is the calculator's slew
+     - the source
+
+Sizing runs nominal decks in secant rounds until the pin's slew lies within 0.5% of its target. The active driver reaches no faster than its floor, its pin slew with no capacitance of its own. A point below the floor runs no active deck, and the active candidate there is the waveform, which is what a path's primary input presents. ``python -m heskew.coupled --floors`` writes the floor of every receiver pin and edge at each corner into ``moments/floors.csv``. buf_1 is weak against inv_8's pin, whose rising floor is 5.46 ns at 0.9 V, 0.71 ns at 1.2 V and 0.25 ns at 1.8 V, while every other pin's rising floor lies under 1.23 ns at 0.9 V.
+
+Every source of a pair point runs decks with the same instances in the same order. The quiet driver keeps its place before each receiver in every source, held at its first level where it drives nothing, and whatever only one source needs comes after the deck's last receiver, because ngspice draws mismatch per device in deck order and a quiet device still takes its draw. The seed of a block is a fixed function of corner, pair, point and first sample, so every source meets the same draws. A test drives every source's receivers from one common ideal edge, with each source's own edges held at their first level, and gets identical delays, and ``check_pairing`` refuses a deck whose instances before its last receiver differ from the others'. A first version of that test left each source's own edges switching, and the receivers' delays then differed by up to 0.1%, since the edges' corners change the engine's time steps.
+
+Every source of a point shares one window and print step, twice the slowest nominal need among them. The candidates' arrivals correlate with the coupled pair's at 0.99 and more, so the ratio's 95% interval from 1,000 paired resamples stays narrow. On nand2_1 B into inv_8 at 0.9 V, in a 200-sample pass before the run, the first 100 samples gave every ratio within 0.02 of the 200-sample one and intervals no wider than 0.05. The study therefore takes 100 samples a point.
+
+Results
+~~~~~~~
+
+Run 2026-12-21-c gave the ratios below, each the sigma of a candidate's arrival over the coupled pair's, at the points and edges of the 48 pairs. A path point that repeats its heavy point is counted once. The active candidate below its floor is the waveform, which it is at 28 of the 318 points and edges at 0.9 V. At 0.9 V the paired 95% intervals have a median width of 0.011 and the widest is 0.106.
+
+.. list-table:: Candidates against the coupled pair, run 2026-12-21-c, distinct points and edges
+   :header-rows: 1
+
+   * - Corner
+     - Candidate
+     - Worst ratio
+     - Past 10%
+     - Past 5%
+     - 10th to 90th percentile
+   * - tt_025C_0v90
+     - waveform
+     - 1.286
+     - 43 of 318
+     - 96
+     - 0.958 to 1.130
+   * - tt_025C_0v90
+     - active
+     - 1.220
+     - 31 of 318
+     - 72
+     - 0.980 to 1.093
+   * - tt_025C_0v90
+     - resistance
+     - 1.393
+     - 81 of 318
+     - 142
+     - 0.962 to 1.135
+
+At 0.9 V the worst points of both the waveform and the active driver come from a21oi_1's rising output from A2, which reads 1.12 to 1.29 times the coupled sigma at 11 of its 12 light and middle points, on the waveform. The calculator's slew lies within 6% of the net's real 20 to 80% time there, except into inv_8, where it lies 11 to 14% short, so most of the miss is in the shape of the edge, which neither candidate follows. Into inv_8 the waveform misses at 14 points, up to 1.216, and the active driver at 9, down to 0.787 just above its floor, where the pin's edge is nearly all Miller load (nand3_2 C into inv_8 at 5.96 ns against a floor of 5.47 ns). The pin-to-output sigma lies within 0.984 to 1.047 of the coupled figure, so at 0.9 V the net's moving crossing adds little.
+
+
+First study, against a replayed real edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Pairs and sources
-~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^
 
 ``python -m heskew.study sigma --run NAME`` takes each of the eight cells as a driver and each of the six cells of the specification as a receiver, 48 pairs a corner. A driver runs the arc state whose output edges are slowest at the middle of its grid by the committed tables, and the receiver's state turns with the driver, so each cell's states are covered in turn. Each stage carries the geometric middle of its own grid's loads, and the driver's input gets the middle of its grid's slews on the driver waveform. A nominal run of the pair on the tt section records the net between the stages at 15 shares of the swing.
 
@@ -1677,7 +1769,7 @@ Each receiver then runs alone into its own load, 200 Monte Carlo samples of it f
 A few mismatch draws of fa_1 at 0.9 V find their operating point only by ngspice's dynamic gmin stepping. Its two notes failed 16 decks of one pair, so the engine now knows those two lines. A stepping that fails prints a warning and still fails the deck.
 
 Results on the driver waveform
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 Run 2026-12-20-d gave these ratios of the driver waveform's sigma to the real edge's, over both input edges of the 48 pairs. The mean-delay error is the receiver's mean delay on the driver waveform against the real edge's.
 
@@ -1740,7 +1832,7 @@ Run 2026-12-20-d gave these ratios of the driver waveform's sigma to the real ed
 The paired intervals are narrow, half of them within 0.45% of the ratio and all within 3.8%, so the misses are not sampling noise. Of the 42 input edges past 10%, 35 have inv_8 as the receiver. Its input switches late in a rising edge (at 0.74 to 0.88 of the swing at 0.9 V) and, on a falling edge, only when the input has all but arrived. There its input draws 13 to 21 fF across the band about the switching level at 0.9 V, against a pin capacitance of 11.7 fF, so we take it that the receiver's own gate-drain charge slows the real edge just where it switches, which no lumped load shows. The other seven edges miss by 10 to 13% on nand3_2, a21oi_1 and xnor2_1 receivers. At 1.2 V the driver waveform's sigma runs low on most pairs, with a median ratio of 0.955.
 
 Candidates
-~~~~~~~~~~
+^^^^^^^^^^
 
 We judged each candidate by the slew of the driver waveform that it would look the receiver's sigma up at, and read that sigma off the pair's ladder, linear in log sigma against log slew. One candidate also ran directly at every corner, and the ladder put it within -0.021 to +0.009 of its direct ratio. ``doc/probes/sigma_candidates.py`` reads the study's folder and prints the table below.
 
@@ -1783,9 +1875,9 @@ We judged each candidate by the slew of the driver waveform that it would look t
 The switching level is the receiver's input at its output's 50% crossing, and the switching capacitance is the charge that its input draws across the band over the band's voltage, both from nominal runs of the receiver on the driver waveform. The band model follows the slope where the receiver switches, and it does well at 0.9 V when it sees the real edge. At 1.8 V it overshoots, with median ratios of 1.10 and 1.14 on the switching capacitance and on the real edge. No candidate holds every pair at every corner, and none does much better than the driver waveform over the three corners together (42 input edges past 10%). The median real edge comes closest with 38, but its worst ratio at 0.9 V is 1.121 and its mean delays run from -8.0 to +18.8% there. In delay it brings single stages closer to the real edge on 40, 51 and 43 of the 96 input edges at 0.9, 1.2 and 1.8 V, with median absolute errors of 1.56, 1.32 and 1.30% against 1.24, 1.48 and 1.29% on the driver waveform, so it gains nothing there either. So the tables stay on the driver waveform, and every pair past 10% stands on ``signoff/pending`` by name with its ratios, 29 pairs in all. The calculator is to refuse a stage through a listed pair.
 
 Gate and cost
-~~~~~~~~~~~~~
+^^^^^^^^^^^^^
 
-``moments/pairs.csv`` holds each pair's ratio on the driver waveform with its interval, its mean-delay error and the run. ``make pairs`` (``heskew pairs-check``) fails when a pair misses by more than 10% on either input edge and the pending list does not name it, when a listed pair passes, when a listed pair is not in the study, and when a corner lacks a pair or an edge. It then runs the nominal pair decks of every 0.9 V pair and the first 20-sample blocks of nand3_2 into inv_8 on the real edge and on the driver waveform again, which must reproduce ``moments/pairs_rerun.csv`` within 1% or 0.5 ps. The nominal decks hold several pairs each and share a window and print step, so every pair runs again, and a pair's Monte Carlo decks take their print step from the real edge and the driver waveform's slews alone, so that the two sources make the same decks as in the study. From an empty cache this took 39 seconds on two cores and reproduced the committed figures bit for bit.
+``moments/pairs.csv`` keeps each pair's ratio on the driver waveform with its interval, its mean-delay error and the run. ``make pairs`` held these figures until the study against the coupled pair replaced them, and the pairs that they listed came off ``signoff/pending`` with it.
 
 The study's cost comes from the sources that ran alone on eight workers with nothing else on the machine: one source of all 48 pairs took 1,120 to 1,524 core-seconds at 0.9 V, 716 to 933 at 1.2 V and 1,017 at 1.8 V. The two sources that the measurement needs, the real edge and the driver waveform, therefore cost about 1.7 CPU-hours over the three corners, and the nine sources of run 2026-12-20-d about 8. The nominal runs of the 0.9 V pairs with every candidate's took 2.5 minutes on two cores from an empty cache.
 
@@ -1801,11 +1893,11 @@ The committed Liberty files in ``lib/`` carry the groups of the committed moment
 OpenSTA in skew_normal mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make pocv`` (``heskew pocv``) runs OpenSTA 3.1 with ``sta_pocv_mode skew_normal`` on each written Liberty file. The path in ``sta/pocv_path.path`` has two stages, xnor2_1 from A with B low into a21oi_1 from A1 with A2 high and B1 low, with 2 and 5 fF of extra load and a 0.2 ns input slew. Both states have fitted delay figures at every corner, which inv_8 and nand3_2 lack at 1.8 V. ``sta/pocv_path.v`` and ``sta/pocv_path.sdc`` are what ``heskew/sta.py`` writes for that description, and ``sta/pocv.tcl`` reports both input edges at quantiles 1 and 3 with the ``variation`` field, which prints each arc's nominal delay, mean-shift, standard deviation and skewness.
+``make pocv`` (``heskew pocv``) runs OpenSTA 3.1 with ``sta_pocv_mode skew_normal`` on each written Liberty file. The path in ``sta/pocv_path.path`` has two stages, xnor2_1 from A with B high into a21oi_1 from A1 with A2 high and B1 low, with 2 and 5 fF of extra load and a 0.2 ns input slew. Both states have fitted delay figures at every corner, which inv_8 and nand3_2 lack at 1.8 V, and neither stands on the pending list as a receiver state of the stage sigma study. The path took xnor2_1 from A with B low until run 2026-12-21-c listed that state's falling output at 0.9 V and its delay groups left the library there. ``sta/pocv_path.v`` and ``sta/pocv_path.sdc`` are what ``heskew/sta.py`` writes for that description, and ``sta/pocv.tcl`` reports both input edges at quantiles 1 and 3 with the ``variation`` field, which prints each arc's nominal delay, mean-shift, standard deviation and skewness.
 
 At quantile 1 the Cornish-Fisher term vanishes, so OpenSTA's arrival there is the path mean plus one sigma, and the reported sigma is that arrival less the sum of the printed nominal delays and mean-shifts. The hand calculation in ``heskew/pocv.py`` walks the path as OpenSTA does. It takes each stage's load from the next pin's rise or fall capacitance in the Liberty file plus the extra load, looks the nominal delay and output slew up in the Liberty tables, and looks the fitted mean-shift, sigma and skewness up in the moments file, each by bilinear interpolation at the stage's input slew and load. It adds the means, the variances and the third cumulants, and puts the arrival at quantile q at the mean plus sigma times q + (q^2 - 1) skewness / 6. Every stage figure and the path's mean, sigma and arrival at both quantiles must agree within 0.2% or 5 fs (skewness 0.2% or 1e-4). OpenSTA prints a driver's slew as the slew's own quantile where its state has transition groups, so the check holds each printed slew to the nominal slew plus the transition mean-shift and that quantile, which on today's path holds xnor2_1's transition groups at 1.2 and 0.9 V and a21oi_1's at 0.9 V. The other stages' slew figures are left out under ``heskew-slew``, and their printed slew is the nominal one. A factor of 2 in one stage's standard deviation, swapped rise and fall groups, the lead document's sign of mean-shift and transition groups that the moments file lacks each fail the check in a test. The Liberty's nominal delay must also lie within 1% or 0.5 ps of the moments file's nominal table, the rebuilt allowance, since CI's sampled states are simulated again. The fresh log must also match the expected report of its corner in ``sta/``, line for line with numbers within that allowance. ``heskew pocv --expected`` writes those reports.
 
-.. list-table:: OpenSTA in skew_normal mode against the hand calculation, on the Liberty files of runs 2026-12-20-b, 2026-12-20-e and 2026-12-21-a
+.. list-table:: OpenSTA in skew_normal mode against the hand calculation, on the Liberty files of runs 2026-12-20-b, 2026-12-20-e and 2026-12-21-a with the groups that run 2026-12-21-c leaves out
    :header-rows: 1
 
    * - Corner
@@ -1816,42 +1908,42 @@ At quantile 1 the Cornish-Fisher term vanishes, so OpenSTA's arrival there is th
      - Arrival at quantile 3 (ns), reported and calculated
    * - 1.8 V
      - rise
-     - 0.240244, 0.240245
-     - 7.013, 7.012
-     - 0.053
-     - 0.261780, 0.261780
+     - 0.190033, 0.190033
+     - 7.332, 7.332
+     - 0.093
+     - 0.212940, 0.212940
    * - 1.8 V
      - fall
-     - 0.292328, 0.292329
-     - 5.762, 5.762
-     - 0.090
-     - 0.310308, 0.310308
+     - 0.304727, 0.304726
+     - 3.999, 4.000
+     - 0.033
+     - 0.316903, 0.316903
    * - 1.2 V
      - rise
-     - 0.740492, 0.740492
-     - 25.268, 25.268
-     - 0.224
-     - 0.823825, 0.823825
+     - 0.540625, 0.540625
+     - 21.747, 21.747
+     - 0.093
+     - 0.608568, 0.608568
    * - 1.2 V
      - fall
-     - 0.890320, 0.890320
-     - 32.356, 32.356
-     - 0.103
-     - 0.991848, 0.991848
+     - 0.910339, 0.910339
+     - 25.191, 25.191
+     - 0.195
+     - 0.992462, 0.992463
    * - 0.9 V
      - rise
-     - 5.430146, 5.430146
-     - 557.574, 557.574
-     - 0.430
-     - 7.422731, 7.422732
+     - 3.303797, 3.303798
+     - 280.075, 280.075
+     - 0.308
+     - 4.258845, 4.258846
    * - 0.9 V
      - fall
-     - 7.013538, 7.013538
-     - 581.720, 581.720
-     - 0.346
-     - 9.027087, 9.027087
+     - 6.865310, 6.865311
+     - 614.563, 614.563
+     - 0.369
+     - 9.011040, 9.011040
 
-At 0.9 V the path's skewness reaches 0.43, and the arrival at quantile 3 lies 0.32 ns past the Gaussian mean plus three sigma on the rising input. The skewness figures moved with the quadratic delay skewness form of run 2026-12-21-a, and the means and sigmas did not. a21oi_1's rising output from A1 takes 4.8 ns into 5 fF there, through its two series pull-up devices.
+At 0.9 V the path's skewness reaches 0.37, and the arrival at quantile 3 lies 0.30 ns past the Gaussian mean plus three sigma on the falling input.
 
 OpenSTA looks the second stage up at the first stage's nominal output slew. It adds neither the transition mean-shift nor the slew's spread to the next stage's lookup, and prints the driver pin's slew as the slew quantile. So the hand calculation follows the nominal slew, while our calculator is to look stages up at the mean output slew. OpenSTA also prints zero moments, with no warning, for an arc without LVF groups, which the check catches as a standard deviation of zero against the fitted one. Its JSON report gives arrivals without the mean-shift and the sigma term, so we read the full text report.
 

@@ -316,46 +316,69 @@ def form_gate(folder, corners):
 
 # Paired stage sigma study
 
-def pair_gate(rows, corners, listed, limit=None):
-    """Each pair's sigma ratio of the driver model to the real edge within the limit on both input edges, or the pair listed
-    by name. A listed pair that passes, or that the study does not hold, is stale. Every corner holds both edges of the same
-    number of pairs, one receiver state of each cell of the specification for every driver."""
-    from . import study
+def stage_misses(rows, grids, model, limit=None):
+    """Points past the limit by (corner, receiver state name with edge and slew interval), each as a line of its figures."""
+    from . import driver_model, study
+    limit = study.RATIO_LIMIT if limit is None else limit
+    misses = {}
+    for row in rows:
+        ratio = row[f"{model}_ratio"]
+        if abs(ratio - 1) > limit:
+            cell, state = row["receiver"].split("/")
+            interval = driver_model.slew_interval(grids[row["corner"], cell][0], row["slew"])
+            name = driver_model.stage_name(cell, state, row["output_edge"], interval)
+            found = misses.setdefault((row["corner"], name), [])
+            if row.get("same_as"):
+                continue
+            found.append(
+                f"{row['driver']} {row['point']} {row['input_edge']} input at {row['slew'] * 1e9:.3g} ns, {ratio:.3f} "
+                f"({row[f'{model}_low']:.3f} to {row[f'{model}_high']:.3f})")
+    return misses
+
+
+def stage_gate(rows, corners, listed, grids, model, limit=None, partial=()):
+    """Each point's sigma ratio of the Monte Carlo driver model to the coupled pair within the limit, or its receiver state
+    listed by output edge and slew interval. A listing without a miss at its corner, or outside the study, is stale. Every
+    corner holds both input edges of the four points of every pair, except a corner listed as partial, which must hold
+    fewer."""
+    from . import coupled, driver_model, study
     limit = study.RATIO_LIMIT if limit is None else limit
     lines, failed = [], []
-    by_pair = {}
     known = {corner.name for corner in kit.CORNERS}
-
-    # Rows and listings of a known corner that was not asked for are left to a run that asks for it
     rows = [row for row in rows if row["corner"] in corners or row["corner"] not in known]
     listed = {key: reason for key, reason in listed.items() if key[0] in corners or key[0] not in known}
+    seen = set()
     for row in rows:
-        key = (row["corner"], f"{row['driver']}/{row['receiver']}")
-        if row["input_edge"] in by_pair.setdefault(key, {}):
-            failed.append(f"{key[0]} {key[1]}: {row['input_edge']} input edge twice")
-        by_pair[key][row["input_edge"]] = row
-    wanted = len(study.CELLS) * len(study.RECEIVERS)
+        key = tuple(row[name] for name in coupled.KEYS)
+        if key in seen:
+            failed.append(f"{' '.join(key)}: in the study twice")
+        seen.add(key)
+        if row["corner"] not in corners:
+            failed.append(f"{row['corner']} {row['driver']} into {row['receiver']}: a corner outside the study")
+        elif row["samples"] != coupled.SAMPLES:
+            failed.append(f"{' '.join(key)}: {row['samples']} samples, not {coupled.SAMPLES}")
+    misses = stage_misses([row for row in rows if row["corner"] in corners], grids, model, limit)
+    wanted = len(study.CELLS) * len(study.RECEIVERS) * len(coupled.POINTS) * len(coupled.EDGES)
     for corner in corners:
-        pairs = [key for key in by_pair if key[0] == corner]
-        if len(pairs) != wanted:
-            failed.append(f"{corner}: {len(pairs)} pairs in the study, not {wanted}")
-    for key, edges in sorted(by_pair.items()):
-        corner, name = key
-        if corner not in corners:
-            failed.append(f"{corner} {name}: a corner outside the study")
-            continue
-        if sorted(edges) != sorted(study.EDGES):
-            failed.append(f"{corner} {name}: not both input edges")
-            continue
-        misses = [f"{edge} input {row['ratio']:.3f} ({row['low']:.3f} to {row['high']:.3f})"
-                  for edge, row in sorted(edges.items()) if abs(row["ratio"] - 1) > limit]
-        figures = ", ".join(f"{edge} input {row['ratio']:.3f} ({row['low']:.3f} to {row['high']:.3f}), mean delay "
-                            f"{row['delay_error'] * 100:+.1f}%" for edge, row in sorted(edges.items()))
-        lines.append(f"{corner} {name}: sigma ratio {figures}" + ("  MISSED" if misses else ""))
-        if misses and key not in listed:
-            failed.append(f"{corner} {name}: sigma ratio past {limit:.0%} ({'; '.join(misses)}) and not listed")
-        elif not misses and key in listed:
-            failed.append(f"{corner} {name}: listed in the pending list but within {limit:.0%} on both edges")
-    for key in sorted(set(listed) - set(by_pair)):
-        failed.append(f"{key[0]} {key[1]}: listed in the pending list but not in the study")
+        count = sum(row["corner"] == corner for row in rows)
+        if corner in partial and count >= wanted:
+            failed.append(f"{corner}: listed as partial but the study holds all {wanted} points and edges")
+        elif corner in partial:
+            lines.append(f"{corner}: partial, {count} of {wanted} points and edges")
+        elif count != wanted:
+            failed.append(f"{corner}: {count} points and edges in the study, not {wanted}")
+        mine = [row for row in rows if row["corner"] == corner]
+        for source in coupled.CANDIDATES:
+            ratios = [row[f"{source}_ratio"] for row in mine]
+            if ratios:
+                worst = max(ratios, key=lambda ratio: abs(ratio - 1))
+                lines.append(f"{corner} {source}: worst ratio {worst:.3f}, {sum(abs(r - 1) > limit for r in ratios)} past "
+                             f"{limit:.0%} and {sum(abs(r - 1) > study.RATIO_AIM for r in ratios)} past {study.RATIO_AIM:.0%} "
+                             f"of {len(ratios)}" + ("  (the model of the tables)" if source == model else ""))
+    for key, found in sorted(misses.items()):
+        lines.append(f"{key[0]} {key[1]}: {'; '.join(found)}  MISSED")
+        if key not in listed:
+            failed.append(f"{key[0]} {key[1]}: sigma ratio past {limit:.0%} ({'; '.join(found)}) and not listed")
+    for key in sorted(set(listed) - set(misses)):
+        failed.append(f"{key[0]} {key[1]}: listed in the pending list but no point of the study misses there")
     return lines, failed

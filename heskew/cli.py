@@ -3,7 +3,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import (accuracy, arcs as arcs_module, chain, driver_model, flow, kit as kit_module, liberty, lvf, montecarlo, nominal,
+from . import (accuracy, arcs as arcs_module, chain, coupled, driver_model, flow, kit as kit_module, liberty, lvf, montecarlo, nominal,
                pathcheck, pocv, study, tables)
 from .arcs import FunctionError
 
@@ -76,7 +76,8 @@ def write_libraries(kit, written, build, pending, moments_folder, committed=None
             results = [flow.committed_result(Path(committed) / f"heskew__{corner}.lib", cell, corner,
                                              grids[corner, arcs_module.short_name(cell)])
                        for cell, at in written if at == corner]
-        fitted = lvf.fitted_states(moments_folder, corner)
+        fitted = lvf.without_sigma(lvf.fitted_states(moments_folder, corner), corner,
+                                   driver_model.sigma_left_out(driver_model.listed_stages(pending)))
         path = flow.write_library(kit, corner, results, Path(build) / "lib", skipped, fitted)
         with_groups = sum(bool(timing.ocv) for cell in liberty.read(path).cells for pin in cell.pins for timing in pin.timing)
         print(f"wrote {path}, {with_groups} timing groups with LVF groups")
@@ -171,24 +172,25 @@ def samples_command(arguments):
 
 
 def pairs_check(arguments):
-    """The paired stage sigma study's committed figures against the 10% limit, with misses on the pending list."""
+    """The stage sigma study against the coupled pair: the driver model of the tables within 10% at every point, or its
+    receiver state listed by edge and slew interval, and one committed pair point run again."""
     corners = arguments.corners or list(flow.DEFAULT_CORNERS)
-    rows = study.read_pairs(Path(arguments.moments) / "pairs.csv")
-    listed = driver_model.listed_pairs(arguments.pending)
-    lines, failed = accuracy.pair_gate(rows, corners, listed)
+    grids = flow.read_grids(arguments.grids)
+    rows = coupled.read_rows(Path(arguments.moments) / "coupled.csv")
+    listed = driver_model.listed_stages(arguments.pending)
+    partial = driver_model.listed_partial(arguments.pending)
+    unknown = sorted(set(partial) - set(flow.DEFAULT_CORNERS))
+    lines, failed = accuracy.stage_gate(rows, corners, listed, grids, coupled.MODEL, partial=set(partial))
+    failed += [f"{corner}: listed as partial but not a corner of the study" for corner in unknown]
     print("\n".join(lines))
-    for corner in corners:
-        mine = [abs(row["ratio"] - 1) for row in rows if row["corner"] == corner]
-        print(f"{corner}: {sum(miss > study.RATIO_LIMIT for miss in mine)} of {len(mine)} input edges past "
-              f"{study.RATIO_LIMIT:.0%}, {sum(miss > study.RATIO_AIM for miss in mine)} past the {study.RATIO_AIM:.0%} aim")
     if not arguments.no_rerun:
         kit = kit_module.find(arguments.kit)
-        share, where = study.rerun_check(kit, arguments.moments, flow.read_grids(arguments.grids), arguments.committed,
-                                         arguments.build, arguments.workers)
-        print(f"{' into '.join(study.RERUN_PAIR)} at {study.RERUN_CORNER}: first blocks again, largest departure {share:.3f} "
+        share, where = coupled.rerun_check(kit, arguments.moments, grids, arguments.committed, arguments.build, coupled.MODEL,
+                                           arguments.workers)
+        print(f"{coupled.RERUN_PAIR} at {coupled.RERUN_CORNER}: first blocks again, largest departure {share:.3f} "
               f"of the 1% or 0.5 ps allowance ({where})")
         failed += rerun_misses(share, where)
-    return verdict(failed, "stage sigma pairs")
+    return verdict(failed, "stage sigma study")
 
 
 def pocv_command(arguments):

@@ -48,18 +48,31 @@ def input_share(level, vdd, input_edge):
     return level / vdd if input_edge == "rise" else 1.0 - level / vdd
 
 
-# Pairs that the stage sigma study lists
+# Receiver states that the stage sigma study lists
 
-PAIR_PREFIX = "heskew-pair"
-
-
-def pair_key(driver, receiver):
-    """A pair's name on the pending list, from driver and receiver arc states."""
-    return f"{short_name(driver.cell)}/{driver.key}/{short_name(receiver.cell)}/{receiver.key}"
+STAGE_PREFIX = "heskew-stage"
 
 
-def listed_pairs(pending_path):
-    """Pairs listed as heskew-pair:CORNER:DRIVER/STATE/RECEIVER/STATE, by corner and name, with their reasons."""
+def slew_interval(slews, slew):
+    """The receiver grid's slew interval that holds a slew, by its first point's index, or below or above the grid."""
+    if not (math.isfinite(slew) and slew > 0):
+        raise DriverModelError(f"slew {slew!r} is not a positive number")
+    if slew < slews[0]:
+        return "below"
+    if slew > slews[-1]:
+        return "above"
+    for index in range(len(slews) - 1):
+        if slew <= slews[index + 1]:
+            return str(index)
+    return str(len(slews) - 2)
+
+
+def stage_name(cell, state, output_edge, interval):
+    return f"{cell}/{state}/{output_edge}/{interval}"
+
+
+def listed_stages(pending_path):
+    """Receiver states listed as heskew-stage:CORNER:CELL/STATE/EDGE/INTERVAL, by corner and name, with their reasons."""
     from . import pending
     try:
         rows = pending.read_rows(pending_path)
@@ -68,16 +81,44 @@ def listed_pairs(pending_path):
     found = {}
     for number, key, reason in rows:
         parts = key.split(":")
-        if parts[0] != PAIR_PREFIX:
+        if parts[0] != STAGE_PREFIX:
             continue
-        if len(parts) != 3 or len(parts[2].split("/")) != 4:
-            raise DriverModelError(f"{pending_path}:{number}: {key} is not {PAIR_PREFIX}:CORNER:DRIVER/STATE/RECEIVER/STATE")
+        names = parts[2].split("/") if len(parts) == 3 else []
+        if (len(names) != 4 or names[2] not in EDGES
+                or not (names[3] in ("below", "above") or names[3].isdigit())):
+            raise DriverModelError(f"{pending_path}:{number}: {key} is not {STAGE_PREFIX}:CORNER:CELL/STATE/EDGE/INTERVAL")
         found[parts[1], parts[2]] = reason
     return found
 
 
-def refuse_listed(corner, driver, receiver, listed):
-    """Stops a stage whose driver and receiver pair the stage sigma study lists."""
-    name = pair_key(driver, receiver)
+STUDY_PREFIX = "heskew-study"
+
+
+def listed_partial(pending_path):
+    """Corners whose stage sigma study is not finished, listed as heskew-study:CORNER."""
+    from . import pending
+    try:
+        rows = pending.read_rows(pending_path)
+    except pending.PendingError as error:
+        raise DriverModelError(str(error)) from None
+    found = {}
+    for number, key, reason in rows:
+        parts = key.split(":")
+        if parts[0] != STUDY_PREFIX:
+            continue
+        if len(parts) != 2:
+            raise DriverModelError(f"{pending_path}:{number}: {key} is not {STUDY_PREFIX}:CORNER")
+        found[parts[1]] = reason
+    return found
+
+
+def sigma_left_out(listed):
+    """The (corner, cell, state, output edge) of every listed receiver state, whose sigma groups leave the library."""
+    return {(corner, *name.split("/")[:3]) for corner, name in listed}
+
+
+def refuse_stage(corner, state, output_edge, slew, slews, listed):
+    """Stops a stage whose receiver state the stage sigma study lists over the slew interval that the stage falls in."""
+    name = stage_name(short_name(state.cell), state.key, output_edge, slew_interval(slews, slew))
     if (corner, name) in listed:
         raise DriverModelError(f"the stage sigma study lists {name} at {corner}: {listed[corner, name]}")

@@ -48,6 +48,18 @@ def fitted_states(folder, corner):
     return found
 
 
+# A listed receiver state's sigma takes its delay table's other moments out with it, since a table's LVF groups stand
+# together and skewness means nothing without its sigma
+def without_sigma(fitted, corner, left_out):
+    """The fitted states of a corner less the delay moments of every (corner, cell, state, output edge) given."""
+    found = {key: {kind: dict(figures) for kind, figures in kinds.items()} for key, kinds in fitted.items()}
+    for at, cell, state, edge in left_out:
+        if at != corner or (cell, state) not in found:
+            continue
+        found[cell, state].pop(KINDS["delay", edge], None)
+    return found
+
+
 def _index(rows, position, value):
     values = {}
     for index, number in zip(rows[position], rows[value]):

@@ -566,19 +566,20 @@ def interval(values, resamples=1000, seed=None):
 
 
 def held_out_rows(corner, cell, entry, run, label="1"):
-    rows = []
-    for edge in EDGES:
-        point = statistics.point_moments(entry.delays[edge], entry.slews[edge], entry.nominal.delay[edge], entry.nominal.slew[edge])
-        row = dict(corner=corner, cell=arcs_module.short_name(cell), state=entry.state.key, point=str(label), edge=edge,
-                   input_slew=entry.slew,
-                   load=entry.load, samples=point.samples, nominal_delay=point.delay.nominal, nominal_slew=point.slew.nominal, run=run)
-        for quantity, values in (("delay", entry.delays[edge]), ("slew", entry.slews[edge])):
-            figures = getattr(point, quantity)
-            low, high = interval(values)
-            row |= {f"mean_{quantity}": figures.mean, f"sigma_{quantity}": figures.sigma, f"skewness_{quantity}": figures.skewness,
-                    f"skewness_low_{quantity}": low, f"skewness_high_{quantity}": high}
-        rows.append(row)
-    return rows
+    return [held_out_row(corner, cell, entry, run, label, edge) for edge in EDGES]
+
+
+def held_out_row(corner, cell, entry, run, label, edge):
+    point = statistics.point_moments(entry.delays[edge], entry.slews[edge], entry.nominal.delay[edge], entry.nominal.slew[edge])
+    row = dict(corner=corner, cell=arcs_module.short_name(cell), state=entry.state.key, point=str(label), edge=edge,
+               input_slew=entry.slew,
+               load=entry.load, samples=point.samples, nominal_delay=point.delay.nominal, nominal_slew=point.slew.nominal, run=run)
+    for quantity, values in (("delay", entry.delays[edge]), ("slew", entry.slews[edge])):
+        figures = getattr(point, quantity)
+        low, high = interval(values)
+        row |= {f"mean_{quantity}": figures.mean, f"sigma_{quantity}": figures.sigma, f"skewness_{quantity}": figures.skewness,
+                f"skewness_low_{quantity}": low, f"skewness_high_{quantity}": high}
+    return row
 
 
 RERUN_COLUMNS = ("cell", "state", "edge", "input_slew", "load", "samples", "settle", "run") + RERUN_FIGURES

@@ -581,13 +581,6 @@ def sigma_command(kit, corner_names, grids, committed, build, run_name, workers=
         np.savez(study_folder / f"sigma__{name}.npz", **{f"{label}|{source}|{edge}": values for label, by_source in samples.items()
                                                           for source, by_edge in by_source.items() for edge, values in by_edge.items()})
 
-        if name == RERUN_CORNER:
-            setting = next(setting for setting in settings
-                           if (arcs_module.short_name(setting.driver.cell), arcs_module.short_name(setting.receiver.cell)) == RERUN_PAIR)
-            moments_module.write_table(Path(folder) / "pairs_rerun.csv", RERUN_GENERATOR, RERUN_COLUMNS,
-                                       rerun_rows(kit, name, setting, samples[setting.label], run_name),
-                                       ("source", "input_edge"))
-
         # Committed figures, replacing this corner's
         path = Path(folder) / "pairs.csv"
         kept = [row for row in read_pairs(path) if row["corner"] != name] if path.is_file() else []
@@ -602,56 +595,8 @@ def sigma_command(kit, corner_names, grids, committed, build, run_name, workers=
     return 0
 
 
-# The first blocks of one pair that CI runs again
-RERUN_CORNER = "tt_025C_0v90"
-RERUN_PAIR = ("nand3_2", "inv_8")
-RERUN_SOURCES = ("real", "shape")
-RERUN_GENERATOR = "python -m heskew.study sigma (heskew/study.py), first blocks of one pair that CI runs again"
-RERUN_COLUMNS = ("corner", "driver", "receiver", "source", "input_edge", "samples", "mean", "sigma", "run")
-RERUN_NUMBERS = ("samples", "mean", "sigma")
-
-
 def block_size(kit, receiver, cap=400):
     return min(montecarlo.BLOCK, cap // kit.transistors(receiver.cell))
-
-
-def rerun_rows(kit, corner, setting, samples, run_name):
-    size = block_size(kit, setting.receiver)
-    return [{"corner": corner, "driver": f"{arcs_module.short_name(setting.driver.cell)}/{setting.driver.key}",
-             "receiver": f"{arcs_module.short_name(setting.receiver.cell)}/{setting.receiver.key}", "source": source,
-             "input_edge": edge, "samples": size, "mean": float(np.mean(samples[source][edge][:size])),
-             "sigma": float(np.std(samples[source][edge][:size], ddof=1)), "run": run_name}
-            for source in RERUN_SOURCES for edge in EDGES]
-
-
-def rerun_check(kit, folder, grids, committed, build, workers=None, report=print):
-    """The committed first blocks of one pair run again from its nominal edges. Returns the largest departure as a share of
-    the allowance of 1% or 0.5 ps, with the figure that gave it."""
-    committed_rows = moments_module.read_table(Path(folder) / "pairs_rerun.csv", RERUN_GENERATOR, RERUN_COLUMNS, RERUN_NUMBERS)
-    corner = kit_module.corner(RERUN_CORNER)
-
-    # Every pair's nominal run again, since the chain decks share their windows and print steps among the pairs they hold
-    setting = next(setting for setting in pair_settings(kit, corner, grids, committed, build, workers, candidates=False)
-                   if (arcs_module.short_name(setting.driver.cell), arcs_module.short_name(setting.receiver.cell)) == RERUN_PAIR)
-    size = block_size(kit, setting.receiver)
-    samples, _ = pair_samples(kit, corner, [setting], {setting.label: pair_sources(setting)}, build, workers, samples=size,
-                              report=report, only=RERUN_SOURCES)
-    fresh = rerun_rows(kit, corner.name, setting, samples[setting.label], "")
-    worst = (0.0, "")
-    wanted = {(row["source"], row["input_edge"]): row for row in committed_rows}
-    if sorted(wanted) != sorted((row["source"], row["input_edge"]) for row in fresh):
-        raise StudyError("the committed first blocks are not those of the real edge and the shape on both input edges")
-    for row in fresh:
-        expected = wanted[row["source"], row["input_edge"]]
-        if expected["driver"] != row["driver"] or expected["receiver"] != row["receiver"]:
-            raise StudyError(f"the committed first blocks are of {expected['driver']} into {expected['receiver']}, "
-                             f"not {row['driver']} into {row['receiver']}")
-        for name in ("mean", "sigma"):
-            share = abs(row[name] - expected[name]) / max(montecarlo.RERUN_SHARE * abs(expected[name]), montecarlo.RERUN_SECONDS)
-            if share > worst[0] or not worst[1]:
-                worst = (share, f"{row['source']} {row['input_edge']} input {name} {expected[name] * 1e12:.3f} ps committed, "
-                                f"{row[name] * 1e12:.3f} ps again")
-    return worst
 
 
 def read_pairs(path):

@@ -50,27 +50,3 @@ def test_input_share_runs_with_the_input_edge():
         driver_model.input_share(0.9001, 0.9, "rise")
     with pytest.raises(driver_model.DriverModelError, match="neither"):
         driver_model.input_share(0.3, 0.9, "up")
-
-
-# Listed pairs
-
-def test_listed_pairs_and_refusal(tmp_path):
-    pending = tmp_path / "pending"
-    pending.write_text("heskew-pair:tt_025C_0v90:nand3_2/C-Y-A1B1/inv_8/A-Y sigma ratio 0.80 on the rising input\n"
-                       "heskew-case:other something else\n")
-    listed = driver_model.listed_pairs(pending)
-    assert listed == {("tt_025C_0v90", "nand3_2/C-Y-A1B1/inv_8/A-Y"): "sigma ratio 0.80 on the rising input"}
-    driver = next(state for state in arcs.cell_arcs("sky130_fd_sc_hd__nand3_2") if state.key == "C-Y-A1B1")
-    receiver = arcs.cell_arcs("sky130_fd_sc_hd__inv_8")[0]
-    with pytest.raises(driver_model.DriverModelError, match="lists nand3_2/C-Y-A1B1/inv_8/A-Y"):
-        driver_model.refuse_listed("tt_025C_0v90", driver, receiver, listed)
-    driver_model.refuse_listed("tt_025C_1v80", driver, receiver, listed)
-
-
-def test_garbled_pair_row_fails(tmp_path):
-    pending = tmp_path / "pending"
-    pending.write_text("heskew-pair:tt_025C_0v90:nand3_2/inv_8 too few parts\n")
-    with pytest.raises(driver_model.DriverModelError, match="is not heskew-pair"):
-        driver_model.listed_pairs(pending)
-    with pytest.raises(driver_model.DriverModelError, match="missing"):
-        driver_model.listed_pairs(tmp_path / "nothing")

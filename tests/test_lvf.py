@@ -6,7 +6,7 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from heskew import arcs, cli, flow, kit as kit_module, liberty, lvf, moments
+from heskew import arcs, cli, driver_model, flow, kit as kit_module, liberty, lvf, moments
 from test_liberty import made_up_library, made_up_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -171,9 +171,10 @@ def test_committed_lvf_groups_are_those_of_the_committed_moments(tmp_path):
 
 
 def test_every_state_carries_the_groups_of_its_fitted_figures_and_no_others():
+    left_out = driver_model.sigma_left_out(driver_model.listed_stages(ROOT / "signoff" / "pending"))
     for corner in flow.DEFAULT_CORNERS:
         library = liberty.read(ROOT / "lib" / f"heskew__{corner}.lib")
-        fitted = lvf.fitted_states(ROOT / "moments", corner)
+        fitted = lvf.without_sigma(lvf.fitted_states(ROOT / "moments", corner), corner, left_out)
         for cell in library.cells:
             short = cell.name.split("__", 1)[1]
             for state in arcs.cell_arcs(cell.name):
@@ -183,3 +184,20 @@ def test_every_state_carries_the_groups_of_its_fitted_figures_and_no_others():
                     continue
                 kinds = {liberty.OCV_NAMES[name][1] for name in timings[0].ocv}
                 assert kinds == set(fitted.get((short, state.key), {})), f"{short} {state.key} at {corner}"
+
+
+def test_listed_receiver_states_lose_their_delay_groups_at_their_corner():
+    left_out = driver_model.sigma_left_out(driver_model.listed_stages(ROOT / "signoff" / "pending"))
+    library = liberty.read(ROOT / "lib" / "heskew__tt_025C_0v90.lib")
+    found = 0
+    for corner, short, key, edge in left_out:
+        if corner != "tt_025C_0v90":
+            continue
+        cell = next(cell for cell in library.cells if cell.name.endswith(f"__{short}"))
+        state = next(state for state in arcs.cell_arcs(cell.name) if state.key == key)
+        (timing,) = [timing for pin in cell.pins if pin.name == state.pin for timing in pin.timing
+                     if timing.related_pin == state.related_pin and timing.when == state.when]
+        kinds = {liberty.OCV_NAMES[name][1] for name in timing.ocv}
+        assert lvf.KINDS["delay", edge] not in kinds, f"{short} {key} {edge}"
+        found += 1
+    assert found > 0

@@ -1,0 +1,75 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from heskew import active, arcs, coupled, flow, kit as kit_module, montecarlo
+from heskew.coupled import SlotFigures
+
+INV_8 = "sky130_fd_sc_hd__inv_8"
+GRIDS = flow.read_grids("lib/grids.toml")
+
+
+def test_table_points_follow_the_monte_carlo_subset():
+    state = arcs.cell_arcs(INV_8)[0]
+    grid = GRIDS["tt_025C_0v90", "inv_8"]
+    pairs = active.table_pairs("tt_025C_0v90", state, grid)
+    slews, loads = montecarlo.grid_subset(grid)
+    assert len(pairs) == len(slews) * len(loads)
+    assert pairs[0].driver is None and pairs[0].calculated == (slews[0], slews[0]) and pairs[0].receiver_load == loads[0]
+    assert pairs[-1].label == f"inv_8/A-Y table {len(grid[0]) - 1} {len(grid[1]) - 1}"
+    assert set(coupled.source_slots(pairs[0])) == {"waveform"}
+
+
+def test_join_is_the_first_reached_slew_at_each_load_and_edge():
+    state = arcs.cell_arcs(INV_8)[0]
+    pairs = []
+    for slew in (0.1e-9, 0.5e-9, 2e-9):
+        for load in (1e-15, 10e-15):
+            rise = 3e-15 if slew >= (0.5e-9 if load == 1e-15 else 2e-9) else None
+            fall = 1e-15 if slew >= 0.1e-9 else None
+            pairs.append(coupled.replace(active.table_pair("tt_025C_0v90", state, slew, load, f"p {slew} {load}"),
+                                         active_loads=(rise, fall)))
+    found = active.joins(pairs)
+    assert found == {"inv_8/A-Y p 5e-10 1e-15": {"rise"}, "inv_8/A-Y p 2e-09 1e-14": {"rise"}, "inv_8/A-Y p 1e-10 1e-15": {"fall"},
+                     "inv_8/A-Y p 1e-10 1e-14": {"fall"}}
+
+
+def test_point_figures_take_the_variation_from_the_driver_input_and_the_mean_from_the_pin():
+    slots = []
+    for arrival in (1.0e-9, 1.1e-9, 1.3e-9):
+        slot = SlotFigures()
+        slot.arrival = {"rise": arrival, "fall": arrival}
+        slot.output_slew = {"rise": 0.2e-9, "fall": 0.3e-9}
+        slots.append(slot)
+    nominal = SlotFigures()
+    nominal.arrival = {"rise": 1.05e-9, "fall": 1.0e-9}
+    nominal.pin_delay = {"rise": 0.4e-9, "fall": 0.5e-9}
+    delays, slews = active.point_figures(slots, nominal, "rise")
+    assert delays == pytest.approx([0.35e-9, 0.45e-9, 0.65e-9])
+    assert np.std(delays, ddof=1) == pytest.approx(np.std([1.0e-9, 1.1e-9, 1.3e-9], ddof=1))
+    assert list(slews) == [0.2e-9] * 3
+
+
+@pytest.mark.slow
+def test_active_samples_of_one_point_give_rows_on_the_pin():
+    kit = kit_module.find()
+    corner = kit_module.corner("tt_025C_1v80")
+    grid = GRIDS[corner.name, "inv_8"]
+    state = arcs.cell_arcs(INV_8)[0]
+    results = coupled.committed_results("lib", corner.name, GRIDS)
+    runner = coupled.Runner(kit, corner, Path("build"), 2)
+    pair = active.table_pair(corner.name, state, grid[0][-1], grid[1][0], "table last first")
+    (pair,) = active.set_up(runner, [pair], results)
+    assert pair.active_loads[0] is not None and pair.active_loads[1] is not None
+    jobs, keys = active.jobs(kit, [pair], 10, {pair.label: {"rise"}})
+    samples = active.gathered(keys, runner.run(jobs))
+    assert sorted(samples[pair.label]) == ["active-fall", "active-rise", "waveform"]
+    nominal_list, nominal_keys = active.nominal_jobs([pair])
+    nominals = {key: figures[0] for key, figures in zip(nominal_keys, runner.run(nominal_list))}
+    rows = active.raw_rows(INV_8, state, grid, pair, samples, nominals, "test")
+    assert [row["edge"] for row in rows] == ["fall", "rise"]
+    for row in rows:
+        edge = "rise" if row["edge"] == "fall" else "fall"
+        assert row["samples"] == 10 and row["nominal_delay"] == pytest.approx(nominals[pair.label, edge].pin_delay[edge])
+        assert row["slew_index"] == len(grid[0]) - 1 and row["load_index"] == 0

@@ -7,7 +7,7 @@ pip install -e '.[test]'
 make check
 ```
 
-The first line installs the package. The second is the project's test command, which `.ci/run` calls. It runs the unit tests and checks the pending list. It applies the Monte Carlo gates to the committed moments and runs a fixed set of committed Monte Carlo decks again. It holds the committed figures of the paired stage sigma study to 10% and runs the first blocks of one pair again. Then it characterises a fixed sample of arc states afresh on the committed grids and writes `build/lib/heskew__CORNER.lib` for tt_025C_1v80, tt_025C_1v20 and tt_025C_0v90 from those tables, the committed ones and the committed moments. It holds OpenSTA's skew_normal arrival on a two-stage path of each file to a hand calculation from the moments file, maps a small adder onto each file with Yosys, holds OpenSTA on the fresh Liberty to the transistor-level probe paths, and runs the sign-off.
+The first line installs the package. The second is the project's test command, which `.ci/run` calls. It runs the unit tests and checks the pending list. It applies the Monte Carlo gates to the committed moments and runs a fixed set of committed Monte Carlo decks again. It holds the committed figures of the stage sigma study against the coupled pair to 10% and runs the first blocks of one pair point again. Then it characterises a fixed sample of arc states afresh on the committed grids and writes `build/lib/heskew__CORNER.lib` for tt_025C_1v80, tt_025C_1v20 and tt_025C_0v90 from those tables, the committed ones and the committed moments. It holds OpenSTA's skew_normal arrival on a two-stage path of each file to a hand calculation from the moments file, maps a small adder onto each file with Yosys, holds OpenSTA on the fresh Liberty to the transistor-level probe paths, and runs the sign-off.
 
 The full characterisation, `heskew characterize` (or `make characterize-full`), sizes and refines every grid of all eight cells. It took 16.9 minutes on eight cores from an empty cache, too long for CI, so its grids are committed in `lib/grids.toml` and its Liberty files in `lib/`. Every later run simulates exactly those grids, and the decks of the sample are the very decks of the full run, so `make check` writes the committed files again byte for byte.
 
@@ -44,8 +44,10 @@ The sign-off command `signoff run signoff/heskew.toml` ends with one verdict lin
 | `heskew paths [--liberty FOLDER] [--shape FILE\|ramp]` | OpenSTA against the transistor-level probe paths of `tests/cases/paths/` at every corner; fails past 10% |
 | `python -m heskew.study waveform\|choose\|capacitance` | the driver waveform and pin capacitance studies, into `build/study/` |
 | `python -m heskew.slew_study` | the worst slew points of the committed fits again with the same seeds at reltol=1e-5, into `moments/slew_study.csv` |
-| `python -m heskew.study sigma --run NAME` (`make pairs-full RUN=NAME`) | the paired stage sigma study of 48 driver and receiver pairs at every corner, into `moments/pairs.csv` and `build/study/` |
-| `heskew pairs-check` (`make pairs`) | each pair's sigma ratio within 10% or the pair listed, and the first blocks of one pair again |
+| `python -m heskew.study sigma --run NAME` | the first stage sigma study against a replayed real edge, whose figures of run 2026-12-20-d stay in `moments/pairs.csv` |
+| `python -m heskew.coupled --run NAME` (`make pairs-full RUN=NAME`) | the stage sigma study against the coupled pair, 48 pairs at four points each at every corner, a driver cell at a time, into `moments/coupled.csv` and `build/coupled/` |
+| `python -m heskew.coupled --floors` | the active driver's fastest edge at each receiver pin, into `moments/floors.csv` |
+| `heskew pairs-check` (`make pairs`) | each point's sigma ratio of the tables' driver model within 10% of the coupled pair or its receiver state listed, and the first blocks of one pair point again |
 | `python -m heskew.mapping [LIB ...]` (`make mapping`) | maps `tests/cases/mapping/adder.v` onto each Liberty file with `abc -liberty` and proves it equal to the RTL |
 | `make check` | unit tests, the pending-list gate check, the Monte Carlo gates and reruns, the stage sigma pairs and their rerun, the sampled characterisation, the skew_normal path, mapping, probe paths and sign-off |
 | `make characterize-full`, then copy `build/lib/*.lib` to `lib/` and `build/grids.toml` to `lib/grids.toml` | refreshes the committed grids and Liberty files that sign-off holds the build to |
@@ -63,7 +65,7 @@ An arc state without finished Monte Carlo tables at a corner stands on the list 
 
 A Monte Carlo arc state whose delay fits miss their residual limit stands on the list as `heskew-fit:CELL/CORNER/ARC` with the statistics that missed. The moments file leaves out its fitted delay figures and keeps its slew figures, and `make montecarlo` fails on a miss that the list does not name and on a listed state whose fits all pass. A cell whose held-out points miss at a corner stands on the list as `heskew-fit:CELL/CORNER/*` with its measured error, and the moments file leaves out all its fitted figures there. `heskew montecarlo` writes the files from the list, so it runs again after a row is added.
 
-A driver and receiver pair of the stage sigma study whose table sigma misses the real edge's by more than 10% on either input edge stands on the list as `heskew-pair:CORNER:DRIVER/STATE/RECEIVER/STATE` with its measured ratios, and `make pairs` fails on a miss that the list does not name and on a listed pair that passes. The calculator will refuse a stage through a listed pair.
+A point of the stage sigma study where the tables' driver model misses the coupled pair's sigma by more than 10% is a miss of the receiver state's sigma at that corner and output edge over the slew interval of the receiver's grid that holds the point. It stands on the list as `heskew-stage:CORNER:CELL/STATE/EDGE/INTERVAL` with its measured ratios, where EDGE is the receiver's output edge and INTERVAL the index of the interval's first slew, or `below` or `above` the grid. The written Liberty leaves out that state's delay LVF groups of that output edge at that corner, the mean-shift with the sigma and skewness since a table's groups stand together, and the calculator will refuse a stage in the interval. `make pairs` fails on a miss that the list does not name and on a listed state where no point misses. A corner whose study is not finished stands as `heskew-study:CORNER`, and the gate then takes the points it holds.
 
 ## Layout
 
@@ -74,7 +76,7 @@ A driver and receiver pair of the stage sigma study whose table sigma misses the
 | `sta/` | Tcl for OpenSTA, and the two-stage skew_normal path with its Verilog, SDC and expected reports |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `lib/` | committed Liberty files and grids, written by the full characterisation |
-| `moments/` | committed moments, fits, held-out points and rerun figures, written by `heskew montecarlo` with the run's name, and the paired stage sigma study's figures, written by `python -m heskew.study sigma` |
+| `moments/` | committed moments, fits, held-out points and rerun figures, written by `heskew montecarlo` with the run's name, the first stage sigma study's figures, written by `python -m heskew.study sigma`, and the study against the coupled pair with the active driver's floors, written by `python -m heskew.coupled` |
 | `tests/` | pytest tests, with `tests/cases/` for inputs we write (the probe paths in `tests/cases/paths/`, the mapping design and a small hand-written library in `tests/cases/mapping/`, and the raw samples of one Monte Carlo point in `tests/cases/montecarlo/`) and `tests/fixtures/` for files from elsewhere |
 | `doc/` | method and design review |
 | `doc/probes/` | short probe scripts whose figures the documents cite |
