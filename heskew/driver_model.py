@@ -71,18 +71,20 @@ def stage_name(cell, state, output_edge, interval):
     return f"{cell}/{state}/{output_edge}/{interval}"
 
 
-def listed_stages(pending_path):
-    """Receiver states listed as heskew-stage:CORNER:CELL/STATE/EDGE/INTERVAL, by corner and name, with their reasons."""
+def prefixed_rows(pending_path, prefix):
+    """Rows of the pending list under one prefix, as (line number, key, the key's fields, reason)."""
     from . import pending
     try:
         rows = pending.read_rows(pending_path)
     except pending.PendingError as error:
         raise DriverModelError(str(error)) from None
+    return [(number, key, key.split(":"), reason) for number, key, reason in rows if key.split(":")[0] == prefix]
+
+
+def listed_stages(pending_path):
+    """Receiver states listed as heskew-stage:CORNER:CELL/STATE/EDGE/INTERVAL, by corner and name, with their reasons."""
     found = {}
-    for number, key, reason in rows:
-        parts = key.split(":")
-        if parts[0] != STAGE_PREFIX:
-            continue
+    for number, key, parts, reason in prefixed_rows(pending_path, STAGE_PREFIX):
         names = parts[2].split("/") if len(parts) == 3 else []
         if (len(names) != 4 or names[2] not in EDGES
                 or not (names[3] in ("below", "above") or names[3].isdigit())):
@@ -96,16 +98,8 @@ STUDY_PREFIX = "heskew-study"
 
 def listed_partial(pending_path):
     """Corners whose stage sigma study is not finished, listed as heskew-study:CORNER."""
-    from . import pending
-    try:
-        rows = pending.read_rows(pending_path)
-    except pending.PendingError as error:
-        raise DriverModelError(str(error)) from None
     found = {}
-    for number, key, reason in rows:
-        parts = key.split(":")
-        if parts[0] != STUDY_PREFIX:
-            continue
+    for number, key, parts, reason in prefixed_rows(pending_path, STUDY_PREFIX):
         if len(parts) != 2:
             raise DriverModelError(f"{pending_path}:{number}: {key} is not {STUDY_PREFIX}:CORNER")
         found[parts[1]] = reason

@@ -421,3 +421,59 @@ def test_rerun_without_its_committed_set_up_fails(tmp_path):
     (folder / "coupled_rerun.csv").write_text("corner,pair\n")
     with pytest.raises(Exception, match="generator"):
         coupled.rerun_check(kit_module.find(), folder, GRIDS, "lib", tmp_path / "build", "waveform")
+
+
+def test_stage_gate_reports_the_worst_ratio_in_either_order():
+    for first, second in ((1.08, 0.85), (0.85, 1.08)):
+        rows = gate_rows({(0, "inv_8", "light", "rise"): first, (3, "fa_1", "heavy", "fall"): second})
+        lines, _ = accuracy.stage_gate(rows, ["tt_025C_0v90"], {}, GRIDS, "waveform")
+        assert any("waveform: worst ratio 0.850" in line for line in lines)
+
+
+def second_simulation(pair, kit, corner):
+    from heskew import chain
+    from heskew.paths import Path as ChainPath, Stage
+    stages = (Stage(pair.driver.cell, pair.driver.related_pin, pair.driver.pin, pair.driver.side, pair.net),
+              Stage(pair.receiver.cell, pair.receiver.related_pin, pair.receiver.pin, pair.receiver.side, pair.receiver_load))
+    path = ChainPath("pair", pair.driver_slew, stages)
+    (nets,) = chain.run(kit, corner, [chain.Run(path, pair.driver_slew)], 5e-9, chain.model_lines(kit, corner),
+                        "build/run", "build/cache", 2)
+    return nets
+
+
+@pytest.mark.slow
+def test_coupled_arrival_and_floor_against_chain_decks():
+    kit = kit_module.find()
+    corner = kit_module.corner("tt_025C_1v80")
+    pair = sample_pair()
+    runner = coupled.Runner(kit, corner, Path("build"), 2)
+    (figures,) = runner.run(coupled.with_steps([(pair, [coupled.Slot("coupled", (pair.driver_slew,) * 2)], 5e-9, 0.0, 1, False)], kit))
+    nets = second_simulation(pair, kit, corner)
+    for edge in coupled.EDGES:
+        input_edge = pair.driver_edge(edge)
+        chained = nets[2].time[pair.receiver.output_edge(edge)] - nets[0].time[input_edge]
+        assert figures[0].arrival[edge] == pytest.approx(chained, rel=0.005)
+        assert figures[0].net_slew[edge] == pytest.approx(nets[1].slew[edge], rel=0.01)
+
+    # The committed floor of inv_8's pin behind buf_1 hands the same slew back through chain decks
+    from heskew import chain
+    from heskew.paths import Path as ChainPath, Stage
+    floors = {(row["cell"], row["pin"], row["input_edge"]): row["floor"]
+              for row in moments_table("moments/floors.csv") if row["corner"] == corner.name}
+    floor = floors["inv_8", "A", "rise"]
+    buffer = arcs.cell_arcs(coupled.ACTIVE_CELL)[0]
+    inverter = state(INV_8)
+    path = ChainPath("floor", floor, (Stage(buffer.cell, "A", "X", (), 0.0), Stage(INV_8, "A", "Y", (), middle_load(corner))))
+    (nets,) = chain.run(kit, corner, [chain.Run(path, floor)], 5e-9, chain.model_lines(kit, corner), "build/run", "build/cache", 2)
+    assert inverter.related_pin == "A"
+    assert nets[1].slew["rise"] == pytest.approx(floor, rel=0.02)
+
+
+def moments_table(path):
+    from heskew import moments
+    return moments.read_table(path, coupled.FLOOR_GENERATOR, coupled.FLOOR_COLUMNS, coupled.FLOOR_NUMBERS)
+
+
+def middle_load(corner):
+    loads = GRIDS[corner.name, "inv_8"][1]
+    return math.sqrt(loads[0] * loads[-1])
