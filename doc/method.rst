@@ -1756,6 +1756,13 @@ Run 2026-12-21-c gave the ratios below, each the sigma of a candidate's arrival 
 At 0.9 V the worst points of both the waveform and the active driver come from a21oi_1's rising output from A2, which reads 1.12 to 1.29 times the coupled sigma at 11 of its 12 light and middle points, on the waveform. The calculator's slew lies within 6% of the net's real 20 to 80% time there, except into inv_8, where it lies 11 to 14% short, so most of the miss is in the shape of the edge, which neither candidate follows. Into inv_8 the waveform misses at 14 points, up to 1.216, and the active driver at 9, down to 0.787 just above its floor, where the pin's edge is nearly all Miller load (nand3_2 C into inv_8 at 5.96 ns against a floor of 5.47 ns). The pin-to-output sigma lies within 0.984 to 1.047 of the coupled figure, so at 0.9 V the net's moving crossing adds little.
 
 
+Gate and cost
+~~~~~~~~~~~~~
+
+``moments/coupled.csv`` holds every pair, point and input edge with the calculator's slew, the net's real slew, the floor, the coupled pair's mean and sigma, the receiver's pin-to-output sigma, and each candidate's ratio with its interval. ``make pairs`` (``heskew pairs-check``) fails when the model of a receiver's present tables misses a point by more than 10% and the pending list does not name that receiver state, output edge and slew interval, when a listed state has no point that misses, and when a corner lacks a point or an edge. A corner listed as ``heskew-study`` may hold fewer points while its run goes on, and the gate takes what it holds. ``make pairs`` then runs the first blocks of nand3_2 C into inv_8 at its middle point at 0.9 V again, the coupled pair and the tables' model, from the set-up committed in ``moments/coupled_rerun.json``, and holds them to ``moments/coupled_rerun.csv`` within 1% or 0.5 ps. On two cores it took 21 seconds and reproduced the committed figures exactly.
+
+Run 2026-12-21-c spent 14,899 core-seconds of Monte Carlo at 0.9 V in its last pass and 2,082 on inv_8's pairs before it, with part of inv_8's decks from an earlier pass at 200 samples, and the set-up's nominal runs took 111. A deck of 6 to 20 receivers took 2.4 to 5.5 seconds alone on a core, its load included, and 2.8 core-seconds on average in the run. The active driver doubles the decks of a point above its floor, one a net edge.
+
 First study, against a replayed real edge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -317,11 +317,14 @@ def form_gate(folder, corners):
 # Paired stage sigma study
 
 def stage_misses(rows, grids, model, limit=None):
-    """Points past the limit by (corner, receiver state name with edge and slew interval), each as a line of its figures."""
+    """Points past the limit by (corner, receiver state name with edge and slew interval), each as a line of its figures.
+    The model is a candidate's name, or a function of the receiver cell and corner that gives the model of its tables."""
     from . import driver_model, study
     limit = study.RATIO_LIMIT if limit is None else limit
+    model_of = model if callable(model) else (lambda cell, corner: model)
     misses = {}
     for row in rows:
+        model = model_of(row["receiver"].split("/")[0], row["corner"])
         ratio = row[f"{model}_ratio"]
         if abs(ratio - 1) > limit:
             cell, state = row["receiver"].split("/")
@@ -374,7 +377,7 @@ def stage_gate(rows, corners, listed, grids, model, limit=None, partial=()):
                 worst = max(ratios, key=lambda ratio: abs(ratio - 1))
                 lines.append(f"{corner} {source}: worst ratio {worst:.3f}, {sum(abs(r - 1) > limit for r in ratios)} past "
                              f"{limit:.0%} and {sum(abs(r - 1) > study.RATIO_AIM for r in ratios)} past {study.RATIO_AIM:.0%} "
-                             f"of {len(ratios)}" + ("  (the model of the tables)" if source == model else ""))
+                             f"of {len(ratios)}")
     for key, found in sorted(misses.items()):
         lines.append(f"{key[0]} {key[1]}: {'; '.join(found)}  MISSED")
         if key not in listed:

@@ -180,7 +180,7 @@ def pairs_check(arguments):
     listed = driver_model.listed_stages(arguments.pending)
     partial = driver_model.listed_partial(arguments.pending)
     unknown = sorted(set(partial) - set(flow.DEFAULT_CORNERS))
-    lines, failed = accuracy.stage_gate(rows, corners, listed, grids, coupled.MODEL, partial=set(partial))
+    lines, failed = accuracy.stage_gate(rows, corners, listed, grids, coupled.table_model, partial=set(partial))
     failed += [f"{corner}: listed as partial but not a corner of the study" for corner in unknown]
     print("\n".join(lines))
     if not arguments.no_rerun:

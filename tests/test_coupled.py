@@ -477,3 +477,14 @@ def moments_table(path):
 def middle_load(corner):
     loads = GRIDS[corner.name, "inv_8"][1]
     return math.sqrt(loads[0] * loads[-1])
+
+
+def test_stage_gate_takes_each_receiver_on_the_model_of_its_tables():
+    rows = gate_rows({(0, "inv_8", "light", "rise"): 1.0})
+    for row in rows:
+        if row["receiver"].startswith("inv_8") and row["driver"].startswith("inv_8") and row["point"] == "light":
+            row["waveform_ratio"] = 1.3
+    model = lambda cell, corner: "active" if (cell, corner) == ("inv_8", "tt_025C_0v90") else "waveform"
+    assert accuracy.stage_gate(rows, ["tt_025C_0v90"], {}, GRIDS, model)[1] == []
+    _, failed = accuracy.stage_gate(rows, ["tt_025C_0v90"], {}, GRIDS, "waveform")
+    assert len(failed) == 2 and all("inv_8/Y/" in line for line in failed)
