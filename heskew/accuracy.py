@@ -318,13 +318,14 @@ def form_gate(folder, corners):
 
 def stage_misses(rows, grids, model, limit=None):
     """Points past the limit by (corner, receiver state name with edge and slew interval), each as a line of its figures.
-    The model is a candidate's name, or a function of the receiver cell and corner that gives the model of its tables."""
+    The model is a candidate's name, or a function of the receiver cell, corner and output edge that gives the model of its
+    tables."""
     from . import driver_model, study
     limit = study.RATIO_LIMIT if limit is None else limit
-    model_of = model if callable(model) else (lambda cell, corner: model)
+    model_of = model if callable(model) else (lambda cell, corner, edge: model)
     misses = {}
     for row in rows:
-        model = model_of(row["receiver"].split("/")[0], row["corner"])
+        model = model_of(row["receiver"].split("/")[0], row["corner"], row["output_edge"])
         ratio = row[f"{model}_ratio"]
         if abs(ratio - 1) > limit:
             cell, state = row["receiver"].split("/")
@@ -337,6 +338,30 @@ def stage_misses(rows, grids, model, limit=None):
                 f"{row['driver']} {row['point']} {row['input_edge']} input at {row['slew'] * 1e9:.3g} ns, {ratio:.3f} "
                 f"({row[f'{model}_low']:.3f} to {row[f'{model}_high']:.3f})")
     return misses
+
+
+def join_gate(rows, table_models, limit=None):
+    """Tables on an active driver stand only where both sources agree within the limit at every join point of their
+    input edge, and they need join points at all."""
+    from . import arcs, study
+    limit = study.RATIO_LIMIT if limit is None else limit
+    lines, failed = [], []
+    for row in rows:
+        lines.append(f"{row['corner']} {row['cell']} {row['state']} join, {row['input_edge']} input at "
+                     f"{row['input_slew'] * 1e9:.4g} ns, {row['load'] * 1e15:.4g} fF: active against waveform sigma "
+                     f"{row['ratio']:.3f} ({row['low']:.3f} to {row['high']:.3f})")
+    for (cell, corner, output_edge), model in sorted(table_models.items()):
+        if model != "active":
+            continue
+        mine = [row for row in rows if row["cell"] == cell and row["corner"] == corner
+                and arcs.output_edge_of(cell, row["state"], row["input_edge"]) == output_edge]
+        if not mine:
+            failed.append(f"{cell} at {corner}: {output_edge} output on the active driver without join points")
+        for row in mine:
+            if abs(row["ratio"] - 1) > limit:
+                failed.append(f"{cell} {row['state']} at {corner}: {output_edge} output on the active driver, but the join "
+                              f"at {row['input_slew'] * 1e9:.4g} ns and {row['load'] * 1e15:.4g} fF is {row['ratio']:.3f}")
+    return lines, failed
 
 
 def stage_gate(rows, corners, listed, grids, model, limit=None, partial=()):

@@ -47,7 +47,11 @@ def joins(pairs):
 
 
 def set_up(runner, pairs, results):
-    settle = coupled.SETTLE[runner.corner.name]
+    """Active loads and windows of a state's points. The first window covers the slowest point by the nominal tables,
+    since the table's heaviest loads take far longer than a pair's."""
+    tables = results[pairs[0].receiver.cell].tables[pairs[0].receiver.key]
+    settle = max([coupled.SETTLE[runner.corner.name]]
+                 + [montecarlo.nominal_window(tables, pair.calculated[0], pair.receiver_load) for pair in pairs])
     pairs = coupled.size_active(runner, pairs, results, settle)
     return coupled.windows(runner, pairs, settle)
 
@@ -92,11 +96,11 @@ def point_figures(figures, nominal, edge):
     return delays, slews
 
 
-def raw_rows(cell, state, grid, pair, samples, nominals, run):
-    """Raw moment rows of a point on the active driver, by output edge, for the input edges above the floor."""
+def raw_rows(cell, state, grid, pair, samples, nominals, run, edges=EDGES):
+    """Raw moment rows of a point on the active driver, by output edge, for the input edges given above the floor."""
     rows = []
     for position, edge in enumerate(EDGES):
-        if pair.active_loads[position] is None:
+        if pair.active_loads[position] is None or edge not in edges:
             continue
         delays, slews = point_figures(samples[pair.label][f"active-{edge}"], nominals[pair.label, edge], edge)
         nominal = nominals[pair.label, edge]
@@ -128,7 +132,7 @@ def gathered(keys, figures):
     return found
 
 
-def run_state(kit, corner_name, cell, key, grids, committed, build, folder, run, workers=None, report=print):
+def run_state(kit, corner_name, cell, key, grids, committed, build, folder, run, workers=None, report=print, edges=EDGES):
     """A state's tables on the active driver above its floor, kept beside the committed waveform rows below it, and the
     corner's moments written again."""
     corner = kit_module.corner(corner_name)
@@ -149,7 +153,7 @@ def run_state(kit, corner_name, cell, key, grids, committed, build, folder, run,
 
     fresh = []
     for pair in pairs:
-        fresh += raw_rows(cell, state, grid, pair, samples, nominals, run)
+        fresh += raw_rows(cell, state, grid, pair, samples, nominals, run, edges)
     path = moments.path_for(folder, corner_name)
     rows = montecarlo.raw_rows(moments.rows_of(moments.read(path)))
     replaced = {(row["edge"], row["slew_index"], row["load_index"]) for row in fresh}
@@ -161,7 +165,7 @@ def run_state(kit, corner_name, cell, key, grids, committed, build, folder, run,
 
 # Held-out points on the active driver
 
-def held_out(kit, corner_name, cell, key, grids, committed, build, run, points, workers=None):
+def held_out(kit, corner_name, cell, key, grids, committed, build, run, points, workers=None, edges=EDGES):
     """Direct runs on the active driver at held-out points, for the input edges above the floor."""
     corner = kit_module.corner(corner_name)
     state = next(state for state in arcs_module.cell_arcs(cell) if state.key == key)
@@ -175,7 +179,7 @@ def held_out(kit, corner_name, cell, key, grids, committed, build, run, points, 
     rows = []
     for pair, (label, _, _) in zip(pairs, points):
         for position, edge in enumerate(EDGES):
-            if pair.active_loads[position] is None:
+            if pair.active_loads[position] is None or edge not in edges:
                 continue
             nominal = nominals[pair.label, edge]
             delays, slews = point_figures(samples[pair.label][f"active-{edge}"], nominal, edge)
@@ -209,6 +213,7 @@ def main(argv=None):
     parser.add_argument("--committed", default="lib")
     parser.add_argument("--moments", default="moments")
     parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--edges", nargs="*", default=list(EDGES), help="the input edges whose rows take the active driver")
     arguments = parser.parse_args(argv)
     from . import tables
     kit = kit_module.find()
@@ -219,7 +224,7 @@ def main(argv=None):
     corner = arguments.corner
     for state in arcs_module.cell_arcs(cell):
         rows, pairs, joined = run_state(kit, corner, cell, state.key, grids, arguments.committed, arguments.build, folder,
-                                        arguments.run, arguments.workers)
+                                        arguments.run, arguments.workers, edges=arguments.edges)
         left_out = tables.left_out_models(arguments.pending)
         slew_left_out = set(tables.listed_slew(arguments.pending))
         misses = montecarlo.write_corner(folder, corner, [cell], grids, arguments.committed, rows, left_out, slew_left_out)
@@ -245,7 +250,7 @@ def main(argv=None):
             if row["corner"] == corner and row["cell"] == short and row["state"] == state.key:
                 mine[row["point"]] = (row["point"], float(row["input_slew"]), float(row["load"]))
         found, seconds = held_out(kit, corner, cell, state.key, grids, arguments.committed, arguments.build, arguments.run,
-                                  list(mine.values()), arguments.workers)
+                                  list(mine.values()), arguments.workers, arguments.edges)
         redone = {(row["point"], row["edge"]) for row in found}
         held = [row for row in held if not (row["corner"] == corner and row["cell"] == short and row["state"] == state.key
                                             and (row["point"], row["edge"]) in redone)] + found

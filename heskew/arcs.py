@@ -172,3 +172,13 @@ def cell_arcs(cell):
 
 def short_name(cell):
     return cell.split("__", 1)[-1]
+
+
+def output_edge_of(short, key, input_edge):
+    """The output edge that an input edge makes through an arc state, by the cell's short name and the state's key."""
+    for cell in CELLS:
+        if short_name(cell) == short:
+            for state in cell_arcs(cell):
+                if state.key == key:
+                    return state.output_edge(input_edge)
+    raise FunctionError(f"{short} has no arc state {key}")

@@ -3,8 +3,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import (accuracy, arcs as arcs_module, chain, coupled, driver_model, flow, kit as kit_module, liberty, lvf, montecarlo, nominal,
-               pathcheck, pocv, study, tables)
+from . import (accuracy, active, arcs as arcs_module, chain, coupled, driver_model, flow, kit as kit_module, liberty, lvf,
+               moments, montecarlo, nominal, pathcheck, pocv, study, tables)
 from .arcs import FunctionError
 
 
@@ -182,6 +182,12 @@ def pairs_check(arguments):
     unknown = sorted(set(partial) - set(flow.DEFAULT_CORNERS))
     lines, failed = accuracy.stage_gate(rows, corners, listed, grids, coupled.table_model, partial=set(partial))
     failed += [f"{corner}: listed as partial but not a corner of the study" for corner in unknown]
+    joins = Path(arguments.moments) / "joins.csv"
+    join_rows = (moments.read_table(joins, active.JOIN_GENERATOR, active.JOIN_COLUMNS, active.JOIN_NUMBERS)
+                 if coupled.TABLE_MODELS or joins.is_file() else [])
+    join_lines, missed = accuracy.join_gate(join_rows, coupled.TABLE_MODELS)
+    lines += join_lines
+    failed += missed
     print("\n".join(lines))
     if not arguments.no_rerun:
         kit = kit_module.find(arguments.kit)

@@ -26,13 +26,13 @@ SOURCES = ("coupled", "waveform", "active", "resistance")
 CANDIDATES = SOURCES[1:]
 
 # The driver model of the Monte Carlo tables, chosen on the study below, and the model of each cell's present tables by
-# corner where it is not the driver waveform
-MODEL = "waveform"
-TABLE_MODELS = {}
+# corner and output edge where it is not the driver waveform
+MODEL = "active"
+TABLE_MODELS = {("inv_8", "tt_025C_0v90", "rise"): "active"}
 
 
-def table_model(cell, corner):
-    return TABLE_MODELS.get((cell, corner), "waveform")
+def table_model(cell, corner, output_edge):
+    return TABLE_MODELS.get((cell, corner, output_edge), "waveform")
 
 POINTS = ("light", "middle", "heavy", "path")
 # Candidates and the coupled pair share each receiver's draws, and their arrivals correlate at 0.99 and more, so 100 samples
@@ -1025,11 +1025,11 @@ def main(argv=None):
         from .accuracy import stage_misses
         misses = stage_misses(read_rows(Path(arguments.moments) / "coupled.csv"), grids, table_model)
         for (corner, name), found in sorted(misses.items()):
-            cell, _, _, interval = name.split("/")
+            cell, _, edge, interval = name.split("/")
             slews = grids[corner, cell][0]
             span = (f"below {slews[0] * 1e9:.3g} ns" if interval == "below" else f"above {slews[-1] * 1e9:.3g} ns"
                     if interval == "above" else f"{slews[int(interval)] * 1e9:.3g} to {slews[int(interval) + 1] * 1e9:.3g} ns")
-            print(f"heskew-stage:{corner}:{name}  the {table_model(cell, corner)} model's sigma against the coupled pair over the input slews "
+            print(f"heskew-stage:{corner}:{name}  the {table_model(cell, corner, edge)} model's sigma against the coupled pair over the input slews "
                   f"{span}: {'; '.join(found)}, run {arguments.run or 'as committed'}")
         return 0
     if arguments.floors:

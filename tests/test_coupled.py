@@ -484,7 +484,29 @@ def test_stage_gate_takes_each_receiver_on_the_model_of_its_tables():
     for row in rows:
         if row["receiver"].startswith("inv_8") and row["driver"].startswith("inv_8") and row["point"] == "light":
             row["waveform_ratio"] = 1.3
-    model = lambda cell, corner: "active" if (cell, corner) == ("inv_8", "tt_025C_0v90") else "waveform"
+    model = lambda cell, corner, edge: "active" if (cell, corner) == ("inv_8", "tt_025C_0v90") else "waveform"
     assert accuracy.stage_gate(rows, ["tt_025C_0v90"], {}, GRIDS, model)[1] == []
     _, failed = accuracy.stage_gate(rows, ["tt_025C_0v90"], {}, GRIDS, "waveform")
     assert len(failed) == 2 and all("inv_8/Y/" in line for line in failed)
+    by_edge = lambda cell, corner, edge: "active" if (cell, corner, edge) == ("inv_8", "tt_025C_0v90", "rise") else "waveform"
+    _, failed = accuracy.stage_gate(rows, ["tt_025C_0v90"], {}, GRIDS, by_edge)
+    assert len(failed) == 1 and "inv_8/Y/fall/" in failed[0]
+
+
+def join_rows(ratios):
+    return [{"corner": "tt_025C_0v90", "cell": "inv_8", "state": "A-Y", "input_edge": edge, "input_slew": 1e-9, "load": load,
+             "ratio": ratio, "low": ratio - 0.01, "high": ratio + 0.01, "run": "test"}
+            for (edge, load), ratio in ratios.items()]
+
+
+def test_join_gate_holds_the_adopted_edge_only():
+    models = {("inv_8", "tt_025C_0v90", "rise"): "active"}
+    rows = join_rows({("fall", 1e-15): 1.0999, ("fall", 2e-15): 0.9001, ("rise", 1e-15): 0.877})
+    lines, failed = accuracy.join_gate(rows, models)
+    assert failed == [] and len(lines) == 3
+    for ratio in (1.1001, 0.8999):
+        _, failed = accuracy.join_gate(join_rows({("fall", 1e-15): ratio}), models)
+        assert len(failed) == 1 and "rise output on the active driver" in failed[0]
+    _, failed = accuracy.join_gate(join_rows({("rise", 1e-15): 1.0}), models)
+    assert "without join points" in failed[0]
+    assert accuracy.join_gate(rows, {})[1] == []
