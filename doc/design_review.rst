@@ -146,7 +146,7 @@ The first table holds each finding of the design review of the plan (R1 to R12),
      - No kit cell hands on the fastest grid edges, so an active driver cannot fill the first rows of any receiver, and fits along slew would cross a change of source.
      - high
      - The active candidate runs only above its floor at each pin and is the waveform below it. ``moments/floors.csv`` holds the floor of every receiver pin, edge and corner. Tables on an active driver keep waveform rows below the floor and run both sources with the same draws at the first reachable slew, held to the pair limit, with the residual check across the join.
-     - ``python -m heskew.coupled --floors``, ``heskew/active.py`` and ``tests/test_active.py`` (join points, figures timed from the driver's input); no tables run on an active driver yet, since the driver model is not chosen
+     - ``python -m heskew.coupled --floors``, run 2026-12-21-d of inv_8 at 0.9 V with ``moments/joins.csv``, ``make pairs`` (joins of every edge on the active driver), ``tests/test_active.py`` (join points, figures timed from the driver's input)
    * - F3
      - A stage through a listed pair was still computed, while a small slew sigma miss refused every path through inv_8.
      - high
@@ -526,3 +526,28 @@ We went through the coupled decks, the candidates' sizing, the pairing of draws,
      - low
      - Kept, since it holds the draws of every source in the same order, as the plan asks.
      - ``tests/test_coupled.py`` (instance order)
+   * - C6
+     - On inv_8's rising input at 0.9 V the active driver's sigma at the first slew it reaches came to 0.877 of the waveform's at 0.5 fF, so its rows above the floor would join the waveform's rows below with a step the fits would smooth over.
+     - high
+     - Only the edge whose joins hold moved to the active driver. ``coupled.TABLE_MODELS`` names the model of each cell, corner and output edge, the stage gate reads each receiver's misses on that model, and ``make pairs`` fails on an edge on the active driver whose join misses.
+     - ``heskew-case:active-join``, ``tests/test_coupled.py`` (the join gate both ways, a receiver on the model of its tables)
+   * - C7
+     - The fitted tables on the active driver can't be held to the coupled points by a paired ratio, since the fit pools points with other draws, and the unpaired comparison carries about 8% of sampling error.
+     - medium
+     - The paired direct runs decide the choice and the listing. The unpaired comparison of the fitted tables is printed by ``python -m heskew.coupled --tables`` and stands on the pending list with its figures.
+     - ``heskew-case:active-tables-coupled``
+   * - C8
+     - Some coupled and sizing decks found no operating point within the chain decks' 300 Newton iterations (xnor2_1 into xnor2_1 at 1.2 and 1.8 V, nand3_2 into a21oi_1 at 1.8 V), and ngspice warned on its gmin stepping, which fails a deck.
+     - medium
+     - The study's decks allow 1,000 iterations, and a deck that still warns so runs once more without its nodesets. Both change how the operating point is found, not the answer, and the rerun of the committed blocks at 0.9 V under the new options came back exactly.
+     - ``make pairs`` (first blocks again)
+   * - C9
+     - Tables at the heaviest loads of inv_8's grid at 0.9 V need windows far past a pair's, and the first active sizing missed its crossings there.
+     - low
+     - The first window of a state's set-up covers its slowest point by the nominal tables.
+     - run 2026-12-21-d
+   * - C10
+     - The skew_normal check's path ran through xnor2_1 states that the study then listed, and their delay groups left the library, so OpenSTA reported zero moments.
+     - low
+     - The path now runs mux2i_1 from A0 with A1 and S low into a21oi_1, two states with groups at every corner and listed at none, and the path's comment says so.
+     - ``make pocv``

@@ -1723,7 +1723,7 @@ Every source of a point shares one window and print step, twice the slowest nomi
 Results
 ~~~~~~~
 
-Run 2026-12-21-c gave the ratios below, each the sigma of a candidate's arrival over the coupled pair's, at the points and edges of the 48 pairs. A path point that repeats its heavy point is counted once. The active candidate below its floor is the waveform, which it is at 28 of the 318 points and edges at 0.9 V. At 0.9 V the paired 95% intervals have a median width of 0.011 and the widest is 0.106.
+Run 2026-12-21-c gave the ratios below, each the sigma of a candidate's arrival over the coupled pair's, at the points and edges of the 48 pairs. A path point that repeats its heavy point is counted once. Below its floor the active candidate is the waveform. The paired 95% intervals of the active candidate have a median width of 0.004 at 0.9 V and 0.005 at 1.2 and 1.8 V, and the widest are 0.056, 0.088 and 0.224.
 
 .. list-table:: Candidates against the coupled pair, run 2026-12-21-c, distinct points and edges
    :header-rows: 1
@@ -1752,9 +1752,64 @@ Run 2026-12-21-c gave the ratios below, each the sigma of a candidate's arrival 
      - 81 of 318
      - 142
      - 0.962 to 1.135
+   * - tt_025C_1v20
+     - waveform
+     - 1.422
+     - 23 of 338
+     - 62
+     - 0.954 to 1.062
+   * - tt_025C_1v20
+     - active
+     - 1.309
+     - 23 of 338
+     - 63
+     - 0.989 to 1.079
+   * - tt_025C_1v20
+     - resistance
+     - 1.374
+     - 37 of 338
+     - 90
+     - 0.952 to 1.084
+   * - tt_025C_1v80
+     - waveform
+     - 1.401
+     - 38 of 342
+     - 128
+     - 0.968 to 1.101
+   * - tt_025C_1v80
+     - active
+     - 1.401
+     - 19 of 342
+     - 52
+     - 0.975 to 1.054
+   * - tt_025C_1v80
+     - resistance
+     - 1.337
+     - 43 of 342
+     - 133
+     - 0.912 to 1.067
 
-At 0.9 V the worst points of both the waveform and the active driver come from a21oi_1's rising output from A2, which reads 1.12 to 1.29 times the coupled sigma at 11 of its 12 light and middle points, on the waveform. The calculator's slew lies within 6% of the net's real 20 to 80% time there, except into inv_8, where it lies 11 to 14% short, so most of the miss is in the shape of the edge, which neither candidate follows. Into inv_8 the waveform misses at 14 points, up to 1.216, and the active driver at 9, down to 0.787 just above its floor, where the pin's edge is nearly all Miller load (nand3_2 C into inv_8 at 5.96 ns against a floor of 5.47 ns). The pin-to-output sigma lies within 0.984 to 1.047 of the coupled figure, so at 0.9 V the net's moving crossing adds little.
+At 0.9 V the worst points of both the waveform and the active driver come from a21oi_1's rising output from A2, which reads 1.12 to 1.29 times the coupled sigma at 11 of its 12 light and middle points, on the waveform. The calculator's slew lies within 6% of the net's real 20 to 80% time there, except into inv_8, where it lies 11 to 14% short, so most of the miss is in the shape of the edge, which neither candidate follows. Into inv_8 the waveform misses at 14 points at 0.9 V, up to 1.216, and the active driver at 9, down to 0.787 just above its floor, where the pin's edge is nearly all Miller load (nand3_2 C into inv_8 at 5.96 ns against a floor of 5.47 ns). The pin-to-output sigma lies within 0.984 to 1.047 of the coupled figure at 0.9 V, so there the net's moving crossing adds little.
 
+At 1.8 V the waveform reads inv_8's sigma 1.11 to 1.40 times the coupled figure at 26 of its 50 points and edges, 25 of them on light and middle nets, which is where the plan's probe found the waveform high. Nine of them lie below buf_1's floor at inv_8's pin (0.25 ns rising, 0.09 ns falling), where the active candidate is the waveform too, and just above the floor the active driver reads low (0.767 behind inv_8 at 0.266 ns). inv_8's pin-to-output sigma there is up to 1.76 times the coupled figure, as when the receiver's draw moves the net's crossing against its own delay, the effect that the plan's review found as 3.00 against 2.04 ps.
+
+Choice
+~~~~~~
+
+No candidate holds every point within 10% at any corner. The active driver misses at the fewest points at 0.9 and 1.8 V and ties the waveform at 1.2 V, 23 points each, and over the three corners it misses at 73 points and edges against 104 on the waveform and 161 through the resistance. So the active driver is the model for Monte Carlo tables from here on (``coupled.MODEL``). It misses where a driver's edge has a shape of its own (a21oi_1's rising output at 0.9 V) and just above its own floor, where buf_1 is weak against inv_8's pin. A stronger active cell would lower the floor and stiffen the net at once. Choosing between cells is a study of its own that we have not run (design review C4).
+
+Tables on the active driver cost more. Each point above the floor runs one deck set an input edge, and the waveform's deck set still runs where one edge lies below. Over the Monte Carlo points of every arc state of the six cells of the specification at the three corners, by the floors of ``moments/floors.csv``, that comes to 1.75 times the waveform's decks. Runs 2026-12-20-b, 2026-12-20-e and 2026-12-21-a spent 12.7 CPU-hours on the waveform tables of seven cells and eight fa_1 states, and fa_1's 18 states at three corners take 27 to 33 by the plan's count, so the whole library on the active driver comes to about 70 to 80 CPU-hours.
+
+inv_8 at 0.9 V on the active driver
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python -m heskew.active --run NAME --corner C --cell CELL`` runs a state's tables on the active driver. Each Monte Carlo point above the floor runs 200 samples on a quiet buf_1 sized so that the pin's 20 to 80% time is the grid slew, one deck set an input edge. A DUT's delay is its arrival from buf_1's input, less the nominal arrival and plus the nominal pin delay, both from the same deck with mismatch off, so the variation is timed from the driver's input and the mean stays on the pin. The mean-shift is the nominal arrival less the mean one. Rows below the floor keep the waveform's committed figures. At the first Monte Carlo slew that buf_1 reaches, at each load, both sources run with the same draws, and the active sigma must lie within 10% of the waveform's there.
+
+Run 2026-12-21-d did this for inv_8 at 0.9 V in 1,712 core-seconds, and 1,183 more for the held-out point that falls above the floor. The joins on the falling input (inv_8's rising output) came to 1.077, 1.032 and 1.001 at 0.5 fF, 11.1 fF and 247 fF, from 0.548 ns. On the rising input the floor is 5.46 ns, and the joins came to 0.877 (0.870 to 0.884) at 9.99 ns and 0.5 fF, 0.914 at 11.1 fF and 0.904 at 4.98 ns and 247 fF. The first lies past the limit, so only inv_8's rising output moved to the active driver, and its falling output keeps the waveform's tables (``heskew-case:active-join``). The delay fits of both edges pass the residual check across the join, and the held-out point at 0.776 ns and 11.1 fF on the rising output came to a fitted sigma 4.8% under the direct run and a mean 0.03% under it.
+
+Held to the coupled points into inv_8 at 0.9 V, the fitted rising-output sigma looked up at each point's slew lies at 0.886 to 1.178 of the coupled sigma with a median of 0.974, and past 10% at 8 of 25 points, where the waveform's tables before it gave 5 of 25. That comparison is unpaired, so it carries the fit's error and both runs' sampling errors, about 8% together. The paired direct runs at the same points miss only behind fa_1's carry, at 1.17 to 1.22. It stands on the pending list as ``heskew-case:active-tables-coupled``, and ``python -m heskew.coupled --tables`` prints it.
+
+``make pairs`` holds every state that ``coupled.TABLE_MODELS`` puts on the active driver to its joins in ``moments/joins.csv``, and lists each receiver's misses against the model of its present tables.
 
 Gate and cost
 ~~~~~~~~~~~~~
@@ -1900,7 +1955,7 @@ The committed Liberty files in ``lib/`` carry the groups of the committed moment
 OpenSTA in skew_normal mode
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make pocv`` (``heskew pocv``) runs OpenSTA 3.1 with ``sta_pocv_mode skew_normal`` on each written Liberty file. The path in ``sta/pocv_path.path`` has two stages, xnor2_1 from A with B high into a21oi_1 from A1 with A2 high and B1 low, with 2 and 5 fF of extra load and a 0.2 ns input slew. Both states have fitted delay figures at every corner, which inv_8 and nand3_2 lack at 1.8 V, and neither stands on the pending list as a receiver state of the stage sigma study. The path took xnor2_1 from A with B low until run 2026-12-21-c listed that state's falling output at 0.9 V and its delay groups left the library there. ``sta/pocv_path.v`` and ``sta/pocv_path.sdc`` are what ``heskew/sta.py`` writes for that description, and ``sta/pocv.tcl`` reports both input edges at quantiles 1 and 3 with the ``variation`` field, which prints each arc's nominal delay, mean-shift, standard deviation and skewness.
+``make pocv`` (``heskew pocv``) runs OpenSTA 3.1 with ``sta_pocv_mode skew_normal`` on each written Liberty file. The path in ``sta/pocv_path.path`` has two stages, mux2i_1 from A0 with A1 and S low into a21oi_1 from A1 with A2 high and B1 low, with 2 and 5 fF of extra load and a 0.2 ns input slew. Both states have fitted delay figures at every corner, which inv_8 and nand3_2 lack at 1.8 V, and neither stands on the pending list as a receiver state of the stage sigma study. The path took xnor2_1 from A with B low until run 2026-12-21-c listed that state's falling output at 0.9 V and its delay groups left the library there, and the same run listed xnor2_1 from A with B high at 1.8 V. ``sta/pocv_path.v`` and ``sta/pocv_path.sdc`` are what ``heskew/sta.py`` writes for that description, and ``sta/pocv.tcl`` reports both input edges at quantiles 1 and 3 with the ``variation`` field, which prints each arc's nominal delay, mean-shift, standard deviation and skewness.
 
 At quantile 1 the Cornish-Fisher term vanishes, so OpenSTA's arrival there is the path mean plus one sigma, and the reported sigma is that arrival less the sum of the printed nominal delays and mean-shifts. The hand calculation in ``heskew/pocv.py`` walks the path as OpenSTA does. It takes each stage's load from the next pin's rise or fall capacitance in the Liberty file plus the extra load, looks the nominal delay and output slew up in the Liberty tables, and looks the fitted mean-shift, sigma and skewness up in the moments file, each by bilinear interpolation at the stage's input slew and load. It adds the means, the variances and the third cumulants, and puts the arrival at quantile q at the mean plus sigma times q + (q^2 - 1) skewness / 6. Every stage figure and the path's mean, sigma and arrival at both quantiles must agree within 0.2% or 5 fs (skewness 0.2% or 1e-4). OpenSTA prints a driver's slew as the slew's own quantile where its state has transition groups, so the check holds each printed slew to the nominal slew plus the transition mean-shift and that quantile, which on today's path holds xnor2_1's transition groups at 1.2 and 0.9 V and a21oi_1's at 0.9 V. The other stages' slew figures are left out under ``heskew-slew``, and their printed slew is the nominal one. A factor of 2 in one stage's standard deviation, swapped rise and fall groups, the lead document's sign of mean-shift and transition groups that the moments file lacks each fail the check in a test. The Liberty's nominal delay must also lie within 1% or 0.5 ps of the moments file's nominal table, the rebuilt allowance, since CI's sampled states are simulated again. The fresh log must also match the expected report of its corner in ``sta/``, line for line with numbers within that allowance. ``heskew pocv --expected`` writes those reports.
 
@@ -1915,42 +1970,42 @@ At quantile 1 the Cornish-Fisher term vanishes, so OpenSTA's arrival there is th
      - Arrival at quantile 3 (ns), reported and calculated
    * - 1.8 V
      - rise
-     - 0.190033, 0.190033
-     - 7.332, 7.332
-     - 0.093
-     - 0.212940, 0.212940
+     - 0.248608, 0.248608
+     - 6.798, 6.798
+     - 0.104
+     - 0.269945, 0.269945
    * - 1.8 V
      - fall
-     - 0.304727, 0.304726
-     - 3.999, 4.000
-     - 0.033
-     - 0.316903, 0.316903
+     - 0.275552, 0.275553
+     - 6.076, 6.075
+     - 0.090
+     - 0.294505, 0.294505
    * - 1.2 V
      - rise
-     - 0.540625, 0.540625
-     - 21.747, 21.747
-     - 0.093
-     - 0.608568, 0.608568
+     - 0.739410, 0.739408
+     - 25.232, 25.234
+     - 0.228
+     - 0.822794, 0.822794
    * - 1.2 V
      - fall
-     - 0.910339, 0.910339
-     - 25.191, 25.191
-     - 0.195
-     - 0.992462, 0.992463
+     - 0.792398, 0.792398
+     - 30.106, 30.106
+     - 0.140
+     - 0.888347, 0.888347
    * - 0.9 V
      - rise
-     - 3.303797, 3.303798
-     - 280.075, 280.075
-     - 0.308
-     - 4.258845, 4.258846
+     - 5.320383, 5.320384
+     - 555.629, 555.629
+     - 0.438
+     - 7.311949, 7.311950
    * - 0.9 V
      - fall
-     - 6.865310, 6.865311
-     - 614.563, 614.563
-     - 0.369
-     - 9.011040, 9.011040
+     - 6.350864, 6.350865
+     - 504.943, 504.943
+     - 0.370
+     - 8.114564, 8.114564
 
-At 0.9 V the path's skewness reaches 0.37, and the arrival at quantile 3 lies 0.30 ns past the Gaussian mean plus three sigma on the falling input.
+At 0.9 V the path's skewness reaches 0.44, and the arrival at quantile 3 lies 0.32 ns past the Gaussian mean plus three sigma on the rising input.
 
 OpenSTA looks the second stage up at the first stage's nominal output slew. It adds neither the transition mean-shift nor the slew's spread to the next stage's lookup, and prints the driver pin's slew as the slew quantile. So the hand calculation follows the nominal slew, while our calculator is to look stages up at the mean output slew. OpenSTA also prints zero moments, with no warning, for an arc without LVF groups, which the check catches as a standard deviation of zero against the fitted one. Its JSON report gives arrivals without the mean-shift and the sigma term, so we read the full text report.
 

@@ -47,6 +47,8 @@ The sign-off command `signoff run signoff/heskew.toml` ends with one verdict lin
 | `python -m heskew.study sigma --run NAME` | the first stage sigma study against a replayed real edge, whose figures of run 2026-12-20-d stay in `moments/pairs.csv` |
 | `python -m heskew.coupled --run NAME` (`make pairs-full RUN=NAME`) | the stage sigma study against the coupled pair, 48 pairs at four points each at every corner, a driver cell at a time, into `moments/coupled.csv` and `build/coupled/` |
 | `python -m heskew.coupled --floors` | the active driver's fastest edge at each receiver pin, into `moments/floors.csv` |
+| `python -m heskew.coupled --listing` and `--tables` | the pending rows of the committed misses, and the fitted table sigma against the coupled pair's |
+| `python -m heskew.active --run NAME --corner C --cell CELL [--edges E]` | a cell's Monte Carlo tables on the active driver above its floor, with the joins into `moments/joins.csv` and the held-out points above the floor again |
 | `heskew pairs-check` (`make pairs`) | each point's sigma ratio of the tables' driver model within 10% of the coupled pair or its receiver state listed, and the first blocks of one pair point again |
 | `python -m heskew.mapping [LIB ...]` (`make mapping`) | maps `tests/cases/mapping/adder.v` onto each Liberty file with `abc -liberty` and proves it equal to the RTL |
 | `make check` | unit tests, the pending-list gate check, the Monte Carlo gates and reruns, the stage sigma pairs and their rerun, the sampled characterisation, the skew_normal path, mapping, probe paths and sign-off |
