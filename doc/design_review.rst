@@ -504,7 +504,7 @@ We went through the coupled decks, the candidates' sizing, the pairing of draws,
    * - C1
      - At 200 samples a point the study came to 14,450 decks at 0.9 V alone, about 9 seconds each on six busy workers, past what a session can run over three corners.
      - high
-     - The candidates' arrivals correlate with the coupled pair's at 0.99 and more, so 100 samples keep every paired interval narrow. On nand2_1 B into inv_8 at 0.9 V the first 100 of 200 samples moved no ratio by more than 0.02. A path point whose net reaches past the driver's grid is the heavy point and repeats its figures, which drops 33 of 48 path points at 0.9 V. The study runs a driver cell at a time and commits its rows, so a session that stops part way leaves the rest to the next.
+     - The candidates' arrivals mostly correlate with the coupled pair's at 0.99 and more, so 100 samples keep the paired intervals narrow, with a median width of 0.004 to 0.005 a corner and the widest 0.224. On nand2_1 B into inv_8 at 0.9 V the first 100 of 200 samples moved no ratio by more than 0.02. A path point whose net reaches past the driver's grid is the heavy point and repeats its figures, which drops 33 of 48 path points at 0.9 V. The study runs a driver cell at a time and commits its rows, so a session that stops part way leaves the rest to the next.
      - ``same_as`` in ``moments/coupled.csv``, ``heskew-study`` rows on the pending list, ``tests/test_coupled.py`` (a partial corner)
    * - C2
      - The first version of the common-edge test left each source's own edges switching, and the receivers' delays then differed by up to 0.1% across sources, so the test could not tell a shifted draw from a moved time step.

@@ -1718,7 +1718,7 @@ Sizing runs nominal decks in secant rounds until the pin's slew lies within 0.5%
 
 Every source of a pair point runs decks with the same instances in the same order. The quiet driver keeps its place before each receiver in every source, held at its first level where it drives nothing, and whatever only one source needs comes after the deck's last receiver, because ngspice draws mismatch per device in deck order and a quiet device still takes its draw. The seed of a block is a fixed function of corner, pair, point and first sample, so every source meets the same draws. A test drives every source's receivers from one common ideal edge, with each source's own edges held at their first level, and gets identical delays, and ``check_pairing`` refuses a deck whose instances before its last receiver differ from the others'. A first version of that test left each source's own edges switching, and the receivers' delays then differed by up to 0.1%, since the edges' corners change the engine's time steps.
 
-Every source of a point shares one window and print step, twice the slowest nominal need among them. The candidates' arrivals correlate with the coupled pair's at 0.99 and more, so the ratio's 95% interval from 1,000 paired resamples stays narrow. On nand2_1 B into inv_8 at 0.9 V, in a 200-sample pass before the run, the first 100 samples gave every ratio within 0.02 of the 200-sample one and intervals no wider than 0.05. The study therefore takes 100 samples a point.
+Every source of a point shares one window and print step, twice the slowest nominal need among them. The candidates' arrivals mostly correlate with the coupled pair's at 0.99 and more, so the ratio's 95% interval from 1,000 paired resamples stays narrow. On nand2_1 B into inv_8 at 0.9 V, in a 200-sample pass before the run, the first 100 samples gave every ratio within 0.02 of the 200-sample one and intervals no wider than 0.05. The study therefore takes 100 samples a point.
 
 Results
 ~~~~~~~

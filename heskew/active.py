@@ -214,6 +214,8 @@ def main(argv=None):
     parser.add_argument("--moments", default="moments")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--edges", nargs="*", default=list(EDGES), help="the input edges whose rows take the active driver")
+    parser.add_argument("--export", nargs=3, metavar=("SLEW_INDEX", "LOAD_INDEX", "PATH"), default=None,
+                        help="write the samples of one point on the active driver instead of running the tables")
     arguments = parser.parse_args(argv)
     from . import tables
     kit = kit_module.find()
@@ -222,6 +224,13 @@ def main(argv=None):
     grids = flow.read_grids(arguments.grids)
     folder = Path(arguments.moments)
     corner = arguments.corner
+    if arguments.export:
+        slew_index, load_index, path = arguments.export
+        for state in arcs_module.cell_arcs(cell):
+            written = export_samples(kit, corner, cell, state.key, int(slew_index), int(load_index), grids, arguments.committed,
+                                     arguments.build, arguments.run, path, arguments.edges, arguments.workers)
+            print(f"wrote {written}")
+        return 0
     for state in arcs_module.cell_arcs(cell):
         rows, pairs, joined = run_state(kit, corner, cell, state.key, grids, arguments.committed, arguments.build, folder,
                                         arguments.run, arguments.workers, edges=arguments.edges)
@@ -259,6 +268,43 @@ def main(argv=None):
         print(f"{short} {state.key} {corner}: held-out edges on the active driver {sorted(redone)}, {seconds:.0f} core-seconds",
               flush=True)
     return 0
+
+
+
+def export_samples(kit, corner_name, cell, key, slew_index, load_index, grids, committed, build, run, path, edges=EDGES,
+                   workers=None):
+    """Samples of one Monte Carlo point on the active driver as a small CSV, for the hand check of the moments file. The
+    set-up takes every point of the state, as the run did, so that the decks are the run's own."""
+    corner = kit_module.corner(corner_name)
+    short = arcs_module.short_name(cell)
+    grid = grids[corner_name, short]
+    state = next(state for state in arcs_module.cell_arcs(cell) if state.key == key)
+    runner = coupled.Runner(kit, corner, Path(build), workers)
+    pairs = set_up(runner, table_pairs(corner_name, state, grid), coupled.committed_results(committed, corner_name, grids))
+    label = f"{short}/{key} table {slew_index} {load_index}"
+    pair = next((pair for pair in pairs if pair.label == label), None)
+    if pair is None:
+        raise ActiveError(f"{short} {key} at {corner_name} has no Monte Carlo point at grid slew {slew_index} and load {load_index}")
+    sample_jobs, keys = jobs(kit, [pair], montecarlo.SAMPLES, {})
+    samples = gathered(keys, runner.run(sample_jobs))
+    nominal_list, nominal_keys = nominal_jobs([pair])
+    nominals = {key: figures[0] for key, figures in zip(nominal_keys, runner.run(nominal_list))}
+    columns, values = [], []
+    for edge in edges:
+        out = state.output_edge(edge)
+        delays, slews = point_figures(samples[pair.label][f"active-{edge}"], nominals[pair.label, edge], edge)
+        columns += [f"delay_{out}", f"slew_{out}"]
+        values += [delays, slews]
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w") as handle:
+        handle.write(f"# python -m heskew.active --export (heskew/active.py), samples on the active driver of {short} {key} at "
+                     f"{corner_name}, input slew {pair.calculated[0]!r} s, load {pair.receiver_load!r} F, run {run}. "
+                     "Times in seconds.\n")
+        handle.write(",".join(["sample"] + columns) + "\n")
+        for number in range(len(values[0])):
+            handle.write(",".join([str(number)] + [repr(float(column[number])) for column in values]) + "\n")
+    return path
 
 
 if __name__ == "__main__":

@@ -35,8 +35,8 @@ def table_model(cell, corner, output_edge):
     return TABLE_MODELS.get((cell, corner, output_edge), "waveform")
 
 POINTS = ("light", "middle", "heavy", "path")
-# Candidates and the coupled pair share each receiver's draws, and their arrivals correlate at 0.99 and more, so 100 samples
-# hold a ratio's paired interval within about 0.03
+# Candidates and the coupled pair share each receiver's draws and their arrivals mostly correlate at 0.99 and more, so 100
+# samples keep a ratio's paired interval narrow (a median width of 0.005 in run 2026-12-21-c)
 SAMPLES = 100
 BLOCK = 20
 

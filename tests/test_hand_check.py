@@ -11,6 +11,9 @@ from heskew.statistics import point_moments
 ROOT = Path(__file__).resolve().parent.parent
 SAMPLES = ROOT / "tests" / "cases" / "montecarlo" / "inv_8_A-Y_tt_025C_0v90_samples.csv"
 
+# Since run 2026-12-21-d inv_8's rising output at this point stands on the active driver, so its samples come from there
+ACTIVE_SAMPLES = ROOT / "tests" / "cases" / "montecarlo" / "inv_8_A-Y_tt_025C_0v90_active_samples.csv"
+
 
 @pytest.fixture(scope="module")
 def committed():
@@ -20,7 +23,9 @@ def committed():
 
 @pytest.fixture(scope="module")
 def samples():
-    return pd.read_csv(SAMPLES, comment="#")
+    waveform = pd.read_csv(SAMPLES, comment="#")
+    active = pd.read_csv(ACTIVE_SAMPLES, comment="#")
+    return waveform.assign(delay_rise=active["delay_rise"], slew_rise=active["slew_rise"])
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
