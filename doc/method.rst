@@ -1816,7 +1816,7 @@ Gate and cost
 
 ``moments/coupled.csv`` holds every pair, point and input edge with the calculator's slew, the net's real slew, the floor, the coupled pair's mean and sigma, the receiver's pin-to-output sigma, and each candidate's ratio with its interval. ``make pairs`` (``heskew pairs-check``) fails when the model of a receiver's present tables misses a point by more than 10% and the pending list does not name that receiver state, output edge and slew interval, when a listed state has no point that misses, and when a corner lacks a point or an edge. A corner listed as ``heskew-study`` may hold fewer points while its run goes on, and the gate takes what it holds. ``make pairs`` then runs the first blocks of nand3_2 C into inv_8 at its middle point at 0.9 V again, the coupled pair and the tables' model, from the set-up committed in ``moments/coupled_rerun.json``, and holds them to ``moments/coupled_rerun.csv`` within 1% or 0.5 ps. On two cores it took 21 seconds and reproduced the committed figures exactly.
 
-Run 2026-12-21-c spent 14,899 core-seconds of Monte Carlo at 0.9 V in its last pass and 2,082 on inv_8's pairs before it, with part of inv_8's decks from an earlier pass at 200 samples, and the set-up's nominal runs took 111. A deck of 6 to 20 receivers took 2.4 to 5.5 seconds alone on a core, its load included, and 2.8 core-seconds on average in the run. The active driver doubles the decks of a point above its floor, one a net edge.
+Run 2026-12-21-c spent 14,899 core-seconds of Monte Carlo at 0.9 V in its last pass and 2,082 on inv_8's pairs before it, with part of inv_8's decks from an earlier pass at 200 samples, then 21,832 at 1.8 V and 18,055 at 1.2 V, 15.8 CPU-hours in all. The set-up's nominal runs took 111, 156 and 250 core-seconds. A deck of 6 to 20 receivers took 2.4 to 5.5 seconds alone on a core, its load included, and 2.8 core-seconds on average in the run. The active driver doubles the decks of a point above its floor, one a net edge.
 
 First study, against a replayed real edge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -2012,7 +2012,7 @@ OpenSTA looks the second stage up at the first stage's nominal output slew. It a
 CI time
 -------
 
-We timed ``.ci/run`` on a fresh clone of commit 28a2b48 under ``taskset -c 0,1``, with an empty build folder and cache, an empty HOME and a copy of ``shared/`` beside it. Nothing else ran on the machine. The stamps that ``.ci/run`` and the Makefile print give the stages. The run exited 0 with SIGNOFF PASS.
+We timed ``.ci/run`` on a fresh clone of commit cbef675 under ``taskset -c 0,1``, with an empty build folder and cache, an empty HOME and a copy of ``shared/`` beside it. No other simulation ran on the machine. The stamps that ``.ci/run`` and the Makefile print give the stages. The run exited 0 with SIGNOFF PASS.
 
 .. list-table:: ``.ci/run`` on two cores
    :header-rows: 1
@@ -2021,22 +2021,22 @@ We timed ``.ci/run`` on a fresh clone of commit 28a2b48 under ``taskset -c 0,1``
      - Minutes
      - Target
    * - set-up (virtual environment and packages)
-     - 0.7
+     - 0.8
      - 4, with the tests
    * - unit tests (all of them, with 5 listed misses)
-     - 3.3
+     - 3.7
      -
    * - pending-list gate check
      - 0.0
      -
    * - Monte Carlo tables count, form study over 148 delay datasets a figure, residual and held-out gates with the load points, 33 committed decks of inv_8 at 0.9 V again
-     - 2.7
+     - 3.1
      - 6, with the pairs
-   * - stage sigma pairs, nominal runs of the 48 pairs at 0.9 V and two committed decks again
-     - 0.7
+   * - stage sigma study against the coupled pair, its gate with the joins, and three committed decks of one pair point at 0.9 V again
+     - 0.2
      -
    * - nominal tables, 27 sampled arc states and every pin capacitance of eight cells at three corners, and the Liberty files with their LVF groups
-     - 5.3
+     - 4.9
      - 15
    * - OpenSTA in skew_normal mode on the two-stage path, three Liberty files
      - 0.1
@@ -2045,16 +2045,16 @@ We timed ``.ci/run`` on a fresh clone of commit 28a2b48 under ``taskset -c 0,1``
      - 0.0
      -
    * - probe paths, 18 paths at three corners
-     - 4.4
+     - 4.3
      -
    * - sign-off
-     - 0.4
+     - 0.5
      - 30
    * - whole run
      - 17.6
      - 60
 
-The Monte Carlo stage fell from 5.4 to 2.7 minutes, since the form study now fits the three delay figures only, though over more datasets. The run before, on commit 9eeb32b with other jobs on the machine, took 21.2 minutes.
+The run on commit 28a2b48 took 17.6 minutes as well, with 2.7 for the Monte Carlo stage and 0.7 for the stage sigma pairs. The Monte Carlo stage had fallen from 5.4 to 2.7 minutes there, since the form study fits the three delay figures only, though over more datasets. The run before, on commit 9eeb32b with other jobs on the machine, took 21.2 minutes.
 
 The form study fits every candidate form on every dataset, and with five cells it was most of the Monte Carlo stage. It now fits each form once, in a pool of the usable cores. On the 36 datasets a figure of the first 18 arc states at their corners, on two cores beside other jobs, the study took 4.2 minutes in one process before that change and 1.7 in a pool of two after it. The run before, on commit c93584f, took 16.6 minutes, with the Monte Carlo gates at 3.7 and the nominal sample at 4.7.
 
