@@ -10,7 +10,6 @@ from .nominal import Record
 from .study import RATIO_LIMIT, paired_ratio
 
 EDGES = coupled.EDGES
-PURPOSE = "active tables"
 
 
 class ActiveError(coupled.CoupledError):
@@ -133,8 +132,8 @@ def gathered(keys, figures):
 
 
 def run_state(kit, corner_name, cell, key, grids, committed, build, folder, run, workers=None, report=print, edges=EDGES):
-    """A state's tables on the active driver above its floor, kept beside the committed waveform rows below it, and the
-    corner's moments written again."""
+    """A corner's raw rows with a state's rows on the active driver above its floor, beside the committed waveform rows
+    below it, with the state's points and its joins."""
     corner = kit_module.corner(corner_name)
     short = arcs_module.short_name(cell)
     grid = grids[corner_name, short]
