@@ -419,8 +419,9 @@ class Runner:
         return len(slots) * slot_transistors(self.kit, pair)
 
     def run(self, jobs):
-        """Decks of (pair, slots, settle, step, seed, mismatch) jobs, each once, and once more four times longer where a
-        slot misses a crossing. Returns the slot figures of each job."""
+        """Decks of (pair, slots, settle, step, seed, mismatch) jobs, each once, once more four times longer where a slot
+        misses a crossing, and once more without nodesets where the operating point needed gmin stepping that failed.
+        Returns the slot figures of each job."""
         results = [None] * len(jobs)
         todo = list(range(len(jobs)))
         plain, grown = set(), set()
