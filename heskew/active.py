@@ -213,6 +213,9 @@ def main(argv=None):
     parser.add_argument("--moments", default="moments")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--edges", nargs="*", default=list(EDGES), help="the input edges whose rows take the active driver")
+    parser.add_argument("--states", nargs="*", default=None, help="the arc states to run, every state of the cell by default")
+    parser.add_argument("--held-out", nargs="*", default=None, dest="held_out",
+                        help="the held-out points to run again on the active driver, every committed point of the state by default")
     parser.add_argument("--export", nargs=3, metavar=("SLEW_INDEX", "LOAD_INDEX", "PATH"), default=None,
                         help="write the samples of one point on the active driver instead of running the tables")
     arguments = parser.parse_args(argv)
@@ -230,7 +233,13 @@ def main(argv=None):
                                      arguments.build, arguments.run, path, arguments.edges, arguments.workers)
             print(f"wrote {written}")
         return 0
-    for state in arcs_module.cell_arcs(cell):
+    states = arcs_module.cell_arcs(cell)
+    if arguments.states is not None:
+        unknown = set(arguments.states) - {state.key for state in states}
+        if unknown:
+            parser.error(f"{short} has no arc state {', '.join(sorted(unknown))}")
+        states = [state for state in states if state.key in arguments.states]
+    for state in states:
         rows, pairs, joined = run_state(kit, corner, cell, state.key, grids, arguments.committed, arguments.build, folder,
                                         arguments.run, arguments.workers, edges=arguments.edges)
         left_out = tables.left_out_models(arguments.pending)
@@ -256,7 +265,10 @@ def main(argv=None):
         mine = {}
         for row in held:
             if row["corner"] == corner and row["cell"] == short and row["state"] == state.key:
-                mine[row["point"]] = (row["point"], float(row["input_slew"]), float(row["load"]))
+                if arguments.held_out is None or row["point"] in arguments.held_out:
+                    mine[row["point"]] = (row["point"], float(row["input_slew"]), float(row["load"]))
+        if not mine:
+            continue
         found, seconds = held_out(kit, corner, cell, state.key, grids, arguments.committed, arguments.build, arguments.run,
                                   list(mine.values()), arguments.workers, arguments.edges)
         redone = {(row["point"], row["edge"]) for row in found}
