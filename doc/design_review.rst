@@ -36,7 +36,7 @@ The first table holds each finding of the design review of the plan (R1 to R12),
      - CI held a 50-sample rerun to the 100-sample committed moments, which share half their samples.
      - high
      - CI reruns exactly the committed decks and requires reproduction within 1% or 0.5 ps.
-     - ``make montecarlo`` runs the 33 committed first blocks of inv_8 at 0.9 V again, ``tests/test_montecarlo.py`` (departure just inside and past 1% and 0.5 ps, the larger in either order, missing and garbled figures)
+     - ``make montecarlo`` runs the 33 committed first blocks of inv_8 at 0.9 V again, ``tests/test_rerun.py`` (departure just inside and past 1% and 0.5 ps, the larger in either order, missing and garbled figures)
    * - R6
      - Large decks need gigabytes and hours to load, and the full library read costs 6.7 s a deck.
      - high
@@ -131,7 +131,7 @@ The first table holds each finding of the design review of the plan (R1 to R12),
      - The held-out set's false-failure probability grows with its size. The first 24 comparisons came to 0.020 under the forms of run 2026-12-20-b, and six cells at three corners with two points each would pass 5%. With fixed seeds a false miss drops a cell at a corner for good.
      - high
      - Before any held-out run of a21oi_1, xnor2_1 and mux2i_1 we computed the set's probability for the points that the rule would give. Two points a new cell came to 0.090, one point to 0.033 over 42 comparisons, so the new cells get one point, as the architecture names. Committed runs stand wherever the rule would now put their points, so a change of form can't move a miss away. The load points of run 2026-12-21-b, planned the same way, come to 0.156 and put the whole set at 0.184, past 5% (N4 below).
-     - ``doc/probes/held_out_false_failure.py --plan`` on run 2026-12-20-e in ``doc/method.rst``, ``tests/test_fits.py`` (planned points), ``tests/test_montecarlo.py`` (a committed point stands)
+     - ``doc/probes/held_out_false_failure.py --plan`` on run 2026-12-20-e in ``doc/method.rst``, ``tests/test_fits.py`` (planned points), ``tests/test_held_out.py`` (a committed point stands)
    * - E3
      - Table sigma comes from the driver waveform and path sigma from real edges. A paired probe put the waveform's sigma at 0.65 to 1.01 of the real edge's at 0.9 V, so the calculator's path sigma would come out low past the 10% class bound.
      - high
@@ -428,7 +428,7 @@ We went through the Monte Carlo run of a21oi_1, xnor2_1 and mux2i_1, the LVF gro
      - The form that the study chooses moves with the data. With the three new cells Akaike's criterion takes quadrature-power-load over tilt for delay sigma, and on it nand3_2 at 1.8 V misses both held-out points (11.0% and 10.2% under), where tilt had passed at 0.998 of its allowance. A rule that then moved held-out points would have replaced six of the twelve committed runs, inv_8's miss at 1.8 V among them.
      - medium
      - The choice stays on the residuals alone, and nand3_2 at 1.8 V is left out and listed with its measured errors. Committed held-out runs stand wherever the rule would now put their points.
-     - ``make montecarlo`` (form study and held-out gate), ``tests/test_montecarlo.py`` (a committed point stands)
+     - ``make montecarlo`` (form study and held-out gate), ``tests/test_held_out.py`` (a committed point stands)
    * - L10
      - The fitted delay skewness lies outside the direct run's 95% interval on 13 of 42 held-out comparisons, where the interval alone would leave about two, and no gate holds skewness.
      - medium
@@ -464,7 +464,7 @@ We went through the slew study, the load model, the load points and their plan, 
      - The held-out points all lay at a Monte Carlo load, so nothing held the tables between the three loads, where most grid points are, and nothing held the slew figures.
      - high
      - Every cell and corner gets a 4,000-sample load point, halfway between the first two Monte Carlo loads and off the Monte Carlo slews, placed from the grid alone. The gate holds the mean slew within 5% or 2 ps and the slew sigma within 10% there as well as the delay. The load model's slew sigma misses at 15 of the 23 cells and corners, high by up to 52% where a valley of slew sigma runs diagonally across the slew and load plane, so those cells lose their slew figures there and stand as ``heskew-slew`` rows with their errors. The delay figures pass at every load point.
-     - ``tests/test_accuracy.py`` (a load point against a hand calculation, each bound just inside and past, swapped edges, missing rows), ``tests/test_montecarlo.py`` (the rule and a committed load point standing), ``make montecarlo``
+     - ``tests/test_accuracy.py`` (a load point against a hand calculation, each bound just inside and past, swapped edges, missing rows), ``tests/test_held_out.py`` (the rule and a committed load point standing), ``make montecarlo``
    * - N4
      - The planned load points fail by chance with a probability of 0.156, and the whole set with 0.184, past the 5% of design review E2. Raw slew sigmas carry 5 to 14% of sampling error at 200 samples, and buf_1 falling at 0.9 V alone fails 5.0% of trials.
      - high
@@ -479,7 +479,7 @@ We went through the slew study, the load model, the load points and their plan, 
      - The standardised joint figures need bootstrap errors, which only the samples give, and the samples of run 2026-12-20-b were gone.
      - medium
      - ``heskew montecarlo-rederive`` runs a state's decks again where its samples are missing and requires every committed figure to come back to the file's nine digits before it adds the new columns.
-     - ``tests/test_montecarlo.py`` (a rederived state, and an altered figure that must fail), the rederive of every committed state
+     - ``tests/test_raw_moments.py`` (a rederived state, and an altered figure that must fail), the rederive of every committed state
    * - N7
      - With the standardised figures in the file, correlation and co-skewness could still have been fitted, as the issue asked. No polynomial form comes near the correlation's residual limit, and the residual check has no calibration for co-skewness.
      - medium

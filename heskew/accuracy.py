@@ -1,7 +1,8 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import arcs, kit, moments, montecarlo, tables
+from . import arcs, kit, moments, montecarlo, raw_moments, tables
+from . import held_out as held_out_module
 
 # Unseen-point bounds of the specification
 MEAN_SHARE = 0.05
@@ -102,7 +103,7 @@ def held_out(row, state_fits, raw_rows=None):
     found = HeldOut(row["corner"], row["cell"], row["state"], edge, slew, load, row["mean_delay"], row["nominal_delay"] - shift,
                     row["sigma_delay"], sigma, row["skewness_delay"], (row["skewness_low_delay"], row["skewness_high_delay"]),
                     skewness, str(row["point"]))
-    if str(row["point"]) != montecarlo.LOAD_POINT:
+    if str(row["point"]) != held_out_module.LOAD_POINT:
         return found
     if raw_rows is None:
         raise GateError(f"{row['cell']} {row['state']} {row['corner']}: the load point needs the raw rows of its state")
@@ -126,7 +127,7 @@ def listed_fits(pending_path):
 
 def state_fits_of(folder, corner):
     """Fits of every finished state, refitted from the committed raw rows, checked against the committed coefficients."""
-    rows = montecarlo.raw_rows(moments.rows_of(moments.read(moments.path_for(folder, corner))))
+    rows = raw_moments.raw_rows(moments.rows_of(moments.read(moments.path_for(folder, corner))))
     committed = tables.read_fits(tables.path_for(folder, corner))
     found = {}
     for cell, state in sorted({(row["cell"], row["state"]) for row in rows}):
@@ -160,10 +161,10 @@ def tables_gate(folder, corners, grids, pending_path, cells):
                 or corner not in corner_names | {tables.WHOLE}):
             failed.append(f"heskew-tables:{cell}/{corner}/{state} names no arc state of the library")
     for corner in corners:
-        rows = montecarlo.raw_rows(moments.rows_of(moments.read(moments.path_for(folder, corner))))
+        rows = raw_moments.raw_rows(moments.rows_of(moments.read(moments.path_for(folder, corner))))
         for cell in cells:
             short = arcs.short_name(cell)
-            done = montecarlo.finished_states(rows, short, grids[corner, short])
+            done = raw_moments.finished_states(rows, short, grids[corner, short])
             keys = [state.key for state in arcs.cell_arcs(cell)]
             for key in keys:
                 listed = tables.covers(unrun, short, corner, key)
@@ -206,20 +207,20 @@ def held_out_gate(folder, corners, fits_by_corner, cells, left_out=(), slew_left
     bounds. A cell left out at a corner as a whole must miss there, and the moments file must hold none of its fitted
     figures. A cell whose output-slew figures are left out at a corner must miss on the slew at its load point, and the
     moments file must hold none of its slew figures there, while its delay figures stay held."""
-    rows = moments.read_table(Path(folder) / "held_out.csv", montecarlo.HELD_OUT_GENERATOR, montecarlo.HELD_OUT_COLUMNS,
-                              montecarlo.HELD_OUT_NUMBERS)
+    rows = moments.read_table(Path(folder) / "held_out.csv", held_out_module.HELD_OUT_GENERATOR,
+                              held_out_module.HELD_OUT_COLUMNS, held_out_module.HELD_OUT_NUMBERS)
     raw_by_corner = {}
 
     def raw_of(corner):
         if corner not in raw_by_corner:
             frame = moments.read(moments.path_for(folder, corner))
-            raw_by_corner[corner] = montecarlo.raw_rows(moments.rows_of(frame))
+            raw_by_corner[corner] = raw_moments.raw_rows(moments.rows_of(frame))
         return raw_by_corner[corner]
 
     results, failed, held = [], [], set()
     for corner in corners:
         for cell in cells:
-            state = montecarlo.held_out_state(cell).key
+            state = held_out_module.held_out_state(cell).key
             short = cell.split("__", 1)[-1]
             fitted = fits_by_corner[corner].get((short, state))
             mine = [row for row in rows if row["corner"] == corner and row["cell"] == short and row["state"] == state]
@@ -227,14 +228,14 @@ def held_out_gate(folder, corners, fits_by_corner, cells, left_out=(), slew_left
                 if mine:
                     failed.append(f"{short} {state} {corner}: a held-out run but no committed moments")
                 continue
-            labels = montecarlo.held_out_labels(cell)
+            labels = held_out_module.held_out_labels(cell)
             wanted = sorted((label, edge) for label in labels for edge in montecarlo.EDGES)
             if sorted((str(row["point"]), row["edge"]) for row in mine) != wanted:
                 failed.append(f"{short} {state} {corner}: no held-out run of both edges at each of its points "
                               f"({', '.join(labels)})")
                 continue
             raw = [row for row in raw_of(corner) if row["cell"] == short] if any(
-                str(row["point"]) == montecarlo.LOAD_POINT for row in mine) else None
+                str(row["point"]) == held_out_module.LOAD_POINT for row in mine) else None
             found = [held_out(row, fitted, raw) for row in mine]
             results += found
             held.add((short, corner))
@@ -303,7 +304,8 @@ def false_failure_note(results):
 
 def form_gate(folder, corners):
     """The forms in heskew/tables.py are those that the study of the committed moments chooses."""
-    rows = {corner: montecarlo.raw_rows(moments.rows_of(moments.read(moments.path_for(folder, corner)))) for corner in corners}
+    rows = {corner: raw_moments.raw_rows(moments.rows_of(moments.read(moments.path_for(folder, corner))))
+            for corner in corners}
     lines, failed = [], []
     for (quantity, figure), (chosen, found) in tables.study(rows).items():
         for name, parameters, passed, total, median, worst, _ in found:

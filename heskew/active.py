@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 
 from . import arcs as arcs_module
-from . import coupled, flow, kit as kit_module, montecarlo, moments, statistics
+from . import campaign, coupled, flow, kit as kit_module, montecarlo, moments, raw_moments, statistics
+from . import held_out as held_out_module
 from .nominal import Record
 from .study import RATIO_LIMIT, paired_ratio
 
@@ -154,7 +155,7 @@ def run_state(kit, corner_name, cell, key, grids, committed, build, folder, run,
     for pair in pairs:
         fresh += raw_rows(cell, state, grid, pair, samples, nominals, run, edges)
     path = moments.path_for(folder, corner_name)
-    rows = montecarlo.raw_rows(moments.rows_of(moments.read(path)))
+    rows = raw_moments.raw_rows(moments.rows_of(moments.read(path)))
     replaced = {(row["edge"], row["slew_index"], row["load_index"]) for row in fresh}
     kept = [row for row in rows if not (row["cell"] == short and row["state"] == key
                                         and (row["edge"], row["slew_index"], row["load_index"]) in replaced)]
@@ -171,7 +172,7 @@ def held_out(kit, corner_name, cell, key, grids, committed, build, run, points, 
     results = coupled.committed_results(committed, corner_name, grids)
     runner = coupled.Runner(kit, corner, Path(build), workers)
     pairs = set_up(runner, [table_pair(corner_name, state, slew, load, f"held out {label}") for label, slew, load in points], results)
-    sample_jobs, keys = jobs(kit, pairs, montecarlo.HELD_OUT_SAMPLES, {})
+    sample_jobs, keys = jobs(kit, pairs, held_out_module.HELD_OUT_SAMPLES, {})
     samples = gathered(keys, runner.run(sample_jobs))
     nominal_list, nominal_keys = nominal_jobs(pairs)
     nominals = {key: figures[0] for key, figures in zip(nominal_keys, runner.run(nominal_list))}
@@ -186,7 +187,7 @@ def held_out(kit, corner_name, cell, key, grids, committed, build, run, points, 
             entry = montecarlo.PointSamples(state, pair.calculated[0], pair.receiver_load,
                                             Record({out: nominal.pin_delay[edge]}, {out: nominal.output_slew[edge]}),
                                             {out: delays}, {out: slews})
-            rows.append(montecarlo.held_out_row(corner_name, cell, entry, run, label, out))
+            rows.append(held_out_module.held_out_row(corner_name, cell, entry, run, label, out))
     return rows, runner.core_seconds
 
 
@@ -244,7 +245,7 @@ def main(argv=None):
                                         arguments.run, arguments.workers, edges=arguments.edges)
         left_out = tables.left_out_models(arguments.pending)
         slew_left_out = set(tables.listed_slew(arguments.pending))
-        misses = montecarlo.write_corner(folder, corner, [cell], grids, arguments.committed, rows, left_out, slew_left_out)
+        misses = campaign.write_corner(folder, corner, [cell], grids, arguments.committed, rows, left_out, slew_left_out)
         path = folder / "joins.csv"
         kept = [row for row in moments.read_table(path, JOIN_GENERATOR, JOIN_COLUMNS, JOIN_NUMBERS)
                 if not (row["corner"] == corner and row["cell"] == short and row["state"] == state.key)] if path.is_file() else []
@@ -261,7 +262,8 @@ def main(argv=None):
 
         # Held-out points whose edges now stand on the active driver
         path = folder / "held_out.csv"
-        held = moments.read_table(path, montecarlo.HELD_OUT_GENERATOR, montecarlo.HELD_OUT_COLUMNS, montecarlo.HELD_OUT_NUMBERS)
+        held = moments.read_table(path, held_out_module.HELD_OUT_GENERATOR, held_out_module.HELD_OUT_COLUMNS,
+                                  held_out_module.HELD_OUT_NUMBERS)
         mine = {}
         for row in held:
             if row["corner"] == corner and row["cell"] == short and row["state"] == state.key:
@@ -274,7 +276,7 @@ def main(argv=None):
         redone = {(row["point"], row["edge"]) for row in found}
         held = [row for row in held if not (row["corner"] == corner and row["cell"] == short and row["state"] == state.key
                                             and (row["point"], row["edge"]) in redone)] + found
-        moments.write_table(path, montecarlo.HELD_OUT_GENERATOR, montecarlo.HELD_OUT_COLUMNS, held,
+        moments.write_table(path, held_out_module.HELD_OUT_GENERATOR, held_out_module.HELD_OUT_COLUMNS, held,
                             ("corner", "cell", "state", "point", "edge"))
         print(f"{short} {state.key} {corner}: held-out edges on the active driver {sorted(redone)}, {seconds:.0f} core-seconds",
               flush=True)

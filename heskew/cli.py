@@ -3,8 +3,8 @@ import sys
 import time
 from pathlib import Path
 
-from . import (accuracy, active, arcs as arcs_module, chain, coupled, driver_model, flow, kit as kit_module, liberty, lvf,
-               moments, montecarlo, nominal, pathcheck, pocv, study, tables)
+from . import (accuracy, active, arcs as arcs_module, campaign, chain, coupled, driver_model, flow, kit as kit_module, liberty,
+               lvf, moments, montecarlo, nominal, pathcheck, pocv, rerun, study, tables)
 from .arcs import FunctionError
 
 
@@ -97,11 +97,11 @@ def montecarlo_command(arguments):
     kit = kit_module.find(arguments.kit)
     cells = cell_names(kit, arguments.cells or flow.DEFAULT_CELLS)
     corners = arguments.corners or list(flow.DEFAULT_CORNERS)
-    failures = montecarlo.campaign(kit, corners, cells, flow.read_grids(arguments.grids), arguments.committed, arguments.build,
-                                   arguments.moments, arguments.run, arguments.workers, not arguments.no_held_out,
-                                   left_out=tables.left_out_models(arguments.pending),
-                                   tables_too=not arguments.held_out_only,
-                                   slew_left_out=set(tables.listed_slew(arguments.pending)))
+    failures = campaign.campaign(kit, corners, cells, flow.read_grids(arguments.grids), arguments.committed, arguments.build,
+                                 arguments.moments, arguments.run, arguments.workers, not arguments.no_held_out,
+                                 left_out=tables.left_out_models(arguments.pending),
+                                 tables_too=not arguments.held_out_only,
+                                 slew_left_out=set(tables.listed_slew(arguments.pending)))
     listed = accuracy.listed_fits(arguments.pending)
     unlisted = [f"heskew-fit:{cell}/{corner}/{state}  no moments, {'; '.join(reasons)}"
                 for (corner, cell, state), reasons in failures.items() if (cell, corner, state) not in listed]
@@ -113,10 +113,10 @@ def montecarlo_command(arguments):
 
 def rederive_command(arguments):
     kit = kit_module.find(arguments.kit)
-    montecarlo.rederive(kit, arguments.corners or list(flow.DEFAULT_CORNERS), flow.read_grids(arguments.grids),
-                        arguments.committed, arguments.build, arguments.moments, arguments.workers,
-                        left_out=tables.left_out_models(arguments.pending),
-                        slew_left_out=set(tables.listed_slew(arguments.pending)))
+    campaign.rederive(kit, arguments.corners or list(flow.DEFAULT_CORNERS), flow.read_grids(arguments.grids),
+                      arguments.committed, arguments.build, arguments.moments, arguments.workers,
+                      left_out=tables.left_out_models(arguments.pending),
+                      slew_left_out=set(tables.listed_slew(arguments.pending)))
     return 0
 
 
@@ -145,8 +145,8 @@ def montecarlo_check(arguments):
     print(accuracy.false_failure_note(results))
     failed += missed
     if not arguments.no_rerun:
-        failed += rerun_misses(*montecarlo.rerun_check(kit, arguments.moments, grids, arguments.committed, arguments.build,
-                                                       arguments.workers))
+        failed += rerun_misses(*rerun.rerun_check(kit, arguments.moments, grids, arguments.committed, arguments.build,
+                                                  arguments.workers))
     return verdict(failed, "Monte Carlo gates")
 
 
@@ -165,8 +165,8 @@ def samples_command(arguments):
     kit = kit_module.find(arguments.kit)
     cell = kit.cell_name(arguments.cell)
     grid = flow.read_grids(arguments.grids)[arguments.corner, arcs_module.short_name(cell)]
-    path = montecarlo.export_samples(arguments.build, arguments.corner, cell, arguments.state, arguments.slew_index,
-                                     arguments.load_index, grid, arguments.run, arguments.output)
+    path = campaign.export_samples(arguments.build, arguments.corner, cell, arguments.state, arguments.slew_index,
+                                   arguments.load_index, grid, arguments.run, arguments.output)
     print(f"wrote {path}")
     return 0
 

@@ -11,7 +11,7 @@ import numpy as np
 
 from . import arcs as arcs_module
 from . import chain as chain_module, decks, flow, kit as kit_module, montecarlo, paths as paths_module
-from . import moments as moments_module
+from . import moments as moments_module, rerun as rerun_module
 from .runner import Deck, run_decks
 from .study import CELLS, RECEIVERS, RATIO_AIM, RATIO_LIMIT, StudyError, driver_state, middle, paired_ratio
 
@@ -896,8 +896,8 @@ def rerun_check(kit, folder, grids, committed, build, model, workers=None):
             fresh = {"mean": float(values.mean()), "sigma": float(values.std(ddof=1))}
             for name in ("mean", "sigma"):
                 committed_value = wanted[source, edge][name]
-                share = abs(fresh[name] - committed_value) / max(montecarlo.RERUN_SHARE * abs(committed_value),
-                                                                  montecarlo.RERUN_SECONDS)
+                share = abs(fresh[name] - committed_value) / max(rerun_module.RERUN_SHARE * abs(committed_value),
+                                                                  rerun_module.RERUN_SECONDS)
                 if share > worst[0] or not worst[1]:
                     worst = (share, f"{source} {edge} input {name} {committed_value * 1e12:.3f} ps committed, "
                                     f"{fresh[name] * 1e12:.3f} ps again")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import arcs as arcs_module, engine_study, flow, kit as kit_module, moments, montecarlo, statistics, tables
+from . import arcs as arcs_module, campaign, engine_study, flow, kit as kit_module, moments, montecarlo, statistics, tables
 
 CORNERS = ("tt_025C_1v80", "tt_025C_1v20", "tt_025C_0v90")
 WORST = 3
@@ -86,7 +86,7 @@ def rerun_point(present, engine, build, cell, corner, state_tables, slew, load, 
     state = state_tables.state
 
     # The run's own samples, from the build folder or its cache
-    points, _ = montecarlo.state_samples(present, Path(build), cell, state_tables, grid)
+    points, _ = campaign.state_samples(present, Path(build), cell, state_tables, grid)
     key = (state.key, slew, load)
     if key not in points:
         raise SlewStudyError(f"{cell} {state.key} has no samples at {slew:.4g} s, {load:.4g} F")

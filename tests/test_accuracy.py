@@ -181,7 +181,7 @@ def test_listed_fits_read_only_their_own_rows(tmp_path):
 
 # Gates on committed files
 
-from heskew import moments, montecarlo, tables  # noqa: E402
+from heskew import held_out, moments, tables  # noqa: E402
 from test_tables import raw_rows  # noqa: E402
 
 CORNER = "tt_025C_0v90"
@@ -236,12 +236,12 @@ def test_residual_gate_refuses_fits_that_are_not_those_of_the_moments(tmp_path):
 
 
 def held_out_file(folder, rows):
-    moments.write_table(folder / "held_out.csv", montecarlo.HELD_OUT_GENERATOR, montecarlo.HELD_OUT_COLUMNS, rows,
+    moments.write_table(folder / "held_out.csv", held_out.HELD_OUT_GENERATOR, held_out.HELD_OUT_COLUMNS, rows,
                         ("corner", "cell", "state", "point", "edge"))
 
 
 def direct(edge, mean, sigma, point="1"):
-    one = {name: 0.0 for name in montecarlo.HELD_OUT_COLUMNS}
+    one = {name: 0.0 for name in held_out.HELD_OUT_COLUMNS}
     one |= row(mean, sigma, edge=edge) | {"samples": 4000.0, "mean_slew": 1.0, "sigma_slew": 1.0, "skewness_slew": 0.0,
                                           "skewness_low_slew": 0.0, "skewness_high_slew": 0.0, "run": "trial"}
     return one | {"point": point}

@@ -53,10 +53,10 @@ def test_sample_needs_grids(tmp_path, capsys):
 
 @pytest.mark.parametrize("listed", [False, True])
 def test_monte_carlo_state_that_fails_must_be_listed(monkeypatch, tmp_path, capsys, listed):
-    from heskew import montecarlo
+    from heskew import campaign
 
     failures = {("tt_025C_0v90", "inv_8", "A-Y"): ["1.65 ns, 11.1 fF: 2 of 20 samples without a crossing after a rerun"]}
-    monkeypatch.setattr(montecarlo, "campaign", lambda *arguments, **options: failures)
+    monkeypatch.setattr(campaign, "campaign", lambda *arguments, **options: failures)
     pending = tmp_path / "pending"
     pending.write_text("heskew-fit:inv_8/tt_025C_0v90/A-Y  no moments, samples without a crossing\n" if listed else "")
     status = cli.main(["--pending", str(pending), "montecarlo", "--run", "trial", "--cells", "inv_8"])

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 from scipy import stats
 
-from heskew import fits, flow, moments, montecarlo, statistics, tables
+from heskew import fits, flow, held_out, moments, montecarlo, raw_moments, statistics, tables
 from heskew.fits import Dataset, Fit, FitError, choose_form, residual_check
 
 SLEWS = np.geomspace(20e-12, 15e-9, 7)
@@ -632,7 +632,7 @@ def held_out_folder(folder, states=("A",)):
     # Held-out point between the fifth and sixth slews
     slew, load = math.sqrt(SLEWS[4] * SLEWS[5]), float(LOADS[1])
     held = [held_row("inv_8", state, 1, edge, slew, load) for state in states for edge in ("rise", "fall")]
-    moments.write_table(Path(folder) / "held_out.csv", montecarlo.HELD_OUT_GENERATOR, montecarlo.HELD_OUT_COLUMNS, held,
+    moments.write_table(Path(folder) / "held_out.csv", held_out.HELD_OUT_GENERATOR, held_out.HELD_OUT_COLUMNS, held,
                         ("corner", "cell", "state", "edge"))
 
 
@@ -716,13 +716,13 @@ def planning_folder(folder, grid_slews):
 
     held = [held_row("nand3_2", PLANNED_STATES["nand3_2"], point, edge, slew, float(LOADS[1]))
             for point, slew in ((1, grid[0][1]), (2, grid[0][4])) for edge in ("rise", "fall")]
-    moments.write_table(Path(folder) / "held_out.csv", montecarlo.HELD_OUT_GENERATOR, montecarlo.HELD_OUT_COLUMNS, held,
+    moments.write_table(Path(folder) / "held_out.csv", held_out.HELD_OUT_GENERATOR, held_out.HELD_OUT_COLUMNS, held,
                         ("corner", "cell", "state", "point", "edge"))
     return flow.read_grids(Path(folder) / "grids.toml")
 
 
 def state_rows_and_fits(folder, cell):
-    rows = montecarlo.raw_rows(moments.rows_of(moments.read(moments.path_for(folder, HELD_OUT_CORNER))))
+    rows = raw_moments.raw_rows(moments.rows_of(moments.read(moments.path_for(folder, HELD_OUT_CORNER))))
     mine = [row for row in rows if row["cell"] == cell and row["state"] == PLANNED_STATES[cell]]
     return mine, tables.fit_state(cell, PLANNED_STATES[cell], mine)
 
@@ -744,11 +744,11 @@ def test_held_out_plan_takes_the_points_of_the_run_with_the_nominal_figures_of_t
     for comparison in found:
         held = comparison.held
         grid = grids[HELD_OUT_CORNER, comparison.cell]
-        if held["point"] == montecarlo.LOAD_POINT:
-            slew, load = montecarlo.load_point(grid)
+        if held["point"] == held_out.LOAD_POINT:
+            slew, load = held_out.load_point(grid)
             assert comparison.holds_slew and comparison.interpolated
         else:
-            slew, load = montecarlo.held_out_point(grid, mine, state_fits, int(held["point"]))
+            slew, load = held_out.held_out_point(grid, mine, state_fits, int(held["point"]))
             assert slew in grid[0] and not comparison.holds_slew and not comparison.interpolated
         assert (held["input_slew"], held["load"]) == (slew, load)
         assert slew not in comparison.slews
@@ -756,17 +756,6 @@ def test_held_out_plan_takes_the_points_of_the_run_with_the_nominal_figures_of_t
         assert held["nominal_slew"] == pytest.approx(table_slew(slew, load), rel=1e-8)
         assert comparison.planned
     assert found[0].held["input_slew"] != found[2].held["input_slew"]
-
-
-def test_load_point_lies_halfway_between_the_first_two_monte_carlo_loads_and_between_slews():
-    grid = ([10e-12, 40e-12, 90e-12, 300e-12, 1.5e-9], [0.5e-15, 2e-15, 8e-15, 32e-15, 128e-15])
-    slew, load = montecarlo.load_point(grid)
-    simulated_slews, simulated_loads = montecarlo.grid_subset(grid)
-    assert simulated_loads == [0.5e-15, 8e-15, 128e-15]
-    assert load == pytest.approx(2e-15) and simulated_loads[0] < load < simulated_loads[1]
-
-    # The middle of 10 ps to 1.5 ns in ln s is 122 ps, inside the fourth interval
-    assert slew == pytest.approx((90e-12 + 300e-12) / 2) and slew not in simulated_slews
 
 
 def test_held_out_plan_refuses_a_point_off_the_grid_unless_told_to_interpolate(tmp_path):

@@ -1,18 +1,15 @@
-import math
 from dataclasses import replace
-from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from heskew import arcs, decks, flow, kit as kit_module, montecarlo, nominal
+from heskew import arcs, kit as kit_module, montecarlo
 from heskew.montecarlo import MonteCarloError
 from heskew.nominal import Record
-from test_accuracy import Entry
 
 INV = "sky130_fd_sc_hd__inv_8"
 STATE = arcs.cell_arcs(INV)[0]
-ROOT = Path(__file__).resolve().parent.parent
 
 
 # Subset of a grid
@@ -118,88 +115,15 @@ def test_deck_over_the_cap_is_refused(kit):
         engine.deck(montecarlo.blocks(INV, "tt_025C_0v90", STATE, 1e-9, 1e-15, 5e-9, 20)[0])
 
 
+def test_monte_carlo_decks_of_fa_1_take_fourteen_samples_under_the_transistor_cap():
+    engine = SimpleNamespace(transistor_cap=400, kit=SimpleNamespace(transistors=lambda cell: {"fa_1": 28, "inv_8": 16}[cell]))
+    assert montecarlo.block_size(engine, "fa_1") == 14 and 14 * 28 <= 400 < 15 * 28
+    assert montecarlo.block_size(engine, "inv_8") == montecarlo.BLOCK
+
+
 @pytest.fixture(scope="module")
 def kit():
     return kit_module.find()
-
-
-# Rerun comparison
-
-FIGURES = {"mean_delay": 100e-12, "sigma_delay": 10e-12, "mean_slew": 80e-12, "sigma_slew": 8e-12}
-
-
-def test_rerun_departure_just_inside_and_past_its_allowance():
-    key = ("A-Y", 1e-9, 1e-15, "rise")
-    inside = dict(FIGURES, mean_delay=100.99e-12)
-    past = dict(FIGURES, mean_delay=101.01e-12)
-    assert montecarlo.rerun_departure({key: inside}, {key: FIGURES})[0] < 1
-    assert montecarlo.rerun_departure({key: past}, {key: FIGURES})[0] > 1
-
-    # Below 50 ps the 0.5 ps floor rules
-    small = dict(FIGURES, sigma_delay=10.49e-12)
-    assert montecarlo.rerun_departure({key: small}, {key: FIGURES})[0] < 1
-    assert montecarlo.rerun_departure({key: dict(FIGURES, sigma_delay=10.51e-12)}, {key: FIGURES})[0] > 1
-
-
-def test_rerun_departure_takes_the_larger_in_either_order():
-    one, two = ("A-Y", 1e-9, 1e-15, "rise"), ("A-Y", 2e-9, 1e-15, "rise")
-    committed = {one: FIGURES, two: FIGURES}
-    small, large = dict(FIGURES, mean_slew=80.5e-12), dict(FIGURES, mean_slew=81e-12)
-    assert montecarlo.rerun_departure({one: small, two: large}, committed)[0] == pytest.approx(1.25)
-    assert montecarlo.rerun_departure({one: large, two: small}, committed)[0] == pytest.approx(1.25)
-
-
-def test_rerun_departure_refuses_missing_and_garbled_figures():
-    key = ("A-Y", 1e-9, 1e-15, "rise")
-    with pytest.raises(MonteCarloError):
-        montecarlo.rerun_departure({}, {key: FIGURES})
-    with pytest.raises(MonteCarloError):
-        montecarlo.rerun_departure({key: dict(FIGURES, sigma_slew=math.nan)}, {key: FIGURES})
-    with pytest.raises(MonteCarloError):
-        montecarlo.rerun_departure({key: FIGURES, ("B-Y", 1e-9, 1e-15, "rise"): FIGURES}, {key: FIGURES})
-
-
-# Held-out point
-
-def held_rows(bad_slew, bad_load):
-    rows = []
-    for slew in (1e-9, 2e-9, 4e-9, 8e-9):
-        for load in (1e-15, 10e-15):
-            for edge in ("rise", "fall"):
-                miss = 5.0 if (slew, load, edge) == (bad_slew, bad_load, "fall") else 0.5
-                rows.append({"edge": edge, "input_slew": slew, "load": load, "sigma_delay": 10e-12 + miss * 1e-12,
-                             "error_sigma_delay": 1e-12})
-    return rows
-
-
-FITS = {(edge, "delay", "sigma"): Entry(10e-12) for edge in ("rise", "fall")}
-
-
-def test_held_out_point_sits_where_the_fit_misses_most():
-    grid = ([1e-9, 1.5e-9, 2e-9, 3e-9, 4e-9, 8e-9], [1e-15, 10e-15])
-    assert montecarlo.held_out_point(grid, held_rows(4e-9, 10e-15), FITS) == (3e-9, 10e-15)
-    assert montecarlo.held_out_point(grid, list(reversed(held_rows(4e-9, 10e-15))), FITS) == (3e-9, 10e-15)
-    assert montecarlo.held_out_point(grid, held_rows(1e-9, 1e-15), FITS) == (1.5e-9, 1e-15)
-
-
-def test_second_held_out_point_sits_in_the_next_worst_interval_away_from_the_first():
-    slews = [1e-9, 2e-9, 4e-9, 8e-9, 16e-9, 32e-9]
-    misses = {(4e-9, 10e-15, "fall"): 5.0, (16e-9, 1e-15, "rise"): 3.0, (1e-9, 1e-15, "rise"): 4.0}
-    rows = [{"edge": edge, "input_slew": slew, "load": load, "error_sigma_delay": 1e-12,
-             "sigma_delay": 10e-12 + misses.get((slew, load, edge), 0.5) * 1e-12}
-            for slew in slews for load in (1e-15, 10e-15) for edge in ("rise", "fall")]
-    grid = ([1e-9, 1.5e-9, 2e-9, 3e-9, 4e-9, 8e-9, 12e-9, 16e-9, 32e-9], [1e-15, 10e-15])
-    for order in (rows, list(reversed(rows))):
-        assert montecarlo.held_out_point(grid, order, FITS, 1) == (3e-9, 10e-15)
-        assert montecarlo.held_out_point(grid, order, FITS, 2) == (12e-9, 1e-15)
-    with pytest.raises(MonteCarloError):
-        montecarlo.held_out_point(grid, rows, FITS, 3)
-
-
-def test_held_out_point_takes_the_middle_where_the_grid_has_no_slew_between():
-    grid = ([1e-9, 2e-9, 4e-9, 8e-9], [1e-15, 10e-15])
-    slew, load = montecarlo.held_out_point(grid, held_rows(8e-9, 1e-15), FITS)
-    assert slew == pytest.approx(math.sqrt(32) * 1e-9) and load == 1e-15
 
 
 # Engine runs
@@ -242,135 +166,3 @@ def test_mismatch_switch_is_set_once_in_the_model_subset():
     with pytest.raises(kit_module.KitError):
         kit_module.switch_mismatch_off(".param MC_MM_SWITCH=1\n.param MC_MM_SWITCH=1\n")
     assert kit_module.switch_mismatch_off("x\n.param MC_MM_SWITCH=1\ny\n") == "x\n.param MC_MM_SWITCH=0\ny\n"
-
-
-# Held-out points of a cell
-
-from types import SimpleNamespace  # noqa: E402
-
-from heskew import moments  # noqa: E402
-from test_tables import LOADS, SLEWS, raw_rows  # noqa: E402
-
-HELD_CORNER = "tt_025C_1v80"
-
-
-def test_the_early_cells_keep_their_slew_points_and_every_cell_gets_the_load_point():
-    assert montecarlo.held_out_labels("sky130_fd_sc_hd__inv_8") == ["1", "2", "load"]
-    assert montecarlo.held_out_labels("sky130_fd_sc_hd__nand3_2") == ["1", "2", "load"]
-    assert montecarlo.held_out_labels("sky130_fd_sc_hd__a21oi_1") == ["1", "load"]
-    assert montecarlo.held_out_labels("sky130_fd_sc_hd__fa_1") == ["load"]
-    assert montecarlo.held_out_labels("sky130_fd_sc_hd__buf_1") == ["load"]
-
-
-def test_monte_carlo_decks_of_fa_1_take_fourteen_samples_under_the_transistor_cap():
-    engine = SimpleNamespace(transistor_cap=400, kit=SimpleNamespace(transistors=lambda cell: {"fa_1": 28, "inv_8": 16}[cell]))
-    assert montecarlo.block_size(engine, "fa_1") == 14 and 14 * 28 <= 400 < 15 * 28
-    assert montecarlo.block_size(engine, "inv_8") == montecarlo.BLOCK
-
-
-def committed_point(folder, rank, slew, load):
-    row = {name: 0.0 for name in montecarlo.HELD_OUT_COLUMNS}
-    row |= dict(corner=HELD_CORNER, cell="inv_8", state="A-Y", point=str(rank), input_slew=slew, load=load, run="early")
-    moments.write_table(folder / "held_out.csv", montecarlo.HELD_OUT_GENERATOR, montecarlo.HELD_OUT_COLUMNS,
-                        [row | {"edge": edge} for edge in ("rise", "fall")], ("corner", "cell", "state", "point", "edge"))
-
-
-def held_out_scene(tmp_path, monkeypatch):
-    """Raw rows, a stand-in engine and result, and the list of runs that run_held_out starts, each of which stops it."""
-    rows = moments.rows_of(moments.read(moments.write(tmp_path / "m.csv", HELD_CORNER, raw_rows())))
-    engine = SimpleNamespace(corner=SimpleNamespace(name=HELD_CORNER), core_seconds=0.0)
-    result = SimpleNamespace(tables={"A-Y": None})
-    calls = []
-
-    def run_points(*arguments, **options):
-        calls.append(arguments)
-        raise RuntimeError("a held-out run started")
-
-    monkeypatch.setattr(montecarlo, "run_points", run_points)
-    return rows, engine, result, calls
-
-
-def test_a_committed_held_out_run_stands_where_the_rule_would_now_put_another(tmp_path, monkeypatch):
-    # The committed points sit on a slew and load that the rule never gives, as after a change of form
-    committed_point(tmp_path, 1, SLEWS[0], LOADS[0])
-    rows, engine, result, calls = held_out_scene(tmp_path, monkeypatch)
-    monkeypatch.setattr(montecarlo, "held_out_labels", lambda cell: ["1"])
-    montecarlo.run_held_out(engine, tmp_path, tmp_path, "sky130_fd_sc_hd__inv_8", (SLEWS, LOADS), result, rows, "trial")
-    assert not calls
-
-    # A rank without a committed run is run, at the rule's point
-    monkeypatch.setattr(montecarlo, "held_out_labels", lambda cell: ["1", "2"])
-    with pytest.raises(RuntimeError, match="held-out run started"):
-        montecarlo.run_held_out(engine, tmp_path, tmp_path, "sky130_fd_sc_hd__inv_8", (SLEWS, LOADS), result, rows, "trial")
-    assert len(calls) == 1 and calls[0][3][0] not in ((SLEWS[0], LOADS[0]),)
-
-
-# Raw rows again from saved samples
-
-REDERIVE_CORNER = "tt_025C_0v90"
-REDERIVE_GRID = ([0.1e-9, 1e-9], [1e-15, 10e-15])
-
-
-def saved_state(build):
-    """Twenty samples at two points of inv_8's first state, saved as a run saves them, and their committed rows without the
-    standardised figures."""
-    generator = np.random.default_rng(30)
-    points, outcomes = {}, []
-    for slew, load in zip(*REDERIVE_GRID):
-        delays = {edge: list(50e-12 + 5e-12 * generator.gamma(3.0, size=20)) for edge in ("rise", "fall")}
-        slews = {edge: list(0.4 * np.array(delays[edge]) + 1e-12 * generator.gamma(4.0, size=20))
-                 for edge in ("rise", "fall")}
-        points[STATE.key, slew, load] = montecarlo.PointSamples(STATE, slew, load, record(60e-12, 30e-12), delays, slews)
-        block_list = montecarlo.blocks(INV, REDERIVE_CORNER, STATE, slew, load, 5e-9, 20)
-        outcomes += [montecarlo.BlockOutcome(block) for block in block_list]
-    montecarlo.save_samples(montecarlo.samples_path(build, REDERIVE_CORNER, INV, STATE.key), points, outcomes)
-    rows, failures = montecarlo.point_rows(INV, REDERIVE_GRID, points, "2026-12-20-b")
-    assert not failures
-    written = moments.rows_of(moments.read(moments.write(build / "m.csv", REDERIVE_CORNER, rows)))
-    return [{name: value for name, value in row.items() if name not in moments.STANDARDISED} for row in written]
-
-
-def test_rederived_state_reproduces_the_committed_rows_and_adds_the_standardised_figures(tmp_path):
-    committed = saved_state(tmp_path)
-    found = montecarlo.rederive_state(tmp_path, REDERIVE_CORNER, INV, STATE.key, REDERIVE_GRID, committed)
-    assert len(found) == len(committed) == 4
-    by_point = {(row["edge"], row["slew_index"], row["load_index"]): row for row in found}
-    for old in committed:
-        new = by_point[old["edge"], old["slew_index"], old["load_index"]]
-        assert {name: new[name] for name in old} == old and new["run"] == "2026-12-20-b"
-        assert all(math.isfinite(new[name]) for name in moments.STANDARDISED)
-
-    # Rows that already hold the standardised figures reproduce too
-    assert montecarlo.rederive_state(tmp_path, REDERIVE_CORNER, INV, STATE.key, REDERIVE_GRID, found) == found
-
-
-def test_rederived_state_refuses_an_altered_figure_and_missing_samples(tmp_path):
-    committed = saved_state(tmp_path)
-    altered = [dict(row) for row in committed]
-    altered[1]["third_delay_slew_slew"] = moments.rounded(altered[1]["third_delay_slew_slew"] * (1 + 1e-6))
-    with pytest.raises(MonteCarloError, match=f"inv_8 {STATE.key} at {REDERIVE_CORNER}, .* fF, {altered[1]['edge']}: "
-                                              "third_delay_slew_slew"):
-        montecarlo.rederive_state(tmp_path, REDERIVE_CORNER, INV, STATE.key, REDERIVE_GRID, altered)
-
-    with pytest.raises(MonteCarloError, match=f"inv_8 {STATE.key} at tt_025C_1v80: saved samples unreadable"):
-        montecarlo.rederive_state(tmp_path, "tt_025C_1v80", INV, STATE.key, REDERIVE_GRID, committed)
-
-
-def test_the_load_point_runs_at_the_rule_point_and_a_committed_one_stands(tmp_path, monkeypatch):
-    committed_point(tmp_path, 1, SLEWS[0], LOADS[0])
-    rows, engine, result, calls = held_out_scene(tmp_path, monkeypatch)
-    monkeypatch.setattr(montecarlo, "held_out_labels", lambda cell: ["1", "load"])
-    with pytest.raises(RuntimeError, match="held-out run started"):
-        montecarlo.run_held_out(engine, tmp_path, tmp_path, "sky130_fd_sc_hd__inv_8", (SLEWS, LOADS), result, rows, "trial")
-    assert calls[0][3] == [montecarlo.load_point((SLEWS, LOADS))]
-
-    existing = moments.read_table(tmp_path / "held_out.csv", montecarlo.HELD_OUT_GENERATOR, montecarlo.HELD_OUT_COLUMNS,
-                                  montecarlo.HELD_OUT_NUMBERS)
-    committed_point(tmp_path, "load", 1e-9, 2e-15)
-    added = moments.read_table(tmp_path / "held_out.csv", montecarlo.HELD_OUT_GENERATOR, montecarlo.HELD_OUT_COLUMNS,
-                               montecarlo.HELD_OUT_NUMBERS)
-    moments.write_table(tmp_path / "held_out.csv", montecarlo.HELD_OUT_GENERATOR, montecarlo.HELD_OUT_COLUMNS,
-                        existing + added, ("corner", "cell", "state", "point", "edge"))
-    calls.clear()
-    montecarlo.run_held_out(engine, tmp_path, tmp_path, "sky130_fd_sc_hd__inv_8", (SLEWS, LOADS), result, rows, "trial")
-    assert not calls

@@ -5,7 +5,7 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from heskew import fits, moments, montecarlo, statistics, tables
+from heskew import fits, moments, statistics, tables
 from heskew.moments import MomentsError
 from heskew.statistics import Moments, PointMoments, Standardised
 from heskew.tables import TableError
@@ -273,13 +273,6 @@ def test_unknown_form_name_is_refused():
 def test_every_chosen_form_exists():
     for (quantity, figure), name in tables.FORMS.items():
         assert tables.form_named(figure, name).name == name
-
-
-def test_finished_states_need_every_point_and_edge():
-    grid = (SLEWS, LOADS)
-    rows = raw_rows()
-    assert montecarlo.finished_states(rows, "inv_8", grid) == {"A-Y"}
-    assert montecarlo.finished_states(rows[1:], "inv_8", grid) == set()
 
 
 # Form study

@@ -9,14 +9,14 @@ from pathlib import Path
 
 import numpy as np
 
-from heskew import accuracy, arcs, fits, flow, moments, montecarlo, statistics, tables
+from heskew import accuracy, arcs, fits, flow, held_out, moments, montecarlo, raw_moments, statistics, tables
 
 ROOT = Path(__file__).resolve().parents[2]
 FOLDER = ROOT / "moments"
 GRIDS = ROOT / "lib" / "grids.toml"
 
 SAMPLES = montecarlo.SAMPLES
-DIRECT = montecarlo.HELD_OUT_SAMPLES
+DIRECT = held_out.HELD_OUT_SAMPLES
 TRIALS = 800
 SEED = 31
 BUDGET = 0.05
@@ -55,7 +55,7 @@ class Comparison:
 
     @property
     def holds_slew(self):
-        return str(self.held["point"]) == montecarlo.LOAD_POINT
+        return str(self.held["point"]) == held_out.LOAD_POINT
 
     @property
     def name(self):
@@ -67,8 +67,8 @@ def forms():
 
 
 def committed_rows(folder):
-    return moments.read_table(Path(folder) / "held_out.csv", montecarlo.HELD_OUT_GENERATOR, montecarlo.HELD_OUT_COLUMNS,
-                              montecarlo.HELD_OUT_NUMBERS)
+    return moments.read_table(Path(folder) / "held_out.csv", held_out.HELD_OUT_GENERATOR, held_out.HELD_OUT_COLUMNS,
+                              held_out.HELD_OUT_NUMBERS)
 
 
 def comparison_of(held, points, state_fits, planned=False, interpolated=False):
@@ -96,7 +96,7 @@ def comparisons(folder=FOLDER):
         corner, cell, state, edge = held["corner"], held["cell"], held["state"], held["edge"]
         if corner not in raw_by_corner:
             frame = moments.read(moments.path_for(folder, corner))
-            raw_by_corner[corner] = montecarlo.raw_rows(moments.rows_of(frame))
+            raw_by_corner[corner] = raw_moments.raw_rows(moments.rows_of(frame))
         mine = [row for row in raw_by_corner[corner] if row["cell"] == cell and row["state"] == state]
         points = [row for row in mine if row["edge"] == edge]
         if not points:
@@ -177,7 +177,7 @@ def bracket(index, value, name, what):
 
 
 def planned(folder, grids, cells=None, corners=None, interpolate=False, report=None):
-    """Held-out comparisons that the run will add: the points that montecarlo.run_held_out takes for every cell whose
+    """Held-out comparisons that the run will add: the points that held_out.run_held_out takes for every cell whose
     held-out state has finished moments and whose point of that rank is not yet in held_out.csv. Named cells must all have
     finished moments. Without names we pass over a cell still in its run, and tell report about it."""
     folder = Path(folder)
@@ -188,17 +188,17 @@ def planned(folder, grids, cells=None, corners=None, interpolate=False, report=N
     found = []
     for corner in corners:
         every = moments.rows_of(moments.read(moments.path_for(folder, corner)))
-        raw = montecarlo.raw_rows(every)
+        raw = raw_moments.raw_rows(every)
         present = {row["cell"] for row in raw}
         for cell in wanted:
-            short, state = arcs.short_name(cell), montecarlo.held_out_state(cell).key
-            labels = [label for label in montecarlo.held_out_labels(cell) if (corner, short, state, label) not in committed]
+            short, state = arcs.short_name(cell), held_out.held_out_state(cell).key
+            labels = [label for label in held_out.held_out_labels(cell) if (corner, short, state, label) not in committed]
             if not labels or (cells is None and short not in present):
                 continue
             if (corner, short) not in grids:
                 raise ProbeError(f"the grids have no grid of {short} at {corner}")
             grid = grids[corner, short]
-            if state not in montecarlo.finished_states(raw, short, grid):
+            if state not in raw_moments.finished_states(raw, short, grid):
                 message = f"{short} {state} {corner} has no finished moments, so its held-out points can't be planned yet"
                 if cells is not None:
                     raise ProbeError(message)
@@ -210,10 +210,10 @@ def planned(folder, grids, cells=None, corners=None, interpolate=False, report=N
             state_fits = tables.fit_state(short, state, mine)
             grid_rows = [row for row in every if row["cell"] == short and row["state"] == state]
             for label in labels:
-                if label == montecarlo.LOAD_POINT:
-                    slew, load = montecarlo.load_point(grid)
+                if label == held_out.LOAD_POINT:
+                    slew, load = held_out.load_point(grid)
                 else:
-                    slew, load = montecarlo.held_out_point(grid, mine, state_fits, int(label))
+                    slew, load = held_out.held_out_point(grid, mine, state_fits, int(label))
                 for edge in montecarlo.EDGES:
                     name = f"{short} {state} {corner} point {label} {edge}"
                     nominal_delay, nominal_slew, interpolated = nominal_figures(grid_rows, name, edge, slew, load,

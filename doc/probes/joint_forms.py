@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from heskew import moments, montecarlo
+from heskew import moments, raw_moments
 
 ROOT = Path(__file__).resolve().parents[2]
 FIGURES = ("correlation_delay_slew", "coskewness_delay_delay_slew", "coskewness_delay_slew_slew")
@@ -45,7 +45,7 @@ def statistic(rows, figure, terms):
 def datasets(folder):
     found = []
     for path in sorted(Path(folder).glob("heskew__*.csv")):
-        rows = montecarlo.raw_rows(moments.rows_of(moments.read(path)))
+        rows = raw_moments.raw_rows(moments.rows_of(moments.read(path)))
         for key in sorted({(row["cell"], row["state"], row["edge"]) for row in rows}):
             mine = [row for row in rows if (row["cell"], row["state"], row["edge"]) == key]
             missing = [figure for figure in FIGURES if any(figure not in row for row in mine)]

@@ -1,0 +1,133 @@
+import math
+from types import SimpleNamespace
+
+import pytest
+
+from heskew import held_out, moments, montecarlo
+from heskew.montecarlo import MonteCarloError
+from test_accuracy import Entry
+from test_tables import LOADS, SLEWS, raw_rows
+
+
+# Where the points lie
+
+def held_rows(bad_slew, bad_load):
+    rows = []
+    for slew in (1e-9, 2e-9, 4e-9, 8e-9):
+        for load in (1e-15, 10e-15):
+            for edge in ("rise", "fall"):
+                miss = 5.0 if (slew, load, edge) == (bad_slew, bad_load, "fall") else 0.5
+                rows.append({"edge": edge, "input_slew": slew, "load": load, "sigma_delay": 10e-12 + miss * 1e-12,
+                             "error_sigma_delay": 1e-12})
+    return rows
+
+
+FITS = {(edge, "delay", "sigma"): Entry(10e-12) for edge in ("rise", "fall")}
+
+
+def test_held_out_point_sits_where_the_fit_misses_most():
+    grid = ([1e-9, 1.5e-9, 2e-9, 3e-9, 4e-9, 8e-9], [1e-15, 10e-15])
+    assert held_out.held_out_point(grid, held_rows(4e-9, 10e-15), FITS) == (3e-9, 10e-15)
+    assert held_out.held_out_point(grid, list(reversed(held_rows(4e-9, 10e-15))), FITS) == (3e-9, 10e-15)
+    assert held_out.held_out_point(grid, held_rows(1e-9, 1e-15), FITS) == (1.5e-9, 1e-15)
+
+
+def test_second_held_out_point_sits_in_the_next_worst_interval_away_from_the_first():
+    slews = [1e-9, 2e-9, 4e-9, 8e-9, 16e-9, 32e-9]
+    misses = {(4e-9, 10e-15, "fall"): 5.0, (16e-9, 1e-15, "rise"): 3.0, (1e-9, 1e-15, "rise"): 4.0}
+    rows = [{"edge": edge, "input_slew": slew, "load": load, "error_sigma_delay": 1e-12,
+             "sigma_delay": 10e-12 + misses.get((slew, load, edge), 0.5) * 1e-12}
+            for slew in slews for load in (1e-15, 10e-15) for edge in ("rise", "fall")]
+    grid = ([1e-9, 1.5e-9, 2e-9, 3e-9, 4e-9, 8e-9, 12e-9, 16e-9, 32e-9], [1e-15, 10e-15])
+    for order in (rows, list(reversed(rows))):
+        assert held_out.held_out_point(grid, order, FITS, 1) == (3e-9, 10e-15)
+        assert held_out.held_out_point(grid, order, FITS, 2) == (12e-9, 1e-15)
+    with pytest.raises(MonteCarloError):
+        held_out.held_out_point(grid, rows, FITS, 3)
+
+
+def test_held_out_point_takes_the_middle_where_the_grid_has_no_slew_between():
+    grid = ([1e-9, 2e-9, 4e-9, 8e-9], [1e-15, 10e-15])
+    slew, load = held_out.held_out_point(grid, held_rows(8e-9, 1e-15), FITS)
+    assert slew == pytest.approx(math.sqrt(32) * 1e-9) and load == 1e-15
+
+
+def test_load_point_lies_halfway_between_the_first_two_monte_carlo_loads_and_between_slews():
+    grid = ([10e-12, 40e-12, 90e-12, 300e-12, 1.5e-9], [0.5e-15, 2e-15, 8e-15, 32e-15, 128e-15])
+    slew, load = held_out.load_point(grid)
+    simulated_slews, simulated_loads = montecarlo.grid_subset(grid)
+    assert simulated_loads == [0.5e-15, 8e-15, 128e-15]
+    assert load == pytest.approx(2e-15) and simulated_loads[0] < load < simulated_loads[1]
+
+    # The middle of 10 ps to 1.5 ns in ln s is 122 ps, inside the fourth interval
+    assert slew == pytest.approx((90e-12 + 300e-12) / 2) and slew not in simulated_slews
+
+
+# Held-out points of a cell
+
+HELD_CORNER = "tt_025C_1v80"
+
+
+def test_the_early_cells_keep_their_slew_points_and_every_cell_gets_the_load_point():
+    assert held_out.held_out_labels("sky130_fd_sc_hd__inv_8") == ["1", "2", "load"]
+    assert held_out.held_out_labels("sky130_fd_sc_hd__nand3_2") == ["1", "2", "load"]
+    assert held_out.held_out_labels("sky130_fd_sc_hd__a21oi_1") == ["1", "load"]
+    assert held_out.held_out_labels("sky130_fd_sc_hd__fa_1") == ["load"]
+    assert held_out.held_out_labels("sky130_fd_sc_hd__buf_1") == ["load"]
+
+
+def committed_point(folder, rank, slew, load):
+    row = {name: 0.0 for name in held_out.HELD_OUT_COLUMNS}
+    row |= dict(corner=HELD_CORNER, cell="inv_8", state="A-Y", point=str(rank), input_slew=slew, load=load, run="early")
+    moments.write_table(folder / "held_out.csv", held_out.HELD_OUT_GENERATOR, held_out.HELD_OUT_COLUMNS,
+                        [row | {"edge": edge} for edge in ("rise", "fall")], ("corner", "cell", "state", "point", "edge"))
+
+
+def held_out_scene(tmp_path, monkeypatch):
+    """Raw rows, a stand-in engine and result, and the list of runs that run_held_out starts, each of which stops it."""
+    rows = moments.rows_of(moments.read(moments.write(tmp_path / "m.csv", HELD_CORNER, raw_rows())))
+    engine = SimpleNamespace(corner=SimpleNamespace(name=HELD_CORNER), core_seconds=0.0)
+    result = SimpleNamespace(tables={"A-Y": None})
+    calls = []
+
+    def run_points(*arguments, **options):
+        calls.append(arguments)
+        raise RuntimeError("a held-out run started")
+
+    monkeypatch.setattr(montecarlo, "run_points", run_points)
+    return rows, engine, result, calls
+
+
+def test_a_committed_held_out_run_stands_where_the_rule_would_now_put_another(tmp_path, monkeypatch):
+    # The committed points sit on a slew and load that the rule never gives, as after a change of form
+    committed_point(tmp_path, 1, SLEWS[0], LOADS[0])
+    rows, engine, result, calls = held_out_scene(tmp_path, monkeypatch)
+    monkeypatch.setattr(held_out, "held_out_labels", lambda cell: ["1"])
+    held_out.run_held_out(engine, tmp_path, tmp_path, "sky130_fd_sc_hd__inv_8", (SLEWS, LOADS), result, rows, "trial")
+    assert not calls
+
+    # A rank without a committed run is run, at the rule's point
+    monkeypatch.setattr(held_out, "held_out_labels", lambda cell: ["1", "2"])
+    with pytest.raises(RuntimeError, match="held-out run started"):
+        held_out.run_held_out(engine, tmp_path, tmp_path, "sky130_fd_sc_hd__inv_8", (SLEWS, LOADS), result, rows, "trial")
+    assert len(calls) == 1 and calls[0][3][0] not in ((SLEWS[0], LOADS[0]),)
+
+
+def test_the_load_point_runs_at_the_rule_point_and_a_committed_one_stands(tmp_path, monkeypatch):
+    committed_point(tmp_path, 1, SLEWS[0], LOADS[0])
+    rows, engine, result, calls = held_out_scene(tmp_path, monkeypatch)
+    monkeypatch.setattr(held_out, "held_out_labels", lambda cell: ["1", "load"])
+    with pytest.raises(RuntimeError, match="held-out run started"):
+        held_out.run_held_out(engine, tmp_path, tmp_path, "sky130_fd_sc_hd__inv_8", (SLEWS, LOADS), result, rows, "trial")
+    assert calls[0][3] == [held_out.load_point((SLEWS, LOADS))]
+
+    existing = moments.read_table(tmp_path / "held_out.csv", held_out.HELD_OUT_GENERATOR, held_out.HELD_OUT_COLUMNS,
+                                  held_out.HELD_OUT_NUMBERS)
+    committed_point(tmp_path, "load", 1e-9, 2e-15)
+    added = moments.read_table(tmp_path / "held_out.csv", held_out.HELD_OUT_GENERATOR, held_out.HELD_OUT_COLUMNS,
+                               held_out.HELD_OUT_NUMBERS)
+    moments.write_table(tmp_path / "held_out.csv", held_out.HELD_OUT_GENERATOR, held_out.HELD_OUT_COLUMNS,
+                        existing + added, ("corner", "cell", "state", "point", "edge"))
+    calls.clear()
+    held_out.run_held_out(engine, tmp_path, tmp_path, "sky130_fd_sc_hd__inv_8", (SLEWS, LOADS), result, rows, "trial")
+    assert not calls
