@@ -23,6 +23,20 @@ def state_samples(engine, build, cell, tables, grid, fresh=False):
     return montecarlo.read_samples(path, tables.state), True
 
 
+def added_samples(engine, build, cell, tables, points):
+    """Samples of the points that a state with committed rows lacks, which a change of the Monte Carlo subset added. Each
+    block keeps the seed that the point would have had in the state's first run."""
+    path = montecarlo.samples_path(build, engine.corner.name, cell, f"{tables.state.key}-added")
+    wanted = {(tables.state.key, slew, load) for slew, load in points}
+    if path.is_file():
+        found = montecarlo.read_samples(path, tables.state)
+        if set(found) == wanted and all(entry.count == montecarlo.SAMPLES for entry in found.values() if not entry.failure):
+            return found, False
+    found, outcomes = montecarlo.run_points(engine, cell, tables, points, montecarlo.SAMPLES)
+    montecarlo.save_samples(path, found, outcomes)
+    return montecarlo.read_samples(path, tables.state), True
+
+
 # Files of a corner
 
 def write_corner(folder, corner, cells, grids, committed, rows, left_out=(), slew_left_out=()):
@@ -48,6 +62,9 @@ def write_corner(folder, corner, cells, grids, committed, rows, left_out=(), sle
             if failed:
                 misses[short, key] = failed
         fit_rows += tables.fit_rows(short, by_state)
+
+        # Raw rows of a state that lacks points stay in the file, so that a run stopped part way loses nothing
+        every += [row for row in mine if row["state"] not in by_state]
     moments.write(moments.path_for(folder, corner), corner, every)
     tables.write_fits(tables.path_for(folder, corner), corner, fit_rows)
     return misses
@@ -100,19 +117,27 @@ def campaign(kit, corner_names, cells, grids, committed, build, folder, run, wor
                 if key in raw_moments.finished_states(rows, short, grid) or not tables_too:
                     continue
                 started, spent = time.perf_counter(), engine.core_seconds
-                points, simulated = state_samples(engine, build, cell, state_tables, grid)
+                missing = raw_moments.missing_points(rows, short, key, grid)
+                whole = not any(row["cell"] == short and row["state"] == key for row in rows)
+                if whole:
+                    points, simulated = state_samples(engine, build, cell, state_tables, grid)
+                else:
+                    points, simulated = added_samples(engine, build, cell, state_tables, missing)
                 found, failed = raw_moments.point_rows(cell, grid, points, run)
                 if failed:
                     failures[corner_name, short, key] = failed
                     report(f"{short} {key} {corner_name}: left out, {'; '.join(failed)}", flush=True)
                     continue
-                rows = [row for row in rows if not (row["cell"] == short and row["state"] == key)] + found
+                if whole:
+                    rows = [row for row in rows if not (row["cell"] == short and row["state"] == key)]
+                rows += found
                 misses = write_corner(folder, corner_name, cells, grids, committed, rows, left_out, slew_left_out)
-                if (cell, corner_name) in rerun.RERUN:
+                if (cell, corner_name) in rerun.RERUN and whole:
                     moments.write_table(folder / f"rerun__{corner_name}.csv", rerun.RERUN_GENERATOR, rerun.RERUN_COLUMNS,
                                         rerun.rerun_rows(cell, points, run), ("state", "edge", "input_slew", "load"))
                 miss = f", residual misses {', '.join(misses[short, key])}" if (short, key) in misses else ""
-                report(f"{short} {key} {corner_name}: {'simulated' if simulated else 'from the build folder'}, "
+                done = "simulated" if simulated else "from the build folder"
+                report(f"{short} {key} {corner_name}: {len(points)} points {done}{'' if whole else ', added to the committed rows'}, "
                        f"{time.perf_counter() - started:.0f} s, {engine.core_seconds - spent:.0f} core-seconds{miss}", flush=True)
             if held_out:
                 held_out_module.run_held_out(engine, build, folder, cell, grid, result, rows, run, report)

@@ -244,7 +244,21 @@ def grid_subset(grid):
     """Every slew of the grid, since sigma bends along slew faster than seven points follow at 1.8 V, and a subset of
     the loads."""
     slews, loads = grid
-    return subset(slews, max(LEAST_SLEWS, len(slews))), subset(loads, LEAST_LOADS)
+    return subset(slews, max(LEAST_SLEWS, len(slews))), load_subset(loads)
+
+
+def load_subset(loads):
+    """The three loads of the first plan, the ends and the grid load nearest the geometric middle, and within each of
+    their two intervals the inner grid load nearest its geometric middle. The output slew's sigma dips along a valley
+    that runs diagonally across slew and load, and three loads did not follow it between them."""
+    first = subset(loads, LEAST_LOADS)
+    chosen = set(first)
+    for low, high in zip(first, first[1:]):
+        inner = [load for load in loads if low < load < high]
+        if inner:
+            middle = math.log(low * high) / 2
+            chosen.add(min(inner, key=lambda load: (abs(math.log(load) - middle), load)))
+    return sorted(chosen)
 
 
 def block_size(engine, cell):

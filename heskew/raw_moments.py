@@ -95,6 +95,14 @@ def raw_rows(frame_rows):
     return [{name: value for name, value in row.items() if name not in moments.FITTED} for row in frame_rows if row.get("samples")]
 
 
+def missing_points(rows, cell, state, grid):
+    """Monte Carlo points of the grid's subset that a state's rows lack, as (slew, load)."""
+    slews, loads = montecarlo.grid_subset(grid)
+    have = {(row["slew_index"], row["load_index"]) for row in rows if row["cell"] == cell and row["state"] == state}
+    return [(slew, load) for slew in slews for load in loads
+            if (montecarlo.grid_index(grid[0], slew), montecarlo.grid_index(grid[1], load)) not in have]
+
+
 def finished_states(rows, cell, grid):
     slews, loads = montecarlo.grid_subset(grid)
     wanted = len(slews) * len(loads) * len(EDGES)
