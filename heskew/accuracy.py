@@ -9,7 +9,7 @@ MEAN_SHARE = 0.05
 MEAN_SECONDS = 2e-12
 SIGMA_SHARE = 0.10
 
-# Columns of the load model, which a cell whose load point misses on the slew leaves out
+# Output-slew and joint columns, which a cell whose load point misses on the slew leaves out
 SLEW_COLUMNS = ["fitted_sigma_slew", "fitted_skewness_slew", "fitted_mean_shift_slew", "fitted_mean_slew",
                 "fitted_correlation_delay_slew", "fitted_coskewness_delay_delay_slew", "fitted_coskewness_delay_slew_slew"]
 
@@ -88,11 +88,18 @@ class HeldOut:
                 + f"{'' if self.passed else '  MISSED'}")
 
 
-def held_out(row, state_fits, raw_rows=None):
+def held_out(row, state_fits):
     """Fitted figures at a held-out point against the direct run. The fitted mean is the nominal figure of the direct run's
     own deck less the fitted mean-shift, so that the gate holds the fits and not the nominal tables. At the load point the
-    output-slew figures of the load model are held too, as shares of the direct run's nominal slew."""
+    fitted output-slew figures are held too, as shares of the direct run's nominal slew, which also gives the ratio at which
+    the slew fits are read."""
     edge, slew, load = row["edge"], row["input_slew"], row["load"]
+    quantities = ("delay", "slew") if str(row["point"]) == held_out_module.LOAD_POINT else ("delay",)
+    refused = [f"{quantity} {figure}" for (on, quantity, figure), entry in state_fits.items()
+               if on == edge and quantity in quantities and entry.fit is None]
+    if refused:
+        raise GateError(f"{row['cell']} {row['state']} {row['corner']} {edge}: our fitting refused its {', '.join(refused)}, "
+                        "so the held-out point can't be judged")
     try:
         sigma = float(state_fits[edge, "delay", "sigma"].fit.at(slew, load))
         skewness = float(state_fits[edge, "delay", "skewness"].fit.at(slew, load))
@@ -105,16 +112,14 @@ def held_out(row, state_fits, raw_rows=None):
                     skewness, str(row["point"]))
     if str(row["point"]) != held_out_module.LOAD_POINT:
         return found
-    if raw_rows is None:
-        raise GateError(f"{row['cell']} {row['state']} {row['corner']}: the load point needs the raw rows of its state")
-    try:
-        shares = tables.slew_model([entry for entry in raw_rows if entry["state"] == row["state"]], edge, slew, load)
-    except tables.TableError as error:
-        raise GateError(f"{row['cell']} {row['state']} {row['corner']} load point: {error}") from None
     nominal = row["nominal_slew"]
+    try:
+        shares = tables.slew_shares(state_fits, edge, slew, load, nominal)
+    except KeyError as error:
+        raise GateError(f"{row['cell']} {row['state']} has no fit {error}") from None
     found.direct_mean_slew, found.direct_sigma_slew = row["mean_slew"], row["sigma_slew"]
-    found.fitted_mean_slew = nominal - shares["mean_shift_slew"] * nominal
-    found.fitted_sigma_slew = shares["sigma_slew"] * nominal
+    found.fitted_mean_slew = nominal - shares["mean_shift"] * nominal
+    found.fitted_sigma_slew = shares["sigma"] * nominal
     return found
 
 
@@ -127,17 +132,24 @@ def listed_fits(pending_path):
 
 def state_fits_of(folder, corner):
     """Fits of every finished state, refitted from the committed raw rows, checked against the committed coefficients."""
-    rows = raw_moments.raw_rows(moments.rows_of(moments.read(moments.path_for(folder, corner))))
+    every = moments.rows_of(moments.read(moments.path_for(folder, corner)))
+    rows = raw_moments.raw_rows(every)
     committed = tables.read_fits(tables.path_for(folder, corner))
     found = {}
-    for cell, state in sorted({(row["cell"], row["state"]) for row in rows}):
+    for cell, state in sorted(raw_moments.tabled_states(every)):
         fitted = tables.fit_state(cell, state, [row for row in rows if row["cell"] == cell])
         for (edge, quantity, figure), entry in fitted.items():
             key = (cell, state, edge, quantity, figure)
             if key not in committed:
                 raise GateError(f"{tables.path_for(folder, corner)} has no fit for {' '.join(key)}")
             form, coefficients, _ = committed[key]
-            written = entry.fit.form.evaluate(entry.fit.dataset.slews, entry.fit.dataset.loads, coefficients)
+            if entry.fit is None or coefficients is None:
+                if entry.fit is not None or coefficients is not None or form != entry.form:
+                    raise GateError(f"{tables.path_for(folder, corner)}: {' '.join(key)} is not the fit of the committed "
+                                    "moments; run heskew montecarlo again")
+                continue
+            written = entry.fit.form.evaluate(entry.fit.dataset.slews, entry.fit.dataset.loads, coefficients,
+                                              entry.fit.dataset.nominals)
             if form != entry.fit.form.name or not tables.numbers_match(written, entry.fit.fitted, 1e-6):
                 raise GateError(f"{tables.path_for(folder, corner)}: {' '.join(key)} is not the fit of the committed moments; "
                                 "run heskew montecarlo again")
@@ -209,14 +221,6 @@ def held_out_gate(folder, corners, fits_by_corner, cells, left_out=(), slew_left
     moments file must hold none of its slew figures there, while its delay figures stay held."""
     rows = moments.read_table(Path(folder) / "held_out.csv", held_out_module.HELD_OUT_GENERATOR,
                               held_out_module.HELD_OUT_COLUMNS, held_out_module.HELD_OUT_NUMBERS)
-    raw_by_corner = {}
-
-    def raw_of(corner):
-        if corner not in raw_by_corner:
-            frame = moments.read(moments.path_for(folder, corner))
-            raw_by_corner[corner] = raw_moments.raw_rows(moments.rows_of(frame))
-        return raw_by_corner[corner]
-
     results, failed, held = [], [], set()
     for corner in corners:
         for cell in cells:
@@ -234,9 +238,7 @@ def held_out_gate(folder, corners, fits_by_corner, cells, left_out=(), slew_left
                 failed.append(f"{short} {state} {corner}: no held-out run of both edges at each of its points "
                               f"({', '.join(labels)})")
                 continue
-            raw = [row for row in raw_of(corner) if row["cell"] == short] if any(
-                str(row["point"]) == held_out_module.LOAD_POINT for row in mine) else None
-            found = [held_out(row, fitted, raw) for row in mine]
+            found = [held_out(row, fitted) for row in mine]
             results += found
             held.add((short, corner))
             if (short, corner) in slew_left_out and (short, corner) not in left_out:
@@ -304,8 +306,11 @@ def false_failure_note(results):
 
 def form_gate(folder, corners):
     """The forms in heskew/tables.py are those that the study of the committed moments chooses."""
-    rows = {corner: raw_moments.raw_rows(moments.rows_of(moments.read(moments.path_for(folder, corner))))
-            for corner in corners}
+    rows = {}
+    for corner in corners:
+        every = moments.rows_of(moments.read(moments.path_for(folder, corner)))
+        tabled = raw_moments.tabled_states(every)
+        rows[corner] = [row for row in raw_moments.raw_rows(every) if (row["cell"], row["state"]) in tabled]
     lines, failed = [], []
     for (quantity, figure), (chosen, found) in tables.study(rows).items():
         for name, parameters, passed, total, median, worst, _ in found:

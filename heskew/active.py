@@ -202,6 +202,30 @@ def join_misses(rows, limit=RATIO_LIMIT):
     return [row for row in rows if abs(row["ratio"] - 1) > limit]
 
 
+def run_tables(kit, corner, cell, state, grids, folder, arguments):
+    """A state's tables on the active driver above its floor, written into the corner's files with its joins."""
+    from . import tables
+    short = arcs_module.short_name(cell)
+    rows, pairs, joined = run_state(kit, corner, cell, state.key, grids, arguments.committed, arguments.build, folder,
+                                    arguments.run, arguments.workers, edges=arguments.edges)
+    left_out = tables.left_out_models(arguments.pending)
+    slew_left_out = set(tables.listed_slew(arguments.pending))
+    misses = campaign.write_corner(folder, corner, [cell], grids, arguments.committed, rows, left_out, slew_left_out)
+    path = folder / "joins.csv"
+    kept = [row for row in moments.read_table(path, JOIN_GENERATOR, JOIN_COLUMNS, JOIN_NUMBERS)
+            if not (row["corner"] == corner and row["cell"] == short and row["state"] == state.key)] if path.is_file() else []
+    fresh = [{"corner": corner, "cell": short, "state": state.key, "input_edge": row["input_edge"], "input_slew": row["slew"],
+              "load": row["load"], "ratio": row["ratio"], "low": row["low"], "high": row["high"], "run": arguments.run}
+             for row in joined]
+    moments.write_table(path, JOIN_GENERATOR, JOIN_COLUMNS, kept + fresh, ("corner", "cell", "state", "input_edge", "load"))
+    for row in fresh:
+        print(f"{short} {state.key} {corner} join, {row['input_edge']} input at {row['input_slew'] * 1e9:.4g} ns, "
+              f"{row['load'] * 1e15:.4g} fF: active against waveform sigma {row['ratio']:.3f} "
+              f"({row['low']:.3f} to {row['high']:.3f})", flush=True)
+    if (short, state.key) in misses:
+        print(f"{short} {state.key} {corner}: residual misses {', '.join(misses[short, state.key])}", flush=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m heskew.active")
     parser.add_argument("--run", required=True)
@@ -215,12 +239,13 @@ def main(argv=None):
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--edges", nargs="*", default=list(EDGES), help="the input edges whose rows take the active driver")
     parser.add_argument("--states", nargs="*", default=None, help="the arc states to run, every state of the cell by default")
+    parser.add_argument("--no-tables", action="store_true", dest="no_tables",
+                        help="run only the held-out points again on the active driver, with the tables as committed")
     parser.add_argument("--held-out", nargs="*", default=None, dest="held_out",
                         help="the held-out points to run again on the active driver, every committed point of the state by default")
     parser.add_argument("--export", nargs=3, metavar=("SLEW_INDEX", "LOAD_INDEX", "PATH"), default=None,
                         help="write the samples of one point on the active driver instead of running the tables")
     arguments = parser.parse_args(argv)
-    from . import tables
     kit = kit_module.find()
     cell = kit.cell_name(arguments.cell)
     short = arcs_module.short_name(cell)
@@ -241,24 +266,8 @@ def main(argv=None):
             parser.error(f"{short} has no arc state {', '.join(sorted(unknown))}")
         states = [state for state in states if state.key in arguments.states]
     for state in states:
-        rows, pairs, joined = run_state(kit, corner, cell, state.key, grids, arguments.committed, arguments.build, folder,
-                                        arguments.run, arguments.workers, edges=arguments.edges)
-        left_out = tables.left_out_models(arguments.pending)
-        slew_left_out = set(tables.listed_slew(arguments.pending))
-        misses = campaign.write_corner(folder, corner, [cell], grids, arguments.committed, rows, left_out, slew_left_out)
-        path = folder / "joins.csv"
-        kept = [row for row in moments.read_table(path, JOIN_GENERATOR, JOIN_COLUMNS, JOIN_NUMBERS)
-                if not (row["corner"] == corner and row["cell"] == short and row["state"] == state.key)] if path.is_file() else []
-        fresh = [{"corner": corner, "cell": short, "state": state.key, "input_edge": row["input_edge"], "input_slew": row["slew"],
-                  "load": row["load"], "ratio": row["ratio"], "low": row["low"], "high": row["high"], "run": arguments.run}
-                 for row in joined]
-        moments.write_table(path, JOIN_GENERATOR, JOIN_COLUMNS, kept + fresh, ("corner", "cell", "state", "input_edge", "load"))
-        for row in fresh:
-            print(f"{short} {state.key} {corner} join, {row['input_edge']} input at {row['input_slew'] * 1e9:.4g} ns, "
-                  f"{row['load'] * 1e15:.4g} fF: active against waveform sigma {row['ratio']:.3f} "
-                  f"({row['low']:.3f} to {row['high']:.3f})", flush=True)
-        if (short, state.key) in misses:
-            print(f"{short} {state.key} {corner}: residual misses {', '.join(misses[short, state.key])}", flush=True)
+        if not arguments.no_tables:
+            run_tables(kit, corner, cell, state, grids, folder, arguments)
 
         # Held-out points whose edges now stand on the active driver
         path = folder / "held_out.csv"

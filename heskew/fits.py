@@ -18,6 +18,19 @@ EVALUATIONS = 2000
 STARTS = (0.1, 1.0, 10.0)
 LEAST_OFFSET = 1e-6
 
+# Signed fits
+# The signed part starts from a linear fit of the share, as it is and turned over in x, and the floor at shares of it.
+SIGNED_TURNS = (1.0, 0.5, -0.5)
+FLOOR_SHARES = (0.1, 0.3, 1.0)
+
+# Converged signed fits took 14 to 572 evaluations on the committed datasets, while those that crawl along a dip passing
+# between two points went on past 20,000 without converging, so we stop sooner than the other forms do
+SIGNED_EVALUATIONS = 600
+
+# Where the starts turn the share's sign, as quantiles of the dataset's ratios, and their floor
+DIP_QUANTILES = (0.15, 0.3, 0.45, 0.6, 0.75, 0.9)
+DIP_FLOOR_SHARE = 0.1
+
 # Ramp fits
 # Each slope start is the share of the offset that the slope adds at the slowest slew. We start some with the offset
 # crossing zero inside the grid (at the slowest slew and at a quarter of it), since a fit started flat seldom reaches
@@ -75,6 +88,7 @@ class Dataset:
     loads: np.ndarray  # farads
     values: np.ndarray
     errors: np.ndarray  # standard error of each value
+    nominals: np.ndarray = None  # nominal output slew of each point, seconds, which ratio forms need
 
     def __post_init__(self):
         if self.figure not in FIGURES:
@@ -85,6 +99,10 @@ class Dataset:
         if np.any(self.slews <= 0) or np.any(self.loads <= 0):
             raise FitError(f"{self.name}: slews and loads must be positive")
         check_errors(self.errors, self.name)
+        if self.nominals is not None:
+            object.__setattr__(self, "nominals", finite_row(self.nominals, f"{self.name} nominals", len(slews)))
+            if np.any(self.nominals <= 0):
+                raise FitError(f"{self.name}: nominal output slews must be positive")
         if self.figure == "sigma" and np.any(self.values <= 0):
             raise FitError(f"{self.name}: sigma must be positive")
 
@@ -127,6 +145,16 @@ def coordinates(slews, loads):
     return np.log(slews / SLEW_UNIT), np.log(loads / LOAD_UNIT)
 
 
+def ratio_coordinates(slews, loads, nominals):
+    """x = ln(input slew / nominal output slew), along which the output slew's dips lie, and y = ln(load / 1 fF)."""
+    if nominals is None:
+        raise FitError("a ratio form needs the nominal output slew of every point")
+    slews, loads, nominals = np.broadcast_arrays(*(np.asarray(values, dtype=float) for values in (slews, loads, nominals)))
+    if not np.all(np.isfinite(nominals)) or np.any(nominals <= 0):
+        raise FitError("nominal output slews must be finite and positive")
+    return np.log(slews / nominals), np.log(loads / LOAD_UNIT)
+
+
 def sandwich(jacobian, variances):
     """(J^T J)^-1 J^T diag(variances) J (J^T J)^-1, with the columns scaled to unit length first."""
     norms = np.linalg.norm(jacobian, axis=0)
@@ -156,7 +184,7 @@ class Fit:
 
     @property
     def fitted(self):
-        return self.form.evaluate(self.dataset.slews, self.dataset.loads, self.coefficients)
+        return self.form.evaluate(self.dataset.slews, self.dataset.loads, self.coefficients, self.dataset.nominals)
 
     def span(self, slews, loads):
         slews, loads = np.broadcast_arrays(np.asarray(slews, dtype=float), np.asarray(loads, dtype=float))
@@ -168,17 +196,20 @@ class Fit:
                 raise FitError(f"{self.dataset.name}: {label} outside the fitted span {fitted.min():g} to {fitted.max():g}")
         return slews, loads
 
-    def at(self, slews, loads):
+    def at(self, slews, loads, nominals=None):
+        """The fitted figure at points of the fitted span. A ratio form needs the nominal output slew there too."""
         slews, loads = self.span(slews, loads)
-        return self.form.evaluate(slews, loads, self.coefficients)
+        return self.form.evaluate(slews, loads, self.coefficients, nominals)
 
-    def error_at(self, slews, loads):
+    def error_at(self, slews, loads, nominals=None):
         """Standard error of the fitted figure from the coefficient covariance."""
         if self.covariance is None:
             raise FitError(f"{self.dataset.name}: the fit carries no covariance")
         slews, loads = self.span(slews, loads)
         shape = slews.shape
-        gradient = self.form.gradient(slews.ravel(), loads.ravel(), self.coefficients)
+        if nominals is not None:
+            nominals = np.broadcast_to(np.asarray(nominals, dtype=float), shape).ravel()
+        gradient = self.form.gradient(slews.ravel(), loads.ravel(), self.coefficients, nominals)
         spread = np.sqrt(np.einsum("ij,jk,ik->i", gradient, self.covariance, gradient))
         return spread.reshape(shape)
 
@@ -197,21 +228,24 @@ class Polynomial:
     def __repr__(self):
         return f"<form {self.name}>"
 
-    def design(self, slews, loads):
-        x, y = coordinates(np.asarray(slews, dtype=float), np.asarray(loads, dtype=float))
+    ratio = False
+
+    def design(self, slews, loads, nominals=None):
+        slews, loads = np.asarray(slews, dtype=float), np.asarray(loads, dtype=float)
+        x, y = ratio_coordinates(slews, loads, nominals) if self.ratio else coordinates(slews, loads)
         return np.stack([x ** i * y ** j for i, j in self.terms], axis=-1)
 
-    def evaluate(self, slews, loads, coefficients):
-        return self.design(slews, loads) @ coefficients
+    def evaluate(self, slews, loads, coefficients, nominals=None):
+        return self.design(slews, loads, nominals) @ coefficients
 
-    def gradient(self, slews, loads, coefficients):
-        return self.design(slews, loads)
+    def gradient(self, slews, loads, coefficients, nominals=None):
+        return self.design(slews, loads, nominals)
 
     def target(self, dataset):
         return dataset.values, dataset.errors ** 2
 
     def solve(self, dataset, target):
-        design = self.design(dataset.slews, dataset.loads)
+        design = self.design(dataset.slews, dataset.loads, dataset.nominals)
         coefficients, _, rank, _ = np.linalg.lstsq(design, target, rcond=None)
         if rank < self.parameters:
             raise FitError(f"{dataset.name}: {self.name} is not determined by the points")
@@ -224,15 +258,20 @@ class Polynomial:
         return Fit(self, dataset, coefficients, sandwich(design, variances))
 
 
+class RatioPolynomial(Polynomial):
+    """A polynomial in x = ln(input slew / nominal output slew) and y, for the figures of the output slew."""
+    ratio = True
+
+
 class LogPolynomial(Polynomial):
     """Sigma as the exponential of a polynomial in x and y, by least squares on ln sigma."""
     figures = ("sigma",)
 
-    def evaluate(self, slews, loads, coefficients):
-        return np.exp(self.design(slews, loads) @ coefficients)
+    def evaluate(self, slews, loads, coefficients, nominals=None):
+        return np.exp(self.design(slews, loads, nominals) @ coefficients)
 
-    def gradient(self, slews, loads, coefficients):
-        return self.design(slews, loads) * self.evaluate(slews, loads, coefficients)[..., None]
+    def gradient(self, slews, loads, coefficients, nominals=None):
+        return self.design(slews, loads, nominals) * self.evaluate(slews, loads, coefficients, nominals)[..., None]
 
     def target(self, dataset):
         return np.log(dataset.values), (dataset.errors / dataset.values) ** 2
@@ -261,7 +300,7 @@ class Quadrature:
         ramp = (k + m * loads) * slews
         return offset, ramp, offset ** 2 + ramp ** 2
 
-    def evaluate(self, slews, loads, coefficients):
+    def evaluate(self, slews, loads, coefficients, nominals=None):
         slews, loads = np.asarray(slews, dtype=float), np.asarray(loads, dtype=float)
         return np.sqrt(self.parts(slews, loads, coefficients)[2])
 
@@ -272,7 +311,7 @@ class Quadrature:
             columns.append(ramp * slews * loads / square)
         return np.stack(columns, axis=-1)
 
-    def gradient(self, slews, loads, coefficients):
+    def gradient(self, slews, loads, coefficients, nominals=None):
         slews, loads = np.asarray(slews, dtype=float), np.asarray(loads, dtype=float)
         return self.log_gradient(slews, loads, coefficients) * self.evaluate(slews, loads, coefficients)[..., None]
 
@@ -337,7 +376,7 @@ class Ramp:
         ramp = (named["k"] + named.get("q", 0.0) * loads) * shape
         return offset, ramp, shape, offset ** 2 + ramp ** 2
 
-    def evaluate(self, slews, loads, coefficients):
+    def evaluate(self, slews, loads, coefficients, nominals=None):
         slews, loads = np.asarray(slews, dtype=float), np.asarray(loads, dtype=float)
         return np.sqrt(self.parts(slews, loads, coefficients)[3])
 
@@ -349,7 +388,7 @@ class Ramp:
                    "r": ramp ** 2 * np.log(slews / slew_unit) * np.log(loads / load_unit) / square}
         return np.stack([columns[name] for name in self.names], axis=-1)
 
-    def gradient(self, slews, loads, coefficients):
+    def gradient(self, slews, loads, coefficients, nominals=None):
         slews, loads = np.asarray(slews, dtype=float), np.asarray(loads, dtype=float)
         return self.log_gradient(slews, loads, coefficients) * self.evaluate(slews, loads, coefficients)[..., None]
 
@@ -404,6 +443,83 @@ class Ramp:
         return starts
 
 
+class Signed:
+    """Sigma^2 = P^2 + Q^2, with P and Q polynomials in x = ln(input slew / nominal output slew) and y, for the sigma of
+    the output slew as a share of its nominal. P takes either sign, so the share dips where it crosses zero, as it does
+    where the slow input's part of the output slew's spread cancels the drive's, and Q keeps the dip above zero. The
+    fit minimises the squared ln sigma residuals."""
+    figures = ("sigma",)
+    ratio = True
+
+    def __init__(self, name, signed_terms, floor_terms):
+        self.name = name
+        self.signed = Polynomial(f"{name} signed part", signed_terms)
+        self.floor = Polynomial(f"{name} floor", floor_terms)
+        self.signed.ratio = self.floor.ratio = True
+        self.parameters = self.signed.parameters + self.floor.parameters
+
+    def __repr__(self):
+        return f"<form {self.name}>"
+
+    def parts(self, slews, loads, coefficients, nominals):
+        signed_design = self.signed.design(slews, loads, nominals)
+        floor_design = self.floor.design(slews, loads, nominals)
+        signed = signed_design @ coefficients[:self.signed.parameters]
+        floor = floor_design @ coefficients[self.signed.parameters:]
+        return signed_design, floor_design, signed, floor, signed ** 2 + floor ** 2
+
+    def evaluate(self, slews, loads, coefficients, nominals=None):
+        return np.sqrt(self.parts(slews, loads, coefficients, nominals)[4])
+
+    def log_gradient(self, slews, loads, coefficients, nominals):
+        signed_design, floor_design, signed, floor, square = self.parts(slews, loads, coefficients, nominals)
+        return np.concatenate([signed_design * (signed / square)[..., None], floor_design * (floor / square)[..., None]], axis=-1)
+
+    def gradient(self, slews, loads, coefficients, nominals=None):
+        return self.log_gradient(slews, loads, coefficients, nominals) * self.evaluate(slews, loads, coefficients, nominals)[..., None]
+
+    def fit(self, dataset):
+        admit(self, dataset)
+        target = np.log(dataset.values)
+        where = (dataset.slews, dataset.loads)
+
+        def residuals(coefficients):
+            square = self.parts(*where, coefficients, dataset.nominals)[4]
+            return 0.5 * np.log(np.maximum(square, np.finfo(float).tiny)) - target
+
+        def jacobian(coefficients):
+            return self.log_gradient(*where, coefficients, dataset.nominals)
+
+        # Deterministic starts from linear fits of the share, with the floor at shares of it and the signed part turned.
+        # A start from the share alone seldom finds a dip that lies between two points, so more starts take the share
+        # with its sign turned past a ratio, which puts the signed part's zero near there.
+        signed_design = self.signed.design(*where, dataset.nominals)
+        floor_design = self.floor.design(*where, dataset.nominals)
+        signed, *_ = np.linalg.lstsq(signed_design, dataset.values, rcond=None)
+        floor, *_ = np.linalg.lstsq(floor_design, dataset.values, rcond=None)
+        starts = [np.concatenate([turn * signed, share * floor]) for turn in SIGNED_TURNS for share in FLOOR_SHARES]
+        ratios = np.log(dataset.slews / dataset.nominals)
+        for turn_at in np.quantile(ratios, DIP_QUANTILES):
+            turned, *_ = np.linalg.lstsq(signed_design, np.where(ratios < turn_at, 1.0, -1.0) * dataset.values, rcond=None)
+            starts.append(np.concatenate([turned, DIP_FLOOR_SHARE * floor]))
+
+        best = None
+        for start in starts:
+            try:
+                result = optimize.least_squares(residuals, start, jac=jacobian, method="lm", x_scale="jac", ftol=1e-12,
+                                                xtol=1e-12, gtol=1e-12, max_nfev=SIGNED_EVALUATIONS)
+            except (ValueError, np.linalg.LinAlgError):
+                continue
+            if result.status > 0 and np.all(np.isfinite(result.x)) and (best is None or result.cost < best.cost):
+                best = result
+        if best is None:
+            raise FitError(f"{dataset.name}: {self.name} did not converge in {SIGNED_EVALUATIONS} evaluations from any start")
+        coefficients = best.x
+        variances = (dataset.errors / dataset.values) ** 2
+        covariance = sandwich(self.log_gradient(*where, coefficients, dataset.nominals), variances)
+        return Fit(self, dataset, coefficients, covariance)
+
+
 def descend(dataset, form, residuals, jacobian, starts, low, high):
     """The least-cost converged result over the starts, in scaled coefficients."""
     best = None
@@ -438,6 +554,24 @@ CONSTANT = Polynomial("constant", [(0, 0)])
 PLANE = Polynomial("plane", [(0, 0), (1, 0), (0, 1)])
 PLANE_BEND = Polynomial("plane-bend", [(0, 0), (1, 0), (0, 1), (2, 0)])
 QUADRATIC = Polynomial("quadratic", [(0, 0), (1, 0), (0, 1), (2, 0), (1, 1), (0, 2)])
+
+# Output-slew forms, in the coordinate of the input slew over the nominal output slew, on figures that are shares of the
+# nominal output slew where they are sigma or mean-shift
+SIGNED_QUADRATIC = Signed("signed-quadratic", [(0, 0), (1, 0), (0, 1), (2, 0), (1, 1), (0, 2)], [(0, 0), (1, 0), (0, 1)])
+SIGNED_CUBIC = Signed("signed-cubic", [(0, 0), (1, 0), (0, 1), (2, 0), (1, 1), (0, 2), (3, 0), (2, 1)],
+                      [(0, 0), (1, 0), (0, 1), (2, 0)])
+SIGNED_CUBIC_TILT = Signed("signed-cubic-tilt", [(0, 0), (1, 0), (0, 1), (2, 0), (1, 1), (0, 2), (3, 0), (2, 1), (3, 1)],
+                           [(0, 0), (1, 0), (0, 1), (2, 0)])
+RATIO_CONSTANT = RatioPolynomial("ratio-constant", [(0, 0)])
+RATIO_PLANE = RatioPolynomial("ratio-plane", [(0, 0), (1, 0), (0, 1)])
+RATIO_QUADRATIC = RatioPolynomial("ratio-quadratic", [(0, 0), (1, 0), (0, 1), (2, 0), (1, 1), (0, 2)])
+RATIO_CUBIC = RatioPolynomial("ratio-cubic", [(0, 0), (1, 0), (0, 1), (2, 0), (1, 1), (0, 2), (3, 0), (2, 1)])
+
+SLEW_FORMS = {
+    "sigma": (SIGNED_QUADRATIC, SIGNED_CUBIC, SIGNED_CUBIC_TILT),
+    "skewness": (RATIO_CONSTANT, RATIO_PLANE, RATIO_QUADRATIC, RATIO_CUBIC),
+    "mean_shift": (RATIO_CONSTANT, RATIO_PLANE, RATIO_QUADRATIC, RATIO_CUBIC),
+}
 
 FORMS = {
     "sigma": (QUADRATURE, QUADRATURE_RAMP, QUADRATURE_CROSS, QUADRATURE_POWER, QUADRATURE_POWER_CROSS,

@@ -45,13 +45,16 @@ def held_out_labels(cell):
 
 
 def load_point(grid):
-    """Halfway between the first two Monte Carlo loads in ln C, and halfway in slew across the grid interval that holds the
-    middle of the slew range in ln s. Every grid slew is a Monte Carlo slew, so the point lies off them, and the load
-    model and the slew interpolation there weigh their four raw points alike. The rule reads only the grid."""
+    """Halfway in ln C between the second and third Monte Carlo loads, inside the light loads where the output slew's
+    valley runs and with Monte Carlo loads on both sides, and halfway in slew across the grid interval that holds the
+    middle of the slew range in ln s. Every grid slew is a Monte Carlo slew, so the point lies off them. The rule reads
+    only the grid, and it was set before any run at the point."""
     slews, loads = montecarlo.grid_subset(grid)
+    if len(loads) < 3:
+        raise montecarlo.MonteCarloError(f"{len(loads)} Monte Carlo loads, where the load point needs three")
     middle = math.sqrt(slews[0] * slews[-1])
     k = min(max(position for position in range(len(slews)) if slews[position] <= middle), len(slews) - 2)
-    return (slews[k] + slews[k + 1]) / 2, math.sqrt(loads[0] * loads[1])
+    return (slews[k] + slews[k + 1]) / 2, math.sqrt(loads[1] * loads[2])
 
 
 def held_out_point(grid, rows, state_fits, rank=1):

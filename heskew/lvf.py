@@ -22,6 +22,9 @@ def fitted_states(folder, corner):
     frame = moments.read(moments.path_for(folder, corner))
     found = {}
     for (cell, state), rows in frame.groupby(["cell", "state"], sort=True):
+        # A state whose Monte Carlo points are not all run has raw rows alone, and no tables
+        if rows["table_delay"].isna().all():
+            continue
         slew_count, load_count = int(rows["slew_index"].max()) + 1, int(rows["load_index"].max()) + 1
         if len(rows) != slew_count * load_count * len(EDGES):
             raise LvfError(f"{cell} {state} at {corner} has {len(rows)} rows, not a full grid of both edges")

@@ -111,3 +111,9 @@ def finished_states(rows, cell, grid):
         if row["cell"] == cell:
             counts[row["state"]] = counts.get(row["state"], 0) + 1
     return {state for state, count in counts.items() if count == wanted}
+
+
+def tabled_states(rows):
+    """(cell, state) of every state whose rows carry its nominal tables, which write_corner gives a state once all its
+    Monte Carlo points are in. A state with raw rows alone is still in its run."""
+    return {(row["cell"], row["state"]) for row in rows if "table_delay" in row}

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import arcs as arcs_module, campaign, engine_study, flow, kit as kit_module, moments, montecarlo, statistics, tables
+from . import arcs as arcs_module, campaign, engine_study, fits, flow, kit as kit_module, moments, montecarlo, statistics, tables
 
 CORNERS = ("tt_025C_1v80", "tt_025C_1v20", "tt_025C_0v90")
 WORST = 3
@@ -39,6 +39,11 @@ def residuals(corner, rows, cells):
                 simulated = [row for row in mine if row["state"] == state and row["edge"] == edge]
                 for figure in FIGURES:
                     data = tables.dataset(f"{cell} {state} {edge} slew {figure}", "slew", figure, simulated)
+
+                    # The earlier runs fitted the slew sigma in seconds, where tables.dataset now gives shares
+                    if figure == "sigma":
+                        data = fits.Dataset(data.name, figure, data.slews, data.loads, data.values * data.nominals,
+                                            data.errors * data.nominals)
                     fit = tables.form_named(figure, FORMS[figure]).fit(data)
                     scaled = (fit.fitted - data.values) / data.errors
                     for slew, load, value in zip(data.slews, data.loads, scaled):

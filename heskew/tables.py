@@ -10,20 +10,22 @@ from . import fits, moments, pending, runner
 
 EDGES = ("rise", "fall")
 
-# Delay figures are fitted along slew and load, with forms chosen by the residual study in doc/method.rst
+# Every figure is fitted along slew and load, with forms chosen by the residual study in doc/method.rst. The delay's
+# forms work in ln slew, and the output slew's in ln(input slew / nominal output slew), on shares of the nominal slew.
 FORMS = {
     ("delay", "sigma"): "quadrature-power-load",
     ("delay", "skewness"): "quadratic",
     ("delay", "mean_shift"): "quadratic",
+    ("slew", "sigma"): "signed-cubic",
+    ("slew", "skewness"): "ratio-constant",
+    ("slew", "mean_shift"): "ratio-quadratic",
 }
 FIGURES = tuple(FORMS)
+CANDIDATES = {"delay": fits.FORMS, "slew": fits.SLEW_FORMS}
 
-# The output-slew figures and the joint figures of delay and slew stand raw at every Monte Carlo slew, which is every
-# grid slew, with a load model between the Monte Carlo loads (slew study in doc/method.rst). Sigma and mean-shift of the
-# slew go into the model as shares of the point's nominal slew, since the nominal table carries most of their load shape.
-SLEW_FIGURES = ("sigma_slew", "skewness_slew", "mean_shift_slew", "correlation_delay_slew", "coskewness_delay_delay_slew",
-                "coskewness_delay_slew_slew")
-RELATIVE = ("sigma_slew", "mean_shift_slew")
+# The joint figures of delay and slew stand raw at every Monte Carlo slew, which is every grid slew, with a load model
+# between the Monte Carlo loads
+JOINT_FIGURES = ("correlation_delay_slew", "coskewness_delay_delay_slew", "coskewness_delay_slew_slew")
 
 # The family of the first plan, 40 arc states, two edges, six figures and three corners. We keep it now that the slew
 # figures are no longer fitted, so that the level of each delay fit stays where it was.
@@ -87,11 +89,11 @@ def left_out_models(pending_path):
     return {(cell, corner) for cell, corner, state in listed_fits(pending_path) if state == WHOLE}
 
 
-def form_named(figure, name):
-    for form in fits.FORMS[figure]:
+def form_named(figure, name, quantity="delay"):
+    for form in CANDIDATES[quantity][figure]:
         if form.name == name:
             return form
-    raise TableError(f"no {figure} form is called {name!r}")
+    raise TableError(f"no {quantity} {figure} form is called {name!r}")
 
 
 def reference(row, quantity, prefix="nominal"):
@@ -102,23 +104,30 @@ def reference(row, quantity, prefix="nominal"):
 
 
 def dataset(name, quantity, figure, rows):
+    """One figure over the Monte Carlo points, with the nominal output slew of each. The output slew's sigma is taken
+    as a share of that nominal, as its mean-shift is."""
     slews = [row["input_slew"] for row in rows]
     loads = [row["load"] for row in rows]
+    nominals = np.array([row["nominal_slew"] for row in rows])
     if figure == "mean_shift":
         scales = np.array([reference(row, quantity) for row in rows])
         values = np.array([row[f"mean_shift_{quantity}"] for row in rows]) / scales
         errors = np.array([row[f"error_mean_{quantity}"] for row in rows]) / scales
     else:
-        values = [row[f"{figure}_{quantity}"] for row in rows]
-        errors = [row[f"error_{figure}_{quantity}"] for row in rows]
-    return fits.Dataset(name, figure, np.array(slews), np.array(loads), np.array(values), np.array(errors))
+        scales = nominals if (quantity, figure) == ("slew", "sigma") else 1.0
+        values = np.array([row[f"{figure}_{quantity}"] for row in rows]) / scales
+        errors = np.array([row[f"error_{figure}_{quantity}"] for row in rows]) / scales
+    return fits.Dataset(name, figure, np.array(slews), np.array(loads), values, errors, nominals)
 
 
 @dataclass
 class StateFit:
-    fit: object
+    fit: object  # None where our fitting refused the dataset
     check: object
     run: str
+    form: str = ""
+    points: int = 0
+    refusal: str = ""
 
 
 def fit_state(cell, state, rows, forms=None, family=FAMILY):
@@ -132,8 +141,18 @@ def fit_state(cell, state, rows, forms=None, family=FAMILY):
         runs = sorted({row["run"] for row in simulated})
         for quantity, figure in FIGURES:
             data = dataset(f"{cell} {state} {edge} {quantity} {figure}", quantity, figure, simulated)
-            fit = form_named(figure, forms[quantity, figure]).fit(data)
-            found[edge, quantity, figure] = StateFit(fit, fits.residual_check(fit, family), ", ".join(runs))
+            form = form_named(figure, forms[quantity, figure], quantity)
+
+            # A dataset that our fitting refuses misses its residual check with an infinite statistic, as in the form
+            # study, so that the state's figures of that quantity leave the tables and the state must be listed
+            try:
+                fit = form.fit(data)
+            except fits.FitError as error:
+                check = fits.Check(math.inf, data.points - form.parameters, 0.0, fits.ALPHA / family, False)
+                found[edge, quantity, figure] = StateFit(None, check, ", ".join(runs), form.name, data.points, str(error))
+                continue
+            found[edge, quantity, figure] = StateFit(fit, fits.residual_check(fit, family), ", ".join(runs), form.name,
+                                                     data.points)
     return found
 
 
@@ -148,25 +167,30 @@ def fitted_columns(state_fits, edge, slew, load, table_delay, table_slew):
 
 
 def passed_quantities(state_fits):
-    """Delay where every delay fit passes on both edges, and slew, whose figures are not fitted."""
-    passed = all(entry.check.passed for (_, kind, _), entry in state_fits.items() if kind == "delay")
-    return {"delay", "slew"} if passed else {"slew"}
+    """Each quantity, delay or slew, whose every fit passes on both edges."""
+    return {quantity for quantity in ("delay", "slew")
+            if all(entry.check.passed for (_, kind, _), entry in state_fits.items() if kind == quantity)}
 
 
 # Output-slew figures
 
-def _share(row, name):
+def slew_shares(state_fits, edge, slew, load, nominal_slew):
+    """Fitted output-slew figures at one point, sigma and mean-shift as shares of the nominal output slew there."""
+    return {figure: float(state_fits[edge, "slew", figure].fit.at(slew, load, nominal_slew))
+            for figure in ("sigma", "skewness", "mean_shift")}
+
+
+def _raw(row, name):
     try:
-        value = row[name]
+        return row[name]
     except KeyError:
         raise TableError(f"{row['cell']} {row['state']} {row['edge']} at {row['input_slew']:.4g} s, {row['load']:.4g} F "
                          f"has no {name}") from None
-    return value / row["nominal_slew"] if name in RELATIVE else value
 
 
 def load_model(rows, edge, slew, load):
-    """Output-slew figures at one Monte Carlo slew and a load between the Monte Carlo loads, interpolated in ln C between
-    the raw figures of the two loads around it. Sigma and mean-shift come back as shares of the nominal slew."""
+    """Joint figures at one Monte Carlo slew and a load between the Monte Carlo loads, interpolated in ln C between the
+    raw figures of the two loads around it."""
     at = sorted((row for row in rows if row["edge"] == edge and math.isclose(row["input_slew"], slew, rel_tol=1e-9)),
                 key=lambda row: row["load"])
     if len(at) < 2:
@@ -177,12 +201,12 @@ def load_model(rows, edge, slew, load):
     position = min(max(k for k in range(len(loads) - 1) if loads[k] <= load * (1 + 1e-9)), len(loads) - 2)
     low, high = at[position], at[position + 1]
     share = min(max(math.log(load / low["load"]) / math.log(high["load"] / low["load"]), 0.0), 1.0)
-    return {name: (1 - share) * _share(low, name) + share * _share(high, name) for name in SLEW_FIGURES}
+    return {name: (1 - share) * _raw(low, name) + share * _raw(high, name) for name in JOINT_FIGURES}
 
 
-def slew_model(rows, edge, slew, load):
-    """Output-slew figures at any point of the Monte Carlo span: the load model at the two Monte Carlo slews around the
-    point, linear in slew between them, as the calculator and OpenSTA interpolate."""
+def joint_model(rows, edge, slew, load):
+    """Joint figures at any point of the Monte Carlo span: the load model at the two Monte Carlo slews around the point,
+    linear in slew between them, as the calculator and OpenSTA interpolate."""
     slews = sorted({row["input_slew"] for row in rows if row["edge"] == edge})
     if not slews:
         raise TableError(f"no raw {edge} rows")
@@ -194,26 +218,28 @@ def slew_model(rows, edge, slew, load):
     low, high = slews[position], slews[position + 1]
     share = min(max((slew - low) / (high - low), 0.0), 1.0)
     first, second = load_model(rows, edge, low, load), load_model(rows, edge, high, load)
-    return {name: (1 - share) * first[name] + share * second[name] for name in SLEW_FIGURES}
+    return {name: (1 - share) * first[name] + share * second[name] for name in JOINT_FIGURES}
 
 
-def slew_columns(rows, edge, slew, load, table_slew):
-    """Output-slew and joint figures at one grid point, whose slew is a Monte Carlo slew."""
+def slew_columns(state_fits, rows, edge, slew, load, table_slew):
+    """Fitted output-slew figures and the joint figures at one grid point, whose slew is a Monte Carlo slew. The fits are
+    evaluated at the ratio of the grid slew to the table's own output slew there."""
     if not any(row["edge"] == edge and math.isclose(row["input_slew"], slew, rel_tol=1e-9) for row in rows):
         raise TableError(f"grid slew {slew:.4g} s is not a Monte Carlo slew of the {edge} edge")
-    shares = load_model(rows, edge, slew, load)
-    shift = shares["mean_shift_slew"] * table_slew
-    return {"fitted_sigma_slew": shares["sigma_slew"] * table_slew, "fitted_skewness_slew": shares["skewness_slew"],
+    shares = slew_shares(state_fits, edge, slew, load, table_slew)
+    joint = load_model(rows, edge, slew, load)
+    shift = shares["mean_shift"] * table_slew
+    return {"fitted_sigma_slew": shares["sigma"] * table_slew, "fitted_skewness_slew": shares["skewness"],
             "fitted_mean_shift_slew": shift, "fitted_mean_slew": table_slew - shift,
-            "fitted_correlation_delay_slew": shares["correlation_delay_slew"],
-            "fitted_coskewness_delay_delay_slew": shares["coskewness_delay_delay_slew"],
-            "fitted_coskewness_delay_slew_slew": shares["coskewness_delay_slew_slew"]}
+            "fitted_correlation_delay_slew": joint["correlation_delay_slew"],
+            "fitted_coskewness_delay_delay_slew": joint["coskewness_delay_delay_slew"],
+            "fitted_coskewness_delay_slew_slew": joint["coskewness_delay_slew_slew"]}
 
 
 def grid_rows(cell, state, grid, nominal_tables, raw_rows, state_fits, with_slew=True):
     """One row per edge and grid point: raw moments where simulated, the fitted delay figures where every delay fit passed,
-    and, unless with_slew is false, the output-slew figures of the load model. A state left out as a whole (state_fits None)
-    gets neither."""
+    and, unless with_slew is false, the fitted output-slew figures where every slew fit passed, with the joint figures of
+    the load model. A state left out as a whole (state_fits None) gets neither."""
     slews, loads = grid
     mine = [row for row in raw_rows if row["state"] == state]
     raw = {(row["edge"], row["slew_index"], row["load_index"]): row for row in mine}
@@ -230,7 +256,8 @@ def grid_rows(cell, state, grid, nominal_tables, raw_rows, state_fits, with_slew
                 if "delay" in kept:
                     row |= fitted_columns(state_fits, edge, slew, load, table_delay, table_slew)
                 if "slew" in kept and with_slew:
-                    row |= slew_columns([entry for entry in mine if entry["edge"] == edge], edge, slew, load, table_slew)
+                    row |= slew_columns(state_fits, [entry for entry in mine if entry["edge"] == edge], edge, slew, load,
+                                        table_slew)
                 rows.append(row)
     return rows
 
@@ -246,12 +273,13 @@ def fit_rows(cell, state_fits_by_state):
     for state, state_fits in state_fits_by_state.items():
         for (edge, quantity, figure), entry in state_fits.items():
             check = entry.check
-            rows.append(dict(cell=cell, state=state, edge=edge, quantity=quantity, figure=figure, form=entry.fit.form.name,
-                             points=entry.fit.dataset.points, statistic=repr(check.statistic),
+            refused = entry.fit is None
+            rows.append(dict(cell=cell, state=state, edge=edge, quantity=quantity, figure=figure, form=entry.form,
+                             points=entry.points, statistic=repr(check.statistic),
                              degrees_of_freedom=check.degrees_of_freedom, probability=repr(check.probability),
                              level=repr(check.level), passed="yes" if check.passed else "no",
-                             coefficients=_numbers(entry.fit.coefficients), covariance=_numbers(entry.fit.covariance),
-                             run=entry.run))
+                             coefficients="" if refused else _numbers(entry.fit.coefficients),
+                             covariance="" if refused else _numbers(entry.fit.covariance), run=entry.run))
     return rows
 
 
@@ -267,6 +295,16 @@ def read_fits(path):
         raise TableError(str(error)) from None
     found = {}
     for number, row in enumerate(rows, start=3):
+        key = (row["cell"], row["state"], row["edge"], row["quantity"], row["figure"])
+
+        # A refused fit has no coefficients and misses its check
+        if not row["coefficients"] and not row["covariance"]:
+            if row["passed"] != "no" or row["statistic"] != "inf":
+                raise TableError(f"{path} line {number}: a fit without coefficients must be a refused one that missed")
+            if key in found:
+                raise TableError(f"{path} line {number}: {key} appears twice")
+            found[key] = (row["form"], None, None)
+            continue
         try:
             coefficients = np.array([float(value) for value in row["coefficients"].split()])
             covariance = np.array([float(value) for value in row["covariance"].split()])
@@ -276,7 +314,6 @@ def read_fits(path):
                 raise ValueError("a coefficient is not finite")
         except (ValueError, AttributeError) as error:
             raise TableError(f"{path} line {number}: {error}") from None
-        key = (row["cell"], row["state"], row["edge"], row["quantity"], row["figure"])
         if key in found:
             raise TableError(f"{path} line {number}: {key} appears twice")
         found[key] = (row["form"], coefficients, covariance.reshape(coefficients.size, coefficients.size))
@@ -311,7 +348,8 @@ def study(rows_by_corner, family=FAMILY, workers=None):
     """For every quantity and figure, each candidate form's misses, and the form that fits.choose_form would take. The forms
     are fitted in a pool, one task a figure and form."""
     groups = study_datasets(rows_by_corner)
-    tasks = [(figure, form.name, groups[quantity, figure], family) for quantity, figure in groups for form in fits.FORMS[figure]]
+    tasks = [(quantity, figure, form.name, groups[quantity, figure], family) for quantity, figure in groups
+             for form in CANDIDATES[quantity][figure]]
     workers = min(workers or runner.usable_cores(), len(tasks))
     if workers > 1:
         with multiprocessing.get_context("spawn").Pool(workers) as pool:
@@ -321,7 +359,7 @@ def study(rows_by_corner, family=FAMILY, workers=None):
 
     report, position = {}, 0
     for (quantity, figure), datasets in groups.items():
-        mine = choices[position:position + len(fits.FORMS[figure])]
+        mine = choices[position:position + len(CANDIDATES[quantity][figure])]
         position += len(mine)
         lines = []
         for choice in mine:
@@ -332,7 +370,7 @@ def study(rows_by_corner, family=FAMILY, workers=None):
     return report
 
 
-def _candidate(figure, name, datasets, family):
+def _candidate(quantity, figure, name, datasets, family):
     """Checks of one form on every dataset, without the fits, which are large to send back."""
-    choice = fits.candidate(figure, form_named(figure, name), datasets, family)
+    choice = fits.candidate(figure, form_named(figure, name, quantity), datasets, family)
     return fits.Choice(figure, choice.form, {}, choice.checks, choice.misses)

@@ -1,6 +1,9 @@
+import math
+
+import numpy as np
 import pytest
 
-from heskew import accuracy
+from heskew import accuracy, fits, tables
 from heskew.accuracy import GateError
 
 
@@ -8,7 +11,7 @@ class Fixed:
     def __init__(self, value):
         self.value = value
 
-    def at(self, slew, load):
+    def at(self, slew, load, nominals=None):
         return self.value
 
 
@@ -17,13 +20,36 @@ class Entry:
         self.fit = Fixed(value)
 
 
-def fits_of(sigma, skewness=0.3, relative=0.0):
+# Output-slew fits in real ratio forms, over a span of 2 to 4 ns and 5 to 20 fF that holds the held-out point at 3 ns
+# and 10 fF. The fall coefficients are twice the rise ones, so that a swapped edge shows.
+SLEW_SIGNED = (0.01, 0.002, -0.001)
+SLEW_FLOOR = 0.004
+SLEW_SKEWNESS = 0.1
+SLEW_SHIFT = (0.002, 0.0005, -0.0002)
+
+
+def slew_fit(form, figure, coefficients):
+    slews, loads = [2e-9, 4e-9, 2e-9, 4e-9], [5e-15, 5e-15, 20e-15, 20e-15]
+    span = fits.Dataset(f"inv_8 A-Y slew {figure}", figure, slews, loads, [1.0] * 4, [0.1] * 4, [400e-12] * 4)
+    return tables.StateFit(fits.Fit(form, span, np.array(coefficients, dtype=float)), None, "trial", form.name, 4)
+
+
+def fits_of(sigma, skewness=0.3, relative=0.0, shift=SLEW_SHIFT):
     found = {}
-    for edge in ("rise", "fall"):
+    for edge, factor in (("rise", 1.0), ("fall", 2.0)):
         found[edge, "delay", "sigma"] = Entry(sigma)
         found[edge, "delay", "skewness"] = Entry(skewness)
         found[edge, "delay", "mean_shift"] = Entry(relative)
+        signed = [factor * value for value in SLEW_SIGNED] + [0.0] * 3 + [factor * SLEW_FLOOR, 0.0, 0.0]
+        found[edge, "slew", "sigma"] = slew_fit(fits.SIGNED_QUADRATIC, "sigma", signed)
+        found[edge, "slew", "skewness"] = slew_fit(fits.RATIO_CONSTANT, "skewness", [SLEW_SKEWNESS])
+        shifts = [factor * value for value in shift]
+        found[edge, "slew", "mean_shift"] = slew_fit(fits.RATIO_PLANE, "mean_shift", shifts)
     return found
+
+
+def refused_fit(form="signed-quadratic"):
+    return tables.StateFit(None, fits.Check(math.inf, 12, 0.0, 1e-5, False), "trial", form, 21, "did not converge")
 
 
 def row(mean, sigma, nominal=1000e-12, nominal_slew=500e-12, edge="rise"):
@@ -46,7 +72,7 @@ def test_fitted_mean_just_inside_and_just_past_five_percent():
 def test_fitted_mean_takes_the_relative_shift_against_the_stage_time():
     # A relative shift of 0.02 of 1000 + 500 ps moves the fitted mean 30 ps below nominal
     result = accuracy.held_out(row(970e-12, 50e-12), fits_of(50e-12, relative=0.02))
-    assert result.fitted_mean == pytest.approx(970e-12)
+    assert result.fitted_mean == pytest.approx(970e-12, rel=1e-12, abs=0)
     assert result.passed
 
 
@@ -92,76 +118,102 @@ def test_note_names_the_worst_in_either_order():
 
 # Output-slew figures at the load point
 
-def raw_slew_rows(rise_share=0.01, fall_share=0.02):
-    """Raw rows at two slews and two loads, whose sigma shares of the nominal slew all differ."""
-    rows = []
-    for edge, base in (("rise", rise_share), ("fall", fall_share)):
-        for i, slew in enumerate((2e-9, 4e-9)):
-            for j, load in enumerate((5e-15, 20e-15)):
-                rows.append({"cell": "inv_8", "state": "A-Y", "edge": edge, "input_slew": slew, "load": load,
-                             "nominal_slew": 400e-12, "sigma_slew": 400e-12 * base * (1 + 0.2 * i + 0.1 * j),
-                             "mean_shift_slew": 400e-12 * 0.001 * (1 + i + j), "skewness_slew": 0.1,
-                             "correlation_delay_slew": 0.9, "coskewness_delay_delay_slew": 0.1,
-                             "coskewness_delay_slew_slew": 0.1})
-    return rows
+def fitted_slew(edge="rise", nominal_slew=500e-12, shift=SLEW_SHIFT, slew=3e-9, load=10e-15):
+    """Mean slew and slew sigma of the fits by hand, at x = ln(slew / nominal_slew) and y = ln(load / 1 fF)."""
+    factor = 1.0 if edge == "rise" else 2.0
+    x, y = math.log(slew / nominal_slew), math.log(load / 1e-15)
+    a, b, c = SLEW_SIGNED
+    sigma = factor * math.hypot(a + b * x + c * y, SLEW_FLOOR)
+    relative = factor * (shift[0] + shift[1] * x + shift[2] * y)
+    return nominal_slew * (1 - relative), sigma * nominal_slew
 
 
-def load_row(mean_slew, sigma_slew, edge="rise"):
-    return row(1000e-12, 50e-12, edge=edge) | {"point": "load", "mean_slew": mean_slew, "sigma_slew": sigma_slew}
+def load_row(mean_slew, sigma_slew, edge="rise", nominal_slew=500e-12):
+    return row(1000e-12, 50e-12, nominal_slew=nominal_slew, edge=edge) | {"point": "load", "mean_slew": mean_slew,
+                                                                          "sigma_slew": sigma_slew}
 
 
 def test_load_point_holds_the_slew_figures_by_a_hand_calculation():
-    # At 3 ns and 10 fF the shares weigh 2 and 4 ns alike and 5 and 20 fF alike in ln C, so the sigma share is
-    # 0.01 (1 + 0.1 + 0.05) of the direct run's 500 ps nominal slew, and the mean-shift share 0.001 (1 + 0.5 + 0.5).
-    result = accuracy.held_out(load_row(490e-12, 5.75e-12), fits_of(50e-12), raw_slew_rows())
+    # At 3 ns over the direct run's 500 ps nominal slew x = ln 6, and at 10 fF y = ln 10. The sigma share is then
+    # hypot(0.01 + 0.002 ln 6 - 0.001 ln 10, 0.004) = 0.011969 and the mean-shift share
+    # 0.002 + 0.0005 ln 6 - 0.0002 ln 10 = 0.0024354, so the fits give 5.9846 ps and 498.78 ps.
+    result = accuracy.held_out(load_row(498.78e-12, 5.9846e-12), fits_of(50e-12))
     assert result.holds_slew and result.passed
-    assert result.fitted_sigma_slew == pytest.approx(0.01 * 1.15 * 500e-12, rel=1e-12)
-    assert result.fitted_mean_slew == pytest.approx(500e-12 * (1 - 0.002), rel=1e-12)
-    assert "slew sigma 5.750 ps against 5.750 ps" in result.line()
+    assert result.fitted_sigma_slew == pytest.approx(0.011969104746 * 500e-12, rel=1e-10, abs=0)
+    assert result.fitted_mean_slew == pytest.approx(500e-12 * (1 - 0.0024353627160), rel=1e-12, abs=0)
+    assert (result.fitted_mean_slew, result.fitted_sigma_slew) == pytest.approx(fitted_slew(), rel=1e-12, abs=0)
+    assert (result.direct_mean_slew, result.direct_sigma_slew) == (498.78e-12, 5.9846e-12)
+    assert "slew sigma 5.985 ps against 5.985 ps" in result.line()
+
+    # The fits' own 400 ps nominals would put the point at x = ln 7.5
+    elsewhere = math.hypot(0.01 + 0.002 * math.log(7.5) - 0.001 * math.log(10), 0.004) * 500e-12
+    assert result.fitted_sigma_slew != pytest.approx(elsewhere, rel=1e-3, abs=0)
 
 
 def test_load_point_slew_sigma_just_inside_and_past_ten_percent_and_the_edges_not_swapped():
-    fitted = 0.01 * 1.15 * 500e-12
-    assert accuracy.held_out(load_row(499e-12, fitted / 1.0999), fits_of(50e-12), raw_slew_rows()).passed
-    assert not accuracy.held_out(load_row(499e-12, fitted / 1.1001), fits_of(50e-12), raw_slew_rows()).passed
-    assert accuracy.held_out(load_row(499e-12, fitted / 0.9001), fits_of(50e-12), raw_slew_rows()).passed
-    assert not accuracy.held_out(load_row(499e-12, fitted / 0.8999), fits_of(50e-12), raw_slew_rows()).passed
+    mean, fitted = fitted_slew()
+    assert accuracy.held_out(load_row(mean, fitted / 1.0999), fits_of(50e-12)).passed
+    assert not accuracy.held_out(load_row(mean, fitted / 1.1001), fits_of(50e-12)).passed
+    assert accuracy.held_out(load_row(mean, fitted / 0.9001), fits_of(50e-12)).passed
+    assert not accuracy.held_out(load_row(mean, fitted / 0.8999), fits_of(50e-12)).passed
 
     # The fall shares are twice the rise ones, so a swapped edge misses
-    assert not accuracy.held_out(load_row(499e-12, fitted, edge="fall"), fits_of(50e-12), raw_slew_rows()).passed
-    assert accuracy.held_out(load_row(499e-12, 2 * fitted, edge="fall"), fits_of(50e-12), raw_slew_rows()).passed
+    fall_mean, fall_fitted = fitted_slew("fall")
+    assert fall_fitted == pytest.approx(2 * fitted, rel=1e-12, abs=0)
+    assert not accuracy.held_out(load_row(fall_mean, fitted, edge="fall"), fits_of(50e-12)).passed
+    assert accuracy.held_out(load_row(fall_mean, fall_fitted, edge="fall"), fits_of(50e-12)).passed
+    assert not accuracy.held_out(load_row(mean, fall_fitted), fits_of(50e-12)).passed
 
 
 def test_load_point_mean_slew_just_inside_and_past_five_percent_and_the_two_picosecond_floor():
-    fitted = 500e-12 * (1 - 0.002)
-    assert accuracy.held_out(load_row(fitted / 1.0499, 5.75e-12), fits_of(50e-12), raw_slew_rows()).passed
-    assert not accuracy.held_out(load_row(fitted / 1.0501, 5.75e-12), fits_of(50e-12), raw_slew_rows()).passed
-    rows = [entry | {"nominal_slew": 20e-12, "sigma_slew": entry["sigma_slew"] / 20, "mean_shift_slew": 0.0}
-            for entry in raw_slew_rows()]
-    short = row(1000e-12, 50e-12, nominal_slew=20e-12) | {"point": "load", "sigma_slew": 0.01 * 1.15 * 20e-12}
-    assert accuracy.held_out(short | {"mean_slew": 21.99e-12}, fits_of(50e-12), rows).passed
-    assert not accuracy.held_out(short | {"mean_slew": 22.01e-12}, fits_of(50e-12), rows).passed
+    fitted, sigma = fitted_slew()
+    assert accuracy.held_out(load_row(fitted / 1.0499, sigma), fits_of(50e-12)).passed
+    assert not accuracy.held_out(load_row(fitted / 1.0501, sigma), fits_of(50e-12)).passed
+    assert accuracy.held_out(load_row(fitted / 0.9501, sigma), fits_of(50e-12)).passed
+    assert not accuracy.held_out(load_row(fitted / 0.9499, sigma), fits_of(50e-12)).passed
+
+    # With a 20 ps nominal slew and no fitted shift, 5% is about 1 ps and the 2 ps floor holds instead
+    flat = fits_of(50e-12, shift=(0.0, 0.0, 0.0))
+    short, sigma = fitted_slew(nominal_slew=20e-12, shift=(0.0, 0.0, 0.0))
+    assert short == 20e-12
+    for mean_slew, passes in ((21.99e-12, True), (22.01e-12, False), (18.01e-12, True), (17.99e-12, False)):
+        result = accuracy.held_out(load_row(mean_slew, sigma, nominal_slew=20e-12), flat)
+        assert result.passed is passes, mean_slew
 
 
-def test_load_point_needs_raw_rows_that_cover_it():
-    with pytest.raises(GateError, match="raw rows"):
-        accuracy.held_out(load_row(499e-12, 5.75e-12), fits_of(50e-12))
-    with pytest.raises(GateError, match="outside"):
-        accuracy.held_out(load_row(499e-12, 5.75e-12) | {"load": 30e-15}, fits_of(50e-12), raw_slew_rows())
-    rows = raw_slew_rows()
-    del rows[0]["sigma_slew"]
-    with pytest.raises(GateError, match="sigma_slew"):
-        accuracy.held_out(load_row(499e-12, 5.75e-12), fits_of(50e-12), rows)
+def test_load_point_needs_its_slew_fits_and_a_point_inside_their_span():
+    mean, sigma = fitted_slew()
+    delay_alone = {key: entry for key, entry in fits_of(50e-12).items() if key[1] == "delay"}
+    with pytest.raises(GateError, match="has no fit"):
+        accuracy.held_out(load_row(mean, sigma), delay_alone)
+
+    # A refused fit on the rise edge stops the rise load point and leaves the fall one to be judged
+    refused = fits_of(50e-12) | {("rise", "slew", "sigma"): refused_fit()}
+    with pytest.raises(GateError, match="refused its slew sigma"):
+        accuracy.held_out(load_row(mean, sigma), refused)
+    assert accuracy.held_out(load_row(*fitted_slew("fall"), edge="fall"), refused).passed
+
+    with pytest.raises(fits.FitError, match="load outside the fitted span"):
+        accuracy.held_out(load_row(mean, sigma) | {"load": 30e-15}, fits_of(50e-12))
 
 
 def test_a_slew_point_between_monte_carlo_slews_holds_the_delay_alone():
     result = accuracy.held_out(row(1000e-12, 50e-12) | {"point": "1", "mean_slew": 1.0, "sigma_slew": 1.0}, fits_of(50e-12))
     assert not result.holds_slew and result.passed
 
+    # It needs no slew fit, so a refused one does not stop it, while a refused delay fit does
+    refused = fits_of(50e-12) | {("rise", "slew", "sigma"): refused_fit()}
+    assert accuracy.held_out(row(1000e-12, 50e-12), refused).passed
+    refused = fits_of(50e-12) | {("rise", "delay", "skewness"): refused_fit("quadratic")}
+    with pytest.raises(GateError, match="refused its delay skewness"):
+        accuracy.held_out(row(1000e-12, 50e-12), refused)
+
 
 def test_note_names_the_worst_slew_sigma_in_either_order():
-    small = accuracy.held_out(load_row(499e-12, 5.75e-12 / 1.03), fits_of(50e-12), raw_slew_rows())
-    large = accuracy.held_out(load_row(499e-12, 11.5e-12 / 1.06, edge="fall"), fits_of(50e-12), raw_slew_rows())
+    mean, sigma = fitted_slew()
+    fall_mean, fall_sigma = fitted_slew("fall")
+    small = accuracy.held_out(load_row(mean, sigma / 1.03), fits_of(50e-12))
+    large = accuracy.held_out(load_row(fall_mean, fall_sigma / 1.06, edge="fall"), fits_of(50e-12))
     for results in ([small, large], [large, small]):
         assert "largest slew sigma miss 0.60 (inv_8 tt_025C_0v90 fall)" in accuracy.false_failure_note(results)
 
@@ -181,15 +233,17 @@ def test_listed_fits_read_only_their_own_rows(tmp_path):
 
 # Gates on committed files
 
-from heskew import held_out, moments, tables  # noqa: E402
-from test_tables import raw_rows  # noqa: E402
+from heskew import held_out, moments  # noqa: E402
+from test_tables import LOADS, SLEWS, Nominal, raw_rows  # noqa: E402
 
 CORNER = "tt_025C_0v90"
 
 
 def committed(folder, rows):
-    moments.write(moments.path_for(folder, CORNER), CORNER, rows)
+    """The moments file with the grid rows of inv_8 A-Y, which carry its nominal tables, and the fits file."""
     state_fits = tables.fit_state("inv_8", "A-Y", rows)
+    moments.write(moments.path_for(folder, CORNER), CORNER,
+                  tables.grid_rows("inv_8", "A-Y", (SLEWS, LOADS), Nominal(), rows, state_fits))
     tables.write_fits(tables.path_for(folder, CORNER), CORNER, tables.fit_rows("inv_8", {"A-Y": state_fits}))
 
 
@@ -206,7 +260,7 @@ def test_residual_gate_passes_clean_fits_and_refuses_an_unlisted_miss(tmp_path):
     pending.write_text("# open items\n")
     committed(tmp_path / "clean", raw_rows())
     lines, failed, _ = accuracy.residual_gate(tmp_path / "clean", [CORNER], pending)
-    assert not failed and "6 of 6" in lines[0]
+    assert not failed and "12 of 12" in lines[0]
     committed(tmp_path / "missed", missing_fit_rows())
     _, failed, _ = accuracy.residual_gate(tmp_path / "missed", [CORNER], pending)
     assert failed and "not listed" in failed[0]
@@ -231,8 +285,31 @@ def test_residual_gate_refuses_fits_that_are_not_those_of_the_moments(tmp_path):
     path.write_text("\n".join(lines[:2] + [",".join(fields)] + lines[3:]) + "\n")
     pending = tmp_path / "pending"
     pending.write_text("")
-    with pytest.raises(GateError):
+    with pytest.raises(GateError, match="not the fit of the committed moments"):
         accuracy.residual_gate(tmp_path, [CORNER], pending)
+
+
+def refuse(dataset):
+    raise fits.FitError(f"{dataset.name}: signed-cubic did not converge")
+
+
+def test_residual_gate_takes_a_refused_fit_only_where_the_committed_row_is_refused_too(tmp_path, monkeypatch):
+    pending = tmp_path / "pending"
+    pending.write_text(f"heskew-fit:inv_8/{CORNER}/A-Y  rise and fall slew sigma refused\n")
+    committed(tmp_path / "clean", raw_rows())
+    with monkeypatch.context() as patch:
+        patch.setattr(fits.SIGNED_CUBIC, "fit", refuse)
+        committed(tmp_path / "refused", raw_rows())
+        lines, failed, _ = accuracy.residual_gate(tmp_path / "refused", [CORNER], pending)
+        assert not failed and "10 of 12" in lines[0] and "rise slew sigma inf on 9" in lines[0]
+
+        # The refit refuses where the committed fit has coefficients
+        with pytest.raises(GateError, match="not the fit of the committed moments"):
+            accuracy.residual_gate(tmp_path / "clean", [CORNER], pending)
+
+    # The refit fits where the committed row is a refused one
+    with pytest.raises(GateError, match="not the fit of the committed moments"):
+        accuracy.residual_gate(tmp_path / "refused", [CORNER], pending)
 
 
 def held_out_file(folder, rows):
@@ -248,17 +325,14 @@ def direct(edge, mean, sigma, point="1"):
 
 
 def load_points(folder, sigma_share=1.0):
-    """Moments of inv_8 A-Y in the folder and direct rows at the load point whose slew figures are the load model's, the
+    """Moments of inv_8 A-Y in the folder and direct rows at the load point whose slew figures are those of the fits, the
     sigma times sigma_share."""
-    rows = raw_rows()
-    moments_without_fitted(folder, rows)
+    moments_without_fitted(folder, raw_rows())
     found = []
     for edge in ("rise", "fall"):
         one = direct(edge, 1000e-12, 50e-12, "load")
-        shares = tables.slew_model([entry for entry in rows if entry["state"] == "A-Y"], edge, one["input_slew"], one["load"])
-        nominal = one["nominal_slew"]
-        found.append(one | {"mean_slew": nominal * (1 - shares["mean_shift_slew"]),
-                            "sigma_slew": sigma_share * shares["sigma_slew"] * nominal})
+        mean_slew, sigma_slew = fitted_slew(edge, one["nominal_slew"], slew=one["input_slew"], load=one["load"])
+        found.append(one | {"mean_slew": mean_slew, "sigma_slew": sigma_share * sigma_slew})
     return found
 
 
@@ -337,8 +411,6 @@ def test_residual_gate_passes_over_a_cell_left_out_as_a_whole(tmp_path):
 
 
 # States without Monte Carlo tables
-
-from test_tables import LOADS, SLEWS  # noqa: E402
 
 INV = "sky130_fd_sc_hd__inv_8"
 NAND = "sky130_fd_sc_hd__nand2_1"

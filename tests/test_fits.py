@@ -501,6 +501,12 @@ def test_default_forms_of_each_figure():
     assert [form.parameters for form in fits.FORMS["sigma"]] == [3, 4, 4, 5, 6, 6, 7, 6]
     assert [form.name for form in fits.FORMS["skewness"]] == ["constant", "plane", "plane-bend", "quadratic"]
     assert [form.parameters for form in fits.FORMS["mean_shift"]] == [1, 3, 4, 6]
+    assert [form.name for form in fits.SLEW_FORMS["sigma"]] == ["signed-quadratic", "signed-cubic", "signed-cubic-tilt"]
+    assert [form.parameters for form in fits.SLEW_FORMS["sigma"]] == [9, 12, 13]
+    for figure in ("skewness", "mean_shift"):
+        assert [form.name for form in fits.SLEW_FORMS[figure]] == ["ratio-constant", "ratio-plane", "ratio-quadratic",
+                                                                    "ratio-cubic"]
+        assert [form.parameters for form in fits.SLEW_FORMS[figure]] == [1, 3, 6, 8]
 
 
 # Akaike's criterion takes a larger form than the truth on both seeds, quadrature-ramp at 500 and quadrature-power at 600.
@@ -891,3 +897,106 @@ def test_joint_forms_probe_refuses_a_zero_error_and_a_file_without_the_figures(t
     (tmp_path / "heskew__tt_025C_0v90.csv").write_text(earlier.read_text())
     with pytest.raises(probe.ProbeError, match="lacks"):
         probe.datasets(tmp_path)
+
+
+# Output-slew forms in the ratio coordinate
+
+# Sigma shares hypot(a + b x + c y + d x y, floor) over nominal slews base + slope C + share s. Each signed part crosses
+# zero at the two heavier loads, at a ratio that moves with load, and the second's valley passes between the first two
+# slews at 11 fF.
+DIPS = {
+    "heavier-loads": ((40e-12, 20e-12, 0.2), (0.01, 0.004, -0.002, 0.0005), 0.002),
+    "between-first-slews": ((40e-12, 3e-12, 0.3), (0.02, 0.01, -0.004, 0.001), 0.001),
+}
+MISSED_DIPS = {
+    ("between-first-slews", "signed-cubic-tilt"): "converges 4.7e-6 off the exact surface, past the 1e-6 of this test",
+}
+
+
+def dip(case, slews=GRID_SLEWS, loads=GRID_LOADS):
+    """Nominal output slews, the signed part and the sigma share of a dip."""
+    (base, slope, share), (a, b, c, d), floor = DIPS[case]
+    nominals = base + slope * np.asarray(loads) / 1e-15 + share * np.asarray(slews)
+    x, y = fits.ratio_coordinates(slews, loads, nominals)
+    signed = a + b * x + c * y + d * x * y
+    return nominals, signed, np.hypot(signed, floor)
+
+
+def dip_case(case, form):
+    name = f"{case}-{form.name}"
+    if (case, form.name) not in MISSED_DIPS:
+        return pytest.param(case, form, id=name)
+    reason = (f"Signed starts, the share's linear fits as they are and turned past six ratios, miss the dip: {form.name} "
+              f"{MISSED_DIPS[case, form.name]}")
+    return pytest.param(case, form, id=name, marks=pytest.mark.xfail(strict=True, reason=reason))
+
+
+@pytest.mark.parametrize("case, form", [dip_case(case, form) for case in DIPS for form in fits.SLEW_FORMS["sigma"]])
+def test_signed_forms_recover_an_exact_dip_along_a_diagonal_and_pass_their_check(case, form):
+    nominals, signed, share = dip(case)
+    by_load = signed.reshape(len(SLEWS), len(LOADS)).T
+    assert [bool(row.min() < 0 < row.max()) for row in by_load] == [False, True, True]
+    assert np.argmax(by_load[1] > 0) != np.argmax(by_load[2] > 0)
+
+    fit = form.fit(Dataset(case, "sigma", GRID_SLEWS, GRID_LOADS, share, 0.05 * share, nominals))
+    assert residual_check(fit, 1).passed
+    assert fit.fitted == pytest.approx(share, rel=1e-6, abs=0)
+    between = math.sqrt(SLEWS[1] * SLEWS[2]), float(LOADS[1])
+    nominal, _, expected = dip(case, *between)
+    assert fit.at(*between, nominal) == pytest.approx(expected, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("form", fits.SLEW_FORMS["sigma"] + fits.SLEW_FORMS["mean_shift"], ids=lambda form: form.name)
+def test_ratio_forms_refuse_a_dataset_without_nominals_and_a_reading_without_them(form):
+    nominals, _, share = dip("heavier-loads")
+    figure = "sigma" if form in fits.SLEW_FORMS["sigma"] else "mean_shift"
+    bare = Dataset("bare", figure, GRID_SLEWS, GRID_LOADS, share, 0.05 * share)
+    with pytest.raises(FitError, match="nominal output slew"):
+        form.fit(bare)
+    fit = form.fit(dataclasses.replace(bare, nominals=nominals))
+    with pytest.raises(FitError, match="nominal output slew"):
+        fit.at(SLEWS[2], LOADS[1])
+    for bad in (0.0, -1e-12, np.nan):
+        with pytest.raises(FitError, match="finite and positive"):
+            fit.at(SLEWS[2], LOADS[1], bad)
+
+
+@pytest.mark.parametrize("value", [0.0, -40e-12])
+def test_dataset_refuses_a_nominal_slew_that_is_not_positive(value):
+    nominals = np.r_[np.full(POINTS - 1, 40e-12), value]
+    with pytest.raises(FitError, match="nominal output slews must be positive"):
+        Dataset("nominal", "sigma", GRID_SLEWS, GRID_LOADS, np.full(POINTS, 0.01), np.full(POINTS, 0.001), nominals)
+
+
+@pytest.mark.parametrize("form", fits.SLEW_FORMS["sigma"], ids=lambda form: form.name)
+def test_signed_form_gradient_matches_finite_differences(form):
+    slews = np.array([0.02e-9, 0.5e-9, 3e-9, 15e-9])
+    loads = np.array([0.5e-15, 20e-15, 5e-15, 200e-15])
+    nominals = np.array([45e-12, 160e-12, 0.9e-9, 6e-9])
+    coefficients = np.array([0.02, 0.01, -0.004, 0.002, 0.001, -0.0005, 0.0003, -0.0002, 0.0001, 0.003, 0.0005, -0.0002,
+                             0.0001])[:form.parameters]
+    analytic = form.gradient(slews, loads, coefficients, nominals)
+    assert analytic.shape == (len(slews), form.parameters)
+    for column in range(form.parameters):
+        step = np.zeros_like(coefficients)
+        step[column] = 1e-6 * abs(coefficients[column])
+        numeric = (form.evaluate(slews, loads, coefficients + step, nominals)
+                   - form.evaluate(slews, loads, coefficients - step, nominals)) / (2 * step[column])
+        assert analytic[:, column] == pytest.approx(numeric, rel=1e-5, abs=0), column
+
+
+def test_ratio_polynomial_at_one_point_matches_a_hand_calculation():
+    # At 0.6 ns into 150 ps of nominal slew and 20 fF, x = ln 4 and y = ln 20
+    slew, load, nominal = 0.6e-9, 20e-15, 150e-12
+    x, y = math.log(4), math.log(20)
+    coefficients = np.array([0.02, -0.003, 0.001, 0.0004, -0.0002, 0.00005, 0.00003, -0.00001])
+    terms = [1, x, y, x * x, x * y, y * y, x ** 3, x * x * y]
+    assert fits.RATIO_CUBIC.evaluate(slew, load, coefficients, nominal) == pytest.approx(
+        sum(c * t for c, t in zip(coefficients, terms)), rel=1e-12, abs=0)
+    assert fits.RATIO_CUBIC.gradient(slew, load, coefficients, nominal) == pytest.approx(terms, rel=1e-12, abs=0)
+    assert fits.RATIO_PLANE.evaluate(slew, load, coefficients[:3], nominal) == pytest.approx(
+        0.02 - 0.003 * x + 0.001 * y, rel=1e-12, abs=0)
+
+    # The delay's plane reads x = ln(s / 1 ns) instead
+    assert fits.PLANE.evaluate(slew, load, coefficients[:3]) == pytest.approx(
+        0.02 - 0.003 * math.log(0.6) + 0.001 * y, rel=1e-12, abs=0)

@@ -49,18 +49,45 @@ def test_second_held_out_point_sits_in_the_next_worst_interval_away_from_the_fir
 def test_held_out_point_takes_the_middle_where_the_grid_has_no_slew_between():
     grid = ([1e-9, 2e-9, 4e-9, 8e-9], [1e-15, 10e-15])
     slew, load = held_out.held_out_point(grid, held_rows(8e-9, 1e-15), FITS)
-    assert slew == pytest.approx(math.sqrt(32) * 1e-9) and load == 1e-15
+    assert slew == pytest.approx(math.sqrt(32) * 1e-9, rel=1e-12, abs=0) and load == 1e-15
 
 
-def test_load_point_lies_halfway_between_the_first_two_monte_carlo_loads_and_between_slews():
+def test_load_point_lies_halfway_between_the_second_and_third_monte_carlo_loads_and_between_slews():
     grid = ([10e-12, 40e-12, 90e-12, 300e-12, 1.5e-9], [0.5e-15, 2e-15, 8e-15, 32e-15, 128e-15])
     slew, load = held_out.load_point(grid)
     simulated_slews, simulated_loads = montecarlo.grid_subset(grid)
-    assert simulated_loads == [0.5e-15, 8e-15, 128e-15]
-    assert load == pytest.approx(2e-15) and simulated_loads[0] < load < simulated_loads[1]
+    assert simulated_loads == grid[1] and simulated_slews == grid[0]
+    assert load == pytest.approx(4e-15, rel=1e-12, abs=0) and simulated_loads[1] < load < simulated_loads[2]
+    assert load not in grid[1]
 
     # The middle of 10 ps to 1.5 ns in ln s is 122 ps, inside the fourth interval
-    assert slew == pytest.approx((90e-12 + 300e-12) / 2) and slew not in simulated_slews
+    assert slew == pytest.approx((90e-12 + 300e-12) / 2, rel=1e-12, abs=0)
+    assert not any(math.isclose(slew, value, rel_tol=1e-6) for value in grid[0])
+
+
+def test_load_point_needs_three_monte_carlo_loads():
+    with pytest.raises(MonteCarloError, match="needs three"):
+        held_out.load_point(([10e-12, 40e-12, 90e-12, 300e-12, 1.5e-9], [1e-15, 10e-15]))
+
+
+@pytest.mark.parametrize("loads, expected", [
+    # The first plan takes 0.5, 8 and 128 fF, and each interval adds its inner load nearest the geometric middle
+    ([0.5, 1, 2, 4, 8, 16, 32, 64, 128], [0.5, 2, 8, 32, 128]),
+    # The middle of 1 to 10 fF is 3.16 fF in ln C, nearer 2.2 fF than 5 fF, though 5 fF is nearer the linear middle
+    ([1, 2.2, 5, 10, 90, 100], [1, 2.2, 10, 90, 100]),
+    # No grid load lies between 0.5 and 8 fF, so that interval adds none
+    ([0.5, 8, 20, 128], [0.5, 8, 20, 128]),
+    ([0.5, 8, 128], [0.5, 8, 128]),
+])
+def test_load_subset_keeps_the_first_plan_and_adds_an_inner_load_in_each_interval(loads, expected):
+    loads = [load * 1e-15 for load in loads]
+    first = montecarlo.subset(loads, montecarlo.LEAST_LOADS)
+    found = montecarlo.load_subset(loads)
+    assert found == [load * 1e-15 for load in expected]
+    assert set(first) <= set(found) and len(first) == 3
+    for low, high in zip(first, first[1:]):
+        inner = [load for load in loads if low < load < high]
+        assert sum(low < load < high for load in found) == min(len(inner), 1)
 
 
 # Held-out points of a cell

@@ -27,10 +27,11 @@ RESAMPLES = 10
 # Below this skewness we draw normal samples: the gamma's shape 4 / g^2 is past 40000 there, and no different in 4000 draws.
 LEAST_SKEWNESS = 0.01
 
-# Output slews only need to be positive, so we give them a lognormal spread about their nominal.
+# Output slews only need to be positive where the gate doesn't hold them, so we give them a lognormal spread there.
 SLEW_SPREAD = 0.04
 
 FIGURES = ("sigma", "skewness", "mean_shift")
+QUANTITIES = ("delay", "slew")
 
 
 class ProbeError(ValueError):
@@ -47,11 +48,10 @@ class Comparison:
     loads: np.ndarray
     nominal_delays: np.ndarray
     nominal_slews: np.ndarray
-    truth: dict  # figure -> fit of the committed moments
+    truth: dict  # (quantity, figure) -> fit of the committed moments
     held: dict  # row of held_out.csv, or the planned part of one
     planned: bool = False
     interpolated: bool = False
-    raw: list = None  # raw rows of the edge, whose slew figures are the truth of the load model
 
     @property
     def holds_slew(self):
@@ -63,7 +63,8 @@ class Comparison:
 
 
 def forms():
-    return {figure: tables.form_named(figure, tables.FORMS["delay", figure]) for figure in FIGURES}
+    return {(quantity, figure): tables.form_named(figure, tables.FORMS[quantity, figure], quantity)
+            for quantity in QUANTITIES for figure in FIGURES}
 
 
 def committed_rows(folder):
@@ -72,11 +73,12 @@ def committed_rows(folder):
 
 
 def comparison_of(held, points, state_fits, planned=False, interpolated=False):
-    truth = {figure: state_fits[held["edge"], "delay", figure].fit for figure in FIGURES}
+    truth = {(quantity, figure): state_fits[held["edge"], quantity, figure].fit for quantity in QUANTITIES
+             for figure in FIGURES}
     return Comparison(held["corner"], held["cell"], held["state"], held["edge"],
                       *(np.array([row[name] for row in points], dtype=float)
                         for name in ("input_slew", "load", "nominal_delay", "nominal_slew")),
-                      truth, held, planned, interpolated, list(points))
+                      truth, held, planned, interpolated)
 
 
 def order(comparison):
@@ -245,37 +247,48 @@ def standard(generator, skewness, count):
 
 
 def true_figures(comparison, slews, loads, nominal_delays, nominal_slews):
-    sigma = comparison.truth["sigma"].at(slews, loads)
-    skewness = comparison.truth["skewness"].at(slews, loads)
-    shift = comparison.truth["mean_shift"].at(slews, loads) * (np.abs(nominal_delays) + nominal_slews)
+    sigma = comparison.truth["delay", "sigma"].at(slews, loads)
+    skewness = comparison.truth["delay", "skewness"].at(slews, loads)
+    shift = comparison.truth["delay", "mean_shift"].at(slews, loads) * (np.abs(nominal_delays) + nominal_slews)
     return nominal_delays - shift, sigma, skewness
 
 
-def draw(generator, comparison, slews, loads, nominal_delays, nominal_slews, count, slew_truth=None):
+def true_slew_figures(comparison, slews, loads, nominal_slews):
+    """Mean, sigma and skewness of the output slew from the fitted shares of its nominal, read at the ratio of each input
+    slew to its nominal output slew."""
+    sigma = comparison.truth["slew", "sigma"].at(slews, loads, nominal_slews) * nominal_slews
+    skewness = comparison.truth["slew", "skewness"].at(slews, loads, nominal_slews)
+    shift = comparison.truth["slew", "mean_shift"].at(slews, loads, nominal_slews) * nominal_slews
+    return nominal_slews - shift, sigma, skewness
+
+
+def draw(generator, comparison, slews, loads, nominal_delays, nominal_slews, count):
     mean, sigma, skewness = true_figures(comparison, slews, loads, nominal_delays, nominal_slews)
     delays = np.atleast_1d(mean)[:, None] + np.atleast_1d(sigma)[:, None] * standard(generator, skewness, count)
-    if slew_truth is None:
+    if not comparison.holds_slew:
         edges = np.atleast_1d(nominal_slews)[:, None] * np.exp(SLEW_SPREAD * generator.standard_normal(delays.shape))
         return delays, edges
 
     # The load point holds the slew figures, so its slews follow their truth, drawn apart from the delays
-    slew_mean, slew_sigma, slew_skewness = (np.atleast_1d(np.asarray(value, dtype=float)) for value in slew_truth)
+    slew_mean, slew_sigma, slew_skewness = (np.atleast_1d(np.asarray(value, dtype=float))
+                                            for value in true_slew_figures(comparison, slews, loads, nominal_slews))
     edges = slew_mean[:, None] + slew_sigma[:, None] * standard(generator, slew_skewness, count)
     return delays, edges
 
 
-def raw_slew_truth(rows):
-    """Mean, sigma and skewness of the slew at each raw row."""
-    return (np.array([row["nominal_slew"] - row["mean_shift_slew"] for row in rows]),
-            np.array([row["sigma_slew"] for row in rows]), np.array([row["skewness_slew"] for row in rows]))
-
-
-def point_slew_truth(comparison):
-    """Slew figures of the load model at the held point, on the committed raw rows, as shares of its nominal slew."""
-    held = comparison.held
-    shares = tables.slew_model(comparison.raw, comparison.edge, held["input_slew"], held["load"])
-    nominal = held["nominal_slew"]
-    return nominal * (1 - shares["mean_shift_slew"]), shares["sigma_slew"] * nominal, shares["skewness_slew"]
+def drawn_rows(comparison, points):
+    """Rows of raw moments from drawn points, as the moments file holds them, for the fits of tables.dataset."""
+    rows = []
+    for slew, load, point in zip(comparison.slews, comparison.loads, points):
+        row = {"cell": comparison.cell, "state": comparison.state, "edge": comparison.edge, "input_slew": slew, "load": load}
+        for quantity in QUANTITIES:
+            figures = getattr(point, quantity)
+            row |= {f"nominal_{quantity}": figures.nominal, f"sigma_{quantity}": figures.sigma,
+                    f"skewness_{quantity}": figures.skewness, f"mean_shift_{quantity}": figures.mean_shift,
+                    f"error_sigma_{quantity}": figures.sigma_error, f"error_skewness_{quantity}": figures.skewness_error,
+                    f"error_mean_{quantity}": figures.mean_error}
+        rows.append(row)
+    return rows
 
 
 # Names of comparisons whose refit our fitting refused, once a trial, gathered in the parent process
@@ -284,19 +297,21 @@ REFUSED = []
 
 def trial_fails(generator, comparison, samples, direct, refused=None):
     # Monte Carlo points
-    slew_truth = raw_slew_truth(comparison.raw) if comparison.holds_slew else None
     delays, edges = draw(generator, comparison, comparison.slews, comparison.loads, comparison.nominal_delays,
-                         comparison.nominal_slews, samples, slew_truth)
+                         comparison.nominal_slews, samples)
     points = [statistics.point_moments(*values, resamples=RESAMPLES)
               for values in zip(delays, edges, comparison.nominal_delays, comparison.nominal_slews)]
 
     # Refits
     # A refit that our fitting refuses would stop the real run, so the gate could not pass. We count it as a failure.
+    rows = drawn_rows(comparison, points)
     state_fits = {}
-    for figure, form in forms().items():
-        data = fits.dataset_of(f"{comparison.name} {figure}", figure, "delay", comparison.slews, comparison.loads, points)
+    for (quantity, figure), form in forms().items():
+        if quantity == "slew" and not comparison.holds_slew:
+            continue
+        data = tables.dataset(f"{comparison.name} {quantity} {figure}", quantity, figure, rows)
         try:
-            state_fits[comparison.edge, "delay", figure] = tables.StateFit(form.fit(data), None, "probe")
+            state_fits[comparison.edge, quantity, figure] = tables.StateFit(form.fit(data), None, "probe")
         except fits.FitError:
             if refused is not None:
                 refused.append(comparison.name)
@@ -304,27 +319,16 @@ def trial_fails(generator, comparison, samples, direct, refused=None):
 
     # Direct samples
     held = comparison.held
-    point_truth = [[value] for value in point_slew_truth(comparison)] if comparison.holds_slew else None
     delays, edges = draw(generator, comparison, held["input_slew"], held["load"], held["nominal_delay"],
-                         held["nominal_slew"], direct, point_truth)
+                         held["nominal_slew"], direct)
     mean, sigma, skewness = statistics.moments(delays[0], "direct delays")
 
     # The gate doesn't read the skewness interval, so we leave the committed one, or a planned zero, in the row.
     row = held | {"mean_delay": float(mean), "sigma_delay": float(sigma), "skewness_delay": float(skewness)}
-    if not comparison.holds_slew:
-        return not accuracy.held_out(row, state_fits).passed
-
-    # The load model on the drawn Monte Carlo points
-    slew_mean, slew_sigma, _ = statistics.moments(edges[0], "direct slews")
-    row |= {"mean_slew": float(slew_mean), "sigma_slew": float(slew_sigma)}
-    drawn = [{"cell": comparison.cell, "state": comparison.state, "edge": comparison.edge, "input_slew": entry["input_slew"],
-              "load": entry["load"], "nominal_slew": entry["nominal_slew"], "sigma_slew": point.slew.sigma,
-              "skewness_slew": point.slew.skewness, "mean_shift_slew": point.slew.mean_shift,
-              "correlation_delay_slew": point.standardised.correlation,
-              "coskewness_delay_delay_slew": point.standardised.delay_delay_slew,
-              "coskewness_delay_slew_slew": point.standardised.delay_slew_slew}
-             for entry, point in zip(comparison.raw, points)]
-    return not accuracy.held_out(row, state_fits, drawn).passed
+    if comparison.holds_slew:
+        slew_mean, slew_sigma, _ = statistics.moments(edges[0], "direct slews")
+        row |= {"mean_slew": float(slew_mean), "sigma_slew": float(slew_sigma)}
+    return not accuracy.held_out(row, state_fits).passed
 
 
 def stream(seed, name):
@@ -448,8 +452,8 @@ def main(argv=None):
     print(f"{len(found)} committed comparisons from {options.folder}"
           + (f" and {len(extra)} planned" if options.plan else "")
           + f", {options.trials} trials each, seed {options.seed}, {SAMPLES} samples at each Monte Carlo point, {DIRECT} "
-            f"direct; delay sigma {forms()['sigma'].name}, skewness {forms()['skewness'].name}, "
-            f"mean-shift {forms()['mean_shift'].name}", flush=True)
+            "direct; " + ", ".join(f"{quantity} {figure.replace('_', '-')} {form.name}"
+                                   for (quantity, figure), form in forms().items()), flush=True)
 
     every = found + extra
     shares = false_failures(every, options.trials, seed=options.seed, workers=options.workers,
