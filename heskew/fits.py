@@ -562,13 +562,15 @@ SIGNED_CUBIC = Signed("signed-cubic", [(0, 0), (1, 0), (0, 1), (2, 0), (1, 1), (
                       [(0, 0), (1, 0), (0, 1), (2, 0)])
 SIGNED_CUBIC_TILT = Signed("signed-cubic-tilt", [(0, 0), (1, 0), (0, 1), (2, 0), (1, 1), (0, 2), (3, 0), (2, 1), (3, 1)],
                            [(0, 0), (1, 0), (0, 1), (2, 0)])
+SIGNED_CUBIC_LOAD = Signed("signed-cubic-load", [(i, j) for i in range(4) for j in range(3)],
+                           [(0, 0), (1, 0), (0, 1), (2, 0), (1, 1), (0, 2)])
 RATIO_CONSTANT = RatioPolynomial("ratio-constant", [(0, 0)])
 RATIO_PLANE = RatioPolynomial("ratio-plane", [(0, 0), (1, 0), (0, 1)])
 RATIO_QUADRATIC = RatioPolynomial("ratio-quadratic", [(0, 0), (1, 0), (0, 1), (2, 0), (1, 1), (0, 2)])
 RATIO_CUBIC = RatioPolynomial("ratio-cubic", [(0, 0), (1, 0), (0, 1), (2, 0), (1, 1), (0, 2), (3, 0), (2, 1)])
 
 SLEW_FORMS = {
-    "sigma": (SIGNED_QUADRATIC, SIGNED_CUBIC, SIGNED_CUBIC_TILT),
+    "sigma": (SIGNED_QUADRATIC, SIGNED_CUBIC, SIGNED_CUBIC_TILT, SIGNED_CUBIC_LOAD),
     "skewness": (RATIO_CONSTANT, RATIO_PLANE, RATIO_QUADRATIC, RATIO_CUBIC),
     "mean_shift": (RATIO_CONSTANT, RATIO_PLANE, RATIO_QUADRATIC, RATIO_CUBIC),
 }

@@ -501,8 +501,9 @@ def test_default_forms_of_each_figure():
     assert [form.parameters for form in fits.FORMS["sigma"]] == [3, 4, 4, 5, 6, 6, 7, 6]
     assert [form.name for form in fits.FORMS["skewness"]] == ["constant", "plane", "plane-bend", "quadratic"]
     assert [form.parameters for form in fits.FORMS["mean_shift"]] == [1, 3, 4, 6]
-    assert [form.name for form in fits.SLEW_FORMS["sigma"]] == ["signed-quadratic", "signed-cubic", "signed-cubic-tilt"]
-    assert [form.parameters for form in fits.SLEW_FORMS["sigma"]] == [9, 12, 13]
+    assert [form.name for form in fits.SLEW_FORMS["sigma"]] == ["signed-quadratic", "signed-cubic", "signed-cubic-tilt",
+                                                                "signed-cubic-load"]
+    assert [form.parameters for form in fits.SLEW_FORMS["sigma"]] == [9, 12, 13, 18]
     for figure in ("skewness", "mean_shift"):
         assert [form.name for form in fits.SLEW_FORMS[figure]] == ["ratio-constant", "ratio-plane", "ratio-quadratic",
                                                                     "ratio-cubic"]
@@ -910,6 +911,10 @@ DIPS = {
 }
 MISSED_DIPS = {
     ("between-first-slews", "signed-cubic-tilt"): "converges 4.7e-6 off the exact surface, past the 1e-6 of this test",
+    ("heavier-loads", "signed-cubic-load"):
+        "converges 9.4e-4 off the exact surface, where its 18 coefficients leave three points of freedom on this grid",
+    ("between-first-slews", "signed-cubic-load"):
+        "passes through the 21 points but lies 4.8e-4 off the exact surface between the first two slews at 11 fF",
 }
 
 
@@ -973,8 +978,8 @@ def test_signed_form_gradient_matches_finite_differences(form):
     slews = np.array([0.02e-9, 0.5e-9, 3e-9, 15e-9])
     loads = np.array([0.5e-15, 20e-15, 5e-15, 200e-15])
     nominals = np.array([45e-12, 160e-12, 0.9e-9, 6e-9])
-    coefficients = np.array([0.02, 0.01, -0.004, 0.002, 0.001, -0.0005, 0.0003, -0.0002, 0.0001, 0.003, 0.0005, -0.0002,
-                             0.0001])[:form.parameters]
+    coefficients = np.resize([0.02, 0.01, -0.004, 0.002, 0.001, -0.0005, 0.0003, -0.0002, 0.0001, 0.003, 0.0005, -0.0002,
+                              0.0001], form.parameters)
     analytic = form.gradient(slews, loads, coefficients, nominals)
     assert analytic.shape == (len(slews), form.parameters)
     for column in range(form.parameters):
