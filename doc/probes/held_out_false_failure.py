@@ -86,10 +86,11 @@ def order(comparison):
     return held["corner"], held["cell"], held["state"], held["point"], held["edge"]
 
 
-def comparisons(folder=FOLDER):
-    """Every held-out comparison in the folder, with the fits of its state's committed moments as truth."""
+def comparisons(folder=FOLDER, corners=None):
+    """Every held-out comparison in the folder, or at the corners given, with the fits of its state's committed moments as
+    truth."""
     folder = Path(folder)
-    held_rows = committed_rows(folder)
+    held_rows = [row for row in committed_rows(folder) if corners is None or row["corner"] in corners]
     if not held_rows:
         raise ProbeError(f"{folder / 'held_out.csv'} has no rows")
 
@@ -412,7 +413,8 @@ def arguments(argv=None):
     parser.add_argument("--plan", action="store_true",
                         help="add the held-out points that the run will take and held_out.csv doesn't hold yet")
     parser.add_argument("--cells", nargs="+", help="short cell names to plan, each with finished moments")
-    parser.add_argument("--corners", nargs="+", help="corners to plan; every corner with a moments file by default")
+    parser.add_argument("--corners", nargs="+", help="corners to plan and whose committed points to take; every corner by "
+                                                     "default")
     parser.add_argument("--interpolate", action="store_true",
                         help="take the nominal figures of a planned point between grid slews linearly in slew")
     parser.add_argument("--planned-only", action="store_true",
@@ -421,8 +423,8 @@ def arguments(argv=None):
     parser.add_argument("--seed", type=int, default=SEED)
     parser.add_argument("--workers", type=int, default=1)
     options = parser.parse_args(argv)
-    if not options.plan and (options.cells or options.corners or options.interpolate or options.planned_only):
-        parser.error("--cells, --corners, --interpolate and --planned-only need --plan")
+    if not options.plan and (options.cells or options.interpolate or options.planned_only):
+        parser.error("--cells, --interpolate and --planned-only need --plan")
     if options.trials < 1 or options.workers < 1:
         parser.error("--trials and --workers must be at least 1")
     return options
@@ -443,7 +445,7 @@ def line(comparison, failures, count, seconds):
 def main(argv=None):
     options = arguments(argv)
     started = time.perf_counter()
-    found = [] if options.planned_only else comparisons(options.folder)
+    found = [] if options.planned_only else comparisons(options.folder, options.corners)
     extra = []
     if options.plan:
         grids = flow.read_grids(options.grids)
