@@ -13,12 +13,12 @@ EDGES = ("rise", "fall")
 # Every figure is fitted along slew and load, with forms chosen by the residual study in doc/method.rst. The delay's
 # forms work in ln slew, and the output slew's in ln(input slew / nominal output slew), on shares of the nominal slew.
 FORMS = {
-    ("delay", "sigma"): "quadrature-power-load",
-    ("delay", "skewness"): "quadratic",
+    ("delay", "sigma"): "quadrature-power-tilt",
+    ("delay", "skewness"): "plane",
     ("delay", "mean_shift"): "quadratic",
-    ("slew", "sigma"): "signed-cubic",
-    ("slew", "skewness"): "ratio-constant",
-    ("slew", "mean_shift"): "ratio-quadratic",
+    ("slew", "sigma"): "signed-cubic-load",
+    ("slew", "skewness"): "ratio-cubic",
+    ("slew", "mean_shift"): "ratio-cubic",
 }
 FIGURES = tuple(FORMS)
 CANDIDATES = {"delay": fits.FORMS, "slew": fits.SLEW_FORMS}
