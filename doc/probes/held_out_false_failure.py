@@ -403,6 +403,50 @@ def whole_set(shares):
     return 1 - float(np.prod(passes)), float(np.sqrt(np.sum((others * errors) ** 2)))
 
 
+# Normal approximation
+
+def direct_errors(mean, sigma, skewness, count):
+    """Standard errors of a direct run's mean and sigma over count samples of a gamma with the given skewness, whose
+    excess kurtosis is 1.5 skewness^2."""
+    kurtosis = 3 + 1.5 * skewness ** 2
+    return sigma / math.sqrt(count), sigma * math.sqrt((kurtosis - 1) / (4 * count))
+
+
+def check_share(allowance, *errors):
+    """Chance that a difference of zero mean and the given independent errors lies past the allowance."""
+    spread = math.sqrt(sum(error ** 2 for error in errors))
+    return math.erfc(allowance / (spread * math.sqrt(2))) if spread > 0 else 0.0
+
+
+def approximate_failure(comparison, direct=DIRECT):
+    """Chance that a comparison fails by chance, with each fitted figure normal about its truth with the error of its
+    coefficient covariance, scaled by the residual calibration's inflation since the bootstrap errors run low, the direct
+    figures normal with their own errors, and the checks independent. It counts no fit bias and no refused refit."""
+    held = comparison.held
+    slew, load = held["input_slew"], held["load"]
+    scale = abs(held["nominal_delay"]) + held["nominal_slew"]
+    mean, sigma, skewness = (float(value) for value in true_figures(comparison, slew, load, held["nominal_delay"],
+                                                                      held["nominal_slew"]))
+    mean_error, sigma_error = direct_errors(mean, sigma, skewness, direct)
+    fitted_sigma = float(comparison.truth["delay", "sigma"].error_at(slew, load)) * math.sqrt(fits.INFLATION["sigma"])
+    fitted_mean = (float(comparison.truth["delay", "mean_shift"].error_at(slew, load)) * scale
+                   * math.sqrt(fits.INFLATION["mean_shift"]))
+    shares = [check_share(accuracy.SIGMA_SHARE * sigma, fitted_sigma, sigma_error),
+              check_share(max(accuracy.MEAN_SHARE * abs(mean), accuracy.MEAN_SECONDS), fitted_mean, mean_error)]
+    if comparison.holds_slew:
+        nominal = held["nominal_slew"]
+        slew_mean, slew_sigma, slew_skewness = (float(value) for value in true_slew_figures(comparison, slew, load, nominal))
+        slew_mean_error, slew_sigma_error = direct_errors(slew_mean, slew_sigma, slew_skewness, direct)
+        fitted_slew_sigma = (float(comparison.truth["slew", "sigma"].error_at(slew, load, nominal)) * nominal
+                             * math.sqrt(fits.INFLATION["sigma"]))
+        fitted_slew_mean = (float(comparison.truth["slew", "mean_shift"].error_at(slew, load, nominal)) * nominal
+                            * math.sqrt(fits.INFLATION["mean_shift"]))
+        shares += [check_share(accuracy.SIGMA_SHARE * slew_sigma, fitted_slew_sigma, slew_sigma_error),
+                   check_share(max(accuracy.MEAN_SHARE * slew_mean, accuracy.MEAN_SECONDS), fitted_slew_mean,
+                               slew_mean_error)]
+    return 1 - float(np.prod([1 - share for share in shares]))
+
+
 # Command line
 
 def arguments(argv=None):
@@ -419,6 +463,8 @@ def arguments(argv=None):
                         help="take the nominal figures of a planned point between grid slews linearly in slew")
     parser.add_argument("--planned-only", action="store_true",
                         help="run the planned comparisons alone, since each comparison's figure stands by itself")
+    parser.add_argument("--approximate", action="store_true",
+                        help="the normal approximation from each fit's coefficient covariance instead of the trials")
     parser.add_argument("--trials", type=int, default=TRIALS)
     parser.add_argument("--seed", type=int, default=SEED)
     parser.add_argument("--workers", type=int, default=1)
@@ -458,6 +504,17 @@ def main(argv=None):
                                    for (quantity, figure), form in forms().items()), flush=True)
 
     every = found + extra
+    if options.approximate:
+        shares = []
+        for comparison in every:
+            share = approximate_failure(comparison)
+            shares.append((share, 0.0))
+            print(f"{comparison.name}{' planned' if comparison.planned else ''}: {share:.5f} by the normal approximation",
+                  flush=True)
+        probability, _ = whole_set(shares)
+        print(f"whole set of {len(every)} by the normal approximation: {probability:.4f}, "
+              f"{'under' if probability < BUDGET else 'not under'} the {BUDGET:.0%} that the design allows")
+        return
     shares = false_failures(every, options.trials, seed=options.seed, workers=options.workers,
                             report=lambda *figures: print(line(*figures), flush=True))
     probability, error = whole_set(shares)
