@@ -88,13 +88,20 @@ class HeldOut:
                 + f"{'' if self.passed else '  MISSED'}")
 
 
-def held_out(row, state_fits):
+def slew_fits_made(state_fits):
+    """Whether our fitting made every output-slew fit of a state on both edges, so that its load point can hold them. A fit
+    past its residual limit is still held there, as the delay fits of a listed state are."""
+    return all(entry.fit is not None for (_, quantity, _), entry in state_fits.items() if quantity == "slew")
+
+
+def held_out(row, state_fits, hold_slew=True):
     """Fitted figures at a held-out point against the direct run. The fitted mean is the nominal figure of the direct run's
     own deck less the fitted mean-shift, so that the gate holds the fits and not the nominal tables. At the load point the
     fitted output-slew figures are held too, as shares of the direct run's nominal slew, which also gives the ratio at which
     the slew fits are read."""
     edge, slew, load = row["edge"], row["input_slew"], row["load"]
-    quantities = ("delay", "slew") if str(row["point"]) == held_out_module.LOAD_POINT else ("delay",)
+    holds_slew = hold_slew and str(row["point"]) == held_out_module.LOAD_POINT
+    quantities = ("delay", "slew") if holds_slew else ("delay",)
     refused = [f"{quantity} {figure}" for (on, quantity, figure), entry in state_fits.items()
                if on == edge and quantity in quantities and entry.fit is None]
     if refused:
@@ -110,7 +117,7 @@ def held_out(row, state_fits):
     found = HeldOut(row["corner"], row["cell"], row["state"], edge, slew, load, row["mean_delay"], row["nominal_delay"] - shift,
                     row["sigma_delay"], sigma, row["skewness_delay"], (row["skewness_low_delay"], row["skewness_high_delay"]),
                     skewness, str(row["point"]))
-    if str(row["point"]) != held_out_module.LOAD_POINT:
+    if not holds_slew:
         return found
     nominal = row["nominal_slew"]
     try:
@@ -238,11 +245,17 @@ def held_out_gate(folder, corners, fits_by_corner, cells, left_out=(), slew_left
                 failed.append(f"{short} {state} {corner}: no held-out run of both edges at each of its points "
                               f"({', '.join(labels)})")
                 continue
-            found = [held_out(row, fitted) for row in mine]
+            # A held-out state whose slew fit our fitting refused can't hold the cell's slew figures, which must then be
+            # left out
+            holds_slew = slew_fits_made(fitted)
+            found = [held_out(row, fitted, holds_slew) for row in mine]
             results += found
             held.add((short, corner))
+            if not holds_slew and (short, corner) not in slew_left_out and (short, corner) not in left_out:
+                failed.append(f"{short} {state} {corner}: our fitting refused one of its slew fits, so its load point can't "
+                              "hold the cell's slew figures, and the cell is not listed as heskew-slew")
             if (short, corner) in slew_left_out and (short, corner) not in left_out:
-                failed += slew_left_out_misses(folder, corner, short, found)
+                failed += slew_left_out_misses(folder, corner, short, found, holds_slew)
                 continue
             missed = [result.line() for result in found if not result.passed]
             if (short, corner) not in left_out:
@@ -274,11 +287,11 @@ def stale_slew_rows(slew_left_out, corners, cells, left_out, held):
     return failed
 
 
-def slew_left_out_misses(folder, corner, short, found):
+def slew_left_out_misses(folder, corner, short, found, holds_slew=True):
     """A cell whose slew figures are left out still holds its delay figures at every point, misses on the slew at its load
-    point, and has no slew figures in the moments file."""
+    point or has a held-out state whose slew fit was refused, and has no slew figures in the moments file."""
     failed = [result.line() for result in found if result.mean_share > 1 or result.sigma_share > 1]
-    if not any(max(result.slew_mean_share, result.slew_sigma_share) > 1 for result in found):
+    if holds_slew and not any(max(result.slew_mean_share, result.slew_sigma_share) > 1 for result in found):
         failed.append(f"{short} {corner}: its output-slew figures are left out on the pending list, but its load point passes")
     frame = moments.read(moments.path_for(folder, corner))
     if frame.loc[frame["cell"] == short, SLEW_COLUMNS].notna().any().any():

@@ -52,10 +52,11 @@ class Comparison:
     held: dict  # row of held_out.csv, or the planned part of one
     planned: bool = False
     interpolated: bool = False
+    slew_held: bool = True  # whether the state's slew fits were made, without which the gate holds no slew figures
 
     @property
     def holds_slew(self):
-        return str(self.held["point"]) == held_out.LOAD_POINT
+        return self.slew_held and str(self.held["point"]) == held_out.LOAD_POINT
 
     @property
     def name(self):
@@ -78,7 +79,7 @@ def comparison_of(held, points, state_fits, planned=False, interpolated=False):
     return Comparison(held["corner"], held["cell"], held["state"], held["edge"],
                       *(np.array([row[name] for row in points], dtype=float)
                         for name in ("input_slew", "load", "nominal_delay", "nominal_slew")),
-                      truth, held, planned, interpolated)
+                      truth, held, planned, interpolated, accuracy.slew_fits_made(state_fits))
 
 
 def order(comparison):
@@ -329,7 +330,7 @@ def trial_fails(generator, comparison, samples, direct, refused=None):
     if comparison.holds_slew:
         slew_mean, slew_sigma, _ = statistics.moments(edges[0], "direct slews")
         row |= {"mean_slew": float(slew_mean), "sigma_slew": float(slew_sigma)}
-    return not accuracy.held_out(row, state_fits).passed
+    return not accuracy.held_out(row, state_fits, comparison.holds_slew).passed
 
 
 def stream(seed, name):
