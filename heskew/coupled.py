@@ -28,7 +28,10 @@ CANDIDATES = SOURCES[1:]
 # The driver model of the Monte Carlo tables, chosen on the study below, and the model of each cell's present tables by
 # corner and output edge where it is not the driver waveform
 MODEL = "active"
-TABLE_MODELS = {("inv_8", "tt_025C_0v90", "rise"): "active"}
+TABLE_MODELS = {(cell, "tt_025C_0v90", edge): "active"
+                for cell, edge in (("a21oi_1", "rise"), ("a21oi_1", "fall"), ("buf_1", "rise"), ("buf_1", "fall"),
+                                   ("inv_8", "rise"), ("mux2i_1", "rise"), ("nand2_1", "rise"), ("nand2_1", "fall"),
+                                   ("nand3_2", "rise"), ("xnor2_1", "rise"), ("xnor2_1", "fall"))}
 
 
 def table_model(cell, corner, output_edge):
