@@ -234,7 +234,14 @@ def test_listed_fits_read_only_their_own_rows(tmp_path):
 # Gates on committed files
 
 from heskew import held_out, moments  # noqa: E402
-from test_tables import LOADS, SLEWS, Nominal, raw_rows  # noqa: E402
+from test_tables import LOADS, SIMPLE_FORMS, SLEWS, Nominal, raw_rows  # noqa: E402
+
+
+@pytest.fixture
+def simple_slew_forms(monkeypatch):
+    """The slew forms that the test rows follow exactly. The chosen signed form takes 18 coefficients, which the 21 points of
+    the test grid barely determine."""
+    monkeypatch.setattr(tables, "FORMS", dict(tables.FORMS) | {key: name for key, name in SIMPLE_FORMS.items() if key[0] == "slew"})
 
 CORNER = "tt_025C_0v90"
 
@@ -255,7 +262,7 @@ def missing_fit_rows():
     return rows
 
 
-def test_residual_gate_passes_clean_fits_and_refuses_an_unlisted_miss(tmp_path):
+def test_residual_gate_passes_clean_fits_and_refuses_an_unlisted_miss(tmp_path, simple_slew_forms):
     pending = tmp_path / "pending"
     pending.write_text("# open items\n")
     committed(tmp_path / "clean", raw_rows())
@@ -266,7 +273,7 @@ def test_residual_gate_passes_clean_fits_and_refuses_an_unlisted_miss(tmp_path):
     assert failed and "not listed" in failed[0]
 
 
-def test_residual_gate_takes_a_listed_miss_and_refuses_a_stale_listing(tmp_path):
+def test_residual_gate_takes_a_listed_miss_and_refuses_a_stale_listing(tmp_path, simple_slew_forms):
     pending = tmp_path / "pending"
     pending.write_text(f"heskew-fit:inv_8/{CORNER}/A-Y  rise delay sigma past its residual limit\n")
     committed(tmp_path / "missed", missing_fit_rows())
@@ -293,15 +300,17 @@ def refuse(dataset):
     raise fits.FitError(f"{dataset.name}: signed-cubic did not converge")
 
 
-def test_residual_gate_takes_a_refused_fit_only_where_the_committed_row_is_refused_too(tmp_path, monkeypatch):
+def test_residual_gate_takes_a_refused_fit_only_where_the_committed_row_is_refused_too(tmp_path, monkeypatch, simple_slew_forms):
     pending = tmp_path / "pending"
     pending.write_text(f"heskew-fit:inv_8/{CORNER}/A-Y  rise and fall slew sigma refused\n")
     committed(tmp_path / "clean", raw_rows())
     with monkeypatch.context() as patch:
-        patch.setattr(fits.SIGNED_CUBIC, "fit", refuse)
+        form = tables.form_named("sigma", tables.FORMS["slew", "sigma"], "slew")
+        patch.setattr(form, "fit", refuse)
         committed(tmp_path / "refused", raw_rows())
         lines, failed, _ = accuracy.residual_gate(tmp_path / "refused", [CORNER], pending)
-        assert not failed and "10 of 12" in lines[0] and "rise slew sigma inf on 9" in lines[0]
+        freedom = len(SLEWS) * len(LOADS) - form.parameters
+        assert not failed and "10 of 12" in lines[0] and f"rise slew sigma inf on {freedom}" in lines[0]
 
         # The refit refuses where the committed fit has coefficients
         with pytest.raises(GateError, match="not the fit of the committed moments"):
