@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds each finding of the design review of the plan (R1 to R12), each case of the second review (S1 to S3), each finding of the review of the revised plan (D1 to D7) and the findings of the review after the first Monte Carlo tables that have been worked on (E1 to E3), the findings of the review of the stage sigma study (F1 to F5), with the fix and the test or run that covers it. A part that is not built yet names the issue part that will build it and stands on ``signoff/pending``. The second table reviews the driver waveform and pin capacitance work, which changed the decks, the third the eight-cell library with its committed grids and CI sample, the fourth the Monte Carlo tables, the fifth the stage sigma study, the sixth the tables of three more cells with the LVF groups, the seventh the output-slew figures, the load points and the tables of fa_1, nand2_1 and buf_1, and the eighth the study against the coupled pair.
+The first table holds each finding of the design review of the plan (R1 to R12), each case of the second review (S1 to S3), each finding of the review of the revised plan (D1 to D7) and the findings of the review after the first Monte Carlo tables that have been worked on (E1 to E3), the findings of the review of the stage sigma study (F1 to F5), with the fix and the test or run that covers it. A part that is not built yet names the issue part that will build it and stands on ``signoff/pending``. The second table reviews the driver waveform and pin capacitance work, which changed the decks, the third the eight-cell library with its committed grids and CI sample, the fourth the Monte Carlo tables, the fifth the stage sigma study, the sixth the tables of three more cells with the LVF groups, the seventh the output-slew figures, the load points and the tables of fa_1, nand2_1 and buf_1, the eighth the study against the coupled pair, and the ninth the fitted output-slew figures, the five Monte Carlo loads and the 0.9 V tables on the active driver.
 
 .. list-table::
    :header-rows: 1
@@ -125,12 +125,12 @@ The first table holds each finding of the design review of the plan (R1 to R12),
    * - E1
      - The output-slew fits are held to their own sampling error, which reaches 0.0004 ps, while inv_8's slew sigma at 1.8 V runs 0.007 to 1.3 ps with dips along slew. 10 of 12 states missed, their slew figures were left out, and the calculator would have refused every path through inv_8.
      - high
-     - The slew study (``moments/slew_study.csv``) found the dips to be physics, with the engine making part of the slew mean-shift and of the smallest sigmas. The slew and joint figures now stand raw at every Monte Carlo slew with a load model between the Monte Carlo loads, so no slew figure is left out for its residuals, and the residual check keeps its limit for the delay fits. The load points then left out the slew figures of 13 cells and corners where the load model misses (N1 to N3 below).
+     - The slew study (``moments/slew_study.csv``) found the dips to be physics, with the engine making part of the slew mean-shift and of the smallest sigmas. The slew and joint figures first stood raw at every Monte Carlo slew with a load model between the Monte Carlo loads, and the load points then left out the slew figures of 13 cells and corners where the load model missed (N1 to N3 below). Since run 2026-12-21-f the slew sigma, skewness and mean-shift are fitted over five Monte Carlo loads in the ratio of input slew to nominal output slew, with signed sigma forms that can dip, and held by the residual check as it stands (G1 to G6 below). States whose slew fits still miss stand on the pending list under heskew-fit with their statistics, and the joint figures keep the load model.
      - slew study in ``doc/method.rst``, ``tests/test_tables.py``, load points in ``make montecarlo``
    * - E2
      - The held-out set's false-failure probability grows with its size. The first 24 comparisons came to 0.020 under the forms of run 2026-12-20-b, and six cells at three corners with two points each would pass 5%. With fixed seeds a false miss drops a cell at a corner for good.
      - high
-     - Before any held-out run of a21oi_1, xnor2_1 and mux2i_1 we computed the set's probability for the points that the rule would give. Two points a new cell came to 0.090, one point to 0.033 over 42 comparisons, so the new cells get one point, as the architecture names. Committed runs stand wherever the rule would now put their points, so a change of form can't move a miss away. The load points of run 2026-12-21-b, planned the same way, come to 0.156 and put the whole set at 0.184, past 5% (N4 below).
+     - Before any held-out run of a21oi_1, xnor2_1 and mux2i_1 we computed the set's probability for the points that the rule would give. Two points a new cell came to 0.090, one point to 0.033 over 42 comparisons, so the new cells get one point, as the architecture names. Committed runs stand wherever the rule would now put their points, so a change of form can't move a miss away. The load points of run 2026-12-21-b, planned the same way, came to 0.156 and put the whole set at 0.184, past 5% (N4 below). The new load points of run 2026-12-21-g on the fitted slew figures bring 1.8 and 1.2 V to 0.011 and 0.034 by the normal approximation, but 0.9 V comes to 0.43 and the whole set to 0.46, with buf_1's falling slew sigma at 0.9 V alone at 0.37, so the case stays open.
      - ``doc/probes/held_out_false_failure.py --plan`` on run 2026-12-20-e in ``doc/method.rst``, ``tests/test_fits.py`` (planned points), ``tests/test_held_out.py`` (a committed point stands)
    * - E3
      - Table sigma comes from the driver waveform and path sigma from real edges. A paired probe put the waveform's sigma at 0.65 to 1.01 of the real edge's at 0.9 V, so the calculator's path sigma would come out low past the 10% class bound.
@@ -551,3 +551,67 @@ We went through the coupled decks, the candidates' sizing, the pairing of draws,
      - low
      - The path now runs mux2i_1 from A0 with A1 and S low into a21oi_1, two states with groups at every corner and listed at none, and the path's comment says so.
      - ``make pocv``
+
+Review of the fitted output-slew figures and the five Monte Carlo loads
+-----------------------------------------------------------------------
+
+We went through the slew representation, the added loads, the new load points and their plan, and the 0.9 V tables on the active driver for the cases they would get wrong, with the runs of 2026-12-21-e, 2026-12-21-f and 2026-12-21-g and the tests that helped find them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - G1
+     - A signed fit started only from scalings of one linear fit of the share converged into a wrong minimum on an exact dip whose valley passes between two slews, 10.5% off for signed-cubic, while its residual check passed.
+     - high
+     - Six more starts turn the share's sign past a ratio, which puts the signed part's zero near there. Three of the four missed dips are now recovered, and the fourth lies 4.7e-6 off.
+     - ``tests/test_fits.py`` (exact dips, strict misses listed)
+   * - G2
+     - Signed fits that crawl along a dip never converge, and at 2,000 evaluations a start each cost 11 s a dataset, which the probe's trials and CI's form study would pay many times.
+     - medium
+     - The signed forms stop at 600 evaluations, past the 572 of the slowest converged fit on the committed datasets, and a fit that has not converged by then is refused and misses with an infinite statistic.
+     - ``tests/test_tables.py`` (a refused fit leaves the slew figures out)
+   * - G3
+     - A refused fit had no coefficients to write, so one refusal stopped the whole moments file.
+     - medium
+     - A refused fit is written with empty coefficients and an infinite statistic, read back as refused, and a row with empty coefficients that is not a missed infinite one is refused.
+     - ``tests/test_tables.py`` (round trip and garbled rows)
+   * - G4
+     - Adding loads to committed states made every one of them unfinished at once, and the moments file would have dropped their raw rows on the next write.
+     - high
+     - The campaign runs only the points a state lacks, with the seeds the points would have had, and a state still missing points keeps its raw rows in the file without tables, which the gates, the LVF writer and the form study pass over.
+     - run 2026-12-21-f, ``tests/test_raw_moments.py``
+   * - G5
+     - The slew study's residuals fitted the earlier runs' forms to a slew sigma that is now a share of the nominal.
+     - low
+     - The study puts the sigma back into seconds before it fits.
+     - ``tests/test_slew_study.py``
+   * - G6
+     - A slew fit is read at a ratio of input slew to nominal output slew, and its span check covers only slew and load, so a grid point can be read at a ratio outside the fitted ones.
+     - low
+     - None yet. The grid's ratios at a load lie between those of the Monte Carlo loads around it, and the held-out gate reads the fits at real points.
+     - closing note
+   * - G7
+     - The held-out set of run 2026-12-21-g fails by chance with a probability of 0.46 by the normal approximation, 0.43 of it at 0.9 V and 0.37 from buf_1's falling slew sigma at its load point, past the 5% of E2.
+     - high
+     - None yet. No placement among the first four loads brought the 0.9 V load points under 7%. More loads or samples at 0.9 V, or a sigma form with fewer coefficients that still passes there, are the levers left.
+     - ``heskew-case:held-out-false-failure``, plan in ``doc/method.rst``
+   * - G8
+     - Where our fitting refuses the held-out state's slew sigma fit, the load point can hold no slew figure, and at 1.2 V that took the slew figures of four cells out.
+     - medium
+     - The gate requires such a cell to stand as heskew-slew and the moments file to hold none of its slew figures. At 3,000 evaluations buf_1's rising fit at 1.2 V converges and passes its check, but we kept 600 for the cost of the form study in CI and of the probe.
+     - ``tests/test_accuracy.py`` (a refused fit stops the load point), ``make montecarlo``
+   * - G9
+     - With five loads the study chose quadrature-power-tilt for delay sigma, and under it mux2i_1 rising at 1.8 V misses its committed point by +10.1%, where power-load had passed at +8.3%.
+     - medium
+     - The forms stay the study's, chosen on residuals alone, and mux2i_1 leaves the 1.8 V library as a whole with its measured error.
+     - ``heskew-fit:mux2i_1/tt_025C_1v80/*``, ``make montecarlo`` (form study)
+   * - G10
+     - On the rising input at 0.9 V the active driver's join misses for nand3_2 C (0.896) and mux2i_1 S (up to 1.196), as it did for inv_8.
+     - medium
+     - Those cells' falling outputs keep the waveform's tables, ``coupled.TABLE_MODELS`` names the model of every edge, and ``make pairs`` holds the joins of every edge on the active driver.
+     - ``heskew-case:active-join``, ``make pairs``

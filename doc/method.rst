@@ -1,7 +1,7 @@
 Characterisation method
 =======================
 
-Heskew builds nominal NLDM tables and Monte Carlo moments from its own ngspice runs on the kit's cell netlists and holds the nominal tables to transistor-level paths through OpenSTA. It characterises the six cells of the specification and two mapping cells, nand2_1 and buf_1, that Yosys needs. This page describes the chain as it stands, with the figures measured on it. Monte Carlo tables exist for every arc state of seven cells at all three corners and for some states of fa_1, and the written Liberty files carry LVF groups from them. The other states of fa_1, the path calculator and path Monte Carlo are not built yet and stand on ``signoff/pending``.
+Heskew builds nominal NLDM tables and Monte Carlo moments from its own ngspice runs on the kit's cell netlists and holds the nominal tables to transistor-level paths through OpenSTA. It characterises the six cells of the specification and two mapping cells, nand2_1 and buf_1, that Yosys needs. This page describes the chain as it stands, with the figures measured on it. Monte Carlo tables exist for every arc state of seven cells at all three corners, and the written Liberty files carry LVF groups from them. fa_1's tables, the path calculator and path Monte Carlo are not built yet and stand on ``signoff/pending``.
 
 Design
 ------
@@ -750,7 +750,9 @@ Monte Carlo tables
 
 A sample is one draw of the kit's mismatch. Monte Carlo decks read the run-time subset of the ``tt_mm`` section, where ngspice draws every transistor's mismatch while it parses the deck, so each DUT instance carries its own draw. A deck holds a block of up to 20 samples of one arc state at one table point, each DUT with the driver waveform, side inputs and loads of the nominal decks. Its seed is the first eight bytes of the SHA-256 of the cell, the corner, the deck's part (its purpose, arc state, slew and load) and the index of its first sample, written into the deck as ``.options seed=N``. Any deck can therefore be run alone and gives the same figures. Held-out runs have a purpose of their own and so draw other seeds.
 
-``heskew montecarlo --run NAME`` runs 200 samples at every slew of the committed grid and at three of its loads, both ends and the one nearest the geometric middle. It goes arc state by arc state and writes the moments and fits files after each state, so a run that stops keeps what it finished and a later run takes up the states that ``moments/`` does not hold. Samples stay in ``build/montecarlo``.
+``heskew montecarlo --run NAME`` runs 200 samples at every slew of the committed grid and at five of its loads. Three are those of the first plan, both ends and the one nearest the geometric middle, and in each of their two intervals we add the inner grid load nearest its geometric middle. It goes arc state by arc state and writes the moments and fits files after each state, so a run that stops keeps what it finished and a later run takes up the states that ``moments/`` does not hold. A state with rows that lacks some points of the subset runs only those, with the seeds that they would have had in its first run, and keeps its raw rows in the moments file without tables until they are in. Samples stay in ``build/montecarlo``.
+
+Runs before 2026-12-21-f took the first three loads alone. Three loads did not follow the output slew's valley between them (the output-slew section below), so run 2026-12-21-f added the other two to every committed state of seven cells at the three corners. fa_1's eight states with tables have not had theirs, and fa_1 stands on the pending list without tables until its run on the chosen driver model.
 
 Our first run took seven slews, the ends and the five nearest a geometric spread. Its fits missed the held-out sigma at 1.8 V by up to 21% (inv_8 rising at 1.075 ns and 0.5 fF), where the sigma of light loads climbs by a factor of 70 over the slew range. Every grid slew gives the fits the points that they need there, and at 0.05 to 0.09 core-seconds a sample it costs little.
 
@@ -865,7 +867,48 @@ With the states of run 2026-12-21-a the study holds 148 delay datasets a figure 
 
 A form that our fitting can't converge on a dataset now misses there with an infinite statistic. Quadrature-cross did not converge on the rising slew sigma of a21oi_1 A1 at 0.9 V, and before this change that stopped the whole study.
 
-Every delay fit passes. Since run 2026-12-21-a only the delay figures are fitted, and the figures of the output slew stand as the next section describes.
+With the two added loads the study holds 132 datasets a figure over the seven cells, since fa_1's states wait for theirs. It now takes quadrature-power-tilt for delay sigma, which passes all 132 while power-load misses inv_8 falling at 1.8 V, and the plane for delay skewness, which misses buf_1 falling at 0.9 V as the quadratic does. The quadratic mean-shift misses inv_8 rising at 1.8 V. The slew figures take the forms of the next section.
+
+.. list-table:: Form study on five Monte Carlo loads, runs 2026-12-21-e and 2026-12-21-f, 132 datasets a figure (seven cells, two edges, three corners)
+   :header-rows: 1
+
+   * - Figure
+     - Chosen form
+     - Coefficients
+     - Within the limit
+     - Statistic over freedom, median and largest
+   * - delay sigma
+     - quadrature-power-tilt
+     - 7
+     - 132
+     - 1.31, 2.99
+   * - delay skewness
+     - plane
+     - 3
+     - 131
+     - 1.37, 8.77
+   * - delay mean-shift
+     - quadratic
+     - 6
+     - 131
+     - 1.13, 4.17
+   * - slew sigma
+     - signed-cubic-load
+     - 18
+     - 103
+     - 1.86, infinite where refused
+   * - slew skewness
+     - ratio-cubic
+     - 8
+     - 117
+     - 2.06, 19.2
+   * - slew mean-shift
+     - ratio-cubic
+     - 8
+     - 109
+     - 1.95, 73.7
+
+Since run 2026-12-21-f the output slew's figures are fitted too, in coordinates of their own, as the next section describes.
 
 Output-slew figures
 ~~~~~~~~~~~~~~~~~~~
@@ -1016,12 +1059,19 @@ To find what makes the misses, ``python -m heskew.slew_study`` takes at each cor
 
 The dips and humps are physics. At the seven points where the input slew is not the corner's slowest and the slew sigma is over 0.2 ps, the committed sigma lies within 0.9% of the reference, well inside its bootstrap error of 4.7 to 9.3%. The engine does make part of two things. At the slowest input slews its per-sample slew error, a paired spread of 0.3 to 2.0 ps, moves the sigma: the committed figure is 26% over the reference for inv_8 rising at 1.2 V and 4 ns, 9% and 5% over it for a21oi_1 falling at 0.9 V and 15 ns, and 6% under it for inv_8 falling at 1.8 V, 1.5 ns and 393 fF. Light-load sigmas of 0.1 ps and less come out 4 and 17% high. The engine also makes most of the slew mean-shift's misses. At 14 of the 18 points the reference moves the mean-shift by more than twice its error, by up to 22.1 ps for a21oi_1 B1 falling at 0.9 V, 15 ns and 2.8 fF, and every nominal slew moves by 0.3 to 1.2%. Those moves are about 1% of the nominal slew and so within the engine rule of 1% or 0.1 ps, which was set for delay and slew, not for their spread. Settings that resolve them mean running every state again at reltol=1e-5, at two to three times the cost, and we have not done that. It stands on the pending list as ``heskew-case:slew-engine``.
 
-Load model
-^^^^^^^^^^
+Raw figures and a load model
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-So the output-slew figures are not fitted along slew at all. Every grid slew is a Monte Carlo slew, and at each one the moments file takes the raw figures of the three Monte Carlo loads with a load model between them. Each figure goes linearly in ln C between the two Monte Carlo loads around the grid load, sigma and mean-shift as shares of each point's own nominal slew, and those shares are then multiplied by the nominal table's slew at the grid point. The nominal table carries most of the load shape that way. For inv_8 falling at 1.8 V and 0.47 ns the sigma is 0.29, 0.55 and 2.18 ps at 0.5, 14 and 393 fF, and those are 0.73, 0.80 and 0.78% of the nominal slew. The mean output slew is the table's slew less the mean-shift. Skewness, correlation and both co-skewness figures go linearly in ln C as they are. Between grid slews a reader interpolates linearly in slew, as OpenSTA and the calculator do, and the held-out gate does the same.
+Runs 2026-12-21-a and 2026-12-21-b stood the output-slew figures raw at every Monte Carlo slew, with a load model linear in ln C between the three Monte Carlo loads of the time. Sigma and mean-shift went into it as shares of each point's own nominal slew and came out multiplied by the nominal table's slew. Nothing in it was fitted. It missed the load points of run 2026-12-21-b at 15 of 23 cells and corners, as the held-out section below shows, because the light-load valley of the slew sigma runs diagonally across the slew and load plane, and the raw figures carried 5 to 14% of sampling error into every comparison.
 
-Nothing in this is fitted, so no residual check applies to it, and none has been eased. Each raw figure carries its sampling error into the tables, 5 to 15% on a slew sigma at 200 samples, and the calculator's sigma bound counts the tables' sampling error. ``doc/probes/joint_forms.py`` tries polynomial forms on the correlation, in Fisher's z, and on both co-skewness figures over every committed dataset. No correlation form comes near its residual limit, while the co-skewness figures would take a plane. The residual check has calibration constants for sigma, skewness and mean-shift only, though, so the co-skewness figures stand raw with the rest. The held-out points between Monte Carlo loads, below, hold the load model.
+Fitted figures in the ratio of slews
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+Since run 2026-12-21-f we fit the output slew's sigma, skewness and mean-shift as we fit the delay's, with every Monte Carlo point weighted equally, the forms chosen by the same study and held by the residual check as it stands. The coordinates are x = ln(input slew / nominal output slew) and y = ln(C / 1 fF), and sigma and mean-shift are shares of each point's own nominal slew. In x the valley hardly moves with load. For inv_8 rising at 1.8 V its light-load sigma dips where the input slew is about four times the output slew at 0.5 fF and about three times at 14 fF, while in ln s the dip moves from 23 ps to 88 ps.
+
+The sigma forms are signed. The share's square is P^2 + Q^2, with P and Q polynomials in x and y. P takes either sign, so the share dips where it crosses zero, as the slow input's part of the output slew's spread cancels the drive's there, and Q keeps the dip above zero. signed-quadratic takes a quadratic P and a plane Q (9 coefficients), signed-cubic and signed-cubic-tilt add x^3 and x^2 y and then x^3 y to P with x^2 in Q (12 and 13), and signed-cubic-load takes every x^i y^j up to x^3 and y^2 in P and a quadratic Q (18). Skewness and mean-shift take polynomials in x and y from a constant to a cubic in x with x^2 y. A fit is read at each grid point at the ratio of its slew to the nominal table's slew there, and its shares are multiplied by that slew. The correlation and both co-skewness figures still stand raw, with the load model between the Monte Carlo loads, since the residual check has no calibration constants for them (``heskew-case:joint-fits``).
+
+A signed fit has local minima. Nine starts scale one linear fit of the share, and six more take the share with its sign turned past a ratio, at six quantiles of the dataset's ratios, which puts P's zero near there. With the first nine alone, signed-cubic converged 10.5% off an exact synthetic dip whose valley passes between two slews, while its residual check passed. Converged signed fits took 14 to 572 evaluations on the committed datasets and those that crawl along a dip went past 20,000, so a signed fit stops at 600 and one that has not converged by then is refused and misses with an infinite statistic. A refused fit stands in the fits file with empty coefficients.
 
 Held-out points
 ~~~~~~~~~~~~~~~
@@ -1227,30 +1277,211 @@ Two points a new cell would put the set past the 5% that the design allows, so t
 Points between Monte Carlo loads
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-The points above all lie at a Monte Carlo load, so they hold nothing between the three loads, where most grid points are. Since run 2026-12-21-b every cell at every corner where its first arc state has tables also gets a load point. It lies halfway in ln C between the first two Monte Carlo loads, and halfway in slew across the grid interval that holds the middle of the slew range in ln s. The rule reads only the grid, so a later form or fit can't move it. Every grid slew is a Monte Carlo slew, so the point lies off them, and the load model and the slew interpolation there weigh their four raw points alike, which gives the raw figures the least spread that they can have at a point off the Monte Carlo points. fa_1, nand2_1 and buf_1 have the load point alone, which lies between Monte Carlo slews as well. At the load point the gate also holds the mean output slew within 5% or 2 ps and the slew sigma within 10% of the direct run, both from the load model's shares times the direct run's own nominal slew.
+The points above all lie at a Monte Carlo load, so they hold nothing between the loads, where most grid points are. Every cell at every corner where its first arc state has tables also gets a load point, which lies off every grid slew and between two Monte Carlo loads. There the gate also holds the mean output slew within 5% or 2 ps and the slew sigma within 10% of the direct run, from the fitted shares read at the ratio of the point's slew to the direct run's own nominal slew and multiplied by that slew. fa_1, nand2_1 and buf_1 have the load point alone.
 
-We planned the load points before any of their runs, with the probe as above. For the load point it draws the slews at each Monte Carlo point from that point's raw mean, sigma and skewness and at the held point from the load model of the raw figures, and applies the whole gate. The probe ran on 2 and 4 cores for 2,125 and 648 s.
+Since run 2026-12-21-g the load point lies halfway in ln C between the second and third of the five Monte Carlo loads, inside the light loads where the output slew's valley runs and with Monte Carlo loads on both sides, and halfway in slew across the grid interval that holds the middle of the slew range in ln s. The rule reads only the grid. We set it in commit 9f2d219, before any run at the new points, and the load points of run 2026-12-21-b, which had been seen when we chose the representation, left ``moments/held_out.csv``. Their figures stand in the table at the end of this section.
 
-.. list-table:: False-failure probability of the load points, planned before their runs, 800 trials a comparison, seed 31
+The plan
+^^^^^^^^
+
+The probe's trials refit every figure on every draw, and with the signed slew forms on five loads a comparison of 400 trials took 130 to 1,175 seconds on the shared cores, so the whole set would have cost about 14 CPU-hours. ``--approximate`` gives the chance of a false failure from a normal approximation instead. Each fitted figure lies about its truth with the error of its coefficient covariance, scaled by the residual calibration's inflation since the bootstrap errors run low, each direct figure with its own error at 4,000 samples of a gamma of the fitted skewness, and the four checks of a load point and the two of a slew point are taken as independent. It counts neither a fit's bias nor a refused refit. At 1.8 V we ran the trials beside it on 18 comparisons, 400 trials each (seed 31), before we stopped them for the held-out runs. They failed once in 7,200 trials (buf_1 rising at the load point, 1 of 400), where the approximation expects 1.8.
+
+The approximation reads the fits of the tables of runs 2026-12-21-e and 2026-12-21-f on the forms that the study of five loads chooses, and nothing from a held-out run.
+
+.. list-table:: False-failure probability of the held-out set by the normal approximation
    :header-rows: 1
 
    * - Set
      - Comparisons
      - Probability
-   * - load points at 1.8 and 1.2 V
-     - 30
-     - 0.044 +- 0.007
-   * - load points at 0.9 V
-     - 16
-     - 0.117 +- 0.011
-   * - every load point
-     - 46
-     - 0.156
-   * - committed points and every load point
-     - 88
-     - 0.184
+   * - 1.8 V, slew points and load points
+     - 28
+     - 0.011
+   * - 1.2 V, slew points and load points
+     - 28
+     - 0.034
+   * - 0.9 V, slew points and load points
+     - 28
+     - 0.43
+   * - whole set
+     - 84
+     - 0.46
 
-This is past the 5% that the design allows. The slew sigma check fails most of the trials that fail, because a raw slew sigma at 200 samples carries 5 to 14% of sampling error and the four raw points around the load point halve that at best. At 0.9 V the slew samples are skewed (up to 2.3 at buf_1's points around its load point), and buf_1 falling fails 5.0% of trials alone, xnor2_1 falling 1.9%, fa_1 rising 1.6% and a21oi_1 falling 1.4%. The levers that the design allows are spent. The load points sit where the raw figures spread least, there is one a cell and corner, and the raw figures have no fit whose variance a fourth Monte Carlo load could lower. A pooled load model over four or five Monte Carlo loads is the route we see, and it stands on the pending list as ``heskew-case:held-out-false-failure``. We ran the load points all the same, because without them nothing holds the load model at all. A miss among them leaves the figures that missed out at that corner with its measured error, and stays.
+The 0.9 V load points put the set far past the 5% that the design allows. buf_1's falling output alone fails 37% of the time, since its slew sigma at 0.9 V comes from skewed samples and the signed form's 18 coefficients leave the fit a spread that the 10% bound can't absorb, and xnor2_1 and a21oi_1 falling add 1.6% and 1.2%. Among the committed slew points mux2i_1 falling at 0.9 V adds 3.5% and nand3_2 falling there 1.8%. We tried the load point between each pair of neighbours among the first four loads, and one slew interval either side, at 0.9 V on the waveform's tables. The load points' part of the figure came to 0.073 at best, with buf_1 falling past 5% at every placement. The levers left are more Monte Carlo loads or samples at 0.9 V, or a sigma form with fewer coefficients that still passes there, and the case stays on the pending list as ``heskew-case:held-out-false-failure``. We ran the points all the same, and a miss among them stays with its measured error.
+
+1.8 and 1.2 V went first. We fixed the rule before any run, computed those corners' figures and then ran them, and the 0.9 V points ran after the figure above from the waveform's tables (0.21), before the active driver's tables were in.
+
+Results
+^^^^^^^
+
+The delay figures hold at every load point, the means within 0.7% and the sigmas within 7.8%. The fitted slew sigma holds at 9 of the 16 cells and corners where the load point could hold it, six of seven at 1.8 V, one of three at 1.2 V and two of six at 0.9 V. It misses inv_8 at 1.8 V (-18.1% rising) and at 0.9 V (-16.8% rising), nand3_2 and mux2i_1 at 1.2 V by 0.2 and 0.5 points past 10%, and a21oi_1, nand2_1 and buf_1 falling at 0.9 V (-11.7%, -12.6% and +31.5%). buf_1's miss is the one the plan gave most chance to. Where our fitting refused the held-out state's slew sigma fit (inv_8, xnor2_1, nand2_1 and buf_1 at 1.2 V, mux2i_1 at 0.9 V) the point holds only the delay, and the cell's slew figures leave the moments file, since nothing holds them between loads there. The mean slew holds everywhere, within 2.2%.
+
+.. list-table:: Load points of run 2026-12-21-g, fitted against direct, rising and falling output
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Point
+     - Mean delay
+     - Delay sigma
+     - Mean slew
+     - Slew sigma
+   * - inv_8
+     - 1.8 V
+     - 0.1051 ns, 8.04 fF
+     - -0.0%, +0.0%
+     - +0.9%, +0.1%
+     - -0.1%, +0.1%
+     - -18.1% (missed), +13.6% (missed)
+   * - nand3_2
+     - 1.8 V
+     - 0.0878 ns, 4.82 fF
+     - +0.0%, +0.1%
+     - -3.0%, +2.6%
+     - -0.1%, -0.1%
+     - +1.5%, +0.7%
+   * - a21oi_1
+     - 1.8 V
+     - 0.1051 ns, 3.21 fF
+     - -0.1%, +0.1%
+     - -0.3%, +3.3%
+     - -0.0%, -0.1%
+     - -6.3%, -3.7%
+   * - xnor2_1
+     - 1.8 V
+     - 0.0878 ns, 3.21 fF
+     - -0.1%, -0.1%
+     - -0.3%, -2.1%
+     - +0.0%, -0.2%
+     - -5.4%, -9.0%
+   * - mux2i_1
+     - 1.8 V
+     - 0.0878 ns, 3.2 fF
+     - -0.0%, -0.3%
+     - -2.2%, +0.8%
+     - -0.1%, -0.1%
+     - +3.6%, +1.2%
+   * - nand2_1
+     - 1.8 V
+     - 0.1051 ns, 4.02 fF
+     - +0.1%, -0.4%
+     - -1.8%, -1.8%
+     - -0.0%, -0.2%
+     - +6.2%, +0.5%
+   * - buf_1
+     - 1.8 V
+     - 0.0878 ns, 4.81 fF
+     - -0.2%, +0.0%
+     - +3.0%, -2.5%
+     - -0.0%, +0.0%
+     - -0.2%, +3.0%
+   * - inv_8
+     - 1.2 V
+     - 0.1684 ns, 4.93 fF
+     - -0.0%, -0.1%
+     - +1.0%, +3.9%
+     - not held, fit refused
+     - not held, fit refused
+   * - nand3_2
+     - 1.2 V
+     - 0.1368 ns, 3.48 fF
+     - -0.1%, -0.2%
+     - +1.5%, -0.2%
+     - -0.2%, -0.3%
+     - -10.2% (missed), -7.5%
+   * - a21oi_1
+     - 1.2 V
+     - 0.1368 ns, 2.26 fF
+     - -0.0%, +0.1%
+     - +0.9%, +0.5%
+     - +0.0%, +0.1%
+     - +0.4%, +4.5%
+   * - xnor2_1
+     - 1.2 V
+     - 0.1368 ns, 2.26 fF
+     - -0.0%, -0.0%
+     - +3.0%, -1.0%
+     - not held, fit refused
+     - not held, fit refused
+   * - mux2i_1
+     - 1.2 V
+     - 0.1368 ns, 2.25 fF
+     - -0.1%, +0.2%
+     - +0.3%, +1.7%
+     - -0.1%, +0.2%
+     - -2.8%, +10.5% (missed)
+   * - nand2_1
+     - 1.2 V
+     - 0.1368 ns, 2.93 fF
+     - -0.0%, +0.4%
+     - -1.4%, +1.5%
+     - not held, fit refused
+     - not held, fit refused
+   * - buf_1
+     - 1.2 V
+     - 0.1368 ns, 2.85 fF
+     - -0.2%, -0.2%
+     - +1.7%, +2.4%
+     - not held, fit refused
+     - not held, fit refused
+   * - inv_8
+     - 0.9 V
+     - 0.4562 ns, 3.95 fF
+     - +0.1%, -0.1%
+     - +1.5%, -1.7%
+     - +0.1%, -0.3%
+     - -16.8% (missed), +6.1%
+   * - nand3_2
+     - 0.9 V
+     - 0.3647 ns, 2.7 fF
+     - +0.5%, -0.1%
+     - +2.1%, +2.6%
+     - +1.1%, -0.7%
+     - +9.0%, -9.1%
+   * - a21oi_1
+     - 0.9 V
+     - 0.3647 ns, 1.57 fF
+     - -0.0%, -0.0%
+     - +1.0%, -0.5%
+     - +0.4%, -0.7%
+     - +2.3%, -11.7% (missed)
+   * - xnor2_1
+     - 0.9 V
+     - 0.3647 ns, 1.57 fF
+     - -0.1%, +0.2%
+     - +1.7%, -3.4%
+     - +0.0%, -0.5%
+     - -1.5%, -2.4%
+   * - mux2i_1
+     - 0.9 V
+     - 0.3647 ns, 2.05 fF
+     - -0.7%, -0.4%
+     - +1.3%, -7.8%
+     - not held, fit refused
+     - not held, fit refused
+   * - nand2_1
+     - 0.9 V
+     - 0.3647 ns, 2.13 fF
+     - +0.2%, -0.1%
+     - +1.2%, -2.3%
+     - +0.7%, -1.1%
+     - +2.4%, -12.6% (missed)
+   * - buf_1
+     - 0.9 V
+     - 0.3647 ns, 2.15 fF
+     - -0.4%, +0.3%
+     - +2.3%, +1.8%
+     - -0.5%, +2.1%
+     - -2.7%, +31.5% (missed)
+
+At the slew points the new forms hold all 28 comparisons at 1.2 and 0.9 V, where the 0.9 V points above the active driver's floor ran again on it (nand3_2's and a21oi_1's first points). At 1.8 V inv_8 and nand3_2 still miss at their second points, where sigma is light-load and slow-input (inv_8 -16.4% rising and +12.4% falling at 1.27 ns and 0.5 fF, nand3_2 +10.2% falling at 1.18 ns), so both stay out at 1.8 V as a whole with these figures. The five loads changed the study's delay sigma form from quadrature-power-load to quadrature-power-tilt and its skewness form from the quadratic to the plane, and under them mux2i_1 rising at 1.8 V misses its point by +10.1%, where it had passed at +8.3%, so mux2i_1 leaves the 1.8 V library as well. These points were all seen before, by the earlier form choices. The engine settings were not changed for them, since the slew study found the engine's part in sigmas of 0.1 ps and less and at the slowest slews, while these are of 5 to 20 ps at 1.2 ns.
+
+Of the 132 datasets of each slew figure over the seven cells, signed-cubic-load passes 103 on the sigma, ratio-cubic 117 on the skewness and 109 on the mean-shift, and 31 states at the three corners lose their slew figures to a residual miss or a refusal (the ``heskew-fit`` rows with their statistics). The misses lie mostly on falling outputs at 1.2 and 0.9 V and on inv_8 at every corner, where the slowest slews carry the engine's error into the fit (``heskew-case:slew-engine``).
+
+First load points
+^^^^^^^^^^^^^^^^^
+
+Run 2026-12-21-b put the first load points halfway in ln C between the first two of three Monte Carlo loads and held the raw load model there. We planned them before their runs with the probe as above, drawing the slews at each Monte Carlo point from its raw figures. Over 800 trials a comparison, seed 31, the load points at 1.8 and 1.2 V came to 0.044 +- 0.007 (30 comparisons), those at 0.9 V to 0.117 +- 0.011 (16), every load point to 0.156 and the whole set with the committed points to 0.184, past the 5% that the design allows. A raw slew sigma at 200 samples carries 5 to 14% of sampling error, and the four raw points around a load point halve that at best. We ran them all the same, because without them nothing held the load model at all.
 
 .. list-table:: Load points of run 2026-12-21-b, fitted or modelled against direct, rising and falling output
    :header-rows: 1
@@ -1424,9 +1655,9 @@ This is past the 5% that the design allows. The slew sigma check fails most of t
      - +0.1%, -0.9%
      - -2.5%, +16.2% (missed)
 
-The delay figures hold at every load point, the means within 0.8% and the sigmas within 6.8%, and so does the mean slew, within 1.2%. The slew sigma of the load model misses at 15 of the 23 cells and corners, all eight at 1.8 V, five of seven at 1.2 V and two of eight at 0.9 V, and all but one of the misses lie high, by up to 52%. The misses are larger than the probe's chance failures by far, so the model is wrong there rather than unlucky. inv_8 rising at 1.8 V shows why. Its light-load slew sigma dips where the input slew is about four times the output slew, and that valley runs diagonally across the slew and load plane, at 23 ps of input slew at 0.5 fF and at 88 ps at 14 fF. Around the load point the sigma is 0.28% of the nominal slew at both Monte Carlo loads on either side, while the direct run gives 0.18% in the valley between them, which no interpolation between the two loads can reach. A load model taken at a fixed ratio of input slew to nominal output slew would follow the valley. We have not built it, and these load points are no longer unseen for it.
+The delay figures hold at every load point, the means within 0.8% and the sigmas within 6.8%, and so does the mean slew, within 1.2%. The slew sigma of the load model misses at 15 of the 23 cells and corners, all eight at 1.8 V, five of seven at 1.2 V and two of eight at 0.9 V, and all but one of the misses lie high, by up to 52%. The misses are larger than the probe's chance failures by far, so the model is wrong there rather than unlucky. inv_8 rising at 1.8 V shows why. Its light-load slew sigma dips where the input slew is about four times the output slew, and that valley runs diagonally across the slew and load plane, at 23 ps of input slew at 0.5 fF and at 88 ps at 14 fF. Around the load point the sigma is 0.28% of the nominal slew at both Monte Carlo loads on either side, while the direct run gives 0.18% in the valley between them, which no interpolation between the two loads can reach. A representation in the ratio of input slew to nominal output slew follows the valley, which is why the slew figures are now fitted in it, and these load points were seen when we chose it.
 
-A cell and corner whose load point misses on the slew has every output-slew figure left out of the moments file, and with them its transition LVF groups, and stands on the pending list as ``heskew-slew:CELL/CORNER`` with its measured errors. Its delay figures stay and are still held at every point. The gate requires such a cell to miss on the slew there and the moments file to hold none of its slew figures. inv_8 and nand3_2 at 1.8 V, already left out as a whole, miss on the slew sigma too, and their rows say so.
+A cell and corner whose load point misses on the slew has every output-slew figure left out of the moments file, and with them its transition LVF groups, and stands on the pending list as ``heskew-slew:CELL/CORNER`` with its measured errors. Its delay figures stay and are still held at every point. The gate requires such a cell to miss on the slew there and the moments file to hold none of its slew figures.
 
 Cost
 ~~~~
@@ -1806,6 +2037,10 @@ inv_8 at 0.9 V on the active driver
 ``python -m heskew.active --run NAME --corner C --cell CELL`` runs a state's tables on the active driver. Each Monte Carlo point above the floor runs 200 samples on a quiet buf_1 sized so that the pin's 20 to 80% time is the grid slew, one deck set an input edge. A DUT's delay is its arrival from buf_1's input, less the nominal arrival and plus the nominal pin delay, both from the same deck with mismatch off, so the variation is timed from the driver's input and the mean stays on the pin. The mean-shift is the nominal arrival less the mean one. Rows below the floor keep the waveform's committed figures. At the first Monte Carlo slew that buf_1 reaches, at each load, both sources run with the same draws, and the active sigma must lie within 10% of the waveform's there.
 
 Run 2026-12-21-d did this for inv_8 at 0.9 V in 1,712 core-seconds, and 1,183 more for the held-out point that falls above the floor. The joins on the falling input (inv_8's rising output) came to 1.077, 1.032 and 1.001 at 0.5 fF, 11.1 fF and 247 fF, from 0.548 ns. On the rising input the floor is 5.46 ns, and the joins came to 0.877 (0.870 to 0.884) at 9.99 ns and 0.5 fF, 0.914 at 11.1 fF and 0.904 at 4.98 ns and 247 fF. The first lies past the limit, so only inv_8's rising output moved to the active driver, and its falling output keeps the waveform's tables (``heskew-case:active-join``). The delay fits of both edges pass the residual check across the join, and the held-out point at 0.776 ns and 11.1 fF on the rising output came to a fitted sigma 4.8% under the direct run and a mean 0.03% under it.
+
+Run 2026-12-21-e did the same for the other six cells at 0.9 V, and again for inv_8, at the five Monte Carlo loads. Of the 110 joins on each input edge, those on the falling input all lie within 10%, from 0.997 to 1.086. On the rising input six miss: inv_8's at 0.5 and 1.41 fF (0.877 and 0.889), nand3_2 C with A and B high at 0.5 fF (0.896) and mux2i_1 S with A0 and A1 low at 0.5, 1.55 and 2.72 fF (1.196, 1.142 and 1.105). So both edges of a21oi_1, buf_1, nand2_1 and xnor2_1 and the rising outputs of inv_8, mux2i_1 and nand3_2 stand on the active driver above its floor, and the falling outputs of inv_8, nand3_2 and mux2i_1 keep the waveform's tables. ``coupled.TABLE_MODELS`` names each, and the stage gate reads each receiver's misses on that model. The 0.9 V held-out points whose edges lie above the floor ran again on the active driver in run 2026-12-21-g.
+
+The cores were shared by up to 14 workers on eight cores for most of these runs, so the core-seconds below run high, by about half by the load average. Run 2026-12-21-e took 53,000 core-seconds (14.7 CPU-hours), of which a first pass at three loads that we stopped and whose decks the second pass took from the cache took 12,300. Run 2026-12-21-f, the two added loads of 66 states at three corners on the waveform, took 32,800 core-seconds, and run 2026-12-21-g's 21 load points, with the 0.9 V points above the floor again on the active driver, took 14,200.
 
 Held to the coupled points into inv_8 at 0.9 V, the fitted rising-output sigma looked up at each point's slew lies at 0.886 to 1.178 of the coupled sigma with a median of 0.974, and past 10% at 8 of 25 points, where the waveform's tables before it gave 5 of 25. That comparison is unpaired, so it carries the fit's error and both runs' sampling errors, about 8% together. The paired direct runs at the same points miss only behind fa_1's carry, at 1.17 to 1.22. It stands on the pending list as ``heskew-case:active-tables-coupled``, and ``python -m heskew.coupled --tables`` prints it.
 

@@ -11,7 +11,7 @@ The first line installs the package. The second is the project's test command, w
 
 The full characterisation, `heskew characterize` (or `make characterize-full`), sizes and refines every grid of all eight cells. It took 16.9 minutes on eight cores from an empty cache, too long for CI, so its grids are committed in `lib/grids.toml` and its Liberty files in `lib/`. Every later run simulates exactly those grids, and the decks of the sample are the very decks of the full run, so `make check` writes the committed files again byte for byte.
 
-Monte Carlo tables come from 200 mismatch samples at every grid slew and three loads of each arc state, on the kit's `tt_mm` section, with each sample's deck seeded by a fixed function of cell, corner, point and sample. `heskew montecarlo` writes the moments of every point, fits of delay sigma, skewness and mean-shift over slew and load, and 4,000-sample held-out points, into `moments/`, and resumes from the states that folder holds. The output-slew figures, the correlation of delay and slew and the co-skewness figures are not fitted along slew. They stand raw at every grid slew, which is a Monte Carlo slew, with a load model between the three Monte Carlo loads, and a held-out point between loads holds them. The arc states that have tables are those that `make montecarlo` counts, and the others stand on `signoff/pending`. Every timing group whose state has fitted delay figures carries the LVF groups `ocv_mean_shift`, `ocv_std_dev` and `ocv_skewness` of its delay tables, and every timing group with tables carries those of its transition tables. Liberty's mean-shift is the mean less the nominal, while the moments file keeps the lead document's nominal less the mean. `doc/method.rst` gives the method and its figures.
+Monte Carlo tables come from 200 mismatch samples at every grid slew and five loads of each arc state, on the kit's `tt_mm` section, with each sample's deck seeded by a fixed function of cell, corner, point and sample. `heskew montecarlo` writes the moments of every point, fits of the sigma, skewness and mean-shift of delay and of output slew, and 4,000-sample held-out points, into `moments/`, and resumes from the states and points that folder holds. The delay figures are fitted over ln slew and ln load, and the output slew's over the ratio of input slew to nominal output slew and ln load, where its sigma's valley lies still. The correlation of delay and slew and the co-skewness figures stand raw at every grid slew, which is a Monte Carlo slew, with a load model between the Monte Carlo loads. A held-out point between loads holds the delay and slew figures there. The arc states that have tables are those that `make montecarlo` counts, and the others stand on `signoff/pending`. Every timing group whose state has fitted delay figures carries the LVF groups `ocv_mean_shift`, `ocv_std_dev` and `ocv_skewness` of its delay tables, and every timing group with tables carries those of its transition tables. Liberty's mean-shift is the mean less the nominal, while the moments file keeps the lead document's nominal less the mean. `doc/method.rst` gives the method and its figures.
 
 Every deck drives its input with one driver waveform, `decks/driver.toml`, scaled so that its 20 to 80% time is the table slew, and `signoff/heskew.toml` gives signoff the same points. Pin capacitance is the input charge up to the output's 50% crossing over the input's travel by then, at the middle of the grid. `doc/method.rst` gives the studies behind both.
 
@@ -48,7 +48,7 @@ The sign-off command `signoff run signoff/heskew.toml` ends with one verdict lin
 | `python -m heskew.coupled --run NAME` (`make pairs-full RUN=NAME`) | the stage sigma study against the coupled pair, 48 pairs at four points each at every corner, a driver cell at a time, into `moments/coupled.csv` and `build/coupled/` |
 | `python -m heskew.coupled --floors` | the active driver's fastest edge at each receiver pin, into `moments/floors.csv` |
 | `python -m heskew.coupled --listing` and `--tables` | the pending rows of the committed misses, and the fitted table sigma against the coupled pair's |
-| `python -m heskew.active --run NAME --corner C --cell CELL [--edges E]` | a cell's Monte Carlo tables on the active driver above its floor, with the joins into `moments/joins.csv` and the held-out points above the floor again |
+| `python -m heskew.active --run NAME --corner C --cell CELL [--edges E] [--states ...] [--held-out ...] [--no-tables]` | a cell's Monte Carlo tables on the active driver above its floor, with the joins into `moments/joins.csv` and the held-out points above the floor again; `--held-out` names the points to run again and `--no-tables` runs only those |
 | `heskew pairs-check` (`make pairs`) | each point's sigma ratio of the tables' driver model within 10% of the coupled pair or its receiver state listed, and the first blocks of one pair point again |
 | `python -m heskew.mapping [LIB ...]` (`make mapping`) | maps `tests/cases/mapping/adder.v` onto each Liberty file with `abc -liberty` and proves it equal to the RTL |
 | `make check` | unit tests, the pending-list gate check, the Monte Carlo gates and reruns, the stage sigma pairs and their rerun, the sampled characterisation, the skew_normal path, mapping, probe paths and sign-off |
@@ -65,7 +65,7 @@ An arc state whose model misses is left out of the written library and listed on
 
 An arc state without finished Monte Carlo tables at a corner stands on the list as `heskew-tables:CELL/CORNER/ARC`, where `*` names every corner or every arc, and `make montecarlo` fails on an unfinished state that the list does not name and on a row that names a finished one.
 
-A Monte Carlo arc state whose delay fits miss their residual limit stands on the list as `heskew-fit:CELL/CORNER/ARC` with the statistics that missed. The moments file leaves out its fitted delay figures and keeps its slew figures, and `make montecarlo` fails on a miss that the list does not name and on a listed state whose fits all pass. A cell whose held-out points miss at a corner stands on the list as `heskew-fit:CELL/CORNER/*` with its measured error, and the moments file leaves out all its fitted figures there. `heskew montecarlo` writes the files from the list, so it runs again after a row is added.
+A Monte Carlo arc state whose delay or slew fits miss their residual limit stands on the list as `heskew-fit:CELL/CORNER/ARC` with the statistics that missed. The moments file leaves out the fitted figures of the quantity that missed and keeps the other's, and `make montecarlo` fails on a miss that the list does not name and on a listed state whose fits all pass. A cell whose held-out points miss at a corner stands on the list as `heskew-fit:CELL/CORNER/*` with its measured error, and the moments file leaves out all its fitted figures there. `heskew montecarlo` writes the files from the list, so it runs again after a row is added.
 
 A point of the stage sigma study where the tables' driver model misses the coupled pair's sigma by more than 10% is a miss of the receiver state's sigma at that corner and output edge over the slew interval of the receiver's grid that holds the point. It stands on the list as `heskew-stage:CORNER:CELL/STATE/EDGE/INTERVAL` with its measured ratios, where EDGE is the receiver's output edge and INTERVAL the index of the interval's first slew, or `below` or `above` the grid. The written Liberty leaves out that state's delay LVF groups of that output edge at that corner, the mean-shift with the sigma and skewness since a table's groups stand together, and the calculator will refuse a stage in the interval. `make pairs` fails on a miss that the list does not name and on a listed state where no point misses. A corner whose study is not finished stands as `heskew-study:CORNER`, and the gate then takes the points it holds.
 
