@@ -578,7 +578,7 @@ We went through the slew representation, the added loads, the new load points an
    * - G3
      - A refused fit had no coefficients to write, so one refusal stopped the whole moments file.
      - medium
-     - A refused fit is written with empty coefficients and an infinite statistic, read back as refused, and a row with empty coefficients that is not a missed infinite one is refused.
+     - A refused fit is written with empty coefficients and an infinite statistic, read back as refused, and a row with empty coefficients that is not a missed infinite one is refused. The state leaves out that quantity and must be listed, which closes ``heskew-case:fit-refused``.
      - ``tests/test_tables.py`` (round trip and garbled rows)
    * - G4
      - Adding loads to committed states made every one of them unfinished at once, and the moments file would have dropped their raw rows on the next write.
