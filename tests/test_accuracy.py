@@ -531,3 +531,27 @@ def test_a_stale_or_garbled_slew_row_fails_the_gate(tmp_path):
     # A cell held here but without moments of its state at the corner has no load point to miss
     _, failed = accuracy.held_out_gate(tmp_path, [CORNER], {CORNER: {}}, cells, (), {("inv_8", CORNER)})
     assert any("no load point" in line for line in failed)
+
+
+def test_a_refused_slew_fit_of_the_held_out_state_needs_its_cell_listed_and_holds_the_delay(tmp_path):
+    refused = fits_of(50e-12) | {("rise", "slew", "sigma"): refused_fit()}
+    slew_points = [direct(edge, 1000e-12, 50e-12, point) for edge in ("rise", "fall") for point in ("1", "2")]
+    held_out_file(tmp_path, slew_points + load_points(tmp_path, 1 / 1.3))
+    cell = ["sky130_fd_sc_hd__inv_8"]
+
+    # Not listed: the load point can't hold the slew figures, and the gate says so
+    results, failed = accuracy.held_out_gate(tmp_path, [CORNER], {CORNER: {("inv_8", "A-Y"): refused}}, cell, (), set())
+    assert failed == [f"inv_8 A-Y {CORNER}: our fitting refused one of its slew fits, so its load point can't hold the "
+                      "cell's slew figures, and the cell is not listed as heskew-slew"]
+    assert not any(result.holds_slew for result in results)
+
+    # Listed: it passes, though the slew sigma at the load point is 30% off, which the gate can't judge
+    results, failed = accuracy.held_out_gate(tmp_path, [CORNER], {CORNER: {("inv_8", "A-Y"): refused}}, cell, (),
+                                             {("inv_8", CORNER)})
+    assert not failed and len(results) == 6
+
+    # A delay miss still fails with the slew fit refused
+    refused = fits_of(60e-12) | {("rise", "slew", "sigma"): refused_fit()}
+    _, failed = accuracy.held_out_gate(tmp_path, [CORNER], {CORNER: {("inv_8", "A-Y"): refused}}, cell, (),
+                                       {("inv_8", CORNER)})
+    assert failed and all("MISSED" in line for line in failed)
