@@ -27,8 +27,8 @@ CANDIDATES = {"delay": fits.FORMS, "slew": fits.SLEW_FORMS}
 # between the Monte Carlo loads
 JOINT_FIGURES = ("correlation_delay_slew", "coskewness_delay_delay_slew", "coskewness_delay_slew_slew")
 
-# The family of the first plan, 40 arc states, two edges, six figures and three corners. We keep it now that the slew
-# figures are no longer fitted, so that the level of each delay fit stays where it was.
+# The family of the first plan, 40 arc states, two edges, six figures and three corners, which again holds the fitted
+# slew figures as well as the delay's, so that no fit's level has moved.
 FAMILY = 40 * 2 * 6 * 3
 
 FIT_COLUMNS = ("cell", "state", "edge", "quantity", "figure", "form", "points", "statistic", "degrees_of_freedom",
