@@ -1277,7 +1277,7 @@ Two points a new cell would put the set past the 5% that the design allows, so t
 Points between Monte Carlo loads
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-The points above all lie at a Monte Carlo load, so they hold nothing between the loads, where most grid points are. Every cell at every corner where its first arc state has tables also gets a load point, which lies off every grid slew and between two Monte Carlo loads. There the gate also holds the mean output slew within 5% or 2 ps and the slew sigma within 10% of the direct run, from the fitted shares read at the ratio of the point's slew to the direct run's own nominal slew and multiplied by that slew. fa_1, nand2_1 and buf_1 have the load point alone.
+The points above all lie at a Monte Carlo load, so they hold nothing between the loads, where most grid points are. Every cell at every corner where its first arc state has tables also gets a load point, which lies off every grid slew and between two Monte Carlo loads. There the gate also holds the mean output slew within 5% or 2 ps and the slew sigma within 10% of the direct run, from the fitted shares read at the ratio of the point's slew to the direct run's own nominal slew and multiplied by that slew. nand2_1 and buf_1 have the load point alone, and fa_1 has none until its tables are run at five loads.
 
 Since run 2026-12-21-g the load point lies halfway in ln C between the second and third of the five Monte Carlo loads, inside the light loads where the output slew's valley runs and with Monte Carlo loads on both sides, and halfway in slew across the grid interval that holds the middle of the slew range in ln s. The rule reads only the grid. We set it in commit 9f2d219, before any run at the new points, and the load points of run 2026-12-21-b, which had been seen when we chose the representation, left ``moments/held_out.csv``. Their figures stand in the table at the end of this section.
 
