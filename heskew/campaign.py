@@ -70,6 +70,16 @@ def write_corner(folder, corner, cells, grids, committed, rows, left_out=(), sle
     return misses
 
 
+def refit(corner_names, grids, committed, folder, report=print, left_out=(), slew_left_out=()):
+    """Every corner's moments and fits files again from their committed raw rows, with the current forms and listings."""
+    for corner_name in corner_names:
+        rows = raw_moments.raw_rows(moments.rows_of(moments.read(moments.path_for(folder, corner_name))))
+        misses = write_corner(folder, corner_name, list(arcs_module.CELLS), grids, committed, rows, left_out, slew_left_out)
+        report(f"{corner_name}: refitted, {len(misses)} states with residual misses", flush=True)
+        for (short, key), failed in sorted(misses.items()):
+            report(f"  {short} {key}: {', '.join(failed)}", flush=True)
+
+
 # The runs, state by state
 
 def rederive(kit, corner_names, grids, committed, build, folder, workers=None, report=print, left_out=(), slew_left_out=()):

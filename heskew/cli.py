@@ -120,6 +120,13 @@ def rederive_command(arguments):
     return 0
 
 
+def refit_command(arguments):
+    campaign.refit(arguments.corners or list(flow.DEFAULT_CORNERS), flow.read_grids(arguments.grids), arguments.committed,
+                   arguments.moments, left_out=tables.left_out_models(arguments.pending),
+                   slew_left_out=set(tables.listed_slew(arguments.pending)))
+    return 0
+
+
 def montecarlo_check(arguments):
     """The residual and held-out gates on the committed moments, then the committed decks run again."""
     kit = kit_module.find(arguments.kit)
@@ -268,6 +275,13 @@ def parser():
     again.add_argument("--committed", default="lib")
     again.add_argument("--moments", default="moments")
     again.set_defaults(handler=rederive_command)
+
+    refit = steps.add_parser("montecarlo-refit", help="every corner's moments and fits files again from the committed raw rows")
+    refit.add_argument("--corners", nargs="*")
+    refit.add_argument("--grids", default="lib/grids.toml")
+    refit.add_argument("--committed", default="lib")
+    refit.add_argument("--moments", default="moments")
+    refit.set_defaults(handler=refit_command)
 
     gates = steps.add_parser("montecarlo-check", help="residual and held-out gates, and the committed decks again")
     gates.add_argument("--cells", nargs="*")

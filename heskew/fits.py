@@ -27,6 +27,10 @@ FLOOR_SHARES = (0.1, 0.3, 1.0)
 # between two points went on past 20,000 without converging, so we stop sooner than the other forms do
 SIGNED_EVALUATIONS = 600
 
+# Where the least-cost start hasn't converged in that budget, we go on from it for this many more and take it if it
+# converges below the best converged start. Half of the datasets that no start fitted converge this way.
+POLISH_EVALUATIONS = 3000
+
 # Where the starts turn the share's sign, as quantiles of the dataset's ratios, and their floor
 DIP_QUANTILES = (0.15, 0.3, 0.45, 0.6, 0.75, 0.9)
 DIP_FLOOR_SHARE = 0.1
@@ -42,6 +46,10 @@ GREATEST_POWER = 2.0
 
 # The tilt r turns the power with load, p + r ln(C / 1 fF), across the 0.5 to 500 fF of our grids
 GREATEST_TILT = 0.3
+
+# The scale u lets the ramp fall with load as well as grow, (C / 1 fF)^u, and across our grids the bound allows a factor of
+# 1000 either way
+GREATEST_SCALE = 1.0
 
 # Residual check calibration, made by doc/probes/residual_calibration.py
 # At 200 samples a point the bootstrap errors run low on skewed samples, so a correct fit's statistic runs above
@@ -349,15 +357,17 @@ class Ramp:
 
     The slopes m and n take either sign: at heavy load sigma can fall slightly with slew, and output-slew sigma dips
     where the terms inside the first square cancel. Without the power, p is 1, without the cross, n is 0, and without
-    the load term, q is 0. With it the ramp term grows with load, as the delay sigma of slow inputs does at 1.8 V."""
+    the load term, q is 0. With it the ramp term grows with load, as the delay sigma of slow inputs does at 1.8 V. With the
+    scale the ramp also takes a factor (C / 1 fF)^u of either sign, since at light load the threshold shift reaches the
+    output undamped and inv_8's slow-input sigma falls by a fifth from 0.5 to 14 fF."""
     figures = ("sigma",)
 
-    def __init__(self, name, power, cross, load=False, tilt=False):
+    def __init__(self, name, power, cross, load=False, tilt=False, scale=False):
         self.name = name
         self.power = power
         self.cross = cross
         self.names = (("a", "b", "m") + (("n",) if cross else ()) + ("k",) + (("q",) if load else ()) + (("p",) if power else ())
-                      + (("r",) if tilt else ()))
+                      + (("r",) if tilt else ()) + (("u",) if scale else ()))
         self.parameters = len(self.names)
 
     def __repr__(self):
@@ -373,6 +383,8 @@ class Ramp:
             shape = (slews / slew_unit) ** (named["p"] + named.get("r", 0.0) * np.log(loads / load_unit))
         else:
             shape = slews
+        if "u" in named:
+            shape = shape * (loads / load_unit) ** named["u"]
         ramp = (named["k"] + named.get("q", 0.0) * loads) * shape
         return offset, ramp, shape, offset ** 2 + ramp ** 2
 
@@ -385,7 +397,8 @@ class Ramp:
         columns = {"a": offset / square, "b": offset * loads / square, "m": offset * slews / square,
                    "n": offset * slews * loads / square, "k": ramp * shape / square, "q": ramp * shape * loads / square,
                    "p": ramp ** 2 * np.log(slews / slew_unit) / square,
-                   "r": ramp ** 2 * np.log(slews / slew_unit) * np.log(loads / load_unit) / square}
+                   "r": ramp ** 2 * np.log(slews / slew_unit) * np.log(loads / load_unit) / square,
+                   "u": ramp ** 2 * np.log(loads / load_unit) / square}
         return np.stack([columns[name] for name in self.names], axis=-1)
 
     def gradient(self, slews, loads, coefficients, nominals=None):
@@ -403,7 +416,7 @@ class Ramp:
         units = {"a": unit, "b": unit / LOAD_UNIT, "m": unit / SLEW_UNIT, "n": unit / (SLEW_UNIT * LOAD_UNIT),
                  "k": unit if self.power else unit / SLEW_UNIT, "p": 1.0}
         units["q"] = units["k"] / LOAD_UNIT
-        units["r"] = 1.0
+        units["r"] = units["u"] = 1.0
         scales = np.array([units[name] for name in self.names])
 
         def residuals(scaled):
@@ -414,8 +427,8 @@ class Ramp:
 
         # Bounds
         lows = {"a": LEAST_OFFSET, "b": 0.0, "m": -np.inf, "n": -np.inf, "k": 0.0, "q": 0.0, "p": LEAST_POWER,
-                "r": -GREATEST_TILT}
-        highs = {"p": GREATEST_POWER, "r": GREATEST_TILT}
+                "r": -GREATEST_TILT, "u": -GREATEST_SCALE}
+        highs = {"p": GREATEST_POWER, "r": GREATEST_TILT, "u": GREATEST_SCALE}
         low = [lows[name] for name in self.names]
         high = [highs.get(name, np.inf) for name in self.names]
 
@@ -438,7 +451,7 @@ class Ramp:
                 for cross in crosses:
                     named = {"a": offset, "b": offset / loads.max(), "m": slope * offset / slews.max(),
                              "n": cross * offset / (slews.max() * loads.max()),
-                             "k": share * offset / slews.max() ** power, "q": 0.0, "p": power, "r": 0.0}
+                             "k": share * offset / slews.max() ** power, "q": 0.0, "p": power, "r": 0.0, "u": 0.0}
                     starts.append([named[name] for name in self.names])
         return starts
 
@@ -503,21 +516,47 @@ class Signed:
             turned, *_ = np.linalg.lstsq(signed_design, np.where(ratios < turn_at, 1.0, -1.0) * dataset.values, rcond=None)
             starts.append(np.concatenate([turned, DIP_FLOOR_SHARE * floor]))
 
-        best = None
-        for start in starts:
+        def descend_from(start, evaluations):
             try:
                 result = optimize.least_squares(residuals, start, jac=jacobian, method="lm", x_scale="jac", ftol=1e-12,
-                                                xtol=1e-12, gtol=1e-12, max_nfev=SIGNED_EVALUATIONS)
+                                                xtol=1e-12, gtol=1e-12, max_nfev=evaluations)
             except (ValueError, np.linalg.LinAlgError):
-                continue
-            if result.status > 0 and np.all(np.isfinite(result.x)) and (best is None or result.cost < best.cost):
-                best = result
-        if best is None:
-            raise FitError(f"{dataset.name}: {self.name} did not converge in {SIGNED_EVALUATIONS} evaluations from any start")
-        coefficients = best.x
+                return None
+            return result if np.all(np.isfinite(result.x)) and np.isfinite(result.cost) else None
+
         variances = (dataset.errors / dataset.values) ** 2
+
+        # A polished result whose coefficients the points don't determine is passed over for the converged ones
+        def polish(result):
+            polished = descend_from(result.x, POLISH_EVALUATIONS)
+            try:
+                if polished is not None:
+                    sandwich(self.log_gradient(*where, polished.x, dataset.nominals), variances)
+            except FitError:
+                return None
+            return polished
+
+        results = [result for result in (descend_from(start, SIGNED_EVALUATIONS) for start in starts) if result is not None]
+        best = least_cost(results, polish)
+        if best is None:
+            raise FitError(f"{dataset.name}: {self.name} did not converge in {SIGNED_EVALUATIONS} evaluations from any start "
+                           f"nor in {POLISH_EVALUATIONS} more from the least-cost one")
+        coefficients = best.x
         covariance = sandwich(self.log_gradient(*where, coefficients, dataset.nominals), variances)
         return Fit(self, dataset, coefficients, covariance)
+
+
+def least_cost(results, polish):
+    """The least-cost converged result, or the least-cost unfinished one once polished, where that converges lower."""
+    converged = [result for result in results if result.status > 0]
+    best = min(converged, key=lambda result: result.cost, default=None)
+    unfinished = min((result for result in results if result.status <= 0), key=lambda result: result.cost, default=None)
+    if unfinished is None or (best is not None and unfinished.cost >= best.cost):
+        return best
+    polished = polish(unfinished)
+    if polished is not None and polished.status > 0 and (best is None or polished.cost < best.cost):
+        return polished
+    return best
 
 
 def descend(dataset, form, residuals, jacobian, starts, low, high):
@@ -549,11 +588,13 @@ QUADRATURE_POWER = Ramp("quadrature-power", power=True, cross=False)
 QUADRATURE_POWER_CROSS = Ramp("quadrature-power-cross", power=True, cross=True)
 QUADRATURE_POWER_LOAD = Ramp("quadrature-power-load", power=True, cross=False, load=True)
 QUADRATURE_POWER_TILT = Ramp("quadrature-power-tilt", power=True, cross=False, load=True, tilt=True)
+QUADRATURE_POWER_SCALE = Ramp("quadrature-power-scale", power=True, cross=False, tilt=True, scale=True)
 LOG_QUADRATIC = LogPolynomial("log-quadratic", [(0, 0), (1, 0), (0, 1), (2, 0), (1, 1), (0, 2)])
 CONSTANT = Polynomial("constant", [(0, 0)])
 PLANE = Polynomial("plane", [(0, 0), (1, 0), (0, 1)])
 PLANE_BEND = Polynomial("plane-bend", [(0, 0), (1, 0), (0, 1), (2, 0)])
 QUADRATIC = Polynomial("quadratic", [(0, 0), (1, 0), (0, 1), (2, 0), (1, 1), (0, 2)])
+CUBIC = Polynomial("cubic", [(0, 0), (1, 0), (0, 1), (2, 0), (1, 1), (0, 2), (3, 0), (2, 1), (1, 2), (0, 3)])
 
 # Output-slew forms, in the coordinate of the input slew over the nominal output slew, on figures that are shares of the
 # nominal output slew where they are sigma or mean-shift
@@ -577,9 +618,9 @@ SLEW_FORMS = {
 
 FORMS = {
     "sigma": (QUADRATURE, QUADRATURE_RAMP, QUADRATURE_CROSS, QUADRATURE_POWER, QUADRATURE_POWER_CROSS,
-              QUADRATURE_POWER_LOAD, QUADRATURE_POWER_TILT, LOG_QUADRATIC),
-    "skewness": (CONSTANT, PLANE, PLANE_BEND, QUADRATIC),
-    "mean_shift": (CONSTANT, PLANE, PLANE_BEND, QUADRATIC),
+              QUADRATURE_POWER_LOAD, QUADRATURE_POWER_TILT, QUADRATURE_POWER_SCALE, LOG_QUADRATIC),
+    "skewness": (CONSTANT, PLANE, PLANE_BEND, QUADRATIC, CUBIC),
+    "mean_shift": (CONSTANT, PLANE, PLANE_BEND, QUADRATIC, CUBIC),
 }
 
 

@@ -13,9 +13,9 @@ EDGES = ("rise", "fall")
 # Every figure is fitted along slew and load, with forms chosen by the residual study in doc/method.rst. The delay's
 # forms work in ln slew, and the output slew's in ln(input slew / nominal output slew), on shares of the nominal slew.
 FORMS = {
-    ("delay", "sigma"): "quadrature-power-tilt",
+    ("delay", "sigma"): "quadrature-power-scale",
     ("delay", "skewness"): "plane",
-    ("delay", "mean_shift"): "quadratic",
+    ("delay", "mean_shift"): "cubic",
     ("slew", "sigma"): "signed-cubic-load",
     ("slew", "skewness"): "ratio-cubic",
     ("slew", "mean_shift"): "ratio-cubic",

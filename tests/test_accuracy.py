@@ -239,9 +239,11 @@ from test_tables import LOADS, SIMPLE_FORMS, SLEWS, Nominal, raw_rows  # noqa: E
 
 @pytest.fixture
 def simple_slew_forms(monkeypatch):
-    """The slew forms that the test rows follow exactly. The chosen signed form takes 18 coefficients, which the 21 points of
-    the test grid barely determine."""
-    monkeypatch.setattr(tables, "FORMS", dict(tables.FORMS) | {key: name for key, name in SIMPLE_FORMS.items() if key[0] == "slew"})
+    """The slew forms and the delay mean-shift form that the test rows follow exactly. The chosen signed form takes 18
+    coefficients, which the 21 points of the test grid barely determine, and the chosen cubic mean-shift needs four loads
+    where the grid has three."""
+    monkeypatch.setattr(tables, "FORMS", dict(tables.FORMS) | {key: name for key, name in SIMPLE_FORMS.items()
+                                                               if key[0] == "slew" or key == ("delay", "mean_shift")})
 
 CORNER = "tt_025C_0v90"
 
@@ -283,7 +285,7 @@ def test_residual_gate_takes_a_listed_miss_and_refuses_a_stale_listing(tmp_path,
     assert failed and "every fit passes" in failed[0]
 
 
-def test_residual_gate_refuses_fits_that_are_not_those_of_the_moments(tmp_path):
+def test_residual_gate_refuses_fits_that_are_not_those_of_the_moments(tmp_path, simple_slew_forms):
     committed(tmp_path, raw_rows())
     path = tables.path_for(tmp_path, CORNER)
     lines = path.read_text().splitlines()

@@ -200,6 +200,7 @@ RAMP_TRUTHS = {
     "quadrature-power": (fits.QUADRATURE_POWER, [OFFSET, 0.05e-12 / 1e-15, FALLING, 1.5e-12, 0.85]),
     "quadrature-power-cross": (fits.QUADRATURE_POWER_CROSS,
                                [OFFSET, 0.05e-12 / 1e-15, 0.2e-3, -0.4e-3 / 100e-15, 1.5e-12, 0.85]),
+    "quadrature-power-scale": (fits.QUADRATURE_POWER_SCALE, [OFFSET, 0.05e-12 / 1e-15, FALLING, 1.5e-12, 0.85, 0.05, -0.15]),
 }
 
 
@@ -231,12 +232,36 @@ def test_ramp_forms_evaluate_as_written_in_seconds_and_farads():
     assert fits.QUADRATURE_RAMP.evaluate(slew, load, np.array([a, b, m, k])) == pytest.approx(
         math.hypot(a + b * load + m * slew, k * slew))
 
+    # At 3 ns and 40 fF the scaled ramp is k 40^u 3^(p + r ln 40)
+    u, r = -0.15, 0.05
+    ramp = k * 40 ** u * 3 ** (p + r * math.log(40))
+    assert fits.QUADRATURE_POWER_SCALE.evaluate(slew, load, np.array([a, b, m, k, p, r, u])) == pytest.approx(
+        math.hypot(a + b * load + m * slew, ramp), rel=1e-12)
+
 
 @pytest.mark.parametrize("power, expected", [(0.45, 0.5), (0.55, 0.55), (1.95, 1.95), (2.05, 2.0)])
 def test_power_stays_within_its_bounds(power, expected):
     coefficients = [OFFSET, 0.05e-12 / 1e-15, FALLING, 1.5e-12, power]
     fit = fits.QUADRATURE_POWER.fit(ramp_dataset(fits.QUADRATURE_POWER, coefficients))
     assert fit.coefficients[-1] == pytest.approx(expected, abs=1e-6)
+
+
+@pytest.mark.parametrize("scale, expected", [(-1.05, -1.0), (-0.95, -0.95), (0.95, 0.95), (1.05, 1.0)])
+def test_load_scale_stays_within_its_bounds(scale, expected):
+    coefficients = [OFFSET, 0.05e-12 / 1e-15, FALLING, 1.5e-12, 0.85, 0.0, scale]
+    fit = fits.QUADRATURE_POWER_SCALE.fit(ramp_dataset(fits.QUADRATURE_POWER_SCALE, coefficients))
+    assert fit.coefficients[-1] == pytest.approx(expected, abs=1e-6)
+
+
+def test_scaled_ramp_follows_a_slow_input_sigma_that_falls_with_load_where_the_tilt_cannot():
+    # Coefficients near inv_8's rising output at 1.8 V, whose sigma at 1.5 ns falls by a fifth from 0.5 to 14 fF
+    slews, loads = [grid.ravel() for grid in np.meshgrid(np.geomspace(0.01e-9, 1.5e-9, 9), [0.5e-15, 4.6e-15, 14e-15,
+                                                                                          64e-15, 390e-15], indexing="ij")]
+    truth = np.array([0.07e-12, 7.5e-12 / 1e-12, 2.2e-3, 4.3e-12, 1.26, -0.03, -0.08])
+    values = fits.QUADRATURE_POWER_SCALE.evaluate(slews, loads, truth)
+    data = fits.Dataset("falling ramp", "sigma", slews, loads, values, 0.05 * values)
+    assert fits.QUADRATURE_POWER_SCALE.fit(data).fitted == pytest.approx(values, rel=1e-4)
+    assert fits.QUADRATURE_POWER_TILT.fit(data).fitted != pytest.approx(values, rel=0.05)
 
 
 # A dip at heavy load, where the offset crosses zero near 8 ns
@@ -497,10 +522,10 @@ def test_default_forms_of_each_figure():
     assert [form.name for form in fits.FORMS["sigma"]] == ["quadrature", "quadrature-ramp", "quadrature-cross",
                                                             "quadrature-power", "quadrature-power-cross",
                                                             "quadrature-power-load", "quadrature-power-tilt",
-                                                            "log-quadratic"]
-    assert [form.parameters for form in fits.FORMS["sigma"]] == [3, 4, 4, 5, 6, 6, 7, 6]
-    assert [form.name for form in fits.FORMS["skewness"]] == ["constant", "plane", "plane-bend", "quadratic"]
-    assert [form.parameters for form in fits.FORMS["mean_shift"]] == [1, 3, 4, 6]
+                                                            "quadrature-power-scale", "log-quadratic"]
+    assert [form.parameters for form in fits.FORMS["sigma"]] == [3, 4, 4, 5, 6, 6, 7, 7, 6]
+    assert [form.name for form in fits.FORMS["skewness"]] == ["constant", "plane", "plane-bend", "quadratic", "cubic"]
+    assert [form.parameters for form in fits.FORMS["mean_shift"]] == [1, 3, 4, 6, 10]
     assert [form.name for form in fits.SLEW_FORMS["sigma"]] == ["signed-quadratic", "signed-cubic", "signed-cubic-tilt",
                                                                 "signed-cubic-load"]
     assert [form.parameters for form in fits.SLEW_FORMS["sigma"]] == [9, 12, 13, 18]
@@ -627,6 +652,12 @@ HELD_OUT_TRIALS = 20
 PLANNED_TRIALS = 6
 
 
+@pytest.fixture
+def three_load_forms(monkeypatch):
+    """The quadratic delay mean-shift, since the chosen cubic needs four loads and the synthetic grid has three."""
+    monkeypatch.setattr(tables, "FORMS", dict(tables.FORMS) | {("delay", "mean_shift"): "quadratic"})
+
+
 def held_out_folder(folder, states=("A",)):
     """Moments of inv_8 state A from the synthetic points, and a held-out row of each edge for each of the states."""
     rows = []
@@ -655,6 +686,7 @@ def held_row(cell, state, point, edge, slew, load):
     return row
 
 
+@pytest.mark.usefixtures("three_load_forms")
 def test_held_out_probe_gives_probabilities_and_catches_a_thin_design(tmp_path):
     probe = load_probe()
     held_out_folder(tmp_path)
@@ -765,6 +797,7 @@ def test_held_out_plan_takes_the_points_of_the_run_with_the_nominal_figures_of_t
     assert found[0].held["input_slew"] != found[2].held["input_slew"]
 
 
+@pytest.mark.usefixtures("three_load_forms")
 def test_held_out_plan_refuses_a_point_off_the_grid_unless_told_to_interpolate(tmp_path):
     probe = load_probe()
     grids = planning_folder(tmp_path, SLEWS)
@@ -809,6 +842,7 @@ def test_held_out_plan_refuses_a_missing_moments_file_or_a_named_cell_without_mo
         probe.planned(tmp_path, grids, cells=["nor5_9"])
 
 
+@pytest.mark.usefixtures("three_load_forms")
 def test_held_out_probe_shares_depend_neither_on_workers_nor_on_the_other_comparisons(tmp_path):
     probe = load_probe()
     held_out_folder(tmp_path)
@@ -832,7 +866,7 @@ def test_sigma_form_gradient_matches_finite_differences(form):
     loads = np.array([0.5e-15, 20e-15, 5e-15, 200e-15])
     # With the power, k is the ramp sigma at 1 ns
     named = {"a": 2e-12, "b": 0.05e-12 / 1e-15, "m": -0.2e-12 / 1e-9, "n": 0.001e-12 / 1e-24, "k": 3e-12,
-             "q": 0.01e-12 / 1e-15, "p": 0.8, "r": 0.1}
+             "q": 0.01e-12 / 1e-15, "p": 0.8, "r": 0.1, "u": -0.2}
     if not getattr(form, "power", False):
         named["k"] = 3e-12 / 1e-9
     names = getattr(form, "names", ("a", "b", "k", "m")[:form.parameters])
@@ -1002,6 +1036,55 @@ def test_ratio_polynomial_at_one_point_matches_a_hand_calculation():
     assert fits.RATIO_PLANE.evaluate(slew, load, coefficients[:3], nominal) == pytest.approx(
         0.02 - 0.003 * x + 0.001 * y, rel=1e-12, abs=0)
 
-    # The delay's plane reads x = ln(s / 1 ns) instead
+    # The delay's plane and cubic read x = ln(s / 1 ns) instead
     assert fits.PLANE.evaluate(slew, load, coefficients[:3]) == pytest.approx(
         0.02 - 0.003 * math.log(0.6) + 0.001 * y, rel=1e-12, abs=0)
+    x = math.log(0.6)
+    cubic = np.r_[coefficients, 0.00002, -0.00004]
+    terms = [1, x, y, x * x, x * y, y * y, x ** 3, x * x * y, x * y * y, y ** 3]
+    assert fits.CUBIC.evaluate(slew, load, cubic) == pytest.approx(sum(c * t for c, t in zip(cubic, terms)), rel=1e-12,
+                                                                   abs=0)
+
+
+# Signed fits that crawl
+
+def result(cost, status):
+    return dataclasses.make_dataclass("Result", ["cost", "status"])(cost, status)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_cost_takes_the_lower_converged_result_in_either_order(order):
+    results = [result(0.3, 1), result(0.2, 2), result(0.4, 0)][::order]
+    assert fits.least_cost(results, lambda _: pytest.fail("nothing to polish")).cost == 0.2
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_cost_polishes_the_lower_unfinished_result_and_takes_it_only_where_it_converges_lower(order):
+    results = [result(0.3, 1), result(0.1, 0), result(0.2, 0)][::order]
+    polished = []
+
+    def polish(unfinished):
+        polished.append(unfinished.cost)
+        return result(0.09, 2)
+
+    assert fits.least_cost(results, polish).cost == 0.09 and polished == [0.1]
+    assert fits.least_cost(results, lambda _: result(0.08, 0)).cost == 0.3
+    assert fits.least_cost(results, lambda _: result(0.31, 1)).cost == 0.3
+    assert fits.least_cost(results, lambda _: None).cost == 0.3
+
+
+def test_least_cost_gives_nothing_where_no_result_converges_even_when_polished():
+    assert fits.least_cost([result(0.1, 0), result(0.2, 0)], lambda _: result(0.05, 0)) is None
+    assert fits.least_cost([], lambda _: pytest.fail("nothing to polish")) is None
+
+
+def test_a_signed_fit_that_no_start_finishes_is_polished_or_else_refused(monkeypatch):
+    nominals, _, share = dip("heavier-loads")
+    data = Dataset("crawl", "sigma", GRID_SLEWS, GRID_LOADS, share, 0.05 * share, nominals)
+    whole = fits.SIGNED_QUADRATIC.fit(data)
+    monkeypatch.setattr(fits, "SIGNED_EVALUATIONS", 3)
+    polished = fits.SIGNED_QUADRATIC.fit(data)
+    assert polished.fitted == pytest.approx(whole.fitted, rel=1e-6)
+    monkeypatch.setattr(fits, "POLISH_EVALUATIONS", 3)
+    with pytest.raises(FitError, match="nor in 3 more"):
+        fits.SIGNED_QUADRATIC.fit(data)

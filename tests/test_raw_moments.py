@@ -67,3 +67,33 @@ def test_finished_states_need_every_point_and_edge():
     rows = raw_rows()
     assert raw_moments.finished_states(rows, "inv_8", grid) == {"A-Y"}
     assert raw_moments.finished_states(rows[1:], "inv_8", grid) == set()
+
+
+# Refit of committed corners
+
+def test_refit_writes_each_corner_from_its_raw_rows_with_the_listings(tmp_path, monkeypatch):
+    from heskew import campaign
+
+    rows = raw_rows()
+    for corner in ("tt_025C_1v80", "tt_025C_0v90"):
+        moments.write(moments.path_for(tmp_path, corner), corner, rows[:len(rows) // 2] if corner.endswith("0v90") else rows)
+    written, lines = [], []
+
+    def write_corner(folder, corner, cells, grids, committed, found, left_out, slew_left_out):
+        written.append((corner, len(found), left_out, slew_left_out))
+        return {("inv_8", "A-Y"): ["rise slew sigma 3.10"]} if corner.endswith("0v90") else {}
+
+    monkeypatch.setattr(campaign, "write_corner", write_corner)
+    campaign.refit(["tt_025C_1v80", "tt_025C_0v90"], {}, "lib", tmp_path, report=lambda line, **_: lines.append(line),
+                   left_out={("inv_8", "tt_025C_1v80")}, slew_left_out={("inv_8", "tt_025C_0v90")})
+    assert written == [("tt_025C_1v80", len(rows), {("inv_8", "tt_025C_1v80")}, {("inv_8", "tt_025C_0v90")}),
+                       ("tt_025C_0v90", len(rows) // 2, {("inv_8", "tt_025C_1v80")}, {("inv_8", "tt_025C_0v90")})]
+    assert lines == ["tt_025C_1v80: refitted, 0 states with residual misses",
+                     "tt_025C_0v90: refitted, 1 states with residual misses", "  inv_8 A-Y: rise slew sigma 3.10"]
+
+
+def test_refit_refuses_a_corner_without_its_moments_file(tmp_path):
+    from heskew import campaign
+
+    with pytest.raises(moments.MomentsError):
+        campaign.refit(["tt_025C_1v20"], {}, "lib", tmp_path)

@@ -63,8 +63,9 @@ class Comparison:
         return f"{self.cell} {self.state} {self.corner} point {self.held['point']} {self.edge}"
 
 
-def forms():
-    return {(quantity, figure): tables.form_named(figure, tables.FORMS[quantity, figure], quantity)
+def forms(names=None):
+    names = tables.FORMS if names is None else names
+    return {(quantity, figure): tables.form_named(figure, names[quantity, figure], quantity)
             for quantity in QUANTITIES for figure in FIGURES}
 
 
@@ -297,7 +298,7 @@ def drawn_rows(comparison, points):
 REFUSED = []
 
 
-def trial_fails(generator, comparison, samples, direct, refused=None):
+def trial_fails(generator, comparison, samples, direct, refused=None, chosen=None):
     # Monte Carlo points
     delays, edges = draw(generator, comparison, comparison.slews, comparison.loads, comparison.nominal_delays,
                          comparison.nominal_slews, samples)
@@ -308,7 +309,7 @@ def trial_fails(generator, comparison, samples, direct, refused=None):
     # A refit that our fitting refuses would stop the real run, so the gate could not pass. We count it as a failure.
     rows = drawn_rows(comparison, points)
     state_fits = {}
-    for (quantity, figure), form in forms().items():
+    for (quantity, figure), form in (chosen or forms()).items():
         if quantity == "slew" and not comparison.holds_slew:
             continue
         data = tables.dataset(f"{comparison.name} {quantity} {figure}", quantity, figure, rows)
@@ -340,11 +341,12 @@ def stream(seed, name):
 
 def comparison_failures(task):
     """Failures of one comparison over its trials, the names of its refused refits, and the seconds it took."""
-    comparison, trials, samples, direct, seed = task
+    comparison, trials, samples, direct, seed, names = task
     started = time.perf_counter()
     generator = stream(seed, comparison.name)
     refused = []
-    failures = sum(trial_fails(generator, comparison, samples, direct, refused) for _ in range(trials))
+    chosen = forms(names)
+    failures = sum(trial_fails(generator, comparison, samples, direct, refused, chosen) for _ in range(trials))
     return failures, refused, time.perf_counter() - started
 
 
@@ -378,7 +380,8 @@ def false_failures(found, trials=TRIALS, samples=SAMPLES, direct=DIRECT, seed=SE
     if twice:
         raise ProbeError(f"comparisons with the same name draw the same samples: {', '.join(twice)}")
 
-    tasks = [(comparison, trials, samples, direct, seed) for comparison in found]
+    # A spawned worker imports the forms afresh, so each task carries the parent's names
+    tasks = [(comparison, trials, samples, direct, seed, dict(tables.FORMS)) for comparison in found]
     if workers == 1:
         return tally(found, map(comparison_failures, tasks), trials, report)
     with pool(min(workers, len(tasks))) as running:
