@@ -608,10 +608,69 @@ We went through the slew representation, the added loads, the new load points an
    * - G9
      - With five loads the study chose quadrature-power-tilt for delay sigma, and under it mux2i_1 rising at 1.8 V misses its committed point by +10.1%, where power-load had passed at +8.3%.
      - medium
-     - The forms stay the study's, chosen on residuals alone, and mux2i_1 leaves the 1.8 V library as a whole with its measured error.
-     - ``heskew-fit:mux2i_1/tt_025C_1v80/*``, ``make montecarlo`` (form study)
+     - The forms stay the study's, chosen on residuals alone, and mux2i_1 left the 1.8 V library as a whole with its measured error. It came back with the refit of H1.
+     - ``make montecarlo`` (form study)
    * - G10
      - On the rising input at 0.9 V the active driver's join misses for nand3_2 C (0.896) and mux2i_1 S (up to 1.196), as it did for inv_8.
      - medium
      - Those cells' falling outputs keep the waveform's tables, ``coupled.TABLE_MODELS`` names the model of every edge, and ``make pairs`` holds the joins of every edge on the active driver.
      - ``heskew-case:active-join``, ``make pairs``
+
+Review of the scaled ramp, the cubic mean-shift and the polished signed fits
+----------------------------------------------------------------------------
+
+We went through the two added candidate forms, the polish of signed fits that no start finishes, and the refit of every committed state under them for the cases they would get wrong, with the study and held-out figures of the refit and the tests that helped find them. No Monte Carlo run was made for this work.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - H1
+     - The delay sigma forms let the slow-input ramp only grow with load, while inv_8's, nand3_2's and mux2i_1's at 1.8 V fall with it, so their second slew points missed by up to 16.4% and the three cells left the 1.8 V library.
+     - high
+     - quadrature-power-scale takes a factor (C / 1 fF)^u on the ramp, with u between -1 and 1, and the study chooses it over tilt on residuals alone. All three cells return to the 1.8 V library.
+     - ``tests/test_fits.py`` (a ramp that falls with load, bounds of u), ``make montecarlo`` (form study)
+   * - H2
+     - The scaled ramp was added after the 1.8 V slew points had shown the misses, so those points no longer judge it unseen.
+     - medium
+     - None yet. Light-load, slow-input points at 1.8 V planned before their run would judge it, and the case stays on the pending list.
+     - ``heskew-case:seen-delay-points``
+   * - H3
+     - The quadratic delay mean-shift missed inv_8 rising at 1.8 V (246 on 59), which kept inv_8's delay figures out even with its sigma fixed.
+     - medium
+     - The polynomials gained a full cubic, which passes all 132 datasets, and the study takes it for the mean-shift. The skewness stays with the plane.
+     - ``make montecarlo`` (form study), ``tests/test_fits.py`` (cubic against a hand calculation)
+   * - H4
+     - The cubic needs four loads, and a grid of three, as in our synthetic tests or a state of the first plan, makes its fit undetermined and refused.
+     - low
+     - No state is tabled before it has five loads, and the tests on three-load grids name the quadratic instead.
+     - ``tests/test_accuracy.py``, ``tests/test_fits.py`` (fixtures)
+   * - H5
+     - A signed fit whose least-cost start crawls was refused although that start had nearly settled, which took the slew figures of whole cells out.
+     - medium
+     - The least-cost unfinished start goes on for 3,000 more evaluations and is taken where it converges below the best converged start. Six of ten refused slew sigma fits now converge, and the load points of buf_1 and nand2_1 at 1.2 V hold their slew figures again and pass.
+     - ``tests/test_fits.py`` (choice in both orders, polish and refusal)
+   * - H6
+     - A polished fit can settle where the points don't determine its coefficients, which then refused a fit that a converged start had made.
+     - medium
+     - A polished result whose covariance the points don't determine is passed over for the converged ones.
+     - ``tests/test_fits.py`` (ratio forms on an exact dip)
+   * - H7
+     - The false-failure probe's spawned workers imported the committed forms afresh, so a worker fitted other forms than its parent had set.
+     - low
+     - Each task carries the parent's form names.
+     - ``tests/test_fits.py`` (shares the same with two workers)
+   * - H8
+     - inv_8's slew sigma at its 1.8 V load point is 0.07 ps, below the 0.1 ps where the slew study finds the engine's part, and misses by +16.2% and -18.1%.
+     - medium
+     - None yet. The slew study found its residual misses at 1.8 V are physics (0.4014 against 0.4008 ps at reltol=1e-5), so tighter engine settings alone would not bring its fits within their checks. It stands as heskew-slew with its errors.
+     - ``heskew-slew:inv_8/tt_025C_1v80``, ``heskew-case:slew-engine``
+   * - H9
+     - The held-out set still fails by chance with a probability of 0.454, 0.430 of it at 0.9 V.
+     - high
+     - None yet. The fits' own spread would need about 1,600 samples a Monte Carlo point at every corner, eight times the campaign, to bring the set to 0.034.
+     - ``heskew-case:held-out-false-failure``

@@ -37,6 +37,7 @@ The sign-off command `signoff run signoff/heskew.toml` ends with one verdict lin
 | `heskew liberty [--committed lib]` | the Liberty files again from `build/nominal/`, or from the nominal tables of the committed files, with the LVF groups of `moments/` |
 | `heskew montecarlo --run NAME [--cells ...] [--corners ...] [--held-out-only]` (`make montecarlo-full RUN=NAME`) | Monte Carlo samples of every arc state that `moments/` lacks, then the moments, fits and held-out files there; with `--held-out-only` the held-out runs of finished states alone |
 | `heskew montecarlo-rederive [--corners ...]` | every committed state's raw rows again from its samples, running its decks again where `build/` lacks them, each committed figure required to come back the same |
+| `heskew montecarlo-refit [--corners ...]` | every corner's moments and fits files again from their committed raw rows, with the current forms and the listings of `signoff/pending` |
 | `heskew montecarlo-check` (`make montecarlo`) | every arc state with finished tables or listed, the form study, the residual and held-out gates on the committed moments, and the committed inv_8 decks at 0.9 V again |
 | `heskew montecarlo-samples ...` | raw samples of one Monte Carlo point as CSV, which made `tests/cases/montecarlo/` |
 | `python -m heskew.engine_study` | engine settings against a `reltol=1e-5` reference on every cell at both ends of its grid |
