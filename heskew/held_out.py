@@ -32,6 +32,9 @@ SLEW_POINTS = {"inv_8": 2, "nand3_2": 2, "a21oi_1": HELD_OUT_POINTS, "xnor2_1": 
 # The point between Monte Carlo loads, whose output-slew figures the gate holds as well
 LOAD_POINT = "load"
 
+# The point of slow input into light load, where the delay sigma's ramp term leads. The gate holds its delay figures.
+RAMP_POINT = "ramp"
+
 
 # Where the points lie
 
@@ -41,7 +44,7 @@ def held_out_points(cell):
 
 
 def held_out_labels(cell):
-    return [str(rank) for rank in range(1, held_out_points(cell) + 1)] + [LOAD_POINT]
+    return [str(rank) for rank in range(1, held_out_points(cell) + 1)] + [LOAD_POINT, RAMP_POINT]
 
 
 def load_point(grid):
@@ -55,6 +58,27 @@ def load_point(grid):
     middle = math.sqrt(slews[0] * slews[-1])
     k = min(max(position for position in range(len(slews)) if slews[position] <= middle), len(slews) - 2)
     return (slews[k] + slews[k + 1]) / 2, math.sqrt(loads[1] * loads[2])
+
+
+def ramp_point(grid):
+    """Halfway in slew across the grid's second slowest slew interval and halfway in ln C between the first two Monte Carlo
+    loads, where the slow input's threshold shift reaches a light load undamped. The rule reads only the grid, and it was
+    set before any run at the point. In the slowest interval the mean delay of nand2_1 and buf_1 at 1.8 V comes near zero
+    while its sigma is 30 to 45 ps, so the 2 ps floor of the mean bound would fail correct fits there one time in twenty."""
+    slews, loads = montecarlo.grid_subset(grid)
+    if len(loads) < 2 or len(slews) < 3:
+        raise montecarlo.MonteCarloError(f"{len(slews)} Monte Carlo slews and {len(loads)} loads, where the ramp point needs "
+                                         "three slews and two loads")
+    return (slews[-3] + slews[-2]) / 2, math.sqrt(loads[0] * loads[1])
+
+
+def point_of(label, grid, rows, state_fits):
+    """Slew and load of a held-out point by its label."""
+    if label == LOAD_POINT:
+        return load_point(grid)
+    if label == RAMP_POINT:
+        return ramp_point(grid)
+    return held_out_point(grid, rows, state_fits, int(label))
 
 
 def held_out_point(grid, rows, state_fits, rank=1):
@@ -132,7 +156,7 @@ def run_held_out(engine, build, folder, cell, grid, result, rows, run, report=pr
         if any(row["corner"] == corner and row["cell"] == short and row["state"] == state.key and row["point"] == label
                for row in existing):
             continue
-        slew, load = load_point(grid) if label == LOAD_POINT else held_out_point(grid, mine, state_fits, int(label))
+        slew, load = point_of(label, grid, mine, state_fits)
         started, spent = time.perf_counter(), engine.core_seconds
         points, outcomes = montecarlo.run_points(engine, cell, result.tables[state.key], [(slew, load)], HELD_OUT_SAMPLES,
                                                  "held out")

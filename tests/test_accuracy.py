@@ -335,16 +335,16 @@ def direct(edge, mean, sigma, point="1"):
     return one | {"point": point}
 
 
-def load_points(folder, sigma_share=1.0):
-    """Moments of inv_8 A-Y in the folder and direct rows at the load point whose slew figures are those of the fits, the
-    sigma times sigma_share."""
+def load_points(folder, sigma_share=1.0, ramp_sigma=50e-12):
+    """Moments of inv_8 A-Y in the folder, direct rows at the load point whose slew figures are those of the fits, the
+    sigma times sigma_share, and direct rows at the ramp point, which holds the delay alone."""
     moments_without_fitted(folder, raw_rows())
     found = []
     for edge in ("rise", "fall"):
         one = direct(edge, 1000e-12, 50e-12, "load")
         mean_slew, sigma_slew = fitted_slew(edge, one["nominal_slew"], slew=one["input_slew"], load=one["load"])
         found.append(one | {"mean_slew": mean_slew, "sigma_slew": sigma_share * sigma_slew})
-    return found
+    return found + [direct(edge, 1000e-12, ramp_sigma, "ramp") for edge in ("rise", "fall")]
 
 
 def test_held_out_gate_needs_both_edges_of_a_cell_with_moments(tmp_path):
@@ -352,13 +352,15 @@ def test_held_out_gate_needs_both_edges_of_a_cell_with_moments(tmp_path):
     first = [direct("rise", 1000e-12, 50e-12), direct("fall", 1000e-12, 50e-12)]
     second = [direct("rise", 1000e-12, 50e-12, "2"), direct("fall", 1000e-12, 50e-12, "2")]
     load = load_points(tmp_path)
-    for rows in (first[:1] + second + load, first + load, first + second[1:] + load, first + second + load[:1]):
+    for rows in (first[:1] + second + load, first + load, first + second[1:] + load, first + second + load[:1],
+                 first + second + load[:2]):
         held_out_file(tmp_path, rows)
         _, failed = accuracy.held_out_gate(tmp_path, [CORNER], fitted, ["sky130_fd_sc_hd__inv_8"])
         assert failed and "both edges" in failed[0]
     held_out_file(tmp_path, first + second + load)
     results, failed = accuracy.held_out_gate(tmp_path, [CORNER], fitted, ["sky130_fd_sc_hd__inv_8"])
-    assert not failed and len(results) == 6 and sum(result.holds_slew for result in results) == 2
+    assert not failed and len(results) == 8
+    assert [result.holds_slew for result in results if result.point == "ramp"] == [False, False] and sum(result.holds_slew for result in results) == 2
 
 
 def test_held_out_gate_holds_the_slew_sigma_of_the_load_point_from_the_moments_file(tmp_path):
@@ -377,7 +379,7 @@ def test_held_out_gate_fails_a_miss_and_a_missing_file(tmp_path):
                              direct("rise", 1000e-12, 60e-12, "2"), direct("fall", 1000e-12, 60e-12, "2")]
                   + load_points(tmp_path))
     _, failed = accuracy.held_out_gate(tmp_path, [CORNER], fitted, ["sky130_fd_sc_hd__inv_8"])
-    assert len(failed) == 4 and all("MISSED" in line for line in failed)
+    assert len(failed) == 6 and all("MISSED" in line for line in failed)
     with pytest.raises(moments.MomentsError):
         accuracy.held_out_gate(tmp_path / "absent", [CORNER], fitted, ["sky130_fd_sc_hd__inv_8"])
 
@@ -394,7 +396,7 @@ def test_held_out_miss_of_a_cell_left_out_as_a_whole_passes_the_gate(tmp_path):
     held_out_file(tmp_path, [direct("rise", 1000e-12, 50e-12), direct("fall", 1000e-12, 50e-12),
                              direct("rise", 1000e-12, 60e-12, "2"), direct("fall", 1000e-12, 60e-12, "2")] + load)
     results, failed = accuracy.held_out_gate(tmp_path, [CORNER], fitted, ["sky130_fd_sc_hd__inv_8"], {("inv_8", CORNER)})
-    assert not failed and sum(not result.passed for result in results) == 4
+    assert not failed and sum(not result.passed for result in results) == 6
 
 
 def test_cell_left_out_as_a_whole_must_miss_and_must_have_no_fitted_figures(tmp_path):
@@ -550,7 +552,7 @@ def test_a_refused_slew_fit_of_the_held_out_state_needs_its_cell_listed_and_hold
     # Listed: it passes, though the slew sigma at the load point is 30% off, which the gate can't judge
     results, failed = accuracy.held_out_gate(tmp_path, [CORNER], {CORNER: {("inv_8", "A-Y"): refused}}, cell, (),
                                              {("inv_8", CORNER)})
-    assert not failed and len(results) == 6
+    assert not failed and len(results) == 8
 
     # A delay miss still fails with the slew fit refused
     refused = fits_of(60e-12) | {("rise", "slew", "sigma"): refused_fit()}

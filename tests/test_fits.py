@@ -775,10 +775,11 @@ def test_held_out_plan_takes_the_points_of_the_run_with_the_nominal_figures_of_t
     grids = planning_folder(tmp_path, np.geomspace(20e-12, 15e-9, 13))
     found = probe.planned(tmp_path, grids, interpolate=True)
 
-    # nand3_2 has both slew points committed, so only its load point is planned
+    # nand3_2 has both slew points committed, so only its load and ramp points are planned
     assert [(comparison.cell, comparison.held["point"], comparison.edge) for comparison in found] == [
         ("inv_8", "1", "fall"), ("inv_8", "1", "rise"), ("inv_8", "2", "fall"), ("inv_8", "2", "rise"),
-        ("inv_8", "load", "fall"), ("inv_8", "load", "rise"), ("nand3_2", "load", "fall"), ("nand3_2", "load", "rise")]
+        ("inv_8", "load", "fall"), ("inv_8", "load", "rise"), ("inv_8", "ramp", "fall"), ("inv_8", "ramp", "rise"),
+        ("nand3_2", "load", "fall"), ("nand3_2", "load", "rise"), ("nand3_2", "ramp", "fall"), ("nand3_2", "ramp", "rise")]
     mine, state_fits = state_rows_and_fits(tmp_path, "inv_8")
     for comparison in found:
         held = comparison.held
@@ -786,6 +787,9 @@ def test_held_out_plan_takes_the_points_of_the_run_with_the_nominal_figures_of_t
         if held["point"] == held_out.LOAD_POINT:
             slew, load = held_out.load_point(grid)
             assert comparison.holds_slew and comparison.interpolated
+        elif held["point"] == held_out.RAMP_POINT:
+            slew, load = held_out.ramp_point(grid)
+            assert not comparison.holds_slew and comparison.interpolated
         else:
             slew, load = held_out.held_out_point(grid, mine, state_fits, int(held["point"]))
             assert slew in grid[0] and not comparison.holds_slew and not comparison.interpolated
@@ -806,7 +810,7 @@ def test_held_out_plan_refuses_a_point_off_the_grid_unless_told_to_interpolate(t
 
     # The tables are linear in slew and load, so the interpolated figures are exact.
     found = probe.planned(tmp_path, grids, interpolate=True)
-    assert len(found) == 8
+    assert len(found) == 12
     for comparison in found:
         slew, load = comparison.held["input_slew"], comparison.held["load"]
         assert comparison.interpolated and not any(math.isclose(slew, value, rel_tol=1e-6) for value in SLEWS)

@@ -65,6 +65,23 @@ def test_load_point_lies_halfway_between_the_second_and_third_monte_carlo_loads_
     assert not any(math.isclose(slew, value, rel_tol=1e-6) for value in grid[0])
 
 
+def test_ramp_point_lies_in_the_second_slowest_slew_interval_between_the_first_two_monte_carlo_loads():
+    grid = ([10e-12, 40e-12, 90e-12, 300e-12, 1.5e-9], [0.5e-15, 2e-15, 8e-15, 32e-15, 128e-15])
+    slew, load = held_out.ramp_point(grid)
+    assert slew == pytest.approx((90e-12 + 300e-12) / 2, rel=1e-12, abs=0)
+    assert load == pytest.approx(1e-15, rel=1e-12, abs=0)
+    assert load not in grid[1] and not any(math.isclose(slew, value, rel_tol=1e-6) for value in grid[0])
+    assert held_out.point_of(held_out.RAMP_POINT, grid, [], {}) == (slew, load)
+    assert held_out.point_of(held_out.LOAD_POINT, grid, [], {}) == held_out.load_point(grid)
+
+
+@pytest.mark.parametrize("grid, message", [(([10e-12, 40e-12], [1e-15, 4e-15]), "three slews and two loads"),
+                                           (([10e-12, 40e-12, 90e-12], [1e-15]), "two or more")])
+def test_ramp_point_needs_three_monte_carlo_slews_and_two_loads(grid, message):
+    with pytest.raises(MonteCarloError, match=message):
+        held_out.ramp_point(grid)
+
+
 def test_load_point_needs_three_monte_carlo_loads():
     with pytest.raises(MonteCarloError, match="needs three"):
         held_out.load_point(([10e-12, 40e-12, 90e-12, 300e-12, 1.5e-9], [1e-15, 10e-15]))
@@ -95,12 +112,12 @@ def test_load_subset_keeps_the_first_plan_and_adds_an_inner_load_in_each_interva
 HELD_CORNER = "tt_025C_1v80"
 
 
-def test_the_early_cells_keep_their_slew_points_and_every_cell_gets_the_load_point():
-    assert held_out.held_out_labels("sky130_fd_sc_hd__inv_8") == ["1", "2", "load"]
-    assert held_out.held_out_labels("sky130_fd_sc_hd__nand3_2") == ["1", "2", "load"]
-    assert held_out.held_out_labels("sky130_fd_sc_hd__a21oi_1") == ["1", "load"]
-    assert held_out.held_out_labels("sky130_fd_sc_hd__fa_1") == ["load"]
-    assert held_out.held_out_labels("sky130_fd_sc_hd__buf_1") == ["load"]
+def test_the_early_cells_keep_their_slew_points_and_every_cell_gets_the_load_and_ramp_points():
+    assert held_out.held_out_labels("sky130_fd_sc_hd__inv_8") == ["1", "2", "load", "ramp"]
+    assert held_out.held_out_labels("sky130_fd_sc_hd__nand3_2") == ["1", "2", "load", "ramp"]
+    assert held_out.held_out_labels("sky130_fd_sc_hd__a21oi_1") == ["1", "load", "ramp"]
+    assert held_out.held_out_labels("sky130_fd_sc_hd__fa_1") == ["load", "ramp"]
+    assert held_out.held_out_labels("sky130_fd_sc_hd__buf_1") == ["load", "ramp"]
 
 
 def committed_point(folder, rank, slew, load):

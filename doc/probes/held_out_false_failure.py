@@ -215,10 +215,7 @@ def planned(folder, grids, cells=None, corners=None, interpolate=False, report=N
             state_fits = tables.fit_state(short, state, mine)
             grid_rows = [row for row in every if row["cell"] == short and row["state"] == state]
             for label in labels:
-                if label == held_out.LOAD_POINT:
-                    slew, load = held_out.load_point(grid)
-                else:
-                    slew, load = held_out.held_out_point(grid, mine, state_fits, int(label))
+                slew, load = held_out.point_of(label, grid, mine, state_fits)
                 for edge in montecarlo.EDGES:
                     name = f"{short} {state} {corner} point {label} {edge}"
                     nominal_delay, nominal_slew, interpolated = nominal_figures(grid_rows, name, edge, slew, load,
