@@ -637,8 +637,8 @@ We went through the two added candidate forms, the polish of signed fits that no
    * - H2
      - The scaled ramp was added after the 1.8 V slew points had shown the misses, so those points no longer judge it unseen.
      - medium
-     - None yet. Light-load, slow-input points at 1.8 V planned before their run would judge it, and the case stays on the pending list.
-     - ``heskew-case:seen-delay-points``
+     - The ramp points of H10, set before their run, hold inv_8, nand3_2 and mux2i_1 at 1.8 V within 5.2%, where tilt would have missed inv_8 rising by -12.8%.
+     - run 2026-12-21-h
    * - H3
      - The quadratic delay mean-shift missed inv_8 rising at 1.8 V (246 on 59), which kept inv_8's delay figures out even with its sigma fixed.
      - medium
@@ -670,7 +670,12 @@ We went through the two added candidate forms, the polish of signed fits that no
      - None yet. The slew study found its residual misses at 1.8 V are physics (0.4014 against 0.4008 ps at reltol=1e-5), so tighter engine settings alone would not bring its fits within their checks. It stands as heskew-slew with its errors.
      - ``heskew-slew:inv_8/tt_025C_1v80``, ``heskew-case:slew-engine``
    * - H9
-     - The held-out set still fails by chance with a probability of 0.454, 0.430 of it at 0.9 V.
+     - The held-out set still fails by chance with a probability of 0.464 over its 126 comparisons with the ramp points, 0.436 of it at 0.9 V.
      - high
-     - None yet. The fits' own spread would need about 1,600 samples a Monte Carlo point at every corner, eight times the campaign, to bring the set to 0.034.
+     - None yet. The fits' own spread would need about 1,600 samples a Monte Carlo point at every corner, eight times the campaign, to bring the 84 comparisons before the ramp points to 0.034.
      - ``heskew-case:held-out-false-failure``
+   * - H10
+     - No held-out point lay between Monte Carlo loads at slow input, where the scaled ramp changed the fits, so the forms were judged there only on points they had seen.
+     - medium
+     - A ramp point a cell and corner, halfway across the second slowest slew interval and between the first two Monte Carlo loads, set before its run. The slowest interval would have put the 2 ps floor of the mean bound against near-zero delays of 30 to 45 ps of sigma.
+     - run 2026-12-21-h, ``tests/test_held_out.py``, ``tests/test_accuracy.py``

@@ -908,7 +908,7 @@ With the two added loads the study holds 132 datasets a figure over the seven ce
      - 109
      - 1.95, 73.7
 
-Under these forms the second slew points of inv_8, nand3_2 and mux2i_1 at 1.8 V missed on delay sigma (held-out results below). At light load and slow input the threshold shift reaches the output undamped, and inv_8's rising sigma at 1.5 ns falls by a fifth from 0.5 to 14 fF, while tilt's ramp can only grow with load. Its tilt bends the power, which moves nothing near 1 ns. So we added two candidates, quadrature-power-scale for sigma and a full cubic polynomial, and refitted every committed state with ``heskew montecarlo-refit``. On the same 132 datasets the study takes quadrature-power-scale for delay sigma, at a median of 1.22 times its freedom against tilt's 1.31 and an Akaike sum of 7,142 against 7,735, and the cubic for delay mean-shift, the only form that passes all 132. The quadratic misses inv_8 rising at 1.8 V there (246 on 59). The skewness keeps the plane, since every form misses buf_1 falling at 0.9 V. We added the candidates after those slew points had shown the misses, so the points no longer judge the new forms unseen (``heskew-case:seen-delay-points``).
+Under these forms the second slew points of inv_8, nand3_2 and mux2i_1 at 1.8 V missed on delay sigma (held-out results below). At light load and slow input the threshold shift reaches the output undamped, and inv_8's rising sigma at 1.5 ns falls by a fifth from 0.5 to 14 fF, while tilt's ramp can only grow with load. Its tilt bends the power, which moves nothing near 1 ns. So we added two candidates, quadrature-power-scale for sigma and a full cubic polynomial, and refitted every committed state with ``heskew montecarlo-refit``. On the same 132 datasets the study takes quadrature-power-scale for delay sigma, at a median of 1.22 times its freedom against tilt's 1.31 and an Akaike sum of 7,142 against 7,735, and the cubic for delay mean-shift, the only form that passes all 132. The quadratic misses inv_8 rising at 1.8 V there (246 on 59). The skewness keeps the plane, since every form misses buf_1 falling at 0.9 V. We added the candidates after those slew points had shown the misses, so the points no longer judge the new forms unseen. The ramp points of the held-out section were planned for that.
 
 .. list-table:: Form study of the refit, runs 2026-12-21-e and 2026-12-21-f, 132 datasets a figure (seven cells, two edges, three corners)
    :header-rows: 1
@@ -1322,6 +1322,32 @@ The points above all lie at a Monte Carlo load, so they hold nothing between the
 
 Since run 2026-12-21-g the load point lies halfway in ln C between the second and third of the five Monte Carlo loads, inside the light loads where the output slew's valley runs and with Monte Carlo loads on both sides, and halfway in slew across the grid interval that holds the middle of the slew range in ln s. The rule reads only the grid. We set it in commit 9f2d219, before any run at the new points, and the load points of run 2026-12-21-b, which had been seen when we chose the representation, left ``moments/held_out.csv``. Their figures stand in the table at the end of this section.
 
+Ramp points
+^^^^^^^^^^^
+
+Since run 2026-12-21-h every cell at every corner where its held-out state has tables also gets a ramp point, of slow input into light load, where the delay sigma's ramp term leads and where the scaled ramp of the refit below changed the fits. It lies halfway in slew across the grid's second slowest slew interval and halfway in ln C between the first two Monte Carlo loads, off every Monte Carlo point, and the gate holds its delay figures alone. We set the rule in commit 03945d9, before any run at the points. We had planned four placements on the committed fits, and we took the one whose 42 comparisons the plan gave the least chance of a false failure.
+
+.. list-table:: Placements of the ramp point planned on the refit, by the normal approximation
+   :header-rows: 1
+
+   * - Slew interval
+     - Loads
+     - Probability of its 42 comparisons
+   * - slowest
+     - first and second Monte Carlo loads
+     - 0.096
+   * - slowest
+     - second and third
+     - 0.024
+   * - second slowest
+     - first and second
+     - 0.019
+   * - second slowest
+     - second and third
+     - 0.046
+
+In the slowest interval the mean delay of nand2_1 falling and buf_1 rising at 1.8 V comes near zero while their sigma is 31 and 45 ps, so the 2 ps floor of the mean bound would fail correct fits there 5% and 1.3% of the time.
+
 The plan
 ^^^^^^^^
 
@@ -1562,7 +1588,9 @@ The refit of the committed states, with the forms of the study above and the pol
 
 inv_8's slew sigma at its 1.8 V load point is 0.07 ps, where the slew study finds the engine's part. We did not run it again at reltol=1e-5, since the same study found the 1.8 V residual misses of inv_8's slew sigma to be physics, 0.4014 against 0.4008 ps at 1.5 ns and 0.5 fF. Ten cells and corners stand as heskew-slew rows with these errors.
 
-The false-failure probability of the whole set, by the normal approximation on the refit, is 0.454 (0.017 at 1.8 V, 0.025 at 1.2 V and 0.430 at 0.9 V). buf_1 falling at 0.9 V still fails 37% of the time alone, and without it the set comes to 0.130. If we scale every fitted figure's error as one over the root of the samples, the set reaches 0.100 at 800 samples a Monte Carlo point and 0.034 at 1,600 at every corner, while more samples at 0.9 V alone give 0.074 at 1,600 and 0.050 at 3,200. That is eight times the campaign's samples, and it stays on the pending list.
+The ramp points of run 2026-12-21-h hold their delay figures in all 42 comparisons, the sigmas within 5.3% (xnor2_1 rising at 1.2 V) and the means within 0.20 of their allowance (mux2i_1 falling at 1.8 V). At 1.8 V inv_8, nand3_2 and mux2i_1 hold within 5.2%, 3.2% and 2.4%, on points that the refit had not seen, which closes ``heskew-case:seen-delay-points``. Fitted with tilt, the sigma there would have missed inv_8 rising by -12.8% and put nand3_2 and nand2_1 falling at +8.8% and +8.9%. As at the load points, the 0.9 V edges whose tables stand on the active driver ran again on it. The run took 4,941 core-seconds for the 21 points on the waveform and 5,741 more for those edges.
+
+The false-failure probability of the whole set, by the normal approximation on the refit, was 0.454 over the 84 comparisons before the ramp points (0.017 at 1.8 V, 0.025 at 1.2 V and 0.430 at 0.9 V), and with them it is 0.464 over 126 (0.025, 0.026 and 0.436). buf_1 falling at 0.9 V still fails 37% of the time alone, and without it the 84 came to 0.130. If we scale every fitted figure's error as one over the root of the samples, the 84 reach 0.100 at 800 samples a Monte Carlo point and 0.034 at 1,600 at every corner, while more samples at 0.9 V alone give 0.074 at 1,600 and 0.050 at 3,200. That is eight times the campaign's samples, and it stays on the pending list.
 
 First load points
 ^^^^^^^^^^^^^^^^^

@@ -28,7 +28,7 @@ FLOOR_SHARES = (0.1, 0.3, 1.0)
 SIGNED_EVALUATIONS = 600
 
 # Where the least-cost start hasn't converged in that budget, we go on from it for this many more and take it if it
-# converges below the best converged start. Half of the datasets that no start fitted converge this way.
+# converges below the best converged start. Six of the ten slew sigma datasets that no start fitted converge this way.
 POLISH_EVALUATIONS = 3000
 
 # Where the starts turn the share's sign, as quantiles of the dataset's ratios, and their floor
