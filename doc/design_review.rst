@@ -679,3 +679,8 @@ We went through the two added candidate forms, the polish of signed fits that no
      - medium
      - A ramp point a cell and corner, halfway across the second slowest slew interval and between the first two Monte Carlo loads, set before its run. The slowest interval would have put the 2 ps floor of the mean bound against near-zero delays of 30 to 45 ps of sigma.
      - run 2026-12-21-h, ``tests/test_held_out.py``, ``tests/test_accuracy.py``
+   * - H11
+     - The ramp points hold the delay alone, so no gate holds the output slew at slow input between Monte Carlo loads. Read there, the fitted slew sigma misses 12 of 40 comparisons by more than 10%, up to -42.5% for a21oi_1 falling at 1.2 V.
+     - medium
+     - None yet. Every one of the 12 lies in a held-out state whose slew figures the moments file already leaves out, and the slowest slews carry the engine's per-sample slew error, which the slew study found.
+     - ``heskew-case:ramp-slew``

@@ -1548,7 +1548,7 @@ Of the 132 datasets of each slew figure over the seven cells, signed-cubic-load 
 Refit on the scaled ramp and the cubic mean-shift
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-The refit of the committed states, with the forms of the study above and the polished signed fits, changed no sample and no held-out run. Under it every held-out point holds its delay, the means within 0.45 of their allowance and the sigmas within 0.79 (mux2i_1 falling at 0.9 V). At 1.8 V the second slew points hold, inv_8 at +1.0% rising and -2.1% falling and nand3_2 at -2.3% and -0.5%, and mux2i_1's first point at +6.1% rising, so all three cells are back in the 1.8 V library. These points had been seen when we added the forms, as the study above says. inv_8's fits and nand3_2 A-Y-B1C1's rising slew sigma still miss their residual checks at 1.8 V, so those states carry their delay figures alone.
+The refit of the committed states, with the forms of the study above and the polished signed fits, changed no sample and no held-out run. Under it every held-out point holds its delay, the means within 0.45 of their allowance and the sigmas within 0.79 (mux2i_1 falling at 0.9 V). At 1.8 V the second slew points hold, inv_8 at +1.0% rising and -2.1% falling and nand3_2 at -2.3% and -0.5%, and mux2i_1's first point at +6.1% rising, so all three cells are back in the 1.8 V library. These points had been seen when we added the forms, as the study above says. inv_8's slew fits and nand3_2 A-Y-B1C1's rising slew sigma still miss their residual checks at 1.8 V, so those states carry their delay figures alone.
 
 .. list-table:: Fitted slew sigma against direct at the load points of run 2026-12-21-g after the refit, rising and falling output
    :header-rows: 1
@@ -1588,7 +1588,7 @@ The refit of the committed states, with the forms of the study above and the pol
 
 inv_8's slew sigma at its 1.8 V load point is 0.07 ps, where the slew study finds the engine's part. We did not run it again at reltol=1e-5, since the same study found the 1.8 V residual misses of inv_8's slew sigma to be physics, 0.4014 against 0.4008 ps at 1.5 ns and 0.5 fF. Ten cells and corners stand as heskew-slew rows with these errors.
 
-The ramp points of run 2026-12-21-h hold their delay figures in all 42 comparisons, the sigmas within 5.3% (xnor2_1 rising at 1.2 V) and the means within 0.20 of their allowance (mux2i_1 falling at 1.8 V). At 1.8 V inv_8, nand3_2 and mux2i_1 hold within 5.2%, 3.2% and 2.4%, on points that the refit had not seen, which closes ``heskew-case:seen-delay-points``. Fitted with tilt, the sigma there would have missed inv_8 rising by -12.8% and put nand3_2 and nand2_1 falling at +8.8% and +8.9%. As at the load points, the 0.9 V edges whose tables stand on the active driver ran again on it. The run took 4,941 core-seconds for the 21 points on the waveform and 5,741 more for those edges.
+The ramp points of run 2026-12-21-h hold their delay figures in all 42 comparisons, the sigmas within 5.3% (xnor2_1 rising at 1.2 V) and the means within 0.20 of their allowance (mux2i_1 falling at 1.8 V). At 1.8 V inv_8, nand3_2 and mux2i_1 hold within 5.2%, 3.2% and 2.4%, on points that the refit had not seen, which closes ``heskew-case:seen-delay-points``. Fitted with tilt, the sigma there would have missed inv_8 rising by -12.8% and put nand3_2 and nand2_1 falling at +8.8% and +8.9%. Read at the ramp points, which the gate doesn't hold on the slew, the fitted slew sigma lies past 10% of the direct run at 12 of the 40 comparisons whose fits were made, up to -42.5% for a21oi_1 falling at 1.2 V, all in held-out states whose slew figures the moments file leaves out already (``heskew-case:ramp-slew``). ``doc/probes/subsample_sigma.py`` draws 2,000 subsamples of 200 from the 4,000 samples of each ramp point on the waveform, and their sigma sits at most 1.3% low in ln, at slew skewness up to 2.7, so the 200 samples of a Monte Carlo point don't make these misses. Nor, at the load points' skewness of 1.4 to 1.9, do they make the 0.9 V load points' misses on falling outputs. As at the load points, the 0.9 V edges whose tables stand on the active driver ran again on it. The run took 4,941 core-seconds for the 21 points on the waveform and 5,741 more for those edges.
 
 The false-failure probability of the whole set, by the normal approximation on the refit, was 0.454 over the 84 comparisons before the ramp points (0.017 at 1.8 V, 0.025 at 1.2 V and 0.430 at 0.9 V), and with them it is 0.464 over 126 (0.025, 0.026 and 0.436). buf_1 falling at 0.9 V still fails 37% of the time alone, and without it the 84 came to 0.130. If we scale every fitted figure's error as one over the root of the samples, the 84 reach 0.100 at 800 samples a Monte Carlo point and 0.034 at 1,600 at every corner, while more samples at 0.9 V alone give 0.074 at 1,600 and 0.050 at 3,200. That is eight times the campaign's samples, and it stays on the pending list.
 
@@ -2361,31 +2361,31 @@ OpenSTA looks the second stage up at the first stage's nominal output slew. It a
 CI time
 -------
 
-We timed ``.ci/run`` on a fresh clone of commit cbef675 under ``taskset -c 0,1``, with an empty build folder and cache, an empty HOME and a copy of ``shared/`` beside it. No other simulation ran on the machine. The stamps that ``.ci/run`` and the Makefile print give the stages. The run exited 0 with SIGNOFF PASS.
+We timed ``.ci/run`` on a fresh clone of commit c47c27b under ``taskset -c 0,1``, with an empty build folder and cache, an empty HOME and a copy of ``shared/`` beside it. Small probes ran on the other cores. The stamps that ``.ci/run`` and the Makefile print give the stages. The run exited 0 with SIGNOFF PASS.
 
-.. list-table:: ``.ci/run`` on two cores
+.. list-table:: ``.ci/run`` on two cores, commit c47c27b
    :header-rows: 1
 
    * - Stage
      - Minutes
      - Target
    * - set-up (virtual environment and packages)
-     - 0.8
+     - 0.6
      - 4, with the tests
-   * - unit tests (all of them, with 5 listed misses)
-     - 3.7
+   * - unit tests (all of them, with 8 listed misses)
+     - 5.2
      -
    * - pending-list gate check
      - 0.0
      -
-   * - Monte Carlo tables count, form study over 148 delay datasets a figure, residual and held-out gates with the load points, 33 committed decks of inv_8 at 0.9 V again
-     - 3.1
+   * - Monte Carlo tables count, form study over 132 datasets a figure, residual and held-out gates with the load and ramp points, 33 committed decks of inv_8 at 0.9 V again
+     - 7.1
      - 6, with the pairs
    * - stage sigma study against the coupled pair, its gate with the joins, and three committed decks of one pair point at 0.9 V again
      - 0.2
      -
    * - nominal tables, 27 sampled arc states and every pin capacitance of eight cells at three corners, and the Liberty files with their LVF groups
-     - 4.9
+     - 3.4
      - 15
    * - OpenSTA in skew_normal mode on the two-stage path, three Liberty files
      - 0.1
@@ -2394,14 +2394,16 @@ We timed ``.ci/run`` on a fresh clone of commit cbef675 under ``taskset -c 0,1``
      - 0.0
      -
    * - probe paths, 18 paths at three corners
-     - 4.3
+     - 3.0
      -
    * - sign-off
-     - 0.5
+     - 0.3
      - 30
    * - whole run
-     - 17.6
+     - 19.9
      - 60
+
+The Monte Carlo stage and the pairs together take 7.3 minutes, past their 6-minute target, since the form study now fits nine sigma forms, five polynomials and the slew forms on 132 datasets a figure. The same clone of commit 52916a5 took 27.8 minutes beside run 2026-12-21-h on the other six cores, 10.0 of them in the Monte Carlo stage. The run on commit cbef675 took 17.6 minutes, with 3.1 for the Monte Carlo stage and 4.9 for the nominal sample.
 
 The run on commit 28a2b48 took 17.6 minutes as well, with 2.7 for the Monte Carlo stage and 0.7 for the stage sigma pairs. The Monte Carlo stage had fallen from 5.4 to 2.7 minutes there, since the form study fits the three delay figures only, though over more datasets. The run before, on commit 9eeb32b with other jobs on the machine, took 21.2 minutes.
 

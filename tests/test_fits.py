@@ -1092,3 +1092,40 @@ def test_a_signed_fit_that_no_start_finishes_is_polished_or_else_refused(monkeyp
     monkeypatch.setattr(fits, "POLISH_EVALUATIONS", 3)
     with pytest.raises(FitError, match="nor in 3 more"):
         fits.SIGNED_QUADRATIC.fit(data)
+
+
+# Sigma of a 200-sample subsample
+
+def test_subsample_sigma_of_normal_values_matches_the_chi_square_hand_calculation():
+    probe = load_probe("subsample_sigma")
+    values = np.random.default_rng(3).standard_normal(4000)
+
+    # ln of a sample sigma of n sits 1 / (2 (n - 1)) under the population's, less by 1 - n / N without replacement
+    expected = math.exp(-(1 - 200 / 4000) / (2 * 199))
+    assert probe.subsample_ratio(values, draws=20000) == pytest.approx(expected, abs=0.001)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_subsample_sigma_of_rare_outliers_runs_low_in_either_order(order):
+    probe = load_probe("subsample_sigma")
+    values = np.sort(np.r_[np.random.default_rng(4).standard_normal(3960), np.full(40, 30.0)])[::order]
+    assert probe.subsample_ratio(values) < 0.9
+
+
+@pytest.mark.parametrize("values, message", [
+    (np.r_[np.zeros(3999), np.nan], "finite"), (np.ones(4000), "spread"), (np.arange(150.0), "needs more")])
+def test_subsample_sigma_refuses_garbled_values(values, message):
+    probe = load_probe("subsample_sigma")
+    with pytest.raises(probe.ProbeError, match=message):
+        probe.subsample_ratio(values)
+
+
+def test_subsample_probe_refuses_a_missing_folder_and_a_file_of_another_layout(tmp_path):
+    probe = load_probe("subsample_sigma")
+    with pytest.raises(probe.ProbeError, match="no held-out samples"):
+        probe.held_out_files(tmp_path)
+    path = tmp_path / "montecarlo" / "tt_025C_1v80" / "inv_8" / "held-out-A-Y-ramp.npz"
+    path.parent.mkdir(parents=True)
+    np.savez(path, point0_rise=np.ones((2, 10)))
+    with pytest.raises(probe.ProbeError, match="one point of two edges"):
+        list(probe.rows(probe.held_out_files(tmp_path)[0]))
