@@ -684,3 +684,8 @@ We went through the two added candidate forms, the polish of signed fits that no
      - medium
      - None yet. Every one of the 12 lies in a held-out state whose slew figures the moments file already leaves out, and the slowest slews carry the engine's per-sample slew error, which the slew study found.
      - ``heskew-case:ramp-slew``
+   * - H12
+     - At 0.9 V the falling output's slew sigma bulges between grid slews a factor of three apart, and the load points of mux2i_1 and nand2_1 lie 12% and 7% over a bilinear reading of their neighbours run again at 4,000 samples, whose 200-sample figures in the tables hold within 1.9 errors.
+     - high
+     - None yet. Monte Carlo slews inside those intervals would put points on the bulge, at about twice the 0.9 V campaign.
+     - ``heskew-case:slew-between-slews``, ``doc/probes/table_points_again.py``

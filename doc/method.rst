@@ -1588,7 +1588,9 @@ The refit of the committed states, with the forms of the study above and the pol
 
 inv_8's slew sigma at its 1.8 V load point is 0.07 ps, where the slew study finds the engine's part. We did not run it again at reltol=1e-5, since the same study found the 1.8 V residual misses of inv_8's slew sigma to be physics, 0.4014 against 0.4008 ps at 1.5 ns and 0.5 fF. Ten cells and corners stand as heskew-slew rows with these errors.
 
-The ramp points of run 2026-12-21-h hold their delay figures in all 42 comparisons, the sigmas within 5.3% (xnor2_1 rising at 1.2 V) and the means within 0.20 of their allowance (mux2i_1 falling at 1.8 V). At 1.8 V inv_8, nand3_2 and mux2i_1 hold within 5.2%, 3.2% and 2.4%, on points that the refit had not seen, which closes ``heskew-case:seen-delay-points``. Fitted with tilt, the sigma there would have missed inv_8 rising by -12.8% and put nand3_2 and nand2_1 falling at +8.8% and +8.9%. Read at the ramp points, which the gate doesn't hold on the slew, the fitted slew sigma lies past 10% of the direct run at 12 of the 40 comparisons whose fits were made, up to -42.5% for a21oi_1 falling at 1.2 V, all in held-out states whose slew figures the moments file leaves out already (``heskew-case:ramp-slew``). ``doc/probes/subsample_sigma.py`` draws 2,000 subsamples of 200 from the 4,000 samples of each ramp point on the waveform, and their sigma sits at most 1.3% low in ln, at slew skewness up to 2.7, so the 200 samples of a Monte Carlo point don't make these misses. Nor, at the load points' skewness of 1.4 to 1.9, do they make the 0.9 V load points' misses on falling outputs. As at the load points, the 0.9 V edges whose tables stand on the active driver ran again on it. The run took 4,941 core-seconds for the 21 points on the waveform and 5,741 more for those edges.
+The ramp points of run 2026-12-21-h hold their delay figures in all 42 comparisons, the sigmas within 5.3% (xnor2_1 rising at 1.2 V) and the means within 0.20 of their allowance (mux2i_1 falling at 1.8 V). At 1.8 V inv_8, nand3_2 and mux2i_1 hold within 5.2%, 3.2% and 2.4%, on points that the refit had not seen, which closes ``heskew-case:seen-delay-points``. Fitted with tilt, the sigma there would have missed inv_8 rising by -12.8% and put nand3_2 and nand2_1 falling at +8.8% and +8.9%. Read at the ramp points, which the gate doesn't hold on the slew, the fitted slew sigma lies past 10% of the direct run at 12 of the 40 comparisons whose fits were made, up to -42.5% for a21oi_1 falling at 1.2 V, all in held-out states whose slew figures the moments file leaves out already (``heskew-case:ramp-slew``). ``doc/probes/subsample_sigma.py`` draws 2,000 subsamples of 200 from the 4,000 samples of each ramp point on the waveform, and their sigma sits at most 1.3% low in ln, at slew skewness up to 2.7, so the 200 samples of a Monte Carlo point don't make these misses. Nor, at the load points' skewness of 1.4 to 1.9, do they make the 0.9 V load points' misses on falling outputs.
+
+To see what does, ``doc/probes/table_points_again.py`` ran the four Monte Carlo points around the 0.9 V load points of mux2i_1 and nand2_1 again with 4,000 samples each, the first 200 being the tables' own, which it requires to reproduce the committed rows. On the falling output, which stands on the waveform there, the tables' slew sigma lies within 1.9 errors of the 4,000-sample figure at all eight points, 1.6 and 1.9 errors low at the lightest load. Read bilinearly in ln s and ln C between the 4,000-sample points, as shares of each point's nominal slew, the falling slew sigma comes to 0.2275 for mux2i_1 and 0.2124 for nand2_1, where the direct runs give 0.2545 and 0.2282, 11.8% and 7.4% more. The share bulges between the grid slews of 0.18 and 0.55 ns, a factor of three apart, and no Monte Carlo point lies on the bulge, so the fits can't follow it (``heskew-case:slew-between-slews``). nand2_1's four points took 381 core-seconds, and mux2i_1's came from a first pass whose cost we did not log. As at the load points, the 0.9 V edges whose tables stand on the active driver ran again on it. The run took 4,941 core-seconds for the 21 points on the waveform and 5,741 more for those edges.
 
 The false-failure probability of the whole set, by the normal approximation on the refit, was 0.454 over the 84 comparisons before the ramp points (0.017 at 1.8 V, 0.025 at 1.2 V and 0.430 at 0.9 V), and with them it is 0.464 over 126 (0.025, 0.026 and 0.436). buf_1 falling at 0.9 V still fails 37% of the time alone, and without it the 84 came to 0.130. If we scale every fitted figure's error as one over the root of the samples, the 84 reach 0.100 at 800 samples a Monte Carlo point and 0.034 at 1,600 at every corner, while more samples at 0.9 V alone give 0.074 at 1,600 and 0.050 at 3,200. That is eight times the campaign's samples, and it stays on the pending list.
 

@@ -1129,3 +1129,28 @@ def test_subsample_probe_refuses_a_missing_folder_and_a_file_of_another_layout(t
     np.savez(path, point0_rise=np.ones((2, 10)))
     with pytest.raises(probe.ProbeError, match="one point of two edges"):
         list(probe.rows(probe.held_out_files(tmp_path)[0]))
+
+
+# Table points again with more samples
+
+def test_table_points_again_finds_one_committed_row_and_refuses_none_or_two():
+    probe = load_probe("table_points_again")
+    row = {"cell": "mux2i_1", "state": "A0-Y-A10S0", "edge": "fall", "input_slew": 0.5477e-9, "load": 2.72e-15}
+    assert probe.committed_row([row, row | {"edge": "rise"}], "mux2i_1", "A0-Y-A10S0", "fall", 0.5477e-9, 2.72e-15) is row
+    for rows in ([], [row, dict(row)]):
+        with pytest.raises(probe.ProbeError, match=f"{len(rows)} committed rows"):
+            probe.committed_row(rows, "mux2i_1", "A0-Y-A10S0", "fall", 0.5477e-9, 2.72e-15)
+
+
+def test_table_points_again_compares_in_the_committed_error_and_refuses_other_decks():
+    probe = load_probe("table_points_again")
+    figures = lambda sigma, error=0.0, skewness=0.5: dataclasses.make_dataclass("Point", ["slew"])(
+        dataclasses.make_dataclass("Figures", ["sigma", "sigma_error", "skewness"])(sigma, error, skewness))
+    row = {"sigma_slew": 20e-12, "error_sigma_slew": 2e-12}
+
+    # 20 ps from the first samples, 24 ps from all of them: two errors low
+    found = probe.comparison(row, figures(20e-12), figures(24e-12, 0.5e-12))
+    assert found["standard"] == pytest.approx(-2.0) and found["whole"] == 24e-12
+    assert probe.comparison(row, figures(20e-12), figures(17e-12))["standard"] == pytest.approx(1.5)
+    with pytest.raises(probe.ProbeError, match="not those of the tables"):
+        probe.comparison(row, figures(20.1e-12), figures(24e-12))
