@@ -652,7 +652,7 @@ We went through the two added candidate forms, the polish of signed fits that no
    * - H5
      - A signed fit whose least-cost start crawls was refused although that start had nearly settled, which took the slew figures of whole cells out.
      - medium
-     - The least-cost unfinished start goes on for 3,000 more evaluations and is taken where it converges below the best converged start. Six of ten refused slew sigma fits now converge, and the load points of buf_1 and nand2_1 at 1.2 V hold their slew figures again and pass.
+     - The least-cost unfinished start goes on in up to five rounds of 3,000 evaluations, each restarting the damping, and is taken where it converges below the best converged start. All ten refused slew sigma fits now converge, and the load points of buf_1, nand2_1, inv_8 and xnor2_1 at 1.2 V hold their slew figures again and pass.
      - ``tests/test_fits.py`` (choice in both orders, polish and refusal)
    * - H6
      - A polished fit can settle where the points don't determine its coefficients, which then refused a fit that a converged start had made.
@@ -670,9 +670,9 @@ We went through the two added candidate forms, the polish of signed fits that no
      - None yet. The slew study found its residual misses at 1.8 V are physics (0.4014 against 0.4008 ps at reltol=1e-5), so tighter engine settings alone would not bring its fits within their checks. It stands as heskew-slew with its errors.
      - ``heskew-slew:inv_8/tt_025C_1v80``, ``heskew-case:slew-engine``
    * - H9
-     - The held-out set still fails by chance with a probability of 0.464 over its 126 comparisons with the ramp points, 0.436 of it at 0.9 V.
+     - The held-out set still fails by chance with a probability of 0.471 over its 126 comparisons with the ramp points, 0.436 of it at 0.9 V.
      - high
-     - None yet. The fits' own spread would need about 1,600 samples a Monte Carlo point at every corner, eight times the campaign, to bring the 84 comparisons before the ramp points to 0.034.
+     - None yet. The fits' own spread would need about 1,600 samples a Monte Carlo point at every corner, eight times the campaign, to bring the whole set of 126 to 0.034.
      - ``heskew-case:held-out-false-failure``
    * - H10
      - No held-out point lay between Monte Carlo loads at slow input, where the scaled ramp changed the fits, so the forms were judged there only on points they had seen.
@@ -680,9 +680,9 @@ We went through the two added candidate forms, the polish of signed fits that no
      - A ramp point a cell and corner, halfway across the second slowest slew interval and between the first two Monte Carlo loads, set before its run. The slowest interval would have put the 2 ps floor of the mean bound against near-zero delays of 30 to 45 ps of sigma.
      - run 2026-12-21-h, ``tests/test_held_out.py``, ``tests/test_accuracy.py``
    * - H11
-     - The ramp points hold the delay alone, so no gate holds the output slew at slow input between Monte Carlo loads. Read there, the fitted slew sigma misses 12 of 40 comparisons by more than 10%, up to -42.5% for a21oi_1 falling at 1.2 V.
+     - The ramp points hold the delay alone, so no gate holds the output slew at slow input between Monte Carlo loads. Read there, the fitted slew sigma misses 14 of 42 comparisons by more than 10%, up to -42.5% for a21oi_1 falling at 1.2 V.
      - medium
-     - None yet. Every one of the 12 lies in a held-out state whose slew figures the moments file already leaves out, and the slowest slews carry the engine's per-sample slew error, which the slew study found.
+     - None yet. Every one of the 14 lies in a held-out state whose slew figures the moments file already leaves out, and the slowest slews carry the engine's per-sample slew error, which the slew study found.
      - ``heskew-case:ramp-slew``
    * - H12
      - At 0.9 V the falling output's slew sigma bulges between grid slews a factor of three apart, and the load points of mux2i_1 and nand2_1 lie 12% and 7% over a bilinear reading of their neighbours run again at 4,000 samples, whose 200-sample figures in the tables hold within 1.9 errors.

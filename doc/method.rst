@@ -1112,7 +1112,7 @@ Since run 2026-12-21-f we fit the output slew's sigma, skewness and mean-shift a
 
 The sigma forms are signed. The share's square is P^2 + Q^2, with P and Q polynomials in x and y. P takes either sign, so the share dips where it crosses zero, as the slow input's part of the output slew's spread cancels the drive's there, and Q keeps the dip above zero. signed-quadratic takes a quadratic P and a plane Q (9 coefficients), signed-cubic and signed-cubic-tilt add x^3 and x^2 y and then x^3 y to P with x^2 in Q (12 and 13), and signed-cubic-load takes every x^i y^j up to x^3 and y^2 in P and a quadratic Q (18). Skewness and mean-shift take polynomials in x and y from a constant to a cubic in x with x^2 y. A fit is read at each grid point at the ratio of its slew to the nominal table's slew there, and its shares are multiplied by that slew. The correlation and both co-skewness figures still stand raw, with the load model between the Monte Carlo loads, since the residual check has no calibration constants for them (``heskew-case:joint-fits``).
 
-A signed fit has local minima. Nine starts scale one linear fit of the share, and six more take the share with its sign turned past a ratio, at six quantiles of the dataset's ratios, which puts P's zero near there. With the first nine alone, signed-cubic converged 10.5% off an exact synthetic dip whose valley passes between two slews, while its residual check passed. Converged signed fits took 14 to 572 evaluations on the committed datasets and those that crawl along a dip went past 20,000, so each start stops at 600. Since the refit, the least-cost start that has not converged by then goes on for 3,000 more evaluations, and we take it where it converges below the best converged start and the points determine its coefficients. Otherwise the best converged start stands, and a fit with none is refused and misses with an infinite statistic. Of the ten slew sigma fits that had been refused, six converge this way (a21oi_1 B1-Y-A10A20 and B1-Y-A10A21 rising, buf_1 and nand2_1 A-Y-B1 rising at 1.2 V, mux2i_1 A0-Y-A10S0 and A1-Y-A00S1 falling at 0.9 V). Four still crawl, all at 1.2 V (inv_8 rising, a21oi_1 B1-Y-A10A20, nand2_1 B-Y-A1 and xnor2_1 A-Y-B0 falling). A refused fit stands in the fits file with empty coefficients.
+A signed fit has local minima. Nine starts scale one linear fit of the share, and six more take the share with its sign turned past a ratio, at six quantiles of the dataset's ratios, which puts P's zero near there. With the first nine alone, signed-cubic converged 10.5% off an exact synthetic dip whose valley passes between two slews, while its residual check passed. Converged signed fits took 14 to 572 evaluations on the committed datasets and those that crawl along a dip went past 20,000, so each start stops at 600. Since the refit, the least-cost start that has not converged by then goes on in up to five rounds of 3,000 evaluations, each from where the last stopped, and we take it where it converges below the best converged start and the points determine its coefficients. Otherwise the best converged start stands, and a fit with none is refused and misses with an infinite statistic. All ten slew sigma fits that had been refused converge this way. Six need one round (a21oi_1 B1-Y-A10A20 and B1-Y-A10A21 rising, buf_1 and nand2_1 A-Y-B1 rising at 1.2 V, mux2i_1 A0-Y-A10S0 and A1-Y-A00S1 falling at 0.9 V), and four need more, all at 1.2 V (inv_8 rising, a21oi_1 B1-Y-A10A20, nand2_1 B-Y-A1 and xnor2_1 A-Y-B0 falling). A round starts the damping afresh, and one run of 15,000 evaluations left inv_8's and xnor2_1's crawling. A refused fit stands in the fits file with empty coefficients.
 
 Held-out points
 ~~~~~~~~~~~~~~~
@@ -1559,7 +1559,7 @@ The refit of the committed states, with the forms of the study above and the pol
      - 0.9 V
    * - inv_8
      - -18.1% (missed), +16.2% (missed)
-     - not held, fit refused
+     - +1.1%, -6.9%
      - -16.8% (missed), +6.1%
    * - nand3_2
      - +1.5%, +0.7%
@@ -1571,7 +1571,7 @@ The refit of the committed states, with the forms of the study above and the pol
      - +2.3%, -11.7% (missed)
    * - xnor2_1
      - -5.4%, -9.0%
-     - not held, fit refused
+     - +7.3%, -2.1%
      - -1.5%, -2.4%
    * - mux2i_1
      - +3.6%, +1.2%
@@ -1586,13 +1586,13 @@ The refit of the committed states, with the forms of the study above and the pol
      - -2.6%, +0.7%
      - -2.7%, +31.5% (missed)
 
-inv_8's slew sigma at its 1.8 V load point is 0.07 ps, where the slew study finds the engine's part. We did not run it again at reltol=1e-5, since the same study found the 1.8 V residual misses of inv_8's slew sigma to be physics, 0.4014 against 0.4008 ps at 1.5 ns and 0.5 fF. Ten cells and corners stand as heskew-slew rows with these errors.
+inv_8's slew sigma at its 1.8 V load point is 0.07 ps, where the slew study finds the engine's part. We did not run it again at reltol=1e-5, since the same study found the 1.8 V residual misses of inv_8's slew sigma to be physics, 0.4014 against 0.4008 ps at 1.5 ns and 0.5 fF. Eight cells and corners stand as heskew-slew rows with these errors.
 
-The ramp points of run 2026-12-21-h hold their delay figures in all 42 comparisons, the sigmas within 5.3% (xnor2_1 rising at 1.2 V) and the means within 0.20 of their allowance (mux2i_1 falling at 1.8 V). At 1.8 V inv_8, nand3_2 and mux2i_1 hold within 5.2%, 3.2% and 2.4%, on points that the refit had not seen, which closes ``heskew-case:seen-delay-points``. Fitted with tilt, the sigma there would have missed inv_8 rising by -12.8% and put nand3_2 and nand2_1 falling at +8.8% and +8.9%. Read at the ramp points, which the gate doesn't hold on the slew, the fitted slew sigma lies past 10% of the direct run at 12 of the 40 comparisons whose fits were made, up to -42.5% for a21oi_1 falling at 1.2 V, all in held-out states whose slew figures the moments file leaves out already (``heskew-case:ramp-slew``). ``doc/probes/subsample_sigma.py`` draws 2,000 subsamples of 200 from the 4,000 samples of each ramp point on the waveform, and their sigma sits at most 1.3% low in ln, at slew skewness up to 2.7, so the 200 samples of a Monte Carlo point don't make these misses. Nor, at the load points' skewness of 1.4 to 1.9, do they make the 0.9 V load points' misses on falling outputs.
+The ramp points of run 2026-12-21-h hold their delay figures in all 42 comparisons, the sigmas within 5.3% (xnor2_1 rising at 1.2 V) and the means within 0.20 of their allowance (mux2i_1 falling at 1.8 V). At 1.8 V inv_8, nand3_2 and mux2i_1 hold within 5.2%, 3.2% and 2.4%, on points that the refit had not seen, which closes ``heskew-case:seen-delay-points``. Fitted with tilt, the sigma there would have missed inv_8 rising by -12.8% and put nand3_2 and nand2_1 falling at +8.8% and +8.9%. Read at the ramp points, which the gate doesn't hold on the slew, the fitted slew sigma lies past 10% of the direct run at 14 of the 42 comparisons, up to -42.5% for a21oi_1 falling at 1.2 V, all in held-out states whose slew figures the moments file leaves out already (``heskew-case:ramp-slew``). ``doc/probes/subsample_sigma.py`` draws 2,000 subsamples of 200 from the 4,000 samples of each ramp point on the waveform, and their sigma sits at most 1.3% low in ln, at slew skewness up to 2.7, so the 200 samples of a Monte Carlo point don't make these misses. Nor, at the load points' skewness of 1.4 to 1.9, do they make the 0.9 V load points' misses on falling outputs.
 
 To see what does, ``doc/probes/table_points_again.py`` ran the four Monte Carlo points around the 0.9 V load points of mux2i_1 and nand2_1 again with 4,000 samples each, the first 200 being the tables' own, which it requires to reproduce the committed rows. On the falling output, which stands on the waveform there, the tables' slew sigma lies within 1.9 errors of the 4,000-sample figure at all eight points, 1.6 and 1.9 errors low at the lightest load. Read bilinearly in ln s and ln C between the 4,000-sample points, as shares of each point's nominal slew, the falling slew sigma comes to 0.2275 for mux2i_1 and 0.2124 for nand2_1, where the direct runs give 0.2545 and 0.2282, 11.8% and 7.4% more. The share bulges between the grid slews of 0.18 and 0.55 ns, a factor of three apart, and no Monte Carlo point lies on the bulge, so the fits can't follow it (``heskew-case:slew-between-slews``). nand2_1's four points took 381 core-seconds, and mux2i_1's came from a first pass whose cost we did not log. As at the load points, the 0.9 V edges whose tables stand on the active driver ran again on it. The run took 4,941 core-seconds for the 21 points on the waveform and 5,741 more for those edges.
 
-The false-failure probability of the whole set, by the normal approximation on the refit, was 0.454 over the 84 comparisons before the ramp points (0.017 at 1.8 V, 0.025 at 1.2 V and 0.430 at 0.9 V), and with them it is 0.464 over 126 (0.025, 0.026 and 0.436). buf_1 falling at 0.9 V still fails 37% of the time alone, and without it the 84 came to 0.130. If we scale every fitted figure's error as one over the root of the samples, the 84 reach 0.100 at 800 samples a Monte Carlo point and 0.034 at 1,600 at every corner, while more samples at 0.9 V alone give 0.074 at 1,600 and 0.050 at 3,200. That is eight times the campaign's samples, and it stays on the pending list.
+The false-failure probability of the whole set, by the normal approximation on the refit, was 0.454 over the 84 comparisons before the ramp points (0.017 at 1.8 V, 0.025 at 1.2 V and 0.430 at 0.9 V). With the ramp points, and with the load points of inv_8 and xnor2_1 at 1.2 V holding the slew since their fits converge, it is 0.471 over 126 (0.025, 0.038 and 0.436). buf_1 falling at 0.9 V still fails 37% of the time alone, and without it the 84 come to 0.144. If we scale every fitted figure's error as one over the root of the samples, the 126 reach 0.100 at 800 samples a Monte Carlo point and 0.034 at 1,600 at every corner, while more samples at 0.9 V alone give 0.094 at 1,600 and 0.071 at 3,200. That is eight times the campaign's samples, and it stays on the pending list.
 
 First load points
 ^^^^^^^^^^^^^^^^^
@@ -2297,7 +2297,7 @@ The study's cost comes from the sources that ran alone on eight workers with not
 LVF groups
 ----------
 
-Every timing group whose arc state has fitted delay figures in the moments file of its corner carries ``ocv_mean_shift_cell_rise``, ``ocv_std_dev_cell_rise``, ``ocv_skewness_cell_rise`` and their ``cell_fall`` counterparts. Where the state has output-slew figures from the load model, which is every state with tables except at the cells and corners listed under ``heskew-slew``, the group also carries the three moments of ``rise_transition`` and ``fall_transition``. Each table sits on the indices of its nominal table and uses its template. ``heskew/lvf.py`` reads the fitted columns at every grid point, refuses a state whose fitted figures cover only part of its grid or sit on another grid than the nominal tables, and converts to nanoseconds. The writer refuses a group without its two companions, a negative standard deviation and a table off its nominal indices. A state without those figures gets no groups of that kind, and stands on the pending list by name, under ``heskew-tables`` when it has no tables, under ``heskew-fit`` when its delay fits miss and under ``heskew-slew`` when its cell's load point misses on the slew.
+Every timing group whose arc state has fitted delay figures in the moments file of its corner carries ``ocv_mean_shift_cell_rise``, ``ocv_std_dev_cell_rise``, ``ocv_skewness_cell_rise`` and their ``cell_fall`` counterparts. Where the state has fitted output-slew figures, which is every state with tables whose slew fits pass, except at the cells and corners listed under ``heskew-slew``, the group also carries the three moments of ``rise_transition`` and ``fall_transition``. Each table sits on the indices of its nominal table and uses its template. ``heskew/lvf.py`` reads the fitted columns at every grid point, refuses a state whose fitted figures cover only part of its grid or sit on another grid than the nominal tables, and converts to nanoseconds. The writer refuses a group without its two companions, a negative standard deviation and a table off its nominal indices. A state without those figures gets no groups of that kind, and stands on the pending list by name, under ``heskew-tables`` when it has no tables, under ``heskew-fit`` when its delay fits miss and under ``heskew-slew`` when its cell's load point misses on the slew.
 
 Liberty's mean-shift is the mean less the nominal, because OpenSTA adds ``ocv_mean_shift`` to the nominal table. The moments file keeps the lead document's sign, the nominal less the mean. So the writer negates the fitted mean-shift, and a test reads nand3_2's rising delay back from both files at every grid point and finds the same mean.
 

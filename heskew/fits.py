@@ -27,9 +27,11 @@ FLOOR_SHARES = (0.1, 0.3, 1.0)
 # between two points went on past 20,000 without converging, so we stop sooner than the other forms do
 SIGNED_EVALUATIONS = 600
 
-# Where the least-cost start hasn't converged in that budget, we go on from it for this many more and take it if it
-# converges below the best converged start. Six of the ten slew sigma datasets that no start fitted converge this way.
+# Where the least-cost start hasn't converged in that budget, we go on from it in rounds of this many more, each from
+# where the last stopped, and take it if it converges below the best converged start. A round starts the damping afresh,
+# which got the ten slew sigma datasets that no start fitted to converge, while one run of 15,000 left two crawling.
 POLISH_EVALUATIONS = 3000
+POLISH_ROUNDS = 5
 
 # Where the starts turn the share's sign, as quantiles of the dataset's ratios, and their floor
 DIP_QUANTILES = (0.15, 0.3, 0.45, 0.6, 0.75, 0.9)
@@ -528,7 +530,11 @@ class Signed:
 
         # A polished result whose coefficients the points don't determine is passed over for the converged ones
         def polish(result):
-            polished = descend_from(result.x, POLISH_EVALUATIONS)
+            polished = result
+            for _ in range(POLISH_ROUNDS):
+                polished = descend_from(polished.x, POLISH_EVALUATIONS)
+                if polished is None or polished.status > 0:
+                    break
             try:
                 if polished is not None:
                     sandwich(self.log_gradient(*where, polished.x, dataset.nominals), variances)
@@ -540,7 +546,7 @@ class Signed:
         best = least_cost(results, polish)
         if best is None:
             raise FitError(f"{dataset.name}: {self.name} did not converge in {SIGNED_EVALUATIONS} evaluations from any start "
-                           f"nor in {POLISH_EVALUATIONS} more from the least-cost one")
+                           f"nor in {POLISH_ROUNDS} rounds of {POLISH_EVALUATIONS} more from the least-cost one")
         coefficients = best.x
         covariance = sandwich(self.log_gradient(*where, coefficients, dataset.nominals), variances)
         return Fit(self, dataset, coefficients, covariance)

@@ -1090,7 +1090,8 @@ def test_a_signed_fit_that_no_start_finishes_is_polished_or_else_refused(monkeyp
     polished = fits.SIGNED_QUADRATIC.fit(data)
     assert polished.fitted == pytest.approx(whole.fitted, rel=1e-6)
     monkeypatch.setattr(fits, "POLISH_EVALUATIONS", 3)
-    with pytest.raises(FitError, match="nor in 3 more"):
+    monkeypatch.setattr(fits, "POLISH_ROUNDS", 2)
+    with pytest.raises(FitError, match="nor in 2 rounds of 3 more"):
         fits.SIGNED_QUADRATIC.fit(data)
 
 
