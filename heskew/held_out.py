@@ -64,7 +64,8 @@ def ramp_point(grid):
     """Halfway in slew across the grid's second slowest slew interval and halfway in ln C between the first two Monte Carlo
     loads, where the slow input's threshold shift reaches a light load undamped. The rule reads only the grid, and it was
     set before any run at the point. In the slowest interval the mean delay of nand2_1 and buf_1 at 1.8 V comes near zero
-    while its sigma is 30 to 45 ps, so the 2 ps floor of the mean bound would fail correct fits there one time in twenty."""
+    while its sigma is 31 and 45 ps, so the 2 ps floor of the mean bound would fail correct fits there up to one time in
+    twenty."""
     slews, loads = montecarlo.grid_subset(grid)
     if len(loads) < 2 or len(slews) < 3:
         raise montecarlo.MonteCarloError(f"{len(slews)} Monte Carlo slews and {len(loads)} loads, where the ramp point needs "

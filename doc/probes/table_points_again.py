@@ -5,6 +5,7 @@ from pathlib import Path
 
 from heskew import flow, kit as kit_module, moments, montecarlo, raw_moments, statistics
 
+ROOT = Path(__file__).resolve().parents[2]
 SAMPLES = 4000
 FIRST = montecarlo.SAMPLES
 
@@ -46,11 +47,11 @@ def main(argv=None):
 
     kit = kit_module.find()
     cell = kit.cell_name(options.cell)
-    grid = flow.read_grids(Path("lib/grids.toml"))[options.corner, options.cell]
-    result = flow.committed_result(Path("lib") / f"heskew__{options.corner}.lib", cell, options.corner, grid)
+    grid = flow.read_grids(ROOT / "lib" / "grids.toml")[options.corner, options.cell]
+    result = flow.committed_result(ROOT / "lib" / f"heskew__{options.corner}.lib", cell, options.corner, grid)
     if options.state not in result.tables:
         raise ProbeError(f"{options.cell} has no arc state {options.state}")
-    rows = raw_moments.raw_rows(moments.rows_of(moments.read(moments.path_for("moments", options.corner))))
+    rows = raw_moments.raw_rows(moments.rows_of(moments.read(moments.path_for(ROOT / "moments", options.corner))))
     points = []
     for text in options.points:
         try:
