@@ -1,7 +1,7 @@
 Design review
 =============
 
-The first table holds each finding of the design review of the plan (R1 to R12), each case of the second review (S1 to S3), each finding of the review of the revised plan (D1 to D7) and the findings of the review after the first Monte Carlo tables that have been worked on (E1 to E3), the findings of the review of the stage sigma study (F1 to F5), with the fix and the test or run that covers it. A part that is not built yet names the issue part that will build it and stands on ``signoff/pending``. The second table reviews the driver waveform and pin capacitance work, which changed the decks, the third the eight-cell library with its committed grids and CI sample, the fourth the Monte Carlo tables, the fifth the stage sigma study, the sixth the tables of three more cells with the LVF groups, the seventh the output-slew figures, the load points and the tables of fa_1, nand2_1 and buf_1, the eighth the study against the coupled pair, and the ninth the fitted output-slew figures, the five Monte Carlo loads and the 0.9 V tables on the active driver.
+The first table holds each finding of the design review of the plan (R1 to R12), each case of the second review (S1 to S3), each finding of the review of the revised plan (D1 to D7) and the findings of the review after the first Monte Carlo tables that have been worked on (E1 to E3), the findings of the review of the stage sigma study (F1 to F5), with the fix and the test or run that covers it. A part that is not built yet names the issue part that will build it and stands on ``signoff/pending``. The second table reviews the driver waveform and pin capacitance work, which changed the decks, the third the eight-cell library with its committed grids and CI sample, the fourth the Monte Carlo tables, the fifth the stage sigma study, the sixth the tables of three more cells with the LVF groups, the seventh the output-slew figures, the load points and the tables of fa_1, nand2_1 and buf_1, the eighth the study against the coupled pair, the ninth the fitted output-slew figures, the five Monte Carlo loads and the 0.9 V tables on the active driver, the tenth the scaled ramp and the polished signed fits, and the eleventh the stronger active cell and fa_1's tables at 0.9 V.
 
 .. list-table::
    :header-rows: 1
@@ -260,8 +260,8 @@ We went through the six new cells, the committed grids and the fixed sample that
    * - M7
      - Chain decks leave the other output of fa_1 unloaded, and so does OpenSTA on the probe paths, while the nominal decks load both outputs with the table load. A single fa_1 stage runs up to 3.5% faster with its other output loaded (CIN to SUM falling, A high and B low, 1.2 V), and its slews move by at most 0.7%.
      - low
-     - None yet. Liberty can't express a delay that depends on another output's load, so the tables take the symmetric case. It stands on the pending list as a case.
-     - ``doc/probes/other_output.py``
+     - Liberty can't express a delay that depends on another output's load, so the tables take the symmetric case, and the probe paths' transistor-level decks now give the other output the timed output's load to match them. The capacitance runs still leave it open, and the case stands on the pending list for them.
+     - ``doc/probes/other_output.py``, ``tests/test_pathcheck.py`` (a path deck loads fa_1's other output like the timed one, and one of single-output cells adds nothing)
 
 
 Review of the Monte Carlo tables
@@ -689,3 +689,64 @@ We went through the two added candidate forms, the polish of signed fits that no
      - high
      - None yet. Monte Carlo slews inside those intervals would put points on the bulge, at about twice the 0.9 V campaign.
      - ``heskew-case:slew-between-slews``, ``doc/probes/table_points_again.py``
+
+
+Review of the stronger active cell and fa_1 at 0.9 V
+----------------------------------------------------
+
+We went through the stronger quiet cell, the joins-only runs, fa_1's table runs on the active driver, the covariance of the raw figures and the probe paths' load on fa_1's other output for the cases they would get wrong, with the runs of 2026-12-22-a and 2026-12-22-b and the tests that helped find them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - J1
+     - buf_1's rising joins missed at 0.9 V on inv_8, nand3_2 C and mux2i_1 S, which left those falling outputs on the waveform, and the plan took buf_1's weakness against a big pin for the cause.
+     - high
+     - buf_4, quiet like buf_1, lowers the rising floors 2.5 to 4.5 times and mends nand3_2's joins (0.992 to 1.026 rising, 0.907 to 0.999 falling, all three states). At the lightest loads it still misses inv_8 (0.887 rising, 0.837 falling) and mux2i_1 S with A0 low and A1 high (1.134 and 1.109 rising at 0.5 and 1.55 fF), so the low join there is the receiver's own Miller charge just above any driver's floor, not the driver's strength. inv_8's and mux2i_1's falling outputs stay on the waveform.
+     - run 2026-12-22-a, ``moments/joins__strong.csv``
+   * - J2
+     - A stronger buffer is not stronger on both edges at 0.9 V. buf_4's falling floors lie at 0.58 to 0.69 ns against buf_1's 0.20 to 0.54 ns, since its one first-stage inverter drives four output fingers through an hvt PMOS.
+     - medium
+     - The model stays a choice per output edge. fa_1 takes buf_1, whose joins hold at its three pins on both edges and which the coupled pairs hold within 10% into fa_1 at every 0.9 V point.
+     - ``doc/probes/active_floors.py``, ``moments/floors__strong.csv``
+   * - J3
+     - nand3_2's falling output holds its joins on buf_4 but stays on the waveform, because moving it needs its rising-input rows run again above buf_4's floor and buf_4's ratios against the coupled pair, which the stage gate would read and nobody has run.
+     - medium
+     - None in this work. It stands on the pending list with the joins that allow it.
+     - ``heskew-case:active-join``
+   * - J4
+     - ``active.run_state`` kept the committed waveform rows below the floor, and fa_1 had none at five loads, so its rows below the floor would have been missing or stale rows of run 2026-12-21-a at the old loads.
+     - high
+     - A state without finished rows runs the waveform below the floor through the Monte Carlo engine's own blocks and seeds, and its earlier rows leave the file. The waveform runs wherever an input edge lies below its floor or stays off the active driver.
+     - ``tests/test_active.py`` (points below the floor), run 2026-12-22-b
+   * - J5
+     - The joins-only run sets up only the first two grid slews at or above the committed floor, which was measured at the middle load on the pin's first state. A load whose own floor lies above both slews gets no join.
+     - low
+     - None. Such a load shows as a missing join row, and the table run of the state sets up every point and joins at every load.
+     - ``tests/test_active.py`` (join slews)
+   * - J6
+     - Two pools started on one build folder put two workers in each numbered run folder. It happened once in run 2026-12-22-a and was stopped before a deck ran.
+     - medium
+     - The runner takes a lock on the run root for the life of its pool and refuses a second process at once.
+     - ``tests/test_runner.py`` (a second process on the same run folders)
+   * - J7
+     - The path sigma bound needs the bootstrap covariance of the raw figures at every Monte Carlo point, and the samples of every committed state were gone from ``build/``.
+     - high
+     - fa_1's states commit theirs from the samples of their own run, and the campaign and ``montecarlo-rederive`` write them for every state they run. ``make montecarlo`` fails on a covariance row without its point, on a sample count that differs and on a state covered in part, and names the states without them. The other 0.9 V states need their samples again, on the active driver where their tables stand on it, which ``montecarlo-rederive`` does not run.
+     - ``tests/test_covariance.py``, ``heskew-case:raw-covariance``
+   * - J8
+     - fa_1's rising delay skewness at 0.9 V missed the residual check by far on four states of run 2026-12-21-a (185 to 377 on 18 degrees of freedom with the quadratic).
+     - high
+     - None at the cause. The points past skewness 3 are single far samples (a sample 18 bulk sigmas out gives 7.0 against 7.70 measured), and with them set aside the plane and the quadratic pass. Heavy tails lie outside the residual calibration's reach, so the misses stand listed.
+     - ``doc/probes/fa1_skewness.py``, ``heskew-case:heavy-tails``
+   * - J9
+     - ``make montecarlo`` refits every committed state and requires the committed fits within 1e-6 of the refit. On this machine's OpenBLAS kernels (SkylakeX) seven signed slew sigma fits that crawl along a flat valley came out 2.2e-7 to 1.2e-5 from the committed ones, four of them past 1e-6, so the gate failed on the committed tree. The same datasets under other kernels of the same OpenBLAS land 1.2e-6 to 1.5e-6 off, so the end point in the valley follows the rounding of the products in each step.
+     - high
+     - ``heskew montecarlo-refit`` wrote the 1.8 and 1.2 V fits again on this machine, and the 0.9 V fits were written here with fa_1's states. The tolerance stays. A gate that depends on the CPU is still wrong, and the fix, a fit whose end point the data fix to more digits than the check asks, is not built.
+     - ``heskew-case:fit-reproduction``
+

@@ -94,7 +94,50 @@ Delay runs from the input crossing 50% of VDD to the output crossing 50%, and sl
 
 A record with no crossing is run once more with a window four times longer, and so is a record whose own edges need a longer window than it was given. A second miss leaves the arc state out of the written library and names it in the run's summary, and so does a miss in the sizing pass. A pin whose every state misses loses its arcs and keeps a capacitance measured on all its states. The run fails unless the pending list names every state it left out.
 
-fa_1 has two outputs, and its decks load both with the table load. ``doc/probes/other_output.py`` runs single fa_1 stages with the other output open and loaded. Loaded, SUM came out up to 3.5% faster (CIN falling with A high and B low at 1.2 V, 3.1% at 1.8 and 0.9 V), COUT moved by under 0.1%, and the slews by at most 0.7%. The probe paths and the capacitance runs leave the other output open.
+fa_1 has two outputs, and its decks load both with the table load. ``doc/probes/other_output.py`` runs single fa_1 stages with the other output open and loaded. Loaded, SUM came out up to 3.5% faster (CIN falling with A high and B low at 1.2 V, 3.1% at 1.8 and 0.9 V), COUT moved by under 0.1%, and the slews by at most 0.7%. The probe paths now load the other output like the timed one (see Probe paths), and the capacitance runs still leave it open.
+
+The same probe measures what the other output's load does to sigma at 0.9 V, on CIN to SUM with A high and B low, the state of the 3.5%, and on CIN to COUT in the same state. Each point runs 200 samples on the ``tt_mm`` section through the Monte Carlo engine at a middle slew and a light load of fa_1's grid (0.548 ns, 2.18 fF), once as the tables run it and once with the capacitor on the other output taken out. The decks are otherwise the same, with the same seeds and instances, and a capacitor draws no mismatch, so each sample is paired with its open twin (the pairs correlate at 0.997 and above). The interval is the 2.5 and 97.5 percentiles of the sigma ratio over 2,000 resamples that pick the same samples of both.
+
+.. list-table:: fa_1 with the other output loaded against open, 0.9 V, 0.548 ns, 2.18 fF, 200 paired samples, from ``doc/probes/other_output.py``
+   :header-rows: 1
+
+   * - State
+     - Output edge
+     - Nominal delay open (ps)
+     - Nominal delay change (%)
+     - Sigma open (ps)
+     - Sigma loaded over open
+     - 95% interval
+   * - CIN-SUM-A1B0
+     - rise
+     - 8625.93
+     - -1.54
+     - 1283.79
+     - 1.0152
+     - 1.0023 to 1.0286
+   * - CIN-SUM-A1B0
+     - fall
+     - 6066.64
+     - +0.03
+     - 1027.58
+     - 0.9973
+     - 0.9946 to 0.9991
+   * - CIN-COUT-A1B0
+     - rise
+     - 1880.49
+     - +0.03
+     - 553.15
+     - 1.0000
+     - 1.0000 to 1.0001
+   * - CIN-COUT-A1B0
+     - fall
+     - 6421.20
+     - -0.01
+     - 1081.10
+     - 1.0003
+     - 0.9999 to 1.0007
+
+So the load that speeds SUM's rising output also spreads it, by 1.5% in sigma while its mean falls by 1.8% (8775.8 to 8618.8 ps). COUT's delay and sigma move by under 0.1% on both edges. The four points took 527 core-seconds with the nominal runs.
 
 Chains of cells
 ~~~~~~~~~~~~~~~
@@ -526,7 +569,7 @@ Probe paths
 
 Eighteen paths in ``tests/cases/paths/`` hold the tables and capacitances to transistor-level paths. Nine are chains of inv_8 and nand3_2, three each of 4, 8 and 16 stages. The other nine mix all six cells of the specification, again three of each length. Every 8- and 16-stage mixed path holds all six cells, and the three 4-stage ones cover them between them. A description gives the input slew and, per stage, the cell, related pin, output pin, side-input levels and extra load on the output net. Side inputs sit at sensitising levels, so xnor2_1, mux2i_1 and fa_1 run in both senses along the paths, and fa_1 drives both from its carry and its sum. The nets carry 1 fF to 240 fF besides the next pin, up to the top of each cell's smallest load grid, which for a21oi_1, mux2i_1 and xnor2_1 at 0.9 V is 15 fF, and the input slews run from 0.02 to 1 ns. ``tests/test_paths.py`` holds every net within the committed grids at every corner.
 
-``heskew/sta.py`` writes the Verilog with tied side inputs, an SDC with a virtual clock, the input slew and the net loads, and the Tcl of ``sta/path.tcl``, and reads ``report_checks`` for a rising and a falling input. ``heskew/chain.py`` runs the same path in ngspice on the tt section, driven by the driver waveform at the same slew, with a window sized from OpenSTA's arrival. The other output of an fa_1 stage is left open in both.
+``heskew/sta.py`` writes the Verilog with tied side inputs, an SDC with a virtual clock, the input slew and the net loads, and the Tcl of ``sta/path.tcl``, and reads ``report_checks`` for a rising and a falling input. ``heskew/chain.py`` runs the same path in ngspice on the tt section, driven by the driver waveform at the same slew, with a window sized from OpenSTA's arrival. The Verilog leaves the other output of an fa_1 stage unconnected, and OpenSTA looks the stage up in tables whose decks load both outputs alike. So the transistor-level deck puts a capacitor on that output equal to the timed output's load, the extra load and the next stage's pin. One capacitor serves both edges, so it takes the pin's ``capacitance`` attribute, the mean of the rise and fall figures that OpenSTA picks between.
 
 OpenSTA's delay calculator merges into a net the output slew of every arc into its driver, even of an arc whose ``when`` is false under the tied side inputs and which its constant propagation has disabled. On xnor2_1 from B with A tied high it took the 4.31 ns rising slew of the arc with A low, against 1.74 ns for the arc that holds, at 0.9 V. The nand3_2 after it came out 67% slow, and mixed8_c 15.1% over ngspice. So ``sta/path.tcl`` disables as a constraint every edge that constant propagation has already disabled, which the delay calculator honours. Designs that tie side inputs of cells with ``when`` arcs meet the same pessimism in OpenSTA, whatever the library.
 
@@ -546,25 +589,25 @@ OpenSTA's delay calculator merges into a net the output slew of every arc into i
      - +4.55
      - +4.17
      - +1.56
-     - 1.00
+     - 1.01
      - +0.83
      - 1
    * - tt_025C_1v20
      - +3.26
      - +8.05
-     - +1.87
-     - 0.79
-     - +0.60
+     - +1.89
+     - 0.80
+     - +0.64
      - 1
    * - tt_025C_0v90
      - +2.90
      - +15.09
-     - +3.69
-     - 1.52
-     - +1.47
+     - +3.71
+     - 1.54
+     - +1.51
      - 2
 
-The figures come from ``heskew paths --liberty lib``. The column with merged slews is the mixed paths on the Liberty of the first full run, before the last pass over each grid, with ``sta/path.tcl`` as it was before the disabled edges. Every path is within the 10% gate at every corner. The 3% aim is missed on chain4_b with a rising input (+4.55% at 1.8 V and +3.26% at 1.2 V) and at 0.9 V on mixed16_c and mixed4_a with a falling input (+3.69% and +3.12%). chain4_b has one of the two slowest inputs (1 ns) and a nand3_2 net near the top of its grid. Single stages still miss by up to 29% (chain16_c rising at 0.9 V), and their errors mostly cancel along a path. We have not split the stage errors into the waveform and capacitance parts.
+The figures come from ``heskew paths --liberty lib``. The column with merged slews is the mixed paths on the Liberty of the first full run, before the last pass over each grid, with ``sta/path.tcl`` as it was before the disabled edges. Every path is within the 10% gate at every corner. The 3% aim is missed on chain4_b with a rising input (+4.55% at 1.8 V and +3.26% at 1.2 V) and at 0.9 V on mixed16_c and mixed4_a with a falling input (+3.71% and +3.13%). Loading fa_1's other output in the path decks made every mixed path with an fa_1 stage faster in ngspice, so OpenSTA's error moved up by as much as 0.84 points (mixed8_a falling at 0.9 V, -1.33% to -0.50%), and the chains did not move. With it open the figures were 1.00, 0.79 and 1.52 mean absolute, and the largest mixed errors +1.56, +1.87 and +3.69%. chain4_b has one of the two slowest inputs (1 ns) and a nand3_2 net near the top of its grid. Single stages still miss by up to 29% (chain16_c rising at 0.9 V), and their errors mostly cancel along a path. We have not split the stage errors into the waveform and capacitance parts.
 
 Before the driver waveform and the output-window capacitance, with the Liberty of commit 83e2e55 and a straight-ramp input, the nine chains missed by up to -2.74%, -7.46% and -8.48% at 1.8, 1.2 and 0.9 V.
 
@@ -2161,6 +2204,161 @@ The cores were shared by up to 14 workers on eight cores for most of these runs,
 Held to the coupled points into inv_8 at 0.9 V, the fitted rising-output sigma looked up at each point's slew lies at 0.886 to 1.178 of the coupled sigma with a median of 0.974, and past 10% at 8 of 25 points, where the waveform's tables before it gave 5 of 25. That comparison is unpaired, so it carries the fit's error and both runs' sampling errors, about 8% together. The paired direct runs at the same points miss only behind fa_1's carry, at 1.17 to 1.22. It stands on the pending list as ``heskew-case:active-tables-coupled``, and ``python -m heskew.coupled --tables`` prints it.
 
 ``make pairs`` holds every state that ``coupled.TABLE_MODELS`` puts on the active driver to its joins in ``moments/joins.csv``, and lists each receiver's misses against the model of its present tables.
+
+The stronger cell at 0.9 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+buf_1 is weak against the big pins at 0.9 V, so its rising floor at inv_8's pin is 5.46 ns and at nand3_2's, mux2i_1's and fa_1's pins 0.92 to 1.23 ns, and the joins that missed lie just above those floors. We tried a stronger kit buffer in its place, quiet the same way (``coupled.ACTIVE_CELLS``, model ``strong``). ``doc/probes/active_floors.py`` measures the floor of buf_2, buf_4 and buf_8 at every receiver pin at 0.9 V. The table gives the pins of the joins that missed and of fa_1.
+
+.. list-table:: Floors of the active driver at 0.9 V (ns), buf_1 from ``moments/floors.csv``, the others from ``doc/probes/active_floors.py``
+   :header-rows: 1
+
+   * - Pin
+     - Input edge
+     - buf_1
+     - buf_2
+     - buf_4
+     - buf_8
+   * - inv_8 A
+     - rise
+     - 5.464
+     - 2.416
+     - 1.221
+     - 0.696
+   * - inv_8 A
+     - fall
+     - 0.543
+     - 0.482
+     - 0.692
+     - 0.452
+   * - nand3_2 C
+     - rise
+     - 1.230
+     - 0.713
+     - 0.478
+     - 0.344
+   * - mux2i_1 S
+     - rise
+     - 1.217
+     - 0.708
+     - 0.478
+     - 0.345
+   * - fa_1 A
+     - rise
+     - 1.227
+     - 0.723
+     - 0.488
+     - 0.351
+   * - fa_1 A
+     - fall
+     - 0.252
+     - 0.371
+     - 0.603
+     - 0.408
+   * - fa_1 CIN
+     - rise
+     - 0.919
+     - 0.588
+     - 0.423
+     - 0.319
+
+The stronger buffers lower the rising floors as their drive grows, but their falling floors rise above buf_1's. The floor is the slew that the driver hands on when its own input has that slew, and a buffer's first stage at 0.9 V drives its output stage's gates through an hvt PMOS. In buf_4 one such stage drives four output fingers, so the internal node rises slowly and the output falls slowly. We took buf_4, the weakest of the three that brings inv_8's rising join from 9.99 ns down to 1.65 ns and those of nand3_2 C and mux2i_1 S from 1.65 ns to 0.548 ns. buf_2 would put inv_8's join at 3.31 ns. Its floors at every receiver pin stand in ``moments/floors__strong.csv``.
+
+``python -m heskew.active --model strong --joins-only`` runs the joins alone. It sets up the Monte Carlo points at the first two grid slews at or above the committed floor of each input edge, finds the first slew that the driver reaches at each Monte Carlo load, and runs both sources there with the same draws, 200 samples each. ``--lightest`` takes the lightest load alone, where the joins that missed lay. Run 2026-12-22-a did this for inv_8, the three nand3_2 states, the two S states of mux2i_1 and four fa_1 states, and for the same fa_1 states on buf_1. ``moments/joins__strong.csv`` holds the buf_4 joins, and ``moments/joins.csv`` the buf_1 joins of fa_1 beside the earlier ones.
+
+.. list-table:: Joins at 0.9 V, active driver's sigma over the waveform's with the same draws, run 2026-12-22-a
+   :header-rows: 1
+
+   * - State
+     - Driver
+     - Input edge and slew
+     - Ratio at the five Monte Carlo loads, lightest first
+   * - inv_8 A-Y
+     - buf_4
+     - rise, 1.65 ns
+     - 0.887, 0.920, 0.945, 0.934, 0.977
+   * - inv_8 A-Y
+     - buf_4
+     - fall, 1.10 ns
+     - 0.837, 0.858, 0.980, 0.995, 0.999
+   * - nand3_2 A-Y-B1C1
+     - buf_4
+     - rise, 0.548 ns
+     - 0.992, 0.998, 1.026, 1.008, 1.000
+   * - nand3_2 A-Y-B1C1
+     - buf_4
+     - fall, 1.10 ns
+     - 0.907, 0.942, 0.993, 0.996, 0.998
+   * - nand3_2 B-Y-A1C1
+     - buf_4
+     - rise, 0.548 ns
+     - 0.999, 1.002, 1.015, 1.004, 1.000
+   * - nand3_2 B-Y-A1C1
+     - buf_4
+     - fall, 1.10 ns
+     - 0.984, 0.993, 0.991, 0.997, 0.999
+   * - nand3_2 C-Y-A1B1
+     - buf_4
+     - rise, 0.548 ns
+     - 0.997, 1.002, 1.009, 1.002, 0.999
+   * - nand3_2 C-Y-A1B1
+     - buf_4
+     - fall, 1.10 ns
+     - 0.997, 0.993, 0.992, 0.998, 0.999
+   * - mux2i_1 S-Y-A00A11
+     - buf_4
+     - rise, 0.548 ns
+     - 1.134, 1.109, 1.087, 1.052, 1.014
+   * - mux2i_1 S-Y-A00A11
+     - buf_4
+     - fall, 1.65 ns
+     - 0.988, 0.996, 0.997, 0.997, 0.998
+   * - mux2i_1 S-Y-A01A10
+     - buf_4
+     - rise, 0.548 ns
+     - 1.001, 1.001, 1.000, 1.001, 1.000
+   * - mux2i_1 S-Y-A01A10
+     - buf_4
+     - fall, 1.65 ns
+     - 1.006, 1.006, 1.006, 1.005, 1.003
+   * - fa_1 A-COUT-B1CIN0
+     - buf_4
+     - rise 0.548 ns, fall 1.65 ns
+     - 1.008 and 0.995 at 0.5 fF
+   * - fa_1 B-COUT-A1CIN0
+     - buf_4
+     - rise 0.548 ns, fall 1.65 ns
+     - 1.010 and 0.999 at 0.5 fF
+   * - fa_1 CIN-COUT-A1B0
+     - buf_4
+     - rise 0.548 ns, fall 1.65 ns
+     - 1.010 and 0.996 at 0.5 fF
+   * - fa_1 CIN-SUM-A1B0
+     - buf_4
+     - rise 0.548 ns, fall 1.65 ns
+     - 1.002 and 0.998 at 0.5 fF
+   * - fa_1 A-COUT-B1CIN0
+     - buf_1
+     - rise 1.65 ns, fall 0.548 ns
+     - 0.998 and 1.000 at 0.5 fF
+   * - fa_1 B-COUT-A1CIN0
+     - buf_1
+     - rise 1.65 ns, fall 0.548 ns
+     - 1.013 and 1.004 at 0.5 fF
+   * - fa_1 CIN-COUT-A1B0
+     - buf_1
+     - rise 1.65 ns, fall 0.548 ns
+     - 1.012 and 0.999 at 0.5 fF
+   * - fa_1 CIN-SUM-A1B0
+     - buf_1
+     - rise 1.65 ns, fall 0.548 ns
+     - 1.005 and 0.999 at 0.5 fF
+
+buf_4 mends the join of nand3_2 C, from 0.896 on buf_1 to 0.997 at 0.5 fF, and every join of the three nand3_2 states on either edge lies within 10%. It does not mend inv_8's. Its rising join at 1.65 ns and 0.5 fF reads 0.887, where buf_1's read 0.877 at 9.99 ns, and its falling joins miss at the two lightest loads, where buf_1's held. So inv_8's low join at the lightest loads does not come from buf_1's weakness. Just above the floor of any driver, inv_8's pin edge is mostly its own Miller charge, which damps the receiver's sigma against the ideal source, and a stronger driver only moves that to a faster slew. mux2i_1 S with A0 low and A1 high comes down from 1.196 on buf_1 to 1.134 at 0.5 fF and from 1.142 to 1.109 at 1.55 fF, and still misses there, while the other S state holds on both edges.
+
+Under the present rule an output edge moves only where its joins hold. inv_8's falling output therefore stays on the waveform. nand3_2's falling output could move to buf_4, and so could mux2i_1's where its S joins hold, but we have not moved them. Each would need its rising-input rows above buf_4's floor run again, and the stage sigma study has no ratios of buf_4 against the coupled pair for the stage gate to read. Both stand on the pending list (``heskew-case:active-join``). fa_1's joins hold on both drivers, and into fa_1 the study's coupled points put buf_1 within 10% everywhere at 0.9 V (0.98 to 1.09), where the waveform misses at six. So fa_1 runs on buf_1 at 0.9 V on both edges, and its own table runs check its joins at every load.
+
+The 0.9 V Monte Carlo slews stay the grid slews. Every delay figure at 0.9 V holds at its held-out points, so no fitted delay figure needs another slew. The slew sigma's bulge between grid slews (``heskew-case:slew-between-slews``) would need new grid slews, and with them new nominal tables for every cell at 0.9 V, which is the calculator issue's lever for the figures it reads raw.
 
 Gate and cost
 ~~~~~~~~~~~~~

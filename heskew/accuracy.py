@@ -164,6 +164,35 @@ def state_fits_of(folder, corner):
     return found, rows
 
 
+def covariance_gate(folder, corners):
+    """Each committed covariance row stands on a raw moments row of the same point with the same samples, and every
+    finished state is covered at all its points or at none. The states without them are named, for the path sigma
+    bound that will need them."""
+    from . import covariance
+    lines, failed = [], []
+    for corner in corners:
+        rows = raw_moments.raw_rows(moments.rows_of(moments.read(moments.path_for(folder, corner))))
+        path = covariance.path_for(folder, corner)
+        errors = covariance.read(path) if path.is_file() else []
+        points = {(row["cell"], row["state"], row["edge"], int(row["slew_index"]), int(row["load_index"])): row for row in rows}
+        for row in errors:
+            key = tuple(row[name] for name in covariance.KEYS)
+            if key not in points:
+                failed.append(f"{corner}: covariance of {' '.join(map(str, key))} without a moments row")
+            elif int(points[key]["samples"]) != int(row["samples"]):
+                failed.append(f"{corner}: covariance of {' '.join(map(str, key))} on {row['samples']} samples against "
+                              f"{points[key]['samples']} in the moments file")
+        tabled = raw_moments.tabled_states(moments.rows_of(moments.read(moments.path_for(folder, corner))))
+        uncovered = {key[:2] for key in covariance.uncovered_points(rows, errors)}
+        covered = {(row["cell"], row["state"]) for row in errors}
+        for cell, state in sorted(uncovered & covered & tabled):
+            failed.append(f"{corner}: {cell} {state} has covariance rows at some of its points only")
+        without = sorted(tabled & uncovered)
+        lines.append(f"{corner}: {len(tabled) - len(without)} of {len(tabled)} tabled states with the covariance of their raw "
+                     f"figures" + (f", none for {', '.join(f'{cell} {state}' for cell, state in without)}" if without else ""))
+    return lines, failed
+
+
 def tables_gate(folder, corners, grids, pending_path, cells):
     """Every arc state of the cells has finished Monte Carlo tables at every corner, or stands on the pending list by name.
     A row that names a finished state, or a cell, corner or state that does not exist, is stale."""
@@ -363,23 +392,24 @@ def stage_misses(rows, grids, model, limit=None):
 def join_gate(rows, table_models, limit=None):
     """Tables on an active driver stand only where both sources agree within the limit at every join point of their
     input edge, and they need join points at all."""
-    from . import arcs, study
+    from . import arcs, coupled, study
     limit = study.RATIO_LIMIT if limit is None else limit
     lines, failed = [], []
     for row in rows:
-        lines.append(f"{row['corner']} {row['cell']} {row['state']} join, {row['input_edge']} input at "
+        lines.append(f"{row['corner']} {row['cell']} {row['state']} join on the {row.get('model', 'active')} driver, "
+                     f"{row['input_edge']} input at "
                      f"{row['input_slew'] * 1e9:.4g} ns, {row['load'] * 1e15:.4g} fF: active against waveform sigma "
                      f"{row['ratio']:.3f} ({row['low']:.3f} to {row['high']:.3f})")
     for (cell, corner, output_edge), model in sorted(table_models.items()):
-        if model != "active":
+        if model not in coupled.ACTIVE_MODELS:
             continue
-        mine = [row for row in rows if row["cell"] == cell and row["corner"] == corner
+        mine = [row for row in rows if row["cell"] == cell and row["corner"] == corner and row.get("model", "active") == model
                 and arcs.output_edge_of(cell, row["state"], row["input_edge"]) == output_edge]
         if not mine:
-            failed.append(f"{cell} at {corner}: {output_edge} output on the active driver without join points")
+            failed.append(f"{cell} at {corner}: {output_edge} output on the {model} driver without join points")
         for row in mine:
             if abs(row["ratio"] - 1) > limit:
-                failed.append(f"{cell} {row['state']} at {corner}: {output_edge} output on the active driver, but the join "
+                failed.append(f"{cell} {row['state']} at {corner}: {output_edge} output on the {model} driver, but the join "
                               f"at {row['input_slew'] * 1e9:.4g} ns and {row['load'] * 1e15:.4g} fF is {row['ratio']:.3f}")
     return lines, failed
 

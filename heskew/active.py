@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from . import arcs as arcs_module
-from . import campaign, coupled, flow, kit as kit_module, montecarlo, moments, raw_moments, statistics
+from . import campaign, coupled, covariance, flow, kit as kit_module, montecarlo, moments, raw_moments, statistics
 from . import held_out as held_out_module
 from .nominal import Record
 from .study import RATIO_LIMIT, paired_ratio
@@ -19,16 +19,17 @@ class ActiveError(coupled.CoupledError):
 
 # Points of a state's tables
 
-def table_pair(corner, state, slew, load, label):
+def table_pair(corner, state, slew, load, label, model="active"):
     """A point of a state's tables as the coupled decks take it: no pair driver, the DUT as the receiver at the table
     load, and the table slew at its pin on both edges."""
-    return coupled.Pair(corner, None, state, label, load, 0.0, load, 0.0, calculated=(slew, slew))
+    return coupled.Pair(corner, None, state, label, load, 0.0, load, 0.0, calculated=(slew, slew), active_model=model)
 
 
-def table_pairs(corner, state, grid):
-    slews, loads = montecarlo.grid_subset(grid)
-    return [table_pair(corner, state, slew, load, f"table {montecarlo.grid_index(grid[0], slew)} {montecarlo.grid_index(grid[1], load)}")
-            for slew in slews for load in loads]
+def table_pairs(corner, state, grid, model="active", slews=None):
+    every, loads = montecarlo.grid_subset(grid)
+    return [table_pair(corner, state, slew, load, f"table {montecarlo.grid_index(grid[0], slew)} {montecarlo.grid_index(grid[1], load)}",
+                       model)
+            for slew in (every if slews is None else slews) for load in loads]
 
 
 def joins(pairs):
@@ -75,6 +76,23 @@ def jobs(kit, pairs, samples, join_points):
     return found, keys
 
 
+def join_jobs(kit, pairs, samples, join_points):
+    """Both sources at the join points alone, each active deck only on the input edge that it joins."""
+    found, keys = [], []
+    for pair in pairs:
+        edges = join_points.get(pair.label, ())
+        if not edges:
+            continue
+        size = coupled.block_size(kit, pair)
+        slots = coupled.source_slots(pair)
+        for source in [f"active-{edge}" for edge in sorted(edges)] + ["waveform"]:
+            for first in range(0, samples, size):
+                count = min(size, samples - first)
+                found.append((pair, [slots[source]] * count, pair.settle, pair.step, coupled.seed(pair, first), True))
+                keys.append((pair.label, source, first))
+    return found, keys
+
+
 def nominal_jobs(pairs):
     """Each active slot once with mismatch off, for the nominal of its mean-shift."""
     found, keys = [], []
@@ -112,6 +130,23 @@ def raw_rows(cell, state, grid, pair, samples, nominals, run, edges=EDGES):
     return rows
 
 
+def covariance_rows(cell, state, grid, pair, samples, nominals, run, edges=EDGES):
+    """Bootstrap covariance of the raw figures of a point on the active driver, by output edge, from the same samples
+    and resamples as its rows."""
+    rows = []
+    for position, edge in enumerate(EDGES):
+        if pair.active_loads[position] is None or edge not in edges:
+            continue
+        nominal = nominals[pair.label, edge]
+        delays, slews = point_figures(samples[pair.label][f"active-{edge}"], nominal, edge)
+        found = covariance.point_covariance(delays, slews, nominal.pin_delay[edge], nominal.output_slew[edge])
+        rows.append(covariance.covariance_row(arcs_module.short_name(cell), state.key, state.output_edge(edge),
+                                              montecarlo.grid_index(grid[0], pair.calculated[0]),
+                                              montecarlo.grid_index(grid[1], pair.receiver_load), pair.calculated[0],
+                                              pair.receiver_load, found, run))
+    return rows
+
+
 def join_rows(pairs, samples, join_points):
     """The active driver's sigma against the waveform's at each join point, with the same draws."""
     found = []
@@ -132,18 +167,76 @@ def gathered(keys, figures):
     return found
 
 
-def run_state(kit, corner_name, cell, key, grids, committed, build, folder, run, workers=None, report=print, edges=EDGES):
+def below_floor(pairs, edges=EDGES):
+    """The points where an input edge whose rows take the active driver lies below its floor, or whose rows stay on the
+    waveform, so that the waveform's deck runs there."""
+    return [(pair.calculated[0], pair.receiver_load) for pair in pairs
+            if any(pair.active_loads[position] is None or edge not in edges for position, edge in enumerate(EDGES))]
+
+
+def waveform_rows(kit, corner, cell, state, grid, committed, build, points, run, workers=None):
+    """Raw rows of a state on the driver waveform at the points given, from the Monte Carlo engine's own decks and seeds,
+    with the samples kept in the build folder."""
+    build = Path(build)
+    engine = montecarlo.Engine.for_corner(kit, corner, build / "models", workers=workers, run_root=build / "run",
+                                          cache_root=build / "cache")
+    result = flow.committed_result(Path(committed) / f"heskew__{corner.name}.lib", cell, corner.name, grid)
+    found, outcomes = montecarlo.run_points(engine, cell, result.tables[state.key], points, montecarlo.SAMPLES)
+    montecarlo.save_samples(montecarlo.samples_path(build, corner.name, cell, f"{state.key}-waveform"), found, outcomes)
+    rows, failed = raw_moments.point_rows(cell, grid, found, run)
+    if failed:
+        raise ActiveError(f"{arcs_module.short_name(cell)} {state.key} at {corner.name} on the waveform: {'; '.join(failed)}")
+    return rows, found, engine.core_seconds
+
+
+def save_active_samples(path, pairs, samples, nominals, edges=EDGES):
+    """Delays and slews of every point and input edge on the active driver, timed as the rows take them, for the
+    bootstrap covariance of the raw figures. Bulk, so they stay in the build folder."""
+    arrays = {}
+    for pair in pairs:
+        for position, edge in enumerate(EDGES):
+            if pair.active_loads[position] is None or edge not in edges:
+                continue
+            delays, slews = point_figures(samples[pair.label][f"active-{edge}"], nominals[pair.label, edge], edge)
+            nominal = nominals[pair.label, edge]
+            arrays[f"{pair.label}|{edge}"] = np.array([delays, slews])
+            arrays[f"{pair.label}|{edge}|where"] = np.array([pair.calculated[0], pair.receiver_load, nominal.pin_delay[edge],
+                                                             nominal.output_slew[edge]])
+    path.parent.mkdir(parents=True, exist_ok=True)
+    np.savez(path, **arrays)
+    return path
+
+
+def active_samples_path(build, corner, cell, key, model="active"):
+    return Path(build) / "active" / corner / arcs_module.short_name(cell) / f"{model}-{key}.npz"
+
+
+def run_state(kit, corner_name, cell, key, grids, committed, build, folder, run, workers=None, report=print, edges=EDGES,
+              model="active"):
     """A corner's raw rows with a state's rows on the active driver above its floor, beside the committed waveform rows
-    below it, with the state's points and its joins."""
+    below it, with the state's points and its joins. A state without finished rows at the corner runs its waveform rows
+    below the floor as well, and its earlier rows leave the file."""
     corner = kit_module.corner(corner_name)
     short = arcs_module.short_name(cell)
     grid = grids[corner_name, short]
     state = next(state for state in arcs_module.cell_arcs(cell) if state.key == key)
     results = coupled.committed_results(committed, corner_name, grids)
     runner = coupled.Runner(kit, corner, Path(build), workers)
-    pairs = set_up(runner, table_pairs(corner_name, state, grid), results)
+    pairs = set_up(runner, table_pairs(corner_name, state, grid, model), results)
     report(f"{short} {key} {corner_name}: set up in {runner.core_seconds:.0f} core-seconds", flush=True)
     join_points = joins(pairs)
+
+    # Waveform rows below the floor of a state that has none at the present loads
+    path = moments.path_for(folder, corner_name)
+    rows = raw_moments.raw_rows(moments.rows_of(moments.read(path)))
+    below_rows, below_errors, waveform_seconds = [], [], 0.0
+    if key not in raw_moments.finished_states(rows, short, grid):
+        rows = [row for row in rows if not (row["cell"] == short and row["state"] == key)]
+        below_rows, below_points, waveform_seconds = waveform_rows(kit, corner, cell, state, grid, committed, build,
+                                                                   below_floor(pairs, edges), run, workers)
+        below_errors = covariance.state_rows(cell, key, grid, below_points, run)
+        report(f"{short} {key} {corner_name}: {len(below_rows)} waveform rows below the floor, {waveform_seconds:.0f} core-seconds",
+               flush=True)
 
     sample_jobs, keys = jobs(kit, pairs, montecarlo.SAMPLES, join_points)
     samples = gathered(keys, runner.run(sample_jobs))
@@ -151,16 +244,68 @@ def run_state(kit, corner_name, cell, key, grids, committed, build, folder, run,
     nominals = {key: figures[0] for key, figures in zip(nominal_keys, runner.run(nominal_list))}
     report(f"{short} {key} {corner_name}: {len(sample_jobs)} decks, {runner.core_seconds:.0f} core-seconds", flush=True)
 
-    fresh = []
+    save_active_samples(active_samples_path(build, corner_name, cell, key, model), pairs, samples, nominals, edges)
+    fresh, errors = [], []
     for pair in pairs:
         fresh += raw_rows(cell, state, grid, pair, samples, nominals, run, edges)
-    path = moments.path_for(folder, corner_name)
-    rows = raw_moments.raw_rows(moments.rows_of(moments.read(path)))
+        errors += covariance_rows(cell, state, grid, pair, samples, nominals, run, edges)
     replaced = {(row["edge"], row["slew_index"], row["load_index"]) for row in fresh}
+    rows = rows + below_rows
     kept = [row for row in rows if not (row["cell"] == short and row["state"] == key
                                         and (row["edge"], row["slew_index"], row["load_index"]) in replaced)]
+    errors += [row for row in below_errors if (row["edge"], row["slew_index"], row["load_index"]) not in replaced]
     joined = join_rows(pairs, samples, join_points)
-    return kept + fresh, pairs, joined
+    return kept + fresh, pairs, joined, errors
+
+
+# Joins alone
+
+def floor_rows(folder, model="active"):
+    return moments.read_table(coupled.floors_path(folder, model), coupled.FLOOR_GENERATOR, coupled.FLOOR_COLUMNS,
+                              coupled.FLOOR_NUMBERS)
+
+
+def join_slews(grid, floors, corner, short, pin, edges=EDGES, count=2):
+    """The first Monte Carlo slews at or above the committed floor of each input edge at a pin, where the join lies.
+    The floor was measured at the grid's middle load, and a pair's own floor can lie a little either side of it."""
+    slews, _ = montecarlo.grid_subset(grid)
+    found = set()
+    for edge in edges:
+        floor = next((row["floor"] for row in floors if (row["corner"], row["cell"], row["pin"], row["input_edge"])
+                      == (corner, short, pin, edge)), None)
+        if floor is None:
+            raise ActiveError(f"no floor of {short} {pin} {edge} at {corner}")
+        reached = [slew for slew in slews if slew >= JOIN_FLOOR_SHARE * floor]
+        found |= set(reached[:count])
+    return sorted(found)
+
+
+# A pin's floor and a pair's own floor differ by the receiver's load and side inputs, by a few percent
+JOIN_FLOOR_SHARE = 0.9
+
+
+def join_state(kit, corner_name, cell, key, grids, committed, build, folder, run, model, workers=None, edges=EDGES,
+               report=print, lightest=False):
+    """The active model's sigma against the waveform's with the same draws at the first Monte Carlo slew that the model
+    reaches at each load, without the tables."""
+    corner = kit_module.corner(corner_name)
+    short = arcs_module.short_name(cell)
+    grid = grids[corner_name, short]
+    state = next(state for state in arcs_module.cell_arcs(cell) if state.key == key)
+    results = coupled.committed_results(committed, corner_name, grids)
+    runner = coupled.Runner(kit, corner, Path(build), workers)
+    slews = join_slews(grid, floor_rows(folder, model), corner_name, short, state.related_pin, edges)
+    pairs = table_pairs(corner_name, state, grid, model, slews)
+    if lightest:
+        pairs = [pair for pair in pairs if pair.receiver_load == min(item.receiver_load for item in pairs)]
+    pairs = set_up(runner, pairs, results)
+    join_points = {label: found & set(edges) for label, found in joins(pairs).items() if found & set(edges)}
+    sample_jobs, keys = join_jobs(kit, pairs, montecarlo.SAMPLES, join_points)
+    samples = gathered(keys, runner.run(sample_jobs))
+    joined = join_rows(pairs, samples, join_points)
+    report(f"{short} {key} {corner_name}: joins on the {model} driver, {len(sample_jobs)} decks, "
+           f"{runner.core_seconds:.0f} core-seconds", flush=True)
+    return joined
 
 
 # Held-out points on the active driver
@@ -198,6 +343,35 @@ JOIN_COLUMNS = ("corner", "cell", "state", "input_edge", "input_slew", "load", "
 JOIN_NUMBERS = ("input_slew", "load", "ratio", "low", "high")
 
 
+def joins_path(folder, model="active"):
+    return Path(folder) / ("joins.csv" if model == "active" else f"joins__{model}.csv")
+
+
+def read_joins(folder, models=coupled.ACTIVE_MODELS):
+    """The committed joins of every active model, each row tagged with its model. A model without a file has none."""
+    found = []
+    for model in models:
+        path = joins_path(folder, model)
+        if path.is_file():
+            found += [dict(row, model=model) for row in moments.read_table(path, JOIN_GENERATOR, JOIN_COLUMNS, JOIN_NUMBERS)]
+    return found
+
+
+def write_joins(folder, model, corner, short, key, joined, run):
+    path = joins_path(folder, model)
+    kept = [row for row in moments.read_table(path, JOIN_GENERATOR, JOIN_COLUMNS, JOIN_NUMBERS)
+            if not (row["corner"] == corner and row["cell"] == short and row["state"] == key)] if path.is_file() else []
+    fresh = [{"corner": corner, "cell": short, "state": key, "input_edge": row["input_edge"], "input_slew": row["slew"],
+              "load": row["load"], "ratio": row["ratio"], "low": row["low"], "high": row["high"], "run": run}
+             for row in joined]
+    moments.write_table(path, JOIN_GENERATOR, JOIN_COLUMNS, kept + fresh, ("corner", "cell", "state", "input_edge", "load"))
+    for row in fresh:
+        print(f"{short} {key} {corner} join on the {model} driver, {row['input_edge']} input at {row['input_slew'] * 1e9:.4g} ns, "
+              f"{row['load'] * 1e15:.4g} fF: active against waveform sigma {row['ratio']:.3f} "
+              f"({row['low']:.3f} to {row['high']:.3f})", flush=True)
+    return fresh
+
+
 def join_misses(rows, limit=RATIO_LIMIT):
     return [row for row in rows if abs(row["ratio"] - 1) > limit]
 
@@ -206,22 +380,13 @@ def run_tables(kit, corner, cell, state, grids, folder, arguments):
     """A state's tables on the active driver above its floor, written into the corner's files with its joins."""
     from . import tables
     short = arcs_module.short_name(cell)
-    rows, pairs, joined = run_state(kit, corner, cell, state.key, grids, arguments.committed, arguments.build, folder,
-                                    arguments.run, arguments.workers, edges=arguments.edges)
+    rows, pairs, joined, errors = run_state(kit, corner, cell, state.key, grids, arguments.committed, arguments.build, folder,
+                                            arguments.run, arguments.workers, edges=arguments.edges, model=arguments.model)
     left_out = tables.left_out_models(arguments.pending)
     slew_left_out = set(tables.listed_slew(arguments.pending))
     misses = campaign.write_corner(folder, corner, [cell], grids, arguments.committed, rows, left_out, slew_left_out)
-    path = folder / "joins.csv"
-    kept = [row for row in moments.read_table(path, JOIN_GENERATOR, JOIN_COLUMNS, JOIN_NUMBERS)
-            if not (row["corner"] == corner and row["cell"] == short and row["state"] == state.key)] if path.is_file() else []
-    fresh = [{"corner": corner, "cell": short, "state": state.key, "input_edge": row["input_edge"], "input_slew": row["slew"],
-              "load": row["load"], "ratio": row["ratio"], "low": row["low"], "high": row["high"], "run": arguments.run}
-             for row in joined]
-    moments.write_table(path, JOIN_GENERATOR, JOIN_COLUMNS, kept + fresh, ("corner", "cell", "state", "input_edge", "load"))
-    for row in fresh:
-        print(f"{short} {state.key} {corner} join, {row['input_edge']} input at {row['input_slew'] * 1e9:.4g} ns, "
-              f"{row['load'] * 1e15:.4g} fF: active against waveform sigma {row['ratio']:.3f} "
-              f"({row['low']:.3f} to {row['high']:.3f})", flush=True)
+    write_joins(folder, arguments.model, corner, short, state.key, joined, arguments.run)
+    covariance.merge(covariance.path_for(folder, corner), corner, errors)
     if (short, state.key) in misses:
         print(f"{short} {state.key} {corner}: residual misses {', '.join(misses[short, state.key])}", flush=True)
 
@@ -243,6 +408,11 @@ def main(argv=None):
                         help="run only the held-out points again on the active driver, with the tables as committed")
     parser.add_argument("--held-out", nargs="*", default=None, dest="held_out",
                         help="the held-out points to run again on the active driver, every committed point of the state by default")
+    parser.add_argument("--model", default="active", choices=coupled.ACTIVE_MODELS,
+                        help="the active driver, buf_1 (active) or the stronger buffer (strong)")
+    parser.add_argument("--joins-only", action="store_true", dest="joins_only",
+                        help="the joins at the first Monte Carlo slews above the model's committed floors, without the tables")
+    parser.add_argument("--lightest", action="store_true", help="with --joins-only, the lightest Monte Carlo load alone")
     parser.add_argument("--export", nargs=3, metavar=("SLEW_INDEX", "LOAD_INDEX", "PATH"), default=None,
                         help="write the samples of one point on the active driver instead of running the tables")
     arguments = parser.parse_args(argv)
@@ -265,6 +435,12 @@ def main(argv=None):
         if unknown:
             parser.error(f"{short} has no arc state {', '.join(sorted(unknown))}")
         states = [state for state in states if state.key in arguments.states]
+    if arguments.joins_only:
+        for state in states:
+            joined = join_state(kit, corner, cell, state.key, grids, arguments.committed, arguments.build, folder,
+                                arguments.run, arguments.model, arguments.workers, arguments.edges, lightest=arguments.lightest)
+            write_joins(folder, arguments.model, corner, short, state.key, joined, arguments.run)
+        return 0
     for state in states:
         if not arguments.no_tables:
             run_tables(kit, corner, cell, state, grids, folder, arguments)

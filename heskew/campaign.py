@@ -1,7 +1,7 @@
 import time
 from pathlib import Path
 
-from . import arcs as arcs_module, flow, kit as kit_module, moments, montecarlo, raw_moments, rerun, tables
+from . import arcs as arcs_module, covariance, flow, kit as kit_module, moments, montecarlo, raw_moments, rerun, tables
 from . import held_out as held_out_module
 from .montecarlo import MonteCarloError
 
@@ -92,21 +92,24 @@ def rederive(kit, corner_names, grids, committed, build, folder, workers=None, r
                                               cache_root=build / "cache")
         path = moments.path_for(folder, corner_name)
         rows = raw_moments.raw_rows(moments.rows_of(moments.read(path)))
-        fresh, shorts = [], sorted({row["cell"] for row in rows})
+        fresh, errors, shorts = [], [], sorted({row["cell"] for row in rows})
         for short in shorts:
             cell = kit.cell_name(short)
             grid = grids[corner_name, short]
             result = flow.committed_result(Path(committed) / f"heskew__{corner_name}.lib", cell, corner_name, grid)
             for key in sorted(raw_moments.finished_states(rows, short, grid)):
                 spent = engine.core_seconds
-                _, simulated = state_samples(engine, build, cell, result.tables[key], grid)
+                points, simulated = state_samples(engine, build, cell, result.tables[key], grid)
                 fresh += raw_moments.rederive_state(build, corner_name, cell, key, grid, rows)
+                made = next(row["run"] for row in rows if row["cell"] == short and row["state"] == key)
+                errors += covariance.state_rows(cell, key, grid, points, made)
                 report(f"{short} {key} {corner_name}: rederived, samples {'simulated again' if simulated else 'saved'}, "
                        f"{engine.core_seconds - spent:.0f} core-seconds", flush=True)
         done = {(row["cell"], row["state"]) for row in fresh}
         kept = [row for row in rows if (row["cell"], row["state"]) not in done]
         write_corner(folder, corner_name, [kit.cell_name(short) for short in shorts], grids, committed, kept + fresh, left_out,
                      slew_left_out)
+        covariance.merge(covariance.path_for(folder, corner_name), corner_name, errors)
 
 
 def campaign(kit, corner_names, cells, grids, committed, build, folder, run, workers=None, held_out=True, report=print,
@@ -141,6 +144,8 @@ def campaign(kit, corner_names, cells, grids, committed, build, folder, run, wor
                 if whole:
                     rows = [row for row in rows if not (row["cell"] == short and row["state"] == key)]
                 rows += found
+                covariance.merge(covariance.path_for(folder, corner_name), corner_name,
+                                 covariance.state_rows(cell, key, grid, points, run), {(short, key)} if whole else ())
                 misses = write_corner(folder, corner_name, cells, grids, committed, rows, left_out, slew_left_out)
                 if (cell, corner_name) in rerun.RERUN and whole:
                     moments.write_table(folder / f"rerun__{corner_name}.csv", rerun.RERUN_GENERATOR, rerun.RERUN_COLUMNS,

@@ -39,6 +39,7 @@ class Run:
     charge: bool = False
     tag: str = ""
     bands: tuple = ()  # (lower, upper) shares of the input swing by input edge, for the charge drawn across each band
+    other_loads: tuple = ()  # farads on the untimed outputs of each stage, which stay open when this is empty
 
 
 @dataclass
@@ -64,13 +65,33 @@ def _node(run_index, path, index):
     return f"p{run_index}_{paths_module.net(index, len(path.stages))}"
 
 
+def _other_node(run_index, index, pin):
+    return f"p{run_index}_s{index}_{pin.lower()}"
+
+
 def _stage_line(kit, run_index, path, index):
     stage = path.stages[index]
     outputs = arcs_module.CELLS[stage.cell][1]
     nodes = {stage.related_pin: _node(run_index, path, index)}
-    nodes |= {pin: _node(run_index, path, index + 1) if pin == stage.pin else f"p{run_index}_s{index}_{pin.lower()}"
+    nodes |= {pin: _node(run_index, path, index + 1) if pin == stage.pin else _other_node(run_index, index, pin)
               for pin in outputs}
     return f"x{run_index}_{index} {decks.ports(kit.ports(stage.cell), stage.state, index, outputs, nodes)} {stage.cell}"
+
+
+def _other_lines(run_index, run):
+    """Capacitors on the outputs that no stage is timed through, one value a stage."""
+    if not run.other_loads:
+        return {}
+    stages = run.path.stages
+    if len(run.other_loads) != len(stages):
+        raise ChainError(f"{run.path.name} has {len(stages)} stages and {len(run.other_loads)} other-output loads")
+    found = {}
+    for index, (stage, load) in enumerate(zip(stages, run.other_loads)):
+        if not (isinstance(load, (int, float)) and math.isfinite(load) and load >= 0):
+            raise ChainError(f"other-output load {load!r} of stage {index} of {run.path.name} is not a capacitance")
+        found[index] = [f"c{run_index}_{index}_{pin.lower()} {_other_node(run_index, index, pin)} vgnd {load:.6e}"
+                        for pin in arcs_module.CELLS[stage.cell][1] if pin != stage.pin and load > 0]
+    return found
 
 
 def initial_levels(path):
@@ -175,10 +196,12 @@ def deck_text(kit, corner, runs, settle, models, options=OPTIONS, title="chain")
         stim = decks.stimulus(run.slew, settle, 0, lower, upper, derate, run.shapes)
         stims.append(stim)
         body.append(f"v{run_index} {_node(run_index, run.path, 0)} vgnd pwl({stim.pwl(corner.vdd)})")
+        others = _other_lines(run_index, run)
         for index, stage in enumerate(run.path.stages):
             body.append(_stage_line(kit, run_index, run.path, index))
             if stage.extra > 0:
                 body.append(f"c{run_index}_{index} {_node(run_index, run.path, index + 1)} vgnd {stage.extra:.6e}")
+            body += others.get(index, [])
         # Some xnor2_1 and fa_1 chains need source stepping to reach their operating point, and ngspice warns when
         # they do, so every net starts from its logic level
         body.append(".nodeset " + " ".join(f"v({_node(run_index, run.path, index)})={level * corner.vdd:g}"

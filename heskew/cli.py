@@ -135,6 +135,9 @@ def montecarlo_check(arguments):
     grids = flow.read_grids(arguments.grids)
     lines, failed = accuracy.tables_gate(arguments.moments, corners, grids, arguments.pending, cells)
     print("\n".join(lines))
+    lines, missed = accuracy.covariance_gate(arguments.moments, corners)
+    failed += missed
+    print("\n".join(lines))
     lines, missed = accuracy.form_gate(arguments.moments, corners)
     failed += missed
     print("\n".join(lines))
@@ -189,9 +192,9 @@ def pairs_check(arguments):
     unknown = sorted(set(partial) - set(flow.DEFAULT_CORNERS))
     lines, failed = accuracy.stage_gate(rows, corners, listed, grids, coupled.table_model, partial=set(partial))
     failed += [f"{corner}: listed as partial but not a corner of the study" for corner in unknown]
-    joins = Path(arguments.moments) / "joins.csv"
-    join_rows = (moments.read_table(joins, active.JOIN_GENERATOR, active.JOIN_COLUMNS, active.JOIN_NUMBERS)
-                 if coupled.TABLE_MODELS or joins.is_file() else [])
+    join_rows = active.read_joins(arguments.moments)
+    if coupled.TABLE_MODELS and not active.joins_path(arguments.moments).is_file():
+        raise active.ActiveError(f"{active.joins_path(arguments.moments)} is missing")
     join_lines, missed = accuracy.join_gate(join_rows, coupled.TABLE_MODELS)
     lines += join_lines
     failed += missed

@@ -4,7 +4,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import chain, kit as kit_module, paths as paths_module, sta, waveform
+from . import chain, kit as kit_module, liberty as liberty_module, paths as paths_module, sta, waveform
 
 # The specification's bound on OpenSTA's nominal path delay against the nominal transistor-level path
 LIMIT_PCT = 10.0
@@ -45,13 +45,51 @@ def window(reports):
     return max(chain.decks.LEAST_SETTLE, SETTLE_MARGIN * latest * 1e-9)
 
 
+def pin_capacitances(liberty):
+    """Input pin capacitance in farads by cell and pin, from the Liberty's capacitance attribute."""
+    try:
+        library = liberty_module.read(liberty)
+    except (OSError, ValueError) as error:
+        raise sta.StaError(f"{liberty}: {error}") from None
+    found = {}
+    for cell in library.cells:
+        for pin in cell.pins:
+            if pin.direction == "input":
+                if pin.capacitance is None:
+                    raise sta.StaError(f"{liberty}: {cell.name} pin {pin.name} has no capacitance")
+                found[cell.name, pin.name] = pin.capacitance * 1e-12
+    return found
+
+
+def timed_loads(path, capacitance):
+    """Each stage's load on its timed output, the extra load and the next stage's pin, as OpenSTA sums it."""
+    loads = []
+    for index, stage in enumerate(path.stages):
+        load = stage.extra
+        if index + 1 < len(path.stages):
+            following = path.stages[index + 1]
+            if (following.cell, following.related_pin) not in capacitance:
+                raise sta.StaError(f"the Liberty has no capacitance of {following.cell} pin {following.related_pin}")
+            load += capacitance[following.cell, following.related_pin]
+        loads.append(load)
+    return tuple(loads)
+
+
+def path_run(path, capacitance, shape=None):
+    """The transistor-level run of a probe path. The tables load fa_1's other output with the table load, so the deck
+    puts the timed output's load there too. One capacitor serves both edges, so it takes the pin's capacitance
+    attribute, the mean of its rise and fall figures, where OpenSTA takes one or the other."""
+    return chain.Run(path, path.input_slew, shape, other_loads=timed_loads(path, capacitance))
+
+
 def compare(kit, corner, descriptions, liberty, build, workers=None, shape=None):
     folder = Path(build) / "paths" / corner.name
     reports = {path.name: sta.run(path, liberty, folder / path.name).reports for path in descriptions}
+    capacitance = pin_capacitances(liberty)
     models = chain.model_lines(kit, corner, folder=Path(build) / "models")
     found = []
     for path in descriptions:
-        (nets,) = chain.run(kit, corner, [chain.Run(path, path.input_slew, shape)], window(reports[path.name]), models,
+        (nets,) = chain.run(kit, corner, [path_run(path, capacitance, shape)], window(reports[path.name]), models,
                             Path(build) / "run", Path(build) / "cache", workers, title=f"path-{path.name}")
         spice = chain.delays(nets, path)
         for edge in chain.EDGES:

@@ -1,3 +1,5 @@
+import contextlib
+import fcntl
 import hashlib
 import json
 import multiprocessing
@@ -404,9 +406,36 @@ def run_decks(decks, workers=None, run_root="build/run", cache_root="build/cache
         pool_size(available_mb(), largest, workers, memory_per_transistor_mb, base_memory_mb),
     )
 
-    _Pool(context, decks, results, keys, pending, size, run_root, cache_root,
-          recycle_after, simulate).run()
+    with run_folders(run_root):
+        _Pool(context, decks, results, keys, pending, size, run_root, cache_root,
+              recycle_after, simulate).run()
     return results
+
+
+class RunFolderBusy(RuntimeError):
+    """Another process runs decks in the same run folders."""
+
+
+def lock_path(run_root):
+    """A lock file beside the run root, so that the root holds only the workers' folders."""
+    root = os.path.abspath(run_root)
+    return os.path.join(os.path.dirname(root), os.path.basename(root) + ".lock")
+
+
+@contextlib.contextmanager
+def run_folders(run_root):
+    """The run root for this process alone while its pool runs. Two pools on one root would put two workers in each
+    numbered folder, so a second one is refused rather than made to wait."""
+    os.makedirs(run_root, exist_ok=True)
+    with open(lock_path(run_root), "w") as handle:
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            raise RunFolderBusy(f"another process runs decks in {os.path.abspath(run_root)}") from None
+        try:
+            yield
+        finally:
+            fcntl.flock(handle, fcntl.LOCK_UN)
 
 
 class _Pool:

@@ -136,8 +136,8 @@ def standardised_moments(delays, slews, picks):
                         delay_slew_slew_error=float(errors[2]))
 
 
-def point_moments(delays, slews, nominal_delay, nominal_slew, resamples=RESAMPLES, seed=SEED):
-    # Inputs
+def point_samples(delays, slews, nominal_delay, nominal_slew):
+    """One point's delay and slew samples as checked arrays, with its nominal figures as checked numbers."""
     delays = samples_of(delays, "delays")
     slews = samples_of(slews, "slews")
     if len(delays) != len(slews):
@@ -148,14 +148,24 @@ def point_moments(delays, slews, nominal_delay, nominal_slew, resamples=RESAMPLE
     nominal_slew = figure_of(nominal_slew, "nominal slew")
     if nominal_slew <= 0:
         raise StatisticsError(f"nominal slew {nominal_slew!r} is not positive")
+    return delays, slews, nominal_delay, nominal_slew
+
+
+def resample_picks(count, resamples=RESAMPLES, seed=SEED):
+    """Sample indices of every bootstrap resample, one row a resample, from the fixed seed."""
     if isinstance(resamples, bool) or not isinstance(resamples, (int, np.integer)) or resamples < 2:
         raise StatisticsError(f"resamples {resamples!r} must be a whole number of at least 2")
     if seed is None:
         raise StatisticsError("the bootstrap needs a fixed seed")
+    return np.random.default_rng(seed).integers(0, count, size=(resamples, count))
+
+
+def point_moments(delays, slews, nominal_delay, nominal_slew, resamples=RESAMPLES, seed=SEED):
+    delays, slews, nominal_delay, nominal_slew = point_samples(delays, slews, nominal_delay, nominal_slew)
 
     # Delay and slew share each resample, so that their errors stay paired.
     count = len(delays)
-    picks = np.random.default_rng(seed).integers(0, count, size=(resamples, count))
+    picks = resample_picks(count, resamples, seed)
     delay = figure_moments(delays, nominal_delay, picks, "delays")
     slew = figure_moments(slews, nominal_slew, picks, "slews")
 

@@ -73,3 +73,47 @@ def test_active_samples_of_one_point_give_rows_on_the_pin():
         edge = "rise" if row["edge"] == "fall" else "fall"
         assert row["samples"] == 10 and row["nominal_delay"] == pytest.approx(nominals[pair.label, edge].pin_delay[edge])
         assert row["slew_index"] == len(grid[0]) - 1 and row["load_index"] == 0
+
+
+# Joins and waveform rows of a state without tables
+
+FLOORS = [{"corner": "tt_025C_0v90", "cell": "inv_8", "pin": "A", "input_edge": "rise", "floor": 1.2215e-9, "first_slew": 2e-11},
+          {"corner": "tt_025C_0v90", "cell": "inv_8", "pin": "A", "input_edge": "fall", "floor": 0.6918e-9, "first_slew": 2e-11}]
+
+
+def test_join_slews_are_the_first_monte_carlo_slews_at_each_floor():
+    grid = GRIDS["tt_025C_0v90", "inv_8"]
+    slews, _ = montecarlo.grid_subset(grid)
+    found = active.join_slews(grid, FLOORS, "tt_025C_0v90", "inv_8", "A")
+    rising = [slew for slew in slews if slew >= active.JOIN_FLOOR_SHARE * 1.2215e-9][:2]
+    falling = [slew for slew in slews if slew >= active.JOIN_FLOOR_SHARE * 0.6918e-9][:2]
+    assert found == sorted(set(rising) | set(falling))
+    assert active.join_slews(grid, FLOORS, "tt_025C_0v90", "inv_8", "A", edges=("rise",)) == rising
+    assert rising[0] == pytest.approx(1.651e-9, rel=1e-3) and falling[0] == pytest.approx(1.099e-9, rel=1e-3)
+
+
+def test_join_slews_without_a_floor_fail():
+    grid = GRIDS["tt_025C_0v90", "inv_8"]
+    with pytest.raises(active.ActiveError, match="no floor of inv_8 A fall"):
+        active.join_slews(grid, FLOORS[:1], "tt_025C_0v90", "inv_8", "A")
+
+
+def test_waveform_runs_wherever_an_edge_lies_below_its_floor_or_stays_on_the_waveform():
+    state = arcs.cell_arcs(INV_8)[0]
+    pairs = [coupled.replace(active.table_pair("tt_025C_0v90", state, slew, 1e-15, f"p {slew}"), active_loads=loads)
+             for slew, loads in ((1e-10, (None, None)), (5e-10, (None, 1e-15)), (2e-9, (3e-15, 1e-15)))]
+    assert active.below_floor(pairs) == [(1e-10, 1e-15), (5e-10, 1e-15)]
+    assert active.below_floor(pairs, edges=("fall",)) == [(1e-10, 1e-15), (5e-10, 1e-15), (2e-9, 1e-15)]
+    assert active.below_floor(pairs[2:]) == []
+
+
+def test_joins_of_another_model_go_to_a_file_of_their_own(tmp_path):
+    assert active.joins_path(tmp_path) == tmp_path / "joins.csv"
+    assert active.joins_path(tmp_path, "strong") == tmp_path / "joins__strong.csv"
+    joined = [{"input_edge": "rise", "slew": 1.65e-9, "load": 5e-16, "ratio": 0.97, "low": 0.96, "high": 0.98}]
+    active.write_joins(tmp_path, "strong", "tt_025C_0v90", "inv_8", "A-Y", joined, "test")
+    rows = active.read_joins(tmp_path)
+    assert [(row["model"], row["ratio"]) for row in rows] == [("strong", 0.97)]
+    (tmp_path / "joins__strong.csv").write_text((tmp_path / "joins__strong.csv").read_text().replace("0.97", "x"))
+    with pytest.raises(Exception):
+        active.read_joins(tmp_path)

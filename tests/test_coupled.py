@@ -510,3 +510,64 @@ def test_join_gate_holds_the_adopted_edge_only():
     _, failed = accuracy.join_gate(join_rows({("rise", 1e-15): 1.0}), models)
     assert "without join points" in failed[0]
     assert accuracy.join_gate(rows, {})[1] == []
+
+
+# The stronger active driver
+
+def test_quiet_netlist_holds_the_stronger_buffer_at_the_quiet_multiplicity(tmp_path):
+    kit = kit_module.find()
+    text = coupled.quiet_netlist(kit, tmp_path).read_text()
+    strong = coupled.ACTIVE_CELLS["strong"]
+    assert strong not in arcs.CELLS
+    body = text.split(f".subckt {coupled.quiet_name(strong)} ", 1)[1].split(".ends", 1)[0]
+    assert body.count("mult=1e+12") == kit.transistors(strong) == 10
+
+
+def test_strong_slots_drive_the_pin_from_the_stronger_buffer_after_the_last_receiver():
+    pair = sample_pair(active_model="strong")
+    texts = source_decks(pair)
+    assert coupled.source_slots(pair)["active-rise"].model == "strong"
+    order = coupled.check_pairing(texts)
+    assert [name for name, _ in order] == ["xd0", "xr0", "xd1", "xr1", "xd2", "xr2"]
+    _, after = coupled.instance_order(texts["active-fall"])
+    assert {subcircuit for _, subcircuit in after} == {coupled.quiet_name(coupled.ACTIVE_CELLS["strong"])}
+    _, after = coupled.instance_order(source_decks(sample_pair())["active-fall"])
+    assert {subcircuit for _, subcircuit in after} == {coupled.quiet_name(coupled.ACTIVE_CELL)}
+
+
+def test_strong_blocks_count_the_stronger_buffer():
+    kit = kit_module.find()
+    weak, strong = sample_pair(), sample_pair(active_model="strong")
+    assert coupled.slot_transistors(kit, strong) - coupled.slot_transistors(kit, weak) == 10 - kit.transistors(coupled.ACTIVE_CELL)
+
+
+def test_first_load_guess_grows_with_the_driver_strength():
+    results = coupled.committed_results("lib", "tt_025C_0v90", GRIDS)
+    pair = sample_pair("tt_025C_0v90", calculated=(2e-9, 2e-9))
+    weak = coupled.table_guess(results, pair, 2e-9, "rise")
+    strong = coupled.table_guess(results, coupled.replace(pair, active_model="strong"), 2e-9, "rise")
+    pin = results[INV_8].capacitance["A"]["rise"]
+    assert strong + pin == pytest.approx(coupled.ACTIVE_STRENGTH["strong"] * (weak + pin), rel=1e-9)
+
+
+def test_floors_of_another_model_go_to_a_file_of_their_own(tmp_path):
+    assert coupled.floors_path(tmp_path) == tmp_path / "floors.csv"
+    assert coupled.floors_path(tmp_path, "strong") == tmp_path / "floors__strong.csv"
+    pairs = coupled.floor_pairs("tt_025C_0v90", GRIDS, None, "strong")
+    assert {pair.active_model for pair in pairs} == {"strong"} and pairs[0].driver.cell == coupled.ACTIVE_CELLS["strong"]
+
+
+def test_join_gate_holds_each_edge_to_the_joins_of_its_own_model():
+    models = {("inv_8", "tt_025C_0v90", "fall"): "strong"}
+    weak = [dict(row, model="active") for row in join_rows({("rise", 1e-15): 0.877})]
+    strong = [dict(row, model="strong") for row in join_rows({("rise", 1e-15): 0.95, ("rise", 2e-15): 1.02})]
+    for rows in (weak + strong, strong + weak):
+        lines, failed = accuracy.join_gate(rows, models)
+        assert failed == [] and len(lines) == 3
+    _, failed = accuracy.join_gate(weak, models)
+    assert failed == ["inv_8 at tt_025C_0v90: fall output on the strong driver without join points"]
+    for ratio in (1.1001, 0.8999):
+        bad = [dict(row, model="strong") for row in join_rows({("rise", 1e-15): 1.0, ("rise", 2e-15): ratio})]
+        for rows in (bad, bad[::-1]):
+            _, failed = accuracy.join_gate(rows, models)
+            assert len(failed) == 1 and "on the strong driver, but the join" in failed[0]

@@ -1,10 +1,27 @@
+import re
+from pathlib import Path
+
 import pytest
 
-from heskew import pathcheck
+from heskew import chain, kit as kit_module, pathcheck, paths
 from heskew.chain import ChainError
 from heskew.pathcheck import Comparison
 
 SPICE = 1e-9
+LIBRARY = Path(__file__).resolve().parent.parent / "lib" / "heskew__tt_025C_0v90.lib"
+
+CARRY = paths.parse("""input_slew_ns 0.2
+stage xnor2_1  A    Y     B=0        4
+stage fa_1     A    COUT  B=1,CIN=0  3
+stage nand3_2  C    Y     A=1,B=1    7
+stage fa_1     CIN  SUM   A=1,B=0    5
+""", "carry")
+
+SINGLE = paths.parse("""input_slew_ns 0.2
+stage inv_8    A  Y  -        5
+stage nand3_2  B  Y  A=1,C=1  10
+stage inv_8    A  Y  -        0
+""", "single")
 
 
 def compare(opensta, spice=SPICE, edge="rise"):
@@ -74,3 +91,44 @@ def test_missing_liberty_or_cases_fail_with_a_message(tmp_path, capsys):
     assert "missing" in capsys.readouterr().err
     assert pathcheck.main(["--build", str(tmp_path), "--cases", str(tmp_path / "none")]) == 1
     assert "no path descriptions" in capsys.readouterr().err
+
+
+# Other outputs of the path decks
+
+@pytest.fixture(scope="module")
+def kit():
+    return kit_module.find()
+
+
+def capacitors(text):
+    return {node: float(value) for node, value in re.findall(r"^c\S+ (\S+) vgnd (\S+)$", text, re.M)}
+
+
+def test_path_deck_loads_the_other_output_of_fa_1_like_the_timed_one(kit):
+    corner = kit_module.corner("tt_025C_0v90")
+    capacitance = pathcheck.pin_capacitances(LIBRARY)
+    text = chain.deck_text(kit, corner, [pathcheck.path_run(CARRY, capacitance)], 2e-9, "* models")
+    lines = text.splitlines()
+    # fa_1 ports run A B CIN VGND VNB VPB VPWR COUT SUM
+    assert "x0_1 p0_n1 vpwr vgnd vgnd vgnd vpwr vpwr p0_n2 p0_s1_sum sky130_fd_sc_hd__fa_1" in lines
+    assert "x0_3 vpwr vgnd p0_n3 vgnd vgnd vpwr vpwr p0_s3_cout p0_out sky130_fd_sc_hd__fa_1" in lines
+    loads = capacitors(text)
+    assert loads["p0_s1_sum"] == pytest.approx(loads["p0_n2"] + capacitance["sky130_fd_sc_hd__nand3_2", "C"], rel=1e-6)
+    assert 1e-15 < capacitance["sky130_fd_sc_hd__nand3_2", "C"] < 1e-14
+    assert loads["p0_s3_cout"] == pytest.approx(loads["p0_out"], rel=1e-6)
+    plain = capacitors(chain.deck_text(kit, corner, [chain.Run(CARRY, CARRY.input_slew)], 2e-9, "* models"))
+    assert {node: value for node, value in loads.items() if node not in ("p0_s1_sum", "p0_s3_cout")} == plain
+
+
+def test_path_deck_of_single_output_cells_adds_nothing(kit):
+    corner = kit_module.corner("tt_025C_0v90")
+    capacitance = pathcheck.pin_capacitances(LIBRARY)
+    loaded = chain.deck_text(kit, corner, [pathcheck.path_run(SINGLE, capacitance)], 2e-9, "* models")
+    assert loaded == chain.deck_text(kit, corner, [chain.Run(SINGLE, SINGLE.input_slew)], 2e-9, "* models")
+
+
+def test_other_loads_must_match_the_stages_and_be_capacitances(kit):
+    corner = kit_module.corner("tt_025C_0v90")
+    for loads in ((1e-15,), (1e-15, float("nan"), 1e-15, 1e-15), (1e-15, -1e-15, 1e-15, 1e-15)):
+        with pytest.raises(ChainError):
+            chain.deck_text(kit, corner, [chain.Run(CARRY, CARRY.input_slew, other_loads=loads)], 2e-9, "* models")

@@ -377,3 +377,13 @@ def test_available_memory(tmp_path):
     meminfo.write_text("MemTotal:       2048000 kB\n")
     with pytest.raises(RuntimeError, match="MemAvailable"):
         runner.available_mb(str(meminfo))
+
+
+def test_a_second_process_on_the_same_run_folders_is_refused(tmp_path):
+    import fcntl
+    with open(runner.lock_path(tmp_path / "run"), "w") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        with pytest.raises(runner.RunFolderBusy, match="another process runs decks in"):
+            run_decks([Deck("rc", rc_deck(), 0)], workers=1, **folders(tmp_path))
+    (result,) = run_decks([Deck("rc", rc_deck(), 0)], workers=1, **folders(tmp_path))
+    assert result.ok
