@@ -19,7 +19,7 @@ ENTRIES = COLUMNS[len(KEYS) + 3:-1]
 NUMBERS = ("slew_index", "load_index", "input_slew", "load", "samples") + ENTRIES
 INTEGERS = ("slew_index", "load_index", "samples")
 
-GENERATOR = "heskew montecarlo and python -m heskew.active (heskew/covariance.py), bootstrap covariance of the raw figures at each Monte Carlo point"
+GENERATOR = "heskew montecarlo (heskew/covariance.py), bootstrap covariance of the raw figures at each Monte Carlo point"
 
 
 @dataclass(frozen=True)
