@@ -750,3 +750,13 @@ We went through the stronger quiet cell, the joins-only runs, fa_1's table runs 
      - ``heskew montecarlo-refit`` wrote the 1.8 and 1.2 V fits again on this machine, and the 0.9 V fits were written here with fa_1's states. The tolerance stays. A gate that depends on the CPU is still wrong, and the fix, a fit whose end point the data fix to more digits than the check asks, is not built.
      - ``heskew-case:fit-reproduction``
 
+   * - J10
+     - fa_1's first two 0.9 V states took the study's delay skewness form from the plane to the quadratic, by one heavy-tailed dataset that the quadratic passes and the plane misses, so the form of every state at every corner follows a single fa_1 edge.
+     - medium
+     - The form follows the study's ranking as it stands, and every committed state was refitted with the quadratic. A ranking that one heavy-tailed dataset can't turn belongs with ``heskew-case:heavy-tails``, and the other fa_1 states may move the choice again.
+     - ``make montecarlo`` (form gate), ``heskew-case:heavy-tails``
+   * - J11
+     - fa_1's budget at 0.9 V counted 15 to 18 CPU-hours for 18 states on the waveform, while on buf_1 a state took 14,485 and 16,572 core-seconds, nine tenths of it in the active decks at slow slews, so the 0.9 V corner alone needs about 45 to 70 CPU-hours more.
+     - high
+     - None in this work. Two states and fa_1's held-out points finished in a session of eight cores, and the other sixteen states stand on the pending list. Fewer samples a deck on the active driver at the slowest slews, or the waveform where the coupled pairs hold it, are the levers to weigh before the next run.
+     - runs 2026-12-22-b and 2026-12-22-c, ``heskew-tables`` rows of fa_1

@@ -953,6 +953,8 @@ With the two added loads the study holds 132 datasets a figure over the seven ce
 
 Under these forms the second slew points of inv_8, nand3_2 and mux2i_1 at 1.8 V missed on delay sigma (held-out results below). At light load and slow input the threshold shift reaches the output undamped, and inv_8's rising sigma at 1.5 ns falls by a fifth from 0.5 to 14 fF, while tilt's ramp can only grow with load. Its tilt bends the power, which moves nothing near 1 ns. So we added two candidates, quadrature-power-scale for sigma and a full cubic polynomial, and refitted every committed state with ``heskew montecarlo-refit``. On the same 132 datasets the study takes quadrature-power-scale for delay sigma, at a median of 1.22 times its freedom against tilt's 1.31 and an Akaike sum of 7,142 against 7,735, and the cubic for delay mean-shift, the only form that passes all 132. The quadratic misses inv_8 rising at 1.8 V there (246 on 59). The skewness keeps the plane, since every form misses buf_1 falling at 0.9 V. We added the candidates after those slew points had shown the misses, so the points no longer judge the new forms unseen. The ramp points of the held-out section were planned for that.
 
+fa_1's first two states of run 2026-12-22-b bring the study to 136 datasets a figure, and they move the delay skewness back to the quadratic. The plane misses three (buf_1 falling at 0.9 V and both fa_1 states rising), and the quadratic and the cubic miss two, since they pass A-COUT-B0CIN1 rising. On the ranking of fewest misses first the quadratic wins, with an Akaike sum of 5,468 against the cubic's 6,147 (the plane's is 4,980). We refitted every committed state with it by ``heskew montecarlo-refit``. The choice now turns on one heavy-tailed dataset of fa_1, and the other sixteen fa_1 states may move it again when they come in.
+
 .. list-table:: Form study of the refit, runs 2026-12-21-e and 2026-12-21-f, 132 datasets a figure (seven cells, two edges, three corners)
    :header-rows: 1
 
@@ -2017,8 +2019,10 @@ Committed files
      - the direct figures of every held-out point, with the bootstrap interval of skewness
    * - ``moments/rerun__tt_025C_0v90.csv``
      - mean and sigma of delay and slew over the first block of every point of inv_8 at 0.9 V, with its final window
+   * - ``moments/covariance__CORNER.csv``
+     - at each Monte Carlo point of a state that has them, the bootstrap covariance of the raw figures that the calculator can read there (output slew sigma, correlation of delay with output slew, both co-skewness figures and the slew mean-shift), from the same 1,000 resamples as the point's bootstrap errors
 
-``make check`` runs ``heskew montecarlo-check``. It first counts the arc states of every cell with finished tables at each corner, and fails on an unfinished state that the pending list does not name as ``heskew-tables:CELL/CORNER/STATE`` and on a row that names a finished state. It repeats the form study, refits every state from the committed raw moments and holds the committed coefficients to the refit, applies the residual and held-out gates, and runs the 33 committed first blocks of inv_8 at 0.9 V again unchanged, 660 samples, which must reproduce their committed figures within 1% or 0.5 ps. A statistical bound would be wrong there, since the rerun shares its samples with the committed figures.
+``make check`` runs ``heskew montecarlo-check``. It first counts the arc states of every cell with finished tables at each corner, and fails on an unfinished state that the pending list does not name as ``heskew-tables:CELL/CORNER/STATE`` and on a row that names a finished state. It holds every committed covariance row to a raw row of the same point with the same sample count, fails on a state covered at some of its points only, and names the tabled states that have none. It repeats the form study, refits every state from the committed raw moments and holds the committed coefficients to the refit within 1e-6 of each fitted value (which this machine's OpenBLAS kernels reproduce only after the fits are written here, see ``heskew-case:fit-reproduction``), applies the residual and held-out gates, and runs the 33 committed first blocks of inv_8 at 0.9 V again unchanged, 660 samples, which must reproduce their committed figures within 1% or 0.5 ps. A statistical bound would be wrong there, since the rerun shares its samples with the committed figures.
 
 Engine settings
 ~~~~~~~~~~~~~~~
@@ -2359,6 +2363,43 @@ buf_4 mends the join of nand3_2 C, from 0.896 on buf_1 to 0.997 at 0.5 fF, and e
 Under the present rule an output edge moves only where its joins hold. inv_8's falling output therefore stays on the waveform. nand3_2's falling output could move to buf_4, and so could mux2i_1's where its S joins hold, but we have not moved them. Each would need its rising-input rows above buf_4's floor run again, and the stage sigma study has no ratios of buf_4 against the coupled pair for the stage gate to read. Both stand on the pending list (``heskew-case:active-join``). fa_1's joins hold on both drivers, and into fa_1 the study's coupled points put buf_1 within 10% everywhere at 0.9 V (0.98 to 1.09), where the waveform misses at six. So fa_1 runs on buf_1 at 0.9 V on both edges, and its own table runs check its joins at every load.
 
 The 0.9 V Monte Carlo slews stay the grid slews. Every delay figure at 0.9 V holds at its held-out points, so no fitted delay figure needs another slew. The slew sigma's bulge between grid slews (``heskew-case:slew-between-slews``) would need new grid slews, and with them new nominal tables for every cell at 0.9 V, which is the calculator issue's lever for the figures it reads raw.
+
+fa_1 at 0.9 V on buf_1
+~~~~~~~~~~~~~~~~~~~~~~
+
+Run 2026-12-22-b runs fa_1's tables at 0.9 V on buf_1 above its floor, state by state, the fifteen states that the probe paths use first and the held-out state A-COUT-B0CIN1 before them. fa_1 had no rows at the five Monte Carlo loads, so ``active.run_state`` runs the waveform's decks wherever an input edge lies below its floor, with the Monte Carlo engine's own blocks and seeds, and the state's rows of run 2026-12-21-a leave the moments file as it finishes. Above the floor each point runs its active decks, one set an input edge, and at the first slew that buf_1 reaches at each load both sources run with the same draws. Rows of run 2026-12-21-a stay in the file only for states that have not run yet, as raw rows of an unfinished state, which no gate or table reads.
+
+.. list-table:: fa_1 at 0.9 V on buf_1, run 2026-12-22-b
+   :header-rows: 1
+
+   * - State
+     - Joins on buf_1, ratio range over the five loads
+     - Delay sigma over mean
+     - Delay skewness, points past 3 of 40
+     - Residual misses
+     - Core-seconds, set-up, waveform and active decks
+   * - A-COUT-B0CIN1
+     - rise 0.999 to 1.002, fall 0.999 to 1.000
+     - rise 0.128 to 0.541, fall 0.079 to 0.189
+     - rise 0.02 to 4.49 (5), fall 0.21 to 0.94 (0)
+     - none with the quadratic (rise delay skewness 258.3 on 37 with the plane)
+     - 14,485
+   * - CIN-COUT-A0B1
+     - rise 1.000 to 1.010, fall 0.998 to 0.999
+     - rise 0.117 to 0.348, fall 0.072 to 0.203
+     - rise -0.01 to 5.58 (5), fall 0.26 to 1.06 (0)
+     - rise delay skewness 404.2 on 34
+     - 16,572
+
+Every join holds, as the lightest loads of run 2026-12-22-a showed. CIN-COUT-A0B1's delay fits miss on the rising skewness alone, so the moments file leaves out its fitted delay figures and the Liberty its delay LVF groups, while its slew figures and transition groups stand. A-COUT-B0CIN1 passes every fit with the quadratic skewness that its own data brought back (see Fits). The sixteen other states have not run (``heskew-tables``).
+
+fa_1's rising delay skewness at 0.9 V is hard to fit, as it was in run 2026-12-21-a, and the samples show why. At A-COUT-B0CIN1's lightest point (0.02 ns, 0.5 fF) the median rising delay is 1.13 ns with a robust sigma (1.4826 times the median absolute deviation) of 0.29 ns, while the two slowest of the 200 samples take 6.30 and 6.89 ns, 18 and 20 robust sigmas out. Without those two the skewness is 2.03 and the sigma 493 ps, against 4.49 and 722 ps with them. The rising output turns on through hvt PMOS devices with about 0.2 V of overdrive, so a draw with a high threshold slows the edge exponentially, and the delay gets a long right tail of single far samples. The falling delays of the same state, through the NMOS, stay at skewness 0.21 to 0.94 at all 40 points, while five of the 40 rising points lie past 3. ``doc/probes/fa1_skewness.py`` reads run 2026-12-21-a's rows the same way: with the points past a skewness of 3 set aside, the plane and the quadratic pass on all four states that missed. No form, coordinate, added slew or longer window reaches this, because the sample skewness itself is dominated by one or two samples and its bootstrap error is no Gaussian width. The residual check stays as it is, and the misses stand listed with their statistics. The lever is in ``heskew-case:heavy-tails``, a calibration at the skewness these rows reach or a skewness estimate that one sample can't dominate.
+
+The cost is far past the plan's. A state took 14,485 and 16,572 core-seconds, nine tenths of it in the 935 decks on buf_1, whose slow slews run windows of up to a few hundred nanoseconds at 11 samples a deck. The cores were shared by 10 to 19 workers on eight, so these counts run high by up to about half, and the sixteen states left take about 45 to 70 CPU-hours at 0.9 V alone, against the 15 to 18 a corner that the plan counted for fa_1 on the waveform (design review J11).
+
+fa_1's held-out points at 0.9 V lie where the committed rules put them on its grid, the load point at 0.365 ns and 2.18 fF and the ramp point at 7.48 ns and 0.723 fF, on A-COUT-B0CIN1. Run 2026-12-22-c ran them at 4,000 samples, on the waveform and again on buf_1 for the edges above its floor. Every comparison passes, the largest at 0.56 of its allowance (the rising sigma at the load point, +5.63%), and the means lie within 0.6%. By the normal approximation the four comparisons fail by chance with a probability of 0.061, a figure computed after the load point's run had started (``heskew-case:fa1-held-out-plan``).
+
+Each finished state commits the bootstrap covariance of its raw figures at every Monte Carlo point in ``moments/covariance__tt_025C_0v90.csv``, from the samples of its own run, for the path sigma bound. The other 22 states at 0.9 V and every state at 1.2 and 1.8 V have none yet, because their samples are gone from ``build/``, and the states on buf_1 would need their active decks again, which ``heskew montecarlo-rederive`` does not run (``heskew-case:raw-covariance``).
 
 Gate and cost
 ~~~~~~~~~~~~~

@@ -1,5 +1,7 @@
 import math
+import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +14,9 @@ CORNER = "tt_025C_0v90"
 NOMINAL_CORNER = "tt_025C_1v80"
 CELL = "fa_1"
 RUN = "2026-12-21-a"
+
+# The last commit whose 0.9 V moments file holds run 2026-12-21-a's fa_1 rows
+REVISION = "91e1109"
 SLEWS, LOADS, SAMPLES = 8, 3, 200
 FORMS = fits.FORMS["skewness"]
 
@@ -24,9 +29,20 @@ class ProbeError(ValueError):
 
 
 def committed_rows(corner):
+    """Raw rows of the moments file as it stood at REVISION for the 0.9 V corner, since run 2026-12-22-b replaced fa_1's
+    rows of run 2026-12-21-a state by state, and as it stands now for the other corners."""
+    path = moments.path_for(ROOT / "moments", corner)
     try:
-        frame = moments.read(moments.path_for(ROOT / "moments", corner))
-    except moments.MomentsError as error:
+        if corner == CORNER:
+            text = subprocess.run(["git", "-C", str(ROOT), "show", f"{REVISION}:moments/{path.name}"], check=True,
+                                  capture_output=True, text=True).stdout
+            with tempfile.TemporaryDirectory() as folder:
+                path = Path(folder) / path.name
+                path.write_text(text)
+                frame = moments.read(path)
+        else:
+            frame = moments.read(path)
+    except (moments.MomentsError, subprocess.CalledProcessError) as error:
         raise ProbeError(str(error)) from None
     return raw_moments.raw_rows(moments.rows_of(frame))
 

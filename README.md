@@ -38,7 +38,7 @@ The sign-off command `signoff run signoff/heskew.toml` ends with one verdict lin
 | `heskew montecarlo --run NAME [--cells ...] [--corners ...] [--held-out-only]` (`make montecarlo-full RUN=NAME`) | Monte Carlo samples of every arc state that `moments/` lacks, then the moments, fits and held-out files there; with `--held-out-only` the held-out runs of finished states alone |
 | `heskew montecarlo-rederive [--corners ...]` | every committed state's raw rows again from its samples, running its decks again where `build/` lacks them, each committed figure required to come back the same |
 | `heskew montecarlo-refit [--corners ...]` | every corner's moments and fits files again from their committed raw rows, with the current forms and the listings of `signoff/pending` |
-| `heskew montecarlo-check` (`make montecarlo`) | every arc state with finished tables or listed, the form study, the residual and held-out gates on the committed moments, and the committed inv_8 decks at 0.9 V again |
+| `heskew montecarlo-check` (`make montecarlo`) | every arc state with finished tables or listed, the committed covariances of the raw figures against their points, the form study, the residual and held-out gates on the committed moments, and the committed inv_8 decks at 0.9 V again |
 | `heskew montecarlo-samples ...` | raw samples of one Monte Carlo point as CSV, which made `tests/cases/montecarlo/` |
 | `python -m heskew.engine_study` | engine settings against a `reltol=1e-5` reference on every cell at both ends of its grid |
 | `heskew pocv [--expected]` (`make pocv`) | OpenSTA in `sta_pocv_mode skew_normal` on the two-stage path of `sta/pocv_path.path` at every corner, against a hand calculation from the moments file and the expected reports in `sta/`; `--expected` writes those reports |
@@ -49,7 +49,9 @@ The sign-off command `signoff run signoff/heskew.toml` ends with one verdict lin
 | `python -m heskew.coupled --run NAME` (`make pairs-full RUN=NAME`) | the stage sigma study against the coupled pair, 48 pairs at four points each at every corner, a driver cell at a time, into `moments/coupled.csv` and `build/coupled/` |
 | `python -m heskew.coupled --floors` | the active driver's fastest edge at each receiver pin, into `moments/floors.csv` |
 | `python -m heskew.coupled --listing` and `--tables` | the pending rows of the committed misses, and the fitted table sigma against the coupled pair's |
-| `python -m heskew.active --run NAME --corner C --cell CELL [--edges E] [--states ...] [--held-out ...] [--no-tables]` | a cell's Monte Carlo tables on the active driver above its floor, with the joins into `moments/joins.csv` and the held-out points above the floor again; `--held-out` names the points to run again and `--no-tables` runs only those |
+| `python -m heskew.active --run NAME --corner C --cell CELL [--model M] [--edges E] [--states ...] [--held-out ...] [--no-tables]` | a cell's Monte Carlo tables on the active driver above its floor, with the joins into `moments/joins.csv` and the held-out points above the floor again; `--held-out` names the points to run again and `--no-tables` runs only those; a state without finished rows runs its waveform rows below the floor as well |
+| `python -m heskew.active ... --model strong --joins-only [--lightest]` | the joins alone at the first Monte Carlo slews above the model's committed floors, into `moments/joins__MODEL.csv` for a model other than buf_1's |
+| `python -m heskew.coupled --floors --model strong` | the stronger quiet cell's floors at every receiver pin, into `moments/floors__strong.csv` |
 | `heskew pairs-check` (`make pairs`) | each point's sigma ratio of the tables' driver model within 10% of the coupled pair or its receiver state listed, and the first blocks of one pair point again |
 | `python -m heskew.mapping [LIB ...]` (`make mapping`) | maps `tests/cases/mapping/adder.v` onto each Liberty file with `abc -liberty` and proves it equal to the RTL |
 | `make check` | unit tests, the pending-list gate check, the Monte Carlo gates and reruns, the stage sigma pairs and their rerun, the sampled characterisation, the skew_normal path, mapping, probe paths and sign-off |
@@ -79,8 +81,9 @@ A point of the stage sigma study where the tables' driver model misses the coupl
 | `sta/` | Tcl for OpenSTA, and the two-stage skew_normal path with its Verilog, SDC and expected reports |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `lib/` | committed Liberty files and grids, written by the full characterisation |
-| `moments/` | committed moments, fits, held-out points and rerun figures, written by `heskew montecarlo` with the run's name, the first stage sigma study's figures, written by `python -m heskew.study sigma`, and the study against the coupled pair with the active driver's floors, written by `python -m heskew.coupled` |
+| `moments/` | committed moments, fits, the bootstrap covariance of the raw figures, held-out points and rerun figures, written by `heskew montecarlo` with the run's name, the first stage sigma study's figures, written by `python -m heskew.study sigma`, and the study against the coupled pair with the active driver's floors, written by `python -m heskew.coupled` |
 | `tests/` | pytest tests, with `tests/cases/` for inputs we write (the probe paths in `tests/cases/paths/`, the mapping design and a small hand-written library in `tests/cases/mapping/`, and the raw samples of one Monte Carlo point in `tests/cases/montecarlo/`) and `tests/fixtures/` for files from elsewhere |
 | `doc/` | method and design review |
 | `doc/probes/` | short probe scripts whose figures the documents cite |
+| `doc/runs/` | one short page a run, with what it ran, its cost and its figures |
 | `build/` | everything generated, ignored by git |
