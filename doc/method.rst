@@ -2360,7 +2360,7 @@ The stronger buffers lower the rising floors as their drive grows, but their fal
 
 buf_4 mends the join of nand3_2 C, from 0.896 on buf_1 to 0.997 at 0.5 fF, and every join of the three nand3_2 states on either edge lies within 10%. It does not mend inv_8's. Its rising join at 1.65 ns and 0.5 fF reads 0.887, where buf_1's read 0.877 at 9.99 ns, and its falling joins miss at the two lightest loads, where buf_1's held. So inv_8's low join at the lightest loads does not come from buf_1's weakness. Just above the floor of any driver, inv_8's pin edge is mostly its own Miller charge, which damps the receiver's sigma against the ideal source, and a stronger driver only moves that to a faster slew. mux2i_1 S with A0 low and A1 high comes down from 1.196 on buf_1 to 1.134 at 0.5 fF and from 1.142 to 1.109 at 1.55 fF, and still misses there, while the other S state holds on both edges.
 
-Under the present rule an output edge moves only where its joins hold. inv_8's falling output therefore stays on the waveform. nand3_2's falling output could move to buf_4, and so could mux2i_1's where its S joins hold, but we have not moved them. Each would need its rising-input rows above buf_4's floor run again, and the stage sigma study has no ratios of buf_4 against the coupled pair for the stage gate to read. Both stand on the pending list (``heskew-case:active-join``). fa_1's joins hold on both drivers, and into fa_1 the study's coupled points put buf_1 within 10% everywhere at 0.9 V (0.98 to 1.09), where the waveform misses at six. So fa_1 runs on buf_1 at 0.9 V on both edges, and its own table runs check its joins at every load.
+Under the present rule an output edge moves only where its joins hold. inv_8's falling output therefore stays on the waveform. mux2i_1's falling output stays too, since one S state still misses. nand3_2's falling output could move to buf_4, but we have not moved it. It would need its rising-input rows above buf_4's floor run again, and the stage sigma study has no ratios of buf_4 against the coupled pair for the stage gate to read. The pending list holds it with the misses (``heskew-case:active-join``). fa_1's joins hold on both drivers, and into fa_1 the study's coupled points put buf_1 within 10% everywhere at 0.9 V (0.98 to 1.09), where the waveform misses at six. So fa_1 runs on buf_1 at 0.9 V on both edges, and its own table runs check its joins at every load.
 
 The 0.9 V Monte Carlo slews stay the grid slews. Every delay figure at 0.9 V holds at its held-out points, so no fitted delay figure needs another slew. The slew sigma's bulge between grid slews (``heskew-case:slew-between-slews``) would need new grid slews, and with them new nominal tables for every cell at 0.9 V, which is the calculator issue's lever for the figures it reads raw.
 

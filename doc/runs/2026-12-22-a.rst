@@ -31,7 +31,7 @@ What ran
      - ``python -m heskew.active --model active --joins-only --lightest --cell fa_1``
      - 1,310, 1,060, 1,056 and 946
 
-Each join point ran 200 samples on each source with the same draws. The cores were shared by 10 to 19 workers on eight cores, so the core-seconds, which count each deck's wall time in its worker, run high by up to about half. A first run of mux2i_1's A0 state on buf_4 was stopped before it finished, and its decks are not counted. The whole run took about 7.5 CPU-hours by these counts.
+Each join point ran 200 samples on each source with the same draws. The cores were shared by 10 to 19 workers on eight cores, so the core-seconds, which count each deck's wall time in its worker, run high by up to about half. A first run of mux2i_1's A0 state on buf_4 was stopped before it finished, and its decks are not counted. The parts above add up to 19,992 core-seconds (5.6 CPU-hours) by these counts.
 
 Figures
 -------
