@@ -745,10 +745,10 @@ We went through the stronger quiet cell, the joins-only runs, fa_1's table runs 
      - None at the cause. The points past skewness 3 are single far samples (a sample 18 bulk sigmas out gives 7.0 against 7.70 measured), and with them set aside the plane and the quadratic pass. Heavy tails lie outside the residual calibration's reach, so the misses stand listed.
      - ``doc/probes/fa1_skewness.py``, ``heskew-case:heavy-tails``
    * - J9
-     - ``make montecarlo`` refits every committed state and requires the committed fits within 1e-6 of the refit. On this machine's OpenBLAS kernels (SkylakeX) seven signed slew sigma fits that crawl along a flat valley came out 2.2e-7 to 1.2e-5 from the committed ones, four of them past 1e-6, so the gate failed on the committed tree. The same datasets under other kernels of the same OpenBLAS land 1.2e-6 to 1.5e-6 off, so the end point in the valley follows the rounding of the products in each step.
+     - ``make montecarlo`` refits every committed state and requires the committed fits within 1e-6 of the refit. On a SkylakeX host's OpenBLAS kernels seven signed slew sigma fits that crawl along a flat valley came out 2.2e-7 to 1.2e-5 from the committed ones, four of them past 1e-6, so the gate failed on the committed tree. The same datasets under other kernels of the same OpenBLAS land 1.2e-6 to 1.5e-6 off, so the end point in the valley follows the rounding of the products in each step. Written again on that host, the fits failed once more on an AMD EPYC host, five of them 2.0e-6 to 1.2e-5 off.
      - high
-     - ``heskew montecarlo-refit`` wrote the 1.8 and 1.2 V fits again on this machine, and the 0.9 V fits were written here with fa_1's states. The tolerance stays. A gate that depends on the CPU is still wrong, and the fix, a fit whose end point the data fix to more digits than the check asks, is not built.
-     - ``heskew-case:fit-reproduction``
+     - Every signed fit ends with up to six Newton steps on the exact Hessian of its cost, each kept only where the Hessian is positive definite and the cost does not rise past rounding. From the end points of two hosts the steps meet within 8e-15, every corner was refitted with them, and a refit under OpenBLAS's Nehalem kernel with numpy at its baseline SIMD lands within 1.5e-8 of the committed fits. The tolerance stays at 1e-6.
+     - ``tests/test_fits.py`` (the Hessian against differences of the gradient, the settled end point from either side, the refused steps), ``make montecarlo``
 
    * - J10
      - fa_1's first two 0.9 V states took the study's delay skewness form from the plane to the quadratic, by one heavy-tailed dataset that the quadratic passes and the plane misses, so the form of every state at every corner follows a single fa_1 edge.

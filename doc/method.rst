@@ -94,7 +94,7 @@ Delay runs from the input crossing 50% of VDD to the output crossing 50%, and sl
 
 A record with no crossing is run once more with a window four times longer, and so is a record whose own edges need a longer window than it was given. A second miss leaves the arc state out of the written library and names it in the run's summary, and so does a miss in the sizing pass. A pin whose every state misses loses its arcs and keeps a capacitance measured on all its states. The run fails unless the pending list names every state it left out.
 
-fa_1 has two outputs, and its decks load both with the table load. ``doc/probes/other_output.py`` runs single fa_1 stages with the other output open and loaded. Loaded, SUM came out up to 3.5% faster (CIN falling with A high and B low at 1.2 V, 3.1% at 1.8 and 0.9 V), COUT moved by under 0.1%, and the slews by at most 0.7%. The probe paths now load the other output like the timed one (see Probe paths), and the capacitance runs still leave it open.
+fa_1 has two outputs, and its decks load both with the table load: the nominal decks, the Monte Carlo engine's waveform decks and, from run 2026-12-22-d on, the active driver's table decks, which had left the other output open. ``doc/probes/other_output.py`` runs single fa_1 stages with the other output open and loaded. Loaded, SUM came out up to 3.5% faster (CIN falling with A high and B low at 1.2 V, 3.1% at 1.8 and 0.9 V), COUT moved by under 0.1%, and the slews by at most 0.7%. The probe paths now load the other output like the timed one (see Probe paths), and the capacitance runs still leave it open.
 
 The same probe measures what the other output's load does to sigma at 0.9 V, on CIN to SUM with A high and B low, the state of the 3.5%, and on CIN to COUT in the same state. Each point runs 200 samples on the ``tt_mm`` section through the Monte Carlo engine at a middle slew and a light load of fa_1's grid (0.548 ns, 2.18 fF), once as the tables run it and once with the capacitor on the other output taken out. The decks are otherwise the same, with the same seeds and instances, and a capacitor draws no mismatch, so each sample is paired with its open twin (the pairs correlate at 0.997 and above). The interval is the 2.5 and 97.5 percentiles of the sigma ratio over 2,000 resamples that pick the same samples of both.
 
@@ -1159,6 +1159,8 @@ The sigma forms are signed. The share's square is P^2 + Q^2, with P and Q polyno
 
 A signed fit has local minima. Nine starts scale one linear fit of the share, and six more take the share with its sign turned past a ratio, at six quantiles of the dataset's ratios, which puts P's zero near there. With the first nine alone, signed-cubic converged 10.5% off an exact synthetic dip whose valley passes between two slews, while its residual check passed. Converged signed fits took 14 to 572 evaluations on the committed datasets and those that crawl along a dip went past 20,000, so each start stops at 600. Since the refit, the least-cost start that has not converged by then goes on in up to five rounds of 3,000 evaluations, each from where the last stopped, and we take it where it converges below the best converged start and the points determine its coefficients. Otherwise the best converged start stands, and a fit with none is refused and misses with an infinite statistic. All ten slew sigma fits that had been refused converge this way. Six need one round (a21oi_1 B1-Y-A10A20 and B1-Y-A10A21 rising, buf_1 and nand2_1 A-Y-B1 rising at 1.2 V, mux2i_1 A0-Y-A10S0 and A1-Y-A00S1 falling at 0.9 V), and four need more, all at 1.2 V (inv_8 rising, a21oi_1 B1-Y-A10A20, nand2_1 B-Y-A1 and xnor2_1 A-Y-B0 falling). A round starts the damping afresh, and one run of 15,000 evaluations left inv_8's and xnor2_1's crawling. A refused fit stands in the fits file with empty coefficients.
 
+A signed fit ends with Newton steps on the exact Hessian of its cost. The descent stops on its cost tolerance while a fit in a flat valley still lies up to about 1e-5 from the minimum, and where it stops follows the rounding of each step, which differs between BLAS kernels and SIMD paths. ``make montecarlo`` holds the committed fits within 1e-6 of a refit, so the committed 1.8 V fits failed it on an AMD EPYC host (inv_8 A-Y falling slew sigma, 2.6e-6). Up to six steps follow the descent, each kept only where the Hessian is positive definite and the cost does not rise past rounding. Three steps reach the minimum from either host's end point (nand2_1 A-Y-B1 rising at 1.2 V, 1.2e-5 apart before and 8e-15 after). We refitted every corner with the step, and a refit under OpenBLAS's Nehalem kernel with numpy held to its baseline SIMD lands within 1.5e-8 of it on every committed fit.
+
 Held-out points
 ~~~~~~~~~~~~~~~
 
@@ -2022,7 +2024,7 @@ Committed files
    * - ``moments/covariance__CORNER.csv``
      - at each Monte Carlo point of a state that has them, the bootstrap covariance of the raw figures that the calculator can read there (output slew sigma, correlation of delay with output slew, both co-skewness figures and the slew mean-shift), from the same 1,000 resamples as the point's bootstrap errors
 
-``make check`` runs ``heskew montecarlo-check``. It first counts the arc states of every cell with finished tables at each corner, and fails on an unfinished state that the pending list does not name as ``heskew-tables:CELL/CORNER/STATE`` and on a row that names a finished state. It holds every committed covariance row to a raw row of the same point with the same sample count, fails on a state covered at some of its points only, and names the tabled states that have none. It repeats the form study, refits every state from the committed raw moments and holds the committed coefficients to the refit within 1e-6 of each fitted value (which this machine's OpenBLAS kernels reproduce only after the fits are written here, see ``heskew-case:fit-reproduction``), applies the residual and held-out gates, and runs the 33 committed first blocks of inv_8 at 0.9 V again unchanged, 660 samples, which must reproduce their committed figures within 1% or 0.5 ps. A statistical bound would be wrong there, since the rerun shares its samples with the committed figures.
+``make check`` runs ``heskew montecarlo-check``. It first counts the arc states of every cell with finished tables at each corner, and fails on an unfinished state that the pending list does not name as ``heskew-tables:CELL/CORNER/STATE`` and on a row that names a finished state. It holds every committed covariance row to a raw row of the same point with the same sample count, fails on a state covered at some of its points only, and names the tabled states that have none. It repeats the form study, refits every state from the committed raw moments and holds the committed coefficients to the refit within 1e-6 of each fitted value (the signed fits' Newton steps put their end points where the data fix them, so the refit does not depend on the host's BLAS kernel), applies the residual and held-out gates, and runs the 33 committed first blocks of inv_8 at 0.9 V again unchanged, 660 samples, which must reproduce their committed figures within 1% or 0.5 ps. A statistical bound would be wrong there, since the rerun shares its samples with the committed figures.
 
 Engine settings
 ~~~~~~~~~~~~~~~

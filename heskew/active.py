@@ -21,8 +21,9 @@ class ActiveError(coupled.CoupledError):
 
 def table_pair(corner, state, slew, load, label, model="active"):
     """A point of a state's tables as the coupled decks take it: no pair driver, the DUT as the receiver at the table
-    load, and the table slew at its pin on both edges."""
-    return coupled.Pair(corner, None, state, label, load, 0.0, load, 0.0, calculated=(slew, slew), active_model=model)
+    load on every output, as the nominal and waveform decks load it, and the table slew at its pin on both edges."""
+    return coupled.Pair(corner, None, state, label, load, 0.0, load, 0.0, calculated=(slew, slew), active_model=model,
+                        other_load=load)
 
 
 def table_pairs(corner, state, grid, model="active", slews=None):
@@ -434,7 +435,8 @@ def main(argv=None):
         unknown = set(arguments.states) - {state.key for state in states}
         if unknown:
             parser.error(f"{short} has no arc state {', '.join(sorted(unknown))}")
-        states = [state for state in states if state.key in arguments.states]
+        by_key = {state.key: state for state in states}
+        states = [by_key[key] for key in dict.fromkeys(arguments.states)]
     if arguments.joins_only:
         for state in states:
             joined = join_state(kit, corner, cell, state.key, grids, arguments.committed, arguments.build, folder,

@@ -162,6 +162,7 @@ class Pair:
     settle: float = 0.0
     step: float = 0.0
     active_model: str = "active"
+    other_load: float = 0.0     # capacitance on each of the receiver's other outputs
 
     @property
     def label(self):
@@ -298,6 +299,10 @@ def deck_text(kit, corner, pair, slots, settle, step, models, quiet, seed, optio
         receivers.append(_cell_line(kit, f"xr{k}", receiver.cell, receiver, {receiver.related_pin: f"n{k}", receiver.pin: f"o{k}"},
                                     receiver.cell))
         receivers.append(f"cr{k} o{k} vgnd {pair.receiver_load:.6e}")
+        if pair.other_load > 0:
+            for pin in cell_outputs(receiver.cell):
+                if pin != receiver.pin:
+                    receivers.append(f"cr{k}{pin.lower()} xr{k}_{pin.lower()} vgnd {pair.other_load:.6e}")
         if nodeset:
             receivers.append(f".nodeset v(n{k})=0 v(o{k})={output_level(receiver) * vdd:g}")
 

@@ -33,6 +33,12 @@ SIGNED_EVALUATIONS = 600
 POLISH_EVALUATIONS = 3000
 POLISH_ROUNDS = 5
 
+# Newton steps on the exact Hessian after the least-squares descent. The descent stops on its cost tolerance while a fit
+# in a flat valley is still some 1e-5 from the minimum, and where it stops there depends on the BLAS kernel and SIMD
+# paths of the machine, so we finish each signed fit at the point where the gradient vanishes. Three steps reach it
+# from the descent's end on the committed datasets.
+SETTLE_STEPS = 6
+
 # Where the starts turn the share's sign, as quantiles of the dataset's ratios, and their floor
 DIP_QUANTILES = (0.15, 0.3, 0.45, 0.6, 0.75, 0.9)
 DIP_FLOOR_SHARE = 0.1
@@ -493,6 +499,40 @@ class Signed:
     def gradient(self, slews, loads, coefficients, nominals=None):
         return self.log_gradient(slews, loads, coefficients, nominals) * self.evaluate(slews, loads, coefficients, nominals)[..., None]
 
+    def hessian(self, slews, loads, coefficients, nominals, residuals):
+        """The exact Hessian of half the summed squared residuals, for residuals of ln sigma."""
+        signed_design, floor_design, signed, floor, square = self.parts(slews, loads, coefficients, nominals)
+        jacobian = self.log_gradient(slews, loads, coefficients, nominals)
+        designs = np.concatenate([signed_design, np.zeros_like(floor_design)], axis=-1), \
+            np.concatenate([np.zeros_like(signed_design), floor_design], axis=-1)
+        weights = residuals / square
+        signed_weight = weights * (1 - 2 * signed ** 2 / square)
+        floor_weight = weights * (1 - 2 * floor ** 2 / square)
+        cross_weight = -2 * weights * signed * floor / square
+        curvature = designs[0].T @ (designs[0] * signed_weight[:, None]) + designs[1].T @ (designs[1] * floor_weight[:, None])
+        mixed = designs[0].T @ (designs[1] * cross_weight[:, None])
+        return jacobian.T @ jacobian + curvature + mixed + mixed.T
+
+    def settle(self, coefficients, where, nominals, residuals):
+        """Newton steps from the descent's end, each kept only where the Hessian is positive definite and the cost
+        does not rise past rounding."""
+        cost = 0.5 * np.sum(residuals(coefficients) ** 2)
+        for _ in range(SETTLE_STEPS):
+            errors = residuals(coefficients)
+            gradient = self.log_gradient(*where, coefficients, nominals).T @ errors
+            hessian = self.hessian(*where, coefficients, nominals, errors)
+            try:
+                factor = np.linalg.cholesky(hessian)
+            except np.linalg.LinAlgError:
+                break
+            step = -np.linalg.solve(factor.T, np.linalg.solve(factor, gradient))
+            moved = coefficients + step
+            moved_cost = 0.5 * np.sum(residuals(moved) ** 2)
+            if not np.isfinite(moved_cost) or moved_cost > cost * (1 + 1e-12):
+                break
+            coefficients, cost = moved, moved_cost
+        return coefficients
+
     def fit(self, dataset):
         admit(self, dataset)
         target = np.log(dataset.values)
@@ -547,7 +587,7 @@ class Signed:
         if best is None:
             raise FitError(f"{dataset.name}: {self.name} did not converge in {SIGNED_EVALUATIONS} evaluations from any start "
                            f"nor in {POLISH_ROUNDS} rounds of {POLISH_EVALUATIONS} more from the least-cost one")
-        coefficients = best.x
+        coefficients = self.settle(best.x, where, dataset.nominals, residuals)
         covariance = sandwich(self.log_gradient(*where, coefficients, dataset.nominals), variances)
         return Fit(self, dataset, coefficients, covariance)
 

@@ -117,3 +117,22 @@ def test_joins_of_another_model_go_to_a_file_of_their_own(tmp_path):
     (tmp_path / "joins__strong.csv").write_text((tmp_path / "joins__strong.csv").read_text().replace("0.97", "x"))
     with pytest.raises(Exception):
         active.read_joins(tmp_path)
+
+
+def test_table_decks_load_fa_1s_other_output_with_the_table_load_and_study_pairs_leave_it_as_they_were():
+    kit = kit_module.find()
+    corner = kit_module.corner("tt_025C_0v90")
+    state = next(state for state in arcs.cell_arcs("sky130_fd_sc_hd__fa_1") if state.key == "CIN-COUT-A1B0")
+    table = coupled.replace(active.table_pair("tt_025C_0v90", state, 1.65e-9, 4.557e-15, "p"), active_loads=(2e-15, 2e-15),
+                            settle=20e-9, step=1e-11)
+    slots = coupled.source_slots(table)
+    for source in ("active-rise", "waveform"):
+        text = coupled.deck_text(kit, corner, table, [slots[source]] * 2, table.settle, table.step, "* models", "quiet.spice", 7)
+        lines = text.splitlines()
+        assert "cr0 o0 vgnd 4.557000e-15" in lines and "cr1 o1 vgnd 4.557000e-15" in lines
+        assert "cr0sum xr0_sum vgnd 4.557000e-15" in lines and "cr1sum xr1_sum vgnd 4.557000e-15" in lines
+        assert not any(line.startswith("cr0cout") for line in lines)
+
+    study = coupled.replace(table, other_load=0.0)
+    text = coupled.deck_text(kit, corner, study, [slots["waveform"]] * 2, table.settle, table.step, "* models", "quiet.spice", 7)
+    assert "xr0_sum" in text and not any(line.startswith("cr0sum") for line in text.splitlines())

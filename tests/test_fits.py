@@ -1050,6 +1050,75 @@ def test_ratio_polynomial_at_one_point_matches_a_hand_calculation():
                                                                    abs=0)
 
 
+# Signed fits settled by Newton steps
+
+def noisy_dip(seed=11):
+    nominals, _, share = dip("heavier-loads")
+    noise = np.random.default_rng(seed).normal(0.0, 0.03, POINTS)
+    return Dataset("noisy", "sigma", GRID_SLEWS, GRID_LOADS, share * np.exp(noise), 0.03 * share, nominals)
+
+
+def signed_residuals(form, data):
+    target = np.log(data.values)
+
+    def residuals(coefficients):
+        return 0.5 * np.log(form.parts(data.slews, data.loads, coefficients, data.nominals)[4]) - target
+    return residuals
+
+
+@pytest.mark.parametrize("form", fits.SLEW_FORMS["sigma"], ids=lambda form: form.name)
+def test_signed_hessian_matches_finite_differences_of_the_cost_gradient(form):
+    data = noisy_dip()
+    residuals = signed_residuals(form, data)
+    coefficients = np.resize([0.02, 0.01, -0.004, 0.002, 0.001, -0.0005, 0.0003, -0.0002, 0.0001, 0.003, 0.0005, -0.0002,
+                              0.0001], form.parameters)
+
+    def gradient(point):
+        return form.log_gradient(data.slews, data.loads, point, data.nominals).T @ residuals(point)
+
+    analytic = form.hessian(data.slews, data.loads, coefficients, data.nominals, residuals(coefficients))
+    assert np.allclose(analytic, analytic.T, rtol=1e-12, atol=0)
+    for column in range(form.parameters):
+        step = np.zeros_like(coefficients)
+        step[column] = 1e-6 * abs(coefficients[column])
+        numeric = (gradient(coefficients + step) - gradient(coefficients - step)) / (2 * step[column])
+        assert analytic[:, column] == pytest.approx(numeric, rel=1e-4, abs=1e-6 * np.abs(analytic).max()), column
+
+
+@pytest.mark.parametrize("form", [fits.SIGNED_QUADRATIC, fits.SIGNED_CUBIC_LOAD], ids=lambda form: form.name)
+def test_a_settled_signed_fit_ends_where_its_gradient_vanishes_whichever_side_it_starts(form):
+    data = noisy_dip()
+    fit = form.fit(data)
+    residuals = signed_residuals(form, data)
+    gradient = form.log_gradient(data.slews, data.loads, fit.coefficients, data.nominals).T @ residuals(fit.coefficients)
+    assert np.abs(gradient).max() < 1e-9
+    for sign in (1, -1):
+        nudged = fit.coefficients * (1 + sign * 1e-5 * np.resize([1.0, -0.5, 0.3], form.parameters))
+        settled = form.settle(nudged, (data.slews, data.loads), data.nominals, residuals)
+        assert form.evaluate(data.slews, data.loads, settled, data.nominals) == pytest.approx(fit.fitted, rel=1e-10, abs=0)
+
+
+def test_settle_keeps_the_start_where_the_hessian_is_not_positive_definite():
+    form = fits.SIGNED_QUADRATIC
+    data = noisy_dip()
+    residuals = signed_residuals(form, data)
+    start = np.array([0.001, -0.02, 0.01, 0.004, -0.003, 0.002, 0.0001, 0.0002, -0.0001])
+    hessian = form.hessian(data.slews, data.loads, start, data.nominals, residuals(start))
+    assert np.linalg.eigvalsh(hessian).min() < 0
+    assert np.array_equal(form.settle(start, (data.slews, data.loads), data.nominals, residuals), start)
+
+
+def test_settle_refuses_a_step_that_raises_the_cost_past_rounding(monkeypatch):
+    form = fits.SIGNED_QUADRATIC
+    data = noisy_dip()
+    residuals = signed_residuals(form, data)
+    fit = form.fit(data)
+    nudged = fit.coefficients * 1.001
+    # A Hessian a billion times too flat sends the step far past the minimum
+    monkeypatch.setattr(form, "hessian", lambda *arguments: 1e-9 * np.eye(form.parameters))
+    assert np.array_equal(form.settle(nudged, (data.slews, data.loads), data.nominals, residuals), nudged)
+
+
 # Signed fits that crawl
 
 def result(cost, status):
