@@ -760,3 +760,8 @@ We went through the stronger quiet cell, the joins-only runs, fa_1's table runs 
      - high
      - None in this work. Two states and fa_1's held-out points finished in a session of eight cores, and the other sixteen states stand on the pending list. Fewer samples a deck on the active driver at the slowest slews, or the waveform where the coupled pairs hold it, are the levers to weigh before the next run.
      - runs 2026-12-22-b and 2026-12-22-c, ``heskew-tables`` rows of fa_1
+   * - J12
+     - fa_1's active table decks (runs 2026-12-22-b and 2026-12-22-c) left its other output open, while its nominal and waveform decks and the probe paths load it. A state's rows above the floor and below it saw different loads, and the joins could not show it, since they pair the active and waveform slots of one coupled deck, where both had it open.
+     - high
+     - A table point gives the receiver's other outputs the table load, and run 2026-12-22-d runs every fa_1 state's active decks again. The stage sigma study's pairs into fa_1 keep the decks they ran with, so that the pair rerun still reproduces them, and stand listed.
+     - ``tests/test_active.py`` (the other output's capacitor), run 2026-12-22-d, ``heskew-case:fa1-other-output``

@@ -94,7 +94,7 @@ Delay runs from the input crossing 50% of VDD to the output crossing 50%, and sl
 
 A record with no crossing is run once more with a window four times longer, and so is a record whose own edges need a longer window than it was given. A second miss leaves the arc state out of the written library and names it in the run's summary, and so does a miss in the sizing pass. A pin whose every state misses loses its arcs and keeps a capacitance measured on all its states. The run fails unless the pending list names every state it left out.
 
-fa_1 has two outputs, and its decks load both with the table load: the nominal decks, the Monte Carlo engine's waveform decks and, from run 2026-12-22-d on, the active driver's table decks, which had left the other output open. ``doc/probes/other_output.py`` runs single fa_1 stages with the other output open and loaded. Loaded, SUM came out up to 3.5% faster (CIN falling with A high and B low at 1.2 V, 3.1% at 1.8 and 0.9 V), COUT moved by under 0.1%, and the slews by at most 0.7%. The probe paths now load the other output like the timed one (see Probe paths), and the capacitance runs still leave it open.
+fa_1 has two outputs, and its nominal decks and the Monte Carlo engine's waveform decks load both with the table load. The active driver's table decks left the other output open until run 2026-12-22-d, which loads it the same way. ``doc/probes/other_output.py`` runs single fa_1 stages with the other output open and loaded. Loaded, SUM came out up to 3.5% faster (CIN falling with A high and B low at 1.2 V, 3.1% at 1.8 and 0.9 V), COUT moved by under 0.1%, and the slews by at most 0.7%. The probe paths now load the other output like the timed one (see Probe paths), and the capacitance runs still leave it open.
 
 The same probe measures what the other output's load does to sigma at 0.9 V, on CIN to SUM with A high and B low, the state of the 3.5%, and on CIN to COUT in the same state. Each point runs 200 samples on the ``tt_mm`` section through the Monte Carlo engine at a middle slew and a light load of fa_1's grid (0.548 ns, 2.18 fF), once as the tables run it and once with the capacitor on the other output taken out. The decks are otherwise the same, with the same seeds and instances, and a capacitor draws no mismatch, so each sample is paired with its open twin (the pairs correlate at 0.997 and above). The interval is the 2.5 and 97.5 percentiles of the sigma ratio over 2,000 resamples that pick the same samples of both.
 
