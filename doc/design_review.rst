@@ -742,8 +742,8 @@ We went through the stronger quiet cell, the joins-only runs, fa_1's table runs 
    * - J8
      - fa_1's rising delay skewness at 0.9 V missed the residual check by far on four states of run 2026-12-21-a (185 to 377 on 18 degrees of freedom with the quadratic).
      - high
-     - None at the cause. The points past skewness 3 are single far samples (a sample 18 bulk sigmas out gives 7.0 against 7.70 measured), and with them set aside the plane and the quadratic pass. Heavy tails lie outside the residual calibration's reach, so the misses stand listed.
-     - ``doc/probes/fa1_skewness.py``, ``heskew-case:heavy-tails``
+     - None at the cause, since the cause is physical. The points past skewness 3 are single far samples (a sample 18 bulk sigmas out gives 7.0 against 7.70 measured), and with them set aside the plane and the quadratic pass. The two far samples of A-COUT-B0CIN1's lightest point come from a minimum NMOS in COUT's pull-down stack drawing a threshold 3.2 and 3.4 sigma high, and no deck setting moves them. Heavy tails lie outside the residual calibration's reach, so the misses stand listed.
+     - ``doc/probes/fa1_skewness.py``, ``doc/probes/fa1_tail.py``, ``heskew-case:heavy-tails``
    * - J9
      - ``make montecarlo`` refits every committed state and requires the committed fits within 1e-6 of the refit. On a SkylakeX host's OpenBLAS kernels seven signed slew sigma fits that crawl along a flat valley came out 2.2e-7 to 1.2e-5 from the committed ones, four of them past 1e-6, so the gate failed on the committed tree. The same datasets under other kernels of the same OpenBLAS land 1.2e-6 to 1.5e-6 off, so the end point in the valley follows the rounding of the products in each step. Written again on that host, the fits failed once more on an AMD EPYC host, five of them 2.0e-6 to 1.2e-5 off.
      - high

@@ -2395,7 +2395,7 @@ Run 2026-12-22-b runs fa_1's tables at 0.9 V on buf_1 above its floor, state by 
 
 Every join holds, as the lightest loads of run 2026-12-22-a showed. CIN-COUT-A0B1's delay fits miss on the rising skewness alone, so the moments file leaves out its fitted delay figures and the Liberty its delay LVF groups, while its slew figures and transition groups stand. A-COUT-B0CIN1 passes every fit with the quadratic skewness that its own data brought back (see Fits). The sixteen other states have not run (``heskew-tables``).
 
-fa_1's rising delay skewness at 0.9 V is hard to fit, as it was in run 2026-12-21-a, and the samples show why. At A-COUT-B0CIN1's lightest point (0.02 ns, 0.5 fF) the median rising delay is 1.13 ns with a robust sigma (1.4826 times the median absolute deviation) of 0.29 ns, while the two slowest of the 200 samples take 6.30 and 6.89 ns, 18 and 20 robust sigmas out. Without those two the skewness is 2.03 and the sigma 493 ps, against 4.49 and 722 ps with them. The rising output turns on through hvt PMOS devices with about 0.2 V of overdrive, so a draw with a high threshold slows the edge exponentially, and the delay gets a long right tail of single far samples. The falling delays of the same state, through the NMOS, stay at skewness 0.21 to 0.94 at all 40 points, while five of the 40 rising points lie past 3. ``doc/probes/fa1_skewness.py`` reads run 2026-12-21-a's rows the same way: with the points past a skewness of 3 set aside, the plane and the quadratic pass on all four states that missed. No form, coordinate, added slew or longer window reaches this, because the sample skewness itself is dominated by one or two samples and its bootstrap error is no Gaussian width. The residual check stays as it is, and the misses stand listed with their statistics. The lever is in ``heskew-case:heavy-tails``, a calibration at the skewness these rows reach or a skewness estimate that one sample can't dominate.
+fa_1's rising delay skewness at 0.9 V is hard to fit, as it was in run 2026-12-21-a, and the samples show why. At A-COUT-B0CIN1's lightest point (0.02 ns, 0.5 fF) the median rising delay is 1.13 ns with a robust sigma (1.4826 times the median absolute deviation) of 0.29 ns, while the two slowest of the 200 samples take 6.30 and 6.89 ns, 18 and 20 robust sigmas out. Without those two the skewness is 2.03 and the sigma 493 ps, against 4.49 and 722 ps with them. ``doc/probes/fa1_tail.py`` rebuilds that point's blocks with the run's seeds and runs the two far samples and a median one again with every internal node saved. COUT's pull-up gate (node a_76_199#) is pulled down through a stack of two minimum NMOS devices, X17 and the A-gated X12, and COUT rises only once that node is within about 0.05 V of ground. In both far samples X12 drew a threshold 176 and 190 mV high, 3.2 and 3.4 of the kit's sigma for a minimum nfet, which is about 55 mV against about 22 mV for the hvt PMOS. Setting X12 and X17 back to their nominal thresholds brings the two samples to 1.09 and 1.22 ns, while the COUT PMOS at nominal leaves them at 6.85 and 6.09 ns. The deck doesn't make the tail. Every internal node starts at its logic level, COUT crosses 50% once, and a lead of 20 ns before the edge, a start from logic levels or a print step twenty times finer moves the far samples by 0.23 ns at most. So the delay has a physical right tail from the kit's nfet mismatch at 0.9 V, and one device at 3.2 sigma or more turns up among 200 samples about one time in ten. The falling delays of the same state, through the NMOS, stay at skewness 0.21 to 0.94 at all 40 points, while five of the 40 rising points lie past 3. ``doc/probes/fa1_skewness.py`` reads run 2026-12-21-a's rows the same way: with the points past a skewness of 3 set aside, the plane and the quadratic pass on all four states that missed. No form, coordinate, added slew or longer window reaches this, because the sample skewness itself is dominated by one or two samples and its bootstrap error is no Gaussian width. The residual check stays as it is, and the misses stand listed with their statistics. The lever is in ``heskew-case:heavy-tails``, a calibration at the skewness these rows reach or a skewness estimate that one sample can't dominate.
 
 The cost is far past the plan's. A state took 14,485 and 16,572 core-seconds, nine tenths of it in the 935 decks on buf_1, whose slow slews run windows of up to a few hundred nanoseconds at 11 samples a deck. The cores were shared by 10 to 19 workers on eight, so these counts run high by up to about half, and the sixteen states left take about 45 to 70 CPU-hours at 0.9 V alone, against the 15 to 18 a corner that the plan counted for fa_1 on the waveform (design review J11).
 
