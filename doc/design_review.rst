@@ -756,12 +756,17 @@ We went through the stronger quiet cell, the joins-only runs, fa_1's table runs 
      - The form follows the study's ranking as it stands, and every committed state was refitted with the quadratic. A ranking that one heavy-tailed dataset can't turn belongs with ``heskew-case:heavy-tails``, and the other fa_1 states may move the choice again.
      - ``make montecarlo`` (form gate), ``heskew-case:heavy-tails``
    * - J11
-     - fa_1's budget at 0.9 V counted 15 to 18 CPU-hours for 18 states on the waveform, while on buf_1 a state took 14,485 and 16,572 core-seconds, nine tenths of it in the active decks at slow slews, so the 0.9 V corner alone needs about 45 to 70 CPU-hours more.
-     - high
-     - None in this work. Two states and fa_1's held-out points finished in a session of eight cores, and the other sixteen states stand on the pending list. Fewer samples a deck on the active driver at the slowest slews, or the waveform where the coupled pairs hold it, are the levers to weigh before the next run.
-     - runs 2026-12-22-b and 2026-12-22-c, ``heskew-tables`` rows of fa_1
+     - fa_1's budget at 0.9 V counted 15 to 18 CPU-hours for 18 states on the waveform, while on buf_1 a state took 14,485 and 16,572 core-seconds in run 2026-12-22-b, nine tenths of it in the active decks at slow slews, which put the corner at 45 to 70 CPU-hours more.
+     - medium
+     - Run 2026-12-22-d, eight workers on eight cores of another host, took 3,360 to 5,950 core-seconds a state, so the earlier counts came out about three times as high by the sharing and the host together. Fourteen states and the held-out points finished in one session, and the four left stand on the pending list. The levers to weigh before the 1.2 and 1.8 V runs stay fewer samples a deck on the active driver at the slowest slews, or the waveform where the coupled pairs hold it.
+     - runs 2026-12-22-b, 2026-12-22-c and 2026-12-22-d, ``heskew-tables`` rows of fa_1
    * - J12
      - fa_1's active table decks (runs 2026-12-22-b and 2026-12-22-c) left its other output open, while its nominal and waveform decks and the probe paths load it. A state's rows above the floor and below it saw different loads, and the joins could not show it, since they pair the active and waveform slots of one coupled deck, where both had it open.
      - high
      - A table point gives the receiver's other outputs the table load, and run 2026-12-22-d runs every fa_1 state's active decks again. The stage sigma study's pairs into fa_1 keep the decks they ran with, so that the pair rerun still reproduces them, and stand listed.
      - ``tests/test_active.py`` (the other output's capacitor), run 2026-12-22-d, ``heskew-case:fa1-other-output``
+   * - J13
+     - ``python -m heskew.active --states`` ran the states in the kit's order, not the order given, so a run of the probe paths' states first would have put A-SUM-B0CIN0, which no probe path uses, fifth.
+     - low
+     - The states run in the order given, each once, and an unknown state fails before anything runs.
+     - ``tests/test_active.py`` (states in the order given)

@@ -392,6 +392,17 @@ def run_tables(kit, corner, cell, state, grids, folder, arguments):
         print(f"{short} {state.key} {corner}: residual misses {', '.join(misses[short, state.key])}", flush=True)
 
 
+def chosen_states(states, keys=None):
+    """The states named, in the order given, or every state of the cell in the kit's order."""
+    if keys is None:
+        return list(states)
+    by_key = {state.key: state for state in states}
+    unknown = [key for key in keys if key not in by_key]
+    if unknown:
+        raise ActiveError(f"no arc state {', '.join(unknown)}")
+    return [by_key[key] for key in dict.fromkeys(keys)]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m heskew.active")
     parser.add_argument("--run", required=True)
@@ -430,13 +441,10 @@ def main(argv=None):
                                      arguments.build, arguments.run, path, arguments.edges, arguments.workers)
             print(f"wrote {written}")
         return 0
-    states = arcs_module.cell_arcs(cell)
-    if arguments.states is not None:
-        unknown = set(arguments.states) - {state.key for state in states}
-        if unknown:
-            parser.error(f"{short} has no arc state {', '.join(sorted(unknown))}")
-        by_key = {state.key: state for state in states}
-        states = [by_key[key] for key in dict.fromkeys(arguments.states)]
+    try:
+        states = chosen_states(arcs_module.cell_arcs(cell), arguments.states)
+    except ActiveError as error:
+        parser.error(f"{short}: {error}")
     if arguments.joins_only:
         for state in states:
             joined = join_state(kit, corner, cell, state.key, grids, arguments.committed, arguments.build, folder,

@@ -136,3 +136,15 @@ def test_table_decks_load_fa_1s_other_output_with_the_table_load_and_study_pairs
     study = coupled.replace(table, other_load=0.0)
     text = coupled.deck_text(kit, corner, study, [slots["waveform"]] * 2, table.settle, table.step, "* models", "quiet.spice", 7)
     assert "xr0_sum" in text and not any(line.startswith("cr0sum") for line in text.splitlines())
+
+
+def test_states_run_in_the_order_given_once_each_and_an_unknown_one_fails():
+    states = arcs.cell_arcs("sky130_fd_sc_hd__fa_1")
+    keys = ["CIN-SUM-A0B0", "A-COUT-B0CIN1", "CIN-SUM-A0B0"]
+    assert [state.key for state in active.chosen_states(states, keys)] == ["CIN-SUM-A0B0", "A-COUT-B0CIN1"]
+    assert [state.key for state in active.chosen_states(states, list(reversed(keys)))] == ["CIN-SUM-A0B0", "A-COUT-B0CIN1"]
+    assert [state.key for state in active.chosen_states(states, ["A-COUT-B0CIN1", "CIN-SUM-A0B0"])] == [
+        "A-COUT-B0CIN1", "CIN-SUM-A0B0"]
+    assert active.chosen_states(states) == list(states)
+    with pytest.raises(active.ActiveError, match="no arc state A-COUT-B9"):
+        active.chosen_states(states, ["A-COUT-B0CIN1", "A-COUT-B9"])
