@@ -753,12 +753,12 @@ We went through the stronger quiet cell, the joins-only runs, fa_1's table runs 
    * - J10
      - fa_1's first two 0.9 V states took the study's delay skewness form from the plane to the quadratic, by one heavy-tailed dataset that the quadratic passes and the plane misses, so the form of every state at every corner follows a single fa_1 edge.
      - medium
-     - The form follows the study's ranking as it stands, and every committed state was refitted with the quadratic. A ranking that one heavy-tailed dataset can't turn belongs with ``heskew-case:heavy-tails``, and the other fa_1 states may move the choice again.
+     - The form follows the study's ranking as it stands, and every committed state was refitted with the quadratic. A ranking that one heavy-tailed dataset can't turn belongs with ``heskew-case:heavy-tails``, and the other fa_1 states may move the choice again. They did: with sixteen fa_1 states the study takes the cubic (159 of 164 against 158), and every state was refitted with it.
      - ``make montecarlo`` (form gate), ``heskew-case:heavy-tails``
    * - J11
      - fa_1's budget at 0.9 V counted 15 to 18 CPU-hours for 18 states on the waveform, while on buf_1 a state took 14,485 and 16,572 core-seconds in run 2026-12-22-b, nine tenths of it in the active decks at slow slews, which put the corner at 45 to 70 CPU-hours more.
      - medium
-     - Run 2026-12-22-d, eight workers on eight cores of another host, took 3,360 to 5,950 core-seconds a state, so the earlier counts came out about three times as high by the sharing and the host together. Fourteen states and the held-out points finished in one session, and the four left stand on the pending list. The levers to weigh before the 1.2 and 1.8 V runs stay fewer samples a deck on the active driver at the slowest slews, or the waveform where the coupled pairs hold it.
+     - Run 2026-12-22-d, eight workers on eight cores of another host, took 3,362 to 5,945 core-seconds a state, so the earlier counts came out about three times as high by the sharing and the host together. Sixteen states and the held-out points finished in one session, and the two left stand on the pending list. The levers to weigh before the 1.2 and 1.8 V runs stay fewer samples a deck on the active driver at the slowest slews, or the waveform where the coupled pairs hold it.
      - runs 2026-12-22-b, 2026-12-22-c and 2026-12-22-d, ``heskew-tables`` rows of fa_1
    * - J12
      - fa_1's active table decks (runs 2026-12-22-b and 2026-12-22-c) left its other output open, while its nominal and waveform decks and the probe paths load it. A state's rows above the floor and below it saw different loads, and the joins could not show it, since they pair the active and waveform slots of one coupled deck, where both had it open.

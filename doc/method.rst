@@ -955,6 +955,8 @@ Under these forms the second slew points of inv_8, nand3_2 and mux2i_1 at 1.8 V 
 
 fa_1's first two states of run 2026-12-22-b bring the study to 136 datasets a figure, and they move the delay skewness back to the quadratic. The plane misses three (buf_1 falling at 0.9 V and both fa_1 states rising), and the quadratic and the cubic miss two, since they pass A-COUT-B0CIN1 rising. On the ranking of fewest misses first the quadratic wins, with an Akaike sum of 5,468 against the cubic's 6,147 (the plane's is 4,980). We refitted every committed state with it by ``heskew montecarlo-refit``. The choice now turns on one heavy-tailed dataset of fa_1, and the other sixteen fa_1 states may move it again when they come in.
 
+The sixteen fa_1 states of runs 2026-12-22-b and 2026-12-22-d bring the study to 164 datasets a figure, and the delay skewness moves to the cubic, which passes 159 against the quadratic's 158 (the plane's 155). The two states that tipped it came last, A-SUM-B0CIN1 and A-SUM-B1CIN1, and A-SUM-B1CIN1 rising passes with the cubic and misses with the quadratic (305.4 on 34). We refitted every committed state at every corner with the cubic. The listed states stay as they were except A-SUM-B1CIN1, which now passes, and the statistics of the listed delay skewness misses changed with the form.
+
 .. list-table:: Form study of the refit, runs 2026-12-21-e and 2026-12-21-f, 132 datasets a figure (seven cells, two edges, three corners)
    :header-rows: 1
 
@@ -2371,7 +2373,7 @@ fa_1 at 0.9 V on buf_1
 
 fa_1's tables at 0.9 V run on buf_1 above its floor, state by state, the held-out state A-COUT-B0CIN1 first and then the fifteen states that the probe paths use. fa_1 had no rows at the five Monte Carlo loads, so ``active.run_state`` runs the waveform's decks wherever an input edge lies below its floor, with the Monte Carlo engine's own blocks and seeds, and the state's rows of run 2026-12-21-a leave the moments file as it finishes. Above the floor each point runs its active decks, one set an input edge, and at the first slew that buf_1 reaches at each load both sources run with the same draws. Rows of run 2026-12-21-a stay in the file only for states that have not run yet, as raw rows of an unfinished state, which no gate or table reads.
 
-Run 2026-12-22-b ran the first two states with fa_1's other output open in the active decks, while the waveform's decks below the floor load it. Run 2026-12-22-d loads it on both sides and ran those two states' active decks again beside twelve more. It stopped before A-SUM-B0CIN1, A-SUM-B1CIN1 (both on probe paths), A-SUM-B1CIN0 and A-SUM-B0CIN0, which stand on the pending list as ``heskew-tables`` rows.
+Run 2026-12-22-b ran the first two states with fa_1's other output open in the active decks, while the waveform's decks below the floor load it. Run 2026-12-22-d loads it on both sides and ran those two states' active decks again beside fourteen more. A-SUM-B1CIN0 and A-SUM-B0CIN0, which no probe path uses, did not finish in the run and stand on the pending list as ``heskew-tables`` rows.
 
 .. list-table:: fa_1 at 0.9 V on buf_1, runs 2026-12-22-b and 2026-12-22-d. Joins by input edge, the other figures by output edge, skewness with its points past 3 of 40
    :header-rows: 1
@@ -2392,13 +2394,13 @@ Run 2026-12-22-b ran the first two states with fa_1's other output open in the a
      - rising 1.000 to 1.010, falling 0.998 to 0.999
      - rise 0.117 to 0.348, fall 0.072 to 0.203
      - rise -0.01 to 5.58 (5), fall 0.26 to 1.06 (0)
-     - rise delay skewness 404.1 on 34
+     - rise delay skewness 352.7 on 30
      - 3,970
    * - CIN-COUT-A1B0
      - rising 0.997 to 1.012, falling 0.998 to 0.999
      - rise 0.118 to 0.395, fall 0.073 to 0.186
      - rise 0.11 to 7.04 (7), fall 0.07 to 1.12 (0)
-     - rise delay skewness 249.2 on 34
+     - rise delay skewness 315.5 on 30
      - 4,375
    * - A-COUT-B1CIN0
      - rising 0.997 to 1.000, falling 1.000 to 1.000
@@ -2416,7 +2418,7 @@ Run 2026-12-22-b ran the first two states with fa_1's other output open in the a
      - rising 1.000 to 1.013, falling 1.002 to 1.004
      - rise 0.125 to 0.478, fall 0.075 to 0.186
      - rise -0.01 to 7.70 (4), fall 0.25 to 1.14 (0)
-     - rise delay skewness 418.3 on 34
+     - rise delay skewness 352.3 on 30
      - 4,695
    * - CIN-SUM-A0B0
      - rising 0.980 to 0.999, falling 0.999 to 0.999
@@ -2442,11 +2444,23 @@ Run 2026-12-22-b ran the first two states with fa_1's other output open in the a
      - rise 0.01 to 3.77 (3), fall 0.13 to 1.94 (0)
      - none
      - 3,362
+   * - A-SUM-B0CIN1
+     - rising 0.999 to 1.003, falling 1.000 to 1.000
+     - rise 0.076 to 0.191, fall 0.118 to 0.188
+     - rise 0.13 to 1.28 (0), fall -0.11 to 2.06 (0)
+     - none
+     - 4,423
+   * - A-SUM-B1CIN1
+     - rising 0.998 to 0.999, falling 0.999 to 1.000
+     - rise 0.116 to 0.356, fall 0.069 to 0.191
+     - rise 0.20 to 5.80 (5), fall 0.33 to 0.94 (0)
+     - none
+     - 3,420
    * - B-SUM-A1CIN1
      - rising 0.997 to 1.004, falling 0.998 to 0.999
      - rise 0.123 to 0.526, fall 0.072 to 0.183
      - rise 0.10 to 11.46 (2), fall 0.11 to 1.27 (0)
-     - rise delay skewness 315.4 on 34
+     - rise delay skewness 552.8 on 30
      - 3,689
    * - B-SUM-A1CIN0
      - rising 1.001 to 1.005, falling 1.001 to 1.003
@@ -2467,15 +2481,15 @@ Run 2026-12-22-b ran the first two states with fa_1's other output open in the a
      - none
      - 4,926
 
-Every join holds, within 0.980 to 1.014. Four states miss on their rising delay skewness, so the moments file leaves out their fitted delay figures and the Liberty their delay LVF groups, while their slew figures and transition groups stand. CIN-SUM-A1B0 misses on its rising slew skewness and keeps its delay figures. Nine states pass every fit. The core-seconds of A-COUT-B0CIN1 and CIN-COUT-A0B1 count their active decks alone, since their rows below the floor stand from run 2026-12-22-b.
+Every join holds, within 0.980 to 1.014. Four states miss on their rising delay skewness with the cubic, so the moments file leaves out their fitted delay figures and the Liberty their delay LVF groups, while their slew figures and transition groups stand. CIN-SUM-A1B0 misses on its rising slew skewness and keeps its delay figures. Eleven states pass every fit. The core-seconds of A-COUT-B0CIN1 and CIN-COUT-A0B1 count their active decks alone, since their rows below the floor stand from run 2026-12-22-b.
 
 fa_1's rising delay skewness at 0.9 V is hard to fit, as it was in run 2026-12-21-a, and the samples show why. At A-COUT-B0CIN1's lightest point (0.02 ns, 0.5 fF) the median rising delay is 1.13 ns with a robust sigma (1.4826 times the median absolute deviation) of 0.29 ns, while the two slowest of the 200 samples take 6.30 and 6.89 ns, 18 and 20 robust sigmas out. Without those two the skewness is 2.03 and the sigma 493 ps, against 4.49 and 722 ps with them. ``doc/probes/fa1_tail.py`` rebuilds that point's blocks with the run's seeds and runs the two far samples and a median one again with every internal node saved. COUT's pull-up gate (node a_76_199#) is pulled down through a stack of two minimum NMOS devices, X17 and the A-gated X12, and COUT rises only once that node is within about 0.05 V of ground. In both far samples X12 drew a threshold 176 and 190 mV high, 3.2 and 3.4 of the kit's sigma for a minimum nfet, which is about 55 mV against about 22 mV for the hvt PMOS. Setting X12 and X17 back to their nominal thresholds brings the two samples to 1.09 and 1.22 ns, while the COUT PMOS at nominal leaves them at 6.85 and 6.09 ns. The deck doesn't make the tail. Every internal node starts at its logic level, COUT crosses 50% once, and a lead of 20 ns before the edge, a start from logic levels or a print step twenty times finer moves the far samples by 0.23 ns at most. So the delay has a physical right tail from the kit's nfet mismatch at 0.9 V, and one device at 3.2 sigma or more turns up among 200 samples about one time in ten. The falling delays of the same state, through the NMOS, stay at skewness 0.21 to 0.94 at all 40 points, while five of the 40 rising points lie past 3. ``doc/probes/fa1_skewness.py`` reads run 2026-12-21-a's rows the same way: with the points past a skewness of 3 set aside, the plane and the quadratic pass on all four states that missed. No form, coordinate, added slew or longer window reaches this, because the sample skewness itself is dominated by one or two samples and its bootstrap error is no Gaussian width. The residual check stays as it is, and the misses stand listed with their statistics. The lever is in ``heskew-case:heavy-tails``, a calibration at the skewness these rows reach or a skewness estimate that one sample can't dominate.
 
-The cost lies far below what runs 2026-12-22-b and -c counted but still past the plan's. In run 2026-12-22-d a state took 3,360 to 5,950 core-seconds, about three quarters of it in the 935 decks on buf_1, whose slow slews run windows of up to a few hundred nanoseconds at 11 samples a deck. Those runs shared eight cores among 10 to 19 workers, while run 2026-12-22-d ran eight workers on eight cores of another host, and the earlier counts came out about three times as high, by the sharing and the host together. The four states left take about 5 CPU-hours, and fa_1 at each of the other two corners about 20, against the 15 to 18 a corner that the plan counted for fa_1 on the waveform (design review J11).
+The cost lies far below what runs 2026-12-22-b and -c counted but still past the plan's. In run 2026-12-22-d a state took 3,362 to 5,945 core-seconds, about three quarters of it in the 935 decks on buf_1, whose slow slews run windows of up to a few hundred nanoseconds at 11 samples a deck. Those runs shared eight cores among 10 to 19 workers, while run 2026-12-22-d ran eight workers on eight cores of another host, and the earlier counts came out about three times as high, by the sharing and the host together. The two states left take about 2.5 CPU-hours, and fa_1 at each of the other two corners about 20, against the 15 to 18 a corner that the plan counted for fa_1 on the waveform (design review J11).
 
 fa_1's held-out points at 0.9 V lie where the committed rules put them on its grid, the load point at 0.365 ns and 2.18 fF and the ramp point at 7.48 ns and 0.723 fF, on A-COUT-B0CIN1. Run 2026-12-22-c ran them at 4,000 samples, on the waveform and again on buf_1 for the edges above its floor, and run 2026-12-22-d ran those three edges on buf_1 again with the other output loaded (the falling input at the load point and both inputs at the ramp point, 3,971 core-seconds). Every comparison passes, the largest at 0.56 of its allowance (the rising sigma at the load point, +5.63%, on the waveform), and the means lie within 0.6%. By the normal approximation the four comparisons fail by chance with a probability of 0.061, a figure computed after the load point's run had started (``heskew-case:fa1-held-out-plan``).
 
-Each finished state commits the bootstrap covariance of its raw figures at every Monte Carlo point in ``moments/covariance__tt_025C_0v90.csv``, from the samples of its own run, for the path sigma bound. fa_1's 14 finished states carry it. The other 22 states at 0.9 V and every state at 1.2 and 1.8 V have none yet, because their samples are gone from ``build/``, and the states on buf_1 would need their active decks again, which ``heskew montecarlo-rederive`` does not run (``heskew-case:raw-covariance``).
+Each finished state commits the bootstrap covariance of its raw figures at every Monte Carlo point in ``moments/covariance__tt_025C_0v90.csv``, from the samples of its own run, for the path sigma bound. fa_1's 16 finished states carry it. The other 22 states at 0.9 V and every state at 1.2 and 1.8 V have none yet, because their samples are gone from ``build/``, and the states on buf_1 would need their active decks again, which ``heskew montecarlo-rederive`` does not run (``heskew-case:raw-covariance``).
 
 Gate and cost
 ~~~~~~~~~~~~~

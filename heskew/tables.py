@@ -14,7 +14,7 @@ EDGES = ("rise", "fall")
 # forms work in ln slew, and the output slew's in ln(input slew / nominal output slew), on shares of the nominal slew.
 FORMS = {
     ("delay", "sigma"): "quadrature-power-scale",
-    ("delay", "skewness"): "quadratic",
+    ("delay", "skewness"): "cubic",
     ("delay", "mean_shift"): "cubic",
     ("slew", "sigma"): "signed-cubic-load",
     ("slew", "skewness"): "ratio-cubic",

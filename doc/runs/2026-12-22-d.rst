@@ -66,6 +66,16 @@ What ran
      - 749
      - 2,529
      - 3,362
+   * - A-SUM-B0CIN1
+     - 81
+     - 929
+     - 3,413
+     - 4,423
+   * - A-SUM-B1CIN1
+     - 63
+     - 700
+     - 2,657
+     - 3,420
    * - B-SUM-A1CIN1
      - 75
      - 852
@@ -87,11 +97,11 @@ What ran
      - 3,644
      - 4,926
 
-The 14 finished states took 61,539 core-seconds (17.1 CPU-hours) by these counts. The held-out points' three edges on buf_1 took 3,971 more. Eight workers shared eight cores, and ``doc/probes/fa1_tail.py`` ran beside them for part of the run.
+The 16 finished states took 69,382 core-seconds (19.3 CPU-hours) by these counts. The held-out points' three edges on buf_1 took 3,971 more. Eight workers shared eight cores, and ``doc/probes/fa1_tail.py`` ran beside them for part of the run.
 
-A first pass of the same command ran the active decks with the other output open. We stopped it once we saw that the waveform's decks load that output, and its active decks of three states (10,855 core-seconds) and part of a fourth are not counted above. Its waveform decks were the same as the second pass's, which took them from the cache, so the table counts them where they ran. Both processes were stopped before A-SUM-B0CIN1, A-SUM-B1CIN1, A-SUM-B1CIN0 and A-SUM-B0CIN0 finished.
+A first pass of the same command ran the active decks with the other output open. We stopped it once we saw that the waveform's decks load that output, and its active decks of three states (10,855 core-seconds) and part of a fourth are not counted above. Its waveform decks were the same as the second pass's, which took them from the cache, so the table counts them where they ran. The two states that no probe path uses, A-SUM-B1CIN0 and A-SUM-B0CIN0, had not finished when the rows were folded, and they stand on the pending list.
 
 Figures
 -------
 
-``moments/heskew__tt_025C_0v90.csv`` holds the rows, ``moments/covariance__tt_025C_0v90.csv`` their raw figures' covariance and ``moments/joins.csv`` their joins. ``doc/method.rst`` (fa_1 at 0.9 V on buf_1) tabulates them by state. Every join lies within 0.980 to 1.014. Four states miss their rising delay skewness fits and CIN-SUM-A1B0 its rising slew skewness fit, each listed with its statistic. The held-out points pass, the largest at 0.56 of the allowance, on the rising sigma of the load point, whose row stands from run 2026-12-22-c on the waveform.
+``moments/heskew__tt_025C_0v90.csv`` holds the rows, ``moments/covariance__tt_025C_0v90.csv`` their raw figures' covariance and ``moments/joins.csv`` their joins. ``doc/method.rst`` (fa_1 at 0.9 V on buf_1) tabulates them by state. Every join lies within 0.980 to 1.014. With the cubic delay skewness that these states brought the study to (``doc/method.rst``, Fits), four states miss their rising delay skewness fits and CIN-SUM-A1B0 its rising slew skewness fit, each listed with its statistic. The held-out points pass, the largest at 0.56 of the allowance, on the rising sigma of the load point, whose row stands from run 2026-12-22-c on the waveform.
