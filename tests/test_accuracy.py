@@ -239,11 +239,12 @@ from test_tables import LOADS, SIMPLE_FORMS, SLEWS, Nominal, raw_rows  # noqa: E
 
 @pytest.fixture
 def simple_slew_forms(monkeypatch):
-    """The slew forms and the delay mean-shift form that the test rows follow exactly. The chosen signed form takes 18
-    coefficients, which the 21 points of the test grid barely determine, and the chosen cubic mean-shift needs four loads
-    where the grid has three."""
+    """The slew forms and the delay mean-shift and skewness forms that the test rows follow exactly. The chosen signed
+    form takes 18 coefficients, which the 21 points of the test grid barely determine, and the chosen cubic mean-shift
+    and skewness need four loads where the grid has three."""
     monkeypatch.setattr(tables, "FORMS", dict(tables.FORMS) | {key: name for key, name in SIMPLE_FORMS.items()
-                                                               if key[0] == "slew" or key == ("delay", "mean_shift")})
+                                                               if key[0] == "slew" or key in (("delay", "mean_shift"),
+                                                                                              ("delay", "skewness"))})
 
 CORNER = "tt_025C_0v90"
 

@@ -654,8 +654,10 @@ PLANNED_TRIALS = 6
 
 @pytest.fixture
 def three_load_forms(monkeypatch):
-    """The quadratic delay mean-shift, since the chosen cubic needs four loads and the synthetic grid has three."""
-    monkeypatch.setattr(tables, "FORMS", dict(tables.FORMS) | {("delay", "mean_shift"): "quadratic"})
+    """The quadratic delay mean-shift and skewness, since the chosen cubics need four loads and the synthetic grid has
+    three."""
+    monkeypatch.setattr(tables, "FORMS", dict(tables.FORMS) | {("delay", "mean_shift"): "quadratic",
+                                                               ("delay", "skewness"): "quadratic"})
 
 
 def held_out_folder(folder, states=("A",)):
