@@ -770,3 +770,8 @@ We went through the stronger quiet cell, the joins-only runs, fa_1's table runs 
      - low
      - The states run in the order given, each once, and an unknown state fails before anything runs.
      - ``tests/test_active.py`` (states in the order given)
+   * - J14
+     - The README and the method said every deck takes the driver waveform, while 0.9 V tables on the active driver stand behind a quiet buf_1.
+     - low
+     - Both name the edge those tables and their LVF groups assume.
+     - none, documents only

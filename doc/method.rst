@@ -791,7 +791,7 @@ All cells but nand2_1 come out faster than the kit. We simulate the kit's schema
 Monte Carlo tables
 ------------------
 
-A sample is one draw of the kit's mismatch. Monte Carlo decks read the run-time subset of the ``tt_mm`` section, where ngspice draws every transistor's mismatch while it parses the deck, so each DUT instance carries its own draw. A deck holds a block of up to 20 samples of one arc state at one table point, each DUT with the driver waveform, side inputs and loads of the nominal decks. Its seed is the first eight bytes of the SHA-256 of the cell, the corner, the deck's part (its purpose, arc state, slew and load) and the index of its first sample, written into the deck as ``.options seed=N``. Any deck can therefore be run alone and gives the same figures. Held-out runs have a purpose of their own and so draw other seeds.
+A sample is one draw of the kit's mismatch. Monte Carlo decks read the run-time subset of the ``tt_mm`` section, where ngspice draws every transistor's mismatch while it parses the deck, so each DUT instance carries its own draw. A deck holds a block of up to 20 samples of one arc state at one table point, each DUT with the driver waveform (at 0.9 V, above the active driver's floor on the output edges that ``coupled.TABLE_MODELS`` names, behind the quiet buf_1 of the section on stage sigma under real input edges), side inputs and loads of the nominal decks. Its seed is the first eight bytes of the SHA-256 of the cell, the corner, the deck's part (its purpose, arc state, slew and load) and the index of its first sample, written into the deck as ``.options seed=N``. Any deck can therefore be run alone and gives the same figures. Held-out runs have a purpose of their own and so draw other seeds.
 
 ``heskew montecarlo --run NAME`` runs 200 samples at every slew of the committed grid and at five of its loads. Three are those of the first plan, both ends and the one nearest the geometric middle, and in each of their two intervals we add the inner grid load nearest its geometric middle. It goes arc state by arc state and writes the moments and fits files after each state, so a run that stops keeps what it finished and a later run takes up the states that ``moments/`` does not hold. A state with rows that lacks some points of the subset runs only those, with the seeds that they would have had in its first run, and keeps its raw rows in the moments file without tables until they are in. Samples stay in ``build/montecarlo``.
 
@@ -2626,7 +2626,7 @@ The study's cost comes from the sources that ran alone on eight workers with not
 LVF groups
 ----------
 
-Every timing group whose arc state has fitted delay figures in the moments file of its corner carries ``ocv_mean_shift_cell_rise``, ``ocv_std_dev_cell_rise``, ``ocv_skewness_cell_rise`` and their ``cell_fall`` counterparts. Where the state has fitted output-slew figures, which is every state with tables whose slew fits pass, except at the cells and corners listed under ``heskew-slew``, the group also carries the three moments of ``rise_transition`` and ``fall_transition``. Each table sits on the indices of its nominal table and uses its template. ``heskew/lvf.py`` reads the fitted columns at every grid point, refuses a state whose fitted figures cover only part of its grid or sit on another grid than the nominal tables, and converts to nanoseconds. The writer refuses a group without its two companions, a negative standard deviation and a table off its nominal indices. A state without those figures gets no groups of that kind, and stands on the pending list by name, under ``heskew-tables`` when it has no tables, under ``heskew-fit`` when its delay fits miss and under ``heskew-slew`` when its cell's load point misses on the slew.
+Every timing group whose arc state has fitted delay figures in the moments file of its corner carries ``ocv_mean_shift_cell_rise``, ``ocv_std_dev_cell_rise``, ``ocv_skewness_cell_rise`` and their ``cell_fall`` counterparts. Where the state has fitted output-slew figures, which is every state with tables whose slew fits pass, except at the cells and corners listed under ``heskew-slew``, the group also carries the three moments of ``rise_transition`` and ``fall_transition``. Each table sits on the indices of its nominal table and uses its template. ``heskew/lvf.py`` reads the fitted columns at every grid point, refuses a state whose fitted figures cover only part of its grid or sit on another grid than the nominal tables, and converts to nanoseconds. The writer refuses a group without its two companions, a negative standard deviation and a table off its nominal indices. A state without those figures gets no groups of that kind, and stands on the pending list by name, under ``heskew-tables`` when it has no tables, under ``heskew-fit`` when its delay fits miss and under ``heskew-slew`` when its cell's load point misses on the slew. At 0.9 V the groups of the output edges on the active driver hold, above its floor, for the edge that the quiet buf_1 delivers at the pin, timed from buf_1's input with the nominal pin delay added back, and below the floor for the driver waveform.
 
 Liberty's mean-shift is the mean less the nominal, because OpenSTA adds ``ocv_mean_shift`` to the nominal table. The moments file keeps the lead document's sign, the nominal less the mean. So the writer negates the fitted mean-shift, and a test reads nand3_2's rising delay back from both files at every grid point and finds the same mean.
 

@@ -13,7 +13,7 @@ The full characterisation, `heskew characterize` (or `make characterize-full`), 
 
 Monte Carlo tables come from 200 mismatch samples at every grid slew and five loads of each arc state, on the kit's `tt_mm` section, with each sample's deck seeded by a fixed function of cell, corner, point and sample. `heskew montecarlo` writes the moments of every point, fits of the sigma, skewness and mean-shift of delay and of output slew, and 4,000-sample held-out points, into `moments/`, and resumes from the states and points that folder holds. The delay figures are fitted over ln slew and ln load, and the output slew's over the ratio of input slew to nominal output slew and ln load, where its sigma's valley lies still. The correlation of delay and slew and the co-skewness figures stand raw at every grid slew, which is a Monte Carlo slew, with a load model between the Monte Carlo loads. A held-out point between loads holds the delay and slew figures there. The arc states that have tables are those that `make montecarlo` counts, and the others stand on `signoff/pending`. Every timing group whose state has fitted delay figures carries the LVF groups `ocv_mean_shift`, `ocv_std_dev` and `ocv_skewness` of its delay tables, and every timing group with tables carries those of its transition tables. Liberty's mean-shift is the mean less the nominal, while the moments file keeps the lead document's nominal less the mean. `doc/method.rst` gives the method and its figures.
 
-Every deck drives its input with one driver waveform, `decks/driver.toml`, scaled so that its 20 to 80% time is the table slew, and `signoff/heskew.toml` gives signoff the same points. Pin capacitance is the input charge up to the output's 50% crossing over the input's travel by then, at the middle of the grid. `doc/method.rst` gives the studies behind both.
+The nominal decks drive their input with one driver waveform, `decks/driver.toml`, scaled so that its 20 to 80% time is the table slew, and `signoff/heskew.toml` gives signoff the same points. So do the Monte Carlo decks at 1.8 and 1.2 V, and at 0.9 V those below the active driver's floor and those of the falling outputs of inv_8, mux2i_1 and nand3_2. The other 0.9 V Monte Carlo tables, and so their LVF groups, are taken above the floor behind a quiet buf_1 sized so that the pin's 20 to 80% time is the table slew, with the delay timed from buf_1's input and the nominal pin delay added back, as the section on stage sigma under real input edges of the characterisation method says. Pin capacitance is the input charge up to the output's 50% crossing over the input's travel by then, at the middle of the grid. `doc/method.rst` gives the studies behind both.
 
 ## What it needs
 
